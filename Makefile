@@ -1,0 +1,70 @@
+# UGRA flow and tests
+PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
+UGRA = PYTHONPATH=src $(PYTHON) -m ugra
+LIB = build/lib/ugra_tt.lib
+CELLS = inv1 nand2
+FIT = --method lowrank --rank 3
+FIT_SAMPLES_inv1 = 17
+FIT_SAMPLES_nand2 = 25
+SEED = 11
+
+.PHONY: run test pytest cells cells-check char mc fit lib checks check-known check-exposure signoff pending bench
+
+run: cells char fit lib
+
+STEPS = pending pytest cells-check char mc fit lib checks signoff
+
+test:
+	@for step in $(STEPS); do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$step PYTHON=$(PYTHON) || exit 1; \
+	    echo "test: step $$step took $$(( $$(date +%s) - start )) s"; \
+	done
+
+pytest:
+	PYTHONPATH=src $(PYTHON) -m pytest -q tests
+
+cells:
+	$(UGRA) cells build
+
+cells-check:
+	rm -rf build/cells
+	$(UGRA) cells build --out build/cells
+	for file in build/cells/*.sp; do cmp "$$file" "tests/cases/$${file##*/}" || exit 1; done
+	@echo "cells: the committed netlists equal a fresh build"
+
+char:
+	$(UGRA) char $(CELLS)
+
+mc:
+	$(foreach cell,$(CELLS),$(UGRA) mc $(cell) --samples 200 --seed $(SEED) &&) true
+
+fit:
+	$(foreach cell,$(CELLS),$(UGRA) fit $(cell) $(FIT) --samples $(FIT_SAMPLES_$(cell)) &&) true
+
+lib:
+	$(UGRA) lib --method lowrank --out $(LIB) --cells $(subst $(eval) ,$(comma),$(CELLS))
+
+checks: check-known check-exposure
+	$(foreach cell,$(CELLS),$(UGRA) check heldout $(cell) --method lowrank &&) true
+	$(foreach cell,$(CELLS),$(UGRA) check sigma $(cell) --method lowrank --seed $(SEED) --lib $(LIB) &&) true
+	$(UGRA) check capacitance inv1
+	$(UGRA) check paths --lib $(LIB)
+	$(UGRA) check pocv --lib $(LIB)
+
+check-known:
+	$(UGRA) check known
+
+check-exposure:
+	$(UGRA) check exposure inv1 --samples 200 --seed $(SEED)
+
+signoff:
+	signoff run signoff/ugra.toml
+
+pending:
+	$(UGRA) pending signoff/pending
+
+bench:
+	$(UGRA) bench $(CELLS)
+
+comma := ,

@@ -1,0 +1,244 @@
+"""ugra command line"""
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+import pandas as pd
+
+from ugra import checks, designs, flow
+from ugra.checks import CheckError, CheckResult
+from ugra.kit import KitError, open_kit, resolve_cell, short_name
+from ugra.pending import PendingError
+from ugra.session import SessionError, default_workers
+
+CHECKS_DIR = flow.STORE / "checks"
+NOT_BUILT = {
+    "screen": "unbuilt:screen",
+    "compare": "unbuilt:compare",
+    "vsweep": "unbuilt:vsweep",
+}
+
+
+def _parser() -> argparse.ArgumentParser:
+    parser = argparse.ArgumentParser(prog="ugra", description="Timing sigma from few transistor-level runs")
+    parser.add_argument("--kit", default="sky130", help="process kit (default sky130)")
+    parser.add_argument("--workers", type=int, default=None, help="ngspice sessions at once (default: cores)")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    cells = commands.add_parser("cells", help="write the cell netlists")
+    cells.add_argument("action", choices=["build"])
+    cells.add_argument("--out", type=Path, default=Path("tests/cases"))
+
+    char = commands.add_parser("char", help="nominal tables and pin capacitance")
+    char.add_argument("cells", nargs="+")
+
+    mc = commands.add_parser("mc", help="Monte Carlo at the check points")
+    mc.add_argument("cell")
+    mc.add_argument("--samples", type=int, required=True)
+    mc.add_argument("--seed", type=int, required=True)
+
+    fit = commands.add_parser("fit", help="fit response surfaces over the full grid")
+    fit.add_argument("cell")
+    fit.add_argument("--method", choices=designs.METHODS, required=True)
+    fit.add_argument("--rank", type=int, default=None)
+    fit.add_argument("--samples", type=int, required=True)
+
+    lib = commands.add_parser("lib", help="write a Liberty library with LVF")
+    lib.add_argument("--method", choices=designs.METHODS, required=True)
+    lib.add_argument("--out", type=Path, required=True)
+    lib.add_argument("--cells", default="inv1,nand2")
+
+    check = commands.add_parser("check", help="the project's own accuracy checks")
+    kinds = check.add_subparsers(dest="kind", required=True)
+    heldout = kinds.add_parser("heldout")
+    heldout.add_argument("cell")
+    heldout.add_argument("--method", choices=designs.METHODS, required=True)
+    heldout.add_argument("--count", type=int, default=20)
+    sigma = kinds.add_parser("sigma")
+    sigma.add_argument("cell")
+    sigma.add_argument("--method", choices=designs.METHODS, required=True)
+    sigma.add_argument("--seed", type=int, default=11)
+    sigma.add_argument("--lib", type=Path, default=None, help="also compare this library's ocv_sigma tables")
+    kinds.add_parser("known")
+    exposure = kinds.add_parser("exposure")
+    exposure.add_argument("cell", nargs="?", default="inv1")
+    exposure.add_argument("--samples", type=int, default=200)
+    exposure.add_argument("--seed", type=int, default=11)
+    paths = kinds.add_parser("paths")
+    paths.add_argument("--lib", type=Path, required=True)
+    pocv = kinds.add_parser("pocv")
+    pocv.add_argument("--lib", type=Path, required=True)
+    capacitance = kinds.add_parser("capacitance")
+    capacitance.add_argument("cell")
+
+    pending = commands.add_parser("pending", help="print the list of unmet figures and check it")
+    pending.add_argument("path", type=Path, nargs="?", default=Path("signoff/pending"))
+
+    for name in NOT_BUILT:
+        stub = commands.add_parser(name, help="not built yet")
+        stub.add_argument("rest", nargs=argparse.REMAINDER)
+    return parser
+
+
+def _finish(result: CheckResult) -> int:
+    for note in result.notes:
+        print(f"note: {note}")
+    for item in result.items:
+        print(item.line())
+    result.save(CHECKS_DIR)
+    worst = result.worst()
+    verdict = "PASS" if result.passed else "MISS"
+    print(f"{result.name}: {verdict}, {len(result.items)} items, worst {worst.cell} {worst.arc} {worst.point} "
+          f"{worst.figure} error {worst.error:.4g} against {worst.limit:.4g}")
+    return 0 if result.passed else 1
+
+
+def _names(setup) -> tuple[dict, dict]:
+    arcs = {index: f"{arc.related_pin}->{arc.pin}" for index, arc in enumerate(setup.arcs)}
+    columns = len(setup.arcs[0].index_2)
+    points = {index: f"({index // columns},{index % columns})" for index in range(len(setup.arcs[0].points))}
+    return arcs, points
+
+
+def _run(arguments: argparse.Namespace) -> int:
+    workers = arguments.workers or default_workers()
+
+    if arguments.command in NOT_BUILT:
+        print(f"ugra {arguments.command} is not built yet; signoff/pending lists it as {NOT_BUILT[arguments.command]}")
+        return 2
+
+    if arguments.command == "pending":
+        from ugra.pending import check_pending
+        rows = check_pending(arguments.path)
+        print(f"{arguments.path}: {len(rows)} rows")
+        for row in rows:
+            print(f"  {row.key:34s} {row.reason}")
+        return 0
+
+    kit = open_kit(arguments.kit)
+
+    if arguments.command == "cells":
+        from ugra.cells import build_cells
+        for path in build_cells(kit, arguments.out):
+            print(f"wrote {path}")
+        return 0
+
+    if arguments.command == "char":
+        for cell in arguments.cells:
+            records = flow.char(kit, cell, workers)
+            print(f"{resolve_cell(cell)}: {len(records)} nominal measures")
+        return 0
+
+    if arguments.command == "mc":
+        records = flow.mc(kit, arguments.cell, arguments.samples, arguments.seed, workers)
+        failed = records[records["status"] != "ok"]
+        print(f"{resolve_cell(arguments.cell)}: {arguments.samples} samples, seed {arguments.seed}, "
+              f"{records['sample'].nunique()} stored, {failed['sample'].nunique()} with a failed measure")
+        return 0
+
+    if arguments.command == "fit":
+        result = flow.fit(kit, arguments.cell, arguments.method, arguments.rank, arguments.samples, workers)
+        print(f"{result['cell']}: {arguments.method} fitted on {arguments.samples} samples over "
+              f"{len(result['parameters'])} parameters, {len(result['failed_samples'])} failed samples left out")
+        return 0
+
+    if arguments.command == "lib":
+        from ugra.library import build_library
+        left_out = _left_out()
+        cells = [cell for cell in arguments.cells.split(",") if cell]
+        path, written = build_library(kit, cells, arguments.method, arguments.out, left_out)
+        print(f"wrote {path} with {', '.join(written)}")
+        return 0
+
+    if arguments.command == "check":
+        return _check(kit, arguments, workers)
+    raise AssertionError(arguments.command)
+
+
+def _left_out() -> dict[str, str]:
+    """Cells whose own checks missed, from the checks' saved results."""
+    left_out = {}
+    for path in sorted(CHECKS_DIR.glob("*.json")):
+        data = json.loads(path.read_text())
+        for item in data["items"]:
+            if not item["passed"] and item["cell"] != "known":
+                left_out.setdefault(item["cell"], f"{data['name']} missed at {item['arc']} {item['point']} "
+                                                  f"{item['figure']}, error {item['error']:.4g}")
+    return left_out
+
+
+def _check(kit, arguments, workers) -> int:
+
+    if arguments.kind == "known":
+        result = CheckResult("known", checks.known_surface_items())
+        return _finish(result)
+
+    if arguments.kind == "heldout":
+        setup = flow.load_setup(kit, arguments.cell)
+        fit_data = flow.load_fit(setup, arguments.method)
+        points, direct = flow.heldout_runs(kit, arguments.cell, arguments.count, workers)
+        arcs, names = _names(setup)
+        result = checks.judge_heldout(setup.cell.name, arcs, points, direct, fit_data["surfaces"], names)
+        result.name = f"heldout_{short_name(setup.cell.name)}"
+        return _finish(result)
+
+    if arguments.kind == "sigma":
+        from ugra.runs import arc_values
+        setup = flow.load_setup(kit, arguments.cell)
+        fit_data = flow.load_fit(setup, arguments.method)
+        monte_carlo = arc_values(setup, flow.load_mc(setup, arguments.seed))
+        arcs, names = _names(setup)
+        result = checks.judge_sigma(setup.cell.name, arcs, monte_carlo, fit_data["surfaces"], names,
+                                    name=f"sigma_{short_name(setup.cell.name)}")
+        if arguments.lib is not None:
+            from ugra.libsigma import judge_library_sigma
+            result.items += judge_library_sigma(arguments.lib, setup, monte_carlo).items
+        return _finish(result)
+
+    if arguments.kind == "exposure":
+        from ugra.exposure import check_exposure
+        result = check_exposure(kit, resolve_cell(arguments.cell), samples=arguments.samples,
+                                seed=arguments.seed, workers=workers)
+        return 0 if _report(result) else 1
+
+    if arguments.kind == "paths":
+        from ugra.paths import check_paths
+        result = check_paths(arguments.lib, Path("tests/cases"), flow.STORE / "paths")
+        return 0 if _report(result) else 1
+
+    if arguments.kind == "pocv":
+        from ugra.pocv import check_pocv
+        result = check_pocv(arguments.lib, flow.STORE / "pocv")
+        return 0 if _report(result) else 1
+
+    if arguments.kind == "capacitance":
+        from ugra.capacitance import check_capacitance
+        result = check_capacitance(kit, resolve_cell(arguments.cell))
+        return 0 if _report(result) else 1
+    raise AssertionError(arguments.kind)
+
+
+def _report(result) -> bool:
+    for line in getattr(result, "lines", lambda: [str(result)])():
+        print(line)
+    passed = getattr(result, "passed", None)
+    if passed is None:
+        raise CheckError(f"{type(result).__name__} has no verdict")
+    return bool(passed)
+
+
+def main(argv: list[str] | None = None) -> int:
+    arguments = _parser().parse_args(argv)
+    try:
+        return _run(arguments)
+    except (KitError, flow.FlowError, SessionError, CheckError, PendingError, ValueError, FileNotFoundError,
+            KeyError) as error:
+        message = str(error).strip("'\"")
+        print(f"ugra: error: {message}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

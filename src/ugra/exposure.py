@@ -1,0 +1,333 @@
+"""Exposure check against the kit's own mismatch draws"""
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+from scipy.stats import f as f_distribution
+
+from ugra.cells import format_cell
+from ugra.designs import monte_carlo
+from ugra.kit import Kit, resolve_cell
+from ugra.measure import EXTENSIONS, nominal_window, plan_point, split_name
+from ugra.runs import TEMPERATURE, CellSetup, run_job, setup_cell
+from ugra.session import SessionError, render, run_shards
+from ugra.variation import cell_parameters, mismatch_parameters
+
+FIGURES = ("cell_fall", "cell_rise")
+LEVEL = 0.99
+KIT_CORNER = "tt_mm"
+LARGEST_SEED = 2**31 - 1
+
+
+@dataclass(frozen=True)
+class SigmaComparison:
+    """Two-sided F-test of the UGRA variance over the kit's variance."""
+
+    label: str
+    kit_sigma: float
+    kit_count: int
+    ugra_sigma: float
+    ugra_count: int
+    variance_ratio: float
+    lower: float
+    upper: float
+    passed: bool
+    reason: str
+
+    @property
+    def sigma_ratio(self) -> float:
+        return math.sqrt(self.variance_ratio) if self.variance_ratio >= 0 else math.nan
+
+    def line(self) -> str:
+        verdict = "pass" if self.passed else f"FAIL ({self.reason})"
+        return (
+            f"{self.label}: kit sigma {self.kit_sigma * 1e12:.4g} ps (n={self.kit_count}), "
+            f"ugra sigma {self.ugra_sigma * 1e12:.4g} ps (n={self.ugra_count}), "
+            f"variance ratio {self.variance_ratio:.4g} in [{self.lower:.4g}, {self.upper:.4g}], "
+            f"sigma ratio {self.sigma_ratio:.4g}: {verdict}"
+        )
+
+
+@dataclass
+class ExposureResult:
+    cell: str
+    point: tuple[int, int]
+    samples: int
+    seed: int
+    comparisons: list[SigmaComparison] = field(default_factory=list)
+    failures: list[str] = field(default_factory=list)
+
+    @property
+    def passed(self) -> bool:
+        return bool(self.comparisons) and not self.failures and all(c.passed for c in self.comparisons)
+
+    def lines(self) -> list[str]:
+        verdict = "PASS" if self.passed else "FAIL"
+        lines = [
+            f"exposure {self.cell} point {self.point}, {self.samples} samples a side, seed {self.seed}: {verdict}"
+        ]
+        lines += [f"  {comparison.line()}" for comparison in self.comparisons]
+        if not self.comparisons:
+            lines.append("  no figure was compared")
+        lines.append(f"  failed or missing samples: {len(self.failures)}")
+        lines += [f"    {failure}" for failure in self.failures]
+        return lines
+
+    def line(self) -> str:
+        verdict = "PASS" if self.passed else "FAIL"
+        figures = "; ".join(
+            f"{c.label} sigma kit {c.kit_sigma * 1e12:.4g} ps ugra {c.ugra_sigma * 1e12:.4g} ps "
+            f"{'pass' if c.passed else 'fail'}"
+            for c in self.comparisons
+        ) or "no figure compared"
+        return (
+            f"exposure {self.cell} {self.point} n={self.samples} seed {self.seed}: {figures}; "
+            f"failed samples {len(self.failures)}: {verdict}"
+        )
+
+
+def compare_sigmas(
+    label: str, kit_sigma: float, kit_count: int, ugra_sigma: float, ugra_count: int, level: float = LEVEL
+) -> SigmaComparison:
+    """F-test at the given level; a sigma that is not positive and finite fails."""
+    if not 0.0 < level < 1.0:
+        raise ValueError(f"F-test level must lie inside (0, 1), got {level}")
+
+    # Reject counts and sigmas that make no test
+    reason = ""
+    for side, count in (("kit", kit_count), ("ugra", ugra_count)):
+        if int(count) != count or count < 2:
+            reason = reason or f"{side} sample count {count} is below 2"
+    for side, sigma in (("kit", kit_sigma), ("ugra", ugra_sigma)):
+        if not (math.isfinite(sigma) and sigma > 0.0):
+            reason = reason or f"{side} sigma {sigma} is not positive and finite"
+    if reason:
+        return SigmaComparison(label, kit_sigma, kit_count, ugra_sigma, ugra_count,
+                               math.nan, math.nan, math.nan, False, reason)
+
+    # Bound the variance ratio by the F quantiles of the two sample counts
+    tail = (1.0 - level) / 2.0
+    lower = float(f_distribution.ppf(tail, ugra_count - 1, kit_count - 1))
+    upper = float(f_distribution.ppf(1.0 - tail, ugra_count - 1, kit_count - 1))
+    ratio = (ugra_sigma / kit_sigma) ** 2
+    if not math.isfinite(ratio):
+        reason = f"variance ratio {ratio} is not finite"
+    elif ratio < lower:
+        reason = f"ugra variance below the {level:.0%} bound"
+    elif ratio > upper:
+        reason = f"ugra variance above the {level:.0%} bound"
+    return SigmaComparison(label, kit_sigma, kit_count, ugra_sigma, ugra_count,
+                           ratio, lower, upper, not reason, reason)
+
+
+def figure_values(
+    records: pd.DataFrame, side: str, bench: int, point: int, figure: str, samples: list[int]
+) -> tuple[np.ndarray, list[str]]:
+    """Values of one figure for the expected samples, with a line for each failed or missing one."""
+    needed = {"sample", "bench", "point", "figure", "value", "status"}
+    missing_columns = needed - set(records.columns)
+    if missing_columns:
+        return np.array([]), [f"{side}: records lack columns {sorted(missing_columns)}"]
+
+    rows = records[(records["bench"] == bench) & (records["point"] == point) & (records["figure"] == figure)]
+    values = []
+    failures = []
+    for sample in samples:
+        found = rows[rows["sample"] == sample]
+        where = f"{side} sample {sample} bench {bench} point {point} {figure}"
+        if len(found) != 1:
+            failures.append(f"{where}: {len(found)} records")
+            continue
+        row = found.iloc[0]
+        if row["status"] != "ok":
+            reason = row["reason"] if "reason" in found.columns else ""
+            failures.append(f"{where}: {row['status']} {reason}".rstrip())
+            continue
+        try:
+            value = float(row["value"])
+        except (TypeError, ValueError):
+            failures.append(f"{where}: unreadable value {row['value']!r}")
+            continue
+        if not math.isfinite(value):
+            failures.append(f"{where}: value {value}")
+            continue
+        values.append(value)
+    return np.array(values, dtype=float), failures
+
+
+def sample_sigma(values: np.ndarray) -> float:
+    # Compute sigma here rather than in ugra.stats, so that a fault there cannot reach the reference
+    if values.size < 2:
+        return math.nan
+
+    # Shift by the first value, so that equal values give a sigma of exactly zero
+    shifted = values - values[0]
+    mean = shifted.sum() / shifted.size
+    return float(math.sqrt(((shifted - mean) ** 2).sum() / (shifted.size - 1)))
+
+
+def compare_records(
+    kit_records: pd.DataFrame,
+    ugra_records: pd.DataFrame,
+    benches: list[int],
+    point: int,
+    samples: list[int],
+    figures: tuple[str, ...] = FIGURES,
+    level: float = LEVEL,
+) -> tuple[list[SigmaComparison], list[str]]:
+    comparisons = []
+    failures = []
+    for bench in benches:
+        for figure in figures:
+            label = figure if len(benches) == 1 else f"bench {bench} {figure}"
+            kit_values, kit_failures = figure_values(kit_records, "kit", bench, point, figure, samples)
+            ugra_values, ugra_failures = figure_values(ugra_records, "ugra", bench, point, figure, samples)
+            failures += kit_failures + ugra_failures
+            comparisons.append(
+                compare_sigmas(label, sample_sigma(kit_values), kit_values.size,
+                               sample_sigma(ugra_values), ugra_values.size, level)
+            )
+    return comparisons, failures
+
+
+def ngspice_seed(seed: int, index: int) -> int:
+    """Seed of ngspice's generator for one kit sample, from the check's seed and the sample index."""
+    state = np.random.SeedSequence([seed, index]).generate_state(1, dtype=np.uint32)[0]
+    return int(state) % (LARGEST_SEED - 1) + 1
+
+
+def mismatch_vectors(setup: CellSetup, samples: int, seed: int) -> list[tuple[int, np.ndarray]]:
+    """UGRA samples with only the mismatch parameters drawn and the globals held at zero."""
+    parameters = cell_parameters(setup.cell)
+    if [parameter.name for parameter in parameters] != list(setup.parameters):
+        raise SessionError(f"{setup.cell.name}: parameter list differs from the cell setup")
+    columns = mismatch_parameters(parameters)
+    if not columns:
+        raise SessionError(f"{setup.cell.name}: no mismatch parameter is exposed")
+
+    draws = monte_carlo(len(columns), samples, seed)
+    vectors = []
+    for index in range(samples):
+        vector = np.zeros(len(parameters))
+        vector[columns] = draws[index]
+        vectors.append((index, vector))
+    return vectors
+
+
+def _kit_pass(setup, pass_dir, sample_indices, point, windows, workers, seed, scale) -> pd.DataFrame:
+    shards = []
+    per_shard = max(1, math.ceil(len(sample_indices) / max(1, workers)))
+    for shard, start in enumerate(range(0, len(sample_indices), per_shard)):
+        folder = pass_dir / f"shard{shard:04d}"
+        folder.mkdir(parents=True, exist_ok=True)
+        cell_file = folder / "kit_cell.spice"
+        cell_file.write_text(format_cell(setup.cell, "ugra check exposure"))
+
+        rendered = []
+        expected = []
+        for index in sample_indices[start:start + per_shard]:
+            plan = plan_point(setup.thresholds, setup.benches, point, windows, index, scale)
+            expected += plan.names
+            rendered.append({"index": index, "seed": ngspice_seed(seed, index), "points": [plan]})
+        text = render(
+            "kit_mismatch.sp",
+            cell=setup.cell,
+            job=pass_dir.parent.name,
+            shard=shard,
+            model_library=setup.kit.model_library,
+            corner=KIT_CORNER,
+            kit_cell=cell_file.name,
+            temperature=TEMPERATURE,
+            vdd=setup.thresholds.vdd,
+            benches=[{"index": b.index, "side": b.side, "nets": b.nets} for b in setup.benches],
+            samples=rendered,
+        )
+        deck = folder / "deck.sp"
+        if not deck.exists() or deck.read_text() != text:
+            deck.write_text(text)
+            deck.with_suffix(".done").unlink(missing_ok=True)
+        shards.append((deck, expected))
+
+    rows = []
+    for result in run_shards(shards, workers, f"{setup.cell.name} kit {KIT_CORNER}"):
+        for name, value in result.values.items():
+            rows.append((*split_name(name), value, "ok", ""))
+        for name, reason in result.failures.items():
+            rows.append((*split_name(name), math.nan, "failed", reason))
+    return pd.DataFrame(rows, columns=["sample", "bench", "point", "figure", "value", "status", "reason"])
+
+
+def run_kit_mismatch(
+    setup: CellSetup, job_dir: Path, samples: int, point: int, nominal: pd.DataFrame, workers: int, seed: int
+) -> pd.DataFrame:
+    """Kit devices under the kit's tt_mm section, one setseed and reset per sample."""
+    windows = {}
+    for bench in setup.benches:
+        rows = nominal[(nominal["bench"] == bench.index) & (nominal["point"] == point) & (nominal["status"] == "ok")]
+        values = dict(zip(rows["figure"], rows["value"]))
+        try:
+            windows[bench.index] = nominal_window(setup.thresholds, bench.arc, bench.arc.points[point], values)
+        except KeyError as error:
+            raise SessionError(f"{setup.cell.name} bench {bench.index}: no nominal {error}") from error
+
+    indices = list(range(samples))
+    records = _kit_pass(setup, job_dir / "pass0", indices, point, windows, workers, seed, 1.0)
+
+    # Extend the windows of samples whose outputs did not cross
+    for extension in range(1, EXTENSIONS + 1):
+        failed = sorted(set(records.loc[records["status"] != "ok", "sample"]))
+        if not failed:
+            break
+        again = _kit_pass(setup, job_dir / f"pass{extension}", failed, point, windows, workers, seed,
+                          2.0 ** extension)
+        records = pd.concat([records[~records["sample"].isin(failed)], again], ignore_index=True)
+
+    records = records.sort_values(["sample", "bench", "point", "figure"]).reset_index(drop=True)
+    records.to_csv(job_dir / "records.csv", index=False)
+    return records
+
+
+def check_exposure(
+    kit: Kit,
+    cell_name: str = "sky130_fd_sc_hd__inv_1",
+    point: tuple[int, int] | None = None,
+    samples: int = 200,
+    seed: int = 11,
+    workers: int = 2,
+    build: Path = Path("build/ugra"),
+) -> ExposureResult:
+    """Compare UGRA's mismatch-only delay sigma with the kit's own tt_mm draws at one grid point."""
+    cell_name = resolve_cell(cell_name)
+    if int(samples) != samples or samples < 2:
+        raise ValueError(f"exposure check needs at least 2 samples, got {samples}")
+    setup = setup_cell(kit, cell_name)
+    arc = setup.arcs[0]
+    if point is None:
+        point = arc.check_points[1]
+    point = tuple(point)
+    if point not in arc.points:
+        raise ValueError(f"{cell_name}: point {point} is not on the {len(arc.index_1)}x{len(arc.index_2)} grid")
+    point_index = arc.points.index(point)
+    job_dir = Path(build) / "exposure" / cell_name / f"seed{seed}_n{samples}_p{point[0]}_{point[1]}"
+    print(f"exposure {cell_name} point {point}: nominal run")
+
+    # Set the windows from a nominal run of the kit's devices
+    zero = np.zeros(len(setup.parameters))
+    nominal = run_job(setup, job_dir / "nominal", [(0, zero)], [point_index], 1, 1, derived=False, corner="tt")
+
+    print(f"exposure {cell_name}: {samples} kit samples under {KIT_CORNER}")
+    kit_records = run_kit_mismatch(setup, job_dir / "kit", samples, point_index, nominal, workers, seed)
+
+    print(f"exposure {cell_name}: {samples} ugra samples, mismatch only, seed {seed}")
+    vectors = mismatch_vectors(setup, samples, seed)
+    per_shard = max(1, math.ceil(samples / max(1, workers)))
+    ugra_records = run_job(setup, job_dir / "ugra", vectors, [point_index], workers, per_shard,
+                           nominal=nominal, derived=True, corner="tt")
+
+    comparisons, failures = compare_records(
+        kit_records, ugra_records, [bench.index for bench in setup.benches], point_index, list(range(samples))
+    )
+    return ExposureResult(cell_name, point, samples, seed, comparisons, failures)

@@ -1,0 +1,232 @@
+"""Characterisation, Monte Carlo and fit jobs over the results store"""
+
+import json
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from ugra import designs
+from ugra.kit import Kit, resolve_cell, short_name
+from ugra.runs import CellSetup, arc_values, run_job, setup_cell, with_grid
+from ugra.session import SessionError
+from ugra.surfaces import Surface, fit_surface
+
+STORE = Path("build/ugra")
+
+# Refinement rounds of the index grids, and the share of the between-point bound that triggers one
+REFINE_ROUNDS = 2
+REFINE_SHARE = 0.8
+BETWEEN_PERCENT = 5.0
+BETWEEN_PS = 2.0
+
+# Samples per shard, so that a stopped job loses at most one shard a worker
+SHARD_SAMPLES = {"char": 1, "mc": 25, "sobol": 4, "heldout": 10}
+
+
+class FlowError(Exception):
+    """A job that cannot start with what the store holds."""
+
+
+def cell_dir(setup: CellSetup, store: Path = STORE) -> Path:
+    return store / short_name(setup.cell.name)
+
+
+def check_point_indices(setup: CellSetup) -> list[int]:
+    shapes = {(len(arc.index_1), len(arc.index_2)) for arc in setup.arcs}
+    if len(shapes) != 1:
+        raise FlowError(f"{setup.cell.name}: arcs have different grid shapes {sorted(shapes)}")
+    columns = len(setup.arcs[0].index_2)
+    return [row * columns + column for row, column in setup.arcs[0].check_points]
+
+
+def all_point_indices(setup: CellSetup) -> list[int]:
+    return list(range(len(setup.arcs[0].points)))
+
+
+def cell_grid(setup: CellSetup) -> tuple[tuple[float, ...], tuple[float, ...]]:
+    grids = {(arc.index_1, arc.index_2) for arc in setup.arcs}
+    if len(grids) != 1:
+        raise FlowError(f"{setup.cell.name}: arcs have different index grids")
+    return grids.pop()
+
+
+def between_misses(grid: pd.DataFrame, centres: pd.DataFrame, columns: int, share: float = REFINE_SHARE) -> list[tuple[int, int, str, float]]:
+    """Grid cells whose centre differs from the mean of the four corners by more than share of the bound.
+
+    grid and centres hold arc values (arc, point, figure, value) on the grid and at the cell centres,
+    which lie at the arithmetic middle of both axes, where bilinear interpolation is the corner mean.
+    """
+    misses = []
+    centre_columns = columns - 1
+    for (arc, point, figure), value in centres.set_index(["arc", "point", "figure"])["value"].items():
+        row, column = divmod(point, centre_columns)
+        corners = []
+        for corner_row, corner_column in ((row, column), (row, column + 1), (row + 1, column), (row + 1, column + 1)):
+            match = grid[(grid["arc"] == arc) & (grid["point"] == corner_row * columns + corner_column) & (grid["figure"] == figure)]
+            if len(match) != 1 or not np.isfinite(match["value"].iloc[0]):
+                raise FlowError(f"arc {arc} {figure}: no nominal value at grid point ({corner_row},{corner_column})")
+            corners.append(float(match["value"].iloc[0]))
+        if not np.isfinite(value):
+            raise FlowError(f"arc {arc} {figure}: no nominal value at centre ({row},{column})")
+        error = abs(float(np.mean(corners)) - value)
+        limit = max(BETWEEN_PERCENT / 100 * abs(value), BETWEEN_PS * 1e-12)
+        if error > share * limit:
+            misses.append((row, column, figure, error / limit))
+    return misses
+
+
+def _nominal(setup: CellSetup, folder: Path, workers: int, charges: bool) -> pd.DataFrame:
+    zero = np.zeros(len(setup.parameters))
+    records = run_job(setup, folder, [(0, zero)], all_point_indices(setup), workers, SHARD_SAMPLES["char"],
+                      charges=charges)
+    failed = records[records["status"] != "ok"]
+    if len(failed):
+        first = failed.iloc[0]
+        raise FlowError(f"{setup.cell.name}: {len(failed)} nominal measures failed, first {first.figure} "
+                        f"at point {first.point}: {first.reason}")
+    return records
+
+
+def char(kit: Kit, cell: str, workers: int, store: Path = STORE) -> pd.DataFrame:
+    """Nominal tables on the kit's grid, refined where the between-point bound needs more points."""
+    setup = setup_cell(kit, resolve_cell(cell))
+    folder = cell_dir(setup, store)
+    index_1, index_2 = cell_grid(setup)
+
+    for round_index in range(REFINE_ROUNDS + 1):
+        grid_setup = with_grid(setup, index_1, index_2)
+        records = _nominal(grid_setup, folder / f"grid{round_index}", workers, charges=True)
+        if round_index == REFINE_ROUNDS:
+            break
+
+        # Simulate the centre of every grid cell
+        centres_1 = tuple((a + b) / 2 for a, b in zip(index_1, index_1[1:]))
+        centres_2 = tuple((a + b) / 2 for a, b in zip(index_2, index_2[1:]))
+        centre_setup = with_grid(setup, centres_1, centres_2)
+        centres = _nominal(centre_setup, folder / f"centres{round_index}", workers, charges=False)
+        misses = between_misses(arc_values(grid_setup, records), arc_values(centre_setup, centres), len(index_2))
+        if not misses:
+            break
+
+        # Split each axis interval that holds a miss
+        rows = sorted({row for row, _, _, _ in misses})
+        columns = sorted({column for _, column, _, _ in misses})
+        print(f"{setup.cell.name}: {len(misses)} centres off by more than half the between-point bound, "
+              f"worst {max(ratio for *_, ratio in misses):.2f} of it; splitting {len(rows)} slew and "
+              f"{len(columns)} load intervals")
+        index_1 = tuple(sorted(set(index_1) | {centres_1[row] for row in rows}))
+        index_2 = tuple(sorted(set(index_2) | {centres_2[column] for column in columns}))
+
+    (folder / "grid.json").write_text(json.dumps({"index_1": index_1, "index_2": index_2}))
+    (folder / "char").mkdir(parents=True, exist_ok=True)
+    records.to_csv(folder / "char" / "records.csv", index=False)
+    return records
+
+
+def load_setup(kit: Kit, cell: str, store: Path = STORE) -> CellSetup:
+    """The cell on the grid that its nominal run settled."""
+    setup = setup_cell(kit, resolve_cell(cell))
+    path = cell_dir(setup, store) / "grid.json"
+    if not path.is_file():
+        raise FlowError(f"no grid for {short_name(setup.cell.name)}: run `ugra char {short_name(setup.cell.name)}` first")
+    grid = json.loads(path.read_text())
+    return with_grid(setup, tuple(grid["index_1"]), tuple(grid["index_2"]))
+
+
+def load_nominal(setup: CellSetup, store: Path = STORE) -> pd.DataFrame:
+    path = cell_dir(setup, store) / "char" / "records.csv"
+    if not path.is_file():
+        raise FlowError(f"no nominal tables for {short_name(setup.cell.name)}: run `ugra char {short_name(setup.cell.name)}` first")
+    return pd.read_csv(path, keep_default_na=False, na_values=[""])
+
+
+def mc(kit: Kit, cell: str, samples: int, seed: int, workers: int, store: Path = STORE) -> pd.DataFrame:
+    setup = load_setup(kit, cell, store)
+    nominal = load_nominal(setup, store)
+    design = designs.monte_carlo(len(setup.parameters), samples, seed)
+    rows = list(enumerate(design))
+    return run_job(setup, cell_dir(setup, store) / f"mc_s{seed}", rows, check_point_indices(setup),
+                   workers, SHARD_SAMPLES["mc"], nominal=nominal)
+
+
+def load_mc(setup: CellSetup, seed: int, store: Path = STORE) -> pd.DataFrame:
+    path = cell_dir(setup, store) / f"mc_s{seed}" / "records.csv"
+    if not path.is_file():
+        raise FlowError(f"no Monte Carlo with seed {seed} for {short_name(setup.cell.name)}: run `ugra mc` first")
+    return pd.read_csv(path, keep_default_na=False, na_values=[""])
+
+
+def fit(kit: Kit, cell: str, method: str, rank: int | None, samples: int, workers: int,
+        store: Path = STORE) -> dict:
+    setup = load_setup(kit, cell, store)
+    design = designs.fit_design(method, len(setup.parameters), samples, rank)
+    nominal = load_nominal(setup, store)
+    records = run_job(setup, cell_dir(setup, store) / "sobol", list(enumerate(design)),
+                      all_point_indices(setup), workers, SHARD_SAMPLES["sobol"], nominal=nominal)
+    values = arc_values(setup, records)
+
+    surfaces = {}
+    failed_samples = sorted(set(values.loc[values["failed"] > 0, "sample"]))
+    for (arc, point, figure), group in values.groupby(["arc", "point", "figure"]):
+        group = group[group["failed"] == 0].sort_values("sample")
+        X = design[group["sample"].to_numpy()]
+        surface = fit_surface(method, X, group["value"].to_numpy(), rank)
+        surfaces.setdefault(str(arc), {}).setdefault(str(point), {})[figure] = surface.to_dict()
+
+    result = {
+        "cell": setup.cell.name,
+        "method": method,
+        "rank": rank,
+        "samples": samples,
+        "failed_samples": failed_samples,
+        "parameters": setup.parameters,
+        "surfaces": surfaces,
+    }
+    path = cell_dir(setup, store) / f"fit_{method}.json"
+    path.write_text(json.dumps(result))
+    return result
+
+
+def load_fit(setup: CellSetup, method: str, store: Path = STORE) -> dict:
+    path = cell_dir(setup, store) / f"fit_{method}.json"
+    if not path.is_file():
+        raise FlowError(f"no {method} fit for {short_name(setup.cell.name)}: run `ugra fit` first")
+    data = json.loads(path.read_text())
+    if data.get("parameters") != setup.parameters:
+        raise FlowError(f"{path} was fitted over other parameters")
+    return data
+
+
+def surface_of(fit_data: dict, arc: int, point: int, figure: str) -> Surface:
+    try:
+        return Surface.from_dict(fit_data["surfaces"][str(arc)][str(point)][figure])
+    except KeyError as error:
+        raise FlowError(f"{fit_data['cell']} {fit_data['method']} fit has no surface for arc {arc} "
+                        f"point {point} {figure}") from error
+
+
+def nominal_tables(setup: CellSetup, nominal: pd.DataFrame) -> dict[int, dict[str, np.ndarray]]:
+    values = arc_values(setup, nominal)
+    tables = {}
+    for arc_index, arc in enumerate(setup.arcs):
+        shape = (len(arc.index_1), len(arc.index_2))
+        tables[arc_index] = {}
+        for figure, group in values[values["arc"] == arc_index].groupby("figure"):
+            group = group.sort_values("point")
+            if len(group) != shape[0] * shape[1] or group["value"].isna().any():
+                raise FlowError(f"{setup.cell.name} arc {arc_index} {figure}: nominal table incomplete")
+            tables[arc_index][figure] = group["value"].to_numpy().reshape(shape)
+    return tables
+
+
+def heldout_runs(kit: Kit, cell: str, count: int, workers: int, store: Path = STORE) -> tuple[np.ndarray, pd.DataFrame]:
+    setup = load_setup(kit, cell, store)
+    nominal = load_nominal(setup, store)
+    points = designs.heldout_points(len(setup.parameters), count)
+    records = run_job(setup, cell_dir(setup, store) / "heldout", list(enumerate(points)),
+                      check_point_indices(setup), workers, SHARD_SAMPLES["heldout"], nominal=nominal)
+    return points, arc_values(setup, records)
+
+
+__all__ = ["FlowError", "SessionError", "char", "mc", "fit", "heldout_runs"]

@@ -1,0 +1,211 @@
+"""Characterisation jobs: decks, shards and records"""
+
+import math
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from ugra import libheader
+from ugra.cells import Cell, load_cell
+from ugra.kit import Kit
+from ugra.measure import (
+    EXTENSIONS,
+    TIMING_FIGURES,
+    Arc,
+    Bench,
+    Thresholds,
+    Window,
+    first_window,
+    make_benches,
+    nominal_window,
+    plan_point,
+    side_states,
+    split_name,
+)
+from ugra.session import SessionError, render, run_shards
+from ugra.variation import cell_parameters, derived_cell_text, derived_models_text
+
+TEMPERATURE = 25.0
+
+
+@dataclass
+class CellSetup:
+    kit: Kit
+    cell: Cell
+    info: libheader.CellInfo
+    header: libheader.Header
+    thresholds: Thresholds
+    arcs: list[Arc]
+    benches: list[Bench]
+    parameters: list[str]
+
+
+def thresholds_from_header(header: libheader.Header) -> Thresholds:
+    return Thresholds(
+        vdd=header.nom_voltage,
+        input_rise=header.input_threshold_pct_rise / 100,
+        input_fall=header.input_threshold_pct_fall / 100,
+        output_rise=header.output_threshold_pct_rise / 100,
+        output_fall=header.output_threshold_pct_fall / 100,
+        slew_lower_rise=header.slew_lower_threshold_pct_rise / 100,
+        slew_upper_rise=header.slew_upper_threshold_pct_rise / 100,
+        slew_lower_fall=header.slew_lower_threshold_pct_fall / 100,
+        slew_upper_fall=header.slew_upper_threshold_pct_fall / 100,
+        derate=header.slew_derate_from_library,
+    )
+
+
+def setup_cell(kit: Kit, cell_name: str) -> CellSetup:
+    header = libheader.read_header(kit.tt_liberty)
+    info = libheader.read_cell(kit.tt_liberty, cell_name)
+    cell = load_cell(kit, cell_name)
+    inputs = [pin.name for pin in info.pins if pin.direction == "input"]
+    arcs = []
+    for arc in info.arcs:
+        if arc.timing_type != "combinational":
+            raise SessionError(f"{cell_name}: {arc.timing_type} arcs are not built yet")
+        function = info.pin(arc.pin).function
+        if function is None:
+            raise SessionError(f"{cell_name}: pin {arc.pin} has no function")
+        states = side_states(function, inputs, arc.related_pin, arc.timing_sense)
+        arcs.append(
+            Arc(arc.related_pin, arc.pin, arc.timing_sense, arc.timing_type, arc.when,
+                tuple(arc.index_1), tuple(arc.index_2), tuple(states))
+        )
+    benches = make_benches(cell, arcs)
+    parameters = [parameter.name for parameter in cell_parameters(cell)]
+    return CellSetup(kit, cell, info, header, thresholds_from_header(header), arcs, benches, parameters)
+
+
+def with_grid(setup: CellSetup, index_1: tuple[float, ...], index_2: tuple[float, ...]) -> CellSetup:
+    """The same cell with every arc on another grid."""
+    arcs = [replace(arc, index_1=tuple(index_1), index_2=tuple(index_2)) for arc in setup.arcs]
+    return replace(setup, arcs=arcs, benches=make_benches(setup.cell, arcs))
+
+
+def _prepare_folder(setup: CellSetup, folder: Path, derived: bool) -> None:
+    folder.mkdir(parents=True, exist_ok=True)
+    if derived:
+        (folder / "derived_models.spice").write_text(derived_models_text(setup.kit, setup.cell))
+        (folder / "derived_cell.spice").write_text(derived_cell_text(setup.cell))
+
+
+def _windows(setup: CellSetup, point_index: int, nominal: pd.DataFrame | None) -> dict[int, Window]:
+    windows = {}
+    for bench in setup.benches:
+        point = bench.arc.points[point_index]
+        if nominal is None:
+            windows[bench.index] = first_window(setup.thresholds, bench.arc, point)
+            continue
+        rows = nominal[(nominal["bench"] == bench.index) & (nominal["point"] == point_index)]
+        values = {row.figure: row.value for row in rows.itertuples() if row.status == "ok"}
+        missing = [figure for figure in TIMING_FIGURES if figure not in values]
+        if missing:
+            raise SessionError(f"{setup.cell.name} bench {bench.index} point {point_index}: no nominal {missing[0]}")
+        windows[bench.index] = nominal_window(setup.thresholds, bench.arc, point, values)
+    return windows
+
+
+def run_job(
+    setup: CellSetup,
+    job_dir: Path,
+    samples: list[tuple[int, np.ndarray]],
+    point_indices: list[int],
+    workers: int,
+    samples_per_shard: int,
+    nominal: pd.DataFrame | None = None,
+    charges: bool = False,
+    derived: bool = True,
+    corner: str = "tt",
+    parameter_names: list[str] | None = None,
+) -> pd.DataFrame:
+    """Run samples over grid points; a sample that fails to cross is rerun with longer windows."""
+    names = parameter_names or setup.parameters
+    windows = {point: _windows(setup, point, nominal) for point in point_indices}
+    records = _run_pass(setup, job_dir / "pass0", samples, point_indices, windows, workers,
+                        samples_per_shard, charges, derived, corner, names, 1.0)
+
+    # Extend the windows of samples whose outputs did not cross
+    for extension in range(1, EXTENSIONS + 1):
+        failed = sorted(set(records.loc[records["status"] != "ok", "sample"]))
+        if not failed:
+            break
+        retry = [(index, vector) for index, vector in samples if index in failed]
+        again = _run_pass(setup, job_dir / f"pass{extension}", retry, point_indices, windows, workers,
+                          samples_per_shard, charges, derived, corner, names, 2.0 ** extension)
+        records = pd.concat([records[~records["sample"].isin(failed)], again], ignore_index=True)
+
+    records = records.sort_values(["sample", "bench", "point", "figure"]).reset_index(drop=True)
+    records.to_csv(job_dir / "records.csv", index=False)
+    return records
+
+
+def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples_per_shard,
+              charges, derived, corner, names, scale) -> pd.DataFrame:
+    shards = []
+    shard_count = max(1, math.ceil(len(samples) / samples_per_shard))
+    for shard in range(shard_count):
+        chunk = samples[shard * samples_per_shard:(shard + 1) * samples_per_shard]
+        folder = pass_dir / f"shard{shard:04d}"
+        _prepare_folder(setup, folder, derived)
+        rendered_samples = []
+        expected = []
+        for index, vector in chunk:
+            points = []
+            for point in point_indices:
+                plan = plan_point(setup.thresholds, setup.benches, point, windows[point], index, scale, charges)
+                points.append(plan)
+                expected += plan.names
+            rendered_samples.append(
+                {"index": index, "parameters": list(zip(names, vector)), "points": points}
+            )
+        deck = folder / "deck.sp"
+        text = render(
+            "combinational.sp",
+            cell=setup.cell,
+            job=pass_dir.parent.name,
+            shard=shard,
+            model_library=setup.kit.model_library,
+            corner=corner,
+            derived=derived,
+            kit_cell=Path("tests/cases").resolve() / f"{setup.cell.name}.sp",
+            temperature=TEMPERATURE,
+            vdd=setup.thresholds.vdd,
+            parameters=setup.parameters,
+            benches=[{"index": b.index, "side": b.side, "nets": b.nets} for b in setup.benches],
+            samples=rendered_samples,
+        )
+        if not deck.exists() or deck.read_text() != text:
+            deck.write_text(text)
+            deck.with_suffix(".done").unlink(missing_ok=True)
+        shards.append((deck, expected))
+
+    results = run_shards(shards, workers, f"{setup.cell.name} {pass_dir.parent.name}")
+    rows = []
+    for result in results:
+        for name, value in result.values.items():
+            sample, bench, point, figure = split_name(name)
+            rows.append((sample, bench, point, figure, value, "ok", ""))
+        for name, reason in result.failures.items():
+            sample, bench, point, figure = split_name(name)
+            rows.append((sample, bench, point, figure, float("nan"), "failed", reason))
+    records = pd.DataFrame(rows, columns=["sample", "bench", "point", "figure", "value", "status", "reason"])
+
+    # Slews must be positive; a delay may be negative for a slow input into a light load
+    slews = records["figure"].isin(("rise_transition", "fall_transition"))
+    bad = slews & (records["status"] == "ok") & ~(records["value"] > 0)
+    records.loc[bad, "status"] = "failed"
+    records.loc[bad, "reason"] = "non-positive slew"
+    return records
+
+
+def arc_values(setup: CellSetup, records: pd.DataFrame) -> pd.DataFrame:
+    """Slowest side state of each arc, per sample, point and timing figure."""
+    timing = records[records["figure"].isin(TIMING_FIGURES)].copy()
+    timing["arc"] = timing["bench"].map({bench.index: bench.arc_index for bench in setup.benches})
+    grouped = timing.groupby(["sample", "arc", "point", "figure"])
+    out = grouped.agg(value=("value", "max"), failed=("status", lambda s: int((s != "ok").sum())))
+    out.loc[out["failed"] > 0, "value"] = np.nan
+    return out.reset_index()

@@ -1,0 +1,299 @@
+"""Response surfaces"""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from ugra import designs
+
+# Bound the Levenberg-Marquardt damping, relative to each column's scale
+DAMPING_START = 1e-9
+DAMPING_LIMIT = 1e9
+
+
+@dataclass(eq=False)
+class Surface:
+    """f(x) = c + b.x + x.A.x over standard normal x."""
+
+    method: str
+    c: float
+    b: np.ndarray
+    A: np.ndarray
+    rank: int | None = None
+    eigenvalues: np.ndarray | None = None
+    eigenvectors: np.ndarray | None = None
+
+    def __post_init__(self) -> None:
+        if self.method not in designs.METHODS:
+            raise ValueError(f"unknown method {self.method!r}")
+        self.c = float(self.c)
+        self.b = np.asarray(self.b, dtype=float)
+        self.A = np.asarray(self.A, dtype=float)
+        n = self.b.size
+
+        # Check shapes and values
+        if self.b.ndim != 1 or n < 1 or self.A.shape != (n, n):
+            raise ValueError(
+                f"surface needs b of shape (n,) and A of shape (n, n), "
+                f"got {self.b.shape} and {self.A.shape}"
+            )
+        if not (np.isfinite(self.c) and np.isfinite(self.b).all() and np.isfinite(self.A).all()):
+            raise ValueError("surface coefficients must be finite")
+        if not np.allclose(self.A, self.A.T, rtol=1e-12, atol=0.0):
+            raise ValueError("surface matrix A must be symmetric")
+
+        # Check the eigenpairs of a low-rank surface
+        if self.method == "lowrank":
+            self.eigenvalues = np.asarray(self.eigenvalues, dtype=float)
+            self.eigenvectors = np.asarray(self.eigenvectors, dtype=float)
+            shapes = (self.eigenvalues.shape, self.eigenvectors.shape)
+            if shapes != ((self.rank,), (n, self.rank)):
+                raise ValueError(
+                    f"lowrank surface of rank {self.rank} has eigenpairs of shapes {shapes}"
+                )
+
+    @property
+    def parameter_count(self) -> int:
+        return self.b.size
+
+    def predict(self, X: np.ndarray) -> np.ndarray:
+        X = np.atleast_2d(np.asarray(X, dtype=float))
+        if X.ndim != 2 or X.shape[1] != self.parameter_count:
+            raise ValueError(
+                f"points must have {self.parameter_count} columns, got shape {X.shape}"
+            )
+        return self.c + X @ self.b + np.einsum("ij,jk,ik->i", X, self.A, X)
+
+    def mean(self) -> float:
+        return self.c + float(np.trace(self.A))
+
+    def variance(self) -> float:
+        return float(self.b @ self.b + 2.0 * np.trace(self.A @ self.A))
+
+    def sigma(self) -> float:
+        return float(np.sqrt(self.variance()))
+
+    def to_dict(self) -> dict:
+        lowrank = self.method == "lowrank"
+        return {
+            "method": self.method,
+            "c": self.c,
+            "b": self.b.tolist(),
+            "A": self.A.tolist(),
+            "rank": self.rank,
+            "eigenvalues": self.eigenvalues.tolist() if lowrank else None,
+            "eigenvectors": self.eigenvectors.tolist() if lowrank else None,
+        }
+
+    @classmethod
+    def from_dict(cls, data: dict) -> "Surface":
+        keys = ("method", "c", "b", "A", "rank", "eigenvalues", "eigenvectors")
+        missing = [key for key in keys if key not in data]
+        if missing:
+            raise ValueError(f"surface record lacks {', '.join(missing)}")
+        return cls(**{key: data[key] for key in keys})
+
+
+def dominant_eigenpairs(A: np.ndarray, rank: int) -> tuple[np.ndarray, np.ndarray]:
+    """Eigenpairs of largest |lambda|, the rank-p approximation of least Frobenius norm."""
+    values, vectors = np.linalg.eigh(A)
+
+    # Keep the largest magnitudes
+    order = np.argsort(-np.abs(values), kind="stable")[:rank]
+    return values[order], vectors[:, order]
+
+
+def _training_data(X: np.ndarray, y: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    X = np.asarray(X, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if X.ndim != 2 or y.ndim != 1 or X.shape[0] != y.size:
+        raise ValueError(
+            f"X must be (samples, parameters) and y (samples,), got {X.shape} and {y.shape}"
+        )
+
+    # Refuse non-finite samples
+    bad = ~(np.isfinite(X).all(axis=1) & np.isfinite(y))
+    if bad.any():
+        raise ValueError(f"{int(bad.sum())} of {y.size} samples are not finite")
+    return X, y
+
+
+def _quadratic_features(X: np.ndarray) -> np.ndarray:
+    # Scale cross terms by sqrt(2) so that the coefficient norm is the Frobenius norm of A
+    rows, columns = np.triu_indices(X.shape[1])
+    weights = np.where(rows == columns, 1.0, np.sqrt(2.0))
+    return X[:, rows] * X[:, columns] * weights
+
+
+def _symmetric_matrix(coefficients: np.ndarray, n: int) -> np.ndarray:
+    rows, columns = np.triu_indices(n)
+    weights = np.where(rows == columns, 1.0, 1.0 / np.sqrt(2.0))
+    A = np.zeros((n, n))
+    A[rows, columns] = coefficients * weights
+    A[columns, rows] = coefficients * weights
+    return A
+
+
+def _least_squares(design: np.ndarray, y: np.ndarray) -> np.ndarray:
+    return np.linalg.lstsq(design, y, rcond=None)[0]
+
+
+def _fit_linear(X: np.ndarray, y: np.ndarray) -> tuple[float, np.ndarray]:
+    coefficients = _least_squares(np.column_stack([np.ones(len(y)), X]), y)
+    return coefficients[0], coefficients[1:]
+
+
+def _fit_quad(X: np.ndarray, y: np.ndarray) -> tuple[float, np.ndarray, np.ndarray]:
+    n = X.shape[1]
+    design = np.column_stack([np.ones(len(y)), X, _quadratic_features(X)])
+    coefficients = _least_squares(design, y)
+    return coefficients[0], coefficients[1 : n + 1], _symmetric_matrix(coefficients[n + 1 :], n)
+
+
+def _fit_with_directions(
+    X: np.ndarray, y: np.ndarray, directions: np.ndarray
+) -> tuple[float, np.ndarray, np.ndarray]:
+    n = X.shape[1]
+    design = np.column_stack([np.ones(len(y)), X, (X @ directions) ** 2])
+    coefficients = _least_squares(design, y)
+    return coefficients[0], coefficients[1 : n + 1], coefficients[n + 1 :]
+
+
+def _lowrank_values(
+    X: np.ndarray, c: float, b: np.ndarray, values: np.ndarray, directions: np.ndarray
+) -> np.ndarray:
+    return c + X @ b + ((X @ directions) ** 2) @ values
+
+
+def _lowrank_step(
+    X: np.ndarray, residual: np.ndarray, values: np.ndarray, directions: np.ndarray, damping: float
+) -> np.ndarray:
+    # Build the Jacobian in c, b, lambda and P
+    projections = X @ directions
+    jacobian = np.column_stack(
+        [np.ones(len(residual)), X, projections**2]
+        + [2.0 * values[i] * projections[:, [i]] * X for i in range(len(values))]
+    )
+
+    # Damp each unknown by its own column scale (Levenberg-Marquardt)
+    scales = np.linalg.norm(jacobian, axis=0)
+    augmented = np.vstack([jacobian, np.sqrt(damping) * np.diag(scales)])
+    target = np.concatenate([residual, np.zeros(jacobian.shape[1])])
+    return _least_squares(augmented, target)
+
+
+def _trial_fit(
+    X: np.ndarray, y: np.ndarray, directions: np.ndarray, step: np.ndarray
+) -> tuple[float, np.ndarray, np.ndarray, np.ndarray, np.ndarray] | None:
+    n, rank = directions.shape
+
+    # Move the directions and keep each one unit length
+    trial = directions + step[n + 1 + rank :].reshape(rank, n).T
+    lengths = np.linalg.norm(trial, axis=0)
+    if not (np.isfinite(trial).all() and (lengths > 0).all()):
+        return None
+    trial = trial / lengths
+
+    # Refit c, b and lambda exactly, because they enter linearly
+    c, b, values = _fit_with_directions(X, y, trial)
+    return c, b, values, trial, y - _lowrank_values(X, c, b, values, trial)
+
+
+def _refine_lowrank(
+    X: np.ndarray, y: np.ndarray, directions: np.ndarray, iterations: int
+) -> tuple[float, np.ndarray, np.ndarray, np.ndarray]:
+    c, b, values = _fit_with_directions(X, y, directions)
+    residual = y - _lowrank_values(X, c, b, values, directions)
+    damping = DAMPING_START
+    for _ in range(iterations):
+
+        # Raise the damping until a step does not grow the residual
+        trial = None
+        while trial is None and damping <= DAMPING_LIMIT:
+            step = _lowrank_step(X, residual, values, directions, damping)
+            trial = _trial_fit(X, y, directions, step)
+            if trial is None or trial[4] @ trial[4] > residual @ residual:
+                trial = None
+                damping *= 10.0
+        if trial is None:
+            break
+        c, b, values, directions, residual = trial
+        damping = max(damping / 10.0, DAMPING_START)
+    return c, b, values, directions
+
+
+def _orthonormal_eigenpairs(
+    values: np.ndarray, directions: np.ndarray
+) -> tuple[np.ndarray, np.ndarray]:
+    # Rotate sum lambda_i P_i P_i^T onto orthonormal eigenvectors through a p by p problem
+    basis, triangle = np.linalg.qr(directions)
+    small_values, small_vectors = np.linalg.eigh(triangle @ np.diag(values) @ triangle.T)
+    order = np.argsort(-np.abs(small_values), kind="stable")
+    return small_values[order], basis @ small_vectors[:, order]
+
+
+def _fit_lowrank(
+    X: np.ndarray, y: np.ndarray, rank: int, iterations: int
+) -> tuple[float, np.ndarray, np.ndarray, np.ndarray]:
+    n = X.shape[1]
+
+    # Estimate A from the linear fit's residual by minimum-norm least squares
+    c, b = _fit_linear(X, y)
+    residual = y - c - X @ b
+    design = np.column_stack([np.ones(len(y)), X, _quadratic_features(X)])
+    estimate = _symmetric_matrix(_least_squares(design, residual)[n + 1 :], n)
+
+    # Start from the dominant directions and refine them
+    _, directions = dominant_eigenpairs(estimate, rank)
+    return _refine_lowrank(X, y, directions, iterations)
+
+
+def fit_surface(
+    method: str,
+    X: np.ndarray,
+    y: np.ndarray,
+    rank: int | None = None,
+    gauss_newton_iterations: int = 10,
+) -> Surface:
+    """Least-squares surface of one figure at one grid point."""
+    X, y = _training_data(X, y)
+    n = X.shape[1]
+    designs.check_sample_count(method, n, len(y), rank)
+    if int(gauss_newton_iterations) != gauss_newton_iterations or gauss_newton_iterations < 0:
+        raise ValueError(
+            f"Gauss-Newton iteration count must be 0 or more, got {gauss_newton_iterations}"
+        )
+
+    # Fit in units of the response's own spread to keep the Jacobian well scaled
+    offset = float(y.mean())
+    scale = float(y.std()) or 1.0
+    scaled = (y - offset) / scale
+
+    if method == "linear":
+        c, b = _fit_linear(X, scaled)
+        return Surface("linear", offset + scale * c, scale * b, np.zeros((n, n)))
+    if method == "quad":
+        c, b, A = _fit_quad(X, scaled)
+        return Surface("quad", offset + scale * c, scale * b, scale * A)
+
+    c, b, values, directions = _fit_lowrank(X, scaled, rank, gauss_newton_iterations)
+    values, vectors = _orthonormal_eigenpairs(scale * values, directions)
+    A = (vectors * values) @ vectors.T
+    A = (A + A.T) / 2.0
+    return Surface("lowrank", offset + scale * c, scale * b, A, rank, values, vectors)
+
+
+def known_quadratic_surface() -> Surface:
+    """Rank-2 surface over six parameters with mean 50 ps and sigma exactly 3 ps."""
+    b = np.array([0.8, -0.5, 0.3, 0.2, -0.1, 0.4])
+    values = np.array([1.0, -0.6])
+    raw = np.array([[1.0, 2.0, 0.0, -1.0, 0.5, 0.0], [0.0, 1.0, -1.0, 0.0, 2.0, 1.0]]).T
+    vectors, _ = np.linalg.qr(raw)
+
+    # Scale to a sigma of 3 ps and shift to a mean of 50 ps
+    scale = 3e-12 / np.sqrt(b @ b + 2.0 * values @ values)
+    values = scale * values
+    A = (vectors * values) @ vectors.T
+    A = (A + A.T) / 2.0
+    c = 50e-12 - np.trace(A)
+    return Surface("lowrank", c, scale * b, A, 2, values, vectors)
