@@ -35,6 +35,11 @@ class Item:
     limit: float
     passed: bool
 
+    def __post_init__(self) -> None:
+        for name in ("measured", "reference", "error", "limit"):
+            setattr(self, name, float(getattr(self, name)))
+        self.passed = bool(self.passed)
+
     def line(self) -> str:
         verdict = "pass" if self.passed else "MISS"
         return (f"{verdict} {self.cell} {self.arc} {self.point} {self.figure}: "

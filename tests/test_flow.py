@@ -1,0 +1,291 @@
+"""Job, arc value and grid refinement tests"""
+
+import os
+import time
+from types import SimpleNamespace
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from ugra import designs, flow, runs
+from ugra.flow import BETWEEN_PS, REFINE_SHARE, FlowError, between_misses
+from ugra.kit import open_kit
+from ugra.measure import TIMING_FIGURES, Window
+from ugra.runs import arc_values, run_job, setup_cell
+
+PS = 1e-12
+INV = "sky130_fd_sc_hd__inv_1"
+NAND = "sky130_fd_sc_hd__nand2_1"
+
+
+# Slowest side state
+
+def two_state_setup():
+    benches = [SimpleNamespace(index=0, arc_index=0), SimpleNamespace(index=1, arc_index=0),
+               SimpleNamespace(index=2, arc_index=1)]
+    return SimpleNamespace(benches=benches)
+
+
+def records(rows):
+    return pd.DataFrame(
+        [(sample, bench, point, figure, value, status, "" if status == "ok" else "trig(TRIG) : out of interval")
+         for sample, bench, point, figure, value, status in rows],
+        columns=["sample", "bench", "point", "figure", "value", "status", "reason"],
+    )
+
+
+@pytest.mark.parametrize("first, second", [(10 * PS, 12 * PS), (12 * PS, 10 * PS)])
+def test_slowest_side_state_is_taken(first, second):
+    values = arc_values(two_state_setup(), records([
+        (0, 0, 5, "cell_rise", first, "ok"),
+        (0, 1, 5, "cell_rise", second, "ok"),
+        (0, 2, 5, "cell_rise", 3 * PS, "ok"),
+    ]))
+    print(values)
+    arc0 = values[values["arc"] == 0].iloc[0]
+    assert arc0["value"] == 12 * PS
+    assert arc0["failed"] == 0
+    assert values[values["arc"] == 1].iloc[0]["value"] == 3 * PS
+
+
+@pytest.mark.parametrize("failed_bench", [0, 1])
+def test_failed_side_state_makes_no_value(failed_bench):
+    rows = [(0, bench, 5, "cell_fall", (10 + bench) * PS, "ok") for bench in (0, 1)]
+    rows[failed_bench] = (0, failed_bench, 5, "cell_fall", float("nan"), "failed")
+    values = arc_values(two_state_setup(), records(rows))
+    print(values)
+    arc0 = values[values["arc"] == 0].iloc[0]
+    assert np.isnan(arc0["value"])
+    assert arc0["failed"] == 1
+
+
+def test_failed_state_with_a_stale_value_makes_no_value():
+    values = arc_values(two_state_setup(), records([
+        (0, 0, 5, "rise_transition", 10 * PS, "ok"),
+        (0, 1, 5, "rise_transition", -1 * PS, "failed"),
+    ]))
+    arc0 = values[values["arc"] == 0].iloc[0]
+    assert np.isnan(arc0["value"]) and arc0["failed"] == 1
+
+
+def test_charges_are_not_arc_values():
+    values = arc_values(two_state_setup(), records([
+        (0, 0, 5, "cell_rise", 10 * PS, "ok"),
+        (0, 0, 5, "charge_rise", -3e-15, "ok"),
+    ]))
+    assert set(values["figure"]) == {"cell_rise"}
+
+
+@pytest.mark.xfail(strict=True, reason="runs.arc_values takes the max over the side states that are present; "
+                   "a state missing from the records gives the other state's value with failed=0")
+def test_missing_side_state_raises():
+    with pytest.raises(Exception):
+        arc_values(two_state_setup(), records([(0, 0, 5, "cell_rise", 10 * PS, "ok")]))
+
+
+# Between-point bound
+
+def grid_frame(values, arc=0, figure="cell_rise"):
+    return pd.DataFrame([(arc, point, figure, value) for point, value in enumerate(values)],
+                        columns=["arc", "point", "figure", "value"])
+
+
+def bilinear_case():
+    """A 3x3 grid and its 2x2 centres, where each centre is the mean of its corners."""
+    grid = np.array([[10.0, 14.0, 30.0], [12.0, 17.0, 35.0], [20.0, 26.0, 50.0]]) * PS
+    centres = [(grid[row, column] + grid[row, column + 1] + grid[row + 1, column] + grid[row + 1, column + 1]) / 4
+               for row in range(2) for column in range(2)]
+    return grid, centres
+
+
+def test_centres_at_corner_mean_miss_nothing():
+    grid, centres = bilinear_case()
+    assert between_misses(grid_frame(grid.ravel()), grid_frame(centres), 3) == []
+
+
+def offset_case(centre_value, error):
+    """Centre (1,0) off its corner mean by error, every corner equal."""
+    corners = centre_value - error
+    grid = np.full(9, corners)
+    centres = np.full(4, corners)
+    centres[2] = centre_value
+    return grid_frame(grid), grid_frame(centres)
+
+
+@pytest.mark.parametrize("centre, error, missed", [
+    (100 * PS, 4.01 * PS, True),    # 5% bound of 5 ps, refined past 4 ps
+    (100 * PS, 3.99 * PS, False),
+    (10 * PS, 1.61 * PS, True),     # 2 ps floor, refined past 1.6 ps
+    (10 * PS, 1.59 * PS, False),
+    (-100 * PS, 4.01 * PS, True),   # a negative delay uses its magnitude
+])
+def test_between_bound_edges(centre, error, missed):
+    grid, centres = offset_case(centre, error)
+    misses = between_misses(grid, centres, 3)
+    print(f"centre {centre / PS} ps, error {error / PS} ps: {misses}")
+    assert REFINE_SHARE == 0.8 and BETWEEN_PS == 2.0
+    if missed:
+        ((row, column, figure, ratio),) = misses
+        assert (row, column, figure) == (1, 0, "cell_rise")
+        limit = max(0.05 * abs(centre), 2 * PS)
+        assert ratio == pytest.approx(error / limit, rel=1e-9)
+    else:
+        assert misses == []
+
+
+def test_missing_corner_raises():
+    grid, centres = bilinear_case()
+    frame = grid_frame(grid.ravel())
+    with pytest.raises(FlowError, match=r"grid point \(1,1\)"):
+        between_misses(frame[frame["point"] != 4], grid_frame(centres), 3)
+
+
+def test_failed_corner_raises():
+    grid, centres = bilinear_case()
+    values = grid.ravel().copy()
+    values[8] = np.nan
+    with pytest.raises(FlowError, match=r"grid point \(2,2\)"):
+        between_misses(grid_frame(values), grid_frame(centres), 3)
+
+
+def test_failed_centre_raises():
+    grid, centres = bilinear_case()
+    centres[1] = np.nan
+    with pytest.raises(FlowError, match=r"centre \(0,1\)"):
+        between_misses(grid_frame(grid.ravel()), grid_frame(centres), 3)
+
+
+def test_each_arc_and_figure_is_judged_alone():
+    grid, centres = bilinear_case()
+    other_grid, other_centres = offset_case(100 * PS, 4.01 * PS)
+    other_grid["arc"] = other_centres["arc"] = 1
+    other_grid["figure"] = other_centres["figure"] = "fall_transition"
+    both_grid = pd.concat([grid_frame(grid.ravel()), other_grid], ignore_index=True)
+    both_centres = pd.concat([grid_frame(centres), other_centres], ignore_index=True)
+    misses = between_misses(both_grid, both_centres, 3)
+    assert [(row, column, figure) for row, column, figure, _ in misses] == [(1, 0, "fall_transition")]
+
+
+# Check points
+
+def test_check_points_are_ends_and_middle():
+    setup = setup_cell(open_kit(), INV)
+    indices = flow.check_point_indices(setup)
+    print(f"inv_1 grid {len(setup.arcs[0].index_1)}x{len(setup.arcs[0].index_2)}, check points {indices}")
+    assert indices == [0, 24, 48]
+
+
+# Runs with ngspice
+
+@pytest.fixture(scope="module")
+def kit():
+    return open_kit()
+
+
+def small_grid(setup):
+    """The kit's first, middle and last index values, a 3x3 grid."""
+    arc = setup.arcs[0]
+    pick = lambda axis: (axis[0], axis[len(axis) // 2], axis[-1])
+    return runs.with_grid(setup, pick(arc.index_1), pick(arc.index_2))
+
+
+def timing(frame):
+    frame = frame[frame["figure"].isin(TIMING_FIGURES)]
+    assert (frame["status"] == "ok").all(), frame[frame["status"] != "ok"]
+    return frame.set_index(["sample", "bench", "point", "figure"])["value"].sort_index()
+
+
+@pytest.mark.slow
+def test_results_do_not_depend_on_workers(kit, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    setup = setup_cell(kit, INV)
+    samples = list(enumerate(designs.monte_carlo(len(setup.parameters), 3, seed=11)))
+    points = [0, 24]
+
+    start = time.time()
+    print(f"inv_1: 3 samples at points {points}, one shard on one worker")
+    one = run_job(setup, tmp_path / "store_a" / "job", samples, points, workers=1, samples_per_shard=3)
+    print(f"inv_1: the same in three shards on two workers ({time.time() - start:.1f} s so far)")
+    three = run_job(setup, tmp_path / "store_b" / "job", samples, points, workers=2, samples_per_shard=1)
+    print(f"inv_1: done in {time.time() - start:.1f} s")
+
+    assert len(list((tmp_path / "store_b" / "job" / "pass0").glob("shard*/deck.done"))) == 3
+    left, right = timing(one), timing(three)
+    assert len(left) == 3 * len(points) * 4
+    differences = (left - right).abs()
+    print(f"largest difference {differences.max():.3e} s over {len(left)} values")
+    assert left.index.equals(right.index)
+    assert (left.to_numpy() == right.to_numpy()).all()
+
+
+def halved(window_function):
+    def wrapper(*arguments, **keywords):
+        window = window_function(*arguments, **keywords)
+        return Window(window.settle_rise, window.settle_fall, window.step / 2)
+    return wrapper
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("cell_name", [INV, NAND])
+def test_halved_step_at_grid_ends(kit, tmp_path, monkeypatch, cell_name):
+    monkeypatch.chdir(tmp_path)
+    setup = setup_cell(kit, cell_name)
+    ends = [0, len(setup.arcs[0].points) - 1]
+    zero = [(0, np.zeros(len(setup.parameters)))]
+
+    # Compare both window kinds: the nominal run's first guess and the windows that follow from it
+    start = time.time()
+    print(f"{cell_name}: points {ends}, first windows, full then half step")
+    first = run_job(setup, tmp_path / "first", zero, ends, 1, 1)
+    with monkeypatch.context() as patch:
+        patch.setattr(runs, "first_window", halved(runs.first_window))
+        first_half = run_job(setup, tmp_path / "first_half", zero, ends, 1, 1)
+    print(f"{cell_name}: nominal windows, full then half step ({time.time() - start:.1f} s so far)")
+    nominal = run_job(setup, tmp_path / "nominal", zero, ends, 1, 1, nominal=first)
+    with monkeypatch.context() as patch:
+        patch.setattr(runs, "nominal_window", halved(runs.nominal_window))
+        nominal_half = run_job(setup, tmp_path / "nominal_half", zero, ends, 1, 1, nominal=first)
+    print(f"{cell_name}: done in {time.time() - start:.1f} s")
+
+    worst = []
+    for label, full, half in (("first", first, first_half), ("nominal", nominal, nominal_half)):
+        full, half = timing(full), timing(half)
+        assert full.index.equals(half.index)
+        for key, value in full.items():
+            if key[3] not in ("cell_rise", "cell_fall"):
+                continue
+            moved = abs(half[key] - value)
+            limit = max(0.005 * abs(value), 0.1 * PS)
+            print(f"  {label} bench {key[1]} point {key[2]} {key[3]}: {value / PS:.5f} ps, "
+                  f"half step moves {moved / PS:.5f} ps, limit {limit / PS:.5f} ps")
+            worst.append((moved / limit, label, key))
+    ratio, label, key = max(worst)
+    print(f"{cell_name}: worst move {ratio:.3f} of the limit, {label} windows at {key}")
+    assert ratio < 1.0
+
+
+@pytest.mark.slow
+def test_stopped_job_resumes_with_unfinished_shard(kit, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    setup = small_grid(setup_cell(kit, INV))
+    samples = list(enumerate(designs.monte_carlo(len(setup.parameters), 2, seed=11)))
+    job = tmp_path / "job"
+
+    print("inv_1: two shards of one sample at point 4")
+    first = run_job(setup, job, samples, [4], workers=2, samples_per_shard=1)
+    shards = sorted((job / "pass0").glob("shard*"))
+    assert [shard.name for shard in shards] == ["shard0000", "shard0001"]
+    stamps = {shard.name: (shard / "deck.out").stat().st_mtime_ns for shard in shards}
+
+    # Lose the marker of the second shard, as a stop before its marker would
+    (job / "pass0" / "shard0001" / "deck.done").unlink()
+    time.sleep(0.05)
+    print("inv_1: run again")
+    again = run_job(setup, job, samples, [4], workers=2, samples_per_shard=1)
+    after = {shard.name: (shard / "deck.out").stat().st_mtime_ns for shard in shards}
+    print(f"out stamps before {stamps}, after {after}")
+    assert after["shard0000"] == stamps["shard0000"]
+    assert after["shard0001"] > stamps["shard0001"]
+    assert (job / "pass0" / "shard0001" / "deck.done").exists()
+    pd.testing.assert_frame_equal(first, again)

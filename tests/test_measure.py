@@ -1,0 +1,254 @@
+"""Bench and measure planning tests"""
+
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ugra import runs
+from ugra.cells import read_case
+from ugra.kit import open_kit
+from ugra.measure import (
+    Arc,
+    Thresholds,
+    Window,
+    evaluate,
+    make_benches,
+    measure_name,
+    plan_point,
+    side_states,
+    split_name,
+)
+from ugra.session import ShardResult
+
+CASES = Path(__file__).parent / "cases"
+NAND = "!(A&B)"
+A21OI = "!((A1&A2)|B1)"
+MUX = "(A0&!S)|(A1&S)"
+
+
+def thresholds(derate=1.0):
+    return Thresholds(vdd=1.8, input_rise=0.5, input_fall=0.5, output_rise=0.5, output_fall=0.5,
+                      slew_lower_rise=0.2, slew_upper_rise=0.8, slew_lower_fall=0.2, slew_upper_fall=0.8,
+                      derate=derate)
+
+
+def arc(related_pin, pin, sense, states):
+    return Arc(related_pin, pin, sense, "combinational", None, (1e-11, 1e-10, 1e-9), (1e-15, 1e-14, 1e-13),
+               tuple(states))
+
+
+# Liberty functions
+
+@pytest.mark.parametrize("values, expected", [
+    ({"A": 0, "B": 0}, 1), ({"A": 0, "B": 1}, 1), ({"A": 1, "B": 0}, 1), ({"A": 1, "B": 1}, 0),
+])
+def test_nand(values, expected):
+    assert evaluate(NAND, values) == expected
+
+
+def test_inverter():
+    assert evaluate("(!A)", {"A": 0}) == 1
+    assert evaluate("(!A)", {"A": 1}) == 0
+
+
+def test_mux_follows_select():
+    for a0, a1, s in np.ndindex(2, 2, 2):
+        expected = a1 if s else a0
+        assert evaluate(MUX, {"A0": a0, "A1": a1, "S": s}) == expected, (a0, a1, s)
+
+
+@pytest.mark.parametrize("function", ["A;B", "A&&{B}", "", "__import__('os')"])
+def test_garbled_function_raises(function):
+    with pytest.raises(ValueError):
+        evaluate(function, {"A": 1, "B": 1})
+
+
+@pytest.mark.xfail(strict=True, reason="measure.evaluate passes 'A&(B' to eval, which raises SyntaxError; "
+                   "cli.main does not catch SyntaxError, so a garbled kit function ends in a traceback")
+def test_unbalanced_function_raises_value_error():
+    with pytest.raises(ValueError):
+        evaluate("A&(B", {"A": 1, "B": 1})
+
+
+@pytest.mark.xfail(strict=True, reason="measure.evaluate turns A^B^C into the Python chain A != B != C, "
+                   "which means (A != B) and (B != C); A=B=C=1 gives 0 instead of 1")
+def test_xor_chain():
+    for a, b, c in np.ndindex(2, 2, 2):
+        assert evaluate("A^B^C", {"A": a, "B": b, "C": c}) == a ^ b ^ c, (a, b, c)
+
+
+def test_unknown_pin_raises():
+    with pytest.raises(ValueError, match="unknown pins"):
+        evaluate(NAND, {"A": 1, "C": 1})
+
+
+# Side states
+
+def test_nand_side_state():
+    states = side_states(NAND, ["A", "B"], "A", "negative_unate")
+    print(f"nand2 A->Y side states {states}")
+    assert states == [(("B", 1),)]
+    assert side_states(NAND, ["A", "B"], "B", "negative_unate") == [(("A", 1),)]
+
+
+def test_a21oi_side_states():
+    b1 = side_states(A21OI, ["A1", "A2", "B1"], "B1", "negative_unate")
+    a1 = side_states(A21OI, ["A1", "A2", "B1"], "A1", "negative_unate")
+    print(f"a21oi B1->Y {b1}, A1->Y {a1}")
+    assert b1 == [(("A1", 0), ("A2", 0)), (("A1", 0), ("A2", 1)), (("A1", 1), ("A2", 0))]
+    assert a1 == [(("A2", 1), ("B1", 0))]
+
+
+def test_mux_data_arc_has_two_states():
+    states = side_states(MUX, ["A0", "A1", "S"], "A0", "positive_unate")
+    assert states == [(("A1", 0), ("S", 0)), (("A1", 1), ("S", 0))]
+
+
+def test_wrong_sense_has_no_state_and_no_bench():
+    cell = read_case(CASES / "sky130_fd_sc_hd__nand2_1.sp")
+    states = side_states(NAND, ["A", "B"], "A", "positive_unate")
+    assert states == []
+    with pytest.raises(ValueError, match="no side state"):
+        make_benches(cell, [arc("A", "Y", "positive_unate", states)])
+
+
+# Input ramp
+
+def test_ramp_of_a_twenty_eighty_transition():
+    transition = 60e-12
+    assert thresholds(1.0).ramp(transition, True) == pytest.approx(transition / 0.6, rel=1e-12)
+    assert thresholds(1.0).ramp(transition, False) == pytest.approx(transition / 0.6, rel=1e-12)
+    assert thresholds(0.5).ramp(transition, True) == pytest.approx(transition * 0.5 / 0.6, rel=1e-12)
+
+
+def test_ramp_uses_each_edge_band():
+    levels = dataclasses.replace(thresholds(), slew_lower_fall=0.3, slew_upper_fall=0.7)
+    assert levels.ramp(40e-12, True) == pytest.approx(40e-12 / 0.6, rel=1e-12)
+    assert levels.ramp(40e-12, False) == pytest.approx(40e-12 / 0.4, rel=1e-12)
+
+
+# Benches
+
+def test_inverter_bench_nets():
+    cell = read_case(CASES / "sky130_fd_sc_hd__inv_1.sp")
+    (bench,) = make_benches(cell, [arc("A", "Y", "negative_unate", [()])])
+    print(f"inv_1 ports {cell.ports} nets {bench.nets}")
+    assert cell.ports == ("A", "VGND", "VNB", "VPB", "VPWR", "Y")
+    assert bench.nets == ("in0", "vgnd", "vgnd", "vpwr", "vpwr", "out0")
+
+
+def test_nand_bench_nets():
+    cell = read_case(CASES / "sky130_fd_sc_hd__nand2_1.sp")
+    arcs = [arc("A", "Y", "negative_unate", [(("B", 1),)]), arc("B", "Y", "negative_unate", [(("A", 1),)])]
+    benches = make_benches(cell, arcs)
+    for bench in benches:
+        print(f"bench {bench.index} arc {bench.arc_index} side {bench.side} nets {bench.nets}")
+    assert cell.ports == ("A", "B", "VGND", "VNB", "VPB", "VPWR", "Y")
+    assert benches[0].nets == ("in0", "side0_B", "vgnd", "vgnd", "vpwr", "vpwr", "out0")
+    assert benches[1].nets == ("side1_A", "in1", "vgnd", "vgnd", "vpwr", "vpwr", "out1")
+    assert [bench.side for bench in benches] == [{"B": 1}, {"A": 1}]
+
+
+def test_a21oi_benches_count_side_states():
+    cell = read_case(CASES / "sky130_fd_sc_hd__a21oi_1.sp")
+    inputs = ["A1", "A2", "B1"]
+    arcs = [arc(pin, "Y", "negative_unate", side_states(A21OI, inputs, pin, "negative_unate")) for pin in inputs]
+    benches = make_benches(cell, arcs)
+    assert [bench.arc_index for bench in benches] == [0, 1, 2, 2, 2]
+    assert [bench.state_index for bench in benches] == [0, 0, 0, 1, 2]
+    assert benches[3].nets[cell.ports.index("A2")] == "side3_A2"
+
+
+def test_port_without_role_raises():
+    cell = read_case(CASES / "sky130_fd_sc_hd__nand2_1.sp")
+    with pytest.raises(ValueError, match="port B has no role"):
+        make_benches(cell, [arc("A", "Y", "negative_unate", [()])])
+
+
+# Measure names
+
+def test_measure_name_round_trip():
+    for figure in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "charge_rise", "charge_fall"):
+        name = measure_name(12, 3, 48, figure)
+        assert split_name(name) == (12, 3, 48, figure)
+    assert measure_name(0, 1, 2, "cell_fall") == "s0b1p2_cf"
+
+
+@pytest.mark.parametrize("name", ["s1b2p3_xx", "s1b2_cr", "s1b2p3cr", "s-1b2p3_cr", "", "s1b2p3_cr "])
+def test_garbled_measure_name_raises(name):
+    with pytest.raises(ValueError, match="unreadable measure name"):
+        split_name(name)
+
+
+def test_unknown_figure_has_no_name():
+    with pytest.raises(KeyError):
+        measure_name(0, 0, 0, "energy")
+
+
+# Point plans
+
+def plan_for(sense):
+    cell = read_case(CASES / "sky130_fd_sc_hd__inv_1.sp")
+    (bench,) = make_benches(cell, [arc("A", "Y", sense, [()])])
+    windows = {0: Window(1e-9, 2e-9, 1e-12)}
+    return plan_point(thresholds(), [bench], 4, windows, 7)
+
+
+def measures_by_name(plan):
+    return {measure.split()[0]: measure for measure in plan.measures}
+
+
+def test_negative_unate_edges():
+    measures = measures_by_name(plan_for("negative_unate"))
+    for measure in measures.values():
+        print(measure)
+    assert measures["s7b0p4_cf"] == "s7b0p4_cf trig v(in0) val=0.9 rise=1 targ v(out0) val=0.9 fall=1"
+    assert measures["s7b0p4_cr"] == "s7b0p4_cr trig v(in0) val=0.9 fall=1 targ v(out0) val=0.9 rise=1"
+    assert measures["s7b0p4_ft"] == "s7b0p4_ft trig v(out0) val=1.44 fall=1 targ v(out0) val=0.36 fall=1"
+    assert measures["s7b0p4_rt"] == "s7b0p4_rt trig v(out0) val=0.36 rise=1 targ v(out0) val=1.44 rise=1"
+
+
+def test_positive_unate_edges():
+    measures = measures_by_name(plan_for("positive_unate"))
+    assert measures["s7b0p4_cr"] == "s7b0p4_cr trig v(in0) val=0.9 rise=1 targ v(out0) val=0.9 rise=1"
+    assert measures["s7b0p4_cf"] == "s7b0p4_cf trig v(in0) val=0.9 fall=1 targ v(out0) val=0.9 fall=1"
+
+
+def test_plan_point_timing():
+    plan = plan_for("negative_unate")
+    (bench,) = plan.benches
+    ramp = thresholds().ramp(1e-10, True)
+    print(f"bench {bench}, stop {plan.stop}, step {plan.step}")
+    assert bench["ramp"] == pytest.approx(ramp)
+    assert bench["load"] == 1e-14
+    assert bench["width"] == 1e-9
+    assert plan.step == 1e-12
+    assert plan.stop == pytest.approx(20e-12 + ramp + 1e-9 + ramp + 2e-9)
+    assert plan.names == [measure.split()[0] for measure in plan.measures]
+
+
+# Slew derate of the written transition
+
+@pytest.mark.xfail(strict=True, reason="runs._run_pass stores the measured 20-80% output time as the table "
+                   "transition; with slew_derate_from_library 0.5 the table value must be the measured time "
+                   "divided by 0.5 (10 ps measured gave 10 ps, 20 ps expected)")
+def test_stored_transition_is_measured_time_over_derate(tmp_path, monkeypatch):
+    kit = open_kit()
+    setup = runs.setup_cell(kit, "sky130_fd_sc_hd__inv_1")
+    setup = dataclasses.replace(setup, thresholds=dataclasses.replace(setup.thresholds, derate=0.5))
+
+    # Answer every measure without ngspice: 10 ps for slews, 30 ps for delays
+    def fake_shards(shards, workers, label):
+        results = []
+        for deck, expected in shards:
+            values = {name: 10e-12 if name.endswith(("_rt", "_ft")) else 30e-12 for name in expected}
+            results.append(ShardResult(values=values, samples_done={0}))
+        return results
+
+    monkeypatch.setattr(runs, "run_shards", fake_shards)
+    records = runs.run_job(setup, tmp_path / "job", [(0, np.zeros(len(setup.parameters)))], [0], 1, 1)
+    slews = records[records["figure"].isin(["rise_transition", "fall_transition"])]
+    print(slews[["figure", "value"]])
+    assert np.allclose(slews["value"], 20e-12, rtol=1e-12, atol=0.0)
