@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -73,6 +74,9 @@ def _parser() -> argparse.ArgumentParser:
     capacitance = kinds.add_parser("capacitance")
     capacitance.add_argument("cell")
 
+    bench = commands.add_parser("bench", help="count sessions, samples and transients of Monte Carlo and fits")
+    bench.add_argument("cells", nargs="+")
+
     pending = commands.add_parser("pending", help="print the list of unmet figures and check it")
     pending.add_argument("path", type=Path, nargs="?", default=Path("signoff/pending"))
 
@@ -142,6 +146,12 @@ def _run(arguments: argparse.Namespace) -> int:
         result = flow.fit(kit, arguments.cell, arguments.method, arguments.rank, arguments.samples, workers)
         print(f"{result['cell']}: {arguments.method} fitted on {arguments.samples} samples over "
               f"{len(result['parameters'])} parameters, {len(result['failed_samples'])} failed samples left out")
+        return 0
+
+    if arguments.command == "bench":
+        from ugra.bench import bench
+        bench(kit, arguments.cells, workers)
+        print(f"bench: {workers} workers on {os.cpu_count()} cores")
         return 0
 
     if arguments.command == "lib":

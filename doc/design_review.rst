@@ -1,0 +1,180 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and a second set of cases was later found by
+reading them. Each row below gives the failing case, its severity, the fix
+or the reason for none, and the test or run that covers it. A row whose part
+is not built yet names the pending row that holds it. Findings of the first
+round are R1 to R12, cases of the second reading are C1 to C5, and faults
+found while this slice was built are B1 to B4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - One flip-flop sample was costed at 25 s, while the shipped grids give
+       49 clk-to-q transients, 36 constraint searches and 6 pulse-width
+       searches, 45 to 240 s.
+     - high
+     - Brackets centred on each sample's nominal value, Monte Carlo only at
+       check points, nested fit designs. The flip-flop is not built yet.
+     - pending ``unbuilt:dfxtp``, ``unbuilt:setup_hold``
+   * - R2
+     - A setup probe that misses capture fails its meas and the whole sample
+       was stored as failed. A window that misses the boundary returns a
+       value at the window edge. A hold probe can cross 50% and flip back.
+     - high
+     - Each probe is to be classed as captured, pushed out or not captured,
+       and both ends simulated first. Not built yet.
+     - pending ``unbuilt:setup_hold``
+   * - R3
+     - With one sample's parameters reused, Monte Carlo and fitted sigma are
+       both zero and every check that compares them passes.
+     - high
+     - A zero, negative or non-finite reference sigma fails. The reuse
+       fault is aimed at the exposure check against the kit's own tt_mm
+       draws, which do not pass through UGRA's sampler.
+     - ``[[fault]] reused_sample``, tests in test_exposure.py and
+       test_checks.py
+   * - R4
+     - A variance patch in a statistics function shared by both sides
+       squares the ratio and passes.
+     - high
+     - The checks compute reference sigmas with their own numpy lines
+       (``checks.reference_sigma``) and fit a known surface whose analytic
+       sigma is 3 ps.
+     - ``[[fault]] variance_for_sigma``, ``ugra check known``,
+       ``ugra check sigma --lib``
+   * - R5
+     - ``ugra vsweep nand2`` with the 1.8 V window fails every low-supply
+       sample.
+     - high
+     - Windows follow a nominal run at the same point and supply, with a
+       fixed number of extensions. The sweep itself is not built yet.
+     - windows: ``runs.run_job``; sweep: pending ``unbuilt:vsweep``
+   * - R6
+     - A 200-sample reference for a 30 ps setup sigma has a standard error
+       of 1.4 to 2 ps, so the 2 ps bound fails a perfect model.
+     - high
+     - The constraint reference is to be sized from a pilot. Not built yet.
+     - pending ``unbuilt:setup_hold``
+   * - R7
+     - Screening summed squared effects in SI units, so an energy-only
+       parameter was never kept.
+     - medium
+     - Effects are to be normalised per response. Not built yet.
+     - pending ``unbuilt:screen``
+   * - R8
+     - The specified lowrank and quad counts can fall below each method's
+       least samples.
+     - medium
+     - A count below the least is refused with a message that gives the
+       least count.
+     - test_designs.py, test_cli.py
+   * - R9
+     - OpenSTA 3.1.0 spells its constraint LVF groups with two i's and
+       ignores the standard ones without a warning.
+     - medium
+     - Standard names are kept. ``ugra check pocv`` compares one delay with
+       mean plus quantile times sigma. The constraint part waits for the
+       flip-flop.
+     - ``ugra check pocv``, the listed miss in test_liberty.py, pending
+       ``unbuilt:setup_hold``
+   * - R10
+     - The empirical 99.865th percentile of 200 samples sits about 0.34
+       sigma low.
+     - medium
+     - The Monte Carlo worst value is mean plus three sigma with a
+       bootstrap interval (``stats.worst_late``). The comparison report is
+       not built yet.
+     - test_stats.py, pending ``unbuilt:compare``
+   * - R11
+     - A spread over three seeds has two degrees of freedom.
+     - medium
+     - The spread is to be pooled over each table's points and printed with
+       the analytic standard error (``stats.sigma_standard_error``).
+     - test_stats.py, pending ``unbuilt:seed_spread``
+   * - R12
+     - CI with three seeds, a flip-flop reuse fault and 10⁶ draws per point
+       runs past 60 minutes.
+     - medium
+     - CI runs seed 11 only, the reuse fault runs on one inv_1 point, and
+       surface moments are exact. The README keeps each CI step's time.
+     - README, CI step table
+   * - C1
+     - Dropping searches that fail to bracket truncates the setup and hold
+       sigma to that of a normal cut at about one sigma.
+     - high
+     - The rule is written into the pending row: widen and search again,
+       and fail any constraint sigma that still has a failed sample.
+     - pending ``unbuilt:setup_hold``
+   * - C2
+     - Regula falsi on pushout has no value for a probe that is not
+       captured and stalls on a flat pushout curve.
+     - high
+     - The rule is written into the pending row: bisect on the probe's
+       class with a step count set by the window and 0.1 ps.
+     - pending ``unbuilt:setup_hold``
+   * - C3
+     - Parameters kept for one arc are used to fit every arc, so the B
+       pfet of nand2 is dropped from the B to Y surface.
+     - high
+     - This slice screens nothing and varies every exposed parameter in
+       every fit. The rule for screening is written into the pending row.
+     - pending ``unbuilt:screen``
+   * - C4
+     - ``ugra fit dfxtp --method lowrank --rank 3 --samples 80`` is refused
+       when screening keeps 20 or more parameters.
+     - medium
+     - The rule (cap each surface's parameters, strongest first, and print
+       the variance left out) is written into the pending row.
+     - pending ``unbuilt:screen``
+   * - C5
+     - A global parameter applied at half its sigma, or to one device kind,
+       passes every check because all runs share the derived models.
+     - high
+     - A test copies the kit's parameter file with sw_polycd, then
+       sw_activecd, at its one-sigma value and compares nfet-driven and
+       pfet-driven delays with UGRA's run at that parameter set to 1.
+     - test_derived_models.py (agreement to 0.1%, shift above 0.2%)
+   * - B1
+     - The kit's 7 by 7 grid fails the between-point bound. The first
+       sign-off run gave nand2_1 A to Y fall 72.9 ps from the table against
+       77.4 ps from ngspice at 466 ps slew and 2.39 fF (5.8%).
+     - high
+     - ``ugra char`` simulates every grid-cell centre and splits the slew
+       and load intervals whose centre differs from the corner mean by more
+       than 0.8 of the bound, for at most two rounds.
+     - ``flow.between_misses`` tests, ``signoff run`` arcs
+   * - B2
+     - ABC refuses a library of two function classes, and its mapper
+       crashes on a library without a buffer, so ``abc -liberty`` cannot map
+       onto inv_1 and nand2_1.
+     - medium
+     - The path check maps with ``abc -g`` onto the gates that the
+       library's functions provide and a techmap generated from them.
+     - test_paths.py, ``ugra check paths``
+   * - B3
+     - The worst STA path of the adder cannot be sensitised, because a side
+       input toggles with the start input.
+     - medium
+     - The path check takes the latest-arriving path that can be
+       sensitised among 100 reported, prints the false paths it passed
+       over, and fails if none can be.
+     - test_paths.py, ``ugra check paths``
+   * - B4
+     - A low-rank fit can stop in a local minimum below the quad count, and
+       a fault that keeps the smallest eigenvalues is then hidden at some
+       counts by Gauss-Newton recovery.
+     - medium
+     - The known-surface check fits at each method's least count and with
+       n more samples. Restarts were not added. The local minima are listed
+       misses in test_surfaces.py.
+     - ``ugra check known``, ``[[fault]] smallest_eigenvalues``

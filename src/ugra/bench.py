@@ -1,0 +1,62 @@
+"""Cost of Monte Carlo and fits"""
+
+import shutil
+import time
+from pathlib import Path
+
+from ugra import designs, flow
+from ugra.kit import Kit
+
+
+def _count(job_dir: Path) -> tuple[int, int, int]:
+    decks = sorted(job_dir.glob("pass*/shard*/deck.sp"))
+    samples = transients = 0
+    for deck in decks:
+        lines = deck.read_text().splitlines()
+        samples += sum(1 for line in lines if line.startswith('echo "ugra sample') and line.endswith('begin"'))
+        transients += sum(1 for line in lines if line.startswith("tran "))
+    return len(decks), samples, transients
+
+
+def bench(kit: Kit, cells: list[str], workers: int, store: Path = Path("build/bench")) -> list[str]:
+    shutil.rmtree(store, ignore_errors=True)
+    lines = [f"{'cell':6s} {'job':22s} {'sessions':>8s} {'kit loads':>9s} {'samples':>7s} {'transients':>10s} {'wall s':>7s}"]
+
+    def row(cell, job, job_dir, seconds):
+        sessions, samples, transients = _count(job_dir)
+        lines.append(f"{cell:6s} {job:22s} {sessions:8d} {sessions:9d} {samples:7d} {transients:10d} {seconds:7.1f}")
+        print(lines[-1])
+
+    print(lines[0])
+    for cell in cells:
+        base = store / "char"
+        started = time.time()
+        flow.char(kit, cell, workers, base)
+        setup = flow.load_setup(kit, cell, base)
+        folder = flow.cell_dir(setup, base)
+        char_sessions = [job for job in sorted(folder.iterdir()) if job.name.startswith(("grid", "centres"))]
+        sessions = samples = transients = 0
+        for job_dir in char_sessions:
+            counted = _count(job_dir)
+            sessions, samples, transients = sessions + counted[0], samples + counted[1], transients + counted[2]
+        lines.append(f"{cell:6s} {'char (with refinement)':22s} {sessions:8d} {sessions:9d} {samples:7d} {transients:10d} "
+                     f"{time.time() - started:7.1f}")
+        print(lines[-1])
+
+        n = len(setup.parameters)
+        jobs = [("mc 200", None, None, 200)]
+        jobs += [(f"fit {method}" + (f" rank 3" if method == "lowrank" else ""), method, 3 if method == "lowrank" else None,
+                  designs.least_samples(method, n, 3 if method == "lowrank" else None))
+                 for method in designs.METHODS]
+        for job, method, rank, count in jobs:
+            job_store = store / job.replace(" ", "_")
+            shutil.copytree(folder, flow.cell_dir(setup, job_store), dirs_exist_ok=True)
+            started = time.time()
+            if method is None:
+                flow.mc(kit, cell, count, 11, workers, job_store)
+                job_dir = flow.cell_dir(setup, job_store) / "mc_s11"
+            else:
+                flow.fit(kit, cell, method, rank, count, workers, job_store)
+                job_dir = flow.cell_dir(setup, job_store) / "sobol"
+            row(cell, f"{job} ({count})", job_dir, time.time() - started)
+    return lines

@@ -1,0 +1,70 @@
+# UGRA
+
+UGRA (Uncertainty Gauge by Rank-reduced Approximation) measures how few transistor-level simulations a timing sigma needs. It takes sky130_fd_sc_hd cells from the kit, exposes the kit's statistical variation as named deck parameters in sigma units, runs ngspice 45 on them, fits linear, quadratic and low-rank quadratic response surfaces, compares them with Monte Carlo, and writes a Liberty library with NLDM and LVF tables that OpenSTA and Yosys read.
+
+This release characterises sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the tt corner (1.8 V, 25 C). The other four cells are netlisted, and what is not built yet stands in `signoff/pending`.
+
+## Getting started
+
+You need ngspice 45, Yosys, OpenSTA (`sta`), the `signoff` command, Python 3.11 and `PDK_ROOT` pointing at a folder that holds sky130A. The two commands below do all the set-up that the project needs once a virtual environment with the package exists (`.ci/run` makes one in `.venv`).
+
+| Command | What it does |
+|---|---|
+| `make run` | Writes the cell netlists, characterises inv_1 and nand2_1, fits the low-rank surfaces and writes `build/lib/ugra_tt.lib` |
+| `make test` | Runs pytest, checks the committed netlists, characterises afresh, runs Monte Carlo, the fits, the library, every own check and `signoff run signoff/ugra.toml` |
+
+The project needs `signoff`, the machine's tested sign-off command, and configures it in `signoff/ugra.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+
+## Commands
+
+| Command | Result |
+|---|---|
+| `ugra cells build` | tests/cases/CELL.sp for all six cells, from the kit's sky130_fd_sc_hd.spice |
+| `ugra char inv1 nand2` | nominal tables on the kit's grid, refined where the between-point bound needs it, and pin capacitance |
+| `ugra mc inv1 --samples 200 --seed 11` | Monte Carlo over every exposed parameter at the check points (both ends and the middle of each table) |
+| `ugra fit nand2 --method lowrank --rank 3 --samples 25` | a surface for every grid point and figure; `linear` and `quad` are the other methods |
+| `ugra lib --method lowrank --out build/ugra_tt.lib` | Liberty with NLDM tables and ocv_sigma tables (sigma_type early_and_late) |
+| `ugra check NAME` | the project's own checks, listed below |
+| `ugra bench inv1 nand2` | sessions, kit loads, samples, transients and wall time of Monte Carlo and each fit |
+| `ugra pending` | prints `signoff/pending` and fails if a row names an accuracy check |
+
+Short names (inv1, inv4, nand2, a21oi, mux2, dfxtp) map to the kit's cell names. Set `--workers N` or `UGRA_WORKERS` to limit the ngspice sessions that run at once. A stopped command starts again where it left off, because each shard of samples writes a marker when it is done.
+
+A count below a method's least samples is refused, with the least count in the message.
+
+| Method | Least samples over n parameters |
+|---|---|
+| linear | n + 1 |
+| quad | (n + 1)(n + 2)/2 |
+| lowrank, rank p | 1 + n + p n |
+
+## How a run works
+
+Each ngspice session loads `libs.tech/combined/sky130.lib.spice` once, in its own run folder under `build/ugra` and with one thread. The run folder holds derived device models, which are the kit's own nfet_01v8 and pfet_01v8_hvt subcircuits with each AGAUSS draw replaced by a named parameter. For each sample the session applies `alterparam` to every parameter and calls `reset`, then runs one transient per grid point in which every arc's bench switches both edges. Every measurement of one sample comes from that one deck.
+
+| Parameter | One sigma | Devices |
+|---|---|---|
+| g_polycd | 1.5 nm lint shift (the kit's sw_polycd draw) | every device |
+| g_activecd | 5 nm wint shift (the kit's sw_activecd draw) | every device |
+| m_xN_vth | the kit's threshold mismatch term of device XN | one device |
+
+Thresholds, slew derate, units and index grids are read from the kit's tt Liberty. The NLDM tables hold nominal runs, and each ocv_sigma entry is the exact sigma of its surface (sqrt(bᵀb + 2 tr A²)). Measured values are never replaced. A sample whose output does not cross is rerun twice with longer windows, and then stored as failed with ngspice's reason.
+
+## Checks
+
+| Check | Compares | Bound |
+|---|---|---|
+| `signoff run signoff/ugra.toml` | Liberty reading, logic, delay and slew at grid and between points, capacitance, median against the kit's tt tables | as the sign-off states (5% or 2 ps, median 25% for plain netlists) |
+| `ugra check heldout CELL` | surfaces at 20 parameter points from a seed that no fit uses, against direct runs at the check points | worst error 5% or 2 ps |
+| `ugra check sigma CELL --lib LIB` | surface delay sigma and the library's ocv_sigma against the 200-sample Monte Carlo sigma | 15% |
+| `ugra check known` | each method fitted on a surface whose sigma is 3 ps | 1% |
+| `ugra check exposure inv1` | UGRA's mismatch-only Monte Carlo against the kit's own tt_mm draws | F-test at 99% |
+| `ugra check capacitance inv1` | transient charge over the swing against an AC admittance sweep | 10% |
+| `ugra check paths --lib LIB` | a 4-bit adder mapped by Yosys and timed by OpenSTA against ngspice on the whole mapped netlist | 10% |
+| `ugra check pocv --lib LIB` | OpenSTA's POCV delay against mean plus 3 sigma from the written tables | 0.5% or 0.1 ps |
+
+Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off's faults check and must each fail a sigma check: keeping the smallest eigenvalues in the low-rank fit, writing the variance where the sigma belongs, and reusing one sample's parameters for every sample.
+
+## Packages
+
+UGRA uses numpy, scipy, scikit-learn, pandas, matplotlib, jinja2, liberty-parser, tqdm and pytest, all installed from PyPI by `.ci/run`. Every package that the specification names is served.
