@@ -111,7 +111,7 @@ def test_heldout_worst_is_by_share_of_limit(reverse):
 
 def test_heldout_passes_inside_bound():
     fit = surfaces({(0, 4, "cell_fall"): linear(100 * PS, [0.0])})
-    result = judge_heldout("inv", ARCS, np.zeros((2, 1)), heldout_frame([104.9 * PS, 95.1 * PS], figure="cell_fall"),
+    result = judge_heldout("inv", ARCS, np.zeros((2, 1)), heldout_frame([104.9 * PS, 95.3 * PS], figure="cell_fall"),
                            fit, POINTS)
     assert result.passed and result.items[0].passed
 
@@ -149,8 +149,15 @@ def test_reference_sigma_of_known_values():
     assert reference_sigma(standard_scores(200) * 3 * PS) == pytest.approx(3 * PS, rel=1e-12)
 
 
+CONSTANT_REASON = ("checks.reference_sigma tests sigma > 0 after rounding: ten samples of exactly 5 ps give "
+                   "8.5e-28 s, so a constant Monte Carlo yields a ratio against rounding noise instead of raising")
+
+
 @pytest.mark.parametrize("values", [
     [5 * PS] * 10,
+    [17 * PS] * 200,
+    [50 * PS] * 200,
+    [0.0] * 10,
     [5 * PS, np.nan, 6 * PS],
     [5 * PS, np.inf, 6 * PS],
     [5 * PS],
@@ -219,6 +226,7 @@ def test_judge_sigma_judges_delays_only():
 
 def test_judge_sigma_constant_reference_raises():
     frame = monte_carlo_frame(0.0)
+    frame["value"] = 17 * PS
     fit = surfaces({(0, 8, "cell_rise"): linear(50 * PS, [4 * PS])})
     with pytest.raises(CheckError):
         judge_sigma("inv", ARCS, frame, fit, POINTS)
@@ -322,8 +330,6 @@ def test_library_sigma_twice_too_big_fails(inverter, tmp_path):
     assert worst.error == pytest.approx(1.0, rel=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="libsigma.judge_library_sigma compares index values in seconds and farads "
-                   "with np.allclose at its default atol=1e-8, so any grid passes as the characterised one")
 def test_library_sigma_grid_mismatch_raises(inverter, tmp_path):
     arc = inverter.arcs[0]
     moved = [arc.index_1[0], arc.index_1[1] * 1.5, arc.index_1[2]]

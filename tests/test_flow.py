@@ -8,6 +8,8 @@ import numpy as np
 import pandas as pd
 import pytest
 
+from ugra.session import SessionError
+
 from ugra import designs, flow, runs
 from ugra.flow import BETWEEN_PS, REFINE_SHARE, FlowError, between_misses
 from ugra.kit import open_kit
@@ -72,15 +74,14 @@ def test_failed_state_with_a_stale_value_makes_no_value():
 def test_charges_are_not_arc_values():
     values = arc_values(two_state_setup(), records([
         (0, 0, 5, "cell_rise", 10 * PS, "ok"),
+        (0, 1, 5, "cell_rise", 11 * PS, "ok"),
         (0, 0, 5, "charge_rise", -3e-15, "ok"),
     ]))
     assert set(values["figure"]) == {"cell_rise"}
 
 
-@pytest.mark.xfail(strict=True, reason="runs.arc_values takes the max over the side states that are present; "
-                   "a state missing from the records gives the other state's value with failed=0")
 def test_missing_side_state_raises():
-    with pytest.raises(Exception):
+    with pytest.raises(SessionError, match="1 of 2 side states"):
         arc_values(two_state_setup(), records([(0, 0, 5, "cell_rise", 10 * PS, "ok")]))
 
 

@@ -65,15 +65,11 @@ def test_garbled_function_raises(function):
         evaluate(function, {"A": 1, "B": 1})
 
 
-@pytest.mark.xfail(strict=True, reason="measure.evaluate passes 'A&(B' to eval, which raises SyntaxError; "
-                   "cli.main does not catch SyntaxError, so a garbled kit function ends in a traceback")
 def test_unbalanced_function_raises_value_error():
     with pytest.raises(ValueError):
         evaluate("A&(B", {"A": 1, "B": 1})
 
 
-@pytest.mark.xfail(strict=True, reason="measure.evaluate turns A^B^C into the Python chain A != B != C, "
-                   "which means (A != B) and (B != C); A=B=C=1 gives 0 instead of 1")
 def test_xor_chain():
     for a, b, c in np.ndindex(2, 2, 2):
         assert evaluate("A^B^C", {"A": a, "B": b, "C": c}) == a ^ b ^ c, (a, b, c)
@@ -231,15 +227,12 @@ def test_plan_point_timing():
 
 # Slew derate of the written transition
 
-@pytest.mark.xfail(strict=True, reason="runs._run_pass stores the measured 20-80% output time as the table "
-                   "transition; with slew_derate_from_library 0.5 the table value must be the measured time "
-                   "divided by 0.5 (10 ps measured gave 10 ps, 20 ps expected)")
 def test_stored_transition_is_measured_time_over_derate(tmp_path, monkeypatch):
     kit = open_kit()
     setup = runs.setup_cell(kit, "sky130_fd_sc_hd__inv_1")
     setup = dataclasses.replace(setup, thresholds=dataclasses.replace(setup.thresholds, derate=0.5))
 
-    # Answer every measure without ngspice: 10 ps for slews, 30 ps for delays
+    # Answer every measure without ngspice, 10 ps for a slew and 30 ps for a delay
     def fake_shards(shards, workers, label):
         results = []
         for deck, expected in shards:

@@ -66,9 +66,6 @@ def test_failed_measure_is_stored_without_value():
     assert result.samples_done == {0}
 
 
-@pytest.mark.xfail(strict=True, reason="run_deck appends stderr after stdout, so 'Error: measure s0b0p0_cf "
-                   "trig(TRIG) : out of interval' comes after the 'failed!' line and parse_output keeps "
-                   "the generic reason 'measure failed'")
 def test_failed_measure_keeps_ngspice_reason():
     result = parse_output(saved("inv1_trig_never.out"), names(0))
     print(f"failure reason {result.failures['s0b0p0_cf']!r}")

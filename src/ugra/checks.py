@@ -102,6 +102,8 @@ def reference_sigma(values: np.ndarray) -> float:
     values = np.asarray(values, dtype=float)
     if values.size < 2 or not np.all(np.isfinite(values)):
         raise CheckError(f"reference needs at least 2 finite values, got {values.size}")
+    if np.ptp(values) == 0:
+        raise CheckError(f"all {values.size} reference values are equal, so the reference has no spread")
     sigma = float(np.sqrt(np.sum((values - values.mean()) ** 2) / (values.size - 1)))
     if not sigma > 0:
         raise CheckError(f"reference sigma is {sigma}, so no ratio can be judged")

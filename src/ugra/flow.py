@@ -112,7 +112,7 @@ def char(kit: Kit, cell: str, workers: int, store: Path = STORE) -> pd.DataFrame
         # Split each axis interval that holds a miss
         rows = sorted({row for row, _, _, _ in misses})
         columns = sorted({column for _, column, _, _ in misses})
-        print(f"{setup.cell.name}: {len(misses)} centres off by more than half the between-point bound, "
+        print(f"{setup.cell.name}: {len(misses)} centres off by more than {REFINE_SHARE:g} of the between-point bound, "
               f"worst {max(ratio for *_, ratio in misses):.2f} of it; splitting {len(rows)} slew and "
               f"{len(columns)} load intervals")
         index_1 = tuple(sorted(set(index_1) | {centres_1[row] for row in rows}))

@@ -21,7 +21,8 @@ def judge_library_sigma(library: Path, setup: CellSetup, monte_carlo: pd.DataFra
         for figure in DELAY_FIGURES:
             index_1, index_2, values = liberty.read_table(library, setup.cell.name, arc.related_pin, arc.pin,
                                                           SIGMA_TABLES[figure])
-            if not (np.allclose(index_1, arc.index_1, rtol=1e-6) and np.allclose(index_2, arc.index_2, rtol=1e-6)):
+            if not (np.allclose(index_1, arc.index_1, rtol=1e-6, atol=0)
+                    and np.allclose(index_2, arc.index_2, rtol=1e-6, atol=0)):
                 raise CheckError(f"{library}: {setup.cell.name} {arc.related_pin}->{arc.pin} {SIGMA_TABLES[figure]} "
                                  f"is not on the characterised grid")
             rows = monte_carlo[(monte_carlo["arc"] == arc_index) & (monte_carlo["figure"] == figure)]

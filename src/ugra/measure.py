@@ -76,15 +76,14 @@ class Bench:
 
 def evaluate(function: str, values: dict[str, int]) -> int:
     """Evaluate a Liberty function string such as !(A&B) or (A0&!S)|(A1&S)."""
-    if not re.fullmatch(r"[A-Za-z0-9_!&|^()' +*]+", function):
-        raise ValueError(f"unreadable function '{function}'")
-    expression = function.replace("!", " not ").replace("&", " and ").replace("*", " and ")
-    expression = expression.replace("|", " or ").replace("+", " or ").replace("^", " != ")
-    names = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expression)) - {"not", "and", "or"}
-    missing = names - set(values)
-    if missing:
-        raise ValueError(f"function '{function}' names unknown pins {sorted(missing)}")
-    return int(bool(eval(expression, {"__builtins__": {}}, {name: bool(values[name]) for name in names})))
+    from ugra.paths import PathCheckError, parse_function
+
+    try:
+        return int(bool(parse_function(function)({name: bool(level) for name, level in values.items()})))
+    except PathCheckError as error:
+        raise ValueError(f"function '{function}': {error}") from error
+    except KeyError as error:
+        raise ValueError(f"function '{function}' names unknown pins [{error}]") from error
 
 
 def side_states(function: str, inputs: list[str], related_pin: str, sense: str) -> list[tuple[tuple[str, int], ...]]:

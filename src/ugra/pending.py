@@ -36,7 +36,7 @@ def read_pending(path: Path) -> list[Row]:
 
 
 def accuracy_rows(rows: list[Row]) -> list[Row]:
-    return [row for row in rows if any(part in ACCURACY_CHECKS for part in row.key.split(":"))]
+    return [row for row in rows if any(part in ACCURACY_CHECKS for part in re.split(r"[^A-Za-z0-9]+", row.key))]
 
 
 def check_pending(path: Path) -> list[Row]:

@@ -1,6 +1,7 @@
 """Characterisation jobs: decks, shards and records"""
 
 import math
+from collections import Counter
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -8,7 +9,7 @@ import numpy as np
 import pandas as pd
 
 from ugra import libheader
-from ugra.cells import Cell, load_cell
+from ugra.cells import Cell, format_cell, load_cell
 from ugra.kit import Kit
 from ugra.measure import (
     EXTENSIONS,
@@ -90,6 +91,8 @@ def _prepare_folder(setup: CellSetup, folder: Path, derived: bool) -> None:
     if derived:
         (folder / "derived_models.spice").write_text(derived_models_text(setup.kit, setup.cell))
         (folder / "derived_cell.spice").write_text(derived_cell_text(setup.cell))
+    else:
+        (folder / "kit_cell.spice").write_text(format_cell(setup.cell, "ugra cells build"))
 
 
 def _windows(setup: CellSetup, point_index: int, nominal: pd.DataFrame | None) -> dict[int, Window]:
@@ -170,7 +173,7 @@ def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples
             model_library=setup.kit.model_library,
             corner=corner,
             derived=derived,
-            kit_cell=Path("tests/cases").resolve() / f"{setup.cell.name}.sp",
+            kit_cell="kit_cell.spice",
             temperature=TEMPERATURE,
             vdd=setup.thresholds.vdd,
             parameters=setup.parameters,
@@ -193,6 +196,10 @@ def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples
             rows.append((sample, bench, point, figure, float("nan"), "failed", reason))
     records = pd.DataFrame(rows, columns=["sample", "bench", "point", "figure", "value", "status", "reason"])
 
+    # Store transitions in table terms, the threshold time over the library's derate
+    slews = records["figure"].isin(("rise_transition", "fall_transition"))
+    records.loc[slews, "value"] = records.loc[slews, "value"] / setup.thresholds.derate
+
     # Slews must be positive; a delay may be negative for a slow input into a light load
     slews = records["figure"].isin(("rise_transition", "fall_transition"))
     bad = slews & (records["status"] == "ok") & ~(records["value"] > 0)
@@ -206,6 +213,16 @@ def arc_values(setup: CellSetup, records: pd.DataFrame) -> pd.DataFrame:
     timing = records[records["figure"].isin(TIMING_FIGURES)].copy()
     timing["arc"] = timing["bench"].map({bench.index: bench.arc_index for bench in setup.benches})
     grouped = timing.groupby(["sample", "arc", "point", "figure"])
-    out = grouped.agg(value=("value", "max"), failed=("status", lambda s: int((s != "ok").sum())))
+    out = grouped.agg(value=("value", "max"), failed=("status", lambda s: int((s != "ok").sum())),
+                      states=("bench", "nunique"))
+
+    # Refuse a group that lacks one of its arc's side states
+    expected = Counter(bench.arc_index for bench in setup.benches)
+    short = out[out["states"] != out.index.get_level_values("arc").map(expected)]
+    if len(short):
+        sample, arc, point, figure = short.index[0]
+        raise SessionError(f"arc {arc} point {point} {figure}: "
+                           f"{short['states'].iloc[0]} of {expected[arc]} side states measured in sample {sample}")
+    out = out.drop(columns="states")
     out.loc[out["failed"] > 0, "value"] = np.nan
     return out.reset_index()

@@ -91,6 +91,11 @@ def parse_output(output: str, expected: list[str]) -> ShardResult:
         elif line.startswith("Error") or "simulation(s) aborted" in line or "doAnalyses:" in line:
             raise SessionError(f"ngspice error: {line.strip()}")
 
+    # Attach ngspice's reason, which stderr prints after the failed line
+    for name in result.failures:
+        if name in reasons:
+            result.failures[name] = reasons[name]
+
     missing = [name for name in expected if name not in result.values and name not in result.failures]
     if missing:
         raise SessionError(f"{len(missing)} measures were neither printed nor failed, first {missing[0]}")

@@ -67,4 +67,4 @@ Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off
 
 ## Packages
 
-UGRA uses numpy, scipy, scikit-learn, pandas, matplotlib, jinja2, liberty-parser, tqdm and pytest, all installed from PyPI by `.ci/run`. Every package that the specification names is served.
+UGRA imports numpy, scipy, pandas, jinja2, liberty-parser and tqdm, and tests with pytest, all installed from PyPI by `.ci/run`. The specification also names scikit-learn and matplotlib. They are served, but nothing built so far imports them (the error histograms of `ugra compare` will), so they are not installed yet.
