@@ -151,7 +151,7 @@ def _run(arguments: argparse.Namespace) -> int:
     if arguments.command == "bench":
         from ugra.bench import bench
         bench(kit, arguments.cells, workers)
-        print(f"bench: {workers} workers on {os.cpu_count()} cores")
+        print(f"bench: {workers} workers on {len(os.sched_getaffinity(0))} cores")
         return 0
 
     if arguments.command == "lib":

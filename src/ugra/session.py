@@ -137,4 +137,4 @@ def default_workers() -> int:
     text = os.environ.get("UGRA_WORKERS")
     if text:
         return max(1, int(text))
-    return max(1, os.cpu_count() or 1)
+    return max(1, len(os.sched_getaffinity(0)))
