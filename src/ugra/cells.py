@@ -68,17 +68,23 @@ def _micron(text: str) -> float:
     return float(match.group(1)) * 1e-6
 
 
-def kit_subcircuit(kit: Kit, cell_name: str) -> list[str]:
-    lines = []
+def subcircuit(lines: list[str], name: str, source: str) -> list[str]:
+    """The lines of one .subckt, from its header to its .ends."""
+    out = []
     inside = False
-    for line in kit.cell_netlist.read_text().splitlines():
-        if line.startswith(".subckt ") and line.split()[1] == cell_name:
+    for line in lines:
+        fields = line.split()
+        if len(fields) > 1 and fields[0] == ".subckt" and fields[1] == name:
             inside = True
         if inside:
-            lines.append(line)
+            out.append(line)
             if line.startswith(".ends"):
-                return lines
-    raise KitError(f"cell {cell_name} is not in {kit.cell_netlist}")
+                return out
+    raise KitError(f"{name} is not in {source}")
+
+
+def kit_subcircuit(kit: Kit, cell_name: str) -> list[str]:
+    return subcircuit(kit.cell_netlist.read_text().splitlines(), cell_name, str(kit.cell_netlist))
 
 
 def parse_cell(lines: list[str], rename: dict[str, str] | None = None) -> Cell:

@@ -8,12 +8,10 @@ import numpy as np
 import pandas as pd
 from scipy.stats import f as f_distribution
 
-from ugra.cells import format_cell
 from ugra.designs import monte_carlo
 from ugra.kit import Kit, resolve_cell
-from ugra.measure import EXTENSIONS, nominal_window, plan_point, split_name
-from ugra.runs import TEMPERATURE, CellSetup, run_job, setup_cell
-from ugra.session import SessionError, render, run_shards
+from ugra.runs import CellSetup, run_job, setup_cell
+from ugra.session import SessionError
 from ugra.variation import cell_parameters, mismatch_parameters
 
 FIGURES = ("cell_fall", "cell_rise")
@@ -217,77 +215,15 @@ def mismatch_vectors(setup: CellSetup, samples: int, seed: int) -> list[tuple[in
     return vectors
 
 
-def _kit_pass(setup, pass_dir, sample_indices, point, windows, workers, seed, scale) -> pd.DataFrame:
-    shards = []
-    per_shard = max(1, math.ceil(len(sample_indices) / max(1, workers)))
-    for shard, start in enumerate(range(0, len(sample_indices), per_shard)):
-        folder = pass_dir / f"shard{shard:04d}"
-        folder.mkdir(parents=True, exist_ok=True)
-        cell_file = folder / "kit_cell.spice"
-        cell_file.write_text(format_cell(setup.cell, "ugra check exposure"))
-
-        rendered = []
-        expected = []
-        for index in sample_indices[start:start + per_shard]:
-            plan = plan_point(setup.thresholds, setup.benches, point, windows, index, scale)
-            expected += plan.names
-            rendered.append({"index": index, "seed": ngspice_seed(seed, index), "points": [plan]})
-        text = render(
-            "kit_mismatch.sp",
-            cell=setup.cell,
-            job=pass_dir.parent.name,
-            shard=shard,
-            model_library=setup.kit.model_library,
-            corner=KIT_CORNER,
-            kit_cell=cell_file.name,
-            temperature=TEMPERATURE,
-            vdd=setup.thresholds.vdd,
-            benches=[{"index": b.index, "side": b.side, "nets": b.nets} for b in setup.benches],
-            samples=rendered,
-        )
-        deck = folder / "deck.sp"
-        if not deck.exists() or deck.read_text() != text:
-            deck.write_text(text)
-            deck.with_suffix(".done").unlink(missing_ok=True)
-        shards.append((deck, expected))
-
-    rows = []
-    for result in run_shards(shards, workers, f"{setup.cell.name} kit {KIT_CORNER}"):
-        for name, value in result.values.items():
-            rows.append((*split_name(name), value, "ok", ""))
-        for name, reason in result.failures.items():
-            rows.append((*split_name(name), math.nan, "failed", reason))
-    return pd.DataFrame(rows, columns=["sample", "bench", "point", "figure", "value", "status", "reason"])
-
-
 def run_kit_mismatch(
     setup: CellSetup, job_dir: Path, samples: int, point: int, nominal: pd.DataFrame, workers: int, seed: int
 ) -> pd.DataFrame:
     """Kit devices under the kit's tt_mm section, one setseed and reset per sample."""
-    windows = {}
-    for bench in setup.benches:
-        rows = nominal[(nominal["bench"] == bench.index) & (nominal["point"] == point) & (nominal["status"] == "ok")]
-        values = dict(zip(rows["figure"], rows["value"]))
-        try:
-            windows[bench.index] = nominal_window(setup.thresholds, bench.arc, bench.arc.points[point], values)
-        except KeyError as error:
-            raise SessionError(f"{setup.cell.name} bench {bench.index}: no nominal {error}") from error
-
-    indices = list(range(samples))
-    records = _kit_pass(setup, job_dir / "pass0", indices, point, windows, workers, seed, 1.0)
-
-    # Extend the windows of samples whose outputs did not cross
-    for extension in range(1, EXTENSIONS + 1):
-        failed = sorted(set(records.loc[records["status"] != "ok", "sample"]))
-        if not failed:
-            break
-        again = _kit_pass(setup, job_dir / f"pass{extension}", failed, point, windows, workers, seed,
-                          2.0 ** extension)
-        records = pd.concat([records[~records["sample"].isin(failed)], again], ignore_index=True)
-
-    records = records.sort_values(["sample", "bench", "point", "figure"]).reset_index(drop=True)
-    records.to_csv(job_dir / "records.csv", index=False)
-    return records
+    zero = np.zeros(len(setup.parameters))
+    per_shard = max(1, math.ceil(samples / max(1, workers)))
+    return run_job(setup, job_dir, [(index, zero) for index in range(samples)], [point], workers, per_shard,
+                   nominal=nominal, derived=False, corner=KIT_CORNER,
+                   kit_seeds=lambda index: ngspice_seed(seed, index))
 
 
 def check_exposure(

@@ -2,6 +2,7 @@
 
 import math
 from collections import Counter
+from collections.abc import Callable
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -123,12 +124,17 @@ def run_job(
     derived: bool = True,
     corner: str = "tt",
     parameter_names: list[str] | None = None,
+    kit_seeds: Callable[[int], int] | None = None,
 ) -> pd.DataFrame:
-    """Run samples over grid points; a sample that fails to cross is rerun with longer windows."""
+    """Run samples over grid points; a sample that fails to cross is rerun with longer windows.
+
+    With kit_seeds, a deck of the kit's own devices reseeds ngspice and resets before each sample,
+    which redraws the kit's AGAUSS mismatch.
+    """
     names = parameter_names or setup.parameters
     windows = {point: _windows(setup, point, nominal) for point in point_indices}
     records = _run_pass(setup, job_dir / "pass0", samples, point_indices, windows, workers,
-                        samples_per_shard, charges, derived, corner, names, 1.0)
+                        samples_per_shard, charges, derived, corner, names, 1.0, kit_seeds)
 
     # Extend the windows of samples whose outputs did not cross
     for extension in range(1, EXTENSIONS + 1):
@@ -137,7 +143,7 @@ def run_job(
             break
         retry = [(index, vector) for index, vector in samples if index in failed]
         again = _run_pass(setup, job_dir / f"pass{extension}", retry, point_indices, windows, workers,
-                          samples_per_shard, charges, derived, corner, names, 2.0 ** extension)
+                          samples_per_shard, charges, derived, corner, names, 2.0 ** extension, kit_seeds)
         records = pd.concat([records[~records["sample"].isin(failed)], again], ignore_index=True)
 
     records = records.sort_values(["sample", "bench", "point", "figure"]).reset_index(drop=True)
@@ -146,7 +152,7 @@ def run_job(
 
 
 def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples_per_shard,
-              charges, derived, corner, names, scale) -> pd.DataFrame:
+              charges, derived, corner, names, scale, kit_seeds=None) -> pd.DataFrame:
     shards = []
     shard_count = max(1, math.ceil(len(samples) / samples_per_shard))
     for shard in range(shard_count):
@@ -161,9 +167,12 @@ def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples
                 plan = plan_point(setup.thresholds, setup.benches, point, windows[point], index, scale, charges)
                 points.append(plan)
                 expected += plan.names
-            rendered_samples.append(
-                {"index": index, "parameters": list(zip(names, vector)), "points": points}
-            )
+            rendered_samples.append({
+                "index": index,
+                "parameters": list(zip(names, vector)),
+                "seed": kit_seeds(index) if kit_seeds else None,
+                "points": points,
+            })
         deck = folder / "deck.sp"
         text = render(
             "combinational.sp",

@@ -3,7 +3,7 @@
 import re
 from dataclasses import dataclass
 
-from ugra.cells import Cell
+from ugra.cells import Cell, subcircuit
 from ugra.kit import Kit, KitError
 
 # Global draws of the kit's mc section, one sigma each
@@ -43,22 +43,9 @@ def mismatch_parameters(parameters: list[Parameter]) -> list[int]:
     return [index for index, parameter in enumerate(parameters) if parameter.kind == "mismatch"]
 
 
-def _kit_subcircuit(lines: list[str], model: str) -> list[str]:
-    out = []
-    inside = False
-    for line in lines:
-        if re.match(rf"\.subckt\s+{re.escape(model)}\s", line):
-            inside = True
-        if inside:
-            out.append(line)
-            if line.startswith(".ends"):
-                return out
-    raise KitError(f"model {model} is not in the kit's model file")
-
-
 def derive_model(kit_lines: list[str], model: str) -> list[str]:
     derived_name = EXPOSED_MODELS[model]
-    source = _kit_subcircuit(kit_lines, model)
+    source = subcircuit(kit_lines, model, "the kit's model file")
 
     # Replace the one live mismatch draw with the instance parameter mvth
     live = [line for line in source if not line.lstrip().startswith("*") and MISMATCH_DRAW in line]

@@ -38,6 +38,10 @@ echo "ugra sample {{ sample.index }} begin"
 alterparam {{ name }}={{ '%.9g' % value }}
 {% endfor %}
 reset
+{% elif sample.seed is not none %}
+* reseed, then reset to redraw every AGAUSS of the kit's models
+setseed {{ sample.seed }}
+reset
 {% endif %}
 {% for point in sample.points %}
 {% for bench in point.benches %}
