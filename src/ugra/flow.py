@@ -20,6 +20,9 @@ REFINE_SHARE = 0.8
 BETWEEN_PERCENT = 5.0
 BETWEEN_PS = 2.0
 
+# Grid points per shard of a nominal run, so that its sessions can run side by side
+NOMINAL_POINTS = 40
+
 # Samples per shard, so that a stopped job loses at most one shard a worker
 SHARD_SAMPLES = {"char": 1, "mc": 25, "sobol": 4, "heldout": 10}
 
@@ -79,7 +82,7 @@ def between_misses(grid: pd.DataFrame, centres: pd.DataFrame, columns: int, shar
 def _nominal(setup: CellSetup, folder: Path, workers: int, charges: bool) -> pd.DataFrame:
     zero = np.zeros(len(setup.parameters))
     records = run_job(setup, folder, [(0, zero)], all_point_indices(setup), workers, SHARD_SAMPLES["char"],
-                      charges=charges)
+                      charges=charges, points_per_shard=NOMINAL_POINTS)
     failed = records[records["status"] != "ok"]
     if len(failed):
         first = failed.iloc[0]

@@ -1,6 +1,6 @@
 """Characterisation jobs: decks, shards and records"""
 
-import math
+import itertools
 from collections import Counter
 from collections.abc import Callable
 from dataclasses import dataclass, replace
@@ -125,6 +125,7 @@ def run_job(
     corner: str = "tt",
     parameter_names: list[str] | None = None,
     kit_seeds: Callable[[int], int] | None = None,
+    points_per_shard: int | None = None,
 ) -> pd.DataFrame:
     """Run samples over grid points; a sample that fails to cross is rerun with longer windows.
 
@@ -134,7 +135,7 @@ def run_job(
     names = parameter_names or setup.parameters
     windows = {point: _windows(setup, point, nominal) for point in point_indices}
     records = _run_pass(setup, job_dir / "pass0", samples, point_indices, windows, workers,
-                        samples_per_shard, charges, derived, corner, names, 1.0, kit_seeds)
+                        samples_per_shard, charges, derived, corner, names, 1.0, kit_seeds, points_per_shard)
 
     # Extend the windows of samples whose outputs did not cross
     for extension in range(1, EXTENSIONS + 1):
@@ -143,7 +144,8 @@ def run_job(
             break
         retry = [(index, vector) for index, vector in samples if index in failed]
         again = _run_pass(setup, job_dir / f"pass{extension}", retry, point_indices, windows, workers,
-                          samples_per_shard, charges, derived, corner, names, 2.0 ** extension, kit_seeds)
+                          samples_per_shard, charges, derived, corner, names, 2.0 ** extension, kit_seeds,
+                          points_per_shard)
         records = pd.concat([records[~records["sample"].isin(failed)], again], ignore_index=True)
 
     records = records.sort_values(["sample", "bench", "point", "figure"]).reset_index(drop=True)
@@ -152,18 +154,19 @@ def run_job(
 
 
 def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples_per_shard,
-              charges, derived, corner, names, scale, kit_seeds=None) -> pd.DataFrame:
+              charges, derived, corner, names, scale, kit_seeds=None, points_per_shard=None) -> pd.DataFrame:
     shards = []
-    shard_count = max(1, math.ceil(len(samples) / samples_per_shard))
-    for shard in range(shard_count):
-        chunk = samples[shard * samples_per_shard:(shard + 1) * samples_per_shard]
+    sample_chunks = [samples[start:start + samples_per_shard] for start in range(0, len(samples), samples_per_shard)]
+    step = points_per_shard or len(point_indices)
+    point_chunks = [point_indices[start:start + step] for start in range(0, len(point_indices), step)]
+    for shard, (chunk, chunk_points) in enumerate(itertools.product(sample_chunks, point_chunks)):
         folder = pass_dir / f"shard{shard:04d}"
         _prepare_folder(setup, folder, derived)
         rendered_samples = []
         expected = []
         for index, vector in chunk:
             points = []
-            for point in point_indices:
+            for point in chunk_points:
                 plan = plan_point(setup.thresholds, setup.benches, point, windows[point], index, scale, charges)
                 points.append(plan)
                 expected += plan.names

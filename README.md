@@ -65,6 +65,25 @@ Thresholds, slew derate, units and index grids are read from the kit's tt Libert
 
 Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off's faults check and must each fail a sigma check: keeping the smallest eigenvalues in the low-rank fit, writing the variance where the sigma belongs, and reusing one sample's parameters for every sample.
 
+## Cost
+
+`make bench` runs each job in a fresh store under `build/bench` and counts what it ran. Each session loads the kit once. The figures below come from one `make bench` run with `--workers 4` on this project's 8-core development machine, on 2026-12-19.
+
+| Cell | Job | Sessions | Samples | Transients | Wall time |
+|---|---|---|---|---|---|
+| inv1 | char, with grid refinement | 5 | 5 | 496 | 81 s |
+| inv1 | mc, 200 samples | 8 | 200 | 600 | 27 s |
+| inv1 | fit linear, 5 samples | 2 | 5 | 845 | 27 s |
+| inv1 | fit quad, 15 samples | 4 | 15 | 2535 | 32 s |
+| inv1 | fit lowrank rank 3, 17 samples | 5 | 17 | 2873 | 56 s |
+| nand2 | char, with grid refinement | 4 | 4 | 304 | 93 s |
+| nand2 | mc, 200 samples | 8 | 200 | 600 | 39 s |
+| nand2 | fit linear, 7 samples | 2 | 7 | 840 | 57 s |
+| nand2 | fit quad, 28 samples | 7 | 28 | 3360 | 114 s |
+| nand2 | fit lowrank rank 3, 25 samples | 7 | 25 | 3000 | 135 s |
+
+A nand2 transient switches both arcs' benches at once, so it costs more than an inv1 transient. A char job runs one sample per grid, so its sessions run one after another.
+
 ## Packages
 
 UGRA imports numpy, scipy, pandas, jinja2, liberty-parser and tqdm, and tests with pytest, all installed from PyPI by `.ci/run`. The specification also names scikit-learn and matplotlib. They are served, but nothing built so far imports them (the error histograms of `ugra compare` will), so they are not installed yet.
