@@ -1,5 +1,6 @@
 # UGRA flow and tests
-PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
+VENV = .venv
+PYTHON ?= $(VENV)/bin/python
 UGRA = PYTHONPATH=src $(PYTHON) -m ugra
 LIB = build/lib/ugra_tt.lib
 CELLS = inv1 nand2
@@ -8,18 +9,26 @@ FIT_SAMPLES_inv1 = 17
 FIT_SAMPLES_nand2 = 25
 SEED = 11
 
-.PHONY: run test pytest cells cells-check char mc fit lib checks check-known check-exposure signoff pending bench
+.PHONY: run test setup pytest cells cells-check char mc fit lib checks check-known check-exposure signoff pending bench
 
-run: cells char fit lib
+run: setup
+	$(MAKE) --no-print-directory cells char fit lib
 
 STEPS = pending pytest cells-check char mc fit lib checks signoff
 
-test:
+test: setup
 	@for step in $(STEPS); do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$step PYTHON=$(PYTHON) || exit 1; \
 	    echo "test: step $$step took $$(( $$(date +%s) - start )) s"; \
 	done
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -e '.[test]'
+	touch $@
 
 pytest:
 	PYTHONPATH=src $(PYTHON) -m pytest -q tests

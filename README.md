@@ -6,7 +6,7 @@ This release characterises sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 a
 
 ## Getting started
 
-You need ngspice 45, Yosys, OpenSTA (`sta`), the `signoff` command, Python 3.11 and `PDK_ROOT` pointing at a folder that holds sky130A. The two commands below do all the set-up that the project needs once a virtual environment with the package exists (`.ci/run` makes one in `.venv`).
+You need ngspice 45, Yosys, OpenSTA (`sta`), the `signoff` command, Python 3.11 and `PDK_ROOT` pointing at a folder that holds sky130A. Either command below first makes a virtual environment in `.venv` and installs the package into it, so nothing else needs to be set up.
 
 | Command | What it does |
 |---|---|
