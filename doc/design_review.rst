@@ -149,9 +149,11 @@ found while this slice was built are B1 to B4.
        sign-off run gave nand2_1 A to Y fall 72.9 ps from the table against
        77.4 ps from ngspice at 466 ps slew and 2.39 fF (5.8%).
      - high
-     - ``ugra char`` simulates every grid-cell centre and splits the slew
-       and load intervals whose centre differs from the corner mean by more
-       than 0.8 of the bound, for at most two rounds.
+     - ``ugra char`` simulates the grid with every interval halved and
+       splits each interval whose middle point differs from the
+       interpolation by more than 0.8 of the bound, for at most three
+       rounds. It fails if a point of the last grid still misses the bound
+       itself.
      - ``flow.between_misses`` tests, ``signoff run`` arcs
    * - B2
      - ABC refuses a library of two function classes, and its mapper

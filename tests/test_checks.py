@@ -7,6 +7,7 @@ import pandas as pd
 import pytest
 
 from ugra import checks, liberty
+from ugra import surfaces as surface_fits
 from ugra.checks import (
     CheckError,
     CheckResult,
@@ -265,8 +266,28 @@ def test_known_surfaces_pass():
     items = checks.known_surface_items()
     for entry in items:
         print(entry.line())
-    assert len(items) == 8
+    assert len(items) == 10
     assert all(entry.passed for entry in items)
+    unrefined = [entry for entry in items if entry.arc.endswith("unrefined")]
+    assert [(entry.arc, entry.point) for entry in unrefined] == [
+        ("lowrank rank 2 unrefined", "28 samples"), ("lowrank rank 3 unrefined", "28 samples")]
+
+
+def smallest_eigenpairs(A, rank):
+    values, vectors = np.linalg.eigh(A)
+    order = np.argsort(np.abs(values), kind="stable")[:rank]
+    return values[order], vectors[:, order]
+
+
+def test_known_surfaces_miss_smallest_eigenpairs(monkeypatch):
+    monkeypatch.setattr(surface_fits, "dominant_eigenpairs", smallest_eigenpairs)
+    items = {(entry.arc, entry.point): entry for entry in checks.known_surface_items()}
+    for entry in items.values():
+        print(entry.line())
+    for rank in (2, 3):
+        entry = items[(f"lowrank rank {rank} unrefined", "28 samples")]
+        assert not entry.passed and entry.measured < 0.9 * checks.KNOWN_SIGMA
+    assert all(items[(method, point)].passed for method, point in items if not method.startswith("lowrank"))
 
 
 # Library sigma against Monte Carlo

@@ -88,84 +88,93 @@ def test_missing_side_state_raises():
 # Between-point bound
 
 def grid_frame(values, arc=0, figure="cell_rise"):
-    return pd.DataFrame([(arc, point, figure, value) for point, value in enumerate(values)],
+    return pd.DataFrame([(arc, point, figure, value) for point, value in enumerate(np.ravel(values))],
                         columns=["arc", "point", "figure", "value"])
 
 
-def bilinear_case():
-    """A 3x3 grid and its 2x2 centres, where each centre is the mean of its corners."""
+def bilinear_fine():
+    """A 3x3 grid doubled to 5x5, where every added point is exactly the interpolation of the grid."""
     grid = np.array([[10.0, 14.0, 30.0], [12.0, 17.0, 35.0], [20.0, 26.0, 50.0]]) * PS
-    centres = [(grid[row, column] + grid[row, column + 1] + grid[row + 1, column] + grid[row + 1, column + 1]) / 4
-               for row in range(2) for column in range(2)]
-    return grid, centres
+    fine = np.empty((5, 5))
+    for a in range(5):
+        for b in range(5):
+            neighbours = grid[a // 2:(a + 1) // 2 + 1, b // 2:(b + 1) // 2 + 1]
+            fine[a, b] = neighbours.mean()
+    return fine
 
 
-def test_centres_at_corner_mean_miss_nothing():
-    grid, centres = bilinear_case()
-    assert between_misses(grid_frame(grid.ravel()), grid_frame(centres), 3) == []
+def test_interpolated_points_miss_nothing():
+    assert between_misses(grid_frame(bilinear_fine()), 3, 3) == []
 
 
-def offset_case(centre_value, error):
-    """Centre (1,0) off its corner mean by error, every corner equal."""
-    corners = centre_value - error
-    grid = np.full(9, corners)
-    centres = np.full(4, corners)
-    centres[2] = centre_value
-    return grid_frame(grid), grid_frame(centres)
+def offset_case(value, error, point=(3, 1)):
+    """A flat doubled grid with one added point off its interpolation by error."""
+    fine = np.full((5, 5), value - error)
+    fine[point] = value
+    return grid_frame(fine)
 
 
-@pytest.mark.parametrize("centre, error, missed", [
+@pytest.mark.parametrize("value, error, missed", [
     (100 * PS, 4.01 * PS, True),    # 5% bound of 5 ps, refined past 4 ps
     (100 * PS, 3.99 * PS, False),
     (10 * PS, 1.61 * PS, True),     # 2 ps floor, refined past 1.6 ps
     (10 * PS, 1.59 * PS, False),
     (-100 * PS, 4.01 * PS, True),   # a negative delay uses its magnitude
 ])
-def test_between_bound_edges(centre, error, missed):
-    grid, centres = offset_case(centre, error)
-    misses = between_misses(grid, centres, 3)
-    print(f"centre {centre / PS} ps, error {error / PS} ps: {misses}")
+def test_between_bound_edges(value, error, missed):
+    misses = between_misses(offset_case(value, error), 3, 3)
+    print(f"value {value / PS} ps, error {error / PS} ps: {misses}")
     assert REFINE_SHARE == 0.8 and BETWEEN_PS == 2.0
     if missed:
-        ((row, column, figure, ratio),) = misses
-        assert (row, column, figure) == (1, 0, "cell_rise")
-        limit = max(0.05 * abs(centre), 2 * PS)
-        assert ratio == pytest.approx(error / limit, rel=1e-9)
+        (miss,) = misses
+        assert (miss.row, miss.column, miss.figure) == (1, 0, "cell_rise")
+        limit = max(0.05 * abs(value), 2 * PS)
+        assert miss.ratio == pytest.approx(error / limit, rel=1e-9)
     else:
         assert misses == []
 
 
-def test_missing_corner_raises():
-    grid, centres = bilinear_case()
-    frame = grid_frame(grid.ravel())
-    with pytest.raises(FlowError, match=r"grid point \(1,1\)"):
-        between_misses(frame[frame["point"] != 4], grid_frame(centres), 3)
+@pytest.mark.parametrize("point, row, column", [((2, 1), None, 0), ((1, 2), 0, None), ((3, 3), 1, 1)])
+def test_edge_middles_split_one_axis(point, row, column):
+    # An edge middle spans one interval; a centre spans one in each axis
+    (miss,) = between_misses(offset_case(100 * PS, 6 * PS, point), 3, 3)
+    assert (miss.row, miss.column) == (row, column)
 
 
-def test_failed_corner_raises():
-    grid, centres = bilinear_case()
-    values = grid.ravel().copy()
-    values[8] = np.nan
-    with pytest.raises(FlowError, match=r"grid point \(2,2\)"):
-        between_misses(grid_frame(values), grid_frame(centres), 3)
+def test_edge_middle_miss_with_a_clean_centre():
+    # Curvatures of opposite sign cancel at the centre but not at the edges
+    fine = bilinear_fine()
+    fine[2, 1] += 6 * PS
+    fine[1, 2] -= 6 * PS
+    misses = between_misses(grid_frame(fine), 3, 3)
+    assert {(miss.row, miss.column) for miss in misses} == {(None, 0), (0, None)}
 
 
-def test_failed_centre_raises():
-    grid, centres = bilinear_case()
-    centres[1] = np.nan
-    with pytest.raises(FlowError, match=r"centre \(0,1\)"):
-        between_misses(grid_frame(grid.ravel()), grid_frame(centres), 3)
+def test_missing_point_raises():
+    frame = grid_frame(bilinear_fine())
+    with pytest.raises(FlowError, match="24 values on a doubled grid of 25"):
+        between_misses(frame[frame["point"] != 4], 3, 3)
+
+
+@pytest.mark.parametrize("point", [8, 12])
+def test_failed_point_raises(point):
+    values = bilinear_fine().ravel().copy()
+    values[point] = np.nan
+    with pytest.raises(FlowError, match="missing on the doubled grid"):
+        between_misses(grid_frame(values), 3, 3)
 
 
 def test_each_arc_and_figure_is_judged_alone():
-    grid, centres = bilinear_case()
-    other_grid, other_centres = offset_case(100 * PS, 4.01 * PS)
-    other_grid["arc"] = other_centres["arc"] = 1
-    other_grid["figure"] = other_centres["figure"] = "fall_transition"
-    both_grid = pd.concat([grid_frame(grid.ravel()), other_grid], ignore_index=True)
-    both_centres = pd.concat([grid_frame(centres), other_centres], ignore_index=True)
-    misses = between_misses(both_grid, both_centres, 3)
-    assert [(row, column, figure) for row, column, figure, _ in misses] == [(1, 0, "fall_transition")]
+    other = offset_case(100 * PS, 4.01 * PS)
+    other["arc"] = 1
+    other["figure"] = "fall_transition"
+    both = pd.concat([grid_frame(bilinear_fine()), other], ignore_index=True)
+    misses = between_misses(both, 3, 3)
+    assert [(miss.row, miss.column, miss.arc, miss.figure) for miss in misses] == [(1, 0, 1, "fall_transition")]
+
+
+def test_doubled_axis():
+    assert flow.doubled((1.0, 2.0, 4.0)) == (1.0, 1.5, 2.0, 3.0, 4.0)
 
 
 # Check points

@@ -274,7 +274,7 @@ TWO_CELLS = {INV: (["A"], "!A"), NAND2: (["A", "B"], "!(A&B)")}
 
 def test_two_class_library_maps_onto_its_own_cells(tmp_path):
     library = read_library(mapping_library(tmp_path / "two.lib", TWO_CELLS))
-    netlist, _, mapper = map_design(library, paths.DESIGN, paths.TOP, tmp_path)
+    netlist, _, mapper = map_design(library, paths.DESIGN, paths.TOP, paths.ADDER, tmp_path)
     print(f"{len(netlist.instances)} cells by {mapper}")
     assert mapper.startswith("abc -g NAND and")
     assert {i.cell for i in netlist.instances} == {INV, NAND2}
@@ -288,7 +288,7 @@ def test_library_without_buffer_maps_onto_matching_gates(tmp_path):
     assert found["NOT"][0].name == INV
     assert found["AOI3"][0].name == "sky130_fd_sc_hd__a21oi_1"
     assert found["AOI3"][1] == {"A": "A1", "B": "A2", "C": "B1"}
-    netlist, _, mapper = map_design(library, paths.DESIGN, paths.TOP, tmp_path)
+    netlist, _, mapper = map_design(library, paths.DESIGN, paths.TOP, paths.ADDER, tmp_path)
     print(f"{len(netlist.instances)} cells by {mapper}")
     assert mapper.startswith("abc -g NAND,AOI3 and")
     assert {i.cell for i in netlist.instances} <= set(cells) - {"sky130_fd_sc_hd__inv_4"}
@@ -306,7 +306,7 @@ def test_gate_takes_the_smallest_matching_cell(small):
 def test_library_with_buffer_maps_with_abc_liberty(tmp_path):
     cells = {**TWO_CELLS, "sky130_fd_sc_hd__nor2_1": (["A", "B"], "!(A|B)"), "sky130_fd_sc_hd__buf_1": (["A"], "A")}
     library = read_library(mapping_library(tmp_path / "four.lib", cells))
-    netlist, _, mapper = map_design(library, paths.DESIGN, paths.TOP, tmp_path)
+    netlist, _, mapper = map_design(library, paths.DESIGN, paths.TOP, paths.ADDER, tmp_path)
     print(f"{len(netlist.instances)} cells by {mapper}")
     assert mapper == "abc -liberty"
     assert {i.cell for i in netlist.instances} <= set(cells)
@@ -339,7 +339,7 @@ def test_function_naming_an_unknown_pin_fails(tmp_path):
 def test_undriven_output_fails_mapping(tmp_path):
     library = read_library(mapping_library(tmp_path / "two.lib", TWO_CELLS))
     with pytest.raises(PathCheckError):
-        map_design(library, PATH_CASES / "undriven.v", "adder4", tmp_path)
+        map_design(library, PATH_CASES / "undriven.v", "adder4", paths.ADDER, tmp_path)
 
 
 def test_missing_library_fails(tmp_path):
@@ -352,6 +352,87 @@ def test_missing_tool_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(PathCheckError, match="yosys"):
         paths.check_paths(library, CASES, tmp_path / "run")
+
+
+# Mapped function
+
+A21OI = "sky130_fd_sc_hd__a21oi_1"
+AOI_CELLS = {**TWO_CELLS, A21OI: (["A1", "A2", "B1"], "!((A1&A2)|B1)")}
+
+
+def aoi_library() -> Library:
+    library = logic_library()
+    library.cells[A21OI] = LibraryCell(A21OI, 5.0, ["A1", "A2", "B1"], {"Y": "!((A1&A2)|B1)"})
+    return library
+
+
+def aoi_netlist(name: str = "adder4_aoi.v"):
+    return parse_netlist((PATH_CASES / name).read_text())
+
+
+@pytest.mark.parametrize("a, b, cin, total", [(0, 0, 0, 0), (5, 3, 0, 8), (15, 1, 1, 17), (15, 15, 1, 31)])
+def test_adder_reference(a, b, cin, total):
+    values = {f"a[{k}]": bool(a >> k & 1) for k in range(4)} | {f"b[{k}]": bool(b >> k & 1) for k in range(4)}
+    outputs = paths.ADDER.function(values | {"cin": bool(cin)})
+    print(f"{a}+{b}+{cin} gives {outputs}")
+    assert sum(outputs[f"sum[{k}]"] << k for k in range(4)) + (outputs["cout"] << 4) == total
+
+
+def test_mapped_adder_equals_its_function():
+    assert paths.check_function(aoi_netlist(), aoi_library(), paths.ADDER) == 512
+
+
+def test_swapped_pins_fail_the_function():
+    with pytest.raises(PathCheckError, match=r"differs from a\+b\+cin on 32 of 512 vectors, first at "
+                                             r"a=0 b=3 cin=1: gives sum=12 cout=0, expected sum=4 cout=0") as error:
+        paths.check_function(aoi_netlist("adder4_aoi_swapped.v"), aoi_library(), paths.ADDER)
+    print(error.value)
+
+
+def test_reversed_techmap_pins_fail_mapping(tmp_path, monkeypatch):
+    library = read_library(mapping_library(tmp_path / "aoi.lib", AOI_CELLS))
+    original = paths.techmap_text
+
+    def reversed_pins(cells):
+        return original({gate: (cell, dict(zip(pins, reversed(list(pins.values())))))
+                         for gate, (cell, pins) in cells.items()})
+
+    monkeypatch.setattr(paths, "techmap_text", reversed_pins)
+    with pytest.raises(PathCheckError, match=r"differs from a\+b\+cin on \d+ of 512 vectors, first at") as error:
+        map_design(library, paths.DESIGN, paths.TOP, paths.ADDER, tmp_path)
+    print(error.value)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  output cout;\n", "", "outputs"),
+    ("  input cin;\n", "", "inputs"),
+    ("    .Y(_30_)\n", "    .Y()\n", "no driver"),
+    ("sky130_fd_sc_hd__a21oi_1 _75_", "sky130_fd_sc_hd__o21ai_1 _75_", "does not hold"),
+])
+def test_damaged_mapped_netlist_fails_the_function(old, new, message):
+    text = (PATH_CASES / "adder4_aoi.v").read_text()
+    assert text.count(old) == 1
+    with pytest.raises(PathCheckError, match=message) as error:
+        paths.check_function(parse_netlist(text.replace(old, new)), aoi_library(), paths.ADDER)
+    print(error.value)
+
+
+@pytest.mark.parametrize("written, message", [
+    (None, "wrote no mapped netlist"),
+    ("module adder4(a, b);\n  input a;\n", "no complete module"),
+    ("module adder4(a);\n  input a;\n  sky130_fd_sc_hd__inv_1 _1_ (.A(a), .Y(q));\nendmodule\n", "undeclared"),
+])
+def test_missing_or_garbled_mapped_netlist_fails(tmp_path, monkeypatch, written, message):
+    library = read_library(mapping_library(tmp_path / "two.lib", TWO_CELLS))
+
+    def fake_yosys(command, workdir, label, env=None, timeout=900):
+        if written is not None:
+            Path(env["UGRA_NETLIST"]).write_text(written)
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(paths, "run_tool", fake_yosys)
+    with pytest.raises(PathCheckError, match=message):
+        map_design(library, paths.DESIGN, paths.TOP, paths.ADDER, tmp_path)
 
 
 # Whole path against ngspice

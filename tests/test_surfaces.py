@@ -145,6 +145,42 @@ def test_lowrank_predicts_known_surface_heldout_points():
     assert error < 1e-6
 
 
+def flipped_known_surface() -> surfaces.Surface:
+    """The known surface with its second eigenvalue's sign turned, sigma still 3 ps."""
+    truth = surfaces.known_quadratic_surface()
+    values = truth.eigenvalues * np.array([1.0, -1.0])
+    A = (truth.eigenvectors * values) @ truth.eigenvectors.T
+    A = (A + A.T) / 2.0
+    return surfaces.Surface("quad", 50e-12 - np.trace(A), truth.b, A)
+
+
+FLIPPED_RANK_TWO = (
+    "measured: Gauss-Newton stops in a local minimum with an rms residual of 3.9% of sigma and "
+    "eigenvalues -2.80 and 1.93 ps against 1.52 and 0.91 ps, sigma 5.81 ps (94% high). "
+    "The residual stays at 3.9% after 50 or 500 iterations."
+)
+FLIPPED_RANK_THREE = (
+    "measured: Gauss-Newton stops in a local minimum with an rms residual of 6.5% of sigma, "
+    "sigma 3.31 ps (10.2% high). The residual stays at 6.5% after 50 or 500 iterations."
+)
+
+
+@pytest.mark.parametrize(
+    "rank, samples",
+    [
+        pytest.param(2, 19, marks=pytest.mark.xfail(strict=True, reason=FLIPPED_RANK_TWO)),
+        pytest.param(3, 25, marks=pytest.mark.xfail(strict=True, reason=FLIPPED_RANK_THREE)),
+    ],
+)
+def test_lowrank_sigma_of_flipped_known_surface(rank, samples):
+    truth = flipped_known_surface()
+    surface = fit_on_design(truth, "lowrank", samples, rank)
+    error = surface.sigma() / truth.sigma() - 1.0
+    print(f"flipped known surface, lowrank rank {rank} on {samples} samples: "
+          f"sigma {surface.sigma() * 1e12:.3f} ps, error {error:+.4f}")
+    assert abs(error) < 0.01
+
+
 def test_lowrank_eigenvectors_are_orthonormal():
     truth = surfaces.known_quadratic_surface()
     surface = fit_on_design(truth, "lowrank", 30, rank=3)

@@ -34,7 +34,7 @@ def bench(kit: Kit, cells: list[str], workers: int, store: Path = Path("build/be
         flow.char(kit, cell, workers, base)
         setup = flow.load_setup(kit, cell, base)
         folder = flow.cell_dir(setup, base)
-        char_sessions = [job for job in sorted(folder.iterdir()) if job.name.startswith(("grid", "centres"))]
+        char_sessions = [job for job in sorted(folder.iterdir()) if job.name.startswith(("doubled", "char"))]
         sessions = samples = transients = 0
         for job_dir in char_sessions:
             counted = _count(job_dir)

@@ -156,4 +156,16 @@ def known_surface_items() -> list[Item]:
         label = method if rank is None else f"{method} rank {rank}"
         items.append(Item("known", label, f"{count} samples", "sigma", model, KNOWN_SIGMA, error,
                           KNOWN_PERCENT / 100, error <= KNOWN_PERCENT / 100))
+
+    # Fit lowrank at the quad count without refinement. The minimum-norm
+    # estimate of A is then exact, so only the choice of eigenpairs decides the
+    # sigma, and a wrong choice cannot be rescued or hidden by Gauss-Newton.
+    count = designs.least_samples("quad", n)
+    X = designs.sobol_normal(n, count)
+    for rank in (2, 3):
+        fitted = fit_surface("lowrank", X, truth.predict(X), rank, gauss_newton_iterations=0)
+        model = fitted.sigma()
+        error = sigma_error(model, KNOWN_SIGMA)
+        items.append(Item("known", f"lowrank rank {rank} unrefined", f"{count} samples", "sigma", model,
+                          KNOWN_SIGMA, error, KNOWN_PERCENT / 100, error <= KNOWN_PERCENT / 100))
     return items

@@ -1,6 +1,8 @@
 """Characterisation, Monte Carlo and fit jobs over the results store"""
 
+import itertools
 import json
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +17,7 @@ from ugra.surfaces import Surface, fit_surface
 STORE = Path("build/ugra")
 
 # Refinement rounds of the index grids, and the share of the between-point bound that triggers one
-REFINE_ROUNDS = 2
+REFINE_ROUNDS = 3
 REFINE_SHARE = 0.8
 BETWEEN_PERCENT = 5.0
 BETWEEN_PS = 2.0
@@ -54,28 +56,52 @@ def cell_grid(setup: CellSetup) -> tuple[tuple[float, ...], tuple[float, ...]]:
     return grids.pop()
 
 
-def between_misses(grid: pd.DataFrame, centres: pd.DataFrame, columns: int, share: float = REFINE_SHARE) -> list[tuple[int, int, str, float]]:
-    """Grid cells whose centre differs from the mean of the four corners by more than share of the bound.
+def doubled(axis: tuple[float, ...]) -> tuple[float, ...]:
+    """The axis with the arithmetic middle of every interval added."""
+    middles = [(low + high) / 2 for low, high in zip(axis, axis[1:])]
+    return tuple(value for pair in zip(axis, middles + [None]) for value in pair if value is not None)
 
-    grid and centres hold arc values (arc, point, figure, value) on the grid and at the cell centres,
-    which lie at the arithmetic middle of both axes, where bilinear interpolation is the corner mean.
+
+@dataclass(frozen=True)
+class Miss:
+    """A point of the doubled grid, and the grid intervals that its interpolation spans."""
+
+    row: int | None
+    column: int | None
+    arc: int
+    figure: str
+    ratio: float
+    fine_row: int
+    fine_column: int
+
+
+def between_misses(fine: pd.DataFrame, rows: int, columns: int, share: float = REFINE_SHARE) -> list[Miss]:
+    """Points between grid points where interpolation of the grid misses by more than share of the bound.
+
+    fine holds arc values (arc, point, figure, value) on the doubled grid of a rows x columns grid, whose
+    even points are the grid itself. At an edge middle the interpolation is the mean of the two grid
+    neighbours, and at a cell centre the mean of the four corners.
     """
+    fine_columns = 2 * columns - 1
     misses = []
-    centre_columns = columns - 1
-    for (arc, point, figure), value in centres.set_index(["arc", "point", "figure"])["value"].items():
-        row, column = divmod(point, centre_columns)
-        corners = []
-        for corner_row, corner_column in ((row, column), (row, column + 1), (row + 1, column), (row + 1, column + 1)):
-            match = grid[(grid["arc"] == arc) & (grid["point"] == corner_row * columns + corner_column) & (grid["figure"] == figure)]
-            if len(match) != 1 or not np.isfinite(match["value"].iloc[0]):
-                raise FlowError(f"arc {arc} {figure}: no nominal value at grid point ({corner_row},{corner_column})")
-            corners.append(float(match["value"].iloc[0]))
-        if not np.isfinite(value):
-            raise FlowError(f"arc {arc} {figure}: no nominal value at centre ({row},{column})")
-        error = abs(float(np.mean(corners)) - value)
-        limit = max(BETWEEN_PERCENT / 100 * abs(value), BETWEEN_PS * 1e-12)
-        if error > share * limit:
-            misses.append((row, column, figure, error / limit))
+    for (arc, figure), group in fine.groupby(["arc", "figure"]):
+        values = dict(zip(group["point"], group["value"]))
+        if len(values) != (2 * rows - 1) * fine_columns:
+            raise FlowError(f"arc {arc} {figure}: {len(values)} values on a doubled grid of "
+                            f"{(2 * rows - 1) * fine_columns} points")
+        table = np.array([values[point] for point in range(len(values))], dtype=float).reshape(2 * rows - 1, fine_columns)
+        if not np.all(np.isfinite(table)):
+            raise FlowError(f"arc {arc} {figure}: a nominal value is missing on the doubled grid")
+        for a, b in itertools.product(range(2 * rows - 1), range(fine_columns)):
+            if a % 2 == 0 and b % 2 == 0:
+                continue
+            neighbours = table[a - a % 2:a + a % 2 + 1:2, b - b % 2:b + b % 2 + 1:2]
+            value = table[a, b]
+            error = abs(float(neighbours.mean()) - value)
+            limit = max(BETWEEN_PERCENT / 100 * abs(value), BETWEEN_PS * 1e-12)
+            if error > share * limit:
+                misses.append(Miss(a // 2 if a % 2 else None, b // 2 if b % 2 else None, int(arc), figure,
+                                   error / limit, a, b))
     return misses
 
 
@@ -98,32 +124,38 @@ def char(kit: Kit, cell: str, workers: int, store: Path = STORE) -> pd.DataFrame
     index_1, index_2 = cell_grid(setup)
 
     for round_index in range(REFINE_ROUNDS + 1):
-        grid_setup = with_grid(setup, index_1, index_2)
-        records = _nominal(grid_setup, folder / f"grid{round_index}", workers, charges=True)
-        if round_index == REFINE_ROUNDS:
-            break
-
-        # Simulate the centre of every grid cell
-        centres_1 = tuple((a + b) / 2 for a, b in zip(index_1, index_1[1:]))
-        centres_2 = tuple((a + b) / 2 for a, b in zip(index_2, index_2[1:]))
-        centre_setup = with_grid(setup, centres_1, centres_2)
-        centres = _nominal(centre_setup, folder / f"centres{round_index}", workers, charges=False)
-        misses = between_misses(arc_values(grid_setup, records), arc_values(centre_setup, centres), len(index_2))
+        # Simulate the grid with every interval halved
+        fine_setup = with_grid(setup, doubled(index_1), doubled(index_2))
+        fine = _nominal(fine_setup, folder / f"doubled{round_index}", workers, charges=False)
+        misses = between_misses(arc_values(fine_setup, fine), len(index_1), len(index_2))
         if not misses:
             break
+        worst = max(misses, key=lambda miss: miss.ratio)
+        fine_arc = fine_setup.arcs[worst.arc]
+        where = (f"{worst.figure} of {fine_arc.related_pin}->{fine_arc.pin}, slew "
+                 f"{fine_arc.index_1[worst.fine_row] * 1e12:.4g} ps, load {fine_arc.index_2[worst.fine_column] * 1e15:.4g} fF")
 
-        # Split each axis interval that holds a miss
-        rows = sorted({row for row, _, _, _ in misses})
-        columns = sorted({column for _, column, _, _ in misses})
-        print(f"{setup.cell.name}: {len(misses)} centres off by more than {REFINE_SHARE:g} of the between-point bound, "
-              f"worst {max(ratio for *_, ratio in misses):.2f} of it; splitting {len(rows)} slew and "
+        # Stop when the last round still misses the bound itself
+        if round_index == REFINE_ROUNDS:
+            if worst.ratio > 1.0:
+                raise FlowError(f"{setup.cell.name}: after {REFINE_ROUNDS} refinements interpolation still misses "
+                                f"the between-point bound, {worst.ratio:.2f} of it at {where}")
+            print(f"{setup.cell.name}: kept with {len(misses)} points above {REFINE_SHARE:g} of the between-point "
+                  f"bound, worst {worst.ratio:.2f} of it at {where}")
+            break
+
+        # Split each interval that a miss spans
+        rows = sorted({miss.row for miss in misses if miss.row is not None})
+        columns = sorted({miss.column for miss in misses if miss.column is not None})
+        print(f"{setup.cell.name}: {len(misses)} points off by more than {REFINE_SHARE:g} of the between-point "
+              f"bound, worst {worst.ratio:.2f} of it at {where}; splitting {len(rows)} slew and "
               f"{len(columns)} load intervals")
-        index_1 = tuple(sorted(set(index_1) | {centres_1[row] for row in rows}))
-        index_2 = tuple(sorted(set(index_2) | {centres_2[column] for column in columns}))
+        index_1 = tuple(sorted(set(index_1) | {(index_1[row] + index_1[row + 1]) / 2 for row in rows}))
+        index_2 = tuple(sorted(set(index_2) | {(index_2[column] + index_2[column + 1]) / 2 for column in columns}))
 
+    # Characterise on the grid that passed
+    records = _nominal(with_grid(setup, index_1, index_2), folder / "char", workers, charges=True)
     (folder / "grid.json").write_text(json.dumps({"index_1": index_1, "index_2": index_2}))
-    (folder / "char").mkdir(parents=True, exist_ok=True)
-    records.to_csv(folder / "char" / "records.csv", index=False)
     return records
 
 

@@ -9,6 +9,7 @@ import os
 import re
 import shutil
 import subprocess
+from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -442,6 +443,70 @@ def evaluate(netlist: Netlist, library: Library, inputs: dict[str, bool]) -> dic
     return values
 
 
+# Design function
+
+@dataclass(frozen=True)
+class Reference:
+    name: str
+    inputs: tuple[str, ...]
+    outputs: tuple[str, ...]
+    function: Callable[[dict[str, bool]], dict[str, bool]]
+
+
+def _bus_value(values: dict[str, bool], name: str, width: int) -> int:
+    return sum(int(values[f"{name}[{k}]"]) << k for k in range(width))
+
+
+def _adder_outputs(values: dict[str, bool]) -> dict[str, bool]:
+    total = _bus_value(values, "a", 4) + _bus_value(values, "b", 4) + int(values["cin"])
+    return {**{f"sum[{k}]": bool(total >> k & 1) for k in range(4)}, "cout": bool(total >> 4 & 1)}
+
+
+ADDER = Reference("a+b+cin", tuple(f"{bus}[{k}]" for bus in "ab" for k in range(4)) + ("cin",),
+                  tuple(f"sum[{k}]" for k in range(4)) + ("cout",), _adder_outputs)
+
+
+def _bus_text(values: dict[str, bool]) -> str:
+    """Bits grouped into their buses, as decimal values (a=5 b=12 cin=1)."""
+    buses: dict[str, int] = {}
+    for bit, value in values.items():
+        match = re.fullmatch(r"(.+)\[(\d+)\]", bit)
+        name, position = (match.group(1), int(match.group(2))) if match else (bit, 0)
+        buses[name] = buses.get(name, 0) | (int(value) << position)
+    return " ".join(f"{name}={value}" for name, value in buses.items())
+
+
+def check_function(netlist: Netlist, library: Library, reference: Reference) -> int:
+    """Compare the netlist with the reference on every input vector and return the vector count."""
+    for label, found, expected in (("inputs", netlist.inputs, reference.inputs),
+                                   ("outputs", netlist.outputs, reference.outputs)):
+        if sorted(found) != sorted(expected):
+            raise PathCheckError(f"mapped netlist {label} {', '.join(found) or 'none'} differ from the "
+                                 f"{label} of {reference.name}: {', '.join(expected)}")
+
+    # Evaluate every vector, keeping the first that differs
+    first = None
+    misses = 0
+    vectors = list(itertools.product((False, True), repeat=len(reference.inputs)))
+    for bits in vectors:
+        vector = dict(zip(reference.inputs, bits))
+        expected = reference.function(vector)
+        values = evaluate(netlist, library, vector)
+        found = {bit: values[netlist.net(bit)] for bit in reference.outputs}
+        if found != {bit: expected[bit] for bit in reference.outputs}:
+            misses += 1
+            if first is None:
+                first = (vector, found, expected)
+    if first is not None:
+        vector, found, expected = first
+        raise PathCheckError(
+            f"mapped netlist differs from {reference.name} on {misses} of {len(vectors)} vectors, first at "
+            f"{_bus_text(vector)}: gives {_bus_text(found)}, expected "
+            f"{_bus_text({bit: expected[bit] for bit in reference.outputs})}")
+    print(f"paths: mapped netlist equals {reference.name} on {len(vectors)} vectors", flush=True)
+    return len(vectors)
+
+
 # STA report
 
 @dataclass
@@ -730,8 +795,9 @@ def techmap_text(cells: dict[str, tuple[LibraryCell, dict[str, str]]]) -> str:
     return "".join(modules)
 
 
-def map_design(library: Library, design: Path, top: str, workdir: Path) -> tuple[Netlist, Path, str]:
-    """Map the design with Yosys and return the netlist, its file and the mapper used."""
+def map_design(library: Library, design: Path, top: str, reference: Reference,
+               workdir: Path) -> tuple[Netlist, Path, str]:
+    """Map the design with Yosys, check its function and return the netlist, its file and the mapper used."""
     require_tool("yosys")
     for path in (design, MAP_SCRIPT):
         if not path.is_file():
@@ -789,6 +855,10 @@ def map_design(library: Library, design: Path, top: str, workdir: Path) -> tuple
         raise PathCheckError(f"mapped netlist uses cells that the library does not hold: {', '.join(foreign)}")
     if not netlist.instances:
         raise PathCheckError("mapped netlist has no cells")
+
+    # Compare with the design's function, because STA and ngspice time a wrong
+    # netlist as readily as a right one and would agree with each other
+    check_function(netlist, library, reference)
     return netlist, netlist_path, mapper
 
 
@@ -976,7 +1046,7 @@ class PathResult:
 
 def check_paths(library: Path, cases: Path, workdir: Path, input_slew_s: float = 100e-12,
                 output_load_f: float = 10e-15, bound: float = 0.10, design: Path = DESIGN,
-                top: str = TOP) -> PathResult:
+                top: str = TOP, reference: Reference = ADDER) -> PathResult:
     """Time the worst true path of a Yosys-mapped design in OpenSTA and ngspice and compare."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -988,7 +1058,7 @@ def check_paths(library: Path, cases: Path, workdir: Path, input_slew_s: float =
         raise PathCheckError(f"input slew {input_slew_s * 1e12:.1f} ps lies outside the library's slew index")
 
     print(f"paths: mapping {design.name} with {lib.path.name}", flush=True)
-    netlist, netlist_path, mapper = map_design(lib, Path(design), top, workdir)
+    netlist, netlist_path, mapper = map_design(lib, Path(design), top, reference, workdir)
     counts = {}
     for instance in netlist.instances:
         counts[instance.cell] = counts.get(instance.cell, 0) + 1

@@ -20,7 +20,7 @@ The project needs `signoff`, the machine's tested sign-off command, and configur
 | Command | Result |
 |---|---|
 | `ugra cells build` | tests/cases/CELL.sp for all six cells, from the kit's sky130_fd_sc_hd.spice |
-| `ugra char inv1 nand2` | nominal tables on the kit's grid, refined where the between-point bound needs it, and pin capacitance |
+| `ugra char inv1 nand2` | nominal tables on the kit's grid, refined where the between-point bound needs it (see below), and pin capacitance |
 | `ugra mc inv1 --samples 200 --seed 11` | Monte Carlo over every exposed parameter at the check points (both ends and the middle of each table) |
 | `ugra fit nand2 --method lowrank --rank 3 --samples 25` | a surface for every grid point and figure; `linear` and `quad` are the other methods |
 | `ugra lib --method lowrank --out build/ugra_tt.lib` | Liberty with NLDM tables and ocv_sigma tables (sigma_type early_and_late) |
@@ -48,7 +48,7 @@ Each ngspice session loads `libs.tech/combined/sky130.lib.spice` once, in its ow
 | g_activecd | 5 nm wint shift (the kit's sw_activecd draw) | every device |
 | m_xN_vth | the kit's threshold mismatch term of device XN | one device |
 
-Thresholds, slew derate, units and index grids are read from the kit's tt Liberty. The NLDM tables hold nominal runs, and each ocv_sigma entry is the exact sigma of its surface (sqrt(bᵀb + 2 tr A²)). Measured values are never replaced. A sample whose output does not cross is rerun twice with longer windows, and then stored as failed with ngspice's reason.
+Thresholds, slew derate, units and index grids are read from the kit's tt Liberty. A grid gains points where interpolation between its points would miss the sign-off's between-point bound (5% or 2 ps). `ugra char` simulates the nominal cell on the grid with every interval halved, compares each added point with the interpolation of its grid neighbours, and splits every interval whose error exceeds 0.8 of the bound. After at most three rounds the final grid must keep every added point within the bound, or `ugra char` fails. The NLDM tables hold nominal runs, and each ocv_sigma entry is the exact sigma of its surface (sqrt(bᵀb + 2 tr A²)). Measured values are never replaced. A sample whose output does not cross is rerun twice with longer windows, and then stored as failed with ngspice's reason.
 
 ## Checks
 
