@@ -7,7 +7,9 @@ reading them. Each row below gives the failing case, its severity, the fix
 or the reason for none, and the test or run that covers it. A row whose part
 is not built yet names the pending row that holds it. Findings of the first
 round are R1 to R12, cases of the second reading are C1 to C5, and faults
-found while this slice was built are B1 to B4.
+found while this slice was built are B1 to B4. The changes B1 to B4 alter
+the architecture, so they were reviewed in turn by a reviewer who had only
+the requirements and the changes. That reviewer's findings are V1 to V5.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +182,48 @@ found while this slice was built are B1 to B4.
        n more samples. Restarts were not added. The local minima are listed
        misses in test_surfaces.py.
      - ``ugra check known``, ``[[fault]] smallest_eigenvalues``
+   * - V1
+     - ``ugra char`` split intervals in its last round without simulating
+       the grid that it wrote, and wrote it even when rounds ran out. An
+       inv_4 run ended its first round at 1.28 of the bound.
+     - medium
+     - The loop now simulates every grid it may write, and fails after
+       the last round if a point still misses the bound itself.
+     - ``flow.between_misses`` tests, ``ugra char`` in CI
+   * - V2
+     - The cell centre is not the worst point. Opposite curvatures cancel
+       there, and an inv_4 rise_transition cell was at 0.04 of the bound at
+       its centre and 0.58 at an edge middle.
+     - low
+     - The refinement simulates edge middles as well as centres, and an
+       edge middle splits only the interval it spans.
+     - test_flow.py edge-middle tests
+   * - V3
+     - Refinement multiplies the points of every full-grid fit (inv_1 49 to
+       169, nand2_1 to 120), so full-grid fits of the next cells in CI would
+       pass the 60-minute budget on 2 cores.
+     - low
+     - None in this slice. CI fits inv_1 and nand2_1 only, in the measured
+       time in the README. Whether later cells fit only at the check points
+       in CI is decided when they are added.
+     - README CI step table
+   * - V4
+     - Nothing compared the mapped adder's function with a+b+cin. A
+       techmap that reverses pin order passed every test, and with
+       a21oi_1 in the library the netlist differed on 94 of 512 vectors.
+     - medium
+     - The path check evaluates the mapped netlist on all 512 vectors
+       against a+b+cin and fails on any difference.
+     - test_paths.py, with a planted pin swap in tests/cases/paths
+   * - V5
+     - The known-surface check caught the smallest-eigenvalue fault only
+       through Gauss-Newton's local minima on one surface. With the second
+       eigenvalue's sign reversed, clean low-rank fits give 5.81 ps at
+       rank 2 on 19 samples and 3.31 ps at rank 3 on 25, against 3 ps.
+     - medium
+     - Two items fit rank 2 and rank 3 with no Gauss-Newton step at the
+       quad count, where only the eigenpair choice decides (3.000 ps clean,
+       1.989 and 2.025 ps under the fault). The two clean misses stay as
+       listed misses. Multi-start was not added.
+     - ``ugra check known``, ``[[fault]] smallest_eigenvalues``,
+       test_surfaces.py listed misses

@@ -146,7 +146,7 @@ def test_lowrank_predicts_known_surface_heldout_points():
 
 
 def flipped_known_surface() -> surfaces.Surface:
-    """The known surface with its second eigenvalue's sign turned, sigma still 3 ps."""
+    """The known surface with its second eigenvalue of opposite sign, sigma still 3 ps."""
     truth = surfaces.known_quadratic_surface()
     values = truth.eigenvalues * np.array([1.0, -1.0])
     A = (truth.eigenvectors * values) @ truth.eigenvectors.T

@@ -57,10 +57,10 @@ Thresholds, slew derate, units and index grids are read from the kit's tt Libert
 | `signoff run signoff/ugra.toml` | Liberty reading, logic, delay and slew at grid and between points, capacitance, median against the kit's tt tables | as the sign-off states (5% or 2 ps, median 25% for plain netlists) |
 | `ugra check heldout CELL` | surfaces at 20 parameter points from a seed that no fit uses, against direct runs at the check points | worst error 5% or 2 ps |
 | `ugra check sigma CELL --lib LIB` | surface delay sigma and the library's ocv_sigma against the 200-sample Monte Carlo sigma | 15% |
-| `ugra check known` | each method fitted on a surface whose sigma is 3 ps | 1% |
+| `ugra check known` | each method fitted on a surface whose sigma is 3 ps, at its least count and with n more samples, and the low-rank truncation alone (no Gauss-Newton, 28 samples) | 1% |
 | `ugra check exposure inv1` | UGRA's mismatch-only Monte Carlo against the kit's own tt_mm draws | F-test at 99% |
 | `ugra check capacitance inv1` | transient charge over the swing against an AC admittance sweep | 10% |
-| `ugra check paths --lib LIB` | a 4-bit adder mapped by Yosys and timed by OpenSTA against ngspice on the whole mapped netlist | 10% |
+| `ugra check paths --lib LIB` | a 4-bit adder mapped by Yosys (its function checked on all 512 vectors) and timed by OpenSTA, against ngspice on the whole mapped netlist | 10% |
 | `ugra check pocv --lib LIB` | OpenSTA's POCV delay against mean plus 3 sigma from the written tables | 0.5% or 0.1 ps |
 
 Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off's faults check and must each fail a sigma check: keeping the smallest eigenvalues in the low-rank fit, writing the variance where the sigma belongs, and reusing one sample's parameters for every sample.
