@@ -67,24 +67,24 @@ Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off
 
 ## CI
 
-`.ci/run` installs any missing Debian package (make, patch, diffutils, rsync), checks that ngspice, Yosys, OpenSTA and `signoff` are on the path, and runs `make test`. The times below come from one run of `.ci/run` on a clean clone with an empty HOME, pinned to 2 cores with `taskset -c 0,1`, on 2026-12-19.
+`.ci/run` installs any missing Debian package (make, patch, diffutils, rsync), checks that ngspice, Yosys, OpenSTA and `signoff` are on the path, and runs `make test`. The times below come from one run of `.ci/run` on a clean clone with an empty HOME and a copy of shared/ beside it, pinned to 2 cores with `taskset -c 0,1`, on 2026-12-19. It ended with `SIGNOFF PASS`.
 
 | Step | What it runs | Time |
 |---|---|---|
-| pending | prints `signoff/pending` and fails if a row names an accuracy check | 4 s |
-| pytest | every test, including the ngspice, Yosys and OpenSTA runs marked slow | 487 s |
+| pending | prints `signoff/pending` and fails if a row names an accuracy check | 5 s |
+| pytest | every test, including the ngspice, Yosys and OpenSTA runs marked slow | 479 s |
 | cells-check | `ugra cells build` into build/cells, compared with tests/cases | 5 s |
-| char | nominal tables of inv1 and nand2 with grid refinement | 189 s |
-| mc | 200 samples with seed 11 at the check points of each cell | 134 s |
-| fit | lowrank rank 3, 17 samples for inv1 and 25 for nand2, full grids | 281 s |
+| char | nominal tables of inv1 and nand2, with grid refinement on doubled grids | 451 s |
+| mc | 200 samples with seed 11 at the check points of each cell | 110 s |
+| fit | lowrank rank 3, 17 samples for inv1 and 25 for nand2, full grids | 260 s |
 | lib | `ugra lib` into build/lib/ugra_tt.lib | 6 s |
-| checks | known, exposure, heldout, sigma with the library, capacitance, paths, pocv | 157 s |
-| signoff | `signoff run signoff/ugra.toml`, with its three planted faults | 104 s |
-| total | `make test` | 1367 s |
+| checks | known, exposure, heldout, sigma with the library, capacitance, paths, pocv | 132 s |
+| signoff | `signoff run signoff/ugra.toml`, with its three planted faults | 82 s |
+| total | `make test`, after the set-up of `.venv` | 1599 s |
 
 ## Cost
 
-`make bench` runs each job in a fresh store under `build/bench` and counts what it ran. Each session loads the kit once. The figures below come from one `make bench` run with `--workers 4` on this project's 8-core development machine, on 2026-12-19.
+`make bench` runs each job in a fresh store under `build/bench` and counts what it ran. Each session loads the kit once. The figures below come from one `make bench` run with `--workers 4` on this project's 8-core development machine, on 2026-12-19, before the grid refinement moved to doubled grids (char now runs more nominal transients, see the CI table).
 
 | Cell | Job | Sessions | Samples | Transients | Wall time |
 |---|---|---|---|---|---|
