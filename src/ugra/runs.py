@@ -213,7 +213,6 @@ def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples
     records.loc[slews, "value"] = records.loc[slews, "value"] / setup.thresholds.derate
 
     # Slews must be positive; a delay may be negative for a slow input into a light load
-    slews = records["figure"].isin(("rise_transition", "fall_transition"))
     bad = slews & (records["status"] == "ok") & ~(records["value"] > 0)
     records.loc[bad, "status"] = "failed"
     records.loc[bad, "reason"] = "non-positive slew"
