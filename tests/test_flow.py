@@ -1,5 +1,6 @@
 """Job, arc value and grid refinement tests"""
 
+import json
 import os
 import time
 from types import SimpleNamespace
@@ -299,3 +300,23 @@ def test_stopped_job_resumes_with_unfinished_shard(kit, tmp_path, monkeypatch):
     assert after["shard0001"] > stamps["shard0001"]
     assert (job / "pass0" / "shard0001" / "deck.done").exists()
     pd.testing.assert_frame_equal(first, again)
+
+
+# Results of another grid
+
+def test_fit_and_monte_carlo_of_another_grid_are_refused(tmp_path):
+    setup = setup_cell(open_kit(), INV)
+    folder = tmp_path / "inv1"
+    (folder / "mc_s11").mkdir(parents=True)
+    (folder / "mc_s11" / "records.csv").write_text("sample,bench,point,figure,value,status,reason\n")
+    stale = {"index_1": list(setup.arcs[0].index_1[:-1]), "index_2": list(setup.arcs[0].index_2)}
+    (folder / "mc_s11" / "grid.json").write_text(json.dumps(stale))
+    (folder / "fit_lowrank.json").write_text(json.dumps({"parameters": setup.parameters, "grid": stale}))
+    with pytest.raises(FlowError, match="another grid"):
+        flow.load_mc(setup, 11, tmp_path)
+    with pytest.raises(FlowError, match="another grid"):
+        flow.load_fit(setup, "lowrank", tmp_path)
+
+    # The current grid is accepted
+    (folder / "mc_s11" / "grid.json").write_text(json.dumps(flow.grid_stamp(setup)))
+    assert flow.load_mc(setup, 11, tmp_path).empty

@@ -38,10 +38,7 @@ def cell_dir(setup: CellSetup, store: Path = STORE) -> Path:
 
 
 def check_point_indices(setup: CellSetup) -> list[int]:
-    shapes = {(len(arc.index_1), len(arc.index_2)) for arc in setup.arcs}
-    if len(shapes) != 1:
-        raise FlowError(f"{setup.cell.name}: arcs have different grid shapes {sorted(shapes)}")
-    columns = len(setup.arcs[0].index_2)
+    columns = len(cell_grid(setup)[1])
     return [row * columns + column for row, column in setup.arcs[0].check_points]
 
 
@@ -54,6 +51,17 @@ def cell_grid(setup: CellSetup) -> tuple[tuple[float, ...], tuple[float, ...]]:
     if len(grids) != 1:
         raise FlowError(f"{setup.cell.name}: arcs have different index grids")
     return grids.pop()
+
+
+def grid_stamp(setup: CellSetup) -> dict:
+    index_1, index_2 = cell_grid(setup)
+    return {"index_1": list(index_1), "index_2": list(index_2)}
+
+
+def check_stamp(setup: CellSetup, stamp: dict | None, what: Path) -> None:
+    """Refuse results whose point numbers belong to another grid."""
+    if stamp != grid_stamp(setup):
+        raise FlowError(f"{what} was run on another grid than {short_name(setup.cell.name)}'s current one: run it again")
 
 
 def doubled(axis: tuple[float, ...]) -> tuple[float, ...]:
@@ -181,14 +189,18 @@ def mc(kit: Kit, cell: str, samples: int, seed: int, workers: int, store: Path =
     nominal = load_nominal(setup, store)
     design = designs.monte_carlo(len(setup.parameters), samples, seed)
     rows = list(enumerate(design))
-    return run_job(setup, cell_dir(setup, store) / f"mc_s{seed}", rows, check_point_indices(setup),
-                   workers, SHARD_SAMPLES["mc"], nominal=nominal)
+    job_dir = cell_dir(setup, store) / f"mc_s{seed}"
+    records = run_job(setup, job_dir, rows, check_point_indices(setup), workers, SHARD_SAMPLES["mc"], nominal=nominal)
+    (job_dir / "grid.json").write_text(json.dumps(grid_stamp(setup)))
+    return records
 
 
 def load_mc(setup: CellSetup, seed: int, store: Path = STORE) -> pd.DataFrame:
     path = cell_dir(setup, store) / f"mc_s{seed}" / "records.csv"
-    if not path.is_file():
+    stamp = path.with_name("grid.json")
+    if not path.is_file() or not stamp.is_file():
         raise FlowError(f"no Monte Carlo with seed {seed} for {short_name(setup.cell.name)}: run `ugra mc` first")
+    check_stamp(setup, json.loads(stamp.read_text()), path.parent)
     return pd.read_csv(path, keep_default_na=False, na_values=[""])
 
 
@@ -216,6 +228,7 @@ def fit(kit: Kit, cell: str, method: str, rank: int | None, samples: int, worker
         "samples": samples,
         "failed_samples": failed_samples,
         "parameters": setup.parameters,
+        "grid": grid_stamp(setup),
         "surfaces": surfaces,
     }
     path = cell_dir(setup, store) / f"fit_{method}.json"
@@ -230,6 +243,7 @@ def load_fit(setup: CellSetup, method: str, store: Path = STORE) -> dict:
     data = json.loads(path.read_text())
     if data.get("parameters") != setup.parameters:
         raise FlowError(f"{path} was fitted over other parameters")
+    check_stamp(setup, data.get("grid"), path)
     return data
 
 
