@@ -5,16 +5,17 @@ UGRA = PYTHONPATH=src $(PYTHON) -m ugra
 LIB = build/lib/ugra_tt.lib
 CELLS = inv1 nand2
 FIT = --method lowrank --rank 3
-FIT_SAMPLES_inv1 = 17
-FIT_SAMPLES_nand2 = 25
+FIT_SAMPLES_inv1 = 28
+FIT_SAMPLES_nand2 = 40
 SEED = 11
 
-.PHONY: run test setup pytest cells cells-check char mc fit lib checks check-known check-exposure signoff pending bench
+.PHONY: run test setup pytest cells cells-check char mc fit checks lib lib-checks check-known check-exposure signoff pending bench
 
+# The library is written only after the checks that it needs have passed
 run: setup
-	$(MAKE) --no-print-directory cells char fit lib
+	$(MAKE) --no-print-directory cells char mc fit checks lib
 
-STEPS = pending pytest cells-check char mc fit lib checks signoff
+STEPS = pending pytest cells-check char mc fit checks lib lib-checks signoff
 
 test: setup
 	@for step in $(STEPS); do \
@@ -47,16 +48,21 @@ char:
 
 mc:
 	$(foreach cell,$(CELLS),$(UGRA) mc $(cell) --samples 200 --seed $(SEED) &&) true
+	$(foreach cell,$(CELLS),$(UGRA) mc $(cell) --samples 200 --seed $(SEED) --variation local &&) true
 
 fit:
 	$(foreach cell,$(CELLS),$(UGRA) fit $(cell) $(FIT) --samples $(FIT_SAMPLES_$(cell)) &&) true
 
+checks: check-known check-exposure
+	$(foreach cell,$(CELLS),$(UGRA) check heldout $(cell) --method lowrank &&) true
+	$(foreach cell,$(CELLS),$(UGRA) check sigma $(cell) --method lowrank --seed $(SEED) --variation total &&) true
+	$(foreach cell,$(CELLS),$(UGRA) check sigma $(cell) --method lowrank --seed $(SEED) --variation local &&) true
+
 lib:
 	$(UGRA) lib --method lowrank --out $(LIB) --cells $(subst $(eval) ,$(comma),$(CELLS))
 
-checks: check-known check-exposure
-	$(foreach cell,$(CELLS),$(UGRA) check heldout $(cell) --method lowrank &&) true
-	$(foreach cell,$(CELLS),$(UGRA) check sigma $(cell) --method lowrank --seed $(SEED) --lib $(LIB) &&) true
+lib-checks:
+	$(foreach cell,$(CELLS),$(UGRA) check libsigma $(cell) --lib $(LIB) --seed $(SEED) &&) true
 	$(UGRA) check capacitance inv1
 	$(UGRA) check paths --lib $(LIB)
 	$(UGRA) check pocv --lib $(LIB)

@@ -1,6 +1,7 @@
 """Accuracy check tests"""
 
 import json
+import re
 
 import numpy as np
 import pandas as pd
@@ -198,7 +199,7 @@ def monte_carlo_frame(sigma, count=200, arc=0, point=8, figure="cell_rise", fail
 def test_judge_sigma_limits(model, passed):
     frame = monte_carlo_frame(4 * PS)
     fit = surfaces({(0, 8, "cell_rise"): linear(50 * PS, [model * 4 * PS, 0.0])})
-    result = judge_sigma("inv", ARCS, frame, fit, POINTS)
+    result = judge_sigma("inv", ARCS, frame, fit, POINTS, figures=("cell_rise",))
     (item,) = result.items
     print(item.line())
     assert item.reference == pytest.approx(4 * PS, rel=1e-12)
@@ -212,17 +213,52 @@ def test_judge_sigma_failed_sample_raises():
     frame = monte_carlo_frame(4 * PS, failed=failed)
     fit = surfaces({(0, 8, "cell_rise"): linear(50 * PS, [4 * PS])})
     with pytest.raises(CheckError, match="1 Monte Carlo samples failed"):
-        judge_sigma("inv", ARCS, frame, fit, POINTS)
+        judge_sigma("inv", ARCS, frame, fit, POINTS, figures=("cell_rise",))
 
 
-def test_judge_sigma_judges_delays_only():
-    frame = pd.concat([monte_carlo_frame(4 * PS, figure="cell_fall"), monte_carlo_frame(1 * PS, figure="fall_transition")])
-    fit = surfaces({(0, 8, "cell_fall"): linear(50 * PS, [4 * PS])})
+SIGMAS = {"cell_rise": 4 * PS, "cell_fall": 3 * PS, "rise_transition": 0.6 * PS, "fall_transition": 0.9 * PS}
+
+
+def every_figure(scale=None):
+    frame = pd.concat([monte_carlo_frame(sigma, figure=figure) for figure, sigma in SIGMAS.items()])
+    fit = surfaces({(0, 8, figure): linear(50 * PS, [sigma * (scale or {}).get(figure, 1.0)])
+                    for figure, sigma in SIGMAS.items()})
+    return frame, fit
+
+
+def test_judge_sigma_judges_transitions():
+    frame, fit = every_figure()
     result = judge_sigma("inv", ARCS, frame, fit, POINTS)
-    assert [item.figure for item in result.items] == ["cell_fall"]
+    assert sorted(item.figure for item in result.items) == sorted(SIGMAS)
+    assert result.passed
 
-    only_slews = judge_sigma("inv", ARCS, monte_carlo_frame(1 * PS, figure="fall_transition"), fit, POINTS)
-    assert not only_slews.passed
+    # Twice the fall transition sigma, and the two transitions swapped
+    doubled = judge_sigma("inv", ARCS, frame, every_figure({"fall_transition": 2.0})[1], POINTS)
+    print(doubled.worst().line())
+    assert not doubled.passed and doubled.worst().figure == "fall_transition"
+    swapped = judge_sigma("inv", ARCS, frame, every_figure({"rise_transition": 1.5, "fall_transition": 2 / 3})[1], POINTS)
+    print(swapped.worst().line())
+    assert not swapped.passed
+    assert {item.figure for item in swapped.items if not item.passed} == {"rise_transition", "fall_transition"}
+
+
+def test_judge_sigma_without_transitions_raises():
+    frame, fit = every_figure()
+    with pytest.raises(CheckError, match="no Monte Carlo values of fall_transition, rise_transition"):
+        judge_sigma("inv", ARCS, frame[~frame["figure"].str.endswith("transition")], fit, POINTS)
+
+
+@pytest.mark.parametrize("scale, passed", [(1.149, True), (1.151, False)])
+def test_judge_local_sigma_of_the_mismatch_block(scale, passed):
+    # A global term of 5 ps that the local Monte Carlo never draws, and a mismatch term of 2 ps
+    surface = linear(50 * PS, [5 * PS, 2 * PS * scale])
+    frame = monte_carlo_frame(2 * PS)
+    fit = surfaces({(0, 8, "cell_rise"): surface})
+    result = judge_sigma("inv", ARCS, frame, fit, POINTS, figures=("cell_rise",), columns=[1])
+    print(result.items[0].line())
+    assert result.items[0].measured == pytest.approx(2 * PS * scale, rel=1e-12)
+    assert result.passed is passed
+    assert not judge_sigma("inv", ARCS, frame, fit, POINTS, figures=("cell_rise",)).passed
 
 
 def test_judge_sigma_constant_reference_raises():
@@ -230,7 +266,7 @@ def test_judge_sigma_constant_reference_raises():
     frame["value"] = 17 * PS
     fit = surfaces({(0, 8, "cell_rise"): linear(50 * PS, [4 * PS])})
     with pytest.raises(CheckError):
-        judge_sigma("inv", ARCS, frame, fit, POINTS)
+        judge_sigma("inv", ARCS, frame, fit, POINTS, figures=("cell_rise",))
 
 
 # Check results
@@ -301,17 +337,15 @@ def inverter():
     return with_grid(setup, pick(arc.index_1), pick(arc.index_2))
 
 
-SIGMA_AT = {"cell_rise": 3 * PS, "cell_fall": 2 * PS}
+SIGMA_AT = {"cell_rise": 3 * PS, "cell_fall": 2 * PS, "rise_transition": 0.6 * PS, "fall_transition": 0.9 * PS}
 
 
 def write_inverter(setup, path, sigma_scale=1.0, index_1=None):
     arc = setup.arcs[0]
     index_1 = list(index_1 or arc.index_1)
     shape = (len(index_1), len(arc.index_2))
-    tables = {figure: np.full(shape, 40 * PS) for figure in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    sigma = {figure: np.full(shape, 1 * PS) for figure in tables}
-    for figure, value in SIGMA_AT.items():
-        sigma[figure] = np.full(shape, value * sigma_scale)
+    tables = {figure: np.full(shape, 40 * PS) for figure in SIGMA_AT}
+    sigma = {figure: np.full(shape, value * sigma_scale) for figure, value in SIGMA_AT.items()}
     cell = {
         "name": setup.cell.name, "area": setup.info.area,
         "pg_pins": [{"name": pg.name, "pg_type": pg.pg_type, "voltage_name": pg.voltage_name} for pg in setup.info.pg_pins],
@@ -338,8 +372,48 @@ def test_library_sigma_passes(inverter, tmp_path):
     result = judge_library_sigma(path, inverter, library_monte_carlo(inverter))
     for entry in result.items:
         print(entry.line())
-    assert len(result.items) == 6
+    assert len(result.items) == 12
     assert result.passed
+
+
+def edited_copy(path, tmp_path, edit):
+    """A copy of a written library with one edit made to its text."""
+    text = path.read_text()
+    changed = edit(text)
+    assert changed != text
+    copy = tmp_path / f"edited_{path.name}"
+    copy.write_text(changed)
+    return copy
+
+
+def swap_transition_sigma(text):
+    return (text.replace("ocv_sigma_rise_transition", "ocv_sigma_held_transition")
+                .replace("ocv_sigma_fall_transition", "ocv_sigma_rise_transition")
+                .replace("ocv_sigma_held_transition", "ocv_sigma_fall_transition"))
+
+
+def double_table(name):
+    def edit(text):
+        start = text.index(f"{name} (")
+        values = text.index("values (", start)
+        end = text.index(");", values)
+        scaled = re.sub(r"[0-9.eE+-]+(?=[,\"])", lambda match: repr(2 * float(match.group())), text[values:end])
+        return text[:values] + scaled + text[end:]
+    return edit
+
+
+@pytest.mark.parametrize("label, edit, figures", [
+    ("swapped transitions", swap_transition_sigma, {"ocv_sigma_rise_transition", "ocv_sigma_fall_transition"}),
+    ("doubled rise transition", double_table("ocv_sigma_rise_transition"), {"ocv_sigma_rise_transition"}),
+    ("doubled fall transition", double_table("ocv_sigma_fall_transition"), {"ocv_sigma_fall_transition"}),
+])
+def test_library_sigma_catches_edited_transition_tables(inverter, tmp_path, label, edit, figures):
+    written = write_inverter(inverter, tmp_path / "inv.lib")
+    assert judge_library_sigma(written, inverter, library_monte_carlo(inverter)).passed
+    result = judge_library_sigma(edited_copy(written, tmp_path, edit), inverter, library_monte_carlo(inverter))
+    print(f"{label}: {result.worst().line()}")
+    assert not result.passed
+    assert {item.figure for item in result.items if not item.passed} == figures
 
 
 def test_library_sigma_twice_too_big_fails(inverter, tmp_path):

@@ -8,6 +8,7 @@ import pytest
 from scipy.stats import f as f_distribution
 
 import ugra.exposure as exposure
+from ugra import designs
 from ugra.exposure import (
     ExposureResult,
     compare_records,
@@ -250,6 +251,19 @@ def test_mismatch_vectors_hold_globals_at_zero():
     assert 0.6 < matrix[:, mismatch].std() < 1.4
 
 
+def test_local_monte_carlo_draws_the_exposure_samples():
+    # ugra mc --variation local and the exposure check draw the same mismatch samples
+    setup = setup_cell(open_kit(), "sky130_fd_sc_hd__inv_1")
+    design = designs.monte_carlo_block(len(setup.parameters), setup.mismatch_columns, 20, 11)
+    assert np.array_equal(design, np.vstack([vector for _, vector in mismatch_vectors(setup, 20, 11)]))
+
+
+@pytest.mark.parametrize("columns", [[], [1, 1], [-1], [4]])
+def test_monte_carlo_block_refuses_bad_columns(columns):
+    with pytest.raises(ValueError, match="not distinct parameters of 4"):
+        designs.monte_carlo_block(4, columns, 5, 11)
+
+
 def test_ngspice_seeds_are_distinct_and_in_range():
     seeds = [ngspice_seed(11, index) for index in range(2000)]
     assert len(set(seeds)) == len(seeds)
@@ -280,7 +294,7 @@ def test_reused_sample_fault_fails(tmp_path, monkeypatch):
         row = np.random.Generator(np.random.PCG64(seed)).standard_normal(parameter_count)
         return np.tile(row, (samples, 1))
 
-    monkeypatch.setattr(exposure, "monte_carlo", reused)
+    monkeypatch.setattr(designs, "monte_carlo", reused)
     result = exposure.check_exposure(open_kit(), samples=30, seed=11, workers=2, build=tmp_path)
     print("\n".join(result.lines()))
     assert not result.passed

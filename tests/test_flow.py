@@ -304,19 +304,31 @@ def test_stopped_job_resumes_with_unfinished_shard(kit, tmp_path, monkeypatch):
 
 # Results of another grid
 
-def test_fit_and_monte_carlo_of_another_grid_are_refused(tmp_path):
+@pytest.mark.parametrize("variation, job", [("total", "mc_s11"), ("local", "mc_local_s11")])
+def test_fit_and_monte_carlo_of_another_grid_are_refused(tmp_path, variation, job):
     setup = setup_cell(open_kit(), INV)
     folder = tmp_path / "inv1"
-    (folder / "mc_s11").mkdir(parents=True)
-    (folder / "mc_s11" / "records.csv").write_text("sample,bench,point,figure,value,status,reason\n")
+    (folder / job).mkdir(parents=True)
+    (folder / job / "records.csv").write_text("sample,bench,point,figure,value,status,reason\n")
     stale = {"index_1": list(setup.arcs[0].index_1[:-1]), "index_2": list(setup.arcs[0].index_2)}
-    (folder / "mc_s11" / "grid.json").write_text(json.dumps(stale))
+    stamp = {"variation": variation, "seed": 11, "samples": 200}
+    (folder / job / "stamp.json").write_text(json.dumps({**stamp, "grid": stale}))
     (folder / "fit_lowrank.json").write_text(json.dumps({"parameters": setup.parameters, "grid": stale}))
     with pytest.raises(FlowError, match="another grid"):
-        flow.load_mc(setup, 11, tmp_path)
+        flow.load_mc(setup, 11, variation, tmp_path)
     with pytest.raises(FlowError, match="another grid"):
         flow.load_fit(setup, "lowrank", tmp_path)
 
-    # The current grid is accepted
-    (folder / "mc_s11" / "grid.json").write_text(json.dumps(flow.grid_stamp(setup)))
-    assert flow.load_mc(setup, 11, tmp_path).empty
+    # The current grid is accepted, and the other population is not read in its place
+    (folder / job / "stamp.json").write_text(json.dumps({**stamp, "grid": flow.grid_stamp(setup)}))
+    records, found = flow.load_mc(setup, 11, variation, tmp_path)
+    assert records.empty and found["variation"] == variation
+    other = "local" if variation == "total" else "total"
+    with pytest.raises(FlowError, match=f"no {other} Monte Carlo with seed 11"):
+        flow.load_mc(setup, 11, other, tmp_path)
+
+
+def test_unknown_variation_is_refused(tmp_path):
+    setup = setup_cell(open_kit(), INV)
+    with pytest.raises(FlowError, match="unknown variation 'global'"):
+        flow.load_mc(setup, 11, "global", tmp_path)

@@ -254,3 +254,49 @@ def test_fit_refuses_bad_inputs():
         surfaces.fit_surface("cubic", X, y)
     with pytest.raises(ValueError, match="columns"):
         truth.predict(X[:, :5])
+
+
+# Local sigma of the mismatch block
+
+def blocked_surface() -> surfaces.Surface:
+    """Two global parameters (0, 1) and three mismatch parameters (2, 3, 4), with cross terms."""
+    b = np.array([2.0, -1.0, 0.5, -0.3, 0.4])
+    A = np.array([
+        [0.4, -0.2, 0.1, 0.0, -0.05],
+        [-0.2, 0.1, 0.0, 0.3, 0.0],
+        [0.1, 0.0, 0.2, 0.05, 0.0],
+        [0.0, 0.3, 0.05, -0.1, 0.02],
+        [-0.05, 0.0, 0.0, 0.02, 0.3],
+    ])
+    return surfaces.Surface("quad", 30e-12, b * 1e-12, A * 1e-12)
+
+
+def test_local_sigma_by_hand():
+    surface = blocked_surface()
+
+    # b_m.b_m = 0.25 + 0.09 + 0.16, tr A_mm^2 = 0.04 + 2 x 0.0025 + 0.01 + 2 x 0.0004 + 0.09 (ps^2)
+    local = np.sqrt(0.5 + 2 * 0.1458) * 1e-12
+
+    # b.b = 5.5, and tr A^2 adds the global block (0.25) and both cross blocks (2 x 0.1025)
+    total = np.sqrt(5.5 + 2 * (0.25 + 0.205 + 0.1458)) * 1e-12
+    print(f"local sigma {surface.sigma([2, 3, 4]):.12e} by hand {local:.12e}")
+    print(f"total sigma {surface.sigma():.12e} by hand {total:.12e}")
+    assert surface.sigma([2, 3, 4]) == pytest.approx(local, rel=1e-9)
+    assert surface.sigma() == pytest.approx(total, rel=1e-9)
+    assert surface.sigma([4, 2, 3]) == pytest.approx(local, rel=1e-9)
+
+
+def test_local_sigma_matches_mismatch_draws():
+    surface = blocked_surface()
+    generator = np.random.Generator(np.random.PCG64(3))
+    X = np.zeros((400_000, 5))
+    X[:, 2:] = generator.standard_normal((400_000, 3))
+    drawn = surface.predict(X).std(ddof=1)
+    print(f"local sigma {surface.sigma([2, 3, 4]):.5e}, from mismatch draws {drawn:.5e}")
+    assert drawn == pytest.approx(surface.sigma([2, 3, 4]), rel=0.01)
+
+
+@pytest.mark.parametrize("columns", [[], [2, 2], [5], [-1], [[2, 3]]])
+def test_bad_block_is_refused(columns):
+    with pytest.raises(ValueError):
+        blocked_surface().sigma(columns)

@@ -9,9 +9,9 @@ import numpy as np
 import pandas as pd
 
 from ugra import designs
+from ugra.measure import TIMING_FIGURES
 from ugra.surfaces import Surface, fit_surface, known_quadratic_surface
 
-DELAY_FIGURES = ("cell_rise", "cell_fall")
 HELDOUT_PERCENT = 5.0
 HELDOUT_PS = 2.0
 SIGMA_PERCENT = 15.0
@@ -51,6 +51,7 @@ class CheckResult:
     name: str
     items: list[Item] = field(default_factory=list)
     notes: list[str] = field(default_factory=list)
+    stamp: dict = field(default_factory=dict)
 
     @property
     def passed(self) -> bool:
@@ -64,7 +65,7 @@ class CheckResult:
     def save(self, folder: Path) -> Path:
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{self.name}.json"
-        path.write_text(json.dumps({"name": self.name, "passed": self.passed,
+        path.write_text(json.dumps({"name": self.name, "passed": self.passed, "stamp": self.stamp,
                                     "items": [asdict(item) for item in self.items], "notes": self.notes}, indent=1))
         return path
 
@@ -119,9 +120,13 @@ def sigma_error(model: float, reference: float) -> float:
 
 
 def judge_sigma(cell: str, arc_names: dict[int, str], monte_carlo: pd.DataFrame, surfaces: dict,
-                point_names: dict[int, str], figures=DELAY_FIGURES, limit_percent=SIGMA_PERCENT,
-                name: str = "sigma") -> CheckResult:
-    """Exact surface sigma against the sample sigma of the Monte Carlo at the check points."""
+                point_names: dict[int, str], figures=TIMING_FIGURES, limit_percent=SIGMA_PERCENT,
+                name: str = "sigma", columns=None) -> CheckResult:
+    """Exact surface sigma against the sample sigma of the Monte Carlo at the check points.
+
+    With columns, the surface sigma is that of the block of those parameters with the others at zero,
+    which must match a Monte Carlo that drew only that block.
+    """
     result = CheckResult(name)
     for (arc, point, figure), group in monte_carlo.groupby(["arc", "point", "figure"]):
         if figure not in figures:
@@ -130,10 +135,13 @@ def judge_sigma(cell: str, arc_names: dict[int, str], monte_carlo: pd.DataFrame,
             raise CheckError(f"{cell} {arc_names[arc]} {figure}: {int((group['failed'] > 0).sum())} "
                              f"Monte Carlo samples failed")
         reference = reference_sigma(group["value"].to_numpy())
-        model = Surface.from_dict(surfaces[str(arc)][str(point)][figure]).sigma()
+        model = Surface.from_dict(surfaces[str(arc)][str(point)][figure]).sigma(columns)
         error = sigma_error(model, reference)
         result.items.append(Item(cell, arc_names[arc], point_names[point], figure, model, reference,
                                  error, limit_percent / 100, error <= limit_percent / 100))
+    missing = sorted(set(figures) - {item.figure for item in result.items})
+    if missing:
+        raise CheckError(f"{cell}: no Monte Carlo values of {', '.join(missing)}")
     return result
 
 

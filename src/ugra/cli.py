@@ -1,9 +1,9 @@
 """ugra command line"""
 
 import argparse
-import json
 import os
 import sys
+from dataclasses import asdict
 from pathlib import Path
 
 import pandas as pd
@@ -11,10 +11,11 @@ import pandas as pd
 from ugra import checks, designs, flow
 from ugra.checks import CheckError, CheckResult
 from ugra.kit import KitError, open_kit, resolve_cell, short_name
-from ugra.pending import PendingError
+from ugra.pending import PendingError, read_pending
 from ugra.session import SessionError, default_workers
+from ugra.verdicts import VERDICTS, arc_misses, exposure_misses, fit_stamp, model_digests, save_verdict, uncovered
 
-CHECKS_DIR = flow.STORE / "checks"
+PENDING = Path("signoff/pending")
 NOT_BUILT = {
     "screen": "unbuilt:screen",
     "compare": "unbuilt:compare",
@@ -39,6 +40,8 @@ def _parser() -> argparse.ArgumentParser:
     mc.add_argument("cell")
     mc.add_argument("--samples", type=int, required=True)
     mc.add_argument("--seed", type=int, required=True)
+    mc.add_argument("--variation", choices=flow.VARIATIONS, default="total",
+                    help="draw every parameter (total) or the mismatch parameters alone (local)")
 
     fit = commands.add_parser("fit", help="fit response surfaces over the full grid")
     fit.add_argument("cell")
@@ -50,6 +53,9 @@ def _parser() -> argparse.ArgumentParser:
     lib.add_argument("--method", choices=designs.METHODS, required=True)
     lib.add_argument("--out", type=Path, required=True)
     lib.add_argument("--cells", default="inv1,nand2")
+    lib.add_argument("--variation", choices=flow.VARIATIONS, default="local",
+                     help="population of the ocv_sigma tables (default local, for POCV beside corner libraries)")
+    lib.add_argument("--pending", type=Path, default=PENDING)
 
     check = commands.add_parser("check", help="the project's own accuracy checks")
     kinds = check.add_subparsers(dest="kind", required=True)
@@ -61,12 +67,20 @@ def _parser() -> argparse.ArgumentParser:
     sigma.add_argument("cell")
     sigma.add_argument("--method", choices=designs.METHODS, required=True)
     sigma.add_argument("--seed", type=int, default=11)
-    sigma.add_argument("--lib", type=Path, default=None, help="also compare this library's ocv_sigma tables")
+    sigma.add_argument("--variation", choices=flow.VARIATIONS, default="total")
+    sigma.add_argument("--pending", type=Path, default=PENDING)
+    libsigma = kinds.add_parser("libsigma", help="a written library's ocv_sigma tables against Monte Carlo")
+    libsigma.add_argument("cell")
+    libsigma.add_argument("--lib", type=Path, required=True)
+    libsigma.add_argument("--seed", type=int, default=11)
+    libsigma.add_argument("--variation", choices=flow.VARIATIONS, default="local")
+    libsigma.add_argument("--pending", type=Path, default=PENDING)
     kinds.add_parser("known")
     exposure = kinds.add_parser("exposure")
     exposure.add_argument("cell", nargs="?", default="inv1")
     exposure.add_argument("--samples", type=int, default=200)
     exposure.add_argument("--seed", type=int, default=11)
+    exposure.add_argument("--pending", type=Path, default=PENDING)
     paths = kinds.add_parser("paths")
     paths.add_argument("--lib", type=Path, required=True)
     pocv = kinds.add_parser("pocv")
@@ -86,17 +100,33 @@ def _parser() -> argparse.ArgumentParser:
     return parser
 
 
-def _finish(result: CheckResult) -> int:
+def _finish(result: CheckResult, pending: Path | None = None) -> int:
+    """Print and save a verdict. A miss fails unless pending is given and holds a row for every missed arc."""
     for note in result.notes:
         print(f"note: {note}")
     for item in result.items:
         print(item.line())
-    result.save(CHECKS_DIR)
+    result.save(VERDICTS)
     worst = result.worst()
     verdict = "PASS" if result.passed else "MISS"
     print(f"{result.name}: {verdict}, {len(result.items)} items, worst {worst.cell} {worst.arc} {worst.point} "
           f"{worst.figure} error {worst.error:.4g} against {worst.limit:.4g}")
-    return 0 if result.passed else 1
+    if result.passed:
+        return 0
+    check = result.name.rsplit("_", 1)[0]
+    return _held_by_pending(arc_misses(worst.cell, check, [asdict(item) for item in result.items]), pending)
+
+
+def _held_by_pending(misses, pending: Path | None) -> int:
+    if pending is None or not misses:
+        return 1
+    missing = uncovered(misses, read_pending(pending))
+    for miss in missing:
+        print(f"{pending} must hold: {miss.row()}")
+    if missing:
+        return 1
+    print(f"every miss stands in {pending}; the cell is left out of the library")
+    return 0
 
 
 def _names(setup) -> tuple[dict, dict]:
@@ -136,9 +166,11 @@ def _run(arguments: argparse.Namespace) -> int:
         return 0
 
     if arguments.command == "mc":
-        records = flow.mc(kit, arguments.cell, arguments.samples, arguments.seed, workers)
+        records = flow.mc(kit, arguments.cell, arguments.samples, arguments.seed, workers,
+                          variation=arguments.variation)
         failed = records[records["status"] != "ok"]
-        print(f"{resolve_cell(arguments.cell)}: {arguments.samples} samples, seed {arguments.seed}, "
+        print(f"{resolve_cell(arguments.cell)}: {arguments.variation} variation, {arguments.samples} samples, "
+              f"seed {arguments.seed}, "
               f"{records['sample'].nunique()} stored, {failed['sample'].nunique()} with a failed measure")
         return 0
 
@@ -156,27 +188,17 @@ def _run(arguments: argparse.Namespace) -> int:
 
     if arguments.command == "lib":
         from ugra.library import build_library
-        left_out = _left_out()
         cells = [cell for cell in arguments.cells.split(",") if cell]
-        path, written = build_library(kit, cells, arguments.method, arguments.out, left_out)
-        print(f"wrote {path} with {', '.join(written)}")
+        path, written, left_out = build_library(kit, cells, arguments.method, arguments.out, arguments.variation,
+                                                arguments.pending)
+        for miss in left_out:
+            print(f"left out {miss.cell}: {miss.detail} (pending {miss.key})")
+        print(f"wrote {path} with {', '.join(written)}, {arguments.variation} ocv_sigma")
         return 0
 
     if arguments.command == "check":
         return _check(kit, arguments, workers)
     raise AssertionError(arguments.command)
-
-
-def _left_out() -> dict[str, str]:
-    """Cells whose own checks missed, from the checks' saved results."""
-    left_out = {}
-    for path in sorted(CHECKS_DIR.glob("*.json")):
-        data = json.loads(path.read_text())
-        for item in data["items"]:
-            if not item["passed"] and item["cell"] != "known":
-                left_out.setdefault(item["cell"], f"{data['name']} missed at {item['arc']} {item['point']} "
-                                                  f"{item['figure']}, error {item['error']:.4g}")
-    return left_out
 
 
 def _check(kit, arguments, workers) -> int:
@@ -192,26 +214,47 @@ def _check(kit, arguments, workers) -> int:
         arcs, names = _names(setup)
         result = checks.judge_heldout(setup.cell.name, arcs, points, direct, fit_data["surfaces"], names)
         result.name = f"heldout_{short_name(setup.cell.name)}"
+        result.stamp = {"fit": fit_stamp(fit_data), "points": {"seed": designs.HELDOUT_SEED, "count": arguments.count}}
         return _finish(result)
 
     if arguments.kind == "sigma":
         from ugra.runs import arc_values
         setup = flow.load_setup(kit, arguments.cell)
         fit_data = flow.load_fit(setup, arguments.method)
-        monte_carlo = arc_values(setup, flow.load_mc(setup, arguments.seed))
+        records, mc_stamp = flow.load_mc(setup, arguments.seed, arguments.variation)
         arcs, names = _names(setup)
-        result = checks.judge_sigma(setup.cell.name, arcs, monte_carlo, fit_data["surfaces"], names,
-                                    name=f"sigma_{short_name(setup.cell.name)}")
-        if arguments.lib is not None:
-            from ugra.libsigma import judge_library_sigma
-            result.items += judge_library_sigma(arguments.lib, setup, monte_carlo).items
+        columns = setup.mismatch_columns if arguments.variation == "local" else None
+        result = checks.judge_sigma(setup.cell.name, arcs, arc_values(setup, records), fit_data["surfaces"], names,
+                                    name=f"sigma_{arguments.variation}_{short_name(setup.cell.name)}",
+                                    columns=columns)
+        result.stamp = {"fit": fit_stamp(fit_data), "mc": mc_stamp}
+        return _finish(result, arguments.pending)
+
+    if arguments.kind == "libsigma":
+        from ugra.libsigma import judge_library_sigma
+        from ugra.runs import arc_values
+        setup = flow.load_setup(kit, arguments.cell)
+        if not library_holds(arguments.lib, setup.cell.name):
+            return _left_out_of_library(setup.cell.name, arguments.lib, arguments.pending)
+        records, mc_stamp = flow.load_mc(setup, arguments.seed, arguments.variation)
+        result = judge_library_sigma(arguments.lib, setup, arc_values(setup, records),
+                                     name=f"libsigma_{short_name(setup.cell.name)}")
+        result.stamp = {"library": str(arguments.lib), "mc": mc_stamp}
         return _finish(result)
 
     if arguments.kind == "exposure":
         from ugra.exposure import check_exposure
-        result = check_exposure(kit, resolve_cell(arguments.cell), samples=arguments.samples,
-                                seed=arguments.seed, workers=workers)
-        return 0 if _report(result) else 1
+        from ugra.runs import setup_cell
+        cell = resolve_cell(arguments.cell)
+        result = check_exposure(kit, cell, samples=arguments.samples, seed=arguments.seed, workers=workers)
+        passed = _report(result)
+        models = model_digests(kit, setup_cell(kit, cell))
+        stamp = {"cell": cell, "point": list(result.point), "samples": result.samples, "seed": result.seed,
+                 "models": models}
+        verdict = {"name": f"exposure_{short_name(cell)}", "passed": passed, "stamp": stamp,
+                   "items": [asdict(comparison) for comparison in result.comparisons], "notes": result.failures}
+        save_verdict(VERDICTS, **verdict)
+        return 0 if passed else _held_by_pending(exposure_misses(verdict, cell, sorted(models)), arguments.pending)
 
     if arguments.kind == "paths":
         from ugra.paths import check_paths
@@ -228,6 +271,26 @@ def _check(kit, arguments, workers) -> int:
         result = check_capacitance(kit, resolve_cell(arguments.cell))
         return 0 if _report(result) else 1
     raise AssertionError(arguments.kind)
+
+
+def library_holds(library: Path, cell: str) -> bool:
+    from ugra.libheader import cell_group
+    try:
+        cell_group(library, cell)
+    except KeyError:
+        return False
+    return True
+
+
+def _left_out_of_library(cell: str, library: Path, pending: Path) -> int:
+    """A cell that the library leaves out passes only where signoff/pending holds its misses."""
+    rows = [row for row in read_pending(pending) if row.key.startswith(f"miss:{cell}:")]
+    if not rows:
+        print(f"{library} does not hold {cell}, and {pending} has no miss row for it")
+        return 1
+    for row in rows:
+        print(f"{cell} is left out of {library}: {row.key} {row.reason}")
+    return 0
 
 
 def _report(result) -> bool:

@@ -33,6 +33,16 @@ def monte_carlo(parameter_count: int, samples: int, seed: int) -> np.ndarray:
     return np.vstack(rows)
 
 
+def monte_carlo_block(parameter_count: int, columns: list[int], samples: int, seed: int) -> np.ndarray:
+    """Monte Carlo design that draws only the given columns and holds every other parameter at zero."""
+    columns = list(columns)
+    if not columns or len(set(columns)) != len(columns) or min(columns) < 0 or max(columns) >= parameter_count:
+        raise ValueError(f"columns {columns} are not distinct parameters of {parameter_count}")
+    design = np.zeros((samples, parameter_count))
+    design[:, columns] = monte_carlo(len(columns), samples, seed)
+    return design
+
+
 def heldout_points(parameter_count: int, count: int) -> np.ndarray:
     """Normal points from a seed that no fit design uses."""
     return monte_carlo(parameter_count, count, HELDOUT_SEED)

@@ -8,7 +8,7 @@ import numpy as np
 import pandas as pd
 from scipy.stats import f as f_distribution
 
-from ugra.designs import monte_carlo
+from ugra.designs import monte_carlo_block
 from ugra.kit import Kit, resolve_cell
 from ugra.runs import CellSetup, run_job, setup_cell
 from ugra.session import SessionError
@@ -206,13 +206,7 @@ def mismatch_vectors(setup: CellSetup, samples: int, seed: int) -> list[tuple[in
     if not columns:
         raise SessionError(f"{setup.cell.name}: no mismatch parameter is exposed")
 
-    draws = monte_carlo(len(columns), samples, seed)
-    vectors = []
-    for index in range(samples):
-        vector = np.zeros(len(parameters))
-        vector[columns] = draws[index]
-        vectors.append((index, vector))
-    return vectors
+    return list(enumerate(monte_carlo_block(len(parameters), columns, samples, seed)))
 
 
 def run_kit_mismatch(

@@ -184,24 +184,45 @@ def load_nominal(setup: CellSetup, store: Path = STORE) -> pd.DataFrame:
     return pd.read_csv(path, keep_default_na=False, na_values=[""])
 
 
-def mc(kit: Kit, cell: str, samples: int, seed: int, workers: int, store: Path = STORE) -> pd.DataFrame:
+VARIATIONS = ("total", "local")
+
+
+def mc_dir(setup: CellSetup, seed: int, variation: str, store: Path = STORE) -> Path:
+    if variation not in VARIATIONS:
+        raise FlowError(f"unknown variation {variation!r}, expected one of {', '.join(VARIATIONS)}")
+    prefix = "mc_local" if variation == "local" else "mc"
+    return cell_dir(setup, store) / f"{prefix}_s{seed}"
+
+
+def mc(kit: Kit, cell: str, samples: int, seed: int, workers: int, store: Path = STORE,
+       variation: str = "total") -> pd.DataFrame:
+    """Monte Carlo at the check points, over every parameter or over the mismatch block alone."""
     setup = load_setup(kit, cell, store)
+    job_dir = mc_dir(setup, seed, variation, store)
     nominal = load_nominal(setup, store)
-    design = designs.monte_carlo(len(setup.parameters), samples, seed)
-    rows = list(enumerate(design))
-    job_dir = cell_dir(setup, store) / f"mc_s{seed}"
-    records = run_job(setup, job_dir, rows, check_point_indices(setup), workers, SHARD_SAMPLES["mc"], nominal=nominal)
-    (job_dir / "grid.json").write_text(json.dumps(grid_stamp(setup)))
+    if variation == "local":
+        design = designs.monte_carlo_block(len(setup.parameters), setup.mismatch_columns, samples, seed)
+    else:
+        design = designs.monte_carlo(len(setup.parameters), samples, seed)
+    records = run_job(setup, job_dir, list(enumerate(design)), check_point_indices(setup), workers,
+                      SHARD_SAMPLES["mc"], nominal=nominal)
+    stamp = {"variation": variation, "seed": seed, "samples": samples, "grid": grid_stamp(setup)}
+    (job_dir / "stamp.json").write_text(json.dumps(stamp))
     return records
 
 
-def load_mc(setup: CellSetup, seed: int, store: Path = STORE) -> pd.DataFrame:
-    path = cell_dir(setup, store) / f"mc_s{seed}" / "records.csv"
-    stamp = path.with_name("grid.json")
-    if not path.is_file() or not stamp.is_file():
-        raise FlowError(f"no Monte Carlo with seed {seed} for {short_name(setup.cell.name)}: run `ugra mc` first")
-    check_stamp(setup, json.loads(stamp.read_text()), path.parent)
-    return pd.read_csv(path, keep_default_na=False, na_values=[""])
+def load_mc(setup: CellSetup, seed: int, variation: str = "total", store: Path = STORE) -> tuple[pd.DataFrame, dict]:
+    """Monte Carlo records and the stamp of the run that made them."""
+    job_dir = mc_dir(setup, seed, variation, store)
+    path = job_dir / "records.csv"
+    stamp_path = job_dir / "stamp.json"
+    if not path.is_file() or not stamp_path.is_file():
+        option = " --variation local" if variation == "local" else ""
+        raise FlowError(f"no {variation} Monte Carlo with seed {seed} for {short_name(setup.cell.name)}: "
+                        f"run `ugra mc {short_name(setup.cell.name)} --seed {seed}{option}` first")
+    stamp = json.loads(stamp_path.read_text())
+    check_stamp(setup, stamp.get("grid"), job_dir)
+    return pd.read_csv(path, keep_default_na=False, na_values=[""]), stamp
 
 
 def fit(kit: Kit, cell: str, method: str, rank: int | None, samples: int, workers: int,

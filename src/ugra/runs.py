@@ -27,7 +27,7 @@ from ugra.measure import (
     split_name,
 )
 from ugra.session import SessionError, render, run_shards
-from ugra.variation import cell_parameters, derived_cell_text, derived_models_text
+from ugra.variation import cell_parameters, derived_cell_text, derived_models_text, mismatch_parameters
 
 TEMPERATURE = 25.0
 
@@ -42,6 +42,7 @@ class CellSetup:
     arcs: list[Arc]
     benches: list[Bench]
     parameters: list[str]
+    mismatch_columns: list[int]
 
 
 def thresholds_from_header(header: libheader.Header) -> Thresholds:
@@ -77,8 +78,10 @@ def setup_cell(kit: Kit, cell_name: str) -> CellSetup:
                 tuple(arc.index_1), tuple(arc.index_2), tuple(states))
         )
     benches = make_benches(cell, arcs)
-    parameters = [parameter.name for parameter in cell_parameters(cell)]
-    return CellSetup(kit, cell, info, header, thresholds_from_header(header), arcs, benches, parameters)
+    exposed = cell_parameters(cell)
+    parameters = [parameter.name for parameter in exposed]
+    return CellSetup(kit, cell, info, header, thresholds_from_header(header), arcs, benches, parameters,
+                     mismatch_parameters(exposed))
 
 
 def with_grid(setup: CellSetup, index_1: tuple[float, ...], index_2: tuple[float, ...]) -> CellSetup:

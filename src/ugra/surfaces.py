@@ -67,11 +67,20 @@ class Surface:
     def mean(self) -> float:
         return self.c + float(np.trace(self.A))
 
-    def variance(self) -> float:
-        return float(self.b @ self.b + 2.0 * np.trace(self.A @ self.A))
+    def variance(self, columns=None) -> float:
+        """Variance over every parameter, or over the given block with the others held at zero."""
+        b, A = self.b, self.A
+        if columns is not None:
+            columns = np.asarray(columns, dtype=int)
+            if columns.ndim != 1 or columns.size == 0 or len(set(columns.tolist())) != columns.size:
+                raise ValueError(f"a parameter block needs distinct column numbers, got {columns.tolist()}")
+            if columns.min() < 0 or columns.max() >= self.parameter_count:
+                raise ValueError(f"block {columns.tolist()} lies outside {self.parameter_count} parameters")
+            b, A = b[columns], A[np.ix_(columns, columns)]
+        return float(b @ b + 2.0 * np.trace(A @ A))
 
-    def sigma(self) -> float:
-        return float(np.sqrt(self.variance()))
+    def sigma(self, columns=None) -> float:
+        return float(np.sqrt(self.variance(columns)))
 
     def to_dict(self) -> dict:
         lowrank = self.method == "lowrank"

@@ -1,0 +1,168 @@
+"""Saved check verdicts and the library gate"""
+
+import hashlib
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from ugra.flow import STORE, FlowError
+from ugra.kit import Kit, short_name
+from ugra.pending import Row
+from ugra.runs import CellSetup
+from ugra.variation import EXPOSED_MODELS, derive_model
+
+VERDICTS = STORE / "checks"
+
+# A miss of these is an accuracy gate, which fails CI whatever signoff/pending holds
+GATE_CHECKS = ("heldout",)
+
+
+class VerdictError(FlowError):
+    """A verdict that is missing, stale or unreadable, or a miss that signoff/pending does not hold."""
+
+
+def digest(data) -> str:
+    return hashlib.sha256(json.dumps(data, sort_keys=True).encode()).hexdigest()[:16]
+
+
+def fit_stamp(fit_data: dict) -> dict:
+    """What a check of a fit judged: method, rank, samples, grid, parameters and the surfaces themselves."""
+    return {
+        "method": fit_data["method"],
+        "rank": fit_data["rank"],
+        "samples": fit_data["samples"],
+        "grid": fit_data["grid"],
+        "parameters": fit_data["parameters"],
+        "surfaces": digest(fit_data["surfaces"]),
+    }
+
+
+def describe_fit(stamp: dict | None) -> str:
+    if not stamp:
+        return "no recorded fit"
+    rank = f" rank {stamp['rank']}" if stamp.get("rank") else ""
+    grid = stamp.get("grid") or {}
+    size = f"{len(grid.get('index_1', []))}x{len(grid.get('index_2', []))}"
+    return f"{stamp['method']}{rank} on {stamp['samples']} samples, {size} grid"
+
+
+def model_digests(kit: Kit, setup: CellSetup) -> dict[str, str]:
+    """A digest of each derived device model that the cell uses."""
+    kit_lines = kit.fet_models.read_text().splitlines()
+    models = sorted({device.model for device in setup.cell.devices})
+    unexposed = [model for model in models if model not in EXPOSED_MODELS]
+    if unexposed:
+        raise VerdictError(f"{setup.cell.name}: {unexposed[0]} draws are not exposed")
+    return {model: digest(derive_model(kit_lines, model)) for model in models}
+
+
+def save_verdict(folder: Path, name: str, passed: bool, stamp: dict, items: list[dict],
+                 notes: list[str] | None = None) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.json"
+    path.write_text(json.dumps({"name": name, "passed": bool(passed), "stamp": stamp, "items": items,
+                                "notes": notes or []}, indent=1))
+    return path
+
+
+def load_verdict(folder: Path, name: str) -> dict | None:
+    path = folder / f"{name}.json"
+    if not path.is_file():
+        return None
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise VerdictError(f"{path} cannot be read: {error}") from error
+    for key in ("name", "passed", "stamp", "items"):
+        if key not in data:
+            raise VerdictError(f"{path} has no {key}")
+    return data
+
+
+@dataclass(frozen=True)
+class Miss:
+    """A missed arc or model, and the pending row that must stand for it."""
+
+    cell: str
+    key: str
+    check: str
+    measured: str
+    detail: str
+
+    def row(self) -> str:
+        return f"{self.key}  {self.detail}"
+
+
+def arc_misses(cell: str, check: str, items: list[dict]) -> list[Miss]:
+    """The worst missed item of each arc, as a miss with its pending key."""
+    worst: dict[str, dict] = {}
+    for item in items:
+        if item["passed"]:
+            continue
+        held = worst.get(item["arc"])
+        if held is None or item["error"] / item["limit"] > held["error"] / held["limit"]:
+            worst[item["arc"]] = item
+    misses = []
+    for arc, item in sorted(worst.items()):
+        measured = f"error {item['error']:.4g}"
+        detail = (f"{check} missed at {item['point']} {item['figure']}: {measured} against "
+                  f"{item['limit']:.4g}")
+        misses.append(Miss(cell, f"miss:{cell}:{arc.replace('->', '-')}:{check}", check, measured, detail))
+    return misses
+
+
+def cell_misses(kit: Kit, setup: CellSetup, fit_data: dict, variation: str, folder: Path = VERDICTS) -> list[Miss]:
+    """Misses of every verdict that the library needs for this cell; a missing or stale verdict is refused."""
+    cell = setup.cell.name
+    short = short_name(cell)
+    method = fit_data["method"]
+    current = fit_stamp(fit_data)
+    misses = []
+
+    # Held-out and sigma verdicts of this fit
+    required = {
+        "heldout": f"ugra check heldout {short} --method {method}",
+        f"sigma_{variation}": f"ugra check sigma {short} --method {method} --variation {variation}",
+    }
+    for check, command in required.items():
+        verdict = load_verdict(folder, f"{check}_{short}")
+        if verdict is None:
+            raise VerdictError(f"{cell}: no {check} verdict, so it cannot be written; run `{command}` first")
+        judged = verdict["stamp"].get("fit")
+        if judged != current:
+            raise VerdictError(f"{cell}: the {check} verdict judged {describe_fit(judged)}, not the current fit "
+                               f"({describe_fit(current)}); run `{command}` again")
+        if not verdict["passed"]:
+            misses += arc_misses(cell, check, verdict["items"])
+            if not any(not item["passed"] for item in verdict["items"]):
+                raise VerdictError(f"{cell}: the {check} verdict failed with no missed item")
+
+    # Exposure verdicts that cover each derived model
+    exposures = [load_verdict(folder, path.stem) for path in sorted(folder.glob("exposure_*.json"))]
+    for model, model_digest in model_digests(kit, setup).items():
+        covering = [verdict for verdict in exposures if verdict["stamp"].get("models", {}).get(model) == model_digest]
+        if not covering:
+            raise VerdictError(f"{cell}: no exposure verdict covers the derived {model}; "
+                               f"run `ugra check exposure {short}` first")
+        for verdict in covering:
+            if not verdict["passed"]:
+                misses += exposure_misses(verdict, cell, [model])
+    return misses
+
+
+def exposure_misses(verdict: dict, cell: str, models: list[str]) -> list[Miss]:
+    """One miss for each derived model that a failed exposure verdict covers."""
+    failed = [item for item in verdict["items"] if not item["passed"]]
+    if failed:
+        measured = f"variance ratio {failed[0]['variance_ratio']:.4g}"
+    else:
+        measured = (verdict.get("notes") or ["no figure compared"])[0]
+    return [Miss(cell, f"miss:{cell}:{model}:exposure", "exposure", measured, f"{verdict['name']} missed: {measured}")
+            for model in models]
+
+
+def uncovered(misses: list[Miss], rows: list[Row]) -> list[Miss]:
+    """Misses that no pending row names with the measured error."""
+    reasons = {row.key: row.reason for row in rows}
+    return [miss for miss in misses
+            if miss.check in GATE_CHECKS or miss.key not in reasons or miss.measured not in reasons[miss.key]]

@@ -10,8 +10,8 @@ You need ngspice 45, Yosys, OpenSTA (`sta`), the `signoff` command, Python 3.11 
 
 | Command | What it does |
 |---|---|
-| `make run` | Writes the cell netlists, characterises inv_1 and nand2_1, fits the low-rank surfaces and writes `build/lib/ugra_tt.lib` |
-| `make test` | Runs pytest, checks the committed netlists, characterises afresh, runs Monte Carlo, the fits, the library, every own check and `signoff run signoff/ugra.toml` |
+| `make run` | Writes the cell netlists, characterises inv_1 and nand2_1, runs Monte Carlo and the low-rank fits, runs the checks that the library needs and writes `build/lib/ugra_tt.lib` |
+| `make test` | Runs pytest, checks the committed netlists, then does what `make run` does, checks the written library and runs `signoff run signoff/ugra.toml` |
 
 The project needs `signoff`, the machine's tested sign-off command, and configures it in `signoff/ugra.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
@@ -22,8 +22,9 @@ The project needs `signoff`, the machine's tested sign-off command, and configur
 | `ugra cells build` | tests/cases/CELL.sp for all six cells, from the kit's sky130_fd_sc_hd.spice |
 | `ugra char inv1 nand2` | nominal tables on the kit's grid, refined where the between-point bound needs it (see below), and pin capacitance |
 | `ugra mc inv1 --samples 200 --seed 11` | Monte Carlo over every exposed parameter at the check points (both ends and the middle of each table) |
-| `ugra fit nand2 --method lowrank --rank 3 --samples 25` | a surface for every grid point and figure; `linear` and `quad` are the other methods |
-| `ugra lib --method lowrank --out build/ugra_tt.lib` | Liberty with NLDM tables and ocv_sigma tables (sigma_type early_and_late) |
+| `ugra mc inv1 --samples 200 --seed 11 --variation local` | the same with only the mismatch parameters drawn and the global ones at zero, in its own store folder |
+| `ugra fit nand2 --method lowrank --rank 3 --samples 40` | a surface for every grid point and figure; `linear` and `quad` are the other methods |
+| `ugra lib --method lowrank --out build/ugra_tt.lib` | Liberty with NLDM tables and ocv_sigma tables (sigma_type early_and_late) of the local sigma; `--variation total` writes the total sigma |
 | `ugra check NAME` | the project's own checks, listed below |
 | `ugra bench inv1 nand2` | sessions, kit loads, samples, transients and wall time of Monte Carlo and each fit |
 | `ugra pending` | prints `signoff/pending` and fails if a row names an accuracy check |
@@ -48,7 +49,16 @@ Each ngspice session loads `libs.tech/combined/sky130.lib.spice` once, in its ow
 | g_activecd | 5 nm wint shift (the kit's sw_activecd draw) | every device |
 | m_xN_vth | the kit's threshold mismatch term of device XN | one device |
 
-Thresholds, slew derate, units and index grids are read from the kit's tt Liberty. A grid gains points where interpolation between its points would miss the sign-off's between-point bound (5% or 2 ps). `ugra char` simulates the nominal cell on the grid with every interval halved, compares each added point with the interpolation of its grid neighbours, and splits every interval whose error exceeds 0.8 of the bound. After at most three rounds the final grid must keep every added point within the bound, or `ugra char` fails. The NLDM tables hold nominal runs, and each ocv_sigma entry is the exact sigma of its surface (sqrt(bᵀb + 2 tr A²)). Measured values are never replaced. A sample whose output does not cross is rerun twice with longer windows, and then stored as failed with ngspice's reason.
+Thresholds, slew derate, units and index grids are read from the kit's tt Liberty. A grid gains points where interpolation between its points would miss the sign-off's between-point bound (5% or 2 ps). `ugra char` simulates the nominal cell on the grid with every interval halved, compares each added point with the interpolation of its grid neighbours, and splits every interval whose error exceeds 0.8 of the bound. After at most three rounds the final grid must keep every added point within the bound, or `ugra char` fails. The NLDM tables hold nominal runs. Measured values are never replaced. A sample whose output does not cross is rerun twice with longer windows, and then stored as failed with ngspice's reason.
+
+## Which sigma the library holds
+
+Every surface is fitted over all parameters, global and mismatch. By default the ocv_sigma tables hold each surface's local sigma, the sigma of its mismatch block with the global parameters at zero, sqrt(b_mᵀb_m + 2 tr A_mm²). POCV in OpenSTA adds the sigmas of the arcs on a path as if every instance varied on its own, which holds for within-die mismatch and not for die-to-die variation. Die-to-die variation moves every instance together and belongs in corner libraries. Use the default library for POCV beside corner libraries. Use `ugra lib --variation total`, which writes the sigma over all parameters, only in a flow that has no corner libraries. The header comment of every library says which population its tables hold.
+
+| Population | Written by | Checked against |
+|---|---|---|
+| local (default) | `ugra lib` | `ugra mc CELL --variation local` |
+| total | `ugra lib --variation total` | `ugra mc CELL`, over all parameters |
 
 ## Checks
 
@@ -56,12 +66,18 @@ Thresholds, slew derate, units and index grids are read from the kit's tt Libert
 |---|---|---|
 | `signoff run signoff/ugra.toml` | Liberty reading, logic, delay and slew at grid and between points, capacitance, median against the kit's tt tables | as the sign-off states (5% or 2 ps, median 25% for plain netlists) |
 | `ugra check heldout CELL` | surfaces at 20 parameter points from a seed that no fit uses, against direct runs at the check points | worst error 5% or 2 ps |
-| `ugra check sigma CELL --lib LIB` | surface delay sigma and the library's ocv_sigma against the 200-sample Monte Carlo sigma | 15% |
+| `ugra check sigma CELL --variation total` | surface sigma of every timing figure (delays and transitions) against the 200-sample Monte Carlo over all parameters | 15% |
+| `ugra check sigma CELL --variation local` | local surface sigma of every timing figure against the 200-sample mismatch-only Monte Carlo | 15% |
+| `ugra check libsigma CELL --lib LIB` | the library's four ocv_sigma tables at each check point against the mismatch-only Monte Carlo | 15% |
 | `ugra check known` | each method fitted on a surface whose sigma is 3 ps, at its least count and with n more samples, and the low-rank truncation alone (no Gauss-Newton, 28 samples) | 1% |
 | `ugra check exposure inv1` | UGRA's mismatch-only Monte Carlo against the kit's own tt_mm draws | F-test at 99% |
 | `ugra check capacitance inv1` | transient charge over the swing against an AC admittance sweep | 10% |
 | `ugra check paths --lib LIB` | a 4-bit adder mapped by Yosys (its function checked on all 512 vectors) and timed by OpenSTA, against ngspice on the whole mapped netlist | 10% |
 | `ugra check pocv --lib LIB` | OpenSTA's POCV delay against mean plus 3 sigma from the written tables | 0.5% or 0.1 ps |
+
+The held-out, sigma and exposure checks run before `ugra lib`, and each saves its verdict under build/ugra/checks. A verdict is stamped with what it judged: the fit's method, rank, sample count, grid, parameters and surfaces, and the Monte Carlo's population, seed, sample count and grid. An exposure verdict is stamped with a digest of each derived device model that it exercised. `ugra lib` refuses a cell whose held-out or sigma verdict is missing or was made on another fit, and a cell with a device model that no exposure verdict covers. The message names the cell, the check and the command to run.
+
+A cell that misses a check is left out of the library whole, because a cell without one of its arcs would be timed as if that arc did not exist. Its misses must stand in `signoff/pending`, one row per missed arc, with the key `miss:CELL:PIN-PIN:CHECK` and the measured error in the reason (for example `miss:sky130_fd_sc_hd__nand2_1:B-Y:sigma_local  sigma_local missed at (4,5) fall_transition: error 0.1633 against 0.15`). The check and `ugra lib` print the row that is needed and fail until it stands there. A held-out miss is an accuracy gate and fails whatever the list holds.
 
 Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off's faults check and must each fail a sigma check: keeping the smallest eigenvalues in the low-rank fit, writing the variance where the sigma belongs, and reusing one sample's parameters for every sample.
 
