@@ -10,6 +10,8 @@ round are R1 to R12, cases of the second reading are C1 to C5, and faults
 found while this slice was built are B1 to B4. The changes B1 to B4 alter
 the architecture, so they were reviewed in turn by a reviewer who had only
 the requirements and the changes. That reviewer's findings are V1 to V5.
+A review of the first slice after it landed found W1 to W4, which the
+repairs that follow it fix. X1 was found while those repairs were built.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +229,69 @@ the requirements and the changes. That reviewer's findings are V1 to V5.
        listed misses. Multi-start was not added.
      - ``ugra check known``, ``[[fault]] smallest_eigenvalues``,
        test_surfaces.py listed misses
+   * - W1
+     - The ocv_sigma tables held the sigma over global and mismatch
+       parameters together. At inv_1 (6,6) ocv_sigma_rise_transition was
+       1.40 ps against 0.37 ps for the mismatch part alone. POCV adds arc
+       sigmas as independent per instance, so die-to-die variation does not
+       belong there.
+     - high
+     - ``ugra lib`` writes each surface's local sigma, its mismatch block
+       with the global parameters at zero, and ``--variation total`` writes
+       the total. The header comment names the population. ``ugra mc
+       --variation local`` draws the mismatch parameters alone, with the
+       sampler that the exposure check uses against the kit's tt_mm draws.
+     - test_surfaces.py (local sigma of a surface with global, mismatch and
+       cross blocks, by hand to 1e-9), test_verdicts.py (written tables of
+       each population), ``ugra check sigma --variation local``, ``ugra
+       check libsigma``, ``ugra check exposure inv1``
+   * - W2
+     - No check read ocv_sigma_rise_transition or
+       ocv_sigma_fall_transition, so swapping them or writing twice their
+       value passed ``make test``.
+     - high
+     - ``ugra check sigma`` and ``ugra check libsigma`` judge all four
+       timing figures at every check point, and fail when a figure has no
+       Monte Carlo values.
+     - test_checks.py (the two transition tables swapped in a copy of a
+       written library, and each doubled), CI
+   * - W3
+     - ``make run`` wrote the library with no check, ``make test`` ran
+       ``lib`` before the checks, and ``ugra lib`` left cells out on
+       whatever verdicts an earlier run had saved.
+     - medium
+     - The held-out, sigma and exposure checks run before ``ugra lib``.
+       Each verdict is stamped with the fit (method, rank, samples, grid,
+       parameters, surfaces) and Monte Carlo (population, seed, samples,
+       grid) that it judged, and an exposure verdict with a digest of each
+       derived device model. ``ugra lib`` refuses a missing or stale
+       verdict, leaves out a cell that missed and fails unless
+       signoff/pending holds each missed arc with its measured error.
+     - test_verdicts.py (stale, missing and garbled verdicts, a miss with
+       and without its row, a row with an old error, a held-out miss)
+   * - W4
+     - A CI run with no TERM hung in a Yosys mapping test, with Yosys and
+       its ABC co-process at 0% CPU, and the only limit was 900 s.
+     - medium
+     - See the README section on external runs for the cause. Every Yosys
+       run sets a wide COLUMNS, every external run has a limit a few times
+       its measured time and fails with the tool, its command line and the
+       limit, the whole process group is killed, and a Yosys run that runs
+       out is started once more.
+     - test_tools.py (stand-in tools that never end and that hang once),
+       the reproduction in test_paths.py
+   * - X1
+     - With transitions judged, in a run of ``make char mc fit checks`` on a
+       copy of this slice with 4 workers on 2026-12-20, the least-count
+       low-rank fit of nand2_1 (rank 3, 25 samples) gave a local B to Y fall_transition sigma of
+       0.874 ps at (4,5) against 0.751 ps from the mismatch-only Monte
+       Carlo (16.3%), and 32 samples gave 23.8%. A fit with as many
+       unknowns as samples carries the measurement noise of each run
+       (about 50 fs of residual on a 71 ps transition) into its
+       coefficients, and the local sigma there is under 1 ps.
+     - medium
+     - CI fits at 1.6 times each least count (inv_1 28 samples, nand2_1
+       40), where the same point gives 0.809 ps (7.8%). A linear fit on
+       the same 40 runs gives 0.762 ps. Reducing the noise itself, with a
+       smaller time step at the 20% and 80% points, was not tried.
+     - ``ugra check sigma --variation local`` in CI, README fit counts
