@@ -3,14 +3,12 @@
 import copy
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from ugra import libheader, liberty
+from ugra import libheader, liberty, tools
 from ugra.kit import open_kit
 
 CASES = Path(__file__).parent / "cases" / "liberty"
@@ -96,9 +94,9 @@ def library(tmp_path_factory, header, cells):
 
 
 def run_tool(command, cwd):
-    assert shutil.which(command[0]), f"{command[0]} is not on the PATH"
     print("running", " ".join(str(part) for part in command))
-    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=120)
+    limit_s = tools.YOSYS_READ_LIMIT_S if command[0] == "yosys" else tools.STA_LIMIT_S
+    result = tools.run_tool(command, cwd, limit_s, AssertionError)
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     return output

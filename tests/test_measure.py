@@ -233,7 +233,7 @@ def test_stored_transition_is_measured_time_over_derate(tmp_path, monkeypatch):
     setup = dataclasses.replace(setup, thresholds=dataclasses.replace(setup.thresholds, derate=0.5))
 
     # Answer every measure without ngspice, 10 ps for a slew and 30 ps for a delay
-    def fake_shards(shards, workers, label):
+    def fake_shards(shards, workers, label, scale=1.0):
         results = []
         for deck, expected in shards:
             values = {name: 10e-12 if name.endswith(("_rt", "_ft")) else 30e-12 for name in expected}

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ugra import paths
+from ugra import paths, tools
 from ugra.kit import open_kit
 from ugra.paths import (
     FalsePathError, Library, LibraryCell, PathCheckError, Stage, StaPath, compare_delays, evaluate,
@@ -425,7 +425,7 @@ def test_damaged_mapped_netlist_fails_the_function(old, new, message):
 def test_missing_or_garbled_mapped_netlist_fails(tmp_path, monkeypatch, written, message):
     library = read_library(mapping_library(tmp_path / "two.lib", TWO_CELLS))
 
-    def fake_yosys(command, workdir, label, env=None, timeout=900):
+    def fake_yosys(command, workdir, limit_s, error, env=None):
         if written is not None:
             Path(env["UGRA_NETLIST"]).write_text(written)
         return subprocess.CompletedProcess(command, 0, "", "")
@@ -477,8 +477,8 @@ def characterise_probe_library(workdir: Path) -> dict[str, float]:
     lines += [".control", "set num_threads=1", "tran 1p 3n 0 1p", *measures, ".endc", ".end"]
     deck = workdir / "probe_char.sp"
     deck.write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=600)
+    run = tools.run_tool(["ngspice", "-b", deck.name], workdir, tools.SPICE_PROBE_LIMIT_S, AssertionError,
+                         {"OMP_NUM_THREADS": "1"})
     values = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+)\s+=\s+(\S+)", run.stdout, re.M)}
     expected = len(points[:-1]) * len(PROBE_ARCS) * 4 + 2 * len(PROBE_ARCS)
     assert run.returncode == 0 and len(values) == expected, f"{len(values)} of {expected} measures"

@@ -115,7 +115,7 @@ def test_failed_shard_leaves_finished_shards_marked(tmp_path, monkeypatch):
         deck.write_text(f"* shard {shard}\n")
         shards.append((deck, names(shard)))
 
-    def fake_run(deck):
+    def fake_run(deck, scale=1.0):
         expected = dict(shards)[deck]
         output = fake_output(expected, "Error: no such device or model name nosuchdevice" if "shard0001" in str(deck) else None)
         deck.with_suffix(".out").write_text(output)
@@ -136,7 +136,7 @@ def test_done_shard_is_read_back_not_run(tmp_path, monkeypatch):
     deck.with_suffix(".out").write_text(fake_output(names(0)))
     deck.with_suffix(".done").write_text("done\n")
 
-    def refuse(deck):
+    def refuse(deck, scale=1.0):
         raise AssertionError(f"{deck} is marked done and must not run")
 
     monkeypatch.setattr(session, "run_deck", refuse)
@@ -150,7 +150,7 @@ def test_done_shard_with_short_output_raises(tmp_path, monkeypatch):
     deck.write_text("* done shard\n")
     deck.with_suffix(".out").write_text(fake_output(names(0)[:2]))
     deck.with_suffix(".done").write_text("done\n")
-    monkeypatch.setattr(session, "run_deck", lambda deck: pytest.fail("must not run"))
+    monkeypatch.setattr(session, "run_deck", lambda deck, scale=1.0: pytest.fail("must not run"))
     with pytest.raises(SessionError, match="neither printed nor failed"):
         session.run_shards([(deck, names(0))], 1, "test")
 

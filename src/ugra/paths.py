@@ -5,10 +5,7 @@ from __future__ import annotations
 import functools
 import itertools
 import math
-import os
 import re
-import shutil
-import subprocess
 from collections.abc import Callable
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -17,6 +14,7 @@ from liberty.parser import parse_liberty
 
 from ugra.checks import CheckError
 from ugra.kit import KitError, open_kit
+from ugra.tools import SPICE_PATH_LIMIT_S, STA_LIMIT_S, YOSYS_MAP_LIMIT_S, require_tool, run_tool
 
 ROOT = Path(__file__).resolve().parents[2]
 DESIGN = ROOT / "yosys" / "adder4.v"
@@ -725,24 +723,6 @@ def compare_delays(sta_s: float, spice_s: float, bound: float) -> tuple[float, b
     return error, abs(error) <= bound
 
 
-# Tools
-
-def require_tool(name: str) -> str:
-    path = shutil.which(name)
-    if path is None:
-        raise PathCheckError(f"{name} is not on PATH")
-    return path
-
-
-def run_tool(command: list[str], workdir: Path, label: str, env: dict | None = None,
-         timeout: float = 900) -> subprocess.CompletedProcess:
-    try:
-        return subprocess.run(command, cwd=workdir, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                              env={**os.environ, **(env or {})}, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise PathCheckError(f"{label} did not finish within {timeout:.0f} s") from error
-
-
 # Yosys internal gates that abc -g can target, with their functions
 GATES = {
     "NOT": (["A"], lambda v: not v["A"]),
@@ -798,7 +778,7 @@ def techmap_text(cells: dict[str, tuple[LibraryCell, dict[str, str]]]) -> str:
 def map_design(library: Library, design: Path, top: str, reference: Reference,
                workdir: Path) -> tuple[Netlist, Path, str]:
     """Map the design with Yosys, check its function and return the netlist, its file and the mapper used."""
-    require_tool("yosys")
+    require_tool("yosys", PathCheckError)
     for path in (design, MAP_SCRIPT):
         if not path.is_file():
             raise PathCheckError(f"missing {path}")
@@ -832,7 +812,8 @@ def map_design(library: Library, design: Path, top: str, reference: Reference,
 
     if netlist_path.exists():
         netlist_path.unlink()
-    run = run_tool(["yosys", "-Q", "-T", "-l", str(log), "-c", str(MAP_SCRIPT)], workdir, "Yosys", env)
+    run = run_tool(["yosys", "-Q", "-T", "-l", str(log), "-c", str(MAP_SCRIPT)], workdir, YOSYS_MAP_LIMIT_S,
+                   PathCheckError, env)
     output = log.read_text() if log.exists() else run.stdout + run.stderr
 
     # ABC's own notices (a combinational network in its sequential passes, no
@@ -864,7 +845,7 @@ def map_design(library: Library, design: Path, top: str, reference: Reference,
 
 def run_sta(library: Library, netlist_path: Path, top: str, input_slew_s: float,
             output_load_f: float, workdir: Path) -> tuple[list[StaPath], str]:
-    require_tool("sta")
+    require_tool("sta", PathCheckError)
     if not STA_SCRIPT.is_file():
         raise PathCheckError(f"missing {STA_SCRIPT}")
     script = workdir / "path_run.tcl"
@@ -875,7 +856,7 @@ def run_sta(library: Library, netlist_path: Path, top: str, input_slew_s: float,
         f"set ugra_input_slew_ns {input_slew_s * 1e9:.6g}\n"
         f"set ugra_output_load_pf {output_load_f * 1e12:.6g}\n"
         f"source {{{STA_SCRIPT}}}\n")
-    run = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], workdir, "OpenSTA")
+    run = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], workdir, STA_LIMIT_S, PathCheckError)
     text = run.stdout + run.stderr
     (workdir / "sta.log").write_text(text)
     problems = [line for line in text.splitlines() if re.search(r"\b(Warning|Error)\b", line)]
@@ -988,8 +969,9 @@ def write_deck(netlist: Netlist, library: Library, path: StaPath, side: dict[str
 
 
 def run_spice(deck: Path, end_edge: str, settings: dict) -> tuple[float, float]:
-    require_tool("ngspice")
-    run = run_tool(["ngspice", "-b", deck.name], deck.parent, "ngspice", {"OMP_NUM_THREADS": "1"})
+    require_tool("ngspice", PathCheckError)
+    run = run_tool(["ngspice", "-b", deck.name], deck.parent, SPICE_PATH_LIMIT_S, PathCheckError,
+                   {"OMP_NUM_THREADS": "1"})
     text = run.stdout + run.stderr
     (deck.parent / "ngspice.log").write_text(text)
     if run.returncode != 0 or "ugra_deck_done" not in text:

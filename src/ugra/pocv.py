@@ -12,7 +12,8 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from ugra.checks import CheckError
-from ugra.paths import PathCheckError, liberty_text, parse_function, parse_sta_report, require_tool, run_tool
+from ugra.paths import PathCheckError, liberty_text, parse_function, parse_sta_report
+from ugra.tools import STA_LIMIT_S, require_tool, run_tool
 
 ROOT = Path(__file__).resolve().parents[2]
 STA_SCRIPT = ROOT / "sta" / "pocv.tcl"
@@ -235,7 +236,7 @@ def parse_pocv_report(text: str, arc: Arc, mode: str, sigma_factor: float) -> di
 
 def run_sta(library: Path, arc: Arc, held: dict[str, int], slew_s: float, load_f: float,
             mode: str, sigma_factor: float, workdir: Path) -> tuple[dict[str, StaArc], str]:
-    require_tool("sta")
+    require_tool("sta", PocvCheckError)
     if not STA_SCRIPT.is_file():
         raise PocvCheckError(f"missing {STA_SCRIPT}")
     ports = arc.inputs + [arc.output]
@@ -259,10 +260,7 @@ def run_sta(library: Path, arc: Arc, held: dict[str, int], slew_s: float, load_f
         f"set ugra_pocv_mode {mode}\n"
         f"set ugra_sigma_factor {sigma_factor:g}\n"
         f"source {{{STA_SCRIPT}}}\n")
-    try:
-        run = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], workdir, "OpenSTA")
-    except PathCheckError as error:
-        raise PocvCheckError(str(error)) from error
+    run = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], workdir, STA_LIMIT_S, PocvCheckError)
     text = run.stdout + run.stderr
     (workdir / f"pocv_{mode}.log").write_text(text)
     problems = [line for line in text.splitlines() if re.search(r"\b(Warning|Error)\b", line)]

@@ -197,7 +197,7 @@ def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples
             deck.with_suffix(".done").unlink(missing_ok=True)
         shards.append((deck, expected))
 
-    results = run_shards(shards, workers, f"{setup.cell.name} {pass_dir.parent.name}")
+    results = run_shards(shards, workers, f"{setup.cell.name} {pass_dir.parent.name}", scale)
     rows = []
     for result in results:
         for name, value in result.values.items():

@@ -2,8 +2,6 @@
 
 import os
 import re
-import shutil
-import subprocess
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -11,9 +9,12 @@ from pathlib import Path
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 from tqdm import tqdm
 
+from ugra.tools import deck_limit, run_tool
+
 DECKS = Path(__file__).parent / "decks"
 
 MEASURE_LINE = re.compile(r"^\s*(s\d+b\d+p\d+_[a-z]+)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
+ANALYSIS_LINE = re.compile(r"^[ \t]*(tran|ac)\s", re.M | re.I)
 FAILED_LINE = re.compile(r"^\s*meas\s+\S+\s+(s\d+b\d+p\d+_[a-z]+)\s.*failed!")
 MEASURE_ERROR = re.compile(r"^Error: measure\s+(s\d+b\d+p\d+_[a-z]+)\s+(.*)$")
 
@@ -40,26 +41,16 @@ def render(template: str, **fields) -> str:
     return environment.get_template(template).render(**fields)
 
 
-def ngspice_path() -> str:
-    path = shutil.which("ngspice")
-    if path is None:
-        raise SessionError("ngspice is not on PATH")
-    return path
-
-
-def run_deck(deck: Path) -> str:
+def run_deck(deck: Path, scale: float = 1.0) -> str:
+    """Run one deck; scale is the window scale of its transients."""
     folder = deck.parent
 
     # Pin every session to one thread
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    completed = subprocess.run(
-        [ngspice_path(), "-b", deck.name],
-        cwd=folder,
-        env=environment,
-        capture_output=True,
-        text=True,
-    )
+
+    # Bound the session by its own analysis count
+    limit_s = deck_limit(len(ANALYSIS_LINE.findall(deck.read_text())), scale)
+    completed = run_tool(["ngspice", "-b", deck.name], folder, limit_s, SessionError, {"OMP_NUM_THREADS": "1"})
     output = completed.stdout + "\n" + completed.stderr
     (folder / (deck.stem + ".out")).write_text(output)
     if completed.returncode != 0:
@@ -102,7 +93,8 @@ def parse_output(output: str, expected: list[str]) -> ShardResult:
     return result
 
 
-def run_shards(shards: list[tuple[Path, list[str]]], workers: int, label: str) -> list[ShardResult]:
+def run_shards(shards: list[tuple[Path, list[str]]], workers: int, label: str,
+               scale: float = 1.0) -> list[ShardResult]:
     """Run decks that are not marked done; each returns its parsed measures."""
 
     def one(item):
@@ -111,7 +103,7 @@ def run_shards(shards: list[tuple[Path, list[str]]], workers: int, label: str) -
         output_path = deck.with_suffix(".out")
         if done.exists():
             return parse_output(output_path.read_text(), expected)
-        output = run_deck(deck)
+        output = run_deck(deck, scale)
         result = parse_output(output, expected)
         done.write_text("done\n")
         return result
