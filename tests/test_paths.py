@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -278,6 +279,29 @@ def test_two_class_library_maps_onto_its_own_cells(tmp_path):
     print(f"{len(netlist.instances)} cells by {mapper}")
     assert mapper.startswith("abc -g NAND and")
     assert {i.cell for i in netlist.instances} == {INV, NAND2}
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("term", [None, "dumb"])
+def test_two_class_mapping_without_a_terminal(tmp_path, term):
+    # Run the mapping test in a child pytest with a bare environment and a
+    # long folder for Yosys's TMPDIR, where ABC's echo would scroll
+    basetemp = tmp_path / "child_pytest_folder"
+    environment = [f"PATH={os.environ['PATH']}", f"HOME={tmp_path / 'home'}", "CI=true",
+                   f"PYTHONPATH={paths.ROOT / 'src'}"]
+    if "PDK_ROOT" in os.environ:
+        environment.append(f"PDK_ROOT={os.environ['PDK_ROOT']}")
+    if term:
+        environment.append(f"TERM={term}")
+    (tmp_path / "home").mkdir()
+    command = ["env", "-i", *environment, sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+               "--basetemp", str(basetemp), "tests/test_paths.py::test_two_class_library_maps_onto_its_own_cells"]
+    print(f"running {' '.join(command)}, basetemp {len(str(basetemp))} characters")
+    assert len(str(basetemp)) > 40
+    run = tools.run_tool(command, paths.ROOT, 2 * tools.YOSYS_MAP_LIMIT_S + 60, AssertionError)
+    print(run.stdout[-2000:], run.stderr[-2000:])
+    assert run.returncode == 0
+    assert re.search(r"^1 passed", run.stdout, re.M)
 
 
 def test_library_without_buffer_maps_onto_matching_gates(tmp_path):
