@@ -82,6 +82,25 @@ Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off
 | signoff | `signoff run signoff/ugra.toml`, with its three planted faults | 82 s |
 | total | `make test`, after the set-up of `.venv` | 1599 s |
 
+## Tool time limits
+
+Every run of Yosys, OpenSTA and ngspice goes through `src/ugra/tools.py`. A run is stopped at five times its time measured on the 8-core development machine, and never sooner than 30 s. It then fails with the tool's name, its command line and the limit, and its whole process group is killed, because yosys-abc would otherwise keep the output pipes open. Only Yosys is started a second time. The limit of an ngspice session is computed from its own deck, so a larger shard or a rerun pass with longer windows gets a longer limit. Sample counts, rerun passes and ngspice's iteration limits still bound the simulations, and a limit only stops a run that hangs.
+
+| Run | Measured | Measured in | Limit |
+|---|---|---|---|
+| Yosys, `yosys/map.tcl` on adder4 | 0.45 s | slowest mapping run of tests/test_paths.py | 30 s, two starts |
+| Yosys, `read_liberty` | 0.08 s | tests/test_liberty.py | 30 s, two starts |
+| OpenSTA, `sta/path.tcl`, `sta/pocv.tcl` and the test scripts | 0.14 s | path.tcl in `test_adder_path_against_ngspice` (pocv.tcl 0.08 to 0.10 s) | 30 s |
+| ngspice, whole mapped adder4 | 25 s | `test_library_with_delays_a_quarter_high_fails` | 125 s |
+| ngspice, probe library of tests/test_paths.py | 28.5 s | `characterise_probe_library` | 142.5 s |
+| ngspice session, kit load | 11 s | a deck that loads the kit and a cell's derived models and runs nothing, slowest of 7 runs | |
+| ngspice session, each transient or AC point | 0.1 s | all 437 points of a nand2 doubled grid in one session, less its load (inv1 0.033 s, nand2 at four times the window 0.38 s) | |
+| ngspice session | | | 5 × (11 s + 0.1 s × analyses × window scale), at least 30 s |
+
+The session figures were measured with one thread on 2026-12-20, while other jobs shared the machine. A session that only loads the kit took 6 s at a load average of about 2 and 11 s at about 5.5.
+
+Yosys 0.69 hung when TERM was unset or `dumb`, because ABC's readline then takes an 80-column screen and scrolls its echo of the `source <TMPDIR>/.../abc.script` line once TMPDIR is long, and Yosys goes on waiting after ABC has finished, so every Yosys run is given COLUMNS=4096.
+
 ## Cost
 
 `make bench` runs each job in a fresh store under `build/bench` and counts what it ran. Each session loads the kit once. The figures below come from one `make bench` run with `--workers 4` on this project's 8-core development machine, on 2026-12-19, before the grid refinement moved to doubled grids (char now runs more nominal transients, see the CI table).
