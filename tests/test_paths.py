@@ -3,11 +3,12 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from ugra import paths
+from ugra import paths, tools
 from ugra.kit import open_kit
 from ugra.paths import (
     FalsePathError, Library, LibraryCell, PathCheckError, Stage, StaPath, compare_delays, evaluate,
@@ -280,6 +281,29 @@ def test_two_class_library_maps_onto_its_own_cells(tmp_path):
     assert {i.cell for i in netlist.instances} == {INV, NAND2}
 
 
+@pytest.mark.slow
+@pytest.mark.parametrize("term", [None, "dumb"])
+def test_two_class_mapping_without_a_terminal(tmp_path, term):
+    # Run the mapping test in a child pytest with a bare environment and a
+    # long folder for Yosys's TMPDIR, where ABC's echo would scroll
+    basetemp = tmp_path / "child_pytest_folder"
+    environment = [f"PATH={os.environ['PATH']}", f"HOME={tmp_path / 'home'}", "CI=true",
+                   f"PYTHONPATH={paths.ROOT / 'src'}"]
+    if "PDK_ROOT" in os.environ:
+        environment.append(f"PDK_ROOT={os.environ['PDK_ROOT']}")
+    if term:
+        environment.append(f"TERM={term}")
+    (tmp_path / "home").mkdir()
+    command = ["env", "-i", *environment, sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+               "--basetemp", str(basetemp), "tests/test_paths.py::test_two_class_library_maps_onto_its_own_cells"]
+    print(f"running {' '.join(command)}, basetemp {len(str(basetemp))} characters")
+    assert len(str(basetemp)) > 40
+    run = tools.run_tool(command, paths.ROOT, 2 * tools.YOSYS_MAP_LIMIT_S + 60, AssertionError)
+    print(run.stdout[-2000:], run.stderr[-2000:])
+    assert run.returncode == 0
+    assert re.search(r"^1 passed", run.stdout, re.M)
+
+
 def test_library_without_buffer_maps_onto_matching_gates(tmp_path):
     cells = {**TWO_CELLS, "sky130_fd_sc_hd__a21oi_1": (["A1", "A2", "B1"], "!((A1&A2)|B1)"),
              "sky130_fd_sc_hd__inv_4": (["A"], "!A")}
@@ -425,7 +449,7 @@ def test_damaged_mapped_netlist_fails_the_function(old, new, message):
 def test_missing_or_garbled_mapped_netlist_fails(tmp_path, monkeypatch, written, message):
     library = read_library(mapping_library(tmp_path / "two.lib", TWO_CELLS))
 
-    def fake_yosys(command, workdir, label, env=None, timeout=900):
+    def fake_yosys(command, workdir, limit_s, error, env=None):
         if written is not None:
             Path(env["UGRA_NETLIST"]).write_text(written)
         return subprocess.CompletedProcess(command, 0, "", "")
@@ -477,8 +501,8 @@ def characterise_probe_library(workdir: Path) -> dict[str, float]:
     lines += [".control", "set num_threads=1", "tran 1p 3n 0 1p", *measures, ".endc", ".end"]
     deck = workdir / "probe_char.sp"
     deck.write_text("\n".join(lines) + "\n")
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"}, timeout=600)
+    run = tools.run_tool(["ngspice", "-b", deck.name], workdir, tools.SPICE_PROBE_LIMIT_S, AssertionError,
+                         {"OMP_NUM_THREADS": "1"})
     values = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+)\s+=\s+(\S+)", run.stdout, re.M)}
     expected = len(points[:-1]) * len(PROBE_ARCS) * 4 + 2 * len(PROBE_ARCS)
     assert run.returncode == 0 and len(values) == expected, f"{len(values)} of {expected} measures"
