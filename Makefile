@@ -13,7 +13,7 @@ SEED = 11
 
 # The library is written only after the checks that it needs have passed
 run: setup
-	$(MAKE) --no-print-directory cells char mc fit checks lib
+	$(MAKE) --no-print-directory cells char mc fit checks lib lib-checks
 
 STEPS = pending pytest cells-check char mc fit checks lib lib-checks signoff
 
@@ -62,7 +62,7 @@ lib:
 	$(UGRA) lib --method lowrank --out $(LIB) --cells $(subst $(eval) ,$(comma),$(CELLS))
 
 lib-checks:
-	$(foreach cell,$(CELLS),$(UGRA) check libsigma $(cell) --lib $(LIB) --seed $(SEED) &&) true
+	$(foreach cell,$(CELLS),$(UGRA) check libsigma $(cell) --lib $(LIB) --method lowrank --seed $(SEED) &&) true
 	$(UGRA) check capacitance inv1
 	$(UGRA) check paths --lib $(LIB)
 	$(UGRA) check pocv --lib $(LIB)

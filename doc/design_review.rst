@@ -12,6 +12,9 @@ the architecture, so they were reviewed in turn by a reviewer who had only
 the requirements and the changes. That reviewer's findings are V1 to V5.
 A review of the first slice after it landed found W1 to W4, which the
 repairs that follow it fix. X1 was found while those repairs were built.
+The repairs change the architecture, so a reviewer who had only the
+requirements and the change reviewed them in turn. That reviewer's findings
+are Y1 to Y9.
 
 .. list-table::
    :header-rows: 1
@@ -283,15 +286,99 @@ repairs that follow it fix. X1 was found while those repairs were built.
    * - X1
      - With transitions judged, in a run of ``make char mc fit checks`` on a
        copy of this slice with 4 workers on 2026-12-20, the least-count
-       low-rank fit of nand2_1 (rank 3, 25 samples) gave a local B to Y fall_transition sigma of
-       0.874 ps at (4,5) against 0.751 ps from the mismatch-only Monte
-       Carlo (16.3%), and 32 samples gave 23.8%. A fit with as many
-       unknowns as samples carries the measurement noise of each run
-       (about 50 fs of residual on a 71 ps transition) into its
-       coefficients, and the local sigma there is under 1 ps.
+       low-rank fit of nand2_1 (rank 3, 25 samples) gave a local B to Y
+       fall_transition sigma of 0.874 ps at (4,5) against 0.751 ps from
+       the mismatch-only Monte Carlo (16.3%), and 32 samples gave 23.8%.
+       A fit with as many free unknowns as runs carries each run's
+       measurement noise (about 50 fs of residual on a 71 ps transition)
+       into its coefficients, and the local sigma there is under 1 ps.
      - medium
      - CI fits at 1.6 times each least count (inv_1 28 samples, nand2_1
-       40), where the same point gives 0.809 ps (7.8%). A linear fit on
-       the same 40 runs gives 0.762 ps. Reducing the noise itself, with a
-       smaller time step at the 20% and 80% points, was not tried.
-     - ``ugra check sigma --variation local`` in CI, README fit counts
+       40), where the same point gives 0.809 ps (7.8%). Six scrambles of
+       the Sobol design at that point (seeds 20261219 to 20261224, 56 runs
+       each, simulated at that point alone) gave a worst local sigma error
+       over its eight figures of 16.3% at 25 runs and 23.8% at 32, both
+       from the CI's own scramble, and 9.4%, 9.7% and 9.2% at 40, 48 and
+       56. Reducing the noise itself, with a smaller time step at the 20%
+       and 80% points, was not tried.
+     - listed misses at 25 and 32 samples in test_fit_counts.py, on the
+       stored runs of that point; ``ugra check sigma --variation local``
+       in CI
+   * - Y1
+     - The least-count fit that missed was replaced by a passing count and
+       kept only in prose, so no test showed the miss.
+     - high
+     - The stored runs and local Monte Carlo of nand2_1 B to Y (4,5)
+       fall_transition are a test case, with their generator. The fits at
+       25 and 32 samples are listed misses, and 40 must pass. The scramble
+       spread of X1 was measured before the count was kept.
+     - test_fit_counts.py
+   * - Y2
+     - Every tool ran in a process group of its own, so a SIGTERM to the
+       job's group or a Ctrl-C left a hung ngspice or Yosys running with
+       no limit, and queued shards still started after Ctrl-C.
+     - medium
+     - Running tools are registered. A SIGTERM or SIGHUP handler, an exit
+       hook and Ctrl-C in ``run_shards`` kill their groups, and Ctrl-C
+       cancels the queued shards.
+     - test_tools.py (SIGTERM to a process running a stand-in tool, and
+       Ctrl-C with one shard running and one queued)
+   * - Y3
+     - An exposure verdict with a zero UGRA sigma (variance ratio nan), as
+       the reused-sample fault gives, could stand in signoff/pending, so
+       ``make check-exposure`` would pass with the fault in.
+     - medium
+     - Only a verdict whose every comparison has a finite variance ratio
+       and no failed sample can stand in the list. Any other failed
+       exposure fails the check and ``ugra lib``.
+     - test_verdicts.py (nan ratio, no comparison, a failed sample),
+       ``[[fault]] reused_sample``
+   * - Y4
+     - Tripling the kit's nfet mismatch slope in models_global.spice left
+       the exposure digests unchanged, and a finished run folder returned
+       the old delays, because the deck text and its done marker stayed.
+     - medium
+     - A digest of every file of the kit's combined model tree, the
+       derived models and the cell netlist stands in each deck's title, so
+       a change reruns the deck. The nominal tables, Monte Carlo, fits and
+       exposure verdicts carry it, and loading any of them on other models
+       is refused.
+     - test_flow.py (deck of other models, tree digest), test_cli.py,
+       test_verdicts.py
+   * - Y5
+     - A pending row covered any miss whose error text was a substring of
+       its reason, so a row for 0.2381 held a later 0.238 or 0.2.
+     - medium
+     - A row must state the miss exactly, with its point, figure, error
+       and limit.
+     - test_verdicts.py (errors in both orders, another point)
+   * - Y6
+     - A sigma verdict on a 3-sample Monte Carlo, a held-out verdict on one
+       point and an exposure verdict on 3 samples were all accepted.
+     - low
+     - ``ugra check sigma`` refuses a Monte Carlo below 200 samples, and
+       ``ugra lib`` refuses verdicts on fewer than 200 Monte Carlo
+       samples, 20 held-out points or 200 exposure samples a side, and a
+       sigma verdict judged against the other population.
+     - test_verdicts.py (one below and at each size)
+   * - Y7
+     - ``ugra check libsigma`` passed a cell missing from the library on
+       any pending row that began with the cell's name.
+     - low
+     - The absence passes only when the cell's own misses for the
+       library's population all stand in the list.
+     - test_verdicts.py
+   * - Y8
+     - The README's CI step table no longer matched the steps.
+     - low
+     - The table is measured again on a 2-core clean-clone run.
+     - README CI table
+   * - Y9
+     - The verdict file was written by two functions, ``Miss`` named two
+       different things, a held total-sigma miss said that the cell was
+       left out of the library, and ``make run`` did not check the
+       library that it wrote.
+     - low
+     - One writer, ``CheckMiss``, a message that names the library that
+       needs the verdict, and ``lib-checks`` in ``make run``.
+     - test_verdicts.py, Makefile

@@ -107,7 +107,8 @@ def gridded_store(store, monkeypatch):
     folder = store / "inv1"
     folder.mkdir(parents=True)
     arc = setup.arcs[0]
-    (folder / "grid.json").write_text(json.dumps({"index_1": arc.index_1, "index_2": arc.index_2}))
+    (folder / "grid.json").write_text(json.dumps({"index_1": arc.index_1, "index_2": arc.index_2,
+                                                  "models": setup.models}))
 
     def refuse(*arguments, **keywords):
         raise AssertionError("a job started before the command refused its arguments")
@@ -143,6 +144,14 @@ def test_fit_at_least_count_goes_on_to_nominal(gridded_store, capsys, method, ex
     assert "no nominal tables for inv1" in error
 
 
+def test_char_of_other_models_is_refused(gridded_store, capsys):
+    grid = gridded_store / "inv1" / "grid.json"
+    grid.write_text(grid.read_text().replace('"models": "', '"models": "0'))
+    code, error = run_cli(["fit", "inv1", "--method", "quad", "--samples", "15"], capsys)
+    assert code == 2
+    assert "the nominal tables of inv1 were run on other kit or derived device models" in error
+
+
 def test_check_on_empty_store(store, capsys):
     code, error = run_cli(["check", "sigma", "inv1", "--method", "lowrank"], capsys)
     assert code == 2
@@ -172,7 +181,8 @@ def test_ngspice_error_in_one_shard(store, capsys, monkeypatch):
     setup = with_grid(setup, tuple(pick(arc.index_1)), tuple(pick(arc.index_2)))
     folder = store / "inv1"
     folder.mkdir(parents=True)
-    (folder / "grid.json").write_text(json.dumps({"index_1": pick(arc.index_1), "index_2": pick(arc.index_2)}))
+    (folder / "grid.json").write_text(json.dumps({"index_1": pick(arc.index_1), "index_2": pick(arc.index_2),
+                                                  "models": setup.models}))
 
     # Run nominal tables at the check points of the 3x3 grid
     start = time.time()

@@ -311,16 +311,27 @@ def test_fit_and_monte_carlo_of_another_grid_are_refused(tmp_path, variation, jo
     (folder / job).mkdir(parents=True)
     (folder / job / "records.csv").write_text("sample,bench,point,figure,value,status,reason\n")
     stale = {"index_1": list(setup.arcs[0].index_1[:-1]), "index_2": list(setup.arcs[0].index_2)}
-    stamp = {"variation": variation, "seed": 11, "samples": 200}
+    stamp = {"variation": variation, "seed": 11, "samples": 200, "models": setup.models}
     (folder / job / "stamp.json").write_text(json.dumps({**stamp, "grid": stale}))
-    (folder / "fit_lowrank.json").write_text(json.dumps({"parameters": setup.parameters, "grid": stale}))
+    (folder / "fit_lowrank.json").write_text(json.dumps({"parameters": setup.parameters, "grid": stale,
+                                                         "models": setup.models}))
     with pytest.raises(FlowError, match="another grid"):
         flow.load_mc(setup, 11, variation, tmp_path)
     with pytest.raises(FlowError, match="another grid"):
         flow.load_fit(setup, "lowrank", tmp_path)
 
-    # The current grid is accepted, and the other population is not read in its place
-    (folder / job / "stamp.json").write_text(json.dumps({**stamp, "grid": flow.grid_stamp(setup)}))
+    # Other kit or derived models are refused on the right grid
+    current = flow.grid_stamp(setup)
+    (folder / job / "stamp.json").write_text(json.dumps({**stamp, "grid": current, "models": "0" * 16}))
+    (folder / "fit_lowrank.json").write_text(json.dumps({"parameters": setup.parameters, "grid": current,
+                                                         "models": "0" * 16}))
+    with pytest.raises(FlowError, match="other kit or derived device models"):
+        flow.load_mc(setup, 11, variation, tmp_path)
+    with pytest.raises(FlowError, match="other kit or derived device models"):
+        flow.load_fit(setup, "lowrank", tmp_path)
+
+    # The current grid and models are accepted, and the other population is not read in its place
+    (folder / job / "stamp.json").write_text(json.dumps({**stamp, "grid": current}))
     records, found = flow.load_mc(setup, 11, variation, tmp_path)
     assert records.empty and found["variation"] == variation
     other = "local" if variation == "total" else "total"
@@ -332,3 +343,44 @@ def test_unknown_variation_is_refused(tmp_path):
     setup = setup_cell(open_kit(), INV)
     with pytest.raises(FlowError, match="unknown variation 'global'"):
         flow.load_mc(setup, 11, "global", tmp_path)
+
+
+# Decks of other models
+
+def test_deck_of_other_models_is_run_again(tmp_path, monkeypatch):
+    from dataclasses import replace
+
+    setup = setup_cell(open_kit(), INV)
+    started = []
+
+    def fake_shards(shards, workers, label, scale=1.0):
+        started.append([deck for deck, _ in shards if not deck.with_suffix(".done").exists()])
+        return []
+
+    monkeypatch.setattr(runs, "run_shards", fake_shards)
+    zero = [(0, np.zeros(len(setup.parameters)))]
+    run_job(setup, tmp_path / "job", zero, [0], 1, 1, charges=True)
+    deck = tmp_path / "job" / "pass0" / "shard0000" / "deck.sp"
+    print(deck.read_text().splitlines()[0])
+    assert deck.read_text().splitlines()[0].endswith(f"models {setup.models}")
+
+    # A finished deck is kept while its models stay, and run again once they change
+    deck.with_suffix(".done").write_text("done\n")
+    run_job(setup, tmp_path / "job", zero, [0], 1, 1, charges=True)
+    assert started[-1] == []
+    run_job(replace(setup, models="0" * 16), tmp_path / "job", zero, [0], 1, 1, charges=True)
+    assert started[-1] == [deck] and not deck.with_suffix(".done").exists()
+
+
+def test_models_digest_follows_the_kit_files(tmp_path):
+    from ugra.kit import tree_digest
+
+    folder = tmp_path / "combined"
+    (folder / "continuous").mkdir(parents=True)
+    (folder / "continuous" / "models_global.spice").write_text(".param sw_mm_vth0_nfet = 3.356e-03\n")
+    first = tree_digest(folder)
+    tree_digest.cache_clear()
+    (folder / "continuous" / "models_global.spice").write_text(".param sw_mm_vth0_nfet = 1.0068e-02\n")
+    print(f"digest {first} then {tree_digest(folder)}")
+    assert tree_digest(folder) != first
+    tree_digest.cache_clear()

@@ -3,6 +3,7 @@
 import os
 import signal
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -132,3 +133,79 @@ def test_session_limit_counts_the_analyses_of_its_deck(tmp_path, monkeypatch):
     print(f"ran {' '.join(seen['command'])} with a {seen['limit_s']:g} s limit")
     assert seen["limit_s"] == tools.deck_limit(5, 2.0)
     assert seen["error"] is SessionError and seen["env"] == {"OMP_NUM_THREADS": "1"}
+
+
+# Stopping the process that runs the tools
+
+SOURCE = Path(__file__).parents[1] / "src"
+
+
+def wait_for(check, seconds=10.0):
+    deadline = time.monotonic() + seconds
+    while not check() and time.monotonic() < deadline:
+        time.sleep(0.1)
+    return check()
+
+
+def stand_in_pids(path: Path) -> list[int]:
+    return [int(line.split()[1]) for line in path.read_text().splitlines()] if path.exists() else []
+
+
+def child_python(script: str, tmp_path: Path, stand_in_folder: Path) -> subprocess.Popen:
+    environment = {**os.environ, "PYTHONPATH": str(SOURCE),
+                   "PATH": f"{stand_in_folder}{os.pathsep}{os.environ['PATH']}"}
+    return subprocess.Popen([sys.executable, "-c", script], cwd=tmp_path, env=environment)
+
+
+def test_sigterm_kills_the_running_tool(tmp_path, stand_in):
+    stand_in("hang.sh", "sta")
+    starts = tmp_path / "starts"
+    script = ("from pathlib import Path\nfrom ugra import tools\nfrom ugra.paths import PathCheckError\n"
+              "tools.stop_on_signals()\n"
+              f"tools.run_tool(['sta', '{starts}'], Path('.'), 600, PathCheckError)\n")
+    process = child_python(script, tmp_path, tmp_path / "bin")
+    try:
+        assert wait_for(lambda: stand_in_pids(starts))
+        (pid,) = stand_in_pids(starts)
+        print(f"stand-in sta runs as {pid}; sending SIGTERM to the Python process {process.pid}")
+        process.send_signal(signal.SIGTERM)
+        print(f"Python exited {process.wait(timeout=10)}")
+        assert wait_for(lambda: gone(pid), 5), f"stand-in {pid} outlived the Python process"
+    finally:
+        process.kill()
+        for pid in stand_in_pids(starts):
+            if not gone(pid):
+                os.kill(pid, signal.SIGKILL)
+
+
+def test_ctrl_c_stops_the_sessions_and_starts_no_more(tmp_path, stand_in):
+    stand_in("hang.sh", "ngspice")
+    decks = []
+    for shard in range(2):
+        folder = tmp_path / f"shard{shard:04d}"
+        folder.mkdir()
+        (folder / "deck.sp").write_text(f"* shard {shard}\n.control\ntran 1p 1n\nquit\n.endc\n.end\n")
+        decks.append(folder / "deck.sp")
+
+    # ngspice -b deck.sp makes the stand-in write its starts to the file -b in the deck's folder
+    starts = [deck.parent / "-b" for deck in decks]
+    script = ("from pathlib import Path\nfrom ugra import session\n"
+              f"session.run_shards([(Path('{decks[0]}'), []), (Path('{decks[1]}'), [])], 1, 'test')\n")
+    process = child_python(script, tmp_path, tmp_path / "bin")
+    try:
+        assert wait_for(lambda: stand_in_pids(starts[0]))
+        (pid,) = stand_in_pids(starts[0])
+        print(f"stand-in ngspice runs as {pid}; sending SIGINT to the Python process {process.pid}")
+        begin = time.monotonic()
+        process.send_signal(signal.SIGINT)
+        code = process.wait(timeout=20)
+        print(f"Python exited {code} after {time.monotonic() - begin:.1f} s")
+        assert code != 0 and time.monotonic() - begin < 10
+        assert wait_for(lambda: gone(pid), 5), f"stand-in {pid} outlived the Python process"
+        assert stand_in_pids(starts[1]) == [], "the second deck started after Ctrl-C"
+    finally:
+        process.kill()
+        for path in starts:
+            for pid in stand_in_pids(path):
+                if not gone(pid):
+                    os.kill(pid, signal.SIGKILL)

@@ -12,14 +12,8 @@ from ugra.kit import open_kit
 from ugra.library import build_library
 from ugra.runs import setup_cell, with_grid
 from ugra.surfaces import Surface
-from ugra.verdicts import (
-    VerdictError,
-    arc_misses,
-    fit_stamp,
-    load_verdict,
-    model_digests,
-    save_verdict,
-)
+from ugra.checks import save_verdict
+from ugra.verdicts import VerdictError, arc_misses, fit_stamp, load_verdict, model_digests
 
 PS = 1e-12
 CELLS = {"inv1": "sky130_fd_sc_hd__inv_1", "nand2": "sky130_fd_sc_hd__nand2_1"}
@@ -50,7 +44,7 @@ def fake_cell(kit, store, name):
     setup = small_setup(kit, name)
     folder = flow.cell_dir(setup, store)
     (folder / "char").mkdir(parents=True)
-    (folder / "grid.json").write_text(json.dumps(flow.grid_stamp(setup)))
+    (folder / "grid.json").write_text(json.dumps({**flow.grid_stamp(setup), "models": setup.models}))
     rows = []
     for bench in setup.benches:
         for point in range(9):
@@ -63,7 +57,8 @@ def fake_cell(kit, store, name):
     surfaces = {str(arc): {str(point): {figure: surface_at(setup, arc, point, figure).to_dict() for figure in FIGURES}
                            for point in range(9)} for arc in range(len(setup.arcs))}
     fit_data = {"cell": setup.cell.name, "method": "quad", "rank": None, "samples": 30, "failed_samples": [],
-                "parameters": setup.parameters, "grid": flow.grid_stamp(setup), "surfaces": surfaces}
+                "parameters": setup.parameters, "grid": flow.grid_stamp(setup), "models": setup.models,
+                "surfaces": surfaces}
     (folder / "fit_quad.json").write_text(json.dumps(fit_data))
     return setup, fit_data
 
@@ -73,9 +68,15 @@ def pass_item(setup, arc=0, error=0.01):
                 1.0, 1.0, error, 0.15, error <= 0.15)
 
 
-def save_check(folder, name, setup, fit_data, items):
-    result = CheckResult(name, items, stamp={"fit": fit_stamp(fit_data)})
-    result.save(folder)
+def save_check(folder, name, setup, fit_data, items, size=None):
+    """A verdict stamped as its check stamps it, on the reference size that the gate needs unless size is given."""
+    stamp = {"fit": fit_stamp(fit_data)}
+    if name.startswith("heldout"):
+        stamp["points"] = {"seed": 20270531, "count": size or 20}
+    else:
+        variation = name.split("_")[1]
+        stamp["mc"] = {"variation": variation, "seed": 11, "samples": size or 200, "grid": fit_data["grid"]}
+    CheckResult(name, items, stamp=stamp).save(folder)
 
 
 @pytest.fixture
@@ -91,7 +92,7 @@ def gate(tmp_path, monkeypatch):
         save_check(verdicts, f"sigma_local_{name}", setup, fit_data, [pass_item(setup)])
         save_check(verdicts, f"sigma_total_{name}", setup, fit_data, [pass_item(setup)])
     inverter = cells["inv1"][0]
-    save_verdict(verdicts, "exposure_inv1", True, {"models": model_digests(kit, inverter)}, [])
+    save_verdict(verdicts, "exposure_inv1", True, {"models": model_digests(kit, inverter), "samples": 200}, [])
     pending = tmp_path / "pending"
     pending.write_text("unbuilt:compare not built\n")
     return {"kit": kit, "store": store, "verdicts": verdicts, "cells": cells, "pending": pending, "out": tmp_path / "lib" / "ugra.lib"}
@@ -166,7 +167,7 @@ def test_stale_verdict_is_refused(gate, change):
 def test_exposure_of_changed_models_is_refused(gate):
     verdict = load_verdict(gate["verdicts"], "exposure_inv1")
     models = {model: "0" * 16 for model in verdict["stamp"]["models"]}
-    save_verdict(gate["verdicts"], "exposure_inv1", True, {"models": models}, [])
+    save_verdict(gate["verdicts"], "exposure_inv1", True, {"models": models, "samples": 200}, [])
     with pytest.raises(VerdictError, match="no exposure verdict covers the derived sky130_fd_pr__"):
         build(gate)
 
@@ -208,10 +209,18 @@ def test_miss_with_pending_row_is_left_out(gate):
     assert CELLS["nand2"] not in path.read_text()
 
 
-def test_pending_row_with_an_old_error_fails(gate):
-    key = miss_nand2(gate, error=0.25)
-    gate["pending"].write_text(f"{key}  sigma_local missed at (1,1) cell_rise: error 0.2 against 0.15\n")
-    with pytest.raises(VerdictError, match="error 0.25 against 0.15"):
+@pytest.mark.parametrize("written, measured", [(0.2, 0.25), (0.25, 0.2), (0.2381, 0.238), (0.238, 0.2381)])
+def test_pending_row_with_another_error_fails(gate, written, measured):
+    key = miss_nand2(gate, error=measured)
+    gate["pending"].write_text(f"{key}  sigma_local missed at (1,1) cell_rise: error {written:.4g} against 0.15\n")
+    with pytest.raises(VerdictError, match=f"error {measured:.4g} against 0.15"):
+        build(gate)
+
+
+def test_pending_row_at_another_point_fails(gate):
+    key = miss_nand2(gate)
+    gate["pending"].write_text(f"{key}  sigma_local missed at (0,0) cell_rise: error 0.2 against 0.15\n")
+    with pytest.raises(VerdictError, match="does not hold it"):
         build(gate)
 
 
@@ -226,8 +235,9 @@ def test_heldout_miss_fails_even_with_a_row(gate):
 
 def test_failed_exposure_leaves_out_every_cell_of_its_models(gate):
     verdict = load_verdict(gate["verdicts"], "exposure_inv1")
-    item = {"label": "cell_fall", "variance_ratio": 2.31, "passed": False}
-    save_verdict(gate["verdicts"], "exposure_inv1", False, verdict["stamp"], [item])
+    items = [{"label": "cell_fall", "variance_ratio": 2.31, "passed": False},
+             {"label": "cell_rise", "variance_ratio": 1.1, "passed": True}]
+    save_verdict(gate["verdicts"], "exposure_inv1", False, verdict["stamp"], items)
     models = sorted(verdict["stamp"]["models"])
     rows = [f"miss:{CELLS[name]}:{model}:exposure exposure_inv1 missed: variance ratio 2.31"
             for name in CELLS for model in models]
@@ -236,6 +246,49 @@ def test_failed_exposure_leaves_out_every_cell_of_its_models(gate):
         build(gate)
     gate["pending"].write_text("\n".join(rows) + "\n")
     with pytest.raises(Exception, match="no cell to write"):
+        build(gate)
+
+
+@pytest.mark.parametrize("items, notes", [
+    ([{"label": "cell_fall", "variance_ratio": float("nan"), "passed": False},
+      {"label": "cell_rise", "variance_ratio": 1.1, "passed": True}], []),
+    ([], ["no figure compared"]),
+    ([{"label": "cell_fall", "variance_ratio": 2.31, "passed": False}], ["ugra sample 7 bench 0 point 24 cell_fall: failed"]),
+])
+def test_exposure_without_a_measured_ratio_cannot_be_pending(gate, items, notes):
+    # A zero UGRA sigma, as the reused-sample fault gives, makes a ratio of nan
+    verdict = load_verdict(gate["verdicts"], "exposure_inv1")
+    save_verdict(gate["verdicts"], "exposure_inv1", False, verdict["stamp"], items, notes)
+    models = sorted(verdict["stamp"]["models"])
+    rows = [f"miss:{CELLS[name]}:{model}:exposure exposure_inv1 missed: variance ratio 2.31"
+            for name in CELLS for model in models]
+    gate["pending"].write_text("\n".join(rows) + "\n")
+    with pytest.raises(VerdictError, match="failed without a finite variance ratio"):
+        build(gate)
+
+
+@pytest.mark.parametrize("verdict, size, least", [("heldout_inv1", 19, 20), ("sigma_local_inv1", 199, 200)])
+def test_verdict_on_a_small_reference_is_refused(gate, verdict, size, least):
+    setup, fit_data = gate["cells"]["inv1"]
+    save_check(gate["verdicts"], verdict, setup, fit_data, [pass_item(setup)], size=size)
+    with pytest.raises(VerdictError, match=f"judged on {size} samples, fewer than {least}"):
+        build(gate)
+    save_check(gate["verdicts"], verdict, setup, fit_data, [pass_item(setup)], size=least)
+    assert build(gate)[1] == list(CELLS.values())
+
+
+def test_exposure_on_a_small_sample_is_refused(gate):
+    verdict = load_verdict(gate["verdicts"], "exposure_inv1")
+    save_verdict(gate["verdicts"], "exposure_inv1", True, {**verdict["stamp"], "samples": 199}, [])
+    with pytest.raises(VerdictError, match="199 samples a side, fewer than 200"):
+        build(gate)
+
+
+def test_sigma_verdict_of_the_other_population_is_refused(gate):
+    setup, fit_data = gate["cells"]["inv1"]
+    save_check(gate["verdicts"], "sigma_total_inv1", setup, fit_data, [pass_item(setup)])
+    (gate["verdicts"] / "sigma_total_inv1.json").rename(gate["verdicts"] / "sigma_local_inv1.json")
+    with pytest.raises(VerdictError, match="judged against a total Monte Carlo"):
         build(gate)
 
 
@@ -262,12 +315,12 @@ def test_lib_command_refuses_a_missing_verdict(gate, capsys):
     assert f"{CELLS['inv1']}: no heldout verdict" in error
 
 
-def fake_local_monte_carlo(gate, name, spread=1.0):
+def fake_local_monte_carlo(gate, name, spread=1.0, samples=200):
     """Local Monte Carlo records of a fake cell, made from its own surfaces, with the spread scaled."""
     from ugra import designs
 
     setup, _ = gate["cells"][name]
-    design = designs.monte_carlo_block(len(setup.parameters), setup.mismatch_columns, 200, 11)
+    design = designs.monte_carlo_block(len(setup.parameters), setup.mismatch_columns, samples, 11)
     rows = []
     for bench in setup.benches:
         for point in flow.check_point_indices(setup):
@@ -279,8 +332,8 @@ def fake_local_monte_carlo(gate, name, spread=1.0):
     folder.mkdir(parents=True)
     pd.DataFrame(rows, columns=["sample", "bench", "point", "figure", "value", "status", "reason"]).to_csv(
         folder / "records.csv", index=False)
-    (folder / "stamp.json").write_text(json.dumps({"variation": "local", "seed": 11, "samples": 200,
-                                                   "grid": flow.grid_stamp(setup)}))
+    (folder / "stamp.json").write_text(json.dumps({"variation": "local", "seed": 11, "samples": samples,
+                                                   "grid": flow.grid_stamp(setup), "models": setup.models}))
 
 
 def check_sigma(gate, capsys):
@@ -314,6 +367,16 @@ def test_sigma_command_miss_passes_only_with_its_pending_row(gate, capsys):
     assert written == [CELLS["nand2"]] and [miss.key for miss in left_out] == [row.split()[0]]
 
     # The library check then finds the cell left out, and passes on the row alone
-    assert cli.main(["check", "libsigma", "inv1", "--lib", str(path), "--pending", str(gate["pending"])]) == 0
+    libsigma = ["check", "libsigma", "inv1", "--lib", str(path), "--method", "quad", "--pending", str(gate["pending"])]
+    assert cli.main(libsigma) == 0
+    gate["pending"].write_text(f"miss:{CELLS['inv1']}:A-Y:sigma_total  sigma_total missed at (1,1) cell_rise: "
+                               f"error 0.2 against 0.15\n")
+    assert cli.main(libsigma) == 1
     gate["pending"].write_text("unbuilt:compare not built\n")
-    assert cli.main(["check", "libsigma", "inv1", "--lib", str(path), "--pending", str(gate["pending"])]) == 1
+    assert cli.main(libsigma) == 1
+
+
+def test_sigma_command_refuses_a_small_monte_carlo(gate, capsys):
+    fake_local_monte_carlo(gate, "inv1", samples=199)
+    assert cli.main(["check", "sigma", "inv1", "--method", "quad", "--variation", "local"]) == 2
+    assert "has 199 samples; the 15% bound needs 200" in capsys.readouterr().err

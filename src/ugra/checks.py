@@ -18,6 +18,11 @@ SIGMA_PERCENT = 15.0
 KNOWN_PERCENT = 1.0
 KNOWN_SIGMA = 3e-12
 
+# Reference sizes that the bounds are set for
+SIGMA_SAMPLES = 200
+HELDOUT_COUNT = 20
+EXPOSURE_SAMPLES = 200
+
 
 class CheckError(Exception):
     """A check that cannot reach a verdict."""
@@ -63,11 +68,17 @@ class CheckResult:
         return max(self.items, key=lambda item: item.error / item.limit)
 
     def save(self, folder: Path) -> Path:
-        folder.mkdir(parents=True, exist_ok=True)
-        path = folder / f"{self.name}.json"
-        path.write_text(json.dumps({"name": self.name, "passed": self.passed, "stamp": self.stamp,
-                                    "items": [asdict(item) for item in self.items], "notes": self.notes}, indent=1))
-        return path
+        return save_verdict(folder, self.name, self.passed, self.stamp, [asdict(item) for item in self.items],
+                            self.notes)
+
+
+def save_verdict(folder: Path, name: str, passed: bool, stamp: dict, items: list[dict],
+                 notes: list[str] | None = None) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.json"
+    path.write_text(json.dumps({"name": name, "passed": bool(passed), "stamp": stamp, "items": items,
+                                "notes": notes or []}, indent=1))
+    return path
 
 
 def heldout_error(predicted: float, direct: float) -> tuple[float, float]:

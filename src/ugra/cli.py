@@ -13,7 +13,9 @@ from ugra.checks import CheckError, CheckResult
 from ugra.kit import KitError, open_kit, resolve_cell, short_name
 from ugra.pending import PendingError, read_pending
 from ugra.session import SessionError, default_workers
-from ugra.verdicts import VERDICTS, arc_misses, exposure_misses, fit_stamp, model_digests, save_verdict, uncovered
+from ugra.tools import stop_on_signals
+from ugra.checks import save_verdict
+from ugra.verdicts import VERDICTS, arc_misses, cell_misses, exposure_misses, fit_stamp, model_digests, uncovered
 
 PENDING = Path("signoff/pending")
 NOT_BUILT = {
@@ -62,7 +64,7 @@ def _parser() -> argparse.ArgumentParser:
     heldout = kinds.add_parser("heldout")
     heldout.add_argument("cell")
     heldout.add_argument("--method", choices=designs.METHODS, required=True)
-    heldout.add_argument("--count", type=int, default=20)
+    heldout.add_argument("--count", type=int, default=checks.HELDOUT_COUNT)
     sigma = kinds.add_parser("sigma")
     sigma.add_argument("cell")
     sigma.add_argument("--method", choices=designs.METHODS, required=True)
@@ -72,13 +74,14 @@ def _parser() -> argparse.ArgumentParser:
     libsigma = kinds.add_parser("libsigma", help="a written library's ocv_sigma tables against Monte Carlo")
     libsigma.add_argument("cell")
     libsigma.add_argument("--lib", type=Path, required=True)
+    libsigma.add_argument("--method", choices=designs.METHODS, required=True)
     libsigma.add_argument("--seed", type=int, default=11)
     libsigma.add_argument("--variation", choices=flow.VARIATIONS, default="local")
     libsigma.add_argument("--pending", type=Path, default=PENDING)
     kinds.add_parser("known")
     exposure = kinds.add_parser("exposure")
     exposure.add_argument("cell", nargs="?", default="inv1")
-    exposure.add_argument("--samples", type=int, default=200)
+    exposure.add_argument("--samples", type=int, default=checks.EXPOSURE_SAMPLES)
     exposure.add_argument("--seed", type=int, default=11)
     exposure.add_argument("--pending", type=Path, default=PENDING)
     paths = kinds.add_parser("paths")
@@ -125,7 +128,7 @@ def _held_by_pending(misses, pending: Path | None) -> int:
         print(f"{pending} must hold: {miss.row()}")
     if missing:
         return 1
-    print(f"every miss stands in {pending}; the cell is left out of the library")
+    print(f"every miss stands in {pending}; a library that needs this verdict leaves the cell out")
     return 0
 
 
@@ -222,6 +225,9 @@ def _check(kit, arguments, workers) -> int:
         setup = flow.load_setup(kit, arguments.cell)
         fit_data = flow.load_fit(setup, arguments.method)
         records, mc_stamp = flow.load_mc(setup, arguments.seed, arguments.variation)
+        if mc_stamp["samples"] < checks.SIGMA_SAMPLES:
+            raise CheckError(f"the {arguments.variation} Monte Carlo of {arguments.cell} has {mc_stamp['samples']} "
+                             f"samples; the 15% bound needs {checks.SIGMA_SAMPLES}")
         arcs, names = _names(setup)
         columns = setup.mismatch_columns if arguments.variation == "local" else None
         result = checks.judge_sigma(setup.cell.name, arcs, arc_values(setup, records), fit_data["surfaces"], names,
@@ -234,8 +240,9 @@ def _check(kit, arguments, workers) -> int:
         from ugra.libsigma import judge_library_sigma
         from ugra.runs import arc_values
         setup = flow.load_setup(kit, arguments.cell)
-        if not library_holds(arguments.lib, setup.cell.name):
-            return _left_out_of_library(setup.cell.name, arguments.lib, arguments.pending)
+        if not _library_holds(arguments.lib, setup.cell.name):
+            fit_data = flow.load_fit(setup, arguments.method)
+            return _left_out_of_library(kit, setup, fit_data, arguments)
         records, mc_stamp = flow.load_mc(setup, arguments.seed, arguments.variation)
         result = judge_library_sigma(arguments.lib, setup, arc_values(setup, records),
                                      name=f"libsigma_{short_name(setup.cell.name)}")
@@ -273,7 +280,7 @@ def _check(kit, arguments, workers) -> int:
     raise AssertionError(arguments.kind)
 
 
-def library_holds(library: Path, cell: str) -> bool:
+def _library_holds(library: Path, cell: str) -> bool:
     from ugra.libheader import cell_group
     try:
         cell_group(library, cell)
@@ -282,14 +289,16 @@ def library_holds(library: Path, cell: str) -> bool:
     return True
 
 
-def _left_out_of_library(cell: str, library: Path, pending: Path) -> int:
-    """A cell that the library leaves out passes only where signoff/pending holds its misses."""
-    rows = [row for row in read_pending(pending) if row.key.startswith(f"miss:{cell}:")]
-    if not rows:
-        print(f"{library} does not hold {cell}, and {pending} has no miss row for it")
+def _left_out_of_library(kit, setup, fit_data: dict, arguments) -> int:
+    """A cell that the library leaves out passes only where its own misses all stand in signoff/pending."""
+    cell = setup.cell.name
+    misses = cell_misses(kit, setup, fit_data, arguments.variation)
+    missing = uncovered(misses, read_pending(arguments.pending))
+    if not misses or missing:
+        print(f"{arguments.lib} does not hold {cell}, and its checks give no miss that {arguments.pending} holds")
         return 1
-    for row in rows:
-        print(f"{cell} is left out of {library}: {row.key} {row.reason}")
+    for miss in misses:
+        print(f"{cell} is left out of {arguments.lib}: {miss.row()}")
     return 0
 
 
@@ -304,6 +313,7 @@ def _report(result) -> bool:
 
 def main(argv: list[str] | None = None) -> int:
     arguments = _parser().parse_args(argv)
+    stop_on_signals()
     try:
         return _run(arguments)
     except (KitError, flow.FlowError, SessionError, CheckError, PendingError, ValueError, FileNotFoundError,

@@ -59,9 +59,13 @@ def grid_stamp(setup: CellSetup) -> dict:
 
 
 def check_stamp(setup: CellSetup, stamp: dict | None, what: Path) -> None:
-    """Refuse results whose point numbers belong to another grid."""
-    if stamp != grid_stamp(setup):
+    """Refuse results whose point numbers belong to another grid, or that other models gave."""
+    stamp = stamp or {}
+    if stamp.get("grid") != grid_stamp(setup):
         raise FlowError(f"{what} was run on another grid than {short_name(setup.cell.name)}'s current one: run it again")
+    if stamp.get("models") != setup.models:
+        raise FlowError(f"{what} was run on other kit or derived device models than "
+                        f"{short_name(setup.cell.name)}'s current ones: run it again")
 
 
 def doubled(axis: tuple[float, ...]) -> tuple[float, ...]:
@@ -163,7 +167,7 @@ def char(kit: Kit, cell: str, workers: int, store: Path = STORE) -> pd.DataFrame
 
     # Characterise on the grid that passed
     records = _nominal(with_grid(setup, index_1, index_2), folder / "char", workers, charges=True)
-    (folder / "grid.json").write_text(json.dumps({"index_1": index_1, "index_2": index_2}))
+    (folder / "grid.json").write_text(json.dumps({"index_1": index_1, "index_2": index_2, "models": setup.models}))
     return records
 
 
@@ -174,6 +178,9 @@ def load_setup(kit: Kit, cell: str, store: Path = STORE) -> CellSetup:
     if not path.is_file():
         raise FlowError(f"no grid for {short_name(setup.cell.name)}: run `ugra char {short_name(setup.cell.name)}` first")
     grid = json.loads(path.read_text())
+    if grid.get("models") != setup.models:
+        raise FlowError(f"the nominal tables of {short_name(setup.cell.name)} were run on other kit or derived "
+                        f"device models: run `ugra char {short_name(setup.cell.name)}` again")
     return with_grid(setup, tuple(grid["index_1"]), tuple(grid["index_2"]))
 
 
@@ -206,7 +213,8 @@ def mc(kit: Kit, cell: str, samples: int, seed: int, workers: int, store: Path =
         design = designs.monte_carlo(len(setup.parameters), samples, seed)
     records = run_job(setup, job_dir, list(enumerate(design)), check_point_indices(setup), workers,
                       SHARD_SAMPLES["mc"], nominal=nominal)
-    stamp = {"variation": variation, "seed": seed, "samples": samples, "grid": grid_stamp(setup)}
+    stamp = {"variation": variation, "seed": seed, "samples": samples, "grid": grid_stamp(setup),
+             "models": setup.models}
     (job_dir / "stamp.json").write_text(json.dumps(stamp))
     return records
 
@@ -221,7 +229,7 @@ def load_mc(setup: CellSetup, seed: int, variation: str = "total", store: Path =
         raise FlowError(f"no {variation} Monte Carlo with seed {seed} for {short_name(setup.cell.name)}: "
                         f"run `ugra mc {short_name(setup.cell.name)} --seed {seed}{option}` first")
     stamp = json.loads(stamp_path.read_text())
-    check_stamp(setup, stamp.get("grid"), job_dir)
+    check_stamp(setup, stamp, job_dir)
     return pd.read_csv(path, keep_default_na=False, na_values=[""]), stamp
 
 
@@ -250,6 +258,7 @@ def fit(kit: Kit, cell: str, method: str, rank: int | None, samples: int, worker
         "failed_samples": failed_samples,
         "parameters": setup.parameters,
         "grid": grid_stamp(setup),
+        "models": setup.models,
         "surfaces": surfaces,
     }
     path = cell_dir(setup, store) / f"fit_{method}.json"
@@ -264,7 +273,7 @@ def load_fit(setup: CellSetup, method: str, store: Path = STORE) -> dict:
     data = json.loads(path.read_text())
     if data.get("parameters") != setup.parameters:
         raise FlowError(f"{path} was fitted over other parameters")
-    check_stamp(setup, data.get("grid"), path)
+    check_stamp(setup, data, path)
     return data
 
 

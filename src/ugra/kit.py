@@ -1,5 +1,7 @@
 """Process kit paths and cell names"""
 
+import functools
+import hashlib
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -47,6 +49,20 @@ class Kit:
     @property
     def tt_liberty(self) -> Path:
         return self.root / "libs.ref/sky130_fd_sc_hd/lib" / TT_LIBERTY
+
+    @property
+    def models_digest(self) -> str:
+        """Digest of every file that the combined model library can load."""
+        return tree_digest(self.model_library.parent)
+
+
+@functools.lru_cache(maxsize=None)
+def tree_digest(folder: Path) -> str:
+    digest = hashlib.sha256()
+    for path in sorted(folder.rglob("*")):
+        if path.is_file():
+            digest.update(str(path.relative_to(folder)).encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()[:16]
 
 
 def open_kit(name: str = "sky130", pdk_root: str | None = None) -> Kit:

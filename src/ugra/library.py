@@ -11,7 +11,7 @@ from ugra.kit import Kit
 from ugra.measure import TIMING_FIGURES
 from ugra.pending import read_pending
 from ugra.runs import CellSetup
-from ugra.verdicts import VERDICTS, Miss, VerdictError, cell_misses, uncovered
+from ugra.verdicts import VERDICTS, CheckMiss, VerdictError, cell_misses, uncovered
 
 
 def pin_capacitances(setup: CellSetup, nominal: pd.DataFrame) -> dict[str, dict[str, float]]:
@@ -98,7 +98,7 @@ POPULATIONS = {
 
 def build_library(kit: Kit, cells: list[str], method: str, out: Path, variation: str = "local",
                   pending: Path = Path("signoff/pending"), store: Path = STORE,
-                  verdicts: Path = VERDICTS) -> tuple[Path, list[str], list[Miss]]:
+                  verdicts: Path = VERDICTS) -> tuple[Path, list[str], list[CheckMiss]]:
     """Write the cells whose checks passed; a missed cell is left out and must stand in signoff/pending."""
     if variation not in POPULATIONS:
         raise FlowError(f"unknown variation {variation!r}, expected one of {', '.join(POPULATIONS)}")

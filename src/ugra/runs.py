@@ -1,5 +1,6 @@
 """Characterisation jobs: decks, shards and records"""
 
+import hashlib
 import itertools
 from collections import Counter
 from collections.abc import Callable
@@ -43,6 +44,7 @@ class CellSetup:
     benches: list[Bench]
     parameters: list[str]
     mismatch_columns: list[int]
+    models: str
 
 
 def thresholds_from_header(header: libheader.Header) -> Thresholds:
@@ -81,7 +83,14 @@ def setup_cell(kit: Kit, cell_name: str) -> CellSetup:
     exposed = cell_parameters(cell)
     parameters = [parameter.name for parameter in exposed]
     return CellSetup(kit, cell, info, header, thresholds_from_header(header), arcs, benches, parameters,
-                     mismatch_parameters(exposed))
+                     mismatch_parameters(exposed), models_digest(kit, cell))
+
+
+def models_digest(kit: Kit, cell: Cell) -> str:
+    """Digest of the kit's model files and the cell and device models that a deck of this cell loads."""
+    texts = [kit.models_digest, derived_models_text(kit, cell), derived_cell_text(cell),
+             format_cell(cell, "ugra cells build")]
+    return hashlib.sha256("\0".join(texts).encode()).hexdigest()[:16]
 
 
 def with_grid(setup: CellSetup, index_1: tuple[float, ...], index_2: tuple[float, ...]) -> CellSetup:
@@ -185,6 +194,7 @@ def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples
             cell=setup.cell,
             job=pass_dir.parent.name,
             shard=shard,
+            models=setup.models,
             model_library=setup.kit.model_library,
             corner=corner,
             derived=derived,

@@ -9,7 +9,7 @@ from pathlib import Path
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 from tqdm import tqdm
 
-from ugra.tools import deck_limit, run_tool
+from ugra.tools import deck_limit, kill_running, run_tool
 
 DECKS = Path(__file__).parent / "decks"
 
@@ -112,14 +112,21 @@ def run_shards(shards: list[tuple[Path, list[str]]], workers: int, label: str,
     errors = []
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = {pool.submit(one, item): index for index, item in enumerate(shards)}
-        with tqdm(total=len(shards), desc=label, unit="shard", leave=False) as bar:
-            for future in as_completed(futures):
-                index = futures[future]
-                try:
-                    results[index] = future.result()
-                except SessionError as error:
-                    errors.append(str(error))
-                bar.update(1)
+        try:
+            with tqdm(total=len(shards), desc=label, unit="shard", leave=False) as bar:
+                for future in as_completed(futures):
+                    index = futures[future]
+                    try:
+                        results[index] = future.result()
+                    except SessionError as error:
+                        errors.append(str(error))
+                    bar.update(1)
+
+        # Start no further shard and stop the running sessions on Ctrl-C
+        except BaseException:
+            pool.shutdown(wait=False, cancel_futures=True)
+            kill_running()
+            raise
     if errors:
         raise SessionError(f"{len(errors)} of {len(shards)} shards failed; {errors[0]}")
     return results  # type: ignore[return-value]

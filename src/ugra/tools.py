@@ -1,10 +1,12 @@
 """External tool runs"""
 
+import atexit
 import os
 import shlex
 import shutil
 import signal
 import subprocess
+import threading
 from pathlib import Path
 
 NAMES = {"yosys": "Yosys", "sta": "OpenSTA", "ngspice": "ngspice"}
@@ -53,6 +55,40 @@ YOSYS_STARTS = 2
 KILL_WAIT_S = 10
 
 
+# Tools that run now, each in a process group of its own
+_running: set[subprocess.Popen] = set()
+_running_lock = threading.Lock()
+
+
+def kill_running() -> None:
+    """Kill the process group of every tool that runs now."""
+    with _running_lock:
+        processes = list(_running)
+    for process in processes:
+        try:
+            os.killpg(process.pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+
+
+def stop_on_signals() -> None:
+    """Kill the running tools when this process is asked to stop.
+
+    Each tool leads a group of its own, so neither a terminal's Ctrl-C nor a
+    signal to this process's group reaches it.
+    """
+
+    def stop(number, frame):
+        kill_running()
+        raise SystemExit(128 + number)
+
+    signal.signal(signal.SIGTERM, stop)
+    signal.signal(signal.SIGHUP, stop)
+
+
+atexit.register(kill_running)
+
+
 def tool_name(command: list[str]) -> str:
     program = Path(command[0]).name
     return NAMES.get(program, program)
@@ -99,6 +135,8 @@ def _start(command: list[str], workdir: Path, environment: dict, limit_s: float,
                                    start_new_session=True)
     except OSError as failure:
         raise error(f"{name} could not start: {failure}") from failure
+    with _running_lock:
+        _running.add(process)
     try:
         stdout, stderr = process.communicate(timeout=limit_s)
     except subprocess.TimeoutExpired:
@@ -107,14 +145,15 @@ def _start(command: list[str], workdir: Path, environment: dict, limit_s: float,
     except BaseException:
         _kill_group(process)
         raise
+    finally:
+        with _running_lock:
+            _running.discard(process)
     return subprocess.CompletedProcess(command, process.returncode, stdout, stderr)
 
 
 def _kill_group(process: subprocess.Popen) -> None:
     # Kill the whole group, because a child that holds the output pipes would
-    # keep communicate() waiting after the tool itself was killed. The tool's
-    # own session also keeps a terminal's Ctrl-C from it, so this runs on every
-    # way out of the wait.
+    # keep communicate() waiting after the tool itself was killed
     try:
         os.killpg(process.pid, signal.SIGKILL)
     except ProcessLookupError:

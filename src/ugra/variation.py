@@ -1,5 +1,6 @@
 """Derived device models with named variation parameters"""
 
+import functools
 import re
 from dataclasses import dataclass
 
@@ -67,11 +68,19 @@ def derive_model(kit_lines: list[str], model: str) -> list[str]:
 
 
 def derived_models_text(kit: Kit, cell: Cell) -> str:
-    kit_lines = kit.fet_models.read_text().splitlines()
-    lines = ["* UGRA derived device models: the kit's subcircuits with named draws, written per run folder"]
-    for model in sorted({device.model for device in cell.devices}):
+    models = tuple(sorted({device.model for device in cell.devices}))
+    for model in models:
         if model not in EXPOSED_MODELS:
             raise KitError(f"{cell.name}: {model} draws are not exposed yet")
+    return _derived_models_text(kit, models)
+
+
+@functools.lru_cache(maxsize=None)
+def _derived_models_text(kit: Kit, models: tuple[str, ...]) -> str:
+    # Cache the text, because every cell setup digests it and the kit's file is large
+    kit_lines = kit.fet_models.read_text().splitlines()
+    lines = ["* UGRA derived device models: the kit's subcircuits with named draws, written per run folder"]
+    for model in models:
         lines += derive_model(kit_lines, model) + [""]
     return "\n".join(lines) + "\n"
 

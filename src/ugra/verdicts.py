@@ -2,9 +2,11 @@
 
 import hashlib
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from ugra.checks import EXPOSURE_SAMPLES, HELDOUT_COUNT, SIGMA_SAMPLES
 from ugra.flow import STORE, FlowError
 from ugra.kit import Kit, short_name
 from ugra.pending import Row
@@ -32,6 +34,7 @@ def fit_stamp(fit_data: dict) -> dict:
         "rank": fit_data["rank"],
         "samples": fit_data["samples"],
         "grid": fit_data["grid"],
+        "models": fit_data.get("models"),
         "parameters": fit_data["parameters"],
         "surfaces": digest(fit_data["surfaces"]),
     }
@@ -47,22 +50,13 @@ def describe_fit(stamp: dict | None) -> str:
 
 
 def model_digests(kit: Kit, setup: CellSetup) -> dict[str, str]:
-    """A digest of each derived device model that the cell uses."""
+    """A digest of each derived device model that the cell uses, with the kit's model files under it."""
     kit_lines = kit.fet_models.read_text().splitlines()
     models = sorted({device.model for device in setup.cell.devices})
     unexposed = [model for model in models if model not in EXPOSED_MODELS]
     if unexposed:
         raise VerdictError(f"{setup.cell.name}: {unexposed[0]} draws are not exposed")
-    return {model: digest(derive_model(kit_lines, model)) for model in models}
-
-
-def save_verdict(folder: Path, name: str, passed: bool, stamp: dict, items: list[dict],
-                 notes: list[str] | None = None) -> Path:
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.json"
-    path.write_text(json.dumps({"name": name, "passed": bool(passed), "stamp": stamp, "items": items,
-                                "notes": notes or []}, indent=1))
-    return path
+    return {model: digest([kit.models_digest, derive_model(kit_lines, model)]) for model in models}
 
 
 def load_verdict(folder: Path, name: str) -> dict | None:
@@ -80,7 +74,7 @@ def load_verdict(folder: Path, name: str) -> dict | None:
 
 
 @dataclass(frozen=True)
-class Miss:
+class CheckMiss:
     """A missed arc or model, and the pending row that must stand for it."""
 
     cell: str
@@ -93,7 +87,7 @@ class Miss:
         return f"{self.key}  {self.detail}"
 
 
-def arc_misses(cell: str, check: str, items: list[dict]) -> list[Miss]:
+def arc_misses(cell: str, check: str, items: list[dict]) -> list[CheckMiss]:
     """The worst missed item of each arc, as a miss with its pending key."""
     worst: dict[str, dict] = {}
     for item in items:
@@ -107,11 +101,11 @@ def arc_misses(cell: str, check: str, items: list[dict]) -> list[Miss]:
         measured = f"error {item['error']:.4g}"
         detail = (f"{check} missed at {item['point']} {item['figure']}: {measured} against "
                   f"{item['limit']:.4g}")
-        misses.append(Miss(cell, f"miss:{cell}:{arc.replace('->', '-')}:{check}", check, measured, detail))
+        misses.append(CheckMiss(cell, f"miss:{cell}:{arc.replace('->', '-')}:{check}", check, measured, detail))
     return misses
 
 
-def cell_misses(kit: Kit, setup: CellSetup, fit_data: dict, variation: str, folder: Path = VERDICTS) -> list[Miss]:
+def cell_misses(kit: Kit, setup: CellSetup, fit_data: dict, variation: str, folder: Path = VERDICTS) -> list[CheckMiss]:
     """Misses of every verdict that the library needs for this cell; a missing or stale verdict is refused."""
     cell = setup.cell.name
     short = short_name(cell)
@@ -132,6 +126,17 @@ def cell_misses(kit: Kit, setup: CellSetup, fit_data: dict, variation: str, fold
         if judged != current:
             raise VerdictError(f"{cell}: the {check} verdict judged {describe_fit(judged)}, not the current fit "
                                f"({describe_fit(current)}); run `{command}` again")
+        if check == "heldout":
+            size, least = (verdict["stamp"].get("points") or {}).get("count", 0), HELDOUT_COUNT
+        else:
+            reference = verdict["stamp"].get("mc") or {}
+            if reference.get("variation") != variation:
+                raise VerdictError(f"{cell}: the {check} verdict was judged against a {reference.get('variation')} "
+                                   f"Monte Carlo; run `{command}` again")
+            size, least = reference.get("samples", 0), SIGMA_SAMPLES
+        if size < least:
+            raise VerdictError(f"{cell}: the {check} verdict was judged on {size} samples, fewer than {least}; "
+                               f"run `{command}` again")
         if not verdict["passed"]:
             misses += arc_misses(cell, check, verdict["items"])
             if not any(not item["passed"] for item in verdict["items"]):
@@ -145,24 +150,37 @@ def cell_misses(kit: Kit, setup: CellSetup, fit_data: dict, variation: str, fold
             raise VerdictError(f"{cell}: no exposure verdict covers the derived {model}; "
                                f"run `ugra check exposure {short}` first")
         for verdict in covering:
+            size = verdict["stamp"].get("samples", 0)
+            if size < EXPOSURE_SAMPLES:
+                raise VerdictError(f"{cell}: {verdict['name']} compared {size} samples a side, fewer than "
+                                   f"{EXPOSURE_SAMPLES}; run `ugra check exposure` again")
             if not verdict["passed"]:
-                misses += exposure_misses(verdict, cell, [model])
+                held = exposure_misses(verdict, cell, [model])
+                if not held:
+                    raise VerdictError(f"{cell}: {verdict['name']} failed without a finite variance ratio for "
+                                       f"every figure, so it cannot stand in signoff/pending")
+                misses += held
     return misses
 
 
-def exposure_misses(verdict: dict, cell: str, models: list[str]) -> list[Miss]:
-    """One miss for each derived model that a failed exposure verdict covers."""
-    failed = [item for item in verdict["items"] if not item["passed"]]
-    if failed:
-        measured = f"variance ratio {failed[0]['variance_ratio']:.4g}"
-    else:
-        measured = (verdict.get("notes") or ["no figure compared"])[0]
-    return [Miss(cell, f"miss:{cell}:{model}:exposure", "exposure", measured, f"{verdict['name']} missed: {measured}")
+def exposure_misses(verdict: dict, cell: str, models: list[str]) -> list[CheckMiss]:
+    """One miss for each derived model that a failed exposure verdict covers.
+
+    Only a comparison that measured a finite variance ratio on every sample can stand in signoff/pending.
+    A zero or non-finite sigma, a failed sample or no comparison at all gives no miss, so the check fails.
+    """
+    items = verdict["items"]
+    if not items or verdict.get("notes") or not all(math.isfinite(item["variance_ratio"]) for item in items):
+        return []
+    failed = [item for item in items if not item["passed"]]
+    if not failed:
+        return []
+    measured = f"variance ratio {failed[0]['variance_ratio']:.4g}"
+    return [CheckMiss(cell, f"miss:{cell}:{model}:exposure", "exposure", measured, f"{verdict['name']} missed: {measured}")
             for model in models]
 
 
-def uncovered(misses: list[Miss], rows: list[Row]) -> list[Miss]:
-    """Misses that no pending row names with the measured error."""
+def uncovered(misses: list[CheckMiss], rows: list[Row]) -> list[CheckMiss]:
+    """Misses that no pending row states exactly, with the point, figure and measured error of this run."""
     reasons = {row.key: row.reason for row in rows}
-    return [miss for miss in misses
-            if miss.check in GATE_CHECKS or miss.key not in reasons or miss.measured not in reasons[miss.key]]
+    return [miss for miss in misses if miss.check in GATE_CHECKS or reasons.get(miss.key) != miss.detail]

@@ -1,4 +1,4 @@
-* UGRA {{ cell.name }} {{ job }} shard {{ shard }}
+* UGRA {{ cell.name }} {{ job }} shard {{ shard }} models {{ models }}
 .lib "{{ model_library }}" {{ corner }}
 {% if derived %}
 .include "derived_models.spice"

@@ -39,6 +39,8 @@ A count below a method's least samples is refused, with the least count in the m
 | quad | (n + 1)(n + 2)/2 |
 | lowrank, rank p | 1 + n + p n |
 
+A fit at its least count is exactly determined, so it carries each run's measurement noise into its coefficients. Where a sigma is under 1 ps this shows. At nand2_1 B to Y (4,5), rank 3 on 25 samples gave a local fall_transition sigma of 0.874 ps against 0.751 ps from Monte Carlo, a 16.3% miss, and 32 samples gave 23.8%, while 40 samples gave 7.8%. These figures come from a run of `make char mc fit checks` with 4 workers on a copy of this release, on 2026-12-20, and tests/test_fit_counts.py keeps the two misses as listed misses on the stored runs of that point. Six scrambles of the Sobol design, simulated at that point alone, gave a worst error over its eight figures of 9.4% at 40 runs and 9.2% at 56, and only the CI's own scramble missed at 25 and 32. `make run` and CI therefore fit at 1.6 times the least count, 28 samples for inv1 and 40 for nand2.
+
 ## How a run works
 
 Each ngspice session loads `libs.tech/combined/sky130.lib.spice` once, in its own run folder under `build/ugra` and with one thread. The run folder holds derived device models, which are the kit's own nfet_01v8 and pfet_01v8_hvt subcircuits with each AGAUSS draw replaced by a named parameter. For each sample the session applies `alterparam` to every parameter and calls `reset`, then runs one transient per grid point in which every arc's bench switches both edges. Every measurement of one sample comes from that one deck.
@@ -68,16 +70,18 @@ Every surface is fitted over all parameters, global and mismatch. By default the
 | `ugra check heldout CELL` | surfaces at 20 parameter points from a seed that no fit uses, against direct runs at the check points | worst error 5% or 2 ps |
 | `ugra check sigma CELL --variation total` | surface sigma of every timing figure (delays and transitions) against the 200-sample Monte Carlo over all parameters | 15% |
 | `ugra check sigma CELL --variation local` | local surface sigma of every timing figure against the 200-sample mismatch-only Monte Carlo | 15% |
-| `ugra check libsigma CELL --lib LIB` | the library's four ocv_sigma tables at each check point against the mismatch-only Monte Carlo | 15% |
+| `ugra check libsigma CELL --lib LIB --method M` | the library's four ocv_sigma tables at each check point against the mismatch-only Monte Carlo | 15% |
 | `ugra check known` | each method fitted on a surface whose sigma is 3 ps, at its least count and with n more samples, and the low-rank truncation alone (no Gauss-Newton, 28 samples) | 1% |
 | `ugra check exposure inv1` | UGRA's mismatch-only Monte Carlo against the kit's own tt_mm draws | F-test at 99% |
 | `ugra check capacitance inv1` | transient charge over the swing against an AC admittance sweep | 10% |
 | `ugra check paths --lib LIB` | a 4-bit adder mapped by Yosys (its function checked on all 512 vectors) and timed by OpenSTA, against ngspice on the whole mapped netlist | 10% |
 | `ugra check pocv --lib LIB` | OpenSTA's POCV delay against mean plus 3 sigma from the written tables | 0.5% or 0.1 ps |
 
-The held-out, sigma and exposure checks run before `ugra lib`, and each saves its verdict under build/ugra/checks. A verdict is stamped with what it judged: the fit's method, rank, sample count, grid, parameters and surfaces, and the Monte Carlo's population, seed, sample count and grid. An exposure verdict is stamped with a digest of each derived device model that it exercised. `ugra lib` refuses a cell whose held-out or sigma verdict is missing or was made on another fit, and a cell with a device model that no exposure verdict covers. The message names the cell, the check and the command to run.
+The held-out, sigma and exposure checks run before `ugra lib`, and each saves its verdict under build/ugra/checks. A verdict is stamped with what it judged: the fit's method, rank, sample count, grid, parameters and surfaces, and the Monte Carlo's population, seed, sample count and grid. An exposure verdict is stamped with a digest of each derived device model that it exercised, taken with the kit's model files. `ugra lib` refuses a cell whose held-out or sigma verdict is missing, was made on another fit or on a smaller reference (200 Monte Carlo samples, 20 held-out points), and a cell with a device model that no exposure verdict of 200 samples a side covers. The message names the cell, the check and the command to run.
 
-A cell that misses a check is left out of the library whole, because a cell without one of its arcs would be timed as if that arc did not exist. Its misses must stand in `signoff/pending`, one row per missed arc, with the key `miss:CELL:PIN-PIN:CHECK` and the measured error in the reason (for example `miss:sky130_fd_sc_hd__nand2_1:B-Y:sigma_local  sigma_local missed at (4,5) fall_transition: error 0.1633 against 0.15`). The check and `ugra lib` print the row that is needed and fail until it stands there. A held-out miss is an accuracy gate and fails whatever the list holds.
+Every deck's title line carries a digest of the kit's model files, the derived device models and the cell netlist, so a change to any of them runs a finished deck again. The nominal tables, Monte Carlo runs and fits carry the same digest, and a command refuses results that other models gave.
+
+A cell that misses a check is left out of the library whole, because a cell without one of its arcs would be timed as if that arc did not exist. Its misses must stand in `signoff/pending`, one row per missed arc, with the key `miss:CELL:PIN-PIN:CHECK` and a reason that states the miss exactly as the check prints it (for example `miss:sky130_fd_sc_hd__nand2_1:B-Y:sigma_local  sigma_local missed at (4,5) fall_transition: error 0.1633 against 0.15`). The check and `ugra lib` print the row that is needed and fail until it stands there. A held-out miss is an accuracy gate and fails whatever the list holds, and so does an exposure check that measured no finite variance ratio.
 
 Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off's faults check and must each fail a sigma check: keeping the smallest eigenvalues in the low-rank fit, writing the variance where the sigma belongs, and reusing one sample's parameters for every sample.
 
@@ -100,7 +104,7 @@ Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off
 
 ## Tool time limits
 
-Every run of Yosys, OpenSTA and ngspice goes through `src/ugra/tools.py`. A run is stopped at five times its time measured on the 8-core development machine, and never sooner than 30 s. It then fails with the tool's name, its command line and the limit, and its whole process group is killed, because yosys-abc would otherwise keep the output pipes open. Only Yosys is started a second time. The limit of an ngspice session is computed from its own deck, so a larger shard or a rerun pass with longer windows gets a longer limit. Sample counts, rerun passes and ngspice's iteration limits still bound the simulations, and a limit only stops a run that hangs.
+Every run of Yosys, OpenSTA and ngspice goes through `src/ugra/tools.py`. A run is stopped at five times its time measured on the 8-core development machine, and never sooner than 30 s. It then fails with the tool's name, its command line and the limit, and its whole process group is killed, because yosys-abc would otherwise keep the output pipes open. Only Yosys is started a second time. A SIGTERM, SIGHUP or Ctrl-C to `ugra` kills the running tools too, and Ctrl-C starts no further shard. The limit of an ngspice session is computed from its own deck, so a larger shard or a rerun pass with longer windows gets a longer limit. Sample counts, rerun passes and ngspice's iteration limits still bound the simulations, and a limit only stops a run that hangs.
 
 | Run | Measured | Measured in | Limit |
 |---|---|---|---|
