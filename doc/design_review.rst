@@ -276,13 +276,17 @@ are Y1 to Y9.
      - A CI run with no TERM hung in a Yosys mapping test, with Yosys and
        its ABC co-process at 0% CPU, and the only limit was 900 s.
      - medium
-     - See the README section on external runs for the cause. Every Yosys
-       run sets a wide COLUMNS, every external run has a limit a few times
-       its measured time and fails with the tool, its command line and the
-       limit, the whole process group is killed, and a Yosys run that runs
-       out is started once more.
+     - ABC reads Yosys's ``source <TMPDIR>/yosys-abc-XXXXXX/abc.script``
+       line through readline, which with TERM unset or dumb takes an
+       80-column screen and echoes a longer line scrolled. Yosys then waits
+       after ABC has finished. The project's private TMPDIR under the run's
+       work folder made the line longer than 80 columns. Every Yosys run
+       now sets COLUMNS=4096. Every external run has a limit of five times
+       its measured time, at least 30 s, and fails with the tool, its
+       command line and the limit. Its whole process group is killed, and
+       a Yosys run that runs out is started once more.
      - test_tools.py (stand-in tools that never end and that hang once),
-       the reproduction in test_paths.py
+       the reproduction in test_paths.py with no TERM and with TERM=dumb
    * - X1
      - With transitions judged, in a run of ``make char mc fit checks`` on a
        copy of this slice with 4 workers on 2026-12-20, the least-count

@@ -87,20 +87,21 @@ Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off
 
 ## CI
 
-`.ci/run` installs any missing Debian package (make, patch, diffutils, rsync), checks that ngspice, Yosys, OpenSTA and `signoff` are on the path, and runs `make test`. The times below come from one run of `.ci/run` on a clean clone with an empty HOME and a copy of shared/ beside it, pinned to 2 cores with `taskset -c 0,1`, on 2026-12-19. It ended with `SIGNOFF PASS`.
+`.ci/run` installs any missing Debian package (make, patch, diffutils, rsync), checks that ngspice, Yosys, OpenSTA and `signoff` are on the path, and runs `make test`. The times below come from one run of `.ci/run` on a clean clone of the commit "Review of the repairs: models digest on decks and results, exact pending rows, reference sizes, tools stopped with their runner, least-count listed misses", with an empty HOME and a copy of shared/ beside it, pinned to 2 cores with `taskset -c 0,1`, on 2026-12-20. It ended with `SIGNOFF PASS`.
 
 | Step | What it runs | Time |
 |---|---|---|
-| pending | prints `signoff/pending` and fails if a row names an accuracy check | 5 s |
-| pytest | every test, including the ngspice, Yosys and OpenSTA runs marked slow | 479 s |
+| pending | prints `signoff/pending` and fails if a row names an accuracy check | 4 s |
+| pytest | every test, including the ngspice, Yosys and OpenSTA runs marked slow (610 passed, 7 listed misses) | 498 s |
 | cells-check | `ugra cells build` into build/cells, compared with tests/cases | 5 s |
-| char | nominal tables of inv1 and nand2, with grid refinement on doubled grids | 451 s |
-| mc | 200 samples with seed 11 at the check points of each cell | 110 s |
-| fit | lowrank rank 3, 17 samples for inv1 and 25 for nand2, full grids | 260 s |
-| lib | `ugra lib` into build/lib/ugra_tt.lib | 6 s |
-| checks | known, exposure, heldout, sigma with the library, capacitance, paths, pocv | 132 s |
-| signoff | `signoff run signoff/ugra.toml`, with its three planted faults | 82 s |
-| total | `make test`, after the set-up of `.venv` | 1599 s |
+| char | nominal tables of inv1 and nand2, with grid refinement on doubled grids | 429 s |
+| mc | 200 samples with seed 11 at the check points of each cell, over all parameters and over the mismatch parameters alone | 238 s |
+| fit | lowrank rank 3, 28 samples for inv1 and 40 for nand2, full grids | 381 s |
+| checks | known, exposure, heldout, sigma of both populations, each saving its verdict | 111 s |
+| lib | `ugra lib` into build/lib/ugra_tt.lib, local sigma | 6 s |
+| lib-checks | libsigma on the written library, capacitance, paths, pocv | 62 s |
+| signoff | `signoff run signoff/ugra.toml`, with its three planted faults | 83 s |
+| total | `make test`, after the set-up of `.venv` | 1889 s |
 
 ## Tool time limits
 
