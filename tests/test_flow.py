@@ -1,7 +1,6 @@
 """Job, arc value and grid refinement tests"""
 
 import json
-import os
 import time
 from types import SimpleNamespace
 

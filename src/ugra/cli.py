@@ -6,8 +6,6 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
-import pandas as pd
-
 from ugra import checks, designs, flow
 from ugra.checks import CheckError, CheckResult
 from ugra.kit import KitError, open_kit, resolve_cell, short_name

@@ -969,7 +969,6 @@ def write_deck(netlist: Netlist, library: Library, path: StaPath, side: dict[str
 
 
 def run_spice(deck: Path, end_edge: str, settings: dict) -> tuple[float, float]:
-    require_tool("ngspice", PathCheckError)
     run = run_tool(["ngspice", "-b", deck.name], deck.parent, SPICE_PATH_LIMIT_S, PathCheckError,
                    {"OMP_NUM_THREADS": "1"})
     text = run.stdout + run.stderr
