@@ -9,13 +9,13 @@ FIT_SAMPLES_inv1 = 28
 FIT_SAMPLES_nand2 = 40
 SEED = 11
 
-.PHONY: run test setup pytest cells cells-check char mc fit checks lib lib-checks check-known check-exposure signoff pending bench
+.PHONY: run test setup pytest cells cells-check char mc fit screen checks lib lib-checks check-known check-exposure signoff pending bench
 
 # The library is written only after the checks that it needs have passed
 run: setup
-	$(MAKE) --no-print-directory cells char mc fit checks lib lib-checks
+	$(MAKE) --no-print-directory cells char mc fit screen checks lib lib-checks
 
-STEPS = pending pytest cells-check char mc fit checks lib lib-checks signoff
+STEPS = pending pytest cells-check char mc fit screen checks lib lib-checks signoff
 
 test: setup
 	@for step in $(STEPS); do \
@@ -53,6 +53,13 @@ mc:
 fit:
 	$(foreach cell,$(CELLS),$(UGRA) fit $(cell) $(FIT) --samples $(FIT_SAMPLES_$(cell)) &&) true
 
+# The report must come out as committed, because the screen has fixed seeds and counts
+screen:
+	$(UGRA) screen dfxtp CLK Q --budget 60 --seed $(SEED) --report build/reports/screen_dfxtp.md
+	cmp build/reports/screen_dfxtp.md reports/screen_dfxtp.md
+	@echo "screen: the committed report equals a fresh run"
+	$(UGRA) check screen dfxtp
+
 checks: check-known check-exposure
 	$(foreach cell,$(CELLS),$(UGRA) check heldout $(cell) --method lowrank &&) true
 	$(foreach cell,$(CELLS),$(UGRA) check sigma $(cell) --method lowrank --seed $(SEED) --variation total &&) true
@@ -72,6 +79,7 @@ check-known:
 
 check-exposure:
 	$(UGRA) check exposure inv1 --samples 200 --seed $(SEED)
+	$(UGRA) check exposure dfxtp --samples 200 --seed $(SEED)
 
 signoff:
 	signoff run signoff/ugra.toml
@@ -80,6 +88,6 @@ pending:
 	$(UGRA) pending signoff/pending
 
 bench:
-	$(UGRA) bench $(CELLS)
+	$(UGRA) bench $(CELLS) dfxtp
 
 comma := ,

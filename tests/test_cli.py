@@ -225,3 +225,38 @@ def test_ngspice_error_in_one_shard(store, capsys, monkeypatch):
     assert after["shard0000"] == stamps["shard0000"] and after["shard0002"] == stamps["shard0002"]
     assert after["shard0001"] > stamps["shard0001"]
     assert (folder / "mc_s11" / "records.csv").is_file()
+
+
+# Screening input
+
+def test_screen_pin_pair_that_is_not_an_arc(store, capsys):
+    code, error = run_cli(["screen", "dfxtp", "D", "Q", "--budget", "60"], capsys)
+    assert code == 2
+    assert "D->Q is not a clock-to-output arc of sky130_fd_sc_hd__dfxtp_1" in error
+    assert "CLK->Q" in error
+
+
+def test_screen_of_a_cell_with_no_sequential_arc(store, capsys):
+    code, error = run_cli(["screen", "nand2", "A", "Y", "--budget", "60"], capsys)
+    assert code == 2
+    assert "sky130_fd_sc_hd__nand2_1 has no sequential arc" in error
+
+
+def test_screen_of_an_unknown_cell(store, capsys):
+    code, error = run_cli(["screen", "nocell", "CLK", "Q", "--budget", "60"], capsys)
+    assert code == 2
+    assert "unknown cell 'nocell'" in error
+
+
+@pytest.mark.parametrize("budget", [34, 0, -5])
+def test_screen_budget_below_the_parameter_count_plus_one(store, capsys, budget):
+    code, error = run_cli(["screen", "dfxtp", "CLK", "Q", "--budget", str(budget)], capsys)
+    assert code == 2
+    assert f"budget of {budget} runs" in error and "34 parameters" in error and "least budget is 35" in error
+    assert not (store / "dfxtp").exists()
+
+
+def test_screen_budget_of_the_parameter_count_plus_one_is_taken():
+    from ugra.screen import screening_design
+    design = screening_design(34, 35)
+    assert (design.kind, design.runs) == ("ofat1", 35)

@@ -7,10 +7,21 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ugra.kit import Kit, open_kit
+from ugra.cells import format_cell, load_cell, read_case
+from ugra.kit import SPECIAL_NFET, Kit, open_kit
 from ugra.measure import TIMING_FIGURES
 from ugra.runs import setup_cell, run_job
-from ugra.variation import GLOBAL_SIGMAS
+from ugra.session import run_deck
+from ugra.variation import (
+    EXPOSED_MODELS,
+    GLOBAL_SIGMAS,
+    _derived_models_text,
+    cell_parameters,
+    derived_cell_text,
+    derived_models_text,
+)
+
+CASES = Path(__file__).parent / "cases"
 
 RELATIVE = 1e-6
 GLOBAL_AGREEMENT = 1e-3
@@ -175,3 +186,124 @@ def test_global_one_sigma_matches_kit_shift(kit, tmp_path):
                   f"agreement {agreement:.2e}, shift {shift:.2%}")
             assert shift > GLOBAL_LEAST_SHIFT, f"{name} {figure} moved only {shift:.3%}"
             assert agreement <= GLOBAL_AGREEMENT, f"{name} {figure}: derived {shifted} against kit copy {reference}"
+
+
+# Parameter lists
+
+def test_flip_flop_parameters():
+    cell = read_case(CASES / "sky130_fd_sc_hd__dfxtp_1.sp")
+    parameters = cell_parameters(cell)
+    names = [parameter.name for parameter in parameters]
+    print(f"dfxtp_1: {len(names)} parameters, {names[:3]} ... {names[-3:]}")
+    assert len(names) == 34
+    assert names[:3] == ["g_polycd", "g_activecd", "m_x0_vth"]
+    assert names[-1] == "m_x23_vth"
+    assert names[13:20] == ["m_x11_vth", "m_x12_vth0", "m_x12_toxe", "m_x12_voff",
+                            "m_x13_vth0", "m_x13_toxe", "m_x13_voff"]
+    assert [parameter.kind for parameter in parameters] == ["global"] * 2 + ["mismatch"] * 32
+
+    # Expect the terms in netlist order, three for each special device
+    expected = []
+    for device in cell.devices:
+        terms = ("vth0", "toxe", "voff") if device.model == SPECIAL_NFET else ("vth",)
+        expected += [f"m_{device.name.lower()}_{term}" for term in terms]
+    assert names[2:] == expected
+    assert sum(device.model == SPECIAL_NFET for device in cell.devices) == 4
+
+
+@pytest.mark.parametrize("cell_name, names", [
+    ("sky130_fd_sc_hd__inv_1", ["g_polycd", "g_activecd", "m_x0_vth", "m_x1_vth"]),
+    ("sky130_fd_sc_hd__nand2_1", ["g_polycd", "g_activecd", "m_x0_vth", "m_x1_vth", "m_x2_vth", "m_x3_vth"]),
+])
+def test_combinational_parameters_unchanged(cell_name, names):
+    parameters = cell_parameters(read_case(CASES / f"{cell_name}.sp"))
+    print(f"{cell_name}: {[parameter.name for parameter in parameters]}")
+    assert [parameter.name for parameter in parameters] == names
+    assert [parameter.kind for parameter in parameters] == ["global"] * 2 + ["mismatch"] * (len(names) - 2)
+
+
+def test_special_device_line():
+    text = derived_cell_text(read_case(CASES / "sky130_fd_sc_hd__dfxtp_1.sp"))
+    line = next(line for line in text.splitlines() if line.startswith("X12 "))
+    print(line)
+    assert line == ("X12 slave clk_n slave_hold_n VNB ugra__special_nfet_01v8 w=360000u l=150000u "
+                    "mvth0={m_x12_vth0} mtoxe={m_x12_toxe} mvoff={m_x12_voff}")
+    assert "X1 slave_n slave VGND VNB ugra__nfet_01v8 w=650000u l=150000u mvth={m_x1_vth}" in text.splitlines()
+
+
+def test_special_model_only_where_used(kit):
+    special = f".subckt  {EXPOSED_MODELS[SPECIAL_NFET]} "
+    inverter = derived_models_text(kit, read_case(CASES / "sky130_fd_sc_hd__inv_1.sp"))
+    flip_flop = derived_models_text(kit, read_case(CASES / "sky130_fd_sc_hd__dfxtp_1.sp"))
+    assert special not in inverter
+    assert flip_flop.count(special) == 1
+    for model in EXPOSED_MODELS.values():
+        assert flip_flop.count(f" {model} ") == 1, model
+
+    # Serve the second call from the cache
+    hits = _derived_models_text.cache_info().hits
+    again = derived_models_text(kit, read_case(CASES / "sky130_fd_sc_hd__dfxtp_1.sp"))
+    assert again is flip_flop
+    assert _derived_models_text.cache_info().hits == hits + 1
+
+
+# Flip-flop at zero against the kit's devices
+
+def clock_to_q(kit, cell, folder: Path, derived: bool) -> dict[str, float]:
+    folder.mkdir(parents=True)
+    if derived:
+        (folder / "derived_models.spice").write_text(derived_models_text(kit, cell))
+        (folder / "derived_cell.spice").write_text(derived_cell_text(cell))
+        loads = ['.include "derived_models.spice"', '.include "derived_cell.spice"']
+        loads += [f".param {parameter.name}=0" for parameter in cell_parameters(cell)]
+    else:
+        (folder / "kit_cell.spice").write_text(format_cell(cell, "test_derived_models"))
+        loads = ['.include "kit_cell.spice"']
+    newline = "\n"
+    deck = folder / "clock_to_q.sp"
+    deck.write_text(f"""* {cell.name} clock to q
+.lib "{kit.model_library}" tt
+{newline.join(loads)}
+
+* supplies
+VVPWR vpwr 0 1.8
+VVGND vgnd 0 0
+
+* clock edges at 0.5, 4.5 and 8.5 ns; D rises before the second and falls before the third
+VCLK clk 0 pulse(0 1.8 0.5n 0.15n 0.15n 1.85n 4n)
+VD d 0 pwl(0 0 2n 0 2.15n 1.8 6n 1.8 6.15n 0)
+XDUT clk d vgnd vgnd vpwr vpwr q {cell.name}
+CQ q 0 9f
+
+.control
+set num_threads=1
+tran 2e-12 11n 0 2e-12
+meas tran rise_clock_to_q trig v(clk) val=0.9 td=4n rise=1 targ v(q) val=0.9 td=4n rise=1
+meas tran fall_clock_to_q trig v(clk) val=0.9 td=8n rise=1 targ v(q) val=0.9 td=8n fall=1
+quit
+.endc
+.end
+""")
+    # Note that meas prints seven digits, so each value is rounded by at most 5e-7 relative
+    output = run_deck(deck)
+    values = {name: float(value) for name, value in
+              re.findall(r"^(\w+_clock_to_q)\s+=\s+([-+0-9.eE]+)\s+targ=", output, re.M)}
+    assert set(values) == {"rise_clock_to_q", "fall_clock_to_q"}, f"{deck}: measured {values}"
+    return values
+
+
+@pytest.mark.slow
+def test_flip_flop_at_zero_gives_kit_clock_to_q(kit, tmp_path):
+    cell = load_cell(kit, "sky130_fd_sc_hd__dfxtp_1")
+    print("dfxtp_1: kit devices")
+    own = clock_to_q(kit, cell, tmp_path / "kit", derived=False)
+    print("dfxtp_1: derived models at zero")
+    derived = clock_to_q(kit, cell, tmp_path / "derived", derived=True)
+    assert f" {SPECIAL_NFET} " in (tmp_path / "kit/kit_cell.spice").read_text()
+    assert f" {EXPOSED_MODELS[SPECIAL_NFET]} " in (tmp_path / "derived/derived_cell.spice").read_text()
+
+    for name in sorted(own):
+        error = abs(derived[name] - own[name]) / abs(own[name])
+        print(f"  {name}: kit {own[name]:.9e} derived {derived[name]:.9e} relative {error:.2e}")
+        assert 50e-12 < own[name] < 1e-9
+        assert error <= RELATIVE, f"{name}: derived {derived[name]} against kit {own[name]}"

@@ -302,3 +302,46 @@ def test_reused_sample_fault_fails(tmp_path, monkeypatch):
         assert comparison.kit_sigma > 0.0
         assert comparison.ugra_sigma == 0.0
         assert "ugra sigma 0.0 is not positive and finite" in comparison.reason
+
+
+# Lone-device currents
+
+def test_device_currents_are_read_in_sample_order():
+    output = "ugra device 1 2.5e-05\nnoise\nugra device 0 2.4e-05\n"
+    values, failures = exposure.device_currents(output, 2)
+    assert failures == []
+    assert values.tolist() == [2.4e-05, 2.5e-05]
+
+
+@pytest.mark.parametrize("output, expected", [
+    ("ugra device 0 2.4e-05\n", "device sample 1: 0 current lines"),
+    ("ugra device 0 2.4e-05\nugra device 1 2.5e-05\nugra device 1 2.6e-05\n", "device sample 1: 2 current lines"),
+    ("ugra device 0 2.4e-05\nugra device 1 2.5e-0x\n", "device sample 1: unreadable current '2.5e-0x'"),
+    ("ugra device 0 2.4e-05\nugra device 1 nan\n", "device sample 1: current nan"),
+])
+def test_missing_or_garbled_device_current_fails(output, expected):
+    values, failures = exposure.device_currents(output, 2)
+    print(failures)
+    assert failures == [expected]
+    assert values.size == 1
+
+
+def test_device_comparison_with_a_failed_sample_fails():
+    result = exposure.ExposureResult("cell", (3, 3), 2, 11,
+                                     [exposure.compare_sigmas("device", 2e-6, 200, 2e-6, 200, unit="uA")],
+                                     ["kit device sample 1: 0 current lines"])
+    assert not result.passed
+    assert "2 uA" in result.comparisons[0].line()
+
+
+@pytest.mark.slow
+def test_flip_flop_exposure_compares_the_special_devices(tmp_path):
+    result = exposure.check_exposure(open_kit(), "dfxtp", samples=20, seed=11, workers=2, build=tmp_path)
+    for line in result.lines():
+        print(line)
+    labels = [comparison.label for comparison in result.comparisons]
+    assert labels[:2] == ["cell_fall", "cell_rise"]
+    assert labels[2].startswith("sky130_fd_pr__special_nfet_01v8 drain current")
+    assert result.point == (3, 3)
+    assert result.failures == []
+    assert all(math.isfinite(comparison.variance_ratio) for comparison in result.comparisons)

@@ -92,7 +92,7 @@ def gate(tmp_path, monkeypatch):
         save_check(verdicts, f"sigma_local_{name}", setup, fit_data, [pass_item(setup)])
         save_check(verdicts, f"sigma_total_{name}", setup, fit_data, [pass_item(setup)])
     inverter = cells["inv1"][0]
-    save_verdict(verdicts, "exposure_inv1", True, {"models": model_digests(kit, inverter), "samples": 200}, [])
+    save_verdict(verdicts, "exposure_inv1", True, {"models": model_digests(kit, inverter.cell), "samples": 200}, [])
     pending = tmp_path / "pending"
     pending.write_text("unbuilt:compare not built\n")
     return {"kit": kit, "store": store, "verdicts": verdicts, "cells": cells, "pending": pending, "out": tmp_path / "lib" / "ugra.lib"}

@@ -60,3 +60,41 @@ def bench(kit: Kit, cells: list[str], workers: int, store: Path = Path("build/be
                 job_dir = flow.cell_dir(setup, job_store) / "sobol"
             row(cell, f"{job} ({count})", job_dir, time.time() - started)
     return lines
+
+
+def bench_flop(kit: Kit, cell: str, store: Path = Path("build/bench")) -> list[str]:
+    """Cost of one flip-flop sample and of one setup search, each in a session of its own."""
+    import numpy as np
+    from ugra import sequential
+    from ugra.kit import resolve_cell
+
+    cell_name = resolve_cell(cell)
+    edge = sequential.clock_arc(kit, cell_name)
+    setup = sequential.setup_flop(kit, cell_name, edge.related_pin, edge.pin)
+    folder = store / cell
+    shutil.rmtree(folder, ignore_errors=True)
+    lines = [f"{'cell':6s} {'job':34s} {'transients':>10s} {'probes':>6s} {'wall s':>7s}"]
+    print(lines[0])
+
+    def timed(job: str, vector: np.ndarray, window: sequential.FlopWindow, searches: bool) -> tuple[dict, float]:
+        started = time.time()
+        records = sequential.run_flop_job(setup, folder / job.split()[0], [(0, vector)], 1, 1, window,
+                                          searches=searches, extensions=0)
+        seconds = time.time() - started
+        outputs = (folder / job.split()[0]).glob("pass0/shard*/deck.out")
+        probes = sum(line.startswith("ugra probe ") for output in outputs for line in output.read_text().splitlines())
+        transients = 1 + (1 + probes if searches else 0)
+        lines.append(f"{cell:6s} {job:34s} {transients:10d} {probes:6d} {seconds:7.1f}")
+        print(lines[-1])
+        return dict(zip(records["figure"], records["value"])), seconds
+
+    # Nominal sample with wide windows, then one varied sample with and without its searches
+    zero = np.zeros(len(setup.parameters))
+    nominal, _ = timed("nominal (wide windows)", zero, sequential.first_window(setup), True)
+    window = sequential.nominal_window(setup, nominal)
+    vector = np.where(np.arange(len(zero)) % 2, 1.0, -1.0)
+    _, whole = timed("sample (clk-to-q, energy, 2 setups)", vector, window, True)
+    _, alone = timed("clock (clk-to-q and energy only)", vector, window, False)
+    lines.append(f"{cell:6s} {'one setup search, from the two above':34s} {'':10s} {'':6s} {(whole - alone) / 2:7.1f}")
+    print(lines[-1])
+    return lines

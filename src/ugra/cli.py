@@ -17,7 +17,6 @@ from ugra.verdicts import VERDICTS, arc_misses, cell_misses, exposure_misses, fi
 
 PENDING = Path("signoff/pending")
 NOT_BUILT = {
-    "screen": "unbuilt:screen",
     "compare": "unbuilt:compare",
     "vsweep": "unbuilt:vsweep",
 }
@@ -42,6 +41,14 @@ def _parser() -> argparse.ArgumentParser:
     mc.add_argument("--seed", type=int, required=True)
     mc.add_argument("--variation", choices=flow.VARIATIONS, default="total",
                     help="draw every parameter (total) or the mismatch parameters alone (local)")
+
+    screen = commands.add_parser("screen", help="rank the statistical parameters of a flip-flop arc")
+    screen.add_argument("cell")
+    screen.add_argument("clock", help="clock pin of the arc (CLK)")
+    screen.add_argument("output", help="output pin of the arc (Q)")
+    screen.add_argument("--budget", type=int, required=True, help="most simulations to spend")
+    screen.add_argument("--seed", type=int, default=11, help="seed of the design's column assignment")
+    screen.add_argument("--report", type=Path, default=None, help="report path (default reports/screen_CELL.md)")
 
     fit = commands.add_parser("fit", help="fit response surfaces over the full grid")
     fit.add_argument("cell")
@@ -86,6 +93,8 @@ def _parser() -> argparse.ArgumentParser:
     paths.add_argument("--lib", type=Path, required=True)
     pocv = kinds.add_parser("pocv")
     pocv.add_argument("--lib", type=Path, required=True)
+    screen_check = kinds.add_parser("screen", help="screened effects against one-factor runs")
+    screen_check.add_argument("cell")
     capacitance = kinds.add_parser("capacitance")
     capacitance.add_argument("cell")
 
@@ -175,6 +184,15 @@ def _run(arguments: argparse.Namespace) -> int:
               f"{records['sample'].nunique()} stored, {failed['sample'].nunique()} with a failed measure")
         return 0
 
+    if arguments.command == "screen":
+        result, spent = flow.screen(kit, arguments.cell, arguments.clock, arguments.output, arguments.budget,
+                                    arguments.seed, workers, arguments.report)
+        for response, names in result.kept.items():
+            print(f"{response}: kept {len(names)}, strongest {names[0]}")
+        print(f"{resolve_cell(arguments.cell)}: kept {len(result.union)} of {len(result.names)} parameters, "
+              f"{spent} of {arguments.budget} simulations spent")
+        return 0
+
     if arguments.command == "fit":
         result = flow.fit(kit, arguments.cell, arguments.method, arguments.rank, arguments.samples, workers)
         print(f"{result['cell']}: {arguments.method} fitted on {arguments.samples} samples over "
@@ -182,8 +200,12 @@ def _run(arguments: argparse.Namespace) -> int:
         return 0
 
     if arguments.command == "bench":
-        from ugra.bench import bench
-        bench(kit, arguments.cells, workers)
+        from ugra.bench import bench, bench_flop
+        from ugra.sequential import clock_arc
+        flops = [cell for cell in arguments.cells if clock_arc(kit, resolve_cell(cell))]
+        bench(kit, [cell for cell in arguments.cells if cell not in flops], workers)
+        for cell in flops:
+            bench_flop(kit, cell)
         print(f"bench: {workers} workers on {len(os.sched_getaffinity(0))} cores")
         return 0
 
@@ -248,12 +270,12 @@ def _check(kit, arguments, workers) -> int:
         return _finish(result)
 
     if arguments.kind == "exposure":
+        from ugra.cells import load_cell
         from ugra.exposure import check_exposure
-        from ugra.runs import setup_cell
         cell = resolve_cell(arguments.cell)
         result = check_exposure(kit, cell, samples=arguments.samples, seed=arguments.seed, workers=workers)
         passed = _report(result)
-        models = model_digests(kit, setup_cell(kit, cell))
+        models = model_digests(kit, load_cell(kit, cell))
         stamp = {"cell": cell, "point": list(result.point), "samples": result.samples, "seed": result.seed,
                  "models": models}
         verdict = {"name": f"exposure_{short_name(cell)}", "passed": passed, "stamp": stamp,
@@ -270,6 +292,15 @@ def _check(kit, arguments, workers) -> int:
         from ugra.pocv import check_pocv
         result = check_pocv(arguments.lib, flow.STORE / "pocv")
         return 0 if _report(result) else 1
+
+    if arguments.kind == "screen":
+        results = flow.check_screen(kit, arguments.cell, workers)
+        for item in results:
+            print(item.line())
+        passed = bool(results) and all(item.passed for item in results)
+        print(f"screen {short_name(resolve_cell(arguments.cell))}: {'PASS' if passed else 'FAIL'}, "
+              f"{len(results)} responses")
+        return 0 if passed else 1
 
     if arguments.kind == "capacitance":
         from ugra.capacitance import check_capacitance

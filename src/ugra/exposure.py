@@ -1,6 +1,7 @@
 """Exposure check against the kit's own mismatch draws"""
 
 import math
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -8,16 +9,26 @@ import numpy as np
 import pandas as pd
 from scipy.stats import f as f_distribution
 
-from ugra.designs import monte_carlo_block
+from ugra import libheader
+from ugra.designs import monte_carlo, monte_carlo_block
 from ugra.kit import Kit, resolve_cell
-from ugra.runs import CellSetup, run_job, setup_cell
-from ugra.session import SessionError
-from ugra.variation import cell_parameters, mismatch_parameters
+from ugra.runs import TEMPERATURE, CellSetup, run_job, setup_cell
+from ugra.sequential import clock_arc, first_window, nominal_window, run_flop_job, setup_flop
+from ugra.session import SessionError, render, run_deck
+from ugra.tools import deck_limit
+from ugra.variation import (EXPOSED_MODELS, MODEL_TERMS, cell_parameters, derived_models_text,
+                            mismatch_parameters)
 
 FIGURES = ("cell_fall", "cell_rise")
 LEVEL = 0.99
 KIT_CORNER = "tt_mm"
 LARGEST_SEED = 2**31 - 1
+UNIT_SCALES = {"ps": 1e12, "uA": 1e6}
+
+# Bias of the lone-device comparison, as a share of the supply
+DEVICE_GATE = 0.5
+DELAY_MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt")
+DEVICE_DRAIN = 0.5
 
 
 @dataclass(frozen=True)
@@ -34,6 +45,7 @@ class SigmaComparison:
     upper: float
     passed: bool
     reason: str
+    unit: str = "ps"
 
     @property
     def sigma_ratio(self) -> float:
@@ -41,9 +53,10 @@ class SigmaComparison:
 
     def line(self) -> str:
         verdict = "pass" if self.passed else f"FAIL ({self.reason})"
+        scale = UNIT_SCALES[self.unit]
         return (
-            f"{self.label}: kit sigma {self.kit_sigma * 1e12:.4g} ps (n={self.kit_count}), "
-            f"ugra sigma {self.ugra_sigma * 1e12:.4g} ps (n={self.ugra_count}), "
+            f"{self.label}: kit sigma {self.kit_sigma * scale:.4g} {self.unit} (n={self.kit_count}), "
+            f"ugra sigma {self.ugra_sigma * scale:.4g} {self.unit} (n={self.ugra_count}), "
             f"variance ratio {self.variance_ratio:.4g} in [{self.lower:.4g}, {self.upper:.4g}], "
             f"sigma ratio {self.sigma_ratio:.4g}: {verdict}"
         )
@@ -77,7 +90,8 @@ class ExposureResult:
     def line(self) -> str:
         verdict = "PASS" if self.passed else "FAIL"
         figures = "; ".join(
-            f"{c.label} sigma kit {c.kit_sigma * 1e12:.4g} ps ugra {c.ugra_sigma * 1e12:.4g} ps "
+            f"{c.label} sigma kit {c.kit_sigma * UNIT_SCALES[c.unit]:.4g} {c.unit} "
+            f"ugra {c.ugra_sigma * UNIT_SCALES[c.unit]:.4g} {c.unit} "
             f"{'pass' if c.passed else 'fail'}"
             for c in self.comparisons
         ) or "no figure compared"
@@ -88,7 +102,8 @@ class ExposureResult:
 
 
 def compare_sigmas(
-    label: str, kit_sigma: float, kit_count: int, ugra_sigma: float, ugra_count: int, level: float = LEVEL
+    label: str, kit_sigma: float, kit_count: int, ugra_sigma: float, ugra_count: int, level: float = LEVEL,
+    unit: str = "ps",
 ) -> SigmaComparison:
     """F-test at the given level; a sigma that is not positive and finite fails."""
     if not 0.0 < level < 1.0:
@@ -104,7 +119,7 @@ def compare_sigmas(
             reason = reason or f"{side} sigma {sigma} is not positive and finite"
     if reason:
         return SigmaComparison(label, kit_sigma, kit_count, ugra_sigma, ugra_count,
-                               math.nan, math.nan, math.nan, False, reason)
+                               math.nan, math.nan, math.nan, False, reason, unit)
 
     # Bound the variance ratio by the F quantiles of the two sample counts
     tail = (1.0 - level) / 2.0
@@ -118,7 +133,7 @@ def compare_sigmas(
     elif ratio > upper:
         reason = f"ugra variance above the {level:.0%} bound"
     return SigmaComparison(label, kit_sigma, kit_count, ugra_sigma, ugra_count,
-                           ratio, lower, upper, not reason, reason)
+                           ratio, lower, upper, not reason, reason, unit)
 
 
 def figure_values(
@@ -233,6 +248,9 @@ def check_exposure(
     cell_name = resolve_cell(cell_name)
     if int(samples) != samples or samples < 2:
         raise ValueError(f"exposure check needs at least 2 samples, got {samples}")
+    edge = clock_arc(kit, cell_name)
+    if edge:
+        return check_flop_exposure(kit, cell_name, edge.related_pin, edge.pin, samples, seed, workers, build)
     setup = setup_cell(kit, cell_name)
     arc = setup.arcs[0]
     if point is None:
@@ -261,3 +279,103 @@ def check_exposure(
         kit_records, ugra_records, [bench.index for bench in setup.benches], point_index, list(range(samples))
     )
     return ExposureResult(cell_name, point, samples, seed, comparisons, failures)
+
+
+def check_flop_exposure(kit: Kit, cell_name: str, clock: str, output: str, samples: int, seed: int, workers: int,
+                        build: Path) -> ExposureResult:
+    """The same comparison on a flip-flop's clock-to-output at its reference point."""
+    setup = setup_flop(kit, cell_name, clock, output)
+    info = libheader.read_cell(kit.tt_liberty, cell_name)
+    arc = next(arc for arc in info.arcs if (arc.related_pin, arc.pin, arc.timing_type) == (clock, output, "rising_edge"))
+    point = (arc.index_1.index(setup.point.clock_transition), arc.index_2.index(setup.point.load))
+    job_dir = Path(build) / "exposure" / cell_name / f"seed{seed}_n{samples}_p{point[0]}_{point[1]}"
+    per_shard = max(1, math.ceil(samples / max(1, workers)))
+    zero = np.zeros(len(setup.parameters))
+    print(f"exposure {cell_name} {clock}->{output} point {point}: nominal run")
+
+    # Set the windows from a nominal run of the kit's devices
+    nominal = run_flop_job(setup, job_dir / "nominal", [(0, zero)], 1, 1, first_window(setup), searches=False,
+                           energy=False, derived=False)
+    failed = nominal[nominal["status"] != "ok"]
+    if len(failed):
+        raise SessionError(f"{cell_name}: nominal {failed.iloc[0].figure} failed: {failed.iloc[0].reason}")
+    window = nominal_window(setup, dict(zip(nominal["figure"], nominal["value"])), searches=False)
+
+    print(f"exposure {cell_name}: {samples} kit samples under {KIT_CORNER}")
+    kit_records = run_flop_job(setup, job_dir / "kit", [(index, zero) for index in range(samples)], workers,
+                               per_shard, window, searches=False, energy=False, derived=False, corner=KIT_CORNER,
+                               kit_seeds=lambda index: ngspice_seed(seed, index))
+
+    print(f"exposure {cell_name}: {samples} ugra samples, mismatch only, seed {seed}")
+    ugra_records = run_flop_job(setup, job_dir / "ugra", mismatch_vectors(setup, samples, seed), workers, per_shard,
+                                window, searches=False, energy=False)
+
+    comparisons, failures = compare_records(kit_records, ugra_records, [0], 0, list(range(samples)))
+
+    # Compare the special devices alone, because they hardly move clock to output
+    for model in sorted({device.model for device in setup.cell.devices} - set(DELAY_MODELS)):
+        print(f"exposure {cell_name}: {samples} lone {model} devices a side")
+        comparison, device_failures = compare_device(kit, setup, model, samples, seed, job_dir)
+        comparisons.append(comparison)
+        failures += device_failures
+    return ExposureResult(cell_name, point, samples, seed, comparisons, failures)
+
+
+DEVICE_LINE = re.compile(r"^ugra device (\d+) (\S+)$")
+
+
+def device_currents(output: str, samples: int) -> tuple[np.ndarray, list[str]]:
+    """Drain current of every sample, with a line for each one that is missing, repeated or unreadable."""
+    found: dict[int, list[str]] = {}
+    for line in output.splitlines():
+        if match := DEVICE_LINE.match(line.strip()):
+            found.setdefault(int(match.group(1)), []).append(match.group(2))
+    values, failures = [], []
+    for index in range(samples):
+        texts = found.get(index, [])
+        if len(texts) != 1:
+            failures.append(f"device sample {index}: {len(texts)} current lines")
+            continue
+        try:
+            value = float(texts[0])
+        except ValueError:
+            failures.append(f"device sample {index}: unreadable current {texts[0]!r}")
+            continue
+        if not math.isfinite(value):
+            failures.append(f"device sample {index}: current {value}")
+            continue
+        values.append(value)
+    return np.array(values, dtype=float), failures
+
+
+def compare_device(kit: Kit, setup, model: str, samples: int, seed: int, job_dir: Path) -> tuple[SigmaComparison,
+                                                                                               list[str]]:
+    """Drain current sigma of one device of the cell, the kit's own tt_mm draws against UGRA's named draws."""
+    device = next(device for device in setup.cell.devices if device.model == model)
+    terms = MODEL_TERMS[model]
+    vdd = setup.thresholds.vdd
+    outputs = {}
+    for side, derived in (("kit", False), ("ugra", True)):
+        folder = job_dir / f"device_{side}"
+        folder.mkdir(parents=True, exist_ok=True)
+        if derived:
+            (folder / "derived_models.spice").write_text(derived_models_text(kit, setup.cell))
+            draws = monte_carlo(len(terms), samples, seed)
+            rows = [{"index": index, "draws": list(zip(terms, draws[index]))} for index in range(samples)]
+        else:
+            rows = [{"index": index, "seed": ngspice_seed(seed, index)} for index in range(samples)]
+        deck = folder / "deck.sp"
+        deck.write_text(render("device_mismatch.sp", model=model, side=side, models=setup.models,
+                               model_library=kit.model_library, corner="tt" if derived else KIT_CORNER,
+                               derived=derived, temperature=TEMPERATURE, gate=DEVICE_GATE * vdd,
+                               drain=DEVICE_DRAIN * vdd, terms=terms, derived_model=EXPOSED_MODELS[model],
+                               width=f"{device.width_um * 1e6:.6g}u", length=f"{device.length_um * 1e6:.6g}u",
+                               samples=rows))
+        outputs[side] = run_deck(deck, limit_s=deck_limit(samples))
+
+    kit_values, kit_failures = device_currents(outputs["kit"], samples)
+    ugra_values, ugra_failures = device_currents(outputs["ugra"], samples)
+    label = f"{model} drain current at {DEVICE_GATE * vdd:g} V gate and drain"
+    comparison = compare_sigmas(label, sample_sigma(kit_values), kit_values.size, sample_sigma(ugra_values),
+                                ugra_values.size, unit="uA")
+    return comparison, [f"kit {line}" for line in kit_failures] + [f"ugra {line}" for line in ugra_failures]

@@ -1,5 +1,6 @@
 """Characterisation, Monte Carlo and fit jobs over the results store"""
 
+import dataclasses
 import itertools
 import json
 from dataclasses import dataclass
@@ -8,11 +9,13 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ugra import designs
+from ugra import designs, sequential
+from ugra import screen as screening
 from ugra.kit import Kit, resolve_cell, short_name
 from ugra.runs import CellSetup, arc_values, run_job, setup_cell, with_grid
 from ugra.session import SessionError
 from ugra.surfaces import Surface, fit_surface
+from ugra.variation import zero_gauss_terms
 
 STORE = Path("build/ugra")
 
@@ -308,4 +311,105 @@ def heldout_runs(kit: Kit, cell: str, count: int, workers: int, store: Path = ST
     return points, arc_values(setup, records)
 
 
-__all__ = ["FlowError", "SessionError", "char", "mc", "fit", "heldout_runs"]
+SCREEN_SHARD_SAMPLES = 2
+
+
+def screen_dir(cell_name: str, store: Path = STORE) -> Path:
+    return store / short_name(cell_name) / "screen"
+
+
+def screen(kit: Kit, cell: str, clock: str, output: str, budget: int, seed: int, workers: int,
+           report: Path | None = None, store: Path = STORE) -> tuple[screening.Screening, int]:
+    """Rank every parameter by its effect on clk-to-q, setup and energy at the reference point, within the budget."""
+    cell_name = resolve_cell(cell)
+    setup = sequential.setup_flop(kit, cell_name, clock, output)
+    design = screening.screening_design(len(setup.parameters), budget)
+
+    # Give each parameter a column of the Plackett-Burman matrix drawn from the seed
+    if design.kind == "pb":
+        full = screening.hadamard_matrix(design.runs - 1)[:, 1:]
+        columns = np.random.Generator(np.random.PCG64(seed)).permutation(full.shape[1])[:len(setup.parameters)]
+        design = screening.Design("pb", np.vstack([np.zeros(len(setup.parameters)), full[:, columns]]))
+    folder = screen_dir(cell_name, store)
+    print(f"{cell_name} {clock}->{output}: {design.kind} screening of {len(setup.parameters)} parameters in "
+          f"{design.runs} runs, budget {budget}")
+
+    # Run the nominal sample with wide windows, then every other row around it
+    zero = [(0, design.rows[0])]
+    nominal = sequential.run_flop_job(setup, folder / "nominal", zero, 1, 1, sequential.first_window(setup),
+                                      budget=budget)
+    spent = nominal.attrs["runs"]
+    failed = nominal[nominal["status"] != "ok"]
+    if len(failed):
+        raise FlowError(f"{cell_name}: the nominal sample failed {failed.iloc[0].figure}: {failed.iloc[0].reason}")
+    values = dict(zip(nominal["figure"], nominal["value"]))
+    window = sequential.nominal_window(setup, values)
+    rows = [(index, design.rows[index]) for index in range(1, design.runs)]
+    records = sequential.run_flop_job(setup, folder / f"{design.kind}_s{seed}", rows, workers,
+                                      SCREEN_SHARD_SAMPLES, window, budget=budget - spent)
+    spent += records.attrs["runs"]
+    records = pd.concat([nominal, records], ignore_index=True)
+
+    # Refuse a failed run, naming it
+    responses = {}
+    for response in sequential.RESPONSES:
+        rows_of = records[records["figure"] == response].set_index("sample")
+        missing = [index for index in range(design.runs) if index not in rows_of.index]
+        if missing:
+            raise FlowError(f"{cell_name}: run {missing[0]} has no {response}")
+        bad = rows_of[rows_of["status"] != "ok"]
+        if len(bad):
+            raise FlowError(f"{cell_name}: run {bad.index[0]} failed {response}: {bad.iloc[0].reason}; "
+                            f"{spent} of {budget} runs spent")
+        responses[response] = rows_of.loc[list(range(design.runs)), "value"].to_numpy(dtype=float)
+
+    result = screening.screen(setup.parameters, design, responses)
+    command = f"ugra screen {short_name(cell_name)} {clock} {output} --budget {budget} --seed {seed}"
+    stamp = {"cell": cell_name, "clock": clock, "output": output, "budget": budget, "kind": design.kind,
+             "seed": seed, "spent": spent, "models": setup.models, "point": dataclasses.asdict(setup.point)}
+    screening.save_kept(folder / "kept.json", result, stamp)
+    report = report or Path("reports") / f"screen_{short_name(cell_name)}.md"
+    screening.write_report(report, result, cell=cell_name, command=command, seed=seed, spent=spent, budget=budget,
+                           units=sequential.UNITS, not_exposed=zero_gauss_terms(kit),
+                           conditions=sequential.conditions(setup),
+                           nominal={response: values[0] for response, values in responses.items()})
+    return result, spent
+
+
+def check_screen(kit: Kit, cell: str, workers: int, store: Path = STORE) -> list[screening.EffectCheck]:
+    """Each response's strongest screened effect against one factor at plus and minus one sigma."""
+    cell_name = resolve_cell(cell)
+    folder = screen_dir(cell_name, store)
+    path = folder / "kept.json"
+    if not path.is_file():
+        raise FlowError(f"no screening of {short_name(cell_name)}: run `ugra screen` first")
+    _, stamp = screening.load_kept(path)
+    setup = sequential.setup_flop(kit, cell_name, stamp["clock"], stamp["output"])
+    if stamp.get("models") != setup.models:
+        raise FlowError(f"{path} was screened on other kit or derived device models: run `ugra screen` again")
+    effects = screening.load_effects(path)
+    nominal = pd.read_csv(folder / "nominal" / "records.csv", keep_default_na=False, na_values=[""])
+    window = sequential.nominal_window(setup, dict(zip(nominal["figure"], nominal["value"])))
+
+    # Run every strongest parameter at plus and minus one sigma
+    names = sorted({screening.strongest_parameter(values) for values in effects.values()},
+                   key=setup.parameters.index)
+    rows = []
+    for name in names:
+        for sign in (1.0, -1.0):
+            vector = np.zeros(len(setup.parameters))
+            vector[setup.parameters.index(name)] = sign
+            rows.append((len(rows), vector))
+    print(f"{cell_name}: {len(rows)} one-factor runs of {', '.join(names)}")
+    records = sequential.run_flop_job(setup, folder / "one_factor", rows, workers, 1, window)
+    failed = records[records["status"] != "ok"]
+    if len(failed):
+        raise FlowError(f"{cell_name}: one-factor run {failed.iloc[0]['sample']} failed {failed.iloc[0].figure}: "
+                        f"{failed.iloc[0].reason}")
+    values = records.pivot(index="sample", columns="figure", values="value")
+    direct = {response: {name: float(values.loc[2 * index, response] - values.loc[2 * index + 1, response]) / 2
+                         for index, name in enumerate(names)} for response in effects}
+    return screening.compare_effects(effects, direct)
+
+
+__all__ = ["FlowError", "SessionError", "char", "mc", "fit", "heldout_runs", "screen", "check_screen"]

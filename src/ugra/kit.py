@@ -3,6 +3,7 @@
 import functools
 import hashlib
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,6 +25,10 @@ KITS = {"sky130": "sky130A"}
 
 TT_LIBERTY = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 
+MODEL_SECTION = "tt"
+
+SPECIAL_NFET = "sky130_fd_pr__special_nfet_01v8"
+
 
 @dataclass(frozen=True)
 class Kit:
@@ -44,7 +49,13 @@ class Kit:
 
     @property
     def special_models(self) -> Path:
-        return self.root / "libs.tech/combined/corners/tt/specialized_cells.spice"
+        """The file of the tt section that defines the special_nfet_01v8 subcircuit."""
+        return defining_file(self.model_library, MODEL_SECTION, SPECIAL_NFET)
+
+    @property
+    def fet_parameters(self) -> Path:
+        """The fet parameter file that the tt section includes."""
+        return section_file(self.model_library, MODEL_SECTION, "parameters_fet_")
 
     @property
     def tt_liberty(self) -> Path:
@@ -63,6 +74,68 @@ def tree_digest(folder: Path) -> str:
         if path.is_file():
             digest.update(str(path.relative_to(folder)).encode() + b"\0" + path.read_bytes() + b"\0")
     return digest.hexdigest()[:16]
+
+
+def section_includes(library: Path, section: str) -> list[Path]:
+    """Files that one .lib section of the library includes, in order."""
+    if not library.is_file():
+        raise KitError(f"no model library at {library}")
+    lines = library.read_text().splitlines()
+    inside = False
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields[:2] == [".lib", section]:
+            inside = True
+            start = index + 1
+        elif inside and fields[:2] == [".endl", section]:
+            return include_paths(lines[start:index], library.parent)
+    raise KitError(f"{library} has no complete .lib {section} section")
+
+
+def include_paths(lines: list[str], folder: Path) -> list[Path]:
+    # Resolve against the including file's folder, as ngspice does
+    paths = []
+    for line in lines:
+        match = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if match:
+            paths.append(folder / match.group(1).strip("\"'"))
+    return paths
+
+
+def section_file(library: Path, section: str, prefix: str) -> Path:
+    """The one file that a section includes directly whose name starts with prefix."""
+    found = [path for path in section_includes(library, section) if path.name.startswith(prefix)]
+    if len(found) != 1:
+        raise KitError(f".lib {section} of {library} includes {len(found)} files named {prefix}*, expected one")
+    if not found[0].is_file():
+        raise KitError(f".lib {section} of {library} includes {found[0]}, which does not exist")
+    return found[0]
+
+
+@functools.lru_cache(maxsize=None)
+def section_files(library: Path, section: str) -> tuple[Path, ...]:
+    """Every file that a section reaches through its includes, depth first."""
+    reached = []
+    pending = list(reversed(section_includes(library, section)))
+    while pending:
+        path = pending.pop().resolve()
+        if path in reached:
+            continue
+        if not path.is_file():
+            raise KitError(f".lib {section} of {library} reaches {path}, which does not exist")
+        reached.append(path)
+        pending += reversed(include_paths(path.read_text(errors="replace").splitlines(), path.parent))
+    return tuple(reached)
+
+
+@functools.lru_cache(maxsize=None)
+def defining_file(library: Path, section: str, subcircuit: str) -> Path:
+    """The one file, among those a section reaches, that defines a subcircuit."""
+    header = re.compile(rf"^\.subckt\s+{re.escape(subcircuit)}(\s|$)", re.M | re.I)
+    found = [path for path in section_files(library, section) if header.search(path.read_text(errors="replace"))]
+    if len(found) != 1:
+        raise KitError(f".lib {section} of {library} defines {subcircuit} in {len(found)} files, expected one")
+    return found[0]
 
 
 def open_kit(name: str = "sky130", pdk_root: str | None = None) -> Kit:

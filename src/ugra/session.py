@@ -1,7 +1,9 @@
 """ngspice sessions, one thread each"""
 
+import functools
 import os
 import re
+from collections.abc import Callable
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,10 +15,17 @@ from ugra.tools import deck_limit, kill_running, run_tool
 
 DECKS = Path(__file__).parent / "decks"
 
-MEASURE_LINE = re.compile(r"^\s*(s\d+b\d+p\d+_[a-z]+)\s*=\s*([-+0-9.eE]+)(?:\s|$)")
+COMBINATIONAL_NAME = r"s\d+b\d+p\d+_[a-z]+"
 ANALYSIS_LINE = re.compile(r"^[ \t]*(tran|ac)\s", re.M | re.I)
-FAILED_LINE = re.compile(r"^\s*meas\s+\S+\s+(s\d+b\d+p\d+_[a-z]+)\s.*failed!")
-MEASURE_ERROR = re.compile(r"^Error: measure\s+(s\d+b\d+p\d+_[a-z]+)\s+(.*)$")
+
+
+@functools.lru_cache(maxsize=None)
+def _measure_lines(name: str) -> tuple[re.Pattern, re.Pattern, re.Pattern]:
+    return (
+        re.compile(rf"^\s*({name})\s*=\s*([-+0-9.eE]+)(?:\s|$)"),
+        re.compile(rf"^\s*meas\s+\S+\s+({name})\s.*failed!"),
+        re.compile(rf"^Error: measure\s+({name})\s+(.*)$"),
+    )
 
 
 class SessionError(Exception):
@@ -28,6 +37,7 @@ class ShardResult:
     values: dict[str, float] = field(default_factory=dict)
     failures: dict[str, str] = field(default_factory=dict)
     samples_done: set[int] = field(default_factory=set)
+    searches: list[str] = field(default_factory=list)
 
 
 def render(template: str, **fields) -> str:
@@ -41,15 +51,16 @@ def render(template: str, **fields) -> str:
     return environment.get_template(template).render(**fields)
 
 
-def run_deck(deck: Path, scale: float = 1.0) -> str:
-    """Run one deck; scale is the window scale of its transients."""
+def run_deck(deck: Path, scale: float = 1.0, limit_s: float | None = None) -> str:
+    """Run one deck; scale is the window scale of its transients, and limit_s overrides the time limit."""
     folder = deck.parent
 
     # Pin every session to one thread
     (folder / ".spiceinit").write_text("set num_threads=1\n")
 
     # Bound the session by its own analysis count
-    limit_s = deck_limit(len(ANALYSIS_LINE.findall(deck.read_text())), scale)
+    if limit_s is None:
+        limit_s = deck_limit(len(ANALYSIS_LINE.findall(deck.read_text())), scale)
     completed = run_tool(["ngspice", "-b", deck.name], folder, limit_s, SessionError, {"OMP_NUM_THREADS": "1"})
     output = completed.stdout + "\n" + completed.stderr
     (folder / (deck.stem + ".out")).write_text(output)
@@ -65,36 +76,45 @@ def _first_error(output: str) -> str:
     return "no error line"
 
 
-def parse_output(output: str, expected: list[str]) -> ShardResult:
+def parse_output(output: str, expected: list[str], name: str = COMBINATIONAL_NAME,
+                 outcomes: str | None = None) -> ShardResult:
+    """Measures named by the name pattern; a failed measure named by outcomes is an outcome, not an error."""
+    measure_line, failed_line, measure_error = _measure_lines(name)
+    outcome_line = re.compile(rf"^(Error: measure\s+|\s*meas\s+\S+\s+)({outcomes})\s") if outcomes else None
     result = ShardResult()
     reasons = {}
     for line in output.splitlines():
-        if match := MEASURE_LINE.match(line):
+        if outcome_line and outcome_line.match(line):
+            continue
+        if match := measure_line.match(line):
             result.values[match.group(1)] = float(match.group(2))
-        elif match := MEASURE_ERROR.match(line):
+        elif match := measure_error.match(line):
             reasons[match.group(1)] = match.group(2).strip()
-        elif match := FAILED_LINE.match(line):
+        elif match := failed_line.match(line):
             result.failures[match.group(1)] = reasons.get(match.group(1), "measure failed")
         elif match := re.match(r"^ugra sample (\d+) end", line):
             result.samples_done.add(int(match.group(1)))
+        elif line.startswith(("ugra probe ", "ugra search ")):
+            result.searches.append(line.strip())
 
         # Stop on simulator errors other than a failed measure
         elif line.startswith("Error") or "simulation(s) aborted" in line or "doAnalyses:" in line:
             raise SessionError(f"ngspice error: {line.strip()}")
 
     # Attach ngspice's reason, which stderr prints after the failed line
-    for name in result.failures:
-        if name in reasons:
-            result.failures[name] = reasons[name]
+    for measure in result.failures:
+        if measure in reasons:
+            result.failures[measure] = reasons[measure]
 
-    missing = [name for name in expected if name not in result.values and name not in result.failures]
+    missing = [measure for measure in expected if measure not in result.values and measure not in result.failures]
     if missing:
         raise SessionError(f"{len(missing)} measures were neither printed nor failed, first {missing[0]}")
     return result
 
 
 def run_shards(shards: list[tuple[Path, list[str]]], workers: int, label: str,
-               scale: float = 1.0) -> list[ShardResult]:
+               scale: float = 1.0, parse: Callable[[str, list[str]], ShardResult] = parse_output,
+               limits: dict[Path, float] | None = None) -> list[ShardResult]:
     """Run decks that are not marked done; each returns its parsed measures."""
 
     def one(item):
@@ -102,9 +122,9 @@ def run_shards(shards: list[tuple[Path, list[str]]], workers: int, label: str,
         done = deck.with_suffix(".done")
         output_path = deck.with_suffix(".out")
         if done.exists():
-            return parse_output(output_path.read_text(), expected)
-        output = run_deck(deck, scale)
-        result = parse_output(output, expected)
+            return parse(output_path.read_text(), expected)
+        output = run_deck(deck, scale) if limits is None else run_deck(deck, scale, limits[deck])
+        result = parse(output, expected)
         done.write_text("done\n")
         return result
 

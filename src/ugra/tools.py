@@ -20,6 +20,7 @@ SPICE_PATH_S = 25.0     # whole mapped adder4 deck, slower of the two slow tests
 SPICE_PROBE_S = 28.5    # probe library deck of test_paths.py, one transient over 78 benches
 KIT_LOAD_S = 11.0       # kit and a cell's derived models loaded, no analysis, slowest of 7 runs
 TRANSIENT_S = 0.1       # nand2 nominal deck with all 437 points of a doubled grid, less its load
+FLOP_TRANSIENT_S = 0.5  # dfxtp_1 nominal screening sample, per transient, less its load
 
 # Stop a run at five times its measured time, but never sooner than 30 s,
 # because start-up alone can take seconds on a loaded machine
@@ -38,9 +39,9 @@ SPICE_PATH_LIMIT_S = limit(SPICE_PATH_S)
 SPICE_PROBE_LIMIT_S = limit(SPICE_PROBE_S)
 
 
-def deck_limit(transients: int, scale: float = 1.0) -> float:
+def deck_limit(transients: int, scale: float = 1.0, transient_s: float = TRANSIENT_S) -> float:
     """Time limit of an ngspice session from its analysis count and window scale."""
-    return limit(KIT_LOAD_S + transients * TRANSIENT_S * scale)
+    return limit(KIT_LOAD_S + transients * transient_s * scale)
 
 
 # ABC reads its commands through readline, which takes an 80-column screen

@@ -6,12 +6,13 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from ugra.cells import Cell
 from ugra.checks import EXPOSURE_SAMPLES, HELDOUT_COUNT, SIGMA_SAMPLES
 from ugra.flow import STORE, FlowError
 from ugra.kit import Kit, short_name
 from ugra.pending import Row
 from ugra.runs import CellSetup
-from ugra.variation import EXPOSED_MODELS, derive_model
+from ugra.variation import EXPOSED_MODELS, derive_model, kit_model_lines
 
 VERDICTS = STORE / "checks"
 
@@ -49,14 +50,13 @@ def describe_fit(stamp: dict | None) -> str:
     return f"{stamp['method']}{rank} on {stamp['samples']} samples, {size} grid"
 
 
-def model_digests(kit: Kit, setup: CellSetup) -> dict[str, str]:
+def model_digests(kit: Kit, cell: Cell) -> dict[str, str]:
     """A digest of each derived device model that the cell uses, with the kit's model files under it."""
-    kit_lines = kit.fet_models.read_text().splitlines()
-    models = sorted({device.model for device in setup.cell.devices})
+    models = sorted({device.model for device in cell.devices})
     unexposed = [model for model in models if model not in EXPOSED_MODELS]
     if unexposed:
-        raise VerdictError(f"{setup.cell.name}: {unexposed[0]} draws are not exposed")
-    return {model: digest([kit.models_digest, derive_model(kit_lines, model)]) for model in models}
+        raise VerdictError(f"{cell.name}: {unexposed[0]} draws are not exposed")
+    return {model: digest([kit.models_digest, derive_model(kit_model_lines(kit, model), model)]) for model in models}
 
 
 def load_verdict(folder: Path, name: str) -> dict | None:
@@ -144,7 +144,7 @@ def cell_misses(kit: Kit, setup: CellSetup, fit_data: dict, variation: str, fold
 
     # Exposure verdicts that cover each derived model
     exposures = [load_verdict(folder, path.stem) for path in sorted(folder.glob("exposure_*.json"))]
-    for model, model_digest in model_digests(kit, setup).items():
+    for model, model_digest in model_digests(kit, setup.cell).items():
         covering = [verdict for verdict in exposures if verdict["stamp"].get("models", {}).get(model) == model_digest]
         if not covering:
             raise VerdictError(f"{cell}: no exposure verdict covers the derived {model}; "

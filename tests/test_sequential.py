@@ -1,0 +1,358 @@
+"""Flip-flop probe classes, setup search and shard parsing"""
+
+import math
+
+import pytest
+
+from ugra.sequential import (
+    CAPTURED,
+    PUSHOUT,
+    RESOLUTION,
+    Probe,
+    classify,
+    parse_probe,
+    parse_shard,
+    probe_count,
+    search_value,
+)
+from ugra.session import SessionError
+
+VDD = 1.8
+REFERENCE = 300e-12
+BOUNDARY = 75.3e-12
+
+
+def delay_at(arrival: float) -> float:
+    """Clock-to-output that climbs steeply as data arrives later than the boundary."""
+    if arrival < BOUNDARY - 3e-12:
+        return -1.0
+    return REFERENCE * (1 + PUSHOUT * math.exp((BOUNDARY - arrival) / 2e-12))
+
+
+def bisect(low: float, high: float, delay=delay_at, rising: bool = True, flip: float | None = None) -> list[Probe]:
+    """Probes as the deck prints them: both ends, then the middle a fixed number of times."""
+    old, new = (0.0, VDD) if rising else (VDD, 0.0)
+
+    def probe(index: int, arrival: float) -> Probe:
+        value = delay(arrival)
+        end = new if value > 0 and (flip is None or arrival > flip) else old
+        return Probe(0, "setup_rise", index, arrival, value, end, classify(value, end, REFERENCE, rising, VDD))
+
+    probes = [probe(0, high), probe(1, low)]
+    if probes[0].deck_class != CAPTURED or probes[1].deck_class == CAPTURED:
+        return probes
+    for index in range(probe_count(low, high)):
+        middle = (low + high) / 2
+        probes.append(probe(index + 2, middle))
+        if probes[-1].deck_class == CAPTURED:
+            high = middle
+        else:
+            low = middle
+    return probes
+
+
+# Probe classes
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_classes_at_the_pushout_limit(rising):
+    settled = VDD if rising else 0.0
+    just_short = (1 + PUSHOUT) * REFERENCE * (1 - 1e-6)
+    just_past = (1 + PUSHOUT) * REFERENCE * (1 + 1e-6)
+    print(f"rising {rising}: limit {(1 + PUSHOUT) * REFERENCE * 1e12:.4g} ps")
+    assert classify(just_short, settled, REFERENCE, rising, VDD) == CAPTURED
+    assert classify(just_past, settled, REFERENCE, rising, VDD) == 1
+    assert classify(-1.0, settled, REFERENCE, rising, VDD) == 0
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_crossing_that_flips_back_is_not_captured(rising):
+    # Q crossed 50% in time but settled at its old level
+    old = 0.0 if rising else VDD
+    assert classify(0.9 * REFERENCE, old, REFERENCE, rising, VDD) == 0
+
+    # Q stopped short of the settled band
+    short = 0.85 * VDD if rising else 0.15 * VDD
+    assert classify(0.9 * REFERENCE, short, REFERENCE, rising, VDD) == 0
+
+
+def test_reference_must_be_positive():
+    with pytest.raises(ValueError, match="not positive"):
+        classify(REFERENCE, VDD, 0.0, True, VDD)
+    with pytest.raises(ValueError, match="not positive"):
+        classify(REFERENCE, VDD, math.nan, True, VDD)
+
+
+# Probe count
+
+def test_probe_count_reaches_the_resolution():
+    assert probe_count(0.0, 100e-12) == 10
+    assert probe_count(0.0, 1024 * RESOLUTION * (1 - 1e-9)) == 10
+    assert probe_count(0.0, 1024 * RESOLUTION * (1 + 1e-9)) == 11
+    with pytest.raises(ValueError, match="empty"):
+        probe_count(1e-12, 1e-12)
+
+
+# Search
+
+def test_search_finds_the_boundary_within_the_resolution():
+    low, high = BOUNDARY - 50e-12, BOUNDARY + 50e-12
+    probes = bisect(low, high)
+    value, reason = search_value(probes, low, high, REFERENCE, True, VDD)
+    print(f"boundary {BOUNDARY * 1e12} ps, found {value * 1e12:.4f} ps after {len(probes)} probes")
+    assert reason == ""
+    assert len(probes) == 2 + probe_count(low, high)
+    assert abs(value - BOUNDARY) <= RESOLUTION
+
+
+def test_boundary_below_the_window_fails():
+    low, high = BOUNDARY + 10e-12, BOUNDARY + 60e-12
+    probes = bisect(low, high)
+    value, reason = search_value(probes, low, high, REFERENCE, True, VDD)
+    print(reason)
+    assert math.isnan(value)
+    assert "low end is captured" in reason
+
+
+def test_boundary_above_the_window_fails():
+    low, high = BOUNDARY - 60e-12, BOUNDARY - 10e-12
+    probes = bisect(low, high)
+    value, reason = search_value(probes, low, high, REFERENCE, True, VDD)
+    print(reason)
+    assert math.isnan(value)
+    assert "high end is not captured" in reason
+
+
+def test_flipped_back_probes_move_the_boundary():
+    # Probes that cross and fall back below 80 ps are not captured, so the boundary moves up to 80 ps
+    low, high = BOUNDARY - 50e-12, BOUNDARY + 50e-12
+    probes = bisect(low, high, flip=80e-12)
+    value, reason = search_value(probes, low, high, REFERENCE, True, VDD)
+    print(f"found {value * 1e12:.4f} ps")
+    assert reason == ""
+    assert abs(value - 80e-12) <= RESOLUTION
+
+
+def test_deck_class_that_disagrees_fails():
+    low, high = BOUNDARY - 50e-12, BOUNDARY + 50e-12
+    probes = bisect(low, high)
+    wrong = probes[4]
+    probes[4] = Probe(wrong.sample, wrong.figure, wrong.index, wrong.arrival, wrong.delay, wrong.end,
+                      CAPTURED if wrong.deck_class != CAPTURED else 0)
+    with pytest.raises(SessionError, match="deck classed it"):
+        search_value(probes, low, high, REFERENCE, True, VDD)
+
+
+def test_missing_probe_fails():
+    low, high = BOUNDARY - 50e-12, BOUNDARY + 50e-12
+    probes = bisect(low, high)
+    with pytest.raises(SessionError, match="inside the window"):
+        search_value(probes[:-1], low, high, REFERENCE, True, VDD)
+    with pytest.raises(SessionError, match="not 0 to"):
+        search_value(probes[:3] + probes[4:], low, high, REFERENCE, True, VDD)
+    with pytest.raises(SessionError, match="both window ends"):
+        search_value(probes[:1], low, high, REFERENCE, True, VDD)
+
+
+def test_probe_off_the_middle_fails():
+    low, high = BOUNDARY - 50e-12, BOUNDARY + 50e-12
+    probes = bisect(low, high)
+    moved = probes[3]
+    probes[3] = Probe(moved.sample, moved.figure, moved.index, moved.arrival + 1e-12, moved.delay, moved.end,
+                      moved.deck_class)
+    with pytest.raises(SessionError, match="not the middle"):
+        search_value(probes, low, high, REFERENCE, True, VDD)
+
+
+def test_ends_out_of_order_fail():
+    low, high = BOUNDARY - 50e-12, BOUNDARY + 50e-12
+    probes = bisect(low, high)
+    swapped = [Probe(0, "setup_rise", 0, probes[1].arrival, probes[1].delay, probes[1].end, probes[1].deck_class),
+               Probe(0, "setup_rise", 1, probes[0].arrival, probes[0].delay, probes[0].end, probes[0].deck_class)]
+    with pytest.raises(SessionError, match="window ends"):
+        search_value(swapped + probes[2:], low, high, REFERENCE, True, VDD)
+
+
+# Probe and shard lines
+
+def test_probe_line_is_read():
+    probe = parse_probe("ugra probe s3 setup_fall 7 2.03125E-10 -1 1.8 0")
+    assert probe == Probe(3, "setup_fall", 7, 2.03125e-10, -1.0, 1.8, 0)
+
+
+@pytest.mark.parametrize("line", [
+    "ugra probe s3 setup_fall 7 2.03125E-10 -1 1.8",
+    "ugra probe s3 setup_fall 7 2.03125E-10 -1 1.8 3",
+    "ugra probe s3 setup_fall 7 2.03125E-10 nan 1.8 0",
+    "ugra probe s3 hold_fall 7 2.03125E-10 -1 1.8 0",
+    "ugra probe s3 setup_fall 7 2.03125E-1x -1 1.8 0",
+])
+def test_garbled_probe_line_fails(line):
+    with pytest.raises(SessionError, match="unreadable probe line"):
+        parse_probe(line)
+
+
+def test_shard_keeps_probe_failures_as_outcomes():
+    output = "\n".join([
+        "s0_cr               =  2.707106e-10 targ=  3.645e-09 trig=  3.374e-09",
+        "Error: measure  probe_q  when(WHEN) : out of interval",
+        " meas tran probe_q when v(q)=0.9 rise=LAST td=4.5e-09 failed!",
+        "ugra probe s0 setup_rise 1 -2.16667E-09 -1 4.37166E-07 0",
+        "Error: measure  s0_cf  trig : out of interval",
+        " meas tran s0_cf trig v(clk) val=0.9 rise=1 td=6.3e-09 failed!",
+        "ugra sample 0 end",
+    ])
+    result = parse_shard(output, ["s0_cr", "s0_cf"])
+    assert result.values == {"s0_cr": pytest.approx(2.707106e-10)}
+    assert result.failures == {"s0_cf": "trig : out of interval"}
+    assert result.searches == ["ugra probe s0 setup_rise 1 -2.16667E-09 -1 4.37166E-07 0"]
+
+
+def test_shard_with_a_simulator_error_fails():
+    output = "s0_cr = 2.7e-10\nError: RHS \"class\" invalid\nugra sample 0 end\n"
+    with pytest.raises(SessionError, match="RHS"):
+        parse_shard(output, ["s0_cr"])
+
+
+def test_shard_missing_a_measure_fails():
+    with pytest.raises(SessionError, match="neither printed nor failed"):
+        parse_shard("s0_cr = 2.7e-10\n", ["s0_cr", "s0_cf"])
+
+
+# Runs of the flip-flop in ngspice
+
+@pytest.fixture(scope="module")
+def flop():
+    from ugra.kit import open_kit
+    from ugra.sequential import setup_flop
+    return setup_flop(open_kit(), "sky130_fd_sc_hd__dfxtp_1", "CLK", "Q")
+
+
+@pytest.fixture(scope="module")
+def nominal(flop, tmp_path_factory):
+    import numpy as np
+    from ugra.sequential import first_window, run_flop_job
+    print("dfxtp_1 nominal sample with the wide first window")
+    records = run_flop_job(flop, tmp_path_factory.mktemp("nominal"), [(0, np.zeros(len(flop.parameters)))], 1, 1,
+                           first_window(flop))
+    failed = records[records["status"] != "ok"]
+    assert failed.empty, f"failed figures:\n{failed}"
+    return dict(zip(records["figure"], records["value"]))
+
+
+def zero(flop):
+    import numpy as np
+    return [(0, np.zeros(len(flop.parameters)))]
+
+
+@pytest.mark.slow
+def test_window_that_misses_fails_on_each_side(flop, nominal, tmp_path):
+    from dataclasses import replace
+    from ugra.sequential import nominal_window, run_flop_job
+    window = nominal_window(flop, nominal)
+    rise, fall = nominal["setup_rise"], nominal["setup_fall"]
+    window = replace(window, searches={"setup_rise": (rise + 10e-12, rise + 40e-12),
+                                       "setup_fall": (fall - 40e-12, fall - 10e-12)})
+    records = run_flop_job(flop, tmp_path, zero(flop), 1, 1, window, energy=False, extensions=0)
+    found = records.set_index("figure")
+    for figure in ("setup_rise", "setup_fall"):
+        print(f"{figure}: {found.loc[figure, 'status']} {found.loc[figure, 'reason']}")
+    assert found.loc["setup_rise", "status"] == "failed"
+    assert "low end is captured" in found.loc["setup_rise", "reason"]
+    assert found.loc["setup_fall", "status"] == "failed"
+    assert "high end is not captured" in found.loc["setup_fall", "reason"]
+    assert found.loc["cell_rise", "status"] == "ok"
+
+
+@pytest.mark.slow
+def test_setup_agrees_with_a_direct_sweep(flop, nominal, tmp_path):
+    from ugra.sequential import nominal_window, sweep
+    window = nominal_window(flop, nominal)
+    arrivals = {figure: [nominal[figure] + step * 1e-12 for step in range(-5, 6)] for figure in ("setup_rise",
+                                                                                                 "setup_fall")}
+    probes = sweep(flop, tmp_path, window, arrivals)
+    for figure, group in probes.groupby("figure"):
+        boundary = nominal[figure]
+        print(f"{figure}: search {boundary * 1e12:.3f} ps; sweep "
+              + ", ".join(f"{row.arrival * 1e12:.1f}:{row.found}" for row in group.itertuples()))
+        for row in group.itertuples():
+            if row.arrival >= boundary + 2 * RESOLUTION:
+                assert row.found == CAPTURED, f"{figure} at {row.arrival * 1e12:.2f} ps"
+            elif row.arrival <= boundary - 2 * RESOLUTION:
+                assert row.found != CAPTURED, f"{figure} at {row.arrival * 1e12:.2f} ps"
+
+
+@pytest.mark.slow
+def test_energy_agrees_with_the_load_charge(flop, nominal, tmp_path):
+    from dataclasses import replace
+    from ugra.sequential import nominal_window, run_flop_job
+    window = nominal_window(flop, nominal, searches=False)
+    energies = {}
+    for load in (flop.point.load, 3 * flop.point.load):
+        setup = replace(flop, point=replace(flop.point, load=load))
+        records = run_flop_job(setup, tmp_path / f"load{load * 1e15:.0f}", zero(flop), 1, 1, window,
+                               searches=False)
+        values = records.set_index("figure")
+        assert (values.loc[["energy_rise", "energy_fall"], "status"] == "ok").all()
+        energies[load] = values.loc["energy_rise", "value"], values.loc["energy_fall", "value"]
+
+    # Q rising draws C V^2 of the added load from the supply, Q falling draws none of it
+    low, high = sorted(energies)
+    load_energy = (high - low) * flop.thresholds.vdd ** 2
+    rise_step = energies[high][0] - energies[low][0]
+    fall_step = energies[high][1] - energies[low][1]
+    internal = energies[low][0] - low * flop.thresholds.vdd ** 2
+    print(f"added C V^2 {load_energy * 1e15:.3f} fJ, rise step {rise_step * 1e15:.3f} fJ, "
+          f"fall step {fall_step * 1e15:.3f} fJ, internal rise {internal * 1e15:.3f} fJ")
+    assert rise_step == pytest.approx(load_energy, rel=0.10)
+    assert abs(fall_step) < 0.10 * load_energy
+    assert 0 < internal < energies[low][0]
+
+
+@pytest.mark.slow
+def test_halved_step_moves_no_figure(flop, nominal, tmp_path):
+    from dataclasses import replace
+    from ugra.sequential import nominal_window, run_flop_job
+    window = nominal_window(flop, nominal)
+    runs = {}
+    for name, step in (("step", window.step), ("halved", window.step / 2)):
+        records = run_flop_job(flop, tmp_path / name, zero(flop), 1, 1, replace(window, step=step))
+        runs[name] = dict(zip(records["figure"], records["value"]))
+    full, halved = runs["step"], runs["halved"]
+    for figure in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "setup_rise", "setup_fall"):
+        change = abs(halved[figure] - full[figure])
+        print(f"{figure}: {full[figure] * 1e12:.4f} ps, halved step {halved[figure] * 1e12:.4f} ps")
+        assert change < max(0.005 * abs(full[figure]), 0.1e-12), figure
+    for figure in ("energy_rise", "energy_fall"):
+        assert halved[figure] == pytest.approx(full[figure], rel=0.005)
+
+
+@pytest.mark.slow
+def test_stopped_run_resumes_without_repeating_finished_shards(flop, nominal, tmp_path, monkeypatch):
+    import numpy as np
+    from ugra import session
+    from ugra.sequential import nominal_window, run_flop_job
+    window = nominal_window(flop, nominal, searches=False)
+    samples = [(index, np.full(len(flop.parameters), 0.5 * index)) for index in range(2)]
+    real = session.run_deck
+    ran = []
+
+    def stop_after_one(deck, scale=1.0, limit_s=None):
+        ran.append(deck.parent.name)
+        if len(ran) > 1:
+            raise session.SessionError("stopped")
+        return real(deck, scale, limit_s)
+
+    # Stop the run after its first shard
+    monkeypatch.setattr(session, "run_deck", stop_after_one)
+    with pytest.raises(session.SessionError, match="1 of 2 shards failed"):
+        run_flop_job(flop, tmp_path, samples, 1, 1, window, searches=False, energy=False, extensions=0)
+
+    # Start it again
+    ran.clear()
+    monkeypatch.setattr(session, "run_deck", lambda deck, scale=1.0, limit_s=None: ran.append(deck.parent.name)
+                        or real(deck, scale, limit_s))
+    records = run_flop_job(flop, tmp_path, samples, 1, 1, window, searches=False, energy=False, extensions=0)
+    print(f"second start ran {ran}")
+    assert ran == ["shard0001"]
+    assert set(records["sample"]) == {0, 1}
+    assert (records["status"] == "ok").all()
