@@ -386,3 +386,30 @@ are Y1 to Y9.
      - One writer, ``CheckMiss``, a message that names the library that
        needs the verdict, and ``lib-checks`` in ``make run``.
      - test_verdicts.py, Makefile
+   * - X2
+     - The first screening run searched each varied sample within plus and
+       minus 50 ps of the nominal setup (75.3 ps for D rising). 19 of the
+       48 Plackett-Burman rows missed that window for D rising, from
+       27.8 ps to beyond 125 ps, because every row moves all 34 parameters
+       and the data inverter's nfet (X21) alone moves setup by 26.5 ps a
+       sigma. The 11 reruns that the budget of 60 left could not cover
+       them, so the screen failed.
+     - high
+     - The screening window is plus and minus 200 ps, which costs two
+       more probes a search (14 instead of 12). A miss still fails the
+       figure and reruns the sample with the window doubled, within the
+       budget.
+     - CI screen step (49 of 60 runs spent, no rerun), test_sequential.py
+       (a window that misses on each side)
+   * - X3
+     - The exposure check compared only clock-to-output sigma. The
+       screen gives the special_nfet_01v8 terms less than 1% of either
+       clock-to-output variance (m_x13_toxe 0.33% and 0.65%), so a
+       special term exposed at the wrong size would still pass the
+       F-test.
+     - medium
+     - ``ugra check exposure dfxtp`` also compares the drain current of
+       one special_nfet_01v8 of the flip-flop's size, 200 kit tt_mm draws
+       against 200 UGRA draws of its three terms. A direct test compares
+       each derived card's vth0, toxe and voff with the kit's slopes.
+     - CI check-exposure step, test_special_nfet.py, test_exposure.py

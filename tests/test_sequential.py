@@ -356,3 +356,63 @@ def test_stopped_run_resumes_without_repeating_finished_shards(flop, nominal, tm
     assert ran == ["shard0001"]
     assert set(records["sample"]) == {0, 1}
     assert (records["status"] == "ok").all()
+
+
+# Energy and settling from a shard's values
+
+def energy_shard(flop, charge=-2.6434e-14, leakage=-1.68e-8, delay=270e-12, slew=60e-12):
+    from ugra.sequential import first_window, plan_sample
+    from ugra.session import ShardResult
+    window = first_window(flop)
+    plan = plan_sample(flop, window, 0, searches=False)
+    values = {"s0_cr": delay, "s0_cf": delay, "s0_rt": slew, "s0_ft": slew, "s0_qr": charge, "s0_lr": leakage,
+              "s0_qf": charge / 2, "s0_lf": leakage}
+    return plan, ShardResult(values=values)
+
+
+def test_energy_is_supply_charge_less_leakage(flop):
+    from ugra.sequential import sample_records
+    plan, result = energy_shard(flop)
+    rows, _ = sample_records(flop, {0: plan}, {}, result)
+    found = {row[1]: row for row in rows}
+    high = plan.clock_to_q["high"]
+    vdd = flop.thresholds.vdd
+    expected = -vdd * (-2.6434e-14 + 1.68e-8 * high)
+    print(f"energy_rise {found['energy_rise'][2] * 1e15:.4f} fJ, by hand {expected * 1e15:.4f} fJ")
+    assert found["energy_rise"][3] == "ok"
+    assert found["energy_rise"][2] == pytest.approx(expected, rel=1e-12)
+    assert found["energy_fall"][2] == pytest.approx(-vdd * (-2.6434e-14 / 2 + 1.68e-8 * high), rel=1e-12)
+
+
+def test_energy_before_q_settles_is_refused(flop):
+    from ugra.sequential import LEAKAGE_SHARE, sample_records
+    plan, _ = energy_shard(flop)
+    high = plan.clock_to_q["high"]
+    ramp = flop.thresholds.ramp(flop.point.clock_transition, True)
+    edge = (1 - LEAKAGE_SHARE) * high - ramp
+    for delay, status in ((edge - 60e-12 * 2 - 1e-12, "ok"), (edge - 60e-12 * 2 + 1e-12, "failed")):
+        _, result = energy_shard(flop, delay=delay)
+        rows, _ = sample_records(flop, {0: plan}, {}, result)
+        found = {row[1]: row for row in rows}
+        print(f"delay {delay * 1e12:.1f} ps: {found['energy_rise'][3]} {found['energy_rise'][4]}")
+        assert found["energy_rise"][3] == status
+
+
+def test_energy_without_its_charge_fails(flop):
+    from ugra.sequential import sample_records
+    plan, result = energy_shard(flop)
+    del result.values["s0_qr"]
+    result.failures["s0_qr"] = "out of interval"
+    rows, _ = sample_records(flop, {0: plan}, {}, result)
+    found = {row[1]: row for row in rows}
+    assert found["energy_rise"][3] == "failed"
+    assert found["energy_fall"][3] == "ok"
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settled_band_just_inside_and_outside(rising):
+    from ugra.sequential import SETTLED
+    inside = SETTLED * VDD * (1 + 1e-6) if rising else (1 - SETTLED) * VDD * (1 - 1e-6)
+    outside = SETTLED * VDD * (1 - 1e-6) if rising else (1 - SETTLED) * VDD * (1 + 1e-6)
+    assert classify(REFERENCE, inside, REFERENCE, rising, VDD) == CAPTURED
+    assert classify(REFERENCE, outside, REFERENCE, rising, VDD) == 0

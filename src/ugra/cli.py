@@ -203,7 +203,9 @@ def _run(arguments: argparse.Namespace) -> int:
         from ugra.bench import bench, bench_flop
         from ugra.sequential import clock_arc
         flops = [cell for cell in arguments.cells if clock_arc(kit, resolve_cell(cell))]
-        bench(kit, [cell for cell in arguments.cells if cell not in flops], workers)
+        others = [cell for cell in arguments.cells if cell not in flops]
+        if others:
+            bench(kit, others, workers)
         for cell in flops:
             bench_flop(kit, cell)
         print(f"bench: {workers} workers on {len(os.sched_getaffinity(0))} cores")

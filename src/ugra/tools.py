@@ -20,7 +20,7 @@ SPICE_PATH_S = 25.0     # whole mapped adder4 deck, slower of the two slow tests
 SPICE_PROBE_S = 28.5    # probe library deck of test_paths.py, one transient over 78 benches
 KIT_LOAD_S = 11.0       # kit and a cell's derived models loaded, no analysis, slowest of 7 runs
 TRANSIENT_S = 0.1       # nand2 nominal deck with all 437 points of a doubled grid, less its load
-FLOP_TRANSIENT_S = 0.5  # dfxtp_1 nominal screening sample, per transient, less its load
+FLOP_TRANSIENT_S = 0.5  # dfxtp_1 nominal sample with wide search windows, 38 transients in 22.7 s less a 5.2 s load
 
 # Stop a run at five times its measured time, but never sooner than 30 s,
 # because start-up alone can take seconds on a loaded machine

@@ -2,7 +2,7 @@
 
 UGRA (Uncertainty Gauge by Rank-reduced Approximation) measures how few transistor-level simulations a timing sigma needs. It takes sky130_fd_sc_hd cells from the kit, exposes the kit's statistical variation as named deck parameters in sigma units, runs ngspice 45 on them, fits linear, quadratic and low-rank quadratic response surfaces, compares them with Monte Carlo, and writes a Liberty library with NLDM and LVF tables that OpenSTA and Yosys read.
 
-This release characterises sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the tt corner (1.8 V, 25 C). The other four cells are netlisted, and what is not built yet stands in `signoff/pending`.
+This release characterises sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the tt corner (1.8 V, 25 C). It also screens the 34 statistical parameters of sky130_fd_sc_hd__dfxtp_1 for clock to output, setup and switching energy at one reference point, and checks its exposed variation against the kit's own draws. The flip-flop is not in the written library yet. The other three cells are netlisted, and what is not built yet stands in `signoff/pending`.
 
 ## Getting started
 
@@ -10,7 +10,7 @@ You need ngspice 45, Yosys, OpenSTA (`sta`), the `signoff` command, Python 3.11 
 
 | Command | What it does |
 |---|---|
-| `make run` | Writes the cell netlists, characterises inv_1 and nand2_1, runs Monte Carlo and the low-rank fits, runs the checks that the library needs and writes `build/lib/ugra_tt.lib` |
+| `make run` | Writes the cell netlists, characterises inv_1 and nand2_1, runs Monte Carlo and the low-rank fits, screens dfxtp_1, runs the checks that the library needs and writes `build/lib/ugra_tt.lib` |
 | `make test` | Runs pytest, checks the committed netlists, then does what `make run` does, checks the written library and runs `signoff run signoff/ugra.toml` |
 
 The project needs `signoff`, the machine's tested sign-off command, and configures it in `signoff/ugra.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
@@ -23,10 +23,11 @@ The project needs `signoff`, the machine's tested sign-off command, and configur
 | `ugra char inv1 nand2` | nominal tables on the kit's grid, refined where the between-point bound needs it (see below), and pin capacitance |
 | `ugra mc inv1 --samples 200 --seed 11` | Monte Carlo over every exposed parameter at the check points (both ends and the middle of each table) |
 | `ugra mc inv1 --samples 200 --seed 11 --variation local` | the same with only the mismatch parameters drawn and the global ones at zero, in its own store folder |
+| `ugra screen dfxtp CLK Q --budget 60` | ranks the flip-flop's parameters by their effect on clock to output, setup and energy at the reference point, keeps those that matter and writes reports/screen_dfxtp.md (see below) |
 | `ugra fit nand2 --method lowrank --rank 3 --samples 40` | a surface for every grid point and figure; `linear` and `quad` are the other methods |
 | `ugra lib --method lowrank --out build/ugra_tt.lib` | Liberty with NLDM tables and ocv_sigma tables (sigma_type early_and_late) of the local sigma; `--variation total` writes the total sigma |
 | `ugra check NAME` | the project's own checks, listed below |
-| `ugra bench inv1 nand2` | sessions, kit loads, samples, transients and wall time of Monte Carlo and each fit |
+| `ugra bench inv1 nand2 dfxtp` | sessions, kit loads, samples, transients and wall time of Monte Carlo and each fit, and for dfxtp the cost of one sample and one setup search |
 | `ugra pending` | prints `signoff/pending` and fails if a row names an accuracy check |
 
 Short names (inv1, inv4, nand2, a21oi, mux2, dfxtp) map to the kit's cell names. Set `--workers N` or `UGRA_WORKERS` to limit the ngspice sessions that run at once. A stopped command starts again where it left off, because each shard of samples writes a marker when it is done.
@@ -43,15 +44,55 @@ A fit at its least count is exactly determined, so it carries each run's measure
 
 ## How a run works
 
-Each ngspice session loads `libs.tech/combined/sky130.lib.spice` once, in its own run folder under `build/ugra` and with one thread. The run folder holds derived device models, which are the kit's own nfet_01v8 and pfet_01v8_hvt subcircuits with each AGAUSS draw replaced by a named parameter. For each sample the session applies `alterparam` to every parameter and calls `reset`, then runs one transient per grid point in which every arc's bench switches both edges. Every measurement of one sample comes from that one deck.
+Each ngspice session loads `libs.tech/combined/sky130.lib.spice` once, in its own run folder under `build/ugra` and with one thread. The run folder holds derived device models, which are the kit's own nfet_01v8, pfet_01v8_hvt and special_nfet_01v8 subcircuits with each AGAUSS draw replaced by a named parameter. For each sample the session applies `alterparam` to every parameter and calls `reset`, then runs one transient per grid point in which every arc's bench switches both edges. Every measurement of one sample comes from that one deck.
 
 | Parameter | One sigma | Devices |
 |---|---|---|
 | g_polycd | 1.5 nm lint shift (the kit's sw_polycd draw) | every device |
 | g_activecd | 5 nm wint shift (the kit's sw_activecd draw) | every device |
-| m_xN_vth | the kit's threshold mismatch term of device XN | one device |
+| m_xN_vth | the kit's threshold mismatch term of device XN | one nfet_01v8 or pfet_01v8_hvt |
+| m_xN_vth0, m_xN_toxe, m_xN_voff | the three mismatch terms of the kit's special_nfet_01v8 model cards, each slope over sqrt(l w mult) | one special_nfet_01v8 |
+
+The global parameters do not reach special_nfet_01v8, whose kit model has no sw_polycd or sw_activecd. The kit's relative GAUSS terms on zero nominals (the junction capacitances and sw_nldd of the fet parameter file) evaluate to zero in ngspice, so they are not exposed, and the screening report lists them.
 
 Thresholds, slew derate, units and index grids are read from the kit's tt Liberty. A grid gains points where interpolation between its points would miss the sign-off's between-point bound (5% or 2 ps). `ugra char` simulates the nominal cell on the grid with every interval halved, compares each added point with the interpolation of its grid neighbours, and splits every interval whose error exceeds 0.8 of the bound. After at most three rounds the final grid must keep every added point within the bound, or `ugra char` fails. The NLDM tables hold nominal runs. Measured values are never replaced. A sample whose output does not cross is rerun twice with longer windows, and then stored as failed with ngspice's reason.
+
+## Flip-flop screening
+
+`ugra screen dfxtp CLK Q --budget 60` runs every sample of the flip-flop in one deck at the reference point, which is the middle of the kit's grids. Clock to output and energy use the middle of the CLK-to-Q table (CLK transition 122.5 ps, Q load 9.0 fF). Setup uses the middle of the setup_rising template (CLK and D transitions of 500 ps) with the same load.
+
+| Response | How it is measured |
+|---|---|
+| cell_rise, cell_fall | CLK 50% to Q 50% at the second and third of three clock edges, with D changed right after the previous falling edge and settled before the next rising one |
+| setup_rise, setup_fall | the data arrival before the clock's 50% point at which clock to output has pushed out by 10% over its value with relaxed data, for D rising and falling |
+| energy_rise, energy_fall | charge drawn from VPWR over the clock-high phase after the edge that raises or lowers Q, times VDD, less the leakage over the same phase |
+
+Each setup probe is one transient with two clock edges. The first captures the old level of D, and the data edge of the probe comes before the second. A probe is captured when Q crosses 50% for the last time and ends within 10% of the new rail with a delay no more than 10% over the relaxed value. It is pushed out when the delay is later than that, and not captured when Q never crosses or settles back at its old level. Not captured is a result of the probe, never a failed sample.
+
+The deck first simulates both ends of the window. The late end must be captured and the early end must not, or the figure is stored as failed with the reason, and the sample is run again with the window twice and then four times as wide. The deck then halves the window a fixed number of times, ceil(log2(width / 0.1 ps)), classing each probe. A false-position step on the pushout places the boundary inside the last bracket. UGRA reads every probe line back, classes it again and fails the run on a probe that disagrees, is missing, or lies off its bracket's middle. The nominal sample searches a window of plus and minus the two ramps and 0.5 ns around zero, and every other sample searches plus and minus 200 ps around the nominal value.
+
+The leakage is the mean supply current over the last quarter of the clock-high phase, and the energy is refused if Q has not settled by then.
+
+The design spends at most the budget. With 2n + 1 runs in the budget it moves one factor at a time to plus and minus one sigma. Otherwise it takes the largest Plackett-Burman design (Sylvester or Paley order N, at least n + 1) for which N + 1 runs fit, and with less it moves one factor at a time to plus one sigma. A budget below n + 1 is refused. For 34 parameters and a budget of 60 this is a Plackett-Burman design of 48 runs and the nominal run, and the seed picks which of its 47 columns each parameter takes. A sample rerun with a wider window counts against the budget too.
+
+Each response's squared effects are divided by that response's own total, so energy in joules and delay in seconds are ranked alike. The kept list is the union of the smallest sets that explain 99% of each response. `ugra screen` writes reports/screen_dfxtp.md with every parameter's share of each response, and stores the kept list with its effects and stamp in build/ugra/dfxtp/screen/kept.json for the fits and Monte Carlo that follow. CI runs the same command into build/reports and requires the report to equal the committed one. To refresh the committed report after a change, run `ugra screen dfxtp CLK Q --budget 60`.
+
+In reports/screen_dfxtp.md, 24 of the 34 parameters are kept, against 25 of 211 in the response-surface paper. Setup and clock to output are each set by a few devices, led by the clock inverter's nfet (X18) and, for D rising, the data inverter's nfet (X21). The energy effects are below 0.1% of the nominal energy a sigma and spread over many devices, so energy keeps 15 and 16 parameters.
+
+`ugra check screen dfxtp` runs the strongest parameter of each response at plus and minus one sigma alone and compares the central difference with the screened effect, within 10%. `ugra check exposure dfxtp` compares the clock-to-output sigma of 200 mismatch-only UGRA samples with 200 samples of the kit's own tt_mm draws. The special_nfet_01v8 devices move clock to output by less than 1% of its variance, so the check also compares the drain current of one special_nfet_01v8 of the flip-flop's size, at 0.9 V on gate and drain, between the two populations.
+
+### Cost
+
+`ugra bench dfxtp` runs each job in a session of its own with one thread. The figures below come from one run on 2026-12-20 on the 8-core development machine at a load average of about 1.9.
+
+| Job | Transients | Probes | Wall time |
+|---|---|---|---|
+| nominal sample, wide search windows | 38 | 36 | 22.7 s |
+| screening sample: clock to output, energy, relaxed reference and both setup searches | 30 | 28 | 11.0 s |
+| the same sample, clock to output and energy only | 1 | 0 | 5.5 s |
+| one setup search (14 probes), from the two rows above | | | 2.7 s |
+
+The session's kit load is about 5 s of each row. A sample of the whole flip-flop (49 clock-to-output transients, 36 constraint searches and 6 pulse-width searches) therefore needs about 130 s of simulation at these figures, and an 80-sample fit over the full grids about 3 core-hours, which is why CI will run the flip-flop's fits at its check points only.
 
 ## Which sigma the library holds
 
@@ -73,6 +114,8 @@ Every surface is fitted over all parameters, global and mismatch. By default the
 | `ugra check libsigma CELL --lib LIB --method M` | the library's four ocv_sigma tables at each check point against the mismatch-only Monte Carlo | 15% |
 | `ugra check known` | each method fitted on a surface whose sigma is 3 ps, at its least count and with n more samples, and the low-rank truncation alone (no Gauss-Newton, 28 samples) | 1% |
 | `ugra check exposure inv1` | UGRA's mismatch-only Monte Carlo against the kit's own tt_mm draws | F-test at 99% |
+| `ugra check exposure dfxtp` | the same on the flip-flop's clock to output at the reference point, and on one special_nfet_01v8's drain current | F-test at 99% |
+| `ugra check screen dfxtp` | each response's strongest screened effect against one factor at plus and minus one sigma | 10% |
 | `ugra check capacitance inv1` | transient charge over the swing against an AC admittance sweep | 10% |
 | `ugra check paths --lib LIB` | a 4-bit adder mapped by Yosys (its function checked on all 512 vectors) and timed by OpenSTA, against ngspice on the whole mapped netlist | 10% |
 | `ugra check pocv --lib LIB` | OpenSTA's POCV delay against mean plus 3 sigma from the written tables | 0.5% or 0.1 ps |
@@ -116,7 +159,9 @@ Every run of Yosys, OpenSTA and ngspice goes through `src/ugra/tools.py`. A run 
 | ngspice, probe library of tests/test_paths.py | 28.5 s | `characterise_probe_library` | 142.5 s |
 | ngspice session, kit load | 11 s | a deck that loads the kit and a cell's derived models and runs nothing, slowest of 7 runs | |
 | ngspice session, each transient or AC point | 0.1 s | all 437 points of a nand2 doubled grid in one session, less its load (inv1 0.033 s, nand2 at four times the window 0.38 s) | |
+| ngspice session, each flip-flop transient | 0.5 s | the nominal dfxtp_1 sample with wide search windows, 38 transients in 22.7 s less a 5.2 s load | |
 | ngspice session | | | 5 × (11 s + 0.1 s × analyses × window scale), at least 30 s |
+| flip-flop session | | | 5 × (11 s + 0.5 s × transients × window scale), at least 30 s, with every probe of every search counted |
 
 The session figures were measured with one thread on 2026-12-20, while other jobs shared the machine. A session that only loads the kit took 6 s at a load average of about 2 and 11 s at about 5.5.
 
