@@ -14,7 +14,9 @@ A review of the first slice after it landed found W1 to W4, which the
 repairs that follow it fix. X1 was found while those repairs were built.
 The repairs change the architecture, so a reviewer who had only the
 requirements and the change reviewed them in turn. That reviewer's findings
-are Y1 to Y9.
+are Y1 to Y9. X2 and X3 were found while the flip-flop screening was built,
+and a reviewer who had only the requirements and that change found Z1 to
+Z6.
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +401,7 @@ are Y1 to Y9.
        more probes a search (14 instead of 12). A miss still fails the
        figure and reruns the sample with the window doubled, within the
        budget.
-     - CI screen step (49 of 60 runs spent, no rerun), test_sequential.py
+     - CI screen step (58 of 60 runs spent, no rerun), test_sequential.py
        (a window that misses on each side)
    * - X3
      - The exposure check compared only clock-to-output sigma. The
@@ -413,3 +415,71 @@ are Y1 to Y9.
        against 200 UGRA draws of its three terms. A direct test compares
        each derived card's vth0, toxe and voff with the kit's slopes.
      - CI check-exposure step, test_special_nfet.py, test_exposure.py
+   * - Z1
+     - At budgets 35 to 44 the screen moved one factor at a time to plus
+       one sigma and took each effect against the nominal run, which had
+       been run with the wide first window (settle 1.270 ns, step 2.0 ps)
+       while the rows used the nominal window (0.882 ns, 4.52 ps). The
+       difference (cell_fall 0.092 ps, energy_fall 0.0105 fJ) entered
+       every effect. A screen at budget 40 kept 33 of 34 parameters
+       instead of 27, dropped m_x2_vth and added seven parameters.
+     - high
+     - The wide-window run only sets the windows and counts against the
+       budget. The design's nominal row runs in the same job with the
+       same windows and step as every other row, and a rerun widens only
+       the search windows. The least budget is n + 2.
+     - test_cli.py (budgets 35, 34, 0 and -5 refused), CI screen step
+   * - Z2
+     - The leakage was the mean supply current over the last quarter of
+       the clock-high phase, 14 to 27 nA, while the cell's settled supply
+       current is about 32 pA. The tail decays over microseconds, so the
+       subtracted term (0.052 fJ, spread 0.010 fJ over the rows) was as
+       large as the strongest energy effect, kept m_x12_voff on its own
+       and made energy depend on the window's length.
+     - medium
+     - The leakage is the supply current of the operating point at the
+       start of the transient. An operating point can land on a balanced
+       latch (5 of 57 samples, Q at 0.75 V, 14 µA), so varied samples
+       start from the nominal's node voltages and the energy is refused
+       when Q at the operating point is not within 10% of a rail.
+     - test_sequential.py (hand value, Q just inside and outside each
+       band, missing node), CI screen step
+   * - Z3
+     - Probes were classed in the deck at full precision and again in
+       Python from six printed digits. A delay 0.25 fs past the limit
+       printed equal to it and changed class, and because the shard was
+       already marked done, every restart failed the same way. The
+       committed run had a probe 0.21 fs from its limit.
+     - medium
+     - The deck prints the lateness over the limit and Q's distance into
+       the settled band, whose signs decide the class. A shard is marked
+       done only after its probes pass, and a done shard whose output
+       fails loses its mark.
+     - test_sequential.py (margin sign), test_session.py (check hook,
+       lost mark)
+   * - Z4
+     - The lone special_nfet_01v8 check compared only the drain current
+       at 0.9 V. Per sigma, vth0 and toxe move it by 1.81 and 1.89 µA and
+       voff by 0.38 µA, 2% of the variance, so voff left out or 4.7 times
+       too large both passed the F-test.
+     - medium
+     - The check also compares the vth0, toxe and voff of the device's
+       model card, each on its own, between 200 kit tt_mm draws and 200
+       UGRA draws.
+     - CI check-exposure step, test_exposure.py
+   * - Z5
+     - The budget was checked only before reruns, so a design larger than
+       what was left of the budget ran whole, for example 50 runs on a
+       budget of 49.
+     - low
+     - A job refuses samples beyond its budget before its first pass,
+       and the design is chosen from what the window run left.
+     - test_sequential.py (three samples on a budget of two)
+   * - Z6
+     - Only Sylvester and Paley I orders were offered, so a budget of 60
+       used a design of 48 runs where 56 fit, and budgets 37 to 44 fell
+       back to one factor at a time where orders 36 and 40 exist.
+     - low
+     - Paley II orders and the doubles of every available order are
+       added, and every order up to 64 is tested for orthogonality.
+     - test_screen.py

@@ -248,15 +248,15 @@ def test_screen_of_an_unknown_cell(store, capsys):
     assert "unknown cell 'nocell'" in error
 
 
-@pytest.mark.parametrize("budget", [34, 0, -5])
-def test_screen_budget_below_the_parameter_count_plus_one(store, capsys, budget):
+@pytest.mark.parametrize("budget", [35, 34, 0, -5])
+def test_screen_budget_below_the_parameter_count_plus_two(store, capsys, budget):
     code, error = run_cli(["screen", "dfxtp", "CLK", "Q", "--budget", str(budget)], capsys)
     assert code == 2
-    assert f"budget of {budget} runs" in error and "34 parameters" in error and "least budget is 35" in error
+    assert f"budget of {budget} runs" in error and "34 parameters" in error and "least budget is 36" in error
     assert not (store / "dfxtp").exists()
 
 
-def test_screen_budget_of_the_parameter_count_plus_one_is_taken():
+def test_screen_budget_of_the_parameter_count_plus_two_leaves_the_smallest_design():
     from ugra.screen import screening_design
-    design = screening_design(34, 35)
+    design = screening_design(34, 36 - 1)
     assert (design.kind, design.runs) == ("ofat1", 35)

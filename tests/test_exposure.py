@@ -304,34 +304,47 @@ def test_reused_sample_fault_fails(tmp_path, monkeypatch):
         assert "ugra sigma 0.0 is not positive and finite" in comparison.reason
 
 
-# Lone-device currents
+# Lone-device values
 
-def test_device_currents_are_read_in_sample_order():
-    output = "ugra device 1 2.5e-05\nnoise\nugra device 0 2.4e-05\n"
-    values, failures = exposure.device_currents(output, 2)
+def test_device_values_are_read_in_sample_order():
+    output = "ugra device 1 2.5e-05 -0.3\nnoise\nugra device 0 2.4e-05 -0.29\n"
+    values, failures = exposure.device_values(output, 2, 2)
     assert failures == []
-    assert values.tolist() == [2.4e-05, 2.5e-05]
+    assert values.tolist() == [[2.4e-05, -0.29], [2.5e-05, -0.3]]
 
 
 @pytest.mark.parametrize("output, expected", [
-    ("ugra device 0 2.4e-05\n", "device sample 1: 0 current lines"),
-    ("ugra device 0 2.4e-05\nugra device 1 2.5e-05\nugra device 1 2.6e-05\n", "device sample 1: 2 current lines"),
-    ("ugra device 0 2.4e-05\nugra device 1 2.5e-0x\n", "device sample 1: unreadable current '2.5e-0x'"),
-    ("ugra device 0 2.4e-05\nugra device 1 nan\n", "device sample 1: current nan"),
+    ("ugra device 0 2.4e-05 1\n", "device sample 1: 0 lines"),
+    ("ugra device 0 2.4e-05 1\nugra device 1 2.5e-05 1\nugra device 1 2.6e-05 1\n", "device sample 1: 2 lines"),
+    ("ugra device 0 2.4e-05 1\nugra device 1 2.5e-0x 1\n", "device sample 1: unreadable value '2.5e-0x'"),
+    ("ugra device 0 2.4e-05 1\nugra device 1 nan 1\n", "device sample 1: value nan"),
+    ("ugra device 0 2.4e-05 1\nugra device 1 2.5e-05\n", "device sample 1: 1 values, expected 2"),
 ])
-def test_missing_or_garbled_device_current_fails(output, expected):
-    values, failures = exposure.device_currents(output, 2)
+def test_missing_or_garbled_device_value_fails(output, expected):
+    values, failures = exposure.device_values(output, 2, 2)
     print(failures)
     assert failures == [expected]
-    assert values.size == 1
+    assert values.shape == (1, 2)
 
 
 def test_device_comparison_with_a_failed_sample_fails():
     result = exposure.ExposureResult("cell", (3, 3), 2, 11,
                                      [exposure.compare_sigmas("device", 2e-6, 200, 2e-6, 200, unit="uA")],
-                                     ["kit device sample 1: 0 current lines"])
+                                     ["kit device sample 1: 0 lines"])
     assert not result.passed
     assert "2 uA" in result.comparisons[0].line()
+
+
+def test_bin_card_takes_the_lower_limit_and_refuses_none():
+    lines = [".model card.0 nmos", "+ lmin = 1.5e-07 lmax = 1.8e-07 wmin = 3.9e-07 wmax = 4.2e-7",
+             ".model card.1 nmos", "+ lmin = 1.5e-07 lmax = 1.8e-07 wmin = 3.6e-07 wmax = 3.9e-7"]
+    assert exposure.bin_card(lines, 0.36e-6, 0.15e-6) == "card.1"
+    assert exposure.bin_card(lines, 0.39e-6, 0.15e-6) == "card.0"
+    assert exposure.bin_card(list(reversed(lines[2:])) + lines[:2], 0.41e-6, 0.17e-6) == "card.0"
+    with pytest.raises(exposure.SessionError, match="0 model cards"):
+        exposure.bin_card(lines, 0.5e-6, 0.15e-6)
+    with pytest.raises(exposure.SessionError, match="0 model cards"):
+        exposure.bin_card(lines, 0.36e-6, 0.18e-6)
 
 
 @pytest.mark.slow
@@ -342,6 +355,7 @@ def test_flip_flop_exposure_compares_the_special_devices(tmp_path):
     labels = [comparison.label for comparison in result.comparisons]
     assert labels[:2] == ["cell_fall", "cell_rise"]
     assert labels[2].startswith("sky130_fd_pr__special_nfet_01v8 drain current")
+    assert [label.split()[1] for label in labels[3:]] == ["vth0", "toxe", "voff"]
     assert result.point == (3, 3)
     assert result.failures == []
     assert all(math.isfinite(comparison.variance_ratio) for comparison in result.comparisons)

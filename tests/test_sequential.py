@@ -1,6 +1,7 @@
 """Flip-flop probe classes, setup search and shard parsing"""
 
 import math
+from dataclasses import replace
 
 import pytest
 
@@ -8,6 +9,7 @@ from ugra.sequential import (
     CAPTURED,
     PUSHOUT,
     RESOLUTION,
+    SETTLED,
     Probe,
     classify,
     parse_probe,
@@ -29,6 +31,18 @@ def delay_at(arrival: float) -> float:
     return REFERENCE * (1 + PUSHOUT * math.exp((BOUNDARY - arrival) / 2e-12))
 
 
+def margins(delay: float, end: float, rising: bool, reference: float = REFERENCE) -> tuple[float, float]:
+    """The two margins as the deck computes them: lateness over the pushout limit and settling of Q."""
+    late = delay - (1 + PUSHOUT) * reference if delay >= 0 else 0.0
+    settled = end - SETTLED * VDD if rising else (1 - SETTLED) * VDD - end
+    return late, settled
+
+
+def deck_probe(index: int, arrival: float, delay: float, end: float, rising: bool = True) -> Probe:
+    late, settled = margins(delay, end, rising)
+    return Probe(0, "setup_rise", index, arrival, delay, late, settled, classify(delay, late, settled))
+
+
 def bisect(low: float, high: float, delay=delay_at, rising: bool = True, flip: float | None = None) -> list[Probe]:
     """Probes as the deck prints them: both ends, then the middle a fixed number of times."""
     old, new = (0.0, VDD) if rising else (VDD, 0.0)
@@ -36,7 +50,7 @@ def bisect(low: float, high: float, delay=delay_at, rising: bool = True, flip: f
     def probe(index: int, arrival: float) -> Probe:
         value = delay(arrival)
         end = new if value > 0 and (flip is None or arrival > flip) else old
-        return Probe(0, "setup_rise", index, arrival, value, end, classify(value, end, REFERENCE, rising, VDD))
+        return deck_probe(index, arrival, value, end, rising)
 
     probes = [probe(0, high), probe(1, low)]
     if probes[0].deck_class != CAPTURED or probes[1].deck_class == CAPTURED:
@@ -59,27 +73,53 @@ def test_classes_at_the_pushout_limit(rising):
     just_short = (1 + PUSHOUT) * REFERENCE * (1 - 1e-6)
     just_past = (1 + PUSHOUT) * REFERENCE * (1 + 1e-6)
     print(f"rising {rising}: limit {(1 + PUSHOUT) * REFERENCE * 1e12:.4g} ps")
-    assert classify(just_short, settled, REFERENCE, rising, VDD) == CAPTURED
-    assert classify(just_past, settled, REFERENCE, rising, VDD) == 1
-    assert classify(-1.0, settled, REFERENCE, rising, VDD) == 0
+    assert deck_probe(0, 0.0, just_short, settled, rising).deck_class == CAPTURED
+    assert deck_probe(0, 0.0, just_past, settled, rising).deck_class == 1
+    assert deck_probe(0, 0.0, -1.0, settled, rising).deck_class == 0
 
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_crossing_that_flips_back_is_not_captured(rising):
     # Q crossed 50% in time but settled at its old level
     old = 0.0 if rising else VDD
-    assert classify(0.9 * REFERENCE, old, REFERENCE, rising, VDD) == 0
+    assert deck_probe(0, 0.0, 0.9 * REFERENCE, old, rising).deck_class == 0
 
     # Q stopped short of the settled band
     short = 0.85 * VDD if rising else 0.15 * VDD
-    assert classify(0.9 * REFERENCE, short, REFERENCE, rising, VDD) == 0
+    assert deck_probe(0, 0.0, 0.9 * REFERENCE, short, rising).deck_class == 0
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settled_band_just_inside_and_outside(rising):
+    inside = SETTLED * VDD * (1 + 1e-6) if rising else (1 - SETTLED) * VDD * (1 - 1e-6)
+    outside = SETTLED * VDD * (1 - 1e-6) if rising else (1 - SETTLED) * VDD * (1 + 1e-6)
+    assert deck_probe(0, 0.0, REFERENCE, inside, rising).deck_class == CAPTURED
+    assert deck_probe(0, 0.0, REFERENCE, outside, rising).deck_class == 0
+
+
+def test_margin_sign_decides_where_printed_values_would_not():
+    # A delay 0.25 fs past the limit prints equal to it at six digits, and the printed margin keeps the sign
+    reference = 3.210765e-10
+    delay = (1 + PUSHOUT) * reference + 0.25e-15
+    late, settled = margins(delay, VDD, True, reference)
+    printed = float(f"{delay:.5E}")
+    print(f"delay {delay:.9e} prints {printed:.6e}; limit {(1 + PUSHOUT) * reference:.9e}; margin {late:.5E}")
+    assert printed <= (1 + PUSHOUT) * reference
+    assert classify(printed, float(f"{late:.5E}"), settled) == 1
 
 
 def test_reference_must_be_positive():
+    low, high = BOUNDARY - 50e-12, BOUNDARY + 50e-12
     with pytest.raises(ValueError, match="not positive"):
-        classify(REFERENCE, VDD, 0.0, True, VDD)
+        search_value(bisect(low, high), low, high, 0.0)
     with pytest.raises(ValueError, match="not positive"):
-        classify(REFERENCE, VDD, math.nan, True, VDD)
+        search_value(bisect(low, high), low, high, math.nan)
+
+
+def test_probe_judged_against_another_reference_fails():
+    low, high = BOUNDARY - 50e-12, BOUNDARY + 50e-12
+    with pytest.raises(SessionError, match="was judged against"):
+        search_value(bisect(low, high), low, high, REFERENCE * 1.001)
 
 
 # Probe count
@@ -97,7 +137,7 @@ def test_probe_count_reaches_the_resolution():
 def test_search_finds_the_boundary_within_the_resolution():
     low, high = BOUNDARY - 50e-12, BOUNDARY + 50e-12
     probes = bisect(low, high)
-    value, reason = search_value(probes, low, high, REFERENCE, True, VDD)
+    value, reason = search_value(probes, low, high, REFERENCE)
     print(f"boundary {BOUNDARY * 1e12} ps, found {value * 1e12:.4f} ps after {len(probes)} probes")
     assert reason == ""
     assert len(probes) == 2 + probe_count(low, high)
@@ -107,7 +147,7 @@ def test_search_finds_the_boundary_within_the_resolution():
 def test_boundary_below_the_window_fails():
     low, high = BOUNDARY + 10e-12, BOUNDARY + 60e-12
     probes = bisect(low, high)
-    value, reason = search_value(probes, low, high, REFERENCE, True, VDD)
+    value, reason = search_value(probes, low, high, REFERENCE)
     print(reason)
     assert math.isnan(value)
     assert "low end is captured" in reason
@@ -116,7 +156,7 @@ def test_boundary_below_the_window_fails():
 def test_boundary_above_the_window_fails():
     low, high = BOUNDARY - 60e-12, BOUNDARY - 10e-12
     probes = bisect(low, high)
-    value, reason = search_value(probes, low, high, REFERENCE, True, VDD)
+    value, reason = search_value(probes, low, high, REFERENCE)
     print(reason)
     assert math.isnan(value)
     assert "high end is not captured" in reason
@@ -126,7 +166,7 @@ def test_flipped_back_probes_move_the_boundary():
     # Probes that cross and fall back below 80 ps are not captured, so the boundary moves up to 80 ps
     low, high = BOUNDARY - 50e-12, BOUNDARY + 50e-12
     probes = bisect(low, high, flip=80e-12)
-    value, reason = search_value(probes, low, high, REFERENCE, True, VDD)
+    value, reason = search_value(probes, low, high, REFERENCE)
     print(f"found {value * 1e12:.4f} ps")
     assert reason == ""
     assert abs(value - 80e-12) <= RESOLUTION
@@ -136,55 +176,52 @@ def test_deck_class_that_disagrees_fails():
     low, high = BOUNDARY - 50e-12, BOUNDARY + 50e-12
     probes = bisect(low, high)
     wrong = probes[4]
-    probes[4] = Probe(wrong.sample, wrong.figure, wrong.index, wrong.arrival, wrong.delay, wrong.end,
-                      CAPTURED if wrong.deck_class != CAPTURED else 0)
+    probes[4] = replace(wrong, deck_class=CAPTURED if wrong.deck_class != CAPTURED else 0)
     with pytest.raises(SessionError, match="deck classed it"):
-        search_value(probes, low, high, REFERENCE, True, VDD)
+        search_value(probes, low, high, REFERENCE)
 
 
 def test_missing_probe_fails():
     low, high = BOUNDARY - 50e-12, BOUNDARY + 50e-12
     probes = bisect(low, high)
     with pytest.raises(SessionError, match="inside the window"):
-        search_value(probes[:-1], low, high, REFERENCE, True, VDD)
+        search_value(probes[:-1], low, high, REFERENCE)
     with pytest.raises(SessionError, match="not 0 to"):
-        search_value(probes[:3] + probes[4:], low, high, REFERENCE, True, VDD)
+        search_value(probes[:3] + probes[4:], low, high, REFERENCE)
     with pytest.raises(SessionError, match="both window ends"):
-        search_value(probes[:1], low, high, REFERENCE, True, VDD)
+        search_value(probes[:1], low, high, REFERENCE)
 
 
 def test_probe_off_the_middle_fails():
     low, high = BOUNDARY - 50e-12, BOUNDARY + 50e-12
     probes = bisect(low, high)
     moved = probes[3]
-    probes[3] = Probe(moved.sample, moved.figure, moved.index, moved.arrival + 1e-12, moved.delay, moved.end,
-                      moved.deck_class)
+    probes[3] = replace(moved, arrival=moved.arrival + 1e-12)
     with pytest.raises(SessionError, match="not the middle"):
-        search_value(probes, low, high, REFERENCE, True, VDD)
+        search_value(probes, low, high, REFERENCE)
 
 
 def test_ends_out_of_order_fail():
     low, high = BOUNDARY - 50e-12, BOUNDARY + 50e-12
     probes = bisect(low, high)
-    swapped = [Probe(0, "setup_rise", 0, probes[1].arrival, probes[1].delay, probes[1].end, probes[1].deck_class),
-               Probe(0, "setup_rise", 1, probes[0].arrival, probes[0].delay, probes[0].end, probes[0].deck_class)]
+    swapped = [replace(probes[1], index=0), replace(probes[0], index=1)]
     with pytest.raises(SessionError, match="window ends"):
-        search_value(swapped + probes[2:], low, high, REFERENCE, True, VDD)
+        search_value(swapped + probes[2:], low, high, REFERENCE)
 
 
 # Probe and shard lines
 
 def test_probe_line_is_read():
-    probe = parse_probe("ugra probe s3 setup_fall 7 2.03125E-10 -1 1.8 0")
-    assert probe == Probe(3, "setup_fall", 7, 2.03125e-10, -1.0, 1.8, 0)
+    probe = parse_probe("ugra probe s3 setup_fall 7 2.03125E-10 2.9363E-10 -1.2E-12 0.18 2")
+    assert probe == Probe(3, "setup_fall", 7, 2.03125e-10, 2.9363e-10, -1.2e-12, 0.18, 2)
 
 
 @pytest.mark.parametrize("line", [
-    "ugra probe s3 setup_fall 7 2.03125E-10 -1 1.8",
-    "ugra probe s3 setup_fall 7 2.03125E-10 -1 1.8 3",
-    "ugra probe s3 setup_fall 7 2.03125E-10 nan 1.8 0",
-    "ugra probe s3 hold_fall 7 2.03125E-10 -1 1.8 0",
-    "ugra probe s3 setup_fall 7 2.03125E-1x -1 1.8 0",
+    "ugra probe s3 setup_fall 7 2.03125E-10 -1 0 1.8",
+    "ugra probe s3 setup_fall 7 2.03125E-10 -1 0 1.8 3",
+    "ugra probe s3 setup_fall 7 2.03125E-10 nan 0 1.8 0",
+    "ugra probe s3 hold_fall 7 2.03125E-10 -1 0 1.8 0",
+    "ugra probe s3 setup_fall 7 2.03125E-1x -1 0 1.8 0",
 ])
 def test_garbled_probe_line_fails(line):
     with pytest.raises(SessionError, match="unreadable probe line"):
@@ -196,7 +233,7 @@ def test_shard_keeps_probe_failures_as_outcomes():
         "s0_cr               =  2.707106e-10 targ=  3.645e-09 trig=  3.374e-09",
         "Error: measure  probe_q  when(WHEN) : out of interval",
         " meas tran probe_q when v(q)=0.9 rise=LAST td=4.5e-09 failed!",
-        "ugra probe s0 setup_rise 1 -2.16667E-09 -1 4.37166E-07 0",
+        "ugra probe s0 setup_rise 1 -2.16667E-09 -1 0 -1.62 0",
         "Error: measure  s0_cf  trig : out of interval",
         " meas tran s0_cf trig v(clk) val=0.9 rise=1 td=6.3e-09 failed!",
         "ugra sample 0 end",
@@ -204,7 +241,7 @@ def test_shard_keeps_probe_failures_as_outcomes():
     result = parse_shard(output, ["s0_cr", "s0_cf"])
     assert result.values == {"s0_cr": pytest.approx(2.707106e-10)}
     assert result.failures == {"s0_cf": "trig : out of interval"}
-    assert result.searches == ["ugra probe s0 setup_rise 1 -2.16667E-09 -1 4.37166E-07 0"]
+    assert result.searches == ["ugra probe s0 setup_rise 1 -2.16667E-09 -1 0 -1.62 0"]
 
 
 def test_shard_with_a_simulator_error_fails():
@@ -283,9 +320,11 @@ def test_setup_agrees_with_a_direct_sweep(flop, nominal, tmp_path):
 
 @pytest.mark.slow
 def test_energy_agrees_with_the_load_charge(flop, nominal, tmp_path):
-    from dataclasses import replace
-    from ugra.sequential import nominal_window, run_flop_job
-    window = nominal_window(flop, nominal, searches=False)
+    from ugra.sequential import first_window, nominal_window, run_flop_job
+
+    # Give both loads the window of the heavier one, so that Q settles inside it at both
+    heavy = replace(flop, point=replace(flop.point, load=3 * flop.point.load))
+    window = replace(nominal_window(flop, nominal, searches=False), settle=first_window(heavy).settle)
     energies = {}
     for load in (flop.point.load, 3 * flop.point.load):
         setup = replace(flop, point=replace(flop.point, load=load))
@@ -360,39 +399,41 @@ def test_stopped_run_resumes_without_repeating_finished_shards(flop, nominal, tm
 
 # Energy and settling from a shard's values
 
-def energy_shard(flop, charge=-2.6434e-14, leakage=-1.68e-8, delay=270e-12, slew=60e-12):
-    from ugra.sequential import first_window, plan_sample
+def energy_shard(flop, charge=-2.6434e-14, leakage=-3.1e-11, delay=270e-12, slew=60e-12):
+    from ugra.sequential import first_window, operating_nodes, plan_sample
     from ugra.session import ShardResult
     window = first_window(flop)
     plan = plan_sample(flop, window, 0, searches=False)
-    values = {"s0_cr": delay, "s0_cf": delay, "s0_rt": slew, "s0_ft": slew, "s0_qr": charge, "s0_lr": leakage,
-              "s0_qf": charge / 2, "s0_lf": leakage}
+    values = {"s0_cr": delay, "s0_cf": delay, "s0_rt": slew, "s0_ft": slew, "s0_sr": charge, "s0_sf": charge / 2,
+              "s0_lk": leakage}
+    for index, (net, _) in enumerate(operating_nodes(flop)):
+        values[f"s0_n_{net.lower()}"] = VDD * (index % 2)
     return plan, ShardResult(values=values)
 
 
 def test_energy_is_supply_charge_less_leakage(flop):
     from ugra.sequential import sample_records
     plan, result = energy_shard(flop)
-    rows, _ = sample_records(flop, {0: plan}, {}, result)
+    rows, _ = sample_records(flop, {0: plan}, result)
     found = {row[1]: row for row in rows}
     high = plan.clock_to_q["high"]
     vdd = flop.thresholds.vdd
-    expected = -vdd * (-2.6434e-14 + 1.68e-8 * high)
+    expected = -vdd * (-2.6434e-14 + 3.1e-11 * high)
     print(f"energy_rise {found['energy_rise'][2] * 1e15:.4f} fJ, by hand {expected * 1e15:.4f} fJ")
     assert found["energy_rise"][3] == "ok"
     assert found["energy_rise"][2] == pytest.approx(expected, rel=1e-12)
-    assert found["energy_fall"][2] == pytest.approx(-vdd * (-2.6434e-14 / 2 + 1.68e-8 * high), rel=1e-12)
+    assert found["energy_fall"][2] == pytest.approx(-vdd * (-2.6434e-14 / 2 + 3.1e-11 * high), rel=1e-12)
 
 
-def test_energy_before_q_settles_is_refused(flop):
-    from ugra.sequential import LEAKAGE_SHARE, sample_records
+def test_energy_window_that_q_outlasts_is_refused(flop):
+    from ugra.sequential import sample_records
     plan, _ = energy_shard(flop)
     high = plan.clock_to_q["high"]
     ramp = flop.thresholds.ramp(flop.point.clock_transition, True)
-    edge = (1 - LEAKAGE_SHARE) * high - ramp
+    edge = high - ramp
     for delay, status in ((edge - 60e-12 * 2 - 1e-12, "ok"), (edge - 60e-12 * 2 + 1e-12, "failed")):
         _, result = energy_shard(flop, delay=delay)
-        rows, _ = sample_records(flop, {0: plan}, {}, result)
+        rows, _ = sample_records(flop, {0: plan}, result)
         found = {row[1]: row for row in rows}
         print(f"delay {delay * 1e12:.1f} ps: {found['energy_rise'][3]} {found['energy_rise'][4]}")
         assert found["energy_rise"][3] == status
@@ -401,18 +442,50 @@ def test_energy_before_q_settles_is_refused(flop):
 def test_energy_without_its_charge_fails(flop):
     from ugra.sequential import sample_records
     plan, result = energy_shard(flop)
-    del result.values["s0_qr"]
-    result.failures["s0_qr"] = "out of interval"
-    rows, _ = sample_records(flop, {0: plan}, {}, result)
+    del result.values["s0_sr"]
+    result.failures["s0_sr"] = "out of interval"
+    rows, _ = sample_records(flop, {0: plan}, result)
     found = {row[1]: row for row in rows}
     assert found["energy_rise"][3] == "failed"
     assert found["energy_fall"][3] == "ok"
 
 
-@pytest.mark.parametrize("rising", [True, False])
-def test_settled_band_just_inside_and_outside(rising):
-    from ugra.sequential import SETTLED
-    inside = SETTLED * VDD * (1 + 1e-6) if rising else (1 - SETTLED) * VDD * (1 - 1e-6)
-    outside = SETTLED * VDD * (1 - 1e-6) if rising else (1 - SETTLED) * VDD * (1 + 1e-6)
-    assert classify(REFERENCE, inside, REFERENCE, rising, VDD) == CAPTURED
-    assert classify(REFERENCE, outside, REFERENCE, rising, VDD) == 0
+def test_samples_beyond_the_budget_are_refused_before_any_run(flop, tmp_path):
+    import numpy as np
+    from ugra.sequential import first_window, run_flop_job
+    samples = [(index, np.zeros(len(flop.parameters))) for index in range(3)]
+    with pytest.raises(ValueError, match="3 samples exceed the budget of 2 runs"):
+        run_flop_job(flop, tmp_path, samples, 1, 1, first_window(flop), budget=2)
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("voltage, status", [(0.1 * VDD * (1 - 1e-6), "ok"), (0.1 * VDD * (1 + 1e-6), "failed"),
+                                             (0.9 * VDD * (1 + 1e-6), "ok"), (0.9 * VDD * (1 - 1e-6), "failed")])
+def test_energy_needs_a_settled_operating_point(flop, voltage, status):
+    from ugra.sequential import sample_records
+    plan, result = energy_shard(flop)
+    result.values["s0_n_q"] = voltage
+    result.values["s0_n_slave_hold_n"] = 0.77 * VDD
+    rows, _ = sample_records(flop, {0: plan}, result)
+    found = {row[1]: row for row in rows}
+    print(f"Q at {voltage:.6g} V: {found['energy_rise'][3]} {found['energy_rise'][4]}")
+    assert found["energy_rise"][3] == status
+    if status == "failed":
+        assert "the operating point is not settled: q at" in found["energy_rise"][4]
+
+
+def test_energy_without_an_operating_node_fails(flop):
+    from ugra.sequential import sample_records
+    plan, result = energy_shard(flop)
+    del result.values["s0_n_q"]
+    rows, _ = sample_records(flop, {0: plan}, result)
+    found = {row[1]: row for row in rows}
+    assert found["energy_fall"][3] == "failed"
+    assert "q was not measured" in found["energy_fall"][4]
+
+
+@pytest.mark.parametrize("name", ["s0_zz", "s0_n_", "0_cr", "s0_n_Slave", "sx_cr"])
+def test_unreadable_measure_name_fails(name):
+    from ugra.sequential import split_measure
+    with pytest.raises(SessionError, match="unreadable measure name"):
+        split_measure(name)

@@ -155,6 +155,38 @@ def test_done_shard_with_short_output_raises(tmp_path, monkeypatch):
         session.run_shards([(deck, names(0))], 1, "test")
 
 
+def test_done_shard_with_short_output_loses_its_mark(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* done shard\n")
+    deck.with_suffix(".out").write_text(fake_output(names(0)[:2]))
+    deck.with_suffix(".done").write_text("done\n")
+    monkeypatch.setattr(session, "run_deck", lambda deck, scale=1.0: pytest.fail("must not run"))
+    with pytest.raises(SessionError):
+        session.run_shards([(deck, names(0))], 1, "test")
+    assert not deck.with_suffix(".done").exists()
+
+
+def test_shard_that_fails_its_check_is_not_marked_done(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* checked shard\n")
+    monkeypatch.setattr(session, "run_deck", lambda deck, scale=1.0: fake_output(names(0)))
+    checked = []
+
+    def refuse(checked_deck, result):
+        checked.append(checked_deck)
+        raise SessionError("probe 3 disagrees")
+
+    with pytest.raises(SessionError, match="probe 3 disagrees"):
+        session.run_shards([(deck, names(0))], 1, "test", check=refuse)
+    assert checked == [deck]
+    assert not deck.with_suffix(".done").exists()
+
+    # Pass the check on the next start
+    (result,) = session.run_shards([(deck, names(0))], 1, "test", check=lambda checked_deck, result: None)
+    assert set(result.values) == set(names(0))
+    assert deck.with_suffix(".done").exists()
+
+
 def test_missing_ngspice_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     deck = tmp_path / "deck.sp"

@@ -16,14 +16,17 @@ from ugra.runs import TEMPERATURE, CellSetup, run_job, setup_cell
 from ugra.sequential import clock_arc, first_window, nominal_window, run_flop_job, setup_flop
 from ugra.session import SessionError, render, run_deck
 from ugra.tools import deck_limit
-from ugra.variation import (EXPOSED_MODELS, MODEL_TERMS, cell_parameters, derived_models_text,
+from ugra.variation import (EXPOSED_MODELS, MODEL_TERMS, cell_parameters, derived_models_text, kit_model_lines,
                             mismatch_parameters)
 
 FIGURES = ("cell_fall", "cell_rise")
 LEVEL = 0.99
 KIT_CORNER = "tt_mm"
 LARGEST_SEED = 2**31 - 1
-UNIT_SCALES = {"ps": 1e12, "uA": 1e6}
+UNIT_SCALES = {"ps": 1e12, "uA": 1e6, "mV": 1e3, "pm": 1e12}
+
+# Units of the model-card terms that the lone-device comparison prints
+TERM_UNITS = {"vth0": "mV", "toxe": "pm", "voff": "mV"}
 
 # Bias of the lone-device comparison, as a share of the supply
 DEVICE_GATE = 0.5
@@ -159,16 +162,23 @@ def figure_values(
             reason = row["reason"] if "reason" in found.columns else ""
             failures.append(f"{where}: {row['status']} {reason}".rstrip())
             continue
-        try:
-            value = float(row["value"])
-        except (TypeError, ValueError):
-            failures.append(f"{where}: unreadable value {row['value']!r}")
-            continue
-        if not math.isfinite(value):
-            failures.append(f"{where}: value {value}")
+        value, problem = finite_value(row["value"])
+        if problem:
+            failures.append(f"{where}: {problem}")
             continue
         values.append(value)
     return np.array(values, dtype=float), failures
+
+
+def finite_value(text) -> tuple[float, str]:
+    """A value read as a finite float, or NaN and what is wrong with it."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        return math.nan, f"unreadable value {text!r}"
+    if not math.isfinite(value):
+        return math.nan, f"value {value}"
+    return value, ""
 
 
 def sample_sigma(values: np.ndarray) -> float:
@@ -315,45 +325,72 @@ def check_flop_exposure(kit: Kit, cell_name: str, clock: str, output: str, sampl
     # Compare the special devices alone, because they hardly move clock to output
     for model in sorted({device.model for device in setup.cell.devices} - set(DELAY_MODELS)):
         print(f"exposure {cell_name}: {samples} lone {model} devices a side")
-        comparison, device_failures = compare_device(kit, setup, model, samples, seed, job_dir)
-        comparisons.append(comparison)
+        device_comparisons, device_failures = compare_device(kit, setup, model, samples, seed, job_dir)
+        comparisons += device_comparisons
         failures += device_failures
     return ExposureResult(cell_name, point, samples, seed, comparisons, failures)
 
 
-DEVICE_LINE = re.compile(r"^ugra device (\d+) (\S+)$")
+DEVICE_LINE = re.compile(r"^ugra device (\d+) (.+)$")
+BIN_LIMIT = re.compile(r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)")
 
 
-def device_currents(output: str, samples: int) -> tuple[np.ndarray, list[str]]:
-    """Drain current of every sample, with a line for each one that is missing, repeated or unreadable."""
+def device_values(output: str, samples: int, columns: int) -> tuple[np.ndarray, list[str]]:
+    """The printed columns of every sample, shape (good samples, columns), with a line for each bad sample."""
     found: dict[int, list[str]] = {}
     for line in output.splitlines():
         if match := DEVICE_LINE.match(line.strip()):
             found.setdefault(int(match.group(1)), []).append(match.group(2))
-    values, failures = [], []
+    rows, failures = [], []
     for index in range(samples):
         texts = found.get(index, [])
         if len(texts) != 1:
-            failures.append(f"device sample {index}: {len(texts)} current lines")
+            failures.append(f"device sample {index}: {len(texts)} lines")
             continue
-        try:
-            value = float(texts[0])
-        except ValueError:
-            failures.append(f"device sample {index}: unreadable current {texts[0]!r}")
+        fields = texts[0].split()
+        if len(fields) != columns:
+            failures.append(f"device sample {index}: {len(fields)} values, expected {columns}")
             continue
-        if not math.isfinite(value):
-            failures.append(f"device sample {index}: current {value}")
+        values = [finite_value(field) for field in fields]
+        problems = [problem for _, problem in values if problem]
+        if problems:
+            failures.append(f"device sample {index}: {problems[0]}")
             continue
-        values.append(value)
-    return np.array(values, dtype=float), failures
+        rows.append([value for value, _ in values])
+    return np.array(rows, dtype=float).reshape(len(rows), columns), failures
 
 
-def compare_device(kit: Kit, setup, model: str, samples: int, seed: int, job_dir: Path) -> tuple[SigmaComparison,
-                                                                                               list[str]]:
-    """Drain current sigma of one device of the cell, the kit's own tt_mm draws against UGRA's named draws."""
+def bin_card(lines: list[str], width: float, length: float) -> str:
+    """The model card whose bin holds the device, lower limits inclusive as in ngspice."""
+    cards, card = [], None
+    for line in lines:
+        fields = line.split()
+        if fields[:1] == [".model"]:
+            card = fields[1]
+            continue
+        limits = {name: float(value) for name, value in BIN_LIMIT.findall(line)}
+        if card and len(limits) == 4:
+            slack = 1e-9
+            if (limits["lmin"] * (1 - slack) <= length < limits["lmax"] * (1 - slack)
+                    and limits["wmin"] * (1 - slack) <= width < limits["wmax"] * (1 - slack)):
+                cards.append(card)
+            card = None
+    if len(cards) != 1:
+        raise SessionError(f"{len(cards)} model cards hold w={width:g} l={length:g}, expected one")
+    return cards[0]
+
+
+def compare_device(kit: Kit, setup, model: str, samples: int, seed: int, job_dir: Path) -> tuple[
+        list[SigmaComparison], list[str]]:
+    """One device of the cell, the kit's own tt_mm draws against UGRA's named draws.
+
+    Each model-card term is compared on its own, so that a term with a small share of the current is seen too,
+    and so is the drain current at half the supply on gate and drain.
+    """
     device = next(device for device in setup.cell.devices if device.model == model)
     terms = MODEL_TERMS[model]
     vdd = setup.thresholds.vdd
+    card = bin_card(kit_model_lines(kit, model), device.width_um * 1e-6, device.length_um * 1e-6)
     outputs = {}
     for side, derived in (("kit", False), ("ugra", True)):
         folder = job_dir / f"device_{side}"
@@ -370,12 +407,14 @@ def compare_device(kit: Kit, setup, model: str, samples: int, seed: int, job_dir
                                derived=derived, temperature=TEMPERATURE, gate=DEVICE_GATE * vdd,
                                drain=DEVICE_DRAIN * vdd, terms=terms, derived_model=EXPOSED_MODELS[model],
                                width=f"{device.width_um * 1e6:.6g}u", length=f"{device.length_um * 1e6:.6g}u",
-                               samples=rows))
+                               card=card, samples=rows))
         outputs[side] = run_deck(deck, limit_s=deck_limit(samples))
 
-    kit_values, kit_failures = device_currents(outputs["kit"], samples)
-    ugra_values, ugra_failures = device_currents(outputs["ugra"], samples)
-    label = f"{model} drain current at {DEVICE_GATE * vdd:g} V gate and drain"
-    comparison = compare_sigmas(label, sample_sigma(kit_values), kit_values.size, sample_sigma(ugra_values),
-                                ugra_values.size, unit="uA")
-    return comparison, [f"kit {line}" for line in kit_failures] + [f"ugra {line}" for line in ugra_failures]
+    kit_values, kit_failures = device_values(outputs["kit"], samples, 1 + len(terms))
+    ugra_values, ugra_failures = device_values(outputs["ugra"], samples, 1 + len(terms))
+    labels = [(f"{model} drain current at {DEVICE_GATE * vdd:g} V gate and drain", "uA")]
+    labels += [(f"{model} {term} of {card}", TERM_UNITS[term]) for term in terms]
+    comparisons = [compare_sigmas(label, sample_sigma(kit_values[:, column]), kit_values.shape[0],
+                                  sample_sigma(ugra_values[:, column]), ugra_values.shape[0], unit=unit)
+                   for column, (label, unit) in enumerate(labels)]
+    return comparisons, [f"kit {line}" for line in kit_failures] + [f"ugra {line}" for line in ugra_failures]

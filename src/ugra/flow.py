@@ -323,32 +323,37 @@ def screen(kit: Kit, cell: str, clock: str, output: str, budget: int, seed: int,
     """Rank every parameter by its effect on clk-to-q, setup and energy at the reference point, within the budget."""
     cell_name = resolve_cell(cell)
     setup = sequential.setup_flop(kit, cell_name, clock, output)
-    design = screening.screening_design(len(setup.parameters), budget)
-
-    # Give each parameter a column of the Plackett-Burman matrix drawn from the seed
-    if design.kind == "pb":
-        full = screening.hadamard_matrix(design.runs - 1)[:, 1:]
-        columns = np.random.Generator(np.random.PCG64(seed)).permutation(full.shape[1])[:len(setup.parameters)]
-        design = screening.Design("pb", np.vstack([np.zeros(len(setup.parameters)), full[:, columns]]))
+    count = len(setup.parameters)
+    if budget < count + 2:
+        raise FlowError(f"a screening budget of {budget} runs is too small for {count} parameters: one run sets "
+                        f"the search windows and the smallest design takes {count + 1}, so the least budget is "
+                        f"{count + 2}")
     folder = screen_dir(cell_name, store)
-    print(f"{cell_name} {clock}->{output}: {design.kind} screening of {len(setup.parameters)} parameters in "
-          f"{design.runs} runs, budget {budget}")
 
-    # Run the nominal sample with wide windows, then every other row around it
-    zero = [(0, design.rows[0])]
+    # Set the windows from a nominal run with wide ones, which counts against the budget
+    zero = [(0, np.zeros(count))]
     nominal = sequential.run_flop_job(setup, folder / "nominal", zero, 1, 1, sequential.first_window(setup),
                                       budget=budget)
     spent = nominal.attrs["runs"]
     failed = nominal[nominal["status"] != "ok"]
     if len(failed):
         raise FlowError(f"{cell_name}: the nominal sample failed {failed.iloc[0].figure}: {failed.iloc[0].reason}")
-    values = dict(zip(nominal["figure"], nominal["value"]))
-    window = sequential.nominal_window(setup, values)
-    rows = [(index, design.rows[index]) for index in range(1, design.runs)]
+    window = sequential.nominal_window(setup, dict(zip(nominal["figure"], nominal["value"])))
+    design = screening.screening_design(count, budget - spent)
+
+    # Give each parameter a column of the Plackett-Burman matrix drawn from the seed
+    if design.kind == "pb":
+        full = screening.hadamard_matrix(design.runs - 1)[:, 1:]
+        columns = np.random.Generator(np.random.PCG64(seed)).permutation(full.shape[1])[:count]
+        design = screening.Design("pb", np.vstack([np.zeros(count), full[:, columns]]))
+    print(f"{cell_name} {clock}->{output}: {design.kind} screening of {count} parameters in {design.runs} runs, "
+          f"{spent} spent on the windows, budget {budget}")
+
+    # Run every row with the same windows, the nominal row among them
+    rows = [(index, design.rows[index]) for index in range(design.runs)]
     records = sequential.run_flop_job(setup, folder / f"{design.kind}_s{seed}", rows, workers,
                                       SCREEN_SHARD_SAMPLES, window, budget=budget - spent)
     spent += records.attrs["runs"]
-    records = pd.concat([nominal, records], ignore_index=True)
 
     # Refuse a failed run, naming it
     responses = {}

@@ -99,13 +99,21 @@ def with_grid(setup: CellSetup, index_1: tuple[float, ...], index_2: tuple[float
     return replace(setup, arcs=arcs, benches=make_benches(setup.cell, arcs))
 
 
-def _prepare_folder(setup: CellSetup, folder: Path, derived: bool) -> None:
+def prepare_folder(setup: CellSetup, folder: Path, derived: bool) -> None:
     folder.mkdir(parents=True, exist_ok=True)
     if derived:
         (folder / "derived_models.spice").write_text(derived_models_text(setup.kit, setup.cell))
         (folder / "derived_cell.spice").write_text(derived_cell_text(setup.cell))
     else:
         (folder / "kit_cell.spice").write_text(format_cell(setup.cell, "ugra cells build"))
+
+
+def deck_fields(setup: CellSetup, job: str, shard: int, corner: str, derived: bool) -> dict:
+    """Template fields that every deck of a cell shares: title, models, supplies and parameters."""
+    return {"cell": setup.cell, "job": job, "shard": shard, "models": setup.models,
+            "model_library": setup.kit.model_library, "corner": corner, "derived": derived,
+            "kit_cell": "kit_cell.spice", "temperature": TEMPERATURE, "vdd": setup.thresholds.vdd,
+            "parameters": setup.parameters}
 
 
 def _windows(setup: CellSetup, point_index: int, nominal: pd.DataFrame | None) -> dict[int, Window]:
@@ -173,7 +181,7 @@ def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples
     point_chunks = [point_indices[start:start + step] for start in range(0, len(point_indices), step)]
     for shard, (chunk, chunk_points) in enumerate(itertools.product(sample_chunks, point_chunks)):
         folder = pass_dir / f"shard{shard:04d}"
-        _prepare_folder(setup, folder, derived)
+        prepare_folder(setup, folder, derived)
         rendered_samples = []
         expected = []
         for index, vector in chunk:
@@ -191,17 +199,7 @@ def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples
         deck = folder / "deck.sp"
         text = render(
             "combinational.sp",
-            cell=setup.cell,
-            job=pass_dir.parent.name,
-            shard=shard,
-            models=setup.models,
-            model_library=setup.kit.model_library,
-            corner=corner,
-            derived=derived,
-            kit_cell="kit_cell.spice",
-            temperature=TEMPERATURE,
-            vdd=setup.thresholds.vdd,
-            parameters=setup.parameters,
+            **deck_fields(setup, pass_dir.parent.name, shard, corner, derived),
             benches=[{"index": b.index, "side": b.side, "nets": b.nets} for b in setup.benches],
             samples=rendered_samples,
         )

@@ -112,25 +112,27 @@ def _is_power_of_two(value: int) -> bool:
     return value >= 1 and value & (value - 1) == 0
 
 
+def _construction(order: int) -> str | None:
+    """Name of the construction that gives a Hadamard matrix of this order, or None."""
+    if order >= 2 and _is_power_of_two(order):
+        return "sylvester"
+    if _is_prime(order - 1) and (order - 1) % 4 == 3:
+        return "paley1"
+    if order % 2 == 0 and _is_prime(order // 2 - 1) and (order // 2 - 1) % 4 == 1:
+        return "paley2"
+    if order % 2 == 0 and _construction(order // 2):
+        return "doubled"
+    return None
+
+
 def plackett_burman_orders(largest: int) -> list[int]:
-    """Run counts up to largest that the Sylvester and Paley constructions give."""
-    orders = set()
-    order = 2
-    while order <= largest:
-        orders.add(order)
-        order *= 2
-    for prime in range(3, largest):
-        if prime % 4 == 3 and _is_prime(prime):
-            orders.add(prime + 1)
-    return sorted(orders)
+    """Run counts up to largest that the Sylvester, Paley I, Paley II and doubling constructions give."""
+    return [order for order in range(2, largest + 1) if _construction(order)]
 
 
 def _paley(prime: int) -> np.ndarray:
     # Build the Jacobsthal matrix from the quadratic residues
-    residues = {(value * value) % prime for value in range(1, prime)}
-    character = np.array([0] + [1 if value in residues else -1 for value in range(1, prime)])
-    offsets = (np.arange(prime)[None, :] - np.arange(prime)[:, None]) % prime
-    jacobsthal = character[offsets]
+    jacobsthal = _jacobsthal(prime)
 
     # Border it and add the identity
     order = prime + 1
@@ -144,14 +146,44 @@ def _paley(prime: int) -> np.ndarray:
     return matrix * matrix[:, :1]
 
 
+def _jacobsthal(prime: int) -> np.ndarray:
+    residues = {(value * value) % prime for value in range(1, prime)}
+    character = np.array([0] + [1 if value in residues else -1 for value in range(1, prime)])
+    offsets = (np.arange(prime)[None, :] - np.arange(prime)[:, None]) % prime
+    return character[offsets]
+
+
+def _paley2(prime: int) -> np.ndarray:
+    # Build the symmetric conference matrix and expand each entry to a 2 x 2 block
+    conference = np.zeros((prime + 1, prime + 1), dtype=int)
+    conference[0, 1:] = 1
+    conference[1:, 0] = 1
+    conference[1:, 1:] = _jacobsthal(prime)
+    return (np.kron(conference, np.array([[1, -1], [-1, -1]]))
+            + np.kron(np.eye(prime + 1, dtype=int), np.array([[1, 1], [1, -1]])))
+
+
+def _normalised(matrix: np.ndarray) -> np.ndarray:
+    # Flip columns, then rows, so that the first row and column are all ones
+    matrix = matrix * matrix[:1, :]
+    return matrix * matrix[:, :1]
+
+
 def hadamard_matrix(order: int) -> np.ndarray:
     """Normalised Hadamard matrix (first row and column all ones) of an available order."""
-    if _is_power_of_two(order) and order >= 2:
+    construction = _construction(order)
+    if construction == "sylvester":
         return hadamard(order).astype(int)
-    if _is_prime(order - 1) and (order - 1) % 4 == 3:
+    if construction == "paley1":
         return _paley(order - 1)
+    if construction == "paley2":
+        return _normalised(_paley2(order // 2 - 1))
+    if construction == "doubled":
+        half = hadamard_matrix(order // 2)
+        return _normalised(np.block([[half, half], [half, -half]]))
     raise ValueError(
-        f"no Hadamard construction for order {order}, expected a power of two or q + 1 for a prime q = 3 mod 4"
+        f"no Hadamard construction for order {order}, expected a power of two, q + 1 for a prime q = 3 mod 4, "
+        f"2(q + 1) for a prime q = 1 mod 4, or twice an available order"
     )
 
 

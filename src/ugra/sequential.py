@@ -1,32 +1,27 @@
 """Flip-flop clock-to-output, setup and switching energy"""
 
-import functools
 import math
 import re
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 import pandas as pd
 
-from ugra import libheader
-from ugra.cells import Cell, format_cell, load_cell
+from ugra import libheader, measure
+from ugra.cells import Cell, load_cell
 from ugra.kit import Kit
 from ugra.measure import START_DELAY, Thresholds
-from ugra.runs import TEMPERATURE, models_digest, thresholds_from_header
+from ugra.runs import TEMPERATURE, deck_fields, models_digest, prepare_folder, thresholds_from_header
 from ugra.session import ShardResult, SessionError, parse_output, render, run_shards
 from ugra.tools import FLOP_TRANSIENT_S, deck_limit
-from ugra.variation import cell_parameters, derived_cell_text, derived_models_text, mismatch_parameters
+from ugra.variation import cell_parameters, mismatch_parameters
 
 FIGURES = {
-    "cr": "cell_rise",
-    "cf": "cell_fall",
-    "rt": "rise_transition",
-    "ft": "fall_transition",
-    "qr": "charge_rise",
-    "lr": "leakage_rise",
-    "qf": "charge_fall",
-    "lf": "leakage_fall",
+    **{code: figure for code, figure in measure.FIGURES.items() if figure in measure.TIMING_FIGURES},
+    "sr": "supply_charge_rise",
+    "sf": "supply_charge_fall",
+    "lk": "leakage",
     "relr": "relaxed_rise",
     "relf": "relaxed_fall",
 }
@@ -34,10 +29,13 @@ CODES = {figure: code for code, figure in FIGURES.items()}
 CLOCK_TO_Q = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SEARCHES = ("setup_rise", "setup_fall")
 ENERGIES = ("energy_rise", "energy_fall")
+ENERGY_PARTS = (("energy_rise", "supply_charge_rise", "cell_rise", "rise_transition"),
+                ("energy_fall", "supply_charge_fall", "cell_fall", "fall_transition"))
 RESPONSES = ("cell_rise", "cell_fall", "setup_rise", "setup_fall", "energy_rise", "energy_fall")
 UNITS = {"cell_rise": "ps", "cell_fall": "ps", "setup_rise": "ps", "setup_fall": "ps",
          "energy_rise": "fJ", "energy_fall": "fJ"}
-MEASURE_NAME = r"s\d+_[a-z]+"
+MEASURE_NAME = r"s\d+_[a-z_]+"
+NODE = "node_"
 
 # Search criterion and resolution
 PUSHOUT = 0.10
@@ -51,7 +49,6 @@ SEARCH_HALF_WIDTH = 200e-12
 HOLD_CLEAR = 0.3e-9
 FIRST_SETTLE = 1.0e-9
 EXTENSIONS = 2
-LEAKAGE_SHARE = 0.25
 
 # Printed search values carry six significant digits
 PRINTED = 1e-5
@@ -101,7 +98,8 @@ def conditions(setup: "FlopSetup") -> str:
         f"is the data arrival before the clock's 50% point at which clock to output has pushed out by "
         f"{PUSHOUT:.0%} over its value with relaxed data, found to {RESOLUTION * 1e12:g} ps. Energy is drawn "
         f"from {', '.join(port for port in setup.cell.ports if SUPPLY_NETS.get(port) == 'vpwr' and port.endswith('PWR'))} "
-        f"over the clock-high phase after the rising edge that moves {setup.output}, less leakage over the same time."
+        f"over the clock-high phase after the rising edge that moves {setup.output}, less the leakage of the "
+        f"settled operating point over the same time."
     )
 
 
@@ -152,6 +150,7 @@ class FlopWindow:
     settle: float
     step: float
     searches: dict[str, tuple[float, float]]
+    nodeset: dict[str, float] = field(default_factory=dict)
 
 
 def first_window(setup: FlopSetup) -> FlopWindow:
@@ -179,16 +178,21 @@ def nominal_window(setup: FlopSetup, nominal: dict[str, float], searches: bool =
                   nominal["fall_transition"] * derate)
     windows = {figure: (nominal[figure] - SEARCH_HALF_WIDTH, nominal[figure] + SEARCH_HALF_WIDTH)
                for figure in SEARCHES if searches}
-    return FlopWindow(1.5 * slowest + 20e-12, fastest / 10, windows)
+    nodeset = {figure[len(NODE):]: value for figure, value in nominal.items() if figure.startswith(NODE)}
+    return FlopWindow(1.5 * slowest + 20e-12, fastest / 10, windows, nodeset)
 
 
 def widened(window: FlopWindow, scale: float) -> FlopWindow:
-    """The window with its settling time and every search's half-width scaled."""
+    """The window with every search's half-width scaled.
+
+    The settling time and step stay, so that a rerun sample's clock to output and energy are measured as
+    every other sample's are.
+    """
     searches = {}
     for figure, (low, high) in window.searches.items():
         middle, half = (low + high) / 2, (high - low) / 2 * scale
         searches[figure] = (middle - half, middle + half)
-    return replace(window, settle=window.settle * scale, searches=searches)
+    return replace(window, searches=searches)
 
 
 def probe_count(low: float, high: float, resolution: float = RESOLUTION) -> int:
@@ -196,6 +200,14 @@ def probe_count(low: float, high: float, resolution: float = RESOLUTION) -> int:
     if not high > low:
         raise ValueError(f"search window [{low}, {high}] is empty")
     return max(0, math.ceil(math.log2((high - low) / resolution)))
+
+
+def operating_nodes(setup: FlopSetup) -> list[tuple[str, str]]:
+    """Each inner net of the cell and the output, with its node name in the bench."""
+    ports = set(setup.cell.ports)
+    inner = sorted({net for device in setup.cell.devices for net in (device.drain, device.gate, device.source)}
+                   - ports)
+    return [(net, f"xdut.{net}") for net in inner] + [(setup.output, "q")]
 
 
 def _wave(v1: float, v2: float, delay: float, rise: float, fall: float, width: float, period: float) -> dict:
@@ -238,14 +250,28 @@ def _clock_to_q_run(setup: FlopSetup, window: FlopWindow, sample: int, clock_tra
         add(codes["fall_transition"], f"trig v(q) val={vdd * thresholds.slew_upper_fall:.6g} fall=1 td={third:.6e} "
             f"targ v(q) val={vdd * thresholds.slew_lower_fall:.6g} fall=1 td={third:.6e}")
 
-    # Charge over each clock-high phase, and leakage over its quiet tail
-    for edge, charge, leakage in ((second, "charge_rise", "leakage_rise"), (third, "charge_fall", "leakage_fall")):
+    # Charge over each clock-high phase, and leakage at the settled operating point. The supply current
+    # after an edge fades over tens of nanoseconds, so a quiet stretch of the transient is no leakage figure.
+    for edge, charge in ((second, "supply_charge_rise"), (third, "supply_charge_fall")):
         if charge in codes:
-            end = edge + high
-            add(codes[charge], f"integ i(VVPWR) from={edge:.6e} to={end:.6e}")
-            add(codes[leakage], f"avg i(VVPWR) from={end - LEAKAGE_SHARE * high:.6e} to={end:.6e}")
+            add(codes[charge], f"integ i(VVPWR) from={edge:.6e} to={edge + high:.6e}")
+    if "leakage" in codes:
+        add(codes["leakage"], "find i(VVPWR) at=0")
+        for net, node in operating_nodes(setup):
+            add(f"n_{net.lower()}", f"find v({node}) at=0")
     return {"clock": clock, "data": data, "load": load, "step": window.step, "stop": third + high,
             "measures": measures, "names": names, "high": high, "edges": (second, third)}
+
+
+def unsettled_node(setup: FlopSetup, voltages: dict[str, float]) -> str:
+    """The first net that lies between the rails' settled bands, or a missing one; empty when all are settled."""
+    vdd = setup.thresholds.vdd
+    for net, voltage in voltages.items():
+        if not math.isfinite(voltage):
+            return f"{net} was not measured"
+        if (1 - SETTLED) * vdd < voltage < SETTLED * vdd:
+            return f"{net} at {voltage:.4g} V"
+    return ""
 
 
 def _search_run(setup: FlopSetup, window: FlopWindow, figure: str) -> dict:
@@ -278,9 +304,10 @@ def _search_run(setup: FlopSetup, window: FlopWindow, figure: str) -> dict:
         "clock_mid": clock_mid,
         "q_mid": vdd * (thresholds.output_rise if rising else thresholds.output_fall),
         "q_edge": "rise" if rising else "fall",
-        "settled_test": f"> {SETTLED * vdd:.6g}" if rising else f"< {(1 - SETTLED) * vdd:.6g}",
+        "settled_margin": f"probe_end - {SETTLED * vdd:.6g}" if rising else f"{(1 - SETTLED) * vdd:.6g} - probe_end",
         "step": window.step,
         "stop": stop,
+        "settled_at": stop - window.step,
         "low": low,
         "high": high,
         "probes": probe_count(low, high),
@@ -292,10 +319,11 @@ def _search_run(setup: FlopSetup, window: FlopWindow, figure: str) -> dict:
 
 @dataclass
 class SamplePlan:
-    clock_to_q: dict | None
+    clock_to_q: dict
     relaxed: dict | None
     searches: list[dict]
     names: list[str]
+    energy: bool
 
 
 def plan_sample(setup: FlopSetup, window: FlopWindow, sample: int, searches: bool = True,
@@ -303,34 +331,38 @@ def plan_sample(setup: FlopSetup, window: FlopWindow, sample: int, searches: boo
     """Clock-to-output with energy at the clk-to-q point, then each setup search at the constraint slews."""
     codes = {figure: CODES[figure] for figure in CLOCK_TO_Q}
     if energy:
-        codes.update({figure: CODES[figure] for figure in ("charge_rise", "leakage_rise", "charge_fall",
-                                                             "leakage_fall")})
+        codes.update({figure: CODES[figure]
+                      for figure in ("supply_charge_rise", "supply_charge_fall", "leakage")})
     clock_to_q = _clock_to_q_run(setup, window, sample, setup.point.clock_transition, setup.point.load, codes)
     names = list(clock_to_q["names"])
     if not searches:
-        return SamplePlan(clock_to_q, None, [], names)
+        return SamplePlan(clock_to_q, None, [], names, energy)
 
     relaxed_codes = {"cell_rise": CODES["relaxed_rise"], "cell_fall": CODES["relaxed_fall"]}
     relaxed = _clock_to_q_run(setup, window, sample, setup.point.constraint_clock, setup.point.load, relaxed_codes)
     names += relaxed["names"]
-    return SamplePlan(clock_to_q, relaxed, [_search_run(setup, window, figure) for figure in SEARCHES], names)
+    return SamplePlan(clock_to_q, relaxed, [_search_run(setup, window, figure) for figure in SEARCHES], names,
+                      energy)
 
 
 # Probe lines
 PROBE_LINE = re.compile(
-    r"^ugra probe s(\d+) (setup_rise|setup_fall) (\d+) (\S+) (\S+) (\S+) (\S+)$"
+    r"^ugra probe s(\d+) (setup_rise|setup_fall) (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)$"
 )
 NO_REFERENCE_LINE = re.compile(r"^ugra search s(\d+) (setup_rise|setup_fall) no reference$")
 
 
 @dataclass(frozen=True)
 class Probe:
+    """One probe as the deck prints it: its delay, how late it is over the limit and how far Q has settled."""
+
     sample: int
     figure: str
     index: int
     arrival: float
     delay: float
-    end: float
+    late: float
+    settled: float
     deck_class: int
 
 
@@ -339,39 +371,50 @@ def parse_probe(line: str) -> Probe:
     if not match:
         raise SessionError(f"unreadable probe line '{line}'")
     try:
-        numbers = [float(text) for text in match.group(4, 5, 6, 7)]
+        numbers = [float(text) for text in match.group(4, 5, 6, 7, 8)]
     except ValueError as error:
         raise SessionError(f"unreadable probe line '{line}'") from error
-    if not all(math.isfinite(value) for value in numbers) or numbers[3] not in CLASSES:
+    if not all(math.isfinite(value) for value in numbers) or numbers[4] not in CLASSES:
         raise SessionError(f"unreadable probe line '{line}'")
-    return Probe(int(match.group(1)), match.group(2), int(match.group(3)), numbers[0], numbers[1], numbers[2],
-                 int(numbers[3]))
+    return Probe(int(match.group(1)), match.group(2), int(match.group(3)), *numbers[:4], int(numbers[4]))
 
 
-def classify(delay: float, end: float, reference: float, rising: bool, vdd: float) -> int:
-    """Captured, pushed out or not captured, from Q's last crossing delay and its final level."""
-    if not reference > 0:
-        raise ValueError(f"relaxed clock-to-output {reference} is not positive")
-    if delay < 0:
+def classify(delay: float, late: float, settled: float) -> int:
+    """Captured, pushed out or not captured, from Q's last crossing and the signs of its two margins.
+
+    The deck prints each margin itself, so that its sign survives the six digits of the print.
+    """
+    if delay < 0 or not settled > 0:
         return 0
-    settled = end > SETTLED * vdd if rising else end < (1 - SETTLED) * vdd
-    if not settled:
-        return 0
-    return 1 if delay > (1 + PUSHOUT) * reference else CAPTURED
+    return 1 if late > 0 else CAPTURED
+
+
+def checked_class(probe: Probe, reference: float) -> int:
+    """The probe's class, which must agree with the deck's, with its limit taken from the relaxed reference."""
+    found = classify(probe.delay, probe.late, probe.settled)
+    where = f"probe {probe.index} of sample {probe.sample} {probe.figure}"
+    if found != probe.deck_class:
+        raise SessionError(f"{where}: the deck classed it {CLASSES[probe.deck_class]}, its values give "
+                           f"{CLASSES[found]}")
+    if probe.delay >= 0 and not _same(probe.delay - probe.late, (1 + PUSHOUT) * reference, 0.0):
+        raise SessionError(f"{where} was judged against {(probe.delay - probe.late) * 1e12:.6g} ps, "
+                           f"not {(1 + PUSHOUT) * reference * 1e12:.6g} ps")
+    return found
 
 
 def _same(printed: float, value: float, scale: float) -> bool:
     return abs(printed - value) <= PRINTED * max(abs(value), scale)
 
 
-def search_value(probes: list[Probe], low: float, high: float, reference: float, rising: bool,
-                 vdd: float) -> tuple[float, str]:
+def search_value(probes: list[Probe], low: float, high: float, reference: float) -> tuple[float, str]:
     """Boundary arrival of one search from its probes, or NaN and the reason that it failed.
 
     The deck probes the high end, the low end, and then the middle of the bracket a fixed number of times.
-    Every probe is classed again here and must agree with the deck. A false-position step on the pushout
-    then places the boundary inside the last bracket.
+    Every probe is classed again here and must agree with the deck and with the relaxed reference. A
+    false-position step on the pushout then places the boundary inside the last bracket.
     """
+    if not reference > 0:
+        raise ValueError(f"relaxed clock-to-output {reference} is not positive")
     count = probe_count(low, high)
     probes = sorted(probes, key=lambda probe: probe.index)
     if [probe.index for probe in probes] != list(range(len(probes))):
@@ -379,13 +422,7 @@ def search_value(probes: list[Probe], low: float, high: float, reference: float,
     if len(probes) < 2:
         raise SessionError(f"{len(probes)} probes printed; both window ends must be simulated")
 
-    classes = []
-    for probe in probes:
-        found = classify(probe.delay, probe.end, reference, rising, vdd)
-        if found != probe.deck_class:
-            raise SessionError(f"probe {probe.index} of sample {probe.sample} {probe.figure}: the deck classed it "
-                               f"{CLASSES[probe.deck_class]}, its values give {CLASSES[found]}")
-        classes.append(found)
+    classes = [checked_class(probe, reference) for probe in probes]
 
     # Check both ends
     scale = high - low
@@ -418,48 +455,62 @@ def search_value(probes: list[Probe], low: float, high: float, reference: float,
         raise SessionError(f"the last bracket is {abs(good.arrival - bad.arrival) * 1e12:.3g} ps wide")
 
     # Place the boundary by false position when the failing end was pushed out
-    target = (1 + PUSHOUT) * reference
-    if bad.deck_class == 1 and bad.delay > good.delay:
-        share = (target - good.delay) / (bad.delay - good.delay)
+    if bad.deck_class == 1 and bad.late > good.late:
+        share = -good.late / (bad.late - good.late)
         return good.arrival + min(max(share, 0.0), 1.0) * (bad.arrival - good.arrival), ""
     return good.arrival, ""
+
+
+def split_measure(name: str) -> tuple[int, str]:
+    """Sample and figure of a measure name such as s3_cr or s3_n_slave."""
+    match = re.fullmatch(r"s(\d+)_(n_[a-z0-9_]+|[a-z]+)", name)
+    if not match or not (match.group(2).startswith("n_") or match.group(2) in FIGURES):
+        raise SessionError(f"unreadable measure name '{name}'")
+    code = match.group(2)
+    return int(match.group(1)), NODE + code[2:] if code.startswith("n_") else FIGURES[code]
 
 
 def parse_shard(output: str, expected: list[str]) -> ShardResult:
     return parse_output(output, expected, name=MEASURE_NAME, outcomes="probe_q")
 
 
-def sample_records(setup: FlopSetup, plans: dict[int, SamplePlan], windows: dict[int, FlopWindow],
+def sample_records(setup: FlopSetup, plans: dict[int, SamplePlan],
                    result: ShardResult) -> tuple[list[tuple], list[Probe]]:
     """Records of every figure of the shard's samples, and the probes of their searches."""
     vdd = setup.thresholds.vdd
     rows = []
     values = {}
     for name, value in result.values.items():
-        sample, code = name[1:].split("_", 1)
-        values[(int(sample), FIGURES[code])] = value
-        rows.append((int(sample), FIGURES[code], value, "ok", ""))
+        sample, figure = split_measure(name)
+        values[(sample, figure)] = value
+        rows.append((sample, figure, value, "ok", ""))
     for name, reason in result.failures.items():
-        sample, code = name[1:].split("_", 1)
-        rows.append((int(sample), FIGURES[code], math.nan, "failed", reason))
+        sample, figure = split_measure(name)
+        rows.append((sample, figure, math.nan, "failed", reason))
 
     # Energy per clock edge, less leakage over the same window
     for sample, plan in plans.items():
-        if plan.clock_to_q is None or ("charge_rise" not in {FIGURES[n.split("_", 1)[1]] for n in plan.names}):
+        if not plan.energy:
             continue
         high = plan.clock_to_q["high"]
-        for edge, charge, leakage, delay, slew in (("energy_rise", "charge_rise", "leakage_rise", "cell_rise",
-                                                    "rise_transition"),
-                                                   ("energy_fall", "charge_fall", "leakage_fall", "cell_fall",
-                                                    "fall_transition")):
-            needed = [values.get((sample, figure), math.nan) for figure in (charge, leakage, delay, slew)]
+        for edge, charge, delay, slew in ENERGY_PARTS:
+            needed = [values.get((sample, figure), math.nan) for figure in (charge, "leakage", delay, slew)]
             if not all(math.isfinite(value) for value in needed):
-                rows.append((sample, edge, math.nan, "failed", f"{charge}, {leakage} or Q's edge was not measured"))
+                rows.append((sample, edge, math.nan, "failed", f"{charge}, leakage or Q's edge was not measured"))
                 continue
-            # Q must have settled before the quiet tail that gives the leakage
+
+            # Q must settle inside the window
             settled = needed[2] + 2 * needed[3] + setup.thresholds.ramp(setup.point.clock_transition, True)
-            if settled > (1 - LEAKAGE_SHARE) * high:
-                rows.append((sample, edge, math.nan, "failed", "Q had not settled before the leakage window"))
+            if settled > high:
+                rows.append((sample, edge, math.nan, "failed", "Q had not settled inside the energy window"))
+                continue
+
+            # The leakage must come from a settled operating point, not a latch balanced between its states.
+            # Only the output is judged, because an inner net that a lone nfet passes sits a threshold low.
+            output = setup.output.lower()
+            unsettled = unsettled_node(setup, {output: values.get((sample, NODE + output), math.nan)})
+            if unsettled:
+                rows.append((sample, edge, math.nan, "failed", f"the operating point is not settled: {unsettled}"))
                 continue
             rows.append((sample, edge, -vdd * (needed[0] - needed[1] * high), "ok", ""))
 
@@ -485,7 +536,7 @@ def sample_records(setup: FlopSetup, plans: dict[int, SamplePlan], windows: dict
                     raise SessionError(f"sample {sample} {figure}: probes printed without a relaxed reference")
                 rows.append((sample, figure, math.nan, "failed", f"{relaxed} was not measured"))
                 continue
-            value, reason = search_value(mine, search["low"], search["high"], reference, figure == "setup_rise", vdd)
+            value, reason = search_value(mine, search["low"], search["high"], reference)
             rows.append((sample, figure, value, "ok" if not reason else "failed", reason))
     return rows, probes
 
@@ -494,11 +545,13 @@ def run_flop_job(setup: FlopSetup, job_dir: Path, samples: list[tuple[int, np.nd
                  samples_per_shard: int, window: FlopWindow, searches: bool = True, energy: bool = True,
                  derived: bool = True, corner: str = "tt", kit_seeds=None,
                  extensions: int = EXTENSIONS, budget: int | None = None) -> pd.DataFrame:
-    """Run samples; a sample with a failed figure is run again with its windows doubled, a fixed number of times.
+    """Run samples; a sample with a failed figure is run again with its search windows doubled, a fixed number of times.
 
     A budget caps the sample runs of every pass together, so that a rerun that would exceed it is not started.
     The runs spent are in the records' attrs.
     """
+    if budget is not None and len(samples) > budget:
+        raise ValueError(f"{len(samples)} samples exceed the budget of {budget} runs")
     records, probes = _run_pass(setup, job_dir / "pass0", samples, workers, samples_per_shard, window, 1.0,
                                 searches, energy, derived, corner, kit_seeds)
     spent = len(samples)
@@ -530,18 +583,13 @@ def sweep(setup: FlopSetup, job_dir: Path, window: FlopWindow, arrivals: dict[st
             raise ValueError(f"{figure} sweep arrivals must lie inside the window [{low}, {high}]")
     records, probes = _run_pass(setup, job_dir, [(0, np.zeros(len(setup.parameters)))], 1, 1, window, 1.0, True,
                                 False, True, "tt", None, arrivals)
-    vdd = setup.thresholds.vdd
     classes = []
-    for probe in probes.itertuples():
-        relaxed = "relaxed_rise" if probe.figure == "setup_rise" else "relaxed_fall"
+    for row in probes.itertuples(index=False):
+        relaxed = "relaxed_rise" if row.figure == "setup_rise" else "relaxed_fall"
         reference = records.loc[records["figure"] == relaxed, "value"]
         if len(reference) != 1 or not reference.iloc[0] > 0:
             raise SessionError(f"the sweep has no {relaxed}")
-        found = classify(probe.delay, probe.end, reference.iloc[0], probe.figure == "setup_rise", vdd)
-        if found != probe.deck_class:
-            raise SessionError(f"sweep probe {probe.index} of {probe.figure}: the deck classed it "
-                               f"{CLASSES[probe.deck_class]}, its values give {CLASSES[found]}")
-        classes.append(found)
+        classes.append(checked_class(Probe(*row), reference.iloc[0]))
     probes["found"] = classes
     expected = {figure: len(values) for figure, values in arrivals.items()}
     counted = probes.groupby("figure").size().to_dict()
@@ -557,12 +605,7 @@ def _run_pass(setup, pass_dir, samples, workers, samples_per_shard, window, scal
     shard_plans = []
     for shard, chunk in enumerate(chunks):
         folder = pass_dir / f"shard{shard:04d}"
-        folder.mkdir(parents=True, exist_ok=True)
-        if derived:
-            (folder / "derived_models.spice").write_text(derived_models_text(setup.kit, setup.cell))
-            (folder / "derived_cell.spice").write_text(derived_cell_text(setup.cell))
-        else:
-            (folder / "kit_cell.spice").write_text(format_cell(setup.cell, "ugra cells build"))
+        prepare_folder(setup, folder, derived)
         plans = {index: plan_sample(setup, window, index, searches, energy) for index, _ in chunk}
         for plan in plans.values():
             for search in plan.searches:
@@ -572,18 +615,10 @@ def _run_pass(setup, pass_dir, samples, workers, samples_per_shard, window, scal
                     for index, vector in chunk]
         text = render(
             "sequential.sp",
-            cell=setup.cell,
-            job=pass_dir.parent.name,
-            shard=shard,
-            models=setup.models,
-            model_library=setup.kit.model_library,
-            corner=corner,
-            derived=derived,
-            kit_cell="kit_cell.spice",
-            temperature=TEMPERATURE,
-            vdd=setup.thresholds.vdd,
-            parameters=setup.parameters,
+            **deck_fields(setup, pass_dir.parent.name, shard, corner, derived),
             nets=setup.nets,
+            nodeset=[(node, window.nodeset[net.lower()]) for net, node in operating_nodes(setup)
+                     if net.lower() in window.nodeset],
             pushout=PUSHOUT,
             reference_names=["reference_rise", "reference_fall"],
             samples=rendered,
@@ -597,11 +632,12 @@ def _run_pass(setup, pass_dir, samples, workers, samples_per_shard, window, scal
 
     limits = {deck: deck_limit(_transients(plans), scale, FLOP_TRANSIENT_S)
               for (deck, _), plans in zip(shards, shard_plans)}
+    plans_of = {deck: plans for (deck, _), plans in zip(shards, shard_plans)}
     results = run_shards(shards, workers, f"{setup.cell.name} {pass_dir.parent.name}", scale, parse=parse_shard,
-                         limits=limits)
+                         limits=limits, check=lambda deck, result: sample_records(setup, plans_of[deck], result))
     rows, probes = [], []
     for plans, result in zip(shard_plans, results):
-        shard_rows, shard_probes = sample_records(setup, plans, {}, result)
+        shard_rows, shard_probes = sample_records(setup, plans, result)
         rows += shard_rows
         probes += shard_probes
     records = pd.DataFrame(rows, columns=["sample", "figure", "value", "status", "reason"])
@@ -611,8 +647,7 @@ def _run_pass(setup, pass_dir, samples, workers, samples_per_shard, window, scal
     # Store transitions in table terms, the threshold time over the library's derate
     slews = records["figure"].isin(("rise_transition", "fall_transition"))
     records.loc[slews, "value"] = records.loc[slews, "value"] / setup.thresholds.derate
-    probe_frame = pd.DataFrame([vars(probe) for probe in probes],
-                               columns=["sample", "figure", "index", "arrival", "delay", "end", "deck_class"])
+    probe_frame = pd.DataFrame([vars(probe) for probe in probes], columns=list(Probe.__dataclass_fields__))
     return records, probe_frame
 
 

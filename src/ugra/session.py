@@ -114,17 +114,29 @@ def parse_output(output: str, expected: list[str], name: str = COMBINATIONAL_NAM
 
 def run_shards(shards: list[tuple[Path, list[str]]], workers: int, label: str,
                scale: float = 1.0, parse: Callable[[str, list[str]], ShardResult] = parse_output,
-               limits: dict[Path, float] | None = None) -> list[ShardResult]:
-    """Run decks that are not marked done; each returns its parsed measures."""
+               limits: dict[Path, float] | None = None,
+               check: Callable[[Path, ShardResult], None] | None = None) -> list[ShardResult]:
+    """Run decks that are not marked done; each returns its parsed measures.
+
+    A deck is marked done only when its output parses and passes check, and a done deck whose stored output
+    fails either loses its mark, so that the next start runs it again.
+    """
 
     def one(item):
         deck, expected = item
         done = deck.with_suffix(".done")
         output_path = deck.with_suffix(".out")
-        if done.exists():
-            return parse(output_path.read_text(), expected)
-        output = run_deck(deck, scale) if limits is None else run_deck(deck, scale, limits[deck])
-        result = parse(output, expected)
+        try:
+            if done.exists():
+                output = output_path.read_text()
+            else:
+                output = run_deck(deck, scale) if limits is None else run_deck(deck, scale, limits[deck])
+            result = parse(output, expected)
+            if check is not None:
+                check(deck, result)
+        except SessionError:
+            done.unlink(missing_ok=True)
+            raise
         done.write_text("done\n")
         return result
 

@@ -33,7 +33,10 @@ setseed {{ sample.seed }}
 reset
 op
 let drain_current = -vd#branch
-echo "ugra device {{ sample.index }} $&drain_current"
+{% for term in terms %}
+let card_{{ term }} = @xm:{{ card }}[{{ term }}]
+{% endfor %}
+echo "ugra device {{ sample.index }} $&drain_current{% for term in terms %} $&card_{{ term }}{% endfor %}"
 destroy all
 {% endfor %}
 quit

@@ -24,6 +24,12 @@ VCLK clk 0 pulse(0 {{ vdd }} 20p 100p 100p 1n 4n)
 VD d 0 pulse(0 {{ vdd }} 1n 100p 100p 1n 4n)
 XDUT {{ nets | join(' ') }} {{ cell.name }}
 CL q 0 1f
+{% if nodeset %}
+
+* start every sample's operating point near the nominal sample's settled one
+.nodeset{% for node, value in nodeset %} v({{ node }})={{ '%.4g' % value }}{% endfor %}
+
+{% endif %}
 
 {% macro source(name, wave) -%}
 alter @{{ name }}[pulse] = [ {{ '%.6g' % wave.v1 }} {{ '%.6g' % wave.v2 }} {{ '%.6e' % wave.delay }} {{ '%.6e' % wave.rise }} {{ '%.6e' % wave.fall }} {{ '%.6e' % wave.width }} {{ '%.6e' % wave.period }} ]
@@ -34,19 +40,22 @@ alter @{{ name }}[pulse] = [ {{ '%.6g' % wave.v1 }} {{ '%.6g' % wave.v2 }} {{ '%
   tran {{ '%.4e' % search.step }} {{ '%.6e' % search.stop }} 0 {{ '%.4e' % search.step }}
   let probe_q = -1
   meas tran probe_q when v(q)={{ '%.6g' % search.q_mid }} {{ search.q_edge }}=LAST td={{ '%.6e' % search.clock_start }}
-  meas tran probe_end find v(q) at={{ '%.6e' % search.stop }}
+  meas tran probe_end find v(q) at={{ '%.6e' % search.settled_at }}
   let probe_delay = -1
+  let probe_late = 0
+  let probe_settled = {{ search.settled_margin }}
   let probe_class = 0
   if probe_q > 0
     let probe_delay = probe_q - {{ '%.6e' % search.clock_mid }}
-    if probe_end {{ search.settled_test }}
+    let probe_late = probe_delay - {{ '%.6g' % (1 + pushout) }} * reference
+    if probe_settled > 0
       let probe_class = 2
-      if probe_delay > {{ '%.6g' % (1 + pushout) }} * reference
+      if probe_late > 0
         let probe_class = 1
       end
     end
   end
-  echo "ugra probe s{{ sample }} {{ search.figure }} $&probe_count $&arrival $&probe_delay $&probe_end $&probe_class"
+  echo "ugra probe s{{ sample }} {{ search.figure }} $&probe_count $&arrival $&probe_delay $&probe_late $&probe_settled $&probe_class"
   destroy all
   let probe_count = probe_count + 1
 {% endmacro %}

@@ -65,34 +65,34 @@ Thresholds, slew derate, units and index grids are read from the kit's tt Libert
 |---|---|
 | cell_rise, cell_fall | CLK 50% to Q 50% at the second and third of three clock edges, with D changed right after the previous falling edge and settled before the next rising one |
 | setup_rise, setup_fall | the data arrival before the clock's 50% point at which clock to output has pushed out by 10% over its value with relaxed data, for D rising and falling |
-| energy_rise, energy_fall | charge drawn from VPWR over the clock-high phase after the edge that raises or lowers Q, times VDD, less the leakage over the same phase |
+| energy_rise, energy_fall | charge drawn from VPWR over the clock-high phase after the edge that raises or lowers Q, times VDD, less the leakage of the settled operating point over the same phase |
 
 Each setup probe is one transient with two clock edges. The first captures the old level of D, and the data edge of the probe comes before the second. A probe is captured when Q crosses 50% for the last time and ends within 10% of the new rail with a delay no more than 10% over the relaxed value. It is pushed out when the delay is later than that, and not captured when Q never crosses or settles back at its old level. Not captured is a result of the probe, never a failed sample.
 
-The deck first simulates both ends of the window. The late end must be captured and the early end must not, or the figure is stored as failed with the reason, and the sample is run again with the window twice and then four times as wide. The deck then halves the window a fixed number of times, ceil(log2(width / 0.1 ps)), classing each probe. A false-position step on the pushout places the boundary inside the last bracket. UGRA reads every probe line back, classes it again and fails the run on a probe that disagrees, is missing, or lies off its bracket's middle. The nominal sample searches a window of plus and minus the two ramps and 0.5 ns around zero, and every other sample searches plus and minus 200 ps around the nominal value.
+The deck first simulates both ends of the window. The late end must be captured and the early end must not, or the figure is stored as failed with the reason, and the sample is run again with the search window twice and then four times as wide. The deck then halves the window a fixed number of times, ceil(log2(width / 0.1 ps)), classing each probe. A false-position step on the pushout places the boundary inside the last bracket. The deck prints each probe's lateness over the pushout limit and Q's distance into the settled band, so that the class follows from their signs whatever the print's six digits do to the values. UGRA reads every probe line back, classes it again and fails the shard on a probe that disagrees, is missing, lies off its bracket's middle or was judged against another reference. Such a shard is not marked done, so the next start runs it again. The nominal sample searches a window of plus and minus the two ramps and 0.5 ns around zero, and every other sample searches plus and minus 200 ps around the nominal value.
 
-The leakage is the mean supply current over the last quarter of the clock-high phase, and the energy is refused if Q has not settled by then.
+The supply current that still flows when the clock-high phase ends is the fading tail of the edge, tens of nanoamperes that take microseconds to die, so it is not used as leakage. The leakage is the supply current of the operating point at the start of the transient, about 32 pA. A DC operating point of a flip-flop can land on a latch balanced between its states (5 of 57 screening samples did so without help, with Q at 0.75 V and 14 µA drawn), so every varied sample starts its operating point from the nominal sample's node voltages (`.nodeset`), and the energy is refused when Q at the operating point lies between the rails' 10% bands or when Q has not settled inside the energy window.
 
-The design spends at most the budget. With 2n + 1 runs in the budget it moves one factor at a time to plus and minus one sigma. Otherwise it takes the largest Plackett-Burman design (Sylvester or Paley order N, at least n + 1) for which N + 1 runs fit, and with less it moves one factor at a time to plus one sigma. A budget below n + 1 is refused. For 34 parameters and a budget of 60 this is a Plackett-Burman design of 48 runs and the nominal run, and the seed picks which of its 47 columns each parameter takes. A sample rerun with a wider window counts against the budget too.
+The design spends at most the budget. One run, the nominal sample with wide windows, sets the search windows. The design's own nominal row then runs with the same windows and time step as every other row, so that no effect carries the difference between two settings. With 2n + 1 runs left it moves one factor at a time to plus and minus one sigma. Otherwise it takes the largest Plackett-Burman design of order N, at least n + 1, for which N + 1 runs fit, and with less it moves one factor at a time to plus one sigma. The orders are those of the Sylvester, Paley I and Paley II constructions and their doubles (up to 64: 2, 4, 8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 56, 60 and 64). A budget below n + 2 is refused before anything runs. For 34 parameters and a budget of 60 this is the window run, the nominal row and a Plackett-Burman design of 56 runs, 58 runs in all, and the seed picks which of the 55 columns each parameter takes. A sample rerun with a wider search window counts against the budget too, and a rerun that the budget cannot hold is not started.
 
 Each response's squared effects are divided by that response's own total, so energy in joules and delay in seconds are ranked alike. The kept list is the union of the smallest sets that explain 99% of each response. `ugra screen` writes reports/screen_dfxtp.md with every parameter's share of each response, and stores the kept list with its effects and stamp in build/ugra/dfxtp/screen/kept.json for the fits and Monte Carlo that follow. CI runs the same command into build/reports and requires the report to equal the committed one. To refresh the committed report after a change, run `ugra screen dfxtp CLK Q --budget 60`.
 
-In reports/screen_dfxtp.md, 24 of the 34 parameters are kept, against 25 of 211 in the response-surface paper. Setup and clock to output are each set by a few devices, led by the clock inverter's nfet (X18) and, for D rising, the data inverter's nfet (X21). The energy effects are below 0.1% of the nominal energy a sigma and spread over many devices, so energy keeps 15 and 16 parameters.
+The committed reports/screen_dfxtp.md was made by `ugra screen dfxtp CLK Q --budget 60 --seed 11` on 2026-12-20. It keeps 24 of the 34 parameters, against 25 of 211 in the response-surface paper. Setup and clock to output are each set by a few devices, led by the clock inverter's nfet (X18) and, for D rising, the data inverter's nfet (X21). The energy effects are below 0.1% of the nominal energy a sigma and spread over many devices, so each energy response keeps 15 parameters.
 
-`ugra check screen dfxtp` runs the strongest parameter of each response at plus and minus one sigma alone and compares the central difference with the screened effect, within 10%. `ugra check exposure dfxtp` compares the clock-to-output sigma of 200 mismatch-only UGRA samples with 200 samples of the kit's own tt_mm draws. The special_nfet_01v8 devices move clock to output by less than 1% of its variance, so the check also compares the drain current of one special_nfet_01v8 of the flip-flop's size, at 0.9 V on gate and drain, between the two populations.
+`ugra check screen dfxtp` runs the strongest parameter of each response at plus and minus one sigma alone and compares the central difference with the screened effect, within 10%. `ugra check exposure dfxtp` compares the clock-to-output sigma of 200 mismatch-only UGRA samples with 200 samples of the kit's own tt_mm draws. In the screening report the special_nfet_01v8 terms hold less than 1% of either clock-to-output variance, so the check also runs one special_nfet_01v8 of the flip-flop's size alone, 200 draws a side. It compares the drain current at 0.9 V on gate and drain, and the vth0, toxe and voff of the device's model card each on its own, because voff holds only about 2% of the current's variance.
 
 ### Cost
 
-`ugra bench dfxtp` runs each job in a session of its own with one thread. The figures below come from one run on 2026-12-20 on the 8-core development machine at a load average of about 1.9.
+`ugra bench dfxtp` runs each job in a session of its own with one thread. The figures below come from one run on 2026-12-20 on the 8-core development machine at a load average of about 2.8.
 
 | Job | Transients | Probes | Wall time |
 |---|---|---|---|
-| nominal sample, wide search windows | 38 | 36 | 22.7 s |
-| screening sample: clock to output, energy, relaxed reference and both setup searches | 30 | 28 | 11.0 s |
-| the same sample, clock to output and energy only | 1 | 0 | 5.5 s |
-| one setup search (14 probes), from the two rows above | | | 2.7 s |
+| nominal sample, wide search windows | 38 | 36 | 19.7 s |
+| screening sample: clock to output, energy, relaxed reference and both setup searches | 30 | 28 | 9.4 s |
+| the same sample, clock to output and energy only | 1 | 0 | 4.6 s |
+| one setup search (14 probes), from the two rows above | | | 2.4 s |
 
-The session's kit load is about 5 s of each row. A sample of the whole flip-flop (49 clock-to-output transients, 36 constraint searches and 6 pulse-width searches) therefore needs about 130 s of simulation at these figures, and an 80-sample fit over the full grids about 3 core-hours, which is why CI will run the flip-flop's fits at its check points only.
+The session's kit load is about 4 s of each row. A sample of the whole flip-flop (49 clock-to-output transients, 36 constraint searches and 6 pulse-width searches) therefore needs about 120 s of simulation at these figures, and an 80-sample fit over the full grids about 2.7 core-hours, which is why CI will run the flip-flop's fits at its check points only.
 
 ## Which sigma the library holds
 
@@ -114,7 +114,7 @@ Every surface is fitted over all parameters, global and mismatch. By default the
 | `ugra check libsigma CELL --lib LIB --method M` | the library's four ocv_sigma tables at each check point against the mismatch-only Monte Carlo | 15% |
 | `ugra check known` | each method fitted on a surface whose sigma is 3 ps, at its least count and with n more samples, and the low-rank truncation alone (no Gauss-Newton, 28 samples) | 1% |
 | `ugra check exposure inv1` | UGRA's mismatch-only Monte Carlo against the kit's own tt_mm draws | F-test at 99% |
-| `ugra check exposure dfxtp` | the same on the flip-flop's clock to output at the reference point, and on one special_nfet_01v8's drain current | F-test at 99% |
+| `ugra check exposure dfxtp` | the same on the flip-flop's clock to output at the reference point, and on one special_nfet_01v8's drain current and each of its three model-card terms | F-test at 99% |
 | `ugra check screen dfxtp` | each response's strongest screened effect against one factor at plus and minus one sigma | 10% |
 | `ugra check capacitance inv1` | transient charge over the swing against an AC admittance sweep | 10% |
 | `ugra check paths --lib LIB` | a 4-bit adder mapped by Yosys (its function checked on all 512 vectors) and timed by OpenSTA, against ngspice on the whole mapped netlist | 10% |
