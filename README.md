@@ -92,7 +92,7 @@ The committed reports/screen_dfxtp.md was made by `ugra screen dfxtp CLK Q --bud
 | the same sample, clock to output and energy only | 1 | 0 | 4.6 s |
 | one setup search (14 probes), from the two rows above | | | 2.4 s |
 
-The session's kit load is about 4 s of each row. A sample of the whole flip-flop (49 clock-to-output transients, 36 constraint searches and 6 pulse-width searches) therefore needs about 120 s of simulation at these figures, and an 80-sample fit over the full grids about 2.7 core-hours, which is why CI will run the flip-flop's fits at its check points only.
+The session's kit load is about 4 s of each row. A sample of the whole flip-flop (49 clock-to-output transients, 36 constraint searches and 6 pulse-width searches) therefore needs about 130 s of simulation at these figures (49 times 0.6 s, 36 times 2.4 s and six searches), and an 80-sample fit over the full grids about 2.9 core-hours, which is why CI will run the flip-flop's fits at its check points only.
 
 ## Which sigma the library holds
 
