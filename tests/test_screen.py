@@ -8,7 +8,7 @@ import pytest
 from ugra import screen
 
 # Sylvester orders and q + 1 for the primes q = 3 mod 4, up to 128
-# Sylvester 2^k, Paley I q + 1 (q = 3 mod 4), Paley II 2(q + 1) (q = 1 mod 4) and doubled orders, by hand
+# Orders of the Sylvester, Paley I, Paley II and doubling constructions, listed apart from the code
 ORDERS = [2, 4, 8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 56, 60, 64, 68, 72, 76, 80, 84, 88, 96, 104, 108, 112,
           120, 124, 128]
 RESPONSES = ("clk_q_rise", "clk_q_fall", "setup_rise", "setup_fall", "energy_rise", "energy_fall")

@@ -419,7 +419,7 @@ def test_energy_is_supply_charge_less_leakage(flop):
     high = plan.clock_to_q["high"]
     vdd = flop.thresholds.vdd
     expected = -vdd * (-2.6434e-14 + 3.1e-11 * high)
-    print(f"energy_rise {found['energy_rise'][2] * 1e15:.4f} fJ, by hand {expected * 1e15:.4f} fJ")
+    print(f"energy_rise {found['energy_rise'][2] * 1e15:.4f} fJ, expected {expected * 1e15:.4f} fJ")
     assert found["energy_rise"][3] == "ok"
     assert found["energy_rise"][2] == pytest.approx(expected, rel=1e-12)
     assert found["energy_fall"][2] == pytest.approx(-vdd * (-2.6434e-14 / 2 + 3.1e-11 * high), rel=1e-12)

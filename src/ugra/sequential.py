@@ -28,7 +28,6 @@ FIGURES = {
 CODES = {figure: code for code, figure in FIGURES.items()}
 CLOCK_TO_Q = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SEARCHES = ("setup_rise", "setup_fall")
-ENERGIES = ("energy_rise", "energy_fall")
 ENERGY_PARTS = (("energy_rise", "supply_charge_rise", "cell_rise", "rise_transition"),
                 ("energy_fall", "supply_charge_fall", "cell_fall", "fall_transition"))
 RESPONSES = ("cell_rise", "cell_fall", "setup_rise", "setup_fall", "energy_rise", "energy_fall")
@@ -87,7 +86,7 @@ class FlopSetup:
     models: str
 
 
-def conditions(setup: "FlopSetup") -> str:
+def conditions(setup: FlopSetup) -> str:
     """The reference point and the criteria, as a report states them."""
     point, vdd = setup.point, setup.thresholds.vdd
     return (
@@ -97,9 +96,8 @@ def conditions(setup: "FlopSetup") -> str:
         f"{point.constraint_clock * 1e12:.4g} ps and {point.constraint_data * 1e12:.4g} ps with the same load, and "
         f"is the data arrival before the clock's 50% point at which clock to output has pushed out by "
         f"{PUSHOUT:.0%} over its value with relaxed data, found to {RESOLUTION * 1e12:g} ps. Energy is drawn "
-        f"from {', '.join(port for port in setup.cell.ports if SUPPLY_NETS.get(port) == 'vpwr' and port.endswith('PWR'))} "
-        f"over the clock-high phase after the rising edge that moves {setup.output}, less the leakage of the "
-        f"settled operating point over the same time."
+        f"from the supply that feeds VPWR and VPB over the clock-high phase after the rising edge that moves "
+        f"{setup.output}, less the leakage of the settled operating point over the same time."
     )
 
 
@@ -545,10 +543,11 @@ def run_flop_job(setup: FlopSetup, job_dir: Path, samples: list[tuple[int, np.nd
                  samples_per_shard: int, window: FlopWindow, searches: bool = True, energy: bool = True,
                  derived: bool = True, corner: str = "tt", kit_seeds=None,
                  extensions: int = EXTENSIONS, budget: int | None = None) -> pd.DataFrame:
-    """Run samples; a sample with a failed figure is run again with its search windows doubled, a fixed number of times.
+    """Run samples; a sample whose search failed runs again with its search windows doubled, a fixed number of times.
 
-    A budget caps the sample runs of every pass together, so that a rerun that would exceed it is not started.
-    The runs spent are in the records' attrs.
+    Wider windows cannot mend any other failed figure, so no other failure is run again. A budget caps the sample
+    runs of every pass together, so that a rerun that would exceed it is not started. The runs spent are in the
+    records' attrs.
     """
     if budget is not None and len(samples) > budget:
         raise ValueError(f"{len(samples)} samples exceed the budget of {budget} runs")
@@ -556,7 +555,8 @@ def run_flop_job(setup: FlopSetup, job_dir: Path, samples: list[tuple[int, np.nd
                                 searches, energy, derived, corner, kit_seeds)
     spent = len(samples)
     for extension in range(1, extensions + 1):
-        failed = sorted(set(records.loc[records["status"] != "ok", "sample"]))
+        searched = records["figure"].isin(SEARCHES) & (records["status"] != "ok")
+        failed = sorted(set(records.loc[searched, "sample"]))
         if not failed or (budget is not None and spent + len(failed) > budget):
             break
         retry = [(index, vector) for index, vector in samples if index in failed]
