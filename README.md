@@ -130,21 +130,22 @@ Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off
 
 ## CI
 
-`.ci/run` installs any missing Debian package (make, patch, diffutils, rsync), checks that ngspice, Yosys, OpenSTA and `signoff` are on the path, and runs `make test`. The times below come from one run of `.ci/run` on a clean clone of the commit "Review of the repairs: models digest on decks and results, exact pending rows, reference sizes, tools stopped with their runner, least-count listed misses", with an empty HOME and a copy of shared/ beside it, pinned to 2 cores with `taskset -c 0,1`, on 2026-12-20. It ended with `SIGNOFF PASS`.
+`.ci/run` installs any missing Debian package (make, patch, diffutils, rsync), checks that ngspice, Yosys, OpenSTA and `signoff` are on the path, and runs `make test`. The times below come from one run of `.ci/run` on a clean clone of the commit "README: flip-flop sample cost from the bench rows", with an empty HOME and a copy of shared/ beside it, pinned to 2 cores with `taskset -c 0,1`, on 2026-12-20. It ended with `SIGNOFF PASS`.
 
 | Step | What it runs | Time |
 |---|---|---|
-| pending | prints `signoff/pending` and fails if a row names an accuracy check | 4 s |
-| pytest | every test, including the ngspice, Yosys and OpenSTA runs marked slow (610 passed, 7 listed misses) | 498 s |
-| cells-check | `ugra cells build` into build/cells, compared with tests/cases | 5 s |
-| char | nominal tables of inv1 and nand2, with grid refinement on doubled grids | 429 s |
-| mc | 200 samples with seed 11 at the check points of each cell, over all parameters and over the mismatch parameters alone | 238 s |
-| fit | lowrank rank 3, 28 samples for inv1 and 40 for nand2, full grids | 381 s |
-| checks | known, exposure, heldout, sigma of both populations, each saving its verdict | 111 s |
-| lib | `ugra lib` into build/lib/ugra_tt.lib, local sigma | 6 s |
-| lib-checks | libsigma on the written library, capacitance, paths, pocv | 62 s |
-| signoff | `signoff run signoff/ugra.toml`, with its three planted faults | 83 s |
-| total | `make test`, after the set-up of `.venv` | 1889 s |
+| pending | prints `signoff/pending` and fails if a row names an accuracy check | 2 s |
+| pytest | every test, including the ngspice, Yosys and OpenSTA runs marked slow (781 passed, 7 listed misses) | 459 s |
+| cells-check | `ugra cells build` into build/cells, compared with tests/cases | 2 s |
+| char | nominal tables of inv1 and nand2, with grid refinement on doubled grids | 224 s |
+| mc | 200 samples with seed 11 at the check points of each cell, over all parameters and over the mismatch parameters alone | 129 s |
+| fit | lowrank rank 3, 28 samples for inv1 and 40 for nand2, full grids | 192 s |
+| screen | `ugra screen dfxtp CLK Q --budget 60` (58 runs), its report compared with reports/screen_dfxtp.md, and `ugra check screen dfxtp` (8 runs) | 290 s |
+| checks | known, exposure of inv1 and dfxtp, heldout, sigma of both populations, each saving its verdict | 150 s |
+| lib | `ugra lib` into build/lib/ugra_tt.lib, local sigma | 4 s |
+| lib-checks | libsigma on the written library, capacitance, paths, pocv | 38 s |
+| signoff | `signoff run signoff/ugra.toml`, with its three planted faults | 87 s |
+| total | `make test`, after the set-up of `.venv` | 1627 s |
 
 ## Tool time limits
 
