@@ -377,3 +377,17 @@ def test_garbled_effects_fail(tmp_path, effects):
     path.write_text(json.dumps(data))
     with pytest.raises(ValueError):
         load_effects(path)
+
+
+def test_seeded_design_draws_orthogonal_columns_from_the_seed():
+    plain = screen.screening_design(34, 59)
+    first, again, other = (screen.screening_design(34, 59, seed) for seed in (11, 11, 12))
+    print(f"pb of {first.runs} runs, seeds 11 and 12 and no seed")
+    assert first.kind == "pb" and first.runs == plain.runs
+    assert np.array_equal(first.rows, again.rows)
+    assert not np.array_equal(first.rows, other.rows)
+    assert not np.array_equal(first.rows, plain.rows)
+    order = first.runs - 1
+    columns = np.hstack([np.ones((order, 1)), first.rows[1:]])
+    assert np.array_equal(columns.T @ columns, order * np.eye(35))
+    assert screen.screening_design(34, 69, 11).kind == "ofat2"

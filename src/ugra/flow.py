@@ -339,13 +339,7 @@ def screen(kit: Kit, cell: str, clock: str, output: str, budget: int, seed: int,
     if len(failed):
         raise FlowError(f"{cell_name}: the nominal sample failed {failed.iloc[0].figure}: {failed.iloc[0].reason}")
     window = sequential.nominal_window(setup, dict(zip(nominal["figure"], nominal["value"])))
-    design = screening.screening_design(count, budget - spent)
-
-    # Give each parameter a column of the Plackett-Burman matrix drawn from the seed
-    if design.kind == "pb":
-        full = screening.hadamard_matrix(design.runs - 1)[:, 1:]
-        columns = np.random.Generator(np.random.PCG64(seed)).permutation(full.shape[1])[:count]
-        design = screening.Design("pb", np.vstack([np.zeros(count), full[:, columns]]))
+    design = screening.screening_design(count, budget - spent, seed)
     print(f"{cell_name} {clock}->{output}: {design.kind} screening of {count} parameters in {design.runs} runs, "
           f"{spent} spent on the windows, budget {budget}")
 

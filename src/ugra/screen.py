@@ -81,7 +81,7 @@ class Screening:
 
     def strongest(self, response: str) -> tuple[str, float]:
         """Strongest parameter of a response and its effect per sigma."""
-        name = self.kept[response][0]
+        name = strongest_parameter(dict(zip(self.names, map(float, self.effects[response]))))
         return name, float(self.effects[response][self.names.index(name)])
 
 
@@ -187,8 +187,11 @@ def hadamard_matrix(order: int) -> np.ndarray:
     )
 
 
-def screening_design(parameter_count: int, budget: int) -> Design:
-    """Largest screening design that fits the budget, nominal run first."""
+def screening_design(parameter_count: int, budget: int, seed: int | None = None) -> Design:
+    """Largest screening design that fits the budget, nominal run first.
+
+    With a seed, a Plackett-Burman design gives each parameter a column drawn from the seed, not the first ones.
+    """
     n = parameter_count
     if int(n) != n or n < 1:
         raise ValueError(f"parameter count must be a positive integer, got {parameter_count}")
@@ -209,8 +212,11 @@ def screening_design(parameter_count: int, budget: int) -> Design:
     orders = [order for order in plackett_burman_orders(budget - 1) if order >= n + 1]
     if orders:
         order = orders[-1]
+        columns = np.arange(1, n + 1)
+        if seed is not None:
+            columns = 1 + np.random.Generator(np.random.PCG64(seed)).permutation(order - 1)[:n]
         rows = np.zeros((order + 1, n))
-        rows[1:] = hadamard_matrix(order)[:, 1:n + 1]
+        rows[1:] = hadamard_matrix(order)[:, columns]
         return Design("pb", rows)
 
     # One side of every parameter
