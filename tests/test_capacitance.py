@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from ugra.capacitance import (
+from ugra.measure.capacitance import (
     CapacitanceReport,
     check_capacitance,
     compare_capacitance,
@@ -12,10 +12,10 @@ from ugra.capacitance import (
     pin_capacitance_ac,
     transient_capacitances,
 )
-from ugra.kit import open_kit
-from ugra.libheader import cell_group
-from ugra.runs import setup_cell
-from ugra.session import SessionError
+from ugra.kit.kit import open_kit
+from ugra.liberty.libheader import cell_group
+from ugra.spice.runs import setup_cell
+from ugra.spice.session import SessionError
 
 AC = 2.0e-15
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from ugra.cells import build_cells, format_cell, load_cell, parse_cell, read_case
-from ugra.kit import CELLS, KitError, open_kit
+from ugra.kit.cells import build_cells, format_cell, load_cell, parse_cell, read_case
+from ugra.kit.kit import CELLS, KitError, open_kit
 
 CASES = Path(__file__).parent / "cases"
 NFET = "sky130_fd_pr__nfet_01v8"

@@ -7,9 +7,10 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from ugra import checks, liberty
-from ugra import surfaces as surface_fits
-from ugra.checks import (
+from ugra.checks import checks
+from ugra.liberty import liberty
+from ugra.stats import surfaces as surface_fits
+from ugra.checks.checks import (
     CheckError,
     CheckResult,
     Item,
@@ -19,10 +20,10 @@ from ugra.checks import (
     reference_sigma,
     sigma_error,
 )
-from ugra.kit import open_kit
-from ugra.libsigma import judge_library_sigma
-from ugra.runs import setup_cell, with_grid
-from ugra.surfaces import Surface
+from ugra.checks.libsigma import judge_library_sigma
+from ugra.kit.kit import open_kit
+from ugra.spice.runs import setup_cell, with_grid
+from ugra.stats.surfaces import Surface
 
 PS = 1e-12
 ARCS = {0: "A->Y", 1: "B->Y"}

@@ -8,9 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ugra import cli, flow, runs
-from ugra.kit import TT_LIBERTY, open_kit
-from ugra.runs import setup_cell, with_grid
+from ugra import cli
+from ugra import flow
+from ugra.kit.kit import TT_LIBERTY, open_kit
+from ugra.spice import runs
+from ugra.spice.runs import setup_cell, with_grid
 
 INV = "sky130_fd_sc_hd__inv_1"
 MISSING_ATTRIBUTE = "slew_lower_threshold_pct_rise"
@@ -257,6 +259,6 @@ def test_screen_budget_below_the_parameter_count_plus_two(store, capsys, budget)
 
 
 def test_screen_budget_of_the_parameter_count_plus_two_leaves_the_smallest_design():
-    from ugra.screen import screening_design
+    from ugra.stats.screen import screening_design
     design = screening_design(34, 36 - 1)
     assert (design.kind, design.runs) == ("ofat1", 35)

@@ -7,12 +7,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ugra.cells import format_cell, load_cell, read_case
-from ugra.kit import SPECIAL_NFET, Kit, open_kit
-from ugra.measure import TIMING_FIGURES
-from ugra.runs import setup_cell, run_job
-from ugra.session import run_deck
-from ugra.variation import (
+from ugra.kit.cells import format_cell, load_cell, read_case
+from ugra.kit.kit import SPECIAL_NFET, Kit, open_kit
+from ugra.measure.combinational import TIMING_FIGURES
+from ugra.spice.runs import setup_cell, run_job
+from ugra.spice.session import run_deck
+from ugra.kit.variation import (
     EXPOSED_MODELS,
     GLOBAL_SIGMAS,
     _derived_models_text,

@@ -5,7 +5,7 @@ import warnings
 import numpy as np
 import pytest
 
-from ugra import designs
+from ugra.stats import designs
 
 
 def test_monte_carlo_rows_depend_on_seed_and_index_only():

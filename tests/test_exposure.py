@@ -7,9 +7,9 @@ import pandas as pd
 import pytest
 from scipy.stats import f as f_distribution
 
-import ugra.exposure as exposure
-from ugra import designs
-from ugra.exposure import (
+import ugra.checks.exposure as exposure
+from ugra.stats import designs
+from ugra.checks.exposure import (
     ExposureResult,
     compare_records,
     compare_sigmas,
@@ -17,8 +17,8 @@ from ugra.exposure import (
     ngspice_seed,
     sample_sigma,
 )
-from ugra.kit import open_kit
-from ugra.runs import setup_cell
+from ugra.kit.kit import open_kit
+from ugra.spice.runs import setup_cell
 
 COUNT = 200
 KIT_SIGMA = 4.2e-12

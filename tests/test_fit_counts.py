@@ -5,11 +5,11 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from ugra import designs
-from ugra.checks import SIGMA_PERCENT, reference_sigma, sigma_error
-from ugra.kit import open_kit
-from ugra.runs import setup_cell
-from ugra.surfaces import fit_surface
+from ugra.checks.checks import SIGMA_PERCENT, reference_sigma, sigma_error
+from ugra.kit.kit import open_kit
+from ugra.spice.runs import setup_cell
+from ugra.stats import designs
+from ugra.stats.surfaces import fit_surface
 
 CASE = Path(__file__).parent / "cases" / "fits" / "nand2_1_B_Y_4_5_fall_transition.csv"
 

@@ -8,13 +8,15 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from ugra.session import SessionError
+from ugra.spice.session import SessionError
 
-from ugra import designs, flow, runs
+from ugra import flow
 from ugra.flow import BETWEEN_PS, REFINE_SHARE, FlowError, between_misses
-from ugra.kit import open_kit
-from ugra.measure import TIMING_FIGURES, Window
-from ugra.runs import arc_values, run_job, setup_cell
+from ugra.kit.kit import open_kit
+from ugra.measure.combinational import TIMING_FIGURES, Window
+from ugra.spice import runs
+from ugra.spice.runs import arc_values, run_job, setup_cell
+from ugra.stats import designs
 
 PS = 1e-12
 INV = "sky130_fd_sc_hd__inv_1"
@@ -372,7 +374,7 @@ def test_deck_of_other_models_is_run_again(tmp_path, monkeypatch):
 
 
 def test_models_digest_follows_the_kit_files(tmp_path):
-    from ugra.kit import tree_digest
+    from ugra.kit.kit import tree_digest
 
     folder = tmp_path / "combined"
     (folder / "continuous").mkdir(parents=True)

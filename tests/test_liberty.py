@@ -8,8 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ugra import libheader, liberty, tools
-from ugra.kit import open_kit
+from ugra.kit.kit import open_kit
+from ugra.liberty import libheader
+from ugra.liberty import liberty
+from ugra.spice import tools
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 INV = "sky130_fd_sc_hd__inv_1"

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from ugra import libheader
-from ugra.kit import open_kit
+from ugra.kit.kit import open_kit
+from ugra.liberty import libheader
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 HEADER = CASES / "header.lib"

@@ -6,10 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ugra import runs
-from ugra.cells import read_case
-from ugra.kit import open_kit
-from ugra.measure import (
+from ugra.kit.cells import read_case
+from ugra.kit.kit import open_kit
+from ugra.spice import runs
+from ugra.measure.combinational import (
     Arc,
     Thresholds,
     Window,
@@ -20,7 +20,7 @@ from ugra.measure import (
     side_states,
     split_name,
 )
-from ugra.session import ShardResult
+from ugra.spice.session import ShardResult
 
 CASES = Path(__file__).parent / "cases"
 NAND = "!(A&B)"

@@ -8,9 +8,10 @@ from pathlib import Path
 
 import pytest
 
-from ugra import paths, tools
-from ugra.kit import open_kit
-from ugra.paths import (
+from ugra.checks import paths
+from ugra.kit.kit import open_kit
+from ugra.spice import tools
+from ugra.checks.paths import (
     FalsePathError, Library, LibraryCell, PathCheckError, Stage, StaPath, compare_delays, evaluate,
     map_design, parse_function, parse_netlist, parse_sta_report, read_library, sensitise,
 )

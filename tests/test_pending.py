@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ugra.pending import ACCURACY_CHECKS, PendingError, check_pending, read_pending
+from ugra.checks.pending import ACCURACY_CHECKS, PendingError, check_pending, read_pending
 
 SIGNOFF_PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 

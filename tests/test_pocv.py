@@ -5,8 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ugra import pocv
-from ugra.pocv import Arc, PocvCheckError, bilinear, parse_pocv_report, read_arc, side_values, within_tolerance
+from ugra.checks import pocv
+from ugra.checks.pocv import Arc, PocvCheckError, bilinear, parse_pocv_report, read_arc, side_values, within_tolerance
 
 POCV_CASES = Path(__file__).parent / "cases" / "pocv"
 INV = "sky130_fd_sc_hd__inv_1"

@@ -5,7 +5,7 @@ import json
 import numpy as np
 import pytest
 
-from ugra import screen
+from ugra.stats import screen
 
 # Sylvester orders and q + 1 for the primes q = 3 mod 4, up to 128
 # Orders of the Sylvester, Paley I, Paley II and doubling constructions, listed apart from the code
@@ -323,7 +323,7 @@ def test_kept_file_refuses_garbled(tmp_path, text, words):
 # Screened effects against one-factor runs
 
 def test_strongest_parameter_in_both_orders():
-    from ugra.screen import strongest_parameter
+    from ugra.stats.screen import strongest_parameter
     assert strongest_parameter({"a": 1.0, "b": -3.0}) == "b"
     assert strongest_parameter({"b": -3.0, "a": 1.0}) == "b"
     assert strongest_parameter({"a": 2.0, "b": -2.0}) == "a"
@@ -334,7 +334,7 @@ def test_strongest_parameter_in_both_orders():
 @pytest.mark.parametrize("direct, passes", [(10.0 / 1.0999, True), (10.0 / 1.1001, False),
                                             (10.0 / 0.9001, True), (10.0 / 0.8999, False)])
 def test_effect_just_inside_and_past_the_limit(direct, passes):
-    from ugra.screen import compare_effects
+    from ugra.stats.screen import compare_effects
     [check] = compare_effects({"setup_rise": {"a": 10.0, "b": 1.0}}, {"setup_rise": {"a": direct}})
     print(check.line())
     assert check.passed is passes
@@ -343,20 +343,20 @@ def test_effect_just_inside_and_past_the_limit(direct, passes):
 @pytest.mark.parametrize("direct", [{}, {"setup_rise": {}}, {"setup_rise": {"a": 0.0}},
                                     {"setup_rise": {"a": float("nan")}}])
 def test_missing_or_zero_one_factor_effect_fails(direct):
-    from ugra.screen import compare_effects
+    from ugra.stats.screen import compare_effects
     [check] = compare_effects({"setup_rise": {"a": 10.0}}, direct)
     assert not check.passed
     assert "not finite and non-zero" in check.reason
 
 
 def test_sign_swap_fails():
-    from ugra.screen import compare_effects
+    from ugra.stats.screen import compare_effects
     [check] = compare_effects({"energy_rise": {"a": -4.7e-17}}, {"energy_rise": {"a": 4.7e-17}})
     assert not check.passed
 
 
 def test_effects_are_saved_and_read(tmp_path):
-    from ugra.screen import load_effects
+    from ugra.stats.screen import load_effects
     screening = example_screening()
     path = tmp_path / "kept.json"
     screen.save_kept(path, screening, {"cell": "x"})
@@ -368,7 +368,7 @@ def test_effects_are_saved_and_read(tmp_path):
 
 @pytest.mark.parametrize("effects", [None, {}, {"r": []}, {"r": {"a": "x"}}, {"r": {"a": float("inf")}}])
 def test_garbled_effects_fail(tmp_path, effects):
-    from ugra.screen import load_effects
+    from ugra.stats.screen import load_effects
     screening = example_screening()
     path = tmp_path / "kept.json"
     screen.save_kept(path, screening, {"cell": "x"})

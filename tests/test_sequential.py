@@ -5,7 +5,7 @@ from dataclasses import replace
 
 import pytest
 
-from ugra.sequential import (
+from ugra.measure.sequential import (
     CAPTURED,
     PUSHOUT,
     RESOLUTION,
@@ -17,7 +17,7 @@ from ugra.sequential import (
     probe_count,
     search_value,
 )
-from ugra.session import SessionError
+from ugra.spice.session import SessionError
 
 VDD = 1.8
 REFERENCE = 300e-12
@@ -259,15 +259,15 @@ def test_shard_missing_a_measure_fails():
 
 @pytest.fixture(scope="module")
 def flop():
-    from ugra.kit import open_kit
-    from ugra.sequential import setup_flop
+    from ugra.kit.kit import open_kit
+    from ugra.measure.sequential import setup_flop
     return setup_flop(open_kit(), "sky130_fd_sc_hd__dfxtp_1", "CLK", "Q")
 
 
 @pytest.fixture(scope="module")
 def nominal(flop, tmp_path_factory):
     import numpy as np
-    from ugra.sequential import first_window, run_flop_job
+    from ugra.measure.sequential import first_window, run_flop_job
     print("dfxtp_1 nominal sample with the wide first window")
     records = run_flop_job(flop, tmp_path_factory.mktemp("nominal"), [(0, np.zeros(len(flop.parameters)))], 1, 1,
                            first_window(flop))
@@ -284,7 +284,7 @@ def zero(flop):
 @pytest.mark.slow
 def test_window_that_misses_fails_on_each_side(flop, nominal, tmp_path):
     from dataclasses import replace
-    from ugra.sequential import nominal_window, run_flop_job
+    from ugra.measure.sequential import nominal_window, run_flop_job
     window = nominal_window(flop, nominal)
     rise, fall = nominal["setup_rise"], nominal["setup_fall"]
     window = replace(window, searches={"setup_rise": (rise + 10e-12, rise + 40e-12),
@@ -302,7 +302,7 @@ def test_window_that_misses_fails_on_each_side(flop, nominal, tmp_path):
 
 @pytest.mark.slow
 def test_setup_agrees_with_a_direct_sweep(flop, nominal, tmp_path):
-    from ugra.sequential import nominal_window, sweep
+    from ugra.measure.sequential import nominal_window, sweep
     window = nominal_window(flop, nominal)
     arrivals = {figure: [nominal[figure] + step * 1e-12 for step in range(-5, 6)] for figure in ("setup_rise",
                                                                                                  "setup_fall")}
@@ -320,7 +320,7 @@ def test_setup_agrees_with_a_direct_sweep(flop, nominal, tmp_path):
 
 @pytest.mark.slow
 def test_energy_agrees_with_the_load_charge(flop, nominal, tmp_path):
-    from ugra.sequential import first_window, nominal_window, run_flop_job
+    from ugra.measure.sequential import first_window, nominal_window, run_flop_job
 
     # Give both loads the window of the heavier one, so that Q settles inside it at both
     heavy = replace(flop, point=replace(flop.point, load=3 * flop.point.load))
@@ -350,7 +350,7 @@ def test_energy_agrees_with_the_load_charge(flop, nominal, tmp_path):
 @pytest.mark.slow
 def test_halved_step_moves_no_figure(flop, nominal, tmp_path):
     from dataclasses import replace
-    from ugra.sequential import nominal_window, run_flop_job
+    from ugra.measure.sequential import nominal_window, run_flop_job
     window = nominal_window(flop, nominal)
     runs = {}
     for name, step in (("step", window.step), ("halved", window.step / 2)):
@@ -368,8 +368,8 @@ def test_halved_step_moves_no_figure(flop, nominal, tmp_path):
 @pytest.mark.slow
 def test_stopped_run_resumes_without_repeating_finished_shards(flop, nominal, tmp_path, monkeypatch):
     import numpy as np
-    from ugra import session
-    from ugra.sequential import nominal_window, run_flop_job
+    from ugra.measure.sequential import nominal_window, run_flop_job
+    from ugra.spice import session
     window = nominal_window(flop, nominal, searches=False)
     samples = [(index, np.full(len(flop.parameters), 0.5 * index)) for index in range(2)]
     real = session.run_deck
@@ -400,8 +400,8 @@ def test_stopped_run_resumes_without_repeating_finished_shards(flop, nominal, tm
 # Energy and settling from a shard's values
 
 def energy_shard(flop, charge=-2.6434e-14, leakage=-3.1e-11, delay=270e-12, slew=60e-12):
-    from ugra.sequential import first_window, operating_nodes, plan_sample
-    from ugra.session import ShardResult
+    from ugra.measure.sequential import first_window, operating_nodes, plan_sample
+    from ugra.spice.session import ShardResult
     window = first_window(flop)
     plan = plan_sample(flop, window, 0, searches=False)
     values = {"s0_cr": delay, "s0_cf": delay, "s0_rt": slew, "s0_ft": slew, "s0_sr": charge, "s0_sf": charge / 2,
@@ -412,7 +412,7 @@ def energy_shard(flop, charge=-2.6434e-14, leakage=-3.1e-11, delay=270e-12, slew
 
 
 def test_energy_is_supply_charge_less_leakage(flop):
-    from ugra.sequential import sample_records
+    from ugra.measure.sequential import sample_records
     plan, result = energy_shard(flop)
     rows, _ = sample_records(flop, {0: plan}, result)
     found = {row[1]: row for row in rows}
@@ -426,7 +426,7 @@ def test_energy_is_supply_charge_less_leakage(flop):
 
 
 def test_energy_window_that_q_outlasts_is_refused(flop):
-    from ugra.sequential import sample_records
+    from ugra.measure.sequential import sample_records
     plan, _ = energy_shard(flop)
     high = plan.clock_to_q["high"]
     ramp = flop.thresholds.ramp(flop.point.clock_transition, True)
@@ -440,7 +440,7 @@ def test_energy_window_that_q_outlasts_is_refused(flop):
 
 
 def test_energy_without_its_charge_fails(flop):
-    from ugra.sequential import sample_records
+    from ugra.measure.sequential import sample_records
     plan, result = energy_shard(flop)
     del result.values["s0_sr"]
     result.failures["s0_sr"] = "out of interval"
@@ -452,7 +452,7 @@ def test_energy_without_its_charge_fails(flop):
 
 def test_samples_beyond_the_budget_are_refused_before_any_run(flop, tmp_path):
     import numpy as np
-    from ugra.sequential import first_window, run_flop_job
+    from ugra.measure.sequential import first_window, run_flop_job
     samples = [(index, np.zeros(len(flop.parameters))) for index in range(3)]
     with pytest.raises(ValueError, match="3 samples exceed the budget of 2 runs"):
         run_flop_job(flop, tmp_path, samples, 1, 1, first_window(flop), budget=2)
@@ -462,7 +462,7 @@ def test_samples_beyond_the_budget_are_refused_before_any_run(flop, tmp_path):
 @pytest.mark.parametrize("voltage, status", [(0.1 * VDD * (1 - 1e-6), "ok"), (0.1 * VDD * (1 + 1e-6), "failed"),
                                              (0.9 * VDD * (1 + 1e-6), "ok"), (0.9 * VDD * (1 - 1e-6), "failed")])
 def test_energy_needs_a_settled_operating_point(flop, voltage, status):
-    from ugra.sequential import sample_records
+    from ugra.measure.sequential import sample_records
     plan, result = energy_shard(flop)
     result.values["s0_n_q"] = voltage
     result.values["s0_n_slave_hold_n"] = 0.77 * VDD
@@ -475,7 +475,7 @@ def test_energy_needs_a_settled_operating_point(flop, voltage, status):
 
 
 def test_energy_without_an_operating_node_fails(flop):
-    from ugra.sequential import sample_records
+    from ugra.measure.sequential import sample_records
     plan, result = energy_shard(flop)
     del result.values["s0_n_q"]
     rows, _ = sample_records(flop, {0: plan}, result)
@@ -486,6 +486,6 @@ def test_energy_without_an_operating_node_fails(flop):
 
 @pytest.mark.parametrize("name", ["s0_zz", "s0_n_", "0_cr", "s0_n_Slave", "sx_cr"])
 def test_unreadable_measure_name_fails(name):
-    from ugra.sequential import split_measure
+    from ugra.measure.sequential import split_measure
     with pytest.raises(SessionError, match="unreadable measure name"):
         split_measure(name)

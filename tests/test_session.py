@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from ugra import session
-from ugra.session import SessionError, parse_output
+from ugra.spice import session
+from ugra.spice.session import SessionError, parse_output
 
 CASES = Path(__file__).parent / "cases" / "session"
 FIGURES = ("cf", "ft", "cr", "rt")

@@ -6,10 +6,10 @@ from pathlib import Path
 
 import pytest
 
-from ugra.cells import load_cell, subcircuit
-from ugra.kit import SPECIAL_NFET, Kit, KitError, open_kit, section_files
-from ugra.session import run_deck
-from ugra.variation import (
+from ugra.kit.cells import load_cell, subcircuit
+from ugra.kit.kit import SPECIAL_NFET, Kit, KitError, open_kit, section_files
+from ugra.spice.session import run_deck
+from ugra.kit.variation import (
     EXPOSED_MODELS,
     MISMATCH_DRAW,
     ZERO_GAUSS_REASON,

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from ugra import stats
+from ugra.stats import stats
 
 LEVEL = 0.99
 

@@ -5,7 +5,8 @@ import json
 import numpy as np
 import pytest
 
-from ugra import designs, surfaces
+from ugra.stats import designs
+from ugra.stats import surfaces
 
 
 def quadratic_truth(parameter_count: int, seed: int) -> surfaces.Surface:

@@ -9,9 +9,10 @@ from pathlib import Path
 
 import pytest
 
-from ugra import session, tools
-from ugra.paths import PathCheckError
-from ugra.session import SessionError
+from ugra.checks.paths import PathCheckError
+from ugra.spice import session
+from ugra.spice import tools
+from ugra.spice.session import SessionError
 
 STAND_INS = Path(__file__).parent / "cases" / "tools"
 LIMIT_S = 1.0
@@ -160,7 +161,7 @@ def child_python(script: str, tmp_path: Path, stand_in_folder: Path) -> subproce
 def test_sigterm_kills_the_running_tool(tmp_path, stand_in):
     stand_in("hang.sh", "sta")
     starts = tmp_path / "starts"
-    script = ("from pathlib import Path\nfrom ugra import tools\nfrom ugra.paths import PathCheckError\n"
+    script = ("from pathlib import Path\nfrom ugra.spice import tools\nfrom ugra.checks.paths import PathCheckError\n"
               "tools.stop_on_signals()\n"
               f"tools.run_tool(['sta', '{starts}'], Path('.'), 600, PathCheckError)\n")
     process = child_python(script, tmp_path, tmp_path / "bin")
@@ -189,7 +190,7 @@ def test_ctrl_c_stops_the_sessions_and_starts_no_more(tmp_path, stand_in):
 
     # ngspice -b deck.sp makes the stand-in write its starts to the file -b in the deck's folder
     starts = [deck.parent / "-b" for deck in decks]
-    script = ("from pathlib import Path\nfrom ugra import session\n"
+    script = ("from pathlib import Path\nfrom ugra.spice import session\n"
               f"session.run_shards([(Path('{decks[0]}'), []), (Path('{decks[1]}'), [])], 1, 'test')\n")
     process = child_python(script, tmp_path, tmp_path / "bin")
     try:

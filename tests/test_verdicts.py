@@ -6,14 +6,16 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from ugra import cli, flow, liberty
-from ugra.checks import CheckResult, Item
-from ugra.kit import open_kit
-from ugra.library import build_library
-from ugra.runs import setup_cell, with_grid
-from ugra.surfaces import Surface
-from ugra.checks import save_verdict
-from ugra.verdicts import VerdictError, arc_misses, fit_stamp, load_verdict, model_digests
+from ugra import cli
+from ugra import flow
+from ugra.checks.checks import CheckResult, Item
+from ugra.checks.checks import save_verdict
+from ugra.checks.verdicts import VerdictError, arc_misses, fit_stamp, load_verdict, model_digests
+from ugra.kit.kit import open_kit
+from ugra.liberty import liberty
+from ugra.liberty.library import build_library
+from ugra.spice.runs import setup_cell, with_grid
+from ugra.stats.surfaces import Surface
 
 PS = 1e-12
 CELLS = {"inv1": "sky130_fd_sc_hd__inv_1", "nand2": "sky130_fd_sc_hd__nand2_1"}
@@ -317,7 +319,7 @@ def test_lib_command_refuses_a_missing_verdict(gate, capsys):
 
 def fake_local_monte_carlo(gate, name, spread=1.0, samples=200):
     """Local Monte Carlo records of a fake cell, made from its own surfaces, with the spread scaled."""
-    from ugra import designs
+    from ugra.stats import designs
 
     setup, _ = gate["cells"][name]
     design = designs.monte_carlo_block(len(setup.parameters), setup.mismatch_columns, samples, 11)

@@ -6,14 +6,16 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
-from ugra import checks, designs, flow
-from ugra.checks import CheckError, CheckResult
-from ugra.kit import KitError, open_kit, resolve_cell, short_name
-from ugra.pending import PendingError, read_pending
-from ugra.session import SessionError, default_workers
-from ugra.tools import stop_on_signals
-from ugra.checks import save_verdict
-from ugra.verdicts import VERDICTS, arc_misses, cell_misses, exposure_misses, fit_stamp, model_digests, uncovered
+from ugra import flow
+from ugra.checks import checks
+from ugra.checks.checks import CheckError, CheckResult
+from ugra.checks.checks import save_verdict
+from ugra.checks.pending import PendingError, read_pending
+from ugra.checks.verdicts import VERDICTS, arc_misses, cell_misses, exposure_misses, fit_stamp, model_digests, uncovered
+from ugra.kit.kit import KitError, open_kit, resolve_cell, short_name
+from ugra.spice.session import SessionError, default_workers
+from ugra.spice.tools import stop_on_signals
+from ugra.stats import designs
 
 PENDING = Path("signoff/pending")
 NOT_BUILT = {
@@ -154,7 +156,7 @@ def _run(arguments: argparse.Namespace) -> int:
         return 2
 
     if arguments.command == "pending":
-        from ugra.pending import check_pending
+        from ugra.checks.pending import check_pending
         rows = check_pending(arguments.path)
         print(f"{arguments.path}: {len(rows)} rows")
         for row in rows:
@@ -164,7 +166,7 @@ def _run(arguments: argparse.Namespace) -> int:
     kit = open_kit(arguments.kit)
 
     if arguments.command == "cells":
-        from ugra.cells import build_cells
+        from ugra.kit.cells import build_cells
         for path in build_cells(kit, arguments.out):
             print(f"wrote {path}")
         return 0
@@ -200,8 +202,8 @@ def _run(arguments: argparse.Namespace) -> int:
         return 0
 
     if arguments.command == "bench":
-        from ugra.bench import bench, bench_flop
-        from ugra.sequential import clock_arc
+        from ugra.measure.bench import bench, bench_flop
+        from ugra.measure.sequential import clock_arc
         flops = [cell for cell in arguments.cells if clock_arc(kit, resolve_cell(cell))]
         others = [cell for cell in arguments.cells if cell not in flops]
         if others:
@@ -212,7 +214,7 @@ def _run(arguments: argparse.Namespace) -> int:
         return 0
 
     if arguments.command == "lib":
-        from ugra.library import build_library
+        from ugra.liberty.library import build_library
         cells = [cell for cell in arguments.cells.split(",") if cell]
         path, written, left_out = build_library(kit, cells, arguments.method, arguments.out, arguments.variation,
                                                 arguments.pending)
@@ -243,7 +245,7 @@ def _check(kit, arguments, workers) -> int:
         return _finish(result)
 
     if arguments.kind == "sigma":
-        from ugra.runs import arc_values
+        from ugra.spice.runs import arc_values
         setup = flow.load_setup(kit, arguments.cell)
         fit_data = flow.load_fit(setup, arguments.method)
         records, mc_stamp = flow.load_mc(setup, arguments.seed, arguments.variation)
@@ -259,8 +261,8 @@ def _check(kit, arguments, workers) -> int:
         return _finish(result, arguments.pending)
 
     if arguments.kind == "libsigma":
-        from ugra.libsigma import judge_library_sigma
-        from ugra.runs import arc_values
+        from ugra.checks.libsigma import judge_library_sigma
+        from ugra.spice.runs import arc_values
         setup = flow.load_setup(kit, arguments.cell)
         if not _library_holds(arguments.lib, setup.cell.name):
             fit_data = flow.load_fit(setup, arguments.method)
@@ -272,8 +274,8 @@ def _check(kit, arguments, workers) -> int:
         return _finish(result)
 
     if arguments.kind == "exposure":
-        from ugra.cells import load_cell
-        from ugra.exposure import check_exposure
+        from ugra.checks.exposure import check_exposure
+        from ugra.kit.cells import load_cell
         cell = resolve_cell(arguments.cell)
         result = check_exposure(kit, cell, samples=arguments.samples, seed=arguments.seed, workers=workers)
         passed = _report(result)
@@ -286,12 +288,12 @@ def _check(kit, arguments, workers) -> int:
         return 0 if passed else _held_by_pending(exposure_misses(verdict, cell, sorted(models)), arguments.pending)
 
     if arguments.kind == "paths":
-        from ugra.paths import check_paths
+        from ugra.checks.paths import check_paths
         result = check_paths(arguments.lib, Path("tests/cases"), flow.STORE / "paths")
         return 0 if _report(result) else 1
 
     if arguments.kind == "pocv":
-        from ugra.pocv import check_pocv
+        from ugra.checks.pocv import check_pocv
         result = check_pocv(arguments.lib, flow.STORE / "pocv")
         return 0 if _report(result) else 1
 
@@ -305,14 +307,14 @@ def _check(kit, arguments, workers) -> int:
         return 0 if passed else 1
 
     if arguments.kind == "capacitance":
-        from ugra.capacitance import check_capacitance
+        from ugra.measure.capacitance import check_capacitance
         result = check_capacitance(kit, resolve_cell(arguments.cell))
         return 0 if _report(result) else 1
     raise AssertionError(arguments.kind)
 
 
 def _library_holds(library: Path, cell: str) -> bool:
-    from ugra.libheader import cell_group
+    from ugra.liberty.libheader import cell_group
     try:
         cell_group(library, cell)
     except KeyError:

@@ -9,13 +9,14 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ugra import designs, sequential
-from ugra import screen as screening
-from ugra.kit import Kit, resolve_cell, short_name
-from ugra.runs import CellSetup, arc_values, run_job, setup_cell, with_grid
-from ugra.session import SessionError
-from ugra.surfaces import Surface, fit_surface
-from ugra.variation import zero_gauss_terms
+from ugra.kit.kit import Kit, resolve_cell, short_name
+from ugra.kit.variation import zero_gauss_terms
+from ugra.measure import sequential
+from ugra.spice.runs import CellSetup, arc_values, run_job, setup_cell, with_grid
+from ugra.spice.session import SessionError
+from ugra.stats import designs
+from ugra.stats import screen as screening
+from ugra.stats.surfaces import Surface, fit_surface
 
 STORE = Path("build/ugra")
 

@@ -6,8 +6,8 @@ from pathlib import Path
 import pandas as pd
 
 from ugra import flow
-from ugra.kit import open_kit
-from ugra.runs import arc_values
+from ugra.kit.kit import open_kit
+from ugra.spice.runs import arc_values
 
 parser = argparse.ArgumentParser()
 parser.add_argument("cell")

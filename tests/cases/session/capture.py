@@ -6,10 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-from ugra import session
-from ugra.kit import open_kit
-from ugra.measure import first_window, plan_point
-from ugra.runs import TEMPERATURE, _prepare_folder, setup_cell
+from ugra.kit.kit import open_kit
+from ugra.measure.combinational import first_window, plan_point
+from ugra.spice import session
+from ugra.spice.runs import TEMPERATURE, _prepare_folder, setup_cell
 
 HERE = Path(__file__).parent
 

@@ -10,10 +10,10 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ugra import libheader
-from ugra.cells import Cell, format_cell, load_cell
-from ugra.kit import Kit
-from ugra.measure import (
+from ugra.kit.cells import Cell, format_cell, load_cell
+from ugra.kit.kit import Kit
+from ugra.liberty import libheader
+from ugra.measure.combinational import (
     EXTENSIONS,
     TIMING_FIGURES,
     Arc,
@@ -27,8 +27,8 @@ from ugra.measure import (
     side_states,
     split_name,
 )
-from ugra.session import SessionError, render, run_shards
-from ugra.variation import cell_parameters, derived_cell_text, derived_models_text, mismatch_parameters
+from ugra.kit.variation import cell_parameters, derived_cell_text, derived_models_text, mismatch_parameters
+from ugra.spice.session import SessionError, render, run_shards
 
 TEMPERATURE = 25.0
 

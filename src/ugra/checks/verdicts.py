@@ -6,13 +6,13 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ugra.cells import Cell
-from ugra.checks import EXPOSURE_SAMPLES, HELDOUT_COUNT, SIGMA_SAMPLES
+from ugra.checks.checks import EXPOSURE_SAMPLES, HELDOUT_COUNT, SIGMA_SAMPLES
+from ugra.checks.pending import Row
 from ugra.flow import STORE, FlowError
-from ugra.kit import Kit, short_name
-from ugra.pending import Row
-from ugra.runs import CellSetup
-from ugra.variation import EXPOSED_MODELS, derive_model, kit_model_lines
+from ugra.kit.cells import Cell
+from ugra.kit.kit import Kit, short_name
+from ugra.kit.variation import EXPOSED_MODELS, derive_model, kit_model_lines
+from ugra.spice.runs import CellSetup
 
 VERDICTS = STORE / "checks"
 

@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ugra import designs
-from ugra.measure import TIMING_FIGURES
-from ugra.surfaces import Surface, fit_surface, known_quadratic_surface
+from ugra.measure.combinational import TIMING_FIGURES
+from ugra.stats import designs
+from ugra.stats.surfaces import Surface, fit_surface, known_quadratic_surface
 
 HELDOUT_PERCENT = 5.0
 HELDOUT_PS = 2.0

@@ -5,10 +5,10 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ugra import liberty
-from ugra.checks import SIGMA_PERCENT, CheckError, CheckResult, Item, reference_sigma, sigma_error
-from ugra.measure import TIMING_FIGURES
-from ugra.runs import CellSetup
+from ugra.checks.checks import SIGMA_PERCENT, CheckError, CheckResult, Item, reference_sigma, sigma_error
+from ugra.liberty import liberty
+from ugra.measure.combinational import TIMING_FIGURES
+from ugra.spice.runs import CellSetup
 
 
 def judge_library_sigma(library: Path, setup: CellSetup, monte_carlo: pd.DataFrame,

@@ -9,14 +9,14 @@ import numpy as np
 import pandas as pd
 from scipy.stats import f as f_distribution
 
-from ugra import libheader
-from ugra.designs import monte_carlo, monte_carlo_block
-from ugra.kit import Kit, resolve_cell
-from ugra.runs import TEMPERATURE, CellSetup, run_job, setup_cell
-from ugra.sequential import clock_arc, first_window, nominal_window, run_flop_job, setup_flop
-from ugra.session import SessionError, render, run_deck
-from ugra.tools import deck_limit
-from ugra.variation import (EXPOSED_MODELS, MODEL_TERMS, cell_parameters, derived_models_text, kit_model_lines,
+from ugra.kit.kit import Kit, resolve_cell
+from ugra.liberty import libheader
+from ugra.measure.sequential import clock_arc, first_window, nominal_window, run_flop_job, setup_flop
+from ugra.spice.runs import TEMPERATURE, CellSetup, run_job, setup_cell
+from ugra.spice.session import SessionError, render, run_deck
+from ugra.spice.tools import deck_limit
+from ugra.stats.designs import monte_carlo, monte_carlo_block
+from ugra.kit.variation import (EXPOSED_MODELS, MODEL_TERMS, cell_parameters, derived_models_text, kit_model_lines,
                             mismatch_parameters)
 
 FIGURES = ("cell_fall", "cell_rise")

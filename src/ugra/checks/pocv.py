@@ -11,11 +11,11 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from ugra.checks import CheckError
-from ugra.paths import PathCheckError, liberty_text, parse_function, parse_sta_report
-from ugra.tools import STA_LIMIT_S, require_tool, run_tool
+from ugra.checks.checks import CheckError
+from ugra.checks.paths import PathCheckError, liberty_text, parse_function, parse_sta_report
+from ugra.spice.tools import STA_LIMIT_S, require_tool, run_tool
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 STA_SCRIPT = ROOT / "sta" / "pocv.tcl"
 TOP = "ugra_pocv"
 INSTANCE = "u1"

@@ -12,11 +12,11 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from ugra.checks import CheckError
-from ugra.kit import KitError, open_kit
-from ugra.tools import SPICE_PATH_LIMIT_S, STA_LIMIT_S, YOSYS_MAP_LIMIT_S, require_tool, run_tool
+from ugra.checks.checks import CheckError
+from ugra.kit.kit import KitError, open_kit
+from ugra.spice.tools import SPICE_PATH_LIMIT_S, STA_LIMIT_S, YOSYS_MAP_LIMIT_S, require_tool, run_tool
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT = Path(__file__).resolve().parents[3]
 DESIGN = ROOT / "yosys" / "adder4.v"
 TOP = "adder4"
 MAP_SCRIPT = ROOT / "yosys" / "map.tcl"

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ugra import designs
+from ugra.stats import designs
 
 # Bound the Levenberg-Marquardt damping, relative to each column's scale
 DAMPING_START = 1e-9

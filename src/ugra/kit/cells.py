@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ugra.kit import CELLS, Kit, KitError
+from ugra.kit.kit import CELLS, Kit, KitError
 
 # Readable names for the kit's inner nets, by cell
 INNER_NETS = {

@@ -5,13 +5,13 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ugra import liberty
+from ugra.checks.pending import read_pending
+from ugra.checks.verdicts import VERDICTS, CheckMiss, VerdictError, cell_misses, uncovered
 from ugra.flow import STORE, FlowError, load_fit, load_nominal, load_setup, nominal_tables, surface_of
-from ugra.kit import Kit
-from ugra.measure import TIMING_FIGURES
-from ugra.pending import read_pending
-from ugra.runs import CellSetup
-from ugra.verdicts import VERDICTS, CheckMiss, VerdictError, cell_misses, uncovered
+from ugra.kit.kit import Kit
+from ugra.liberty import liberty
+from ugra.measure.combinational import TIMING_FIGURES
+from ugra.spice.runs import CellSetup
 
 
 def pin_capacitances(setup: CellSetup, nominal: pd.DataFrame) -> dict[str, dict[str, float]]:

@@ -4,7 +4,7 @@ import itertools
 import re
 from dataclasses import dataclass, field
 
-from ugra.cells import Cell
+from ugra.kit.cells import Cell
 
 FIGURES = {
     "cr": "cell_rise",
@@ -76,7 +76,7 @@ class Bench:
 
 def evaluate(function: str, values: dict[str, int]) -> int:
     """Evaluate a Liberty function string such as !(A&B) or (A0&!S)|(A1&S)."""
-    from ugra.paths import PathCheckError, parse_function
+    from ugra.checks.paths import PathCheckError, parse_function
 
     try:
         return int(bool(parse_function(function)({name: bool(level) for name, level in values.items()})))

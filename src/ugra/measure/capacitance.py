@@ -8,11 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from ugra import libheader
-from ugra.cells import format_cell, load_cell
-from ugra.kit import Kit, resolve_cell
-from ugra.runs import TEMPERATURE, CellSetup, run_job, setup_cell
-from ugra.session import SessionError, render, run_deck
+from ugra.kit.cells import format_cell, load_cell
+from ugra.kit.kit import Kit, resolve_cell
+from ugra.liberty import libheader
+from ugra.spice.runs import TEMPERATURE, CellSetup, run_job, setup_cell
+from ugra.spice.session import SessionError, render, run_deck
 
 SUPPLY_NETS = {"VGND": "vgnd", "VNB": "vgnd", "VPWR": "vpwr", "VPB": "vpwr"}
 CAPACITANCE_LINE = re.compile(r"^ugra_cap(\d+)\s*=\s*(\S+)\s*$")

@@ -4,8 +4,9 @@ import shutil
 import time
 from pathlib import Path
 
-from ugra import designs, flow
-from ugra.kit import Kit
+from ugra import flow
+from ugra.kit.kit import Kit
+from ugra.stats import designs
 
 
 def _count(job_dir: Path) -> tuple[int, int, int]:
@@ -65,8 +66,8 @@ def bench(kit: Kit, cells: list[str], workers: int, store: Path = Path("build/be
 def bench_flop(kit: Kit, cell: str, store: Path = Path("build/bench")) -> list[str]:
     """Cost of one flip-flop sample and of one setup search, each in a session of its own."""
     import numpy as np
-    from ugra import sequential
-    from ugra.kit import resolve_cell
+    from ugra.kit.kit import resolve_cell
+    from ugra.measure import sequential
 
     cell_name = resolve_cell(cell)
     edge = sequential.clock_arc(kit, cell_name)

@@ -4,8 +4,8 @@ import functools
 import re
 from dataclasses import dataclass
 
-from ugra.cells import Cell, subcircuit
-from ugra.kit import SPECIAL_NFET, Kit, KitError
+from ugra.kit.cells import Cell, subcircuit
+from ugra.kit.kit import SPECIAL_NFET, Kit, KitError
 
 # Global draws of the kit's mc section, one sigma each
 GLOBAL_SIGMAS = {"g_polycd": ("sw_polycd", 1.5e-9), "g_activecd": ("sw_activecd", 5e-9)}

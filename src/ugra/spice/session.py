@@ -11,7 +11,7 @@ from pathlib import Path
 from jinja2 import Environment, FileSystemLoader, StrictUndefined
 from tqdm import tqdm
 
-from ugra.tools import deck_limit, kill_running, run_tool
+from ugra.spice.tools import deck_limit, kill_running, run_tool
 
 DECKS = Path(__file__).parent / "decks"
 

@@ -8,17 +8,18 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ugra import libheader, measure
-from ugra.cells import Cell, load_cell
-from ugra.kit import Kit
-from ugra.measure import START_DELAY, Thresholds
-from ugra.runs import TEMPERATURE, deck_fields, models_digest, prepare_folder, thresholds_from_header
-from ugra.session import ShardResult, SessionError, parse_output, render, run_shards
-from ugra.tools import FLOP_TRANSIENT_S, deck_limit
-from ugra.variation import cell_parameters, mismatch_parameters
+from ugra.kit.cells import Cell, load_cell
+from ugra.kit.kit import Kit
+from ugra.kit.variation import cell_parameters, mismatch_parameters
+from ugra.liberty import libheader
+from ugra.measure import combinational
+from ugra.measure.combinational import START_DELAY, Thresholds
+from ugra.spice.runs import TEMPERATURE, deck_fields, models_digest, prepare_folder, thresholds_from_header
+from ugra.spice.session import ShardResult, SessionError, parse_output, render, run_shards
+from ugra.spice.tools import FLOP_TRANSIENT_S, deck_limit
 
 FIGURES = {
-    **{code: figure for code, figure in measure.FIGURES.items() if figure in measure.TIMING_FIGURES},
+    **{code: figure for code, figure in combinational.FIGURES.items() if figure in combinational.TIMING_FIGURES},
     "sr": "supply_charge_rise",
     "sf": "supply_charge_fall",
     "lk": "leakage",

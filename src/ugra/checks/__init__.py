@@ -1,0 +1,1 @@
+"""Accuracy checks and verdicts"""

@@ -1,0 +1,1 @@
+"""Kit, cells and derived device models"""

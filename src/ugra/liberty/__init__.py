@@ -1,0 +1,1 @@
+"""Liberty header and writer"""

@@ -1,0 +1,1 @@
+"""ngspice sessions, decks and external tools"""

@@ -1,0 +1,1 @@
+"""Designs, surfaces, screening and statistics"""
