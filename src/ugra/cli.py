@@ -93,6 +93,8 @@ def _parser() -> argparse.ArgumentParser:
     exposure.add_argument("--pending", type=Path, default=PENDING)
     paths = kinds.add_parser("paths")
     paths.add_argument("--lib", type=Path, required=True)
+    seqmap = kinds.add_parser("seqmap", help="map a counter onto a library with Yosys and time it in OpenSTA")
+    seqmap.add_argument("--lib", type=Path, required=True)
     pocv = kinds.add_parser("pocv")
     pocv.add_argument("--lib", type=Path, required=True)
     screen_check = kinds.add_parser("screen", help="screened effects against one-factor runs")
@@ -291,6 +293,18 @@ def _check(kit, arguments, workers) -> int:
         from ugra.checks.paths import check_paths
         result = check_paths(arguments.lib, Path("tests/cases"), flow.STORE / "paths")
         return 0 if _report(result) else 1
+
+    if arguments.kind == "seqmap":
+        from ugra.checks.seqmap import check_seqmap
+        try:
+            result = check_seqmap(arguments.lib, flow.STORE / "seqmap")
+        except (CheckError, OSError) as error:
+            print(f"seqmap: FAIL: {error}")
+            return 1
+        for line in result.lines():
+            print(line)
+        print(f"seqmap: PASS, {sum(result.cells.values())} cells, both register paths timed")
+        return 0
 
     if arguments.kind == "pocv":
         from ugra.checks.pocv import check_pocv

@@ -16,6 +16,8 @@ NAMES = {"yosys": "Yosys", "sta": "OpenSTA", "ngspice": "ngspice"}
 YOSYS_MAP_S = 0.45      # map.tcl on adder4, slowest of the mapping runs in test_paths.py
 YOSYS_READ_S = 0.08     # read_liberty of the written library in test_liberty.py
 STA_S = 0.14            # path.tcl on the mapped adder4, slowest OpenSTA run in test_paths.py
+YOSYS_SEQMAP_S = 0.25    # seqmap.tcl on counter4 with the made-up library of test_seqmap.py, slowest of 8 runs
+STA_SEQMAP_S = 0.07      # seqmap.tcl on the mapped counter4, slowest of the same 8 runs
 SPICE_PATH_S = 25.0     # whole mapped adder4 deck, slower of the two slow tests in test_paths.py
 SPICE_PROBE_S = 28.5    # probe library deck of test_paths.py, one transient over 78 benches
 KIT_LOAD_S = 11.0       # kit and a cell's derived models loaded, no analysis, slowest of 7 runs
@@ -35,6 +37,8 @@ def limit(measured_s: float) -> float:
 YOSYS_MAP_LIMIT_S = limit(YOSYS_MAP_S)
 YOSYS_READ_LIMIT_S = limit(YOSYS_READ_S)
 STA_LIMIT_S = limit(STA_S)
+YOSYS_SEQMAP_LIMIT_S = limit(YOSYS_SEQMAP_S)
+STA_SEQMAP_LIMIT_S = limit(STA_SEQMAP_S)
 SPICE_PATH_LIMIT_S = limit(SPICE_PATH_S)
 SPICE_PROBE_LIMIT_S = limit(SPICE_PROBE_S)
 

@@ -1,0 +1,502 @@
+"""Sequential mapping check tests"""
+
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ugra import cli
+from ugra.checks import seqmap
+from ugra.checks.paths import Library, LibraryCell, PathCheckError, parse_netlist, read_library
+from ugra.checks.seqmap import SeqmapError
+from ugra.kit.kit import open_kit
+from ugra.liberty import libheader, liberty
+from ugra.spice import tools
+
+CASES = Path(__file__).parent / "cases" / "seqmap"
+MADE_UP = CASES / "made_up_cells.toml"
+STA_REPORT = CASES / "counter4_sta.txt"
+MAPPED = CASES / "counter4_mapped.v"
+FLOP = seqmap.FLIP_FLOP
+INV = "sky130_fd_sc_hd__inv_1"
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+CHECK_TYPES = ("setup_rising", "hold_rising")
+
+
+# Test library
+
+def linear_table(coefficients, index_1, index_2=None):
+    if index_2 is None:
+        offset, gain = coefficients
+        return offset + gain * np.asarray(index_1)
+    offset, gain_1, gain_2 = coefficients
+    first, second = np.meshgrid(np.asarray(index_1), np.asarray(index_2), indexing="ij")
+    return offset + gain_1 * first + gain_2 * second
+
+
+def made_up_cells(leave_out=(), timing_checks=True):
+    """Cells with the made-up values of the case file on the kit's own grids, pins and pg pins."""
+    values = tomllib.loads(MADE_UP.read_text())
+    kit_liberty = open_kit().tt_liberty
+    cells = []
+    for name, data in values["cells"].items():
+        if name in leave_out:
+            continue
+        info = libheader.read_cell(kit_liberty, name)
+        pins = []
+        for pin in info.pins:
+            entry = {"name": pin.name, "direction": pin.direction, "clock": pin.clock}
+            if pin.direction == "input":
+                entry["capacitance"] = data["capacitance"][pin.name]
+            else:
+                entry.update(function=data["function"][pin.name], max_capacitance=data["max_capacitance"])
+            pins.append(entry)
+
+        # Write every arc that the case file gives values for
+        arcs = []
+        for arc in info.arcs:
+            if arc.timing_type in ("combinational", "rising_edge"):
+                shapes, index_2 = data["delay"], list(arc.index_2)
+            elif arc.timing_type in data and (timing_checks or arc.timing_type not in CHECK_TYPES):
+                shapes, index_2 = data[arc.timing_type], list(arc.index_2) or None
+            else:
+                continue
+            tables = {table: linear_table(shape, arc.index_1, index_2) for table, shape in shapes.items()}
+            arcs.append({
+                "related_pin": arc.related_pin, "pin": arc.pin, "timing_type": arc.timing_type,
+                "timing_sense": arc.timing_sense, "when": arc.when, "index_1": list(arc.index_1),
+                "index_2": index_2, "tables": {table: v.tolist() for table, v in tables.items()},
+                "sigma": {table: (values["sigma_fraction"] * np.abs(v)).tolist() for table, v in tables.items()},
+            })
+        cells.append({"name": name, "area": info.area, "ff": data.get("ff"), "pins": pins, "arcs": arcs,
+                      "pg_pins": [{"name": pg.name, "pg_type": pg.pg_type, "voltage_name": pg.voltage_name}
+                                  for pg in info.pg_pins]})
+    return cells
+
+
+def write_made_up_library(path: Path, leave_out=(), timing_checks=True) -> Path:
+    header = libheader.read_header(open_kit().tt_liberty)
+    comment = ["Test library for the sequential mapping check", "Made-up values, no cell was simulated"]
+    return liberty.write_library(path, header, made_up_cells(leave_out, timing_checks), comment)
+
+
+@pytest.fixture(scope="module")
+def made_up_library(tmp_path_factory):
+    print("writing the made-up library with inv_1, nand2_1 and dfxtp_1")
+    return write_made_up_library(tmp_path_factory.mktemp("seqmap") / "ugra_tt.lib")
+
+
+def test_made_up_library_holds_the_flip_flop_arcs(made_up_library):
+    text = made_up_library.read_text()
+    flop = text[text.index(f'cell ("{FLOP}")'):]
+    found = re.findall(r"timing_type : (\w+);", flop)
+    print(f"{FLOP} arcs: {found}")
+    assert sorted(found) == ["hold_rising", "min_pulse_width", "rising_edge", "setup_rising"]
+    assert 'clocked_on : "CLK";' in flop and "clock : true;" in flop and 'function : "IQ";' in flop
+    assert "timing_sense : non_unate;" in flop and "ocv_sigma_cell_rise" in flop
+
+
+# Counter function
+
+@pytest.mark.parametrize("count, enable, expected", [
+    (0, False, (0, False)), (0, True, (1, False)), (7, True, (8, False)),
+    (14, True, (15, False)), (15, False, (15, False)), (15, True, (0, True)),
+])
+def test_counter_reference(count, enable, expected):
+    print(f"count {count} en {int(enable)} gives {seqmap.counter_next(count, enable)}")
+    assert seqmap.counter_next(count, enable) == expected
+
+
+def logic_library() -> Library:
+    cells = {
+        INV: LibraryCell(INV, 3.75, ["A"], {"Y": "(!A)"}),
+        NAND2: LibraryCell(NAND2, 3.75, ["A", "B"], {"Y": "!(A&B)"}),
+        FLOP: LibraryCell(FLOP, 20.0, ["CLK", "D"], {}),
+    }
+    return Library(Path("logic"), cells, {}, [])
+
+
+def test_mapped_counter_equals_its_function():
+    assert seqmap.check_counter(parse_netlist(MAPPED.read_text()), logic_library()) == 32
+
+
+def swap_connections(text: str, first: str, second: str) -> str:
+    assert text.count(first) == 1 and text.count(second) == 1
+    return text.replace(first, "\0").replace(second, first).replace("\0", second)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: swap_connections(t, ".D(_03_)", ".D(_02_)"), r"differs from the counter on \d+ of 32 vectors"),
+    (lambda t: swap_connections(t, ".Q(count[0])", ".Q(count[1])"), r"differs from the counter"),
+    (lambda t: t.replace(".CLK(clk),\n    .D(_01_)", ".CLK(en),\n    .D(_01_)"), "clocked by en"),
+    (lambda t: t.replace(".Q(count[3])", ".Q(_23_)"), "drives _23_"),
+    (lambda t: t.replace(".Q(count[3])", ".Q(count[2])"), "both drive count"),
+    (lambda t: t.replace("  output wrap;\n", ""), "outputs"),
+])
+def test_damaged_counter_fails(change, message):
+    text = change(MAPPED.read_text())
+    assert text != MAPPED.read_text()
+    with pytest.raises(SeqmapError, match=message) as error:
+        seqmap.check_counter(parse_netlist(text), logic_library())
+    print(error.value)
+
+
+def without_flop(text: str, name: str) -> str:
+    start = text.index(f"  {FLOP} {name} (")
+    return text[:start] + text[text.index(");\n", start) + 3:]
+
+
+def test_counter_with_three_registers_fails():
+    with pytest.raises(SeqmapError, match=r"no register drives count\[2\]"):
+        seqmap.check_counter(parse_netlist(without_flop(MAPPED.read_text(), "_51_")), logic_library())
+
+
+# Tool output
+
+ABC_NOTICE = 'ABC: Warning: The network is combinational (run "fraig" or "fraig_sweep").'
+
+
+def test_abc_notice_after_scorr_is_not_a_problem():
+    text = f"ABC: + &put \nABC: + scorr \n{ABC_NOTICE}\nABC: + dc2 \n"
+    assert seqmap.yosys_problems(text) == []
+
+
+@pytest.mark.parametrize("text", [
+    f"ABC: + dc2 \n{ABC_NOTICE}\n",
+    f"{ABC_NOTICE}\n",
+    f"ABC: + scorr \n{ABC_NOTICE} and more\n",
+    "ABC: + scorr \nABC: Warning: Something else.\n",
+    "Warning: ABC: Merged scl conversion failed, using liberty format\n",
+    "ERROR: ABC script did not complete successfully\n",
+    "ABC: Error: Current library is not available.\n",
+    "unmapped dff/dlatch cell: $_DFFSR_NPP_ERROR: FF counter4 cannot be legalized\n",
+    "some warning in lower case\n",
+])
+def test_other_yosys_lines_are_problems(text):
+    problems = seqmap.yosys_problems(text)
+    print(f"problems {problems}")
+    assert len(problems) == 1
+
+
+@pytest.mark.parametrize("line", [
+    "Warning 473: seqmap_run.tcl line 1, no valid objects specified for -to.",
+    "Error 511: seqmap_run.tcl line 1, report_checks command failed.",
+    "Warning: lib.lib line 12, library ugra_tt has no voltage_map.",
+    ABC_NOTICE,
+])
+def test_any_sta_warning_fails(line):
+    text = STA_REPORT.read_text().replace("ugra_reg2reg_begin\n", f"{line}\nugra_reg2reg_begin\n")
+    with pytest.raises(SeqmapError, match="OpenSTA failed") as error:
+        seqmap.judge_sta(text)
+    print(error.value)
+
+
+# Yosys log
+
+# Logs of the mapping tests on the made-up library, with folder names cut
+DFFLIBMAP = CASES / "yosys_counter4.log"
+DFFLIBMAP_NO_FLOP = CASES / "yosys_counter4_no_flop.log"
+
+
+def test_yosys_log_of_a_clean_run_has_no_problems():
+    text = DFFLIBMAP.read_text()
+    assert text.count(ABC_NOTICE) == 2
+    assert seqmap.yosys_problems(text) == []
+
+
+def test_yosys_log_without_a_flip_flop_has_its_error():
+    problems = seqmap.yosys_problems(DFFLIBMAP_NO_FLOP.read_text())
+    print(problems)
+    assert problems == ["ERROR: FF counter4.$auto$ff.cc:337:slice$89 (type $_DFFE_PP_) cannot be legalized: "
+                        "D flip-flops are not supported"]
+
+
+def test_dfflibmap_choice_is_read():
+    assert seqmap.dff_mapping(DFFLIBMAP.read_text(), Path("ugra_tt.lib")) == FLOP
+
+
+def test_dfflibmap_without_a_cell_fails():
+    with pytest.raises(SeqmapError, match=r"dfflibmap found no cell in no_flop.lib for the rising-edge D flip-flop"):
+        seqmap.dff_mapping(DFFLIBMAP_NO_FLOP.read_text(), Path("no_flop.lib"))
+
+
+@pytest.mark.parametrize("change, result", [
+    (lambda t: t.replace("4. Executing DFFLIBMAP pass", "4. Executing something else"), None),
+    (lambda t: re.sub(r"^\s*mapped 4 .*$", "", t, flags=re.M), SeqmapError),
+    (lambda t: t + "  mapped 1 $_DFF_P_ cells to \\sky130_fd_sc_hd__dfxtp_2 cells.\n", SeqmapError),
+])
+def test_missing_or_doubled_dfflibmap_result(change, result):
+    text = change(DFFLIBMAP.read_text())
+    if result is None:
+        assert seqmap.dff_mapping(text, Path("ugra_tt.lib")) is None
+    else:
+        with pytest.raises(result):
+            seqmap.dff_mapping(text, Path("ugra_tt.lib"))
+
+
+# OpenSTA report
+
+def hand_delay(shape, slew_ns, load_pf):
+    offset, gain, resistance = shape
+    return offset + gain * slew_ns * 1e-9 + resistance * load_pf * 1e-12
+
+
+def test_sta_report_parses():
+    timed = seqmap.judge_sta(STA_REPORT.read_text())
+    for path in timed.values():
+        print(path.line())
+    register, output = timed["reg2reg"], timed["reg2out"]
+    assert (register.start, register.end, output.start, output.end) == ("_49_", "_52_", "_49_", "wrap")
+    assert register.launch[-1].pin == "_52_/D" and output.launch[-1].pin == "wrap"
+    assert register.arrival_s == pytest.approx(0.91162e-9, abs=1e-17)
+    assert output.arrival_s == pytest.approx(0.88968e-9, abs=1e-17)
+    assert register.slack_s == pytest.approx(0.99966e-9, abs=1e-17)
+    assert output.output_delay_s == pytest.approx(0.3e-9, abs=1e-17) and output.setup_s is None
+
+
+def test_reported_figures_match_a_hand_calculation():
+    # Each table is linear in both indices, so interpolation is exact and a
+    # swapped edge or table shows as a difference of several picoseconds
+    shapes = tomllib.loads(MADE_UP.read_text())["cells"][FLOP]
+    register = seqmap.judge_sta(STA_REPORT.read_text())["reg2reg"]
+    clock, q_pin, d_pin = register.launch[0], register.launch[1], register.launch[-1]
+    assert (q_pin.pin, q_pin.edge, d_pin.edge) == ("_49_/Q", "^", "v")
+    expected = hand_delay(shapes["delay"]["cell_rise"], clock.slew_ns, q_pin.cap_pf)
+    print(f"clock to Q rise {q_pin.delay_ns * 1e3:.2f} ps, hand {expected * 1e12:.2f} ps")
+    assert q_pin.delay_ns * 1e-9 == pytest.approx(expected, abs=0.01e-12)
+    offset, clock_gain, data_gain = shapes["setup_rising"]["fall_constraint"]
+    expected = offset + clock_gain * clock.slew_ns * 1e-9 + data_gain * d_pin.slew_ns * 1e-9
+    print(f"setup for a falling D {register.setup_s * 1e12:.2f} ps, hand {expected * 1e12:.2f} ps")
+    assert register.setup_s == pytest.approx(expected, abs=0.01e-12)
+
+
+def emptied(text: str, kind: str) -> str:
+    begin, end = text.index(f"ugra_{kind}_begin\n"), text.index(f"ugra_{kind}_end")
+    return text[:begin] + f"ugra_{kind}_begin\n" + text[end:]
+
+
+def path_section(text: str, kind: str) -> tuple[int, int]:
+    return text.index(f"ugra_{kind}_begin\n"), text.index(f"ugra_{kind}_end")
+
+
+def in_section(kind: str, old: str, new: str):
+    def change(text: str) -> str:
+        begin, end = path_section(text, kind)
+        assert old in text[begin:end], old
+        return text[:begin] + text[begin:end].replace(old, new, 1) + text[end:]
+    return change
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: emptied(t, "reg2reg"), "no register-to-register path"),
+    (lambda t: emptied(t, "reg2out"), "no register-to-output path"),
+    (lambda t: t.replace("ugra_reg2out_end\n", ""), "no complete register-to-output section"),
+    (lambda t: t.replace("ugra_registers 4 clock_pins 4 data_pins 4", "ugra_registers 4 clock_pins 4 data_pins 0"),
+     "0 register data pins among 4 registers, so sky130_fd_sc_hd__dfxtp_1 has no setup check"),
+    (lambda t: t.replace("ugra_registers 4 clock_pins 4 data_pins 4", "ugra_registers 3 clock_pins 3 data_pins 3"),
+     "finds 3 registers"),
+    (lambda t: t.replace("ugra_registers 4 clock_pins 4 data_pins 4", "ugra_registers 5 clock_pins 5 data_pins 5"),
+     "finds 5 registers"),
+    (lambda t: t.replace("ugra_registers 4 clock_pins 4 data_pins 4\n", ""), "no register count line"),
+    (in_section("reg2out", "Startpoint:", "No paths found.\nStartpoint:"), "found no register-to-output path"),
+    (in_section("reg2reg", "0.34456 ^ _49_/Q", "0.3445G ^ _49_/Q"), "cannot read OpenSTA register-to-register line"),
+    (in_section("reg2out", "clock reconvergence pessimism", "clock uncertainty"), "cannot read OpenSTA"),
+    (in_section("reg2reg", "Path Group: clk", "Path Group: unconstrained"), "not timed by clock clk"),
+    (in_section("reg2reg", "Path Type: max", "Path Type: min"), "not a max path"),
+    (in_section("reg2reg", "Endpoint: _52_ (rising edge-triggered flip-flop clocked by clk)",
+                "Endpoint: _52_/D (internal pin)"), "runs from _49_"),
+    (in_section("reg2reg", "library setup time", "output external delay"), "no library setup time"),
+    (in_section("reg2reg", "2.00000 ^ _52_/CLK", "2.00000 ^ _51_/CLK"), "not captured at _52_/CLK"),
+    (in_section("reg2out", "0.81032   slack (MET)", "0.81034   slack (MET)"), "slack 0.81034 is not required"),
+    (in_section("reg2out", "0.88968   data arrival time\n\n", "0.88969   data arrival time\n\n"), "times disagree"),
+    (in_section("reg2reg", "Path Type: max\n", "Path Type: max\nStartpoint: _50_ (rising edge-triggered "
+                                               "flip-flop clocked by clk)\n"), "more than one path"),
+])
+def test_damaged_sta_report_fails(change, message):
+    text = change(STA_REPORT.read_text())
+    assert text != STA_REPORT.read_text()
+    with pytest.raises(SeqmapError, match=re.escape(message)) as error:
+        seqmap.judge_sta(text)
+    print(error.value)
+
+
+@pytest.mark.parametrize("slack, passes", [("0.81033", True), ("0.81034", False), ("0.81031", True),
+                                           ("0.81030", False)])
+def test_slack_rounding_limit(slack, passes):
+    # Three values rounded to 0.01 ps each allow at most 0.015 ps between them
+    text = in_section("reg2out", "0.81032   slack (MET)", f"{slack}   slack (MET)")(STA_REPORT.read_text())
+    if passes:
+        assert seqmap.judge_sta(text)["reg2out"].slack_s == pytest.approx(float(slack) * 1e-9, abs=1e-17)
+    else:
+        with pytest.raises(SeqmapError, match="is not required"):
+            seqmap.judge_sta(text)
+
+
+def test_failed_sta_exit_fails():
+    with pytest.raises(SeqmapError, match="exit 1"):
+        seqmap.judge_sta(STA_REPORT.read_text(), returncode=1)
+
+
+# Mapping with a stand-in for Yosys
+
+def fake_yosys(netlist_text, log_text):
+    def run(command, workdir, limit_s, error, env=None):
+        log = Path(command[command.index("-l") + 1])
+        log.write_text(log_text)
+        if netlist_text is not None:
+            Path(env["UGRA_NETLIST"]).write_text(netlist_text)
+        return subprocess.CompletedProcess(command, 0, "", "")
+    return run
+
+
+def extra_flop(text: str) -> str:
+    extra = f"  {FLOP} _53_ (\n    .CLK(clk),\n    .D(_03_),\n    .Q(_23_)\n  );\nendmodule"
+    return text.replace("endmodule", extra)
+
+
+@pytest.mark.parametrize("netlist, log, message", [
+    (None, None, "wrote no mapped netlist"),
+    (lambda t: t.replace(f"{NAND2} _47_", "sky130_fd_sc_hd__nor2_1 _47_"), None, "does not hold"),
+    (extra_flop, None, f"holds 5 {FLOP}"),
+    (lambda t: without_flop(t, "_50_"), None, f"holds 3 {FLOP}"),
+    (lambda t: t, lambda t: t + "Warning: Replacing memory \\count with list of registers.\n", "Yosys failed"),
+    (lambda t: t, lambda t: t.replace("Executing DFFLIBMAP pass", "Executing DFFLEGALIZE pass"),
+     "no dfflibmap pass"),
+])
+def test_mapping_checks_the_netlist_and_log(tmp_path, monkeypatch, made_up_library, netlist, log, message):
+    text = None if netlist is None else netlist(MAPPED.read_text())
+    log_text = DFFLIBMAP.read_text() if log is None else log(DFFLIBMAP.read_text())
+    monkeypatch.setattr(seqmap, "run_tool", fake_yosys(text, log_text))
+    with pytest.raises(SeqmapError, match=message) as error:
+        seqmap.map_counter(read_library(made_up_library), tmp_path)
+    print(error.value)
+
+
+def test_missing_library_fails(tmp_path):
+    with pytest.raises(PathCheckError, match="no Liberty library"):
+        seqmap.check_seqmap(tmp_path / "absent.lib", tmp_path / "run")
+
+
+def test_missing_tool_fails(tmp_path, monkeypatch, made_up_library):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SeqmapError, match="yosys is not on PATH"):
+        seqmap.check_seqmap(made_up_library, tmp_path / "run")
+
+
+def test_command_fails_on_a_missing_library(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["check", "seqmap", "--lib", str(tmp_path / "absent.lib")]) == 1
+    lines = capsys.readouterr().out.strip().splitlines()
+    print(lines)
+    assert lines[-1].startswith("seqmap: FAIL: no Liberty library")
+
+
+# Whole check in Yosys and OpenSTA
+
+@pytest.mark.slow
+def test_counter_maps_onto_the_library(tmp_path, made_up_library):
+    start = time.perf_counter()
+    netlist, _, mapper = seqmap.map_counter(read_library(made_up_library), tmp_path)
+    print(f"mapped in {time.perf_counter() - start:.2f} s by {mapper}")
+    cells = {i.cell for i in netlist.instances}
+    assert cells == {INV, NAND2, FLOP}
+    assert sum(i.cell == FLOP for i in netlist.instances) == 4
+
+
+@pytest.mark.slow
+def test_counter_is_timed_on_the_made_up_library(tmp_path, made_up_library):
+    start = time.perf_counter()
+    result = seqmap.check_seqmap(made_up_library, tmp_path / "run")
+    print(f"checked in {time.perf_counter() - start:.2f} s")
+    for line in result.lines():
+        print(line)
+    assert result.cells[FLOP] == 4 and set(result.cells) == {INV, NAND2, FLOP}
+    register, output = result.paths["reg2reg"], result.paths["reg2out"]
+    assert register.launch[0].cell == FLOP and register.launch[-1].pin.endswith("/D")
+    assert output.end in seqmap.OUTPUTS and register.setup_s > 0
+    assert 0 < output.arrival_s <= register.arrival_s + register.setup_s
+
+
+@pytest.mark.slow
+def test_sta_run_times(tmp_path, made_up_library):
+    library = read_library(made_up_library)
+    _, netlist_path, _ = seqmap.map_counter(library, tmp_path)
+    start = time.perf_counter()
+    timed, _ = seqmap.run_sta(library, netlist_path, tmp_path, 100e-12, 5e-15)
+    print(f"OpenSTA ran in {time.perf_counter() - start:.2f} s")
+    assert set(timed) == {"reg2reg", "reg2out"}
+
+
+@pytest.mark.slow
+def test_library_without_the_flip_flop_fails(tmp_path):
+    library = write_made_up_library(tmp_path / "no_flop.lib", leave_out=(FLOP,))
+    with pytest.raises(SeqmapError, match="dfflibmap found no cell in no_flop.lib for the rising-edge D flip-flop") \
+            as error:
+        seqmap.check_seqmap(library, tmp_path / "run")
+    print(error.value)
+
+
+@pytest.mark.slow
+def test_flip_flop_without_setup_and_hold_fails(tmp_path):
+    # OpenSTA reads such a cell without a warning, but its D pin ends no
+    # timed path, so the register-to-register path would be unconstrained
+    library = write_made_up_library(tmp_path / "no_checks.lib", timing_checks=False)
+    with pytest.raises(SeqmapError, match="0 register data pins among 4 registers") as error:
+        seqmap.check_seqmap(library, tmp_path / "run")
+    print(error.value)
+    assert not seqmap.tool_problems((tmp_path / "run" / "sta.log").read_text())
+
+
+@pytest.mark.slow
+def test_command_passes_on_the_made_up_library(tmp_path, monkeypatch, capsys, made_up_library):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["check", "seqmap", "--lib", str(made_up_library)]) == 0
+    lines = capsys.readouterr().out.strip().splitlines()
+    print("\n".join(lines))
+    assert lines[-1].startswith("seqmap: PASS")
+    assert any(line.startswith("seqmap: register-to-register _") for line in lines)
+    assert any(line.startswith("seqmap: register-to-output _") for line in lines)
+
+
+@pytest.mark.slow
+def test_abc_notice_comes_from_scorr_on_a_latch_free_network(tmp_path):
+    # Run ABC's scorr alone on two small networks, one with a latch
+    (tmp_path / "plain.blif").write_text(".model plain\n.inputs a b\n.outputs y\n.names a b y\n11 1\n.end\n")
+    (tmp_path / "latched.blif").write_text(".model latched\n.inputs a b\n.outputs y\n.latch n q 0\n"
+                                           ".names a b n\n11 1\n.names q b y\n11 1\n.end\n")
+    output = {}
+    for name in ("plain", "latched"):
+        run = tools.run_tool(["yosys-abc", "-c", f"read_blif {name}.blif; strash; print_stats; scorr; print_stats"],
+                             tmp_path, tools.YOSYS_MAP_LIMIT_S, AssertionError)
+        print(run.stdout)
+        assert run.returncode == 0
+        output[name] = re.sub(r"\x1b\[[0-9;]*m", "", run.stdout).splitlines()
+    stats = [line for line in output["plain"] if "i/o =" in line]
+    notice = ABC_NOTICE.removeprefix("ABC: ")
+    assert output["plain"].count(notice) == 1 and not any(notice in line for line in output["latched"])
+    assert len(stats) == 2 and stats[0] == stats[1] and "lat =    0" in stats[0]
+
+
+@pytest.mark.slow
+def test_mapping_without_a_terminal(tmp_path):
+    # Run the mapping test in a child pytest with a bare environment, where
+    # Yosys 0.69 deadlocked with ABC before the guard in run_tool
+    basetemp = tmp_path / "child_pytest_folder"
+    environment = [f"PATH={os.environ['PATH']}", f"HOME={tmp_path / 'home'}", "CI=true",
+                   f"PYTHONPATH={seqmap.ROOT / 'src'}"]
+    if "PDK_ROOT" in os.environ:
+        environment.append(f"PDK_ROOT={os.environ['PDK_ROOT']}")
+    (tmp_path / "home").mkdir()
+    command = ["env", "-i", *environment, sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+               "--basetemp", str(basetemp), "tests/test_seqmap.py::test_counter_maps_onto_the_library"]
+    print(f"running {' '.join(command)}")
+    run = tools.run_tool(command, seqmap.ROOT, 2 * tools.YOSYS_SEQMAP_LIMIT_S + 60, AssertionError)
+    print(run.stdout[-2000:], run.stderr[-2000:])
+    assert run.returncode == 0
+    assert re.search(r"^1 passed", run.stdout, re.M)
