@@ -200,8 +200,8 @@ def test_any_sta_warning_fails(line):
 # Yosys log
 
 # Logs of the mapping tests on the made-up library, with folder names cut
-DFFLIBMAP = CASES / "yosys_counter4.log"
-DFFLIBMAP_NO_FLOP = CASES / "yosys_counter4_no_flop.log"
+DFFLIBMAP = CASES / "yosys_counter4.txt"
+DFFLIBMAP_NO_FLOP = CASES / "yosys_counter4_no_flop.txt"
 
 
 def test_yosys_log_of_a_clean_run_has_no_problems():
