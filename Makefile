@@ -3,19 +3,21 @@ VENV = .venv
 PYTHON ?= $(VENV)/bin/python
 UGRA = PYTHONPATH=src $(PYTHON) -m ugra
 LIB = build/lib/ugra_tt.lib
-CELLS = inv1 nand2
+CELLS = inv1 nand2 dfxtp
 FIT = --method lowrank --rank 3
 FIT_SAMPLES_inv1 = 28
 FIT_SAMPLES_nand2 = 40
+FIT_SAMPLES_dfxtp = 80
 SEED = 11
 
 .PHONY: run test setup pytest cells cells-check char mc fit screen checks lib lib-checks check-known check-exposure signoff pending bench
 
 # The library is written only after the checks that it needs have passed
 run: setup
-	$(MAKE) --no-print-directory cells char mc fit screen checks lib lib-checks
+	$(MAKE) --no-print-directory cells char screen mc fit checks lib lib-checks
 
-STEPS = pending pytest cells-check char mc fit screen checks lib lib-checks signoff
+# The flip-flop's Monte Carlo and fits vary the kept parameters, so the screen runs before them
+STEPS = pending pytest cells-check char screen mc fit checks lib lib-checks signoff
 
 test: setup
 	@for step in $(STEPS); do \
@@ -61,6 +63,7 @@ screen:
 	$(UGRA) check screen dfxtp
 
 checks: check-known check-exposure
+	$(UGRA) check pulse dfxtp
 	$(foreach cell,$(CELLS),$(UGRA) check heldout $(cell) --method lowrank &&) true
 	$(foreach cell,$(CELLS),$(UGRA) check sigma $(cell) --method lowrank --seed $(SEED) --variation total &&) true
 	$(foreach cell,$(CELLS),$(UGRA) check sigma $(cell) --method lowrank --seed $(SEED) --variation local &&) true
@@ -71,7 +74,9 @@ lib:
 lib-checks:
 	$(foreach cell,$(CELLS),$(UGRA) check libsigma $(cell) --lib $(LIB) --method lowrank --seed $(SEED) &&) true
 	$(UGRA) check capacitance inv1
+	$(UGRA) check capacitance dfxtp
 	$(UGRA) check paths --lib $(LIB)
+	$(UGRA) check seqmap --lib $(LIB)
 	$(UGRA) check pocv --lib $(LIB)
 
 check-known:

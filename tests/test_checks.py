@@ -430,7 +430,7 @@ def test_library_sigma_grid_mismatch_raises(inverter, tmp_path):
     arc = inverter.arcs[0]
     moved = [arc.index_1[0], arc.index_1[1] * 1.5, arc.index_1[2]]
     path = write_inverter(inverter, tmp_path / "inv.lib", index_1=moved)
-    with pytest.raises(CheckError, match="not on the characterised grid"):
+    with pytest.raises(CheckError, match="has no index at the check point"):
         judge_library_sigma(path, inverter, library_monte_carlo(inverter))
 
 

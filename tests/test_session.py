@@ -206,3 +206,37 @@ def test_ngspice_exit_code_raises(tmp_path, monkeypatch):
     with pytest.raises(SessionError, match="exited 1.*cannot open deck"):
         session.run_deck(deck)
     assert (tmp_path / "deck.out").is_file()
+
+
+# Stalled transients that the deck runs again
+
+STALL = "doAnalyses: TRAN:  Timestep too small; time = 1.955e-08, timestep = 2.5e-24: trouble with node \"vd#branch\""
+
+
+def with_lines(*lines):
+    return saved("inv1_two_samples.out").replace("ugra sample 1 begin\n", "ugra sample 1 begin\n" + "".join(
+        f"{line}\n" for line in lines))
+
+
+def test_stall_matched_by_a_retry_is_read():
+    text = with_lines(STALL, "tran simulation(s) aborted", "ugra retry s1p0 at 1.955E-08")
+    result = parse_output(text, names(0) + names(1), retries=True)
+    print(f"retries {result.retries}")
+    assert result.retries == 1
+    assert set(result.values) == set(names(0) + names(1))
+
+
+@pytest.mark.parametrize("lines, message", [
+    ((STALL, "tran simulation(s) aborted"), "stalled 1 times and the deck ran 0 retries"),
+    (("ugra retry s1p0 at 1.955E-08",), "stalled 0 times and the deck ran 1 retries"),
+    ((STALL, STALL, "ugra retry s1p0 at 1.955E-08"), "stalled 2 times and the deck ran 1 retries"),
+    ((STALL, "ugra retry s1p0 at 1.955E-08", "ugra abandoned s1p0 at 2.1E-08"), "stalled twice"),
+])
+def test_unmatched_stall_or_retry_raises(lines, message):
+    with pytest.raises(SessionError, match=message):
+        parse_output(with_lines(*lines), names(0) + names(1), retries=True)
+
+
+def test_stall_without_retries_raises():
+    with pytest.raises(SessionError, match="Timestep too small"):
+        parse_output(with_lines(STALL, "ugra retry s1p0 at 1.955E-08"), names(0) + names(1))

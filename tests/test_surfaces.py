@@ -7,6 +7,7 @@ import pytest
 
 from ugra.stats import designs
 from ugra.stats import surfaces
+from ugra.stats.surfaces import capped_count, fit_capped, strongest_columns
 
 
 def quadratic_truth(parameter_count: int, seed: int) -> surfaces.Surface:
@@ -301,3 +302,70 @@ def test_local_sigma_matches_mismatch_draws():
 def test_bad_block_is_refused(columns):
     with pytest.raises(ValueError):
         blocked_surface().sigma(columns)
+
+
+# Capped surfaces
+
+@pytest.mark.parametrize("method, rank, samples, count", [
+    ("lowrank", 3, 80, 19), ("lowrank", 3, 77, 19), ("lowrank", 3, 76, 18), ("linear", None, 25, 24),
+    ("quad", None, 15, 4), ("quad", None, 14, 3),
+])
+def test_capped_count_just_past_each_limit(method, rank, samples, count):
+    found = capped_count(method, samples, rank)
+    print(f"{method} on {samples} samples keeps {found}")
+    assert found == count
+    if method == "lowrank":
+        assert 1 + count * (rank + 1) <= samples < 1 + (count + 1) * (rank + 1)
+    else:
+        assert designs.least_samples(method, count) <= samples < designs.least_samples(method, count + 1)
+
+
+@pytest.mark.parametrize("method, rank, samples", [("lowrank", None, 80), ("lowrank", 0, 80), ("nokind", None, 80),
+                                                   ("linear", None, 0)])
+def test_capped_count_refuses_bad_input(method, rank, samples):
+    with pytest.raises(ValueError):
+        capped_count(method, samples, rank)
+
+
+@pytest.mark.parametrize("weights", [(3.0, 0.2, 1.0, 0.5), (0.5, 1.0, 0.2, 3.0)])
+def test_strongest_columns_in_both_orders(weights):
+    generator = np.random.default_rng(4)
+    X = generator.standard_normal((40, 4))
+    y = X @ np.array(weights) + 7.0
+    kept, share = strongest_columns(X, y, 2)
+    expected = sorted(np.argsort(weights)[-2:].tolist())
+    left = sorted(weights)[:2]
+    print(f"weights {weights}: kept {kept}, share left out {share:.4f}")
+    assert kept == expected
+    assert share == pytest.approx(sum(value ** 2 for value in left) / sum(value ** 2 for value in weights), rel=1e-9)
+
+
+def test_strongest_columns_refuses_too_few_samples_and_bad_counts():
+    X = np.random.default_rng(5).standard_normal((4, 4))
+    with pytest.raises(ValueError, match="at least 5 samples"):
+        strongest_columns(X, X[:, 0], 2)
+    for count in (0, 5):
+        with pytest.raises(ValueError, match="cannot keep"):
+            strongest_columns(X, X[:, 0], count)
+    with pytest.raises(ValueError):
+        strongest_columns(X, X[:3, 0], 2)
+
+
+def test_capped_fit_padded_keeps_sigma_and_predictions():
+    generator = np.random.default_rng(6)
+    X = generator.standard_normal((60, 5))
+    y = 1e-10 + 1e-12 * (4 * X[:, 1] - 2 * X[:, 3] + 0.01 * X[:, 0] + 0.5 * X[:, 1] ** 2)
+    surface, kept, share = fit_capped("lowrank", X, y, 1, 2)
+    padded = surface.padded([2 * column for column in kept], 10)
+    wide = np.zeros((60, 10))
+    wide[:, [2 * column for column in kept]] = X[:, kept]
+    print(f"kept {kept}, share {share:.2e}, sigma {padded.sigma() * 1e12:.4f} ps")
+    assert kept == [1, 3]
+    assert share < 0.01
+    assert padded.sigma() == pytest.approx(surface.sigma(), rel=1e-12)
+    assert padded.sigma([2, 6]) == pytest.approx(surface.sigma(), rel=1e-12)
+    assert np.allclose(padded.predict(wide), surface.predict(X[:, kept]), rtol=1e-12)
+    with pytest.raises(ValueError):
+        surface.padded([0], 10)
+    with pytest.raises(ValueError):
+        surface.padded([0, 10], 10)

@@ -52,11 +52,13 @@ def _parser() -> argparse.ArgumentParser:
     screen.add_argument("--seed", type=int, default=11, help="seed of the design's column assignment")
     screen.add_argument("--report", type=Path, default=None, help="report path (default reports/screen_CELL.md)")
 
-    fit = commands.add_parser("fit", help="fit response surfaces over the full grid")
+    fit = commands.add_parser("fit", help="fit response surfaces over the grid")
     fit.add_argument("cell")
     fit.add_argument("--method", choices=designs.METHODS, required=True)
     fit.add_argument("--rank", type=int, default=None)
     fit.add_argument("--samples", type=int, required=True)
+    fit.add_argument("--full", action="store_true",
+                     help="a flip-flop: fit every grid point, not the ends and middle of each axis")
 
     lib = commands.add_parser("lib", help="write a Liberty library with LVF")
     lib.add_argument("--method", choices=designs.METHODS, required=True)
@@ -198,9 +200,11 @@ def _run(arguments: argparse.Namespace) -> int:
         return 0
 
     if arguments.command == "fit":
-        result = flow.fit(kit, arguments.cell, arguments.method, arguments.rank, arguments.samples, workers)
-        print(f"{result['cell']}: {arguments.method} fitted on {arguments.samples} samples over "
-              f"{len(result['parameters'])} parameters, {len(result['failed_samples'])} failed samples left out")
+        result = flow.fit(kit, arguments.cell, arguments.method, arguments.rank, arguments.samples, workers,
+                          full=arguments.full)
+        print(f"{result['cell']}: {arguments.method} fitted on {arguments.samples} samples at "
+              f"{len(result['points'])} grid points over {len(result['varied'])} of {len(result['parameters'])} "
+              f"parameters, at most {result['cap']} a surface, {len(result['failed_samples'])} failed samples left out")
         return 0
 
     if arguments.command == "bench":

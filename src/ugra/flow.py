@@ -3,7 +3,8 @@
 import dataclasses
 import itertools
 import json
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +17,7 @@ from ugra.spice.runs import CellSetup, arc_values, run_job, setup_cell, with_gri
 from ugra.spice.session import SessionError
 from ugra.stats import designs
 from ugra.stats import screen as screening
-from ugra.stats.surfaces import Surface, fit_surface
+from ugra.stats.surfaces import Surface, capped_count, fit_capped
 
 STORE = Path("build/ugra")
 
@@ -42,12 +43,40 @@ def cell_dir(setup: CellSetup, store: Path = STORE) -> Path:
 
 
 def check_point_indices(setup: CellSetup) -> list[int]:
+    """Points of the Monte Carlo and held-out runs: for a flip-flop the middle of the kit's grids alone."""
+    if setup.flop is not None:
+        return [_grid_point(setup, setup.flop.point.clock_transition, setup.flop.point.load)]
     columns = len(cell_grid(setup)[1])
     return [row * columns + column for row, column in setup.arcs[0].check_points]
 
 
 def all_point_indices(setup: CellSetup) -> list[int]:
     return list(range(len(setup.arcs[0].points)))
+
+
+def fit_point_indices(setup: CellSetup, full: bool = False) -> list[int]:
+    """Points of a fit: the whole grid, or for a flip-flop the ends and middle of each of the kit's axes.
+
+    A flip-flop sample over the whole grid costs about 33 s, so its ocv_sigma tables are fitted on this
+    3x3 grid unless the whole grid is asked for.
+    """
+    if setup.flop is None or full:
+        return all_point_indices(setup)
+    kit_arc = sequential.clock_arc(setup.kit, setup.cell.name)
+    rows = [kit_arc.index_1[0], setup.flop.point.clock_transition, kit_arc.index_1[-1]]
+    columns = [kit_arc.index_2[0], setup.flop.point.load, kit_arc.index_2[-1]]
+    return [_grid_point(setup, row, column) for row in rows for column in columns]
+
+
+def _grid_point(setup: CellSetup, transition: float, load: float) -> int:
+    index_1, index_2 = cell_grid(setup)
+    try:
+        row = next(position for position, value in enumerate(index_1) if math.isclose(value, transition, rel_tol=1e-9))
+        column = next(position for position, value in enumerate(index_2) if math.isclose(value, load, rel_tol=1e-9))
+    except StopIteration:
+        raise FlowError(f"{setup.cell.name}: the grid has no point at {transition * 1e12:.4g} ps, "
+                        f"{load * 1e15:.4g} fF") from None
+    return row * len(index_2) + column
 
 
 def cell_grid(setup: CellSetup) -> tuple[tuple[float, ...], tuple[float, ...]]:
@@ -63,13 +92,26 @@ def grid_stamp(setup: CellSetup) -> dict:
 
 
 def check_stamp(setup: CellSetup, stamp: dict | None, what: Path) -> None:
-    """Refuse results whose point numbers belong to another grid, or that other models gave."""
+    """Refuse results whose point numbers belong to another grid, or that other models or kept lists gave."""
     stamp = stamp or {}
     if stamp.get("grid") != grid_stamp(setup):
         raise FlowError(f"{what} was run on another grid than {short_name(setup.cell.name)}'s current one: run it again")
     if stamp.get("models") != setup.models:
         raise FlowError(f"{what} was run on other kit or derived device models than "
                         f"{short_name(setup.cell.name)}'s current ones: run it again")
+    if stamp.get("varied", varied_names(setup)) != varied_names(setup):
+        raise FlowError(f"{what} varied other parameters than {short_name(setup.cell.name)}'s kept list: run it again")
+
+
+def varied_names(setup: CellSetup) -> list[str]:
+    return [setup.parameters[column] for column in setup.varied_columns]
+
+
+def embed(setup: CellSetup, design: np.ndarray) -> np.ndarray:
+    """Rows over the varied parameters, as rows over every parameter with the others at zero."""
+    full = np.zeros((len(design), len(setup.parameters)))
+    full[:, setup.varied_columns] = design
+    return full
 
 
 def doubled(axis: tuple[float, ...]) -> tuple[float, ...]:
@@ -172,11 +214,43 @@ def char(kit: Kit, cell: str, workers: int, store: Path = STORE) -> pd.DataFrame
     # Characterise on the grid that passed
     records = _nominal(with_grid(setup, index_1, index_2), folder / "char", workers, charges=True)
     (folder / "grid.json").write_text(json.dumps({"index_1": index_1, "index_2": index_2, "models": setup.models}))
+
+    # Search the clock's pulse widths of a flip-flop
+    if setup.flop is not None:
+        zero = [(0, np.zeros(len(setup.parameters)))]
+        pulses = sequential.pulse_widths(setup.flop, folder / "pulse", zero, workers)
+        failed = pulses[pulses["status"] != "ok"]
+        if len(failed):
+            first = failed.iloc[0]
+            raise FlowError(f"{setup.cell.name}: the nominal {first.figure} search at transition {first.point} "
+                            f"failed: {first.reason}")
     return records
 
 
+def load_pulse_widths(setup: CellSetup, store: Path = STORE) -> tuple[tuple[float, ...], dict[str, np.ndarray]]:
+    """The kit's clock transitions of min_pulse_width and the nominal high and low pulse widths at each."""
+    short = short_name(setup.cell.name)
+    path = cell_dir(setup, store) / "pulse" / "records.csv"
+    if not path.is_file():
+        raise FlowError(f"no pulse widths for {short}: run `ugra char {short}` first")
+    records = pd.read_csv(path, keep_default_na=False, na_values=[""])
+    transitions = sequential.pulse_transitions(setup.flop)
+    widths = {}
+    for figure in sequential.PULSES:
+        rows = records[(records["figure"] == figure) & (records["sample"] == 0)].set_index("point")
+        missing = [point for point in range(len(transitions)) if point not in rows.index]
+        if missing:
+            raise FlowError(f"{path}: no {figure} at clock transition {transitions[missing[0]] * 1e12:.4g} ps")
+        bad = rows[rows["status"] != "ok"]
+        if len(bad):
+            raise FlowError(f"{path}: the {figure} search failed at transition point {bad.index[0]}: "
+                            f"{bad.iloc[0]['reason']}")
+        widths[figure] = rows.loc[list(range(len(transitions))), "value"].to_numpy(dtype=float)
+    return transitions, widths
+
+
 def load_setup(kit: Kit, cell: str, store: Path = STORE) -> CellSetup:
-    """The cell on the grid that its nominal run settled."""
+    """The cell on the grid that its nominal run settled; a flip-flop varies the union of its kept lists."""
     setup = setup_cell(kit, resolve_cell(cell))
     path = cell_dir(setup, store) / "grid.json"
     if not path.is_file():
@@ -185,7 +259,27 @@ def load_setup(kit: Kit, cell: str, store: Path = STORE) -> CellSetup:
     if grid.get("models") != setup.models:
         raise FlowError(f"the nominal tables of {short_name(setup.cell.name)} were run on other kit or derived "
                         f"device models: run `ugra char {short_name(setup.cell.name)}` again")
-    return with_grid(setup, tuple(grid["index_1"]), tuple(grid["index_2"]))
+    setup = with_grid(setup, tuple(grid["index_1"]), tuple(grid["index_2"]))
+    if setup.flop is not None:
+        setup = replace(setup, varied=kept_columns(setup, store))
+    return setup
+
+
+def kept_columns(setup: CellSetup, store: Path = STORE) -> list[int]:
+    """Columns of the union of the screening's kept lists, in parameter order."""
+    short = short_name(setup.cell.name)
+    path = screen_dir(setup.cell.name, store) / "kept.json"
+    if not path.is_file():
+        raise FlowError(f"no screening of {short}: run `ugra screen {short} {setup.flop.clock} {setup.flop.output} "
+                        f"--budget N` first, because its Monte Carlo and fits vary the kept parameters alone")
+    kept, stamp = screening.load_kept(path)
+    if stamp.get("models") != setup.models:
+        raise FlowError(f"{path} was screened on other kit or derived device models: run `ugra screen` again")
+    names = set(kept)
+    unknown = sorted(names - set(setup.parameters))
+    if unknown or not names:
+        raise FlowError(f"{path}: kept parameters {unknown or 'none'} are not parameters of {setup.cell.name}")
+    return [column for column, name in enumerate(setup.parameters) if name in names]
 
 
 def load_nominal(setup: CellSetup, store: Path = STORE) -> pd.DataFrame:
@@ -211,14 +305,16 @@ def mc(kit: Kit, cell: str, samples: int, seed: int, workers: int, store: Path =
     setup = load_setup(kit, cell, store)
     job_dir = mc_dir(setup, seed, variation, store)
     nominal = load_nominal(setup, store)
+    varied = setup.varied_columns
     if variation == "local":
-        design = designs.monte_carlo_block(len(setup.parameters), setup.mismatch_columns, samples, seed)
+        local = [position for position, column in enumerate(varied) if column in setup.mismatch_columns]
+        design = embed(setup, designs.monte_carlo_block(len(varied), local, samples, seed))
     else:
-        design = designs.monte_carlo(len(setup.parameters), samples, seed)
+        design = embed(setup, designs.monte_carlo(len(varied), samples, seed))
     records = run_job(setup, job_dir, list(enumerate(design)), check_point_indices(setup), workers,
                       SHARD_SAMPLES["mc"], nominal=nominal)
     stamp = {"variation": variation, "seed": seed, "samples": samples, "grid": grid_stamp(setup),
-             "models": setup.models}
+             "models": setup.models, "varied": varied_names(setup)}
     (job_dir / "stamp.json").write_text(json.dumps(stamp))
     return records
 
@@ -238,21 +334,37 @@ def load_mc(setup: CellSetup, seed: int, variation: str = "total", store: Path =
 
 
 def fit(kit: Kit, cell: str, method: str, rank: int | None, samples: int, workers: int,
-        store: Path = STORE) -> dict:
+        store: Path = STORE, full: bool = False) -> dict:
+    """Surfaces over the varied parameters, each capped at the parameters that the sample count determines."""
     setup = load_setup(kit, cell, store)
-    design = designs.fit_design(method, len(setup.parameters), samples, rank)
+    varied = setup.varied_columns
+
+    # Cap the surfaces of a screened cell; any other cell needs the method's least samples
+    cap = len(varied) if setup.varied is None else min(len(varied), capped_count(method, samples, rank))
+    designs.check_sample_count(method, cap, samples, rank)
+    design = embed(setup, designs.sobol_normal(len(varied), samples))
     nominal = load_nominal(setup, store)
-    records = run_job(setup, cell_dir(setup, store) / "sobol", list(enumerate(design)),
-                      all_point_indices(setup), workers, SHARD_SAMPLES["sobol"], nominal=nominal)
+    points = fit_point_indices(setup, full)
+    records = run_job(setup, cell_dir(setup, store) / ("sobol_full" if full else "sobol"), list(enumerate(design)),
+                      points, workers, SHARD_SAMPLES["sobol"], nominal=nominal)
     values = arc_values(setup, records)
 
     surfaces = {}
+    left_out = {}
     failed_samples = sorted(set(values.loc[values["failed"] > 0, "sample"]))
     for (arc, point, figure), group in values.groupby(["arc", "point", "figure"]):
         group = group[group["failed"] == 0].sort_values("sample")
-        X = design[group["sample"].to_numpy()]
-        surface = fit_surface(method, X, group["value"].to_numpy(), rank)
+        X = design[group["sample"].to_numpy()][:, varied]
+        surface, kept, share = fit_capped(method, X, group["value"].to_numpy(), rank, cap)
+        surface = surface.padded([varied[column] for column in kept], len(setup.parameters))
         surfaces.setdefault(str(arc), {}).setdefault(str(point), {})[figure] = surface.to_dict()
+        left_out.setdefault(figure, []).append(share)
+
+    # Report the variance that capped surfaces leave out
+    if cap < len(varied):
+        print(f"{setup.cell.name}: each surface keeps the {cap} strongest of {len(varied)} varied parameters; "
+              f"the linear variance left out is at most "
+              + ", ".join(f"{max(shares):.2%} of {figure}" for figure, shares in sorted(left_out.items())))
 
     result = {
         "cell": setup.cell.name,
@@ -261,6 +373,10 @@ def fit(kit: Kit, cell: str, method: str, rank: int | None, samples: int, worker
         "samples": samples,
         "failed_samples": failed_samples,
         "parameters": setup.parameters,
+        "varied": varied_names(setup),
+        "cap": cap,
+        "left_out": {figure: max(shares) for figure, shares in left_out.items()},
+        "points": points,
         "grid": grid_stamp(setup),
         "models": setup.models,
         "surfaces": surfaces,
@@ -306,7 +422,7 @@ def nominal_tables(setup: CellSetup, nominal: pd.DataFrame) -> dict[int, dict[st
 def heldout_runs(kit: Kit, cell: str, count: int, workers: int, store: Path = STORE) -> tuple[np.ndarray, pd.DataFrame]:
     setup = load_setup(kit, cell, store)
     nominal = load_nominal(setup, store)
-    points = designs.heldout_points(len(setup.parameters), count)
+    points = embed(setup, designs.heldout_points(len(setup.varied_columns), count))
     records = run_job(setup, cell_dir(setup, store) / "heldout", list(enumerate(points)),
                       check_point_indices(setup), workers, SHARD_SAMPLES["heldout"], nominal=nominal)
     return points, arc_values(setup, records)

@@ -20,10 +20,8 @@ def judge_library_sigma(library: Path, setup: CellSetup, monte_carlo: pd.DataFra
         label = f"{setup.cell.name} {arc.related_pin}->{arc.pin}"
         for figure in TIMING_FIGURES:
             table = liberty.SIGMA_TABLES[figure]
-            index_1, index_2, values = liberty.read_table(library, setup.cell.name, arc.related_pin, arc.pin, table)
-            if not (np.allclose(index_1, arc.index_1, rtol=1e-6, atol=0)
-                    and np.allclose(index_2, arc.index_2, rtol=1e-6, atol=0)):
-                raise CheckError(f"{library}: {label} {table} is not on the characterised grid")
+            index_1, index_2, values = liberty.read_table(library, setup.cell.name, arc.related_pin, arc.pin, table,
+                                                          timing_type=arc.timing_type)
             rows = monte_carlo[(monte_carlo["arc"] == arc_index) & (monte_carlo["figure"] == figure)]
             if rows.empty:
                 raise CheckError(f"no Monte Carlo for {label} {figure}")
@@ -31,8 +29,14 @@ def judge_library_sigma(library: Path, setup: CellSetup, monte_carlo: pd.DataFra
                 if (group["failed"] > 0).any():
                     raise CheckError(f"{label} {figure} point {point}: Monte Carlo samples failed")
                 row, column = divmod(int(point), columns)
+
+                # Find the check point among the table's own indices, which may be a sub-grid
+                where_1 = np.flatnonzero(np.isclose(index_1, arc.index_1[row], rtol=1e-6, atol=0))
+                where_2 = np.flatnonzero(np.isclose(index_2, arc.index_2[column], rtol=1e-6, atol=0))
+                if len(where_1) != 1 or len(where_2) != 1:
+                    raise CheckError(f"{library}: {label} {table} has no index at the check point ({row},{column})")
                 reference = reference_sigma(group["value"].to_numpy())
-                written = float(values[row][column])
+                written = float(values[where_1[0]][where_2[0]])
                 error = sigma_error(written, reference)
                 result.items.append(Item(setup.cell.name, f"{arc.related_pin}->{arc.pin}", f"({row},{column})",
                                          table, written, reference, error, limit_percent / 100,

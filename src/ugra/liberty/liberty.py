@@ -113,31 +113,45 @@ def _prepare_arc(cell_name: str, arc: Mapping, header: Header, templates: dict) 
             raise ValueError(f"{label}: {SIGMA_TABLES[name]} is missing")
 
     kind = "constraint" if constraint else "delay"
-    template_name = f"ugra_{kind}_" + "x".join(str(size) for size in shape)
-    templates[template_name] = {
-        "name": template_name,
-        "variables": variables,
-        "placeholders": [", ".join(str(position + 1) for position in range(size)) for size in shape],
-    }
-    index_lines = [", ".join(number(value / header.variable_scale(variables[0])) for value in index_1)]
-    if index_2 is not None:
-        index_lines.append(", ".join(number(value / header.variable_scale(variables[1])) for value in index_2))
+
+    def grid(axis_1: list[float], axis_2: list[float] | None) -> tuple[str, list[str], tuple[int, ...]]:
+        sizes = (len(axis_1),) if axis_2 is None else (len(axis_1), len(axis_2))
+        name = f"ugra_{kind}_" + "x".join(str(size) for size in sizes)
+        templates[name] = {
+            "name": name,
+            "variables": variables,
+            "placeholders": [", ".join(str(position + 1) for position in range(size)) for size in sizes],
+        }
+        lines = [", ".join(number(value / header.variable_scale(variables[0])) for value in axis_1)]
+        if axis_2 is not None:
+            lines.append(", ".join(number(value / header.variable_scale(variables[1])) for value in axis_2))
+        return name, lines, sizes
+
+    template_name, index_lines, shape = grid(index_1, index_2)
+
+    # Sigma tables may have their own, coarser indices
+    sigma_grid = (template_name, index_lines, shape)
+    if arc.get("sigma_index_1") is not None:
+        if index_2 is None:
+            raise ValueError(f"{label}: own sigma indices need a two-dimensional arc")
+        sigma_grid = grid(_axis(arc["sigma_index_1"], label, "sigma_index_1"),
+                          _axis(arc.get("sigma_index_2"), label, "sigma_index_2"))
 
     prepared = []
     for name in names:
-        groups = [(name, tables[name], None)]
+        groups = [(name, tables[name], None, (template_name, index_lines, shape))]
         if sigmas:
-            groups.append((SIGMA_TABLES[name], sigmas[name], "early_and_late"))
-        for group, values, sigma_type in groups:
-            array = _table(values, shape, f"{label} {group}")
+            groups.append((SIGMA_TABLES[name], sigmas[name], "early_and_late", sigma_grid))
+        for group, values, sigma_type, (template, lines, sizes) in groups:
+            array = _table(values, sizes, f"{label} {group}")
             if sigma_type and np.any(array < 0.0):
                 raise ValueError(f"{label} {group}: negative sigma")
             rows = np.atleast_2d(array / header.time_scale)
             prepared.append({
                 "group": group,
-                "template": template_name,
+                "template": template,
                 "sigma_type": sigma_type,
-                "indices": index_lines,
+                "indices": lines,
                 "rows": [", ".join(number(value) for value in row) for row in rows],
             })
 

@@ -118,6 +118,15 @@ class Pin:
 
 
 @dataclass(frozen=True)
+class FlipFlop:
+    """A cell's ff group: its two state names, clock and next state."""
+
+    names: tuple[str, str]
+    clocked_on: str
+    next_state: str
+
+
+@dataclass(frozen=True)
 class ArcInfo:
     """One timing group. Index values are in SI (s, F) and taken from grid_table."""
 
@@ -141,6 +150,7 @@ class CellInfo:
     pg_pins: tuple[PgPin, ...]
     pins: tuple[Pin, ...]
     arcs: tuple[ArcInfo, ...]
+    ff: FlipFlop | None = None
 
     def pin(self, name: str) -> Pin:
         for pin in self.pins:
@@ -457,6 +467,19 @@ def _build_cell(group: Group, header: Header, where: str) -> CellInfo:
         for timing in pin_group.get_groups("timing"):
             arcs.append(_build_arc(timing, pin_name, header, f"{where} pin {pin_name}"))
 
+    # Read the storage group of a flip-flop
+    ff = None
+    groups = group.get_groups("ff")
+    if len(groups) > 1:
+        raise ValueError(f"{where}: {len(groups)} ff groups")
+    if groups:
+        names = tuple(str(argument).strip('"') for argument in groups[0].args)
+        clocked_on = attribute_string(groups[0], "clocked_on")
+        next_state = attribute_string(groups[0], "next_state")
+        if len(names) != 2 or not clocked_on or not next_state:
+            raise ValueError(f"{where}: ff group needs two names, clocked_on and next_state")
+        ff = FlipFlop(names, clocked_on, next_state)
+
     return CellInfo(
         name=group_argument(group),
         area=_number(group, "area", True, where),
@@ -464,6 +487,7 @@ def _build_cell(group: Group, header: Header, where: str) -> CellInfo:
         pg_pins=pg_pins,
         pins=tuple(pins),
         arcs=tuple(arcs),
+        ff=ff,
     )
 
 

@@ -7,7 +7,8 @@ import pandas as pd
 
 from ugra.checks.pending import read_pending
 from ugra.checks.verdicts import VERDICTS, CheckMiss, VerdictError, cell_misses, uncovered
-from ugra.flow import STORE, FlowError, load_fit, load_nominal, load_setup, nominal_tables, surface_of
+from ugra.flow import (STORE, FlowError, load_fit, load_nominal, load_pulse_widths, load_setup, nominal_tables,
+                       surface_of)
 from ugra.kit.kit import Kit
 from ugra.liberty import liberty
 from ugra.measure.combinational import TIMING_FIGURES
@@ -15,20 +16,27 @@ from ugra.spice.runs import CellSetup
 
 
 def pin_capacitances(setup: CellSetup, nominal: pd.DataFrame) -> dict[str, dict[str, float]]:
-    """Charge over the swing at the middle grid point, for each input pin."""
+    """Charge over the swing at the middle grid point, for each input pin.
+
+    A flip-flop's bench draws the clock's charge from CLK and the data's from D in the same transient.
+    """
     vdd = setup.thresholds.vdd
     middle = len(setup.arcs[0].points) // 2
     found: dict[str, list[tuple[float, float]]] = {}
     for bench in setup.benches:
         rows = nominal[(nominal["bench"] == bench.index) & (nominal["point"] == middle) & (nominal["status"] == "ok")]
         charges = {row.figure: row.value for row in rows.itertuples()}
-        if "charge_rise" not in charges or "charge_fall" not in charges:
-            raise FlowError(f"{setup.cell.name} pin {bench.arc.related_pin}: no nominal charge at the middle point")
-        rise, fall = -charges["charge_rise"] / vdd, charges["charge_fall"] / vdd
-        if not (rise > 0 and fall > 0):
-            raise FlowError(f"{setup.cell.name} pin {bench.arc.related_pin}: charge has the wrong sign "
-                            f"({rise:.3g} F rising, {fall:.3g} F falling)")
-        found.setdefault(bench.arc.related_pin, []).append((rise, fall))
+        sources = [(bench.arc.related_pin, "charge_rise", "charge_fall")]
+        if setup.flop is not None:
+            sources.append((setup.flop.data, "data_charge_rise", "data_charge_fall"))
+        for pin, rising, falling in sources:
+            if rising not in charges or falling not in charges:
+                raise FlowError(f"{setup.cell.name} pin {pin}: no nominal charge at the middle point")
+            rise, fall = -charges[rising] / vdd, charges[falling] / vdd
+            if not (rise > 0 and fall > 0):
+                raise FlowError(f"{setup.cell.name} pin {pin}: charge has the wrong sign "
+                                f"({rise:.3g} F rising, {fall:.3g} F falling)")
+            found.setdefault(pin, []).append((rise, fall))
 
     capacitances = {}
     for pin, pairs in found.items():
@@ -42,12 +50,12 @@ def cell_model(setup: CellSetup, fit_data: dict, variation: str, store: Path = S
     nominal = load_nominal(setup, store)
     tables = nominal_tables(setup, nominal)
     capacitances = pin_capacitances(setup, nominal)
-    columns = setup.mismatch_columns if variation == "local" else None
+    columns_of = setup.mismatch_columns if variation == "local" else None
 
     pins = []
     for pin in setup.info.pins:
         entry = {"name": pin.name, "direction": pin.direction, "related_power_pin": "VPWR",
-                 "related_ground_pin": "VGND"}
+                 "related_ground_pin": "VGND", "clock": pin.clock}
         if pin.direction == "input":
             if pin.name not in capacitances:
                 raise FlowError(f"{setup.cell.name}: input {pin.name} has no measured capacitance")
@@ -59,13 +67,13 @@ def cell_model(setup: CellSetup, fit_data: dict, variation: str, store: Path = S
 
     arcs = []
     for arc_index, arc in enumerate(setup.arcs):
-        shape = (len(arc.index_1), len(arc.index_2))
+        rows, columns = sigma_grid(setup, fit_data)
         sigma = {}
         for figure in TIMING_FIGURES:
-            values = [surface_of(fit_data, arc_index, point, figure).sigma(columns)
-                      for point in range(shape[0] * shape[1])]
-            sigma[figure] = np.array(values).reshape(shape)
-        arcs.append({
+            values = [[surface_of(fit_data, arc_index, row * len(arc.index_2) + column, figure).sigma(columns_of)
+                       for column in columns] for row in rows]
+            sigma[figure] = np.array(values)
+        entry = {
             "related_pin": arc.related_pin,
             "pin": arc.pin,
             "timing_sense": arc.sense,
@@ -75,16 +83,50 @@ def cell_model(setup: CellSetup, fit_data: dict, variation: str, store: Path = S
             "index_2": list(arc.index_2),
             "tables": {figure: tables[arc_index][figure] for figure in TIMING_FIGURES},
             "sigma": sigma,
-        })
+        }
+        if (len(rows), len(columns)) != (len(arc.index_1), len(arc.index_2)):
+            entry["sigma_index_1"] = [arc.index_1[row] for row in rows]
+            entry["sigma_index_2"] = [arc.index_2[column] for column in columns]
+        arcs.append(entry)
+
+    # Add the clock's pulse widths, which carry no sigma yet
+    if setup.flop is not None:
+        arcs.append(pulse_width_arc(setup, store))
 
     return {
         "name": setup.cell.name,
         "area": setup.info.area,
         "cell_footprint": setup.info.cell_footprint,
+        "ff": None if setup.info.ff is None else {"names": list(setup.info.ff.names),
+                                                  "clocked_on": setup.info.ff.clocked_on,
+                                                  "next_state": setup.info.ff.next_state},
         "pg_pins": [{"name": pg.name, "pg_type": pg.pg_type, "voltage_name": pg.voltage_name}
                     for pg in setup.info.pg_pins],
         "pins": pins,
         "arcs": arcs,
+    }
+
+
+def sigma_grid(setup: CellSetup, fit_data: dict) -> tuple[list[int], list[int]]:
+    """Rows and columns of the grid that the fit covered, which must be a whole sub-grid."""
+    columns_count = len(setup.arcs[0].index_2)
+    points = fit_data.get("points", list(range(len(setup.arcs[0].points))))
+    rows = sorted({point // columns_count for point in points})
+    columns = sorted({point % columns_count for point in points})
+    if sorted(points) != sorted(row * columns_count + column for row in rows for column in columns):
+        raise FlowError(f"{setup.cell.name}: the fitted points do not form a whole sub-grid")
+    return rows, columns
+
+
+def pulse_width_arc(setup: CellSetup, store: Path = STORE) -> dict:
+    """min_pulse_width on the clock: the high pulse as rise_constraint and the low pulse as fall_constraint."""
+    transitions, widths = load_pulse_widths(setup, store)
+    return {
+        "related_pin": setup.flop.clock,
+        "pin": setup.flop.clock,
+        "timing_type": "min_pulse_width",
+        "index_1": list(transitions),
+        "tables": {"rise_constraint": widths["pulse_high"], "fall_constraint": widths["pulse_low"]},
     }
 
 

@@ -208,6 +208,8 @@ def check_capacitance(kit: Kit, cell_name: str, build: Path = Path("build/ugra")
     """Transient charge over the swing against the AC figure, for the related pin of every arc."""
     cell_name = resolve_cell(cell_name)
     setup = setup_cell(kit, cell_name)
+    if setup.flop is not None:
+        return check_flop_capacitance(kit, cell_name, build)
     arc = setup.arcs[0]
 
     # Take the slowest input slew and the lightest load, where the output follows the input
@@ -228,3 +230,20 @@ def check_capacitance(kit: Kit, cell_name: str, build: Path = Path("build/ugra")
         report.items.append((pin, "rise", compare_capacitance(rise, ac)))
         report.items.append((pin, "fall", compare_capacitance(fall, ac)))
     return report
+
+
+def check_flop_capacitance(kit: Kit, cell_name: str, build: Path = Path("build/ugra")) -> CapacitanceReport:
+    """The library's CLK and D capacitance, from the nominal tables' middle point, against the AC figure there."""
+    from ugra.flow import load_nominal, load_setup
+    from ugra.liberty.library import pin_capacitances
+    from ugra.measure.flop_capacitance import compare_flop_capacitance, flop_pin_capacitance_ac, flop_states
+
+    setup = load_setup(kit, cell_name, build)
+    arc = setup.arcs[0]
+    point = arc.points[len(arc.points) // 2]
+    transient = {pin: (values["rise_capacitance"], values["fall_capacitance"])
+                 for pin, values in pin_capacitances(setup, load_nominal(setup, build)).items()}
+    print(f"capacitance {cell_name}: input admittance of {', '.join(sorted(transient))} in held states")
+    ac = flop_pin_capacitance_ac(kit, cell_name, flop_states(cell_name), arc.index_2[point[1]],
+                                 setup.thresholds.vdd, Path(build) / "capacitance" / cell_name / "ac")
+    return compare_flop_capacitance(cell_name, point, ac, transient)

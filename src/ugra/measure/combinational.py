@@ -13,6 +13,8 @@ FIGURES = {
     "ft": "fall_transition",
     "qr": "charge_rise",
     "qf": "charge_fall",
+    "dr": "data_charge_rise",
+    "df": "data_charge_fall",
 }
 CODES = {name: code for code, name in FIGURES.items()}
 TIMING_FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

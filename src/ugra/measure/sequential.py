@@ -13,8 +13,9 @@ from ugra.kit.kit import Kit
 from ugra.kit.variation import cell_parameters, mismatch_parameters
 from ugra.liberty import libheader
 from ugra.measure import combinational
-from ugra.measure.combinational import START_DELAY, Thresholds
-from ugra.spice.runs import TEMPERATURE, deck_fields, models_digest, prepare_folder, thresholds_from_header
+from ugra.measure.combinational import START_DELAY, Arc, Bench, PointPlan, Thresholds, measure_name
+from ugra.spice.runs import (TEMPERATURE, CellSetup, deck_fields, models_digest, prepare_folder,
+                             thresholds_from_header)
 from ugra.spice.session import ShardResult, SessionError, parse_output, render, run_shards
 from ugra.spice.tools import FLOP_TRANSIENT_S, deck_limit
 
@@ -129,9 +130,13 @@ def setup_flop(kit: Kit, cell_name: str, clock: str, output: str) -> FlopSetup:
 
     cell = load_cell(kit, cell_name)
     roles = {clock: "clk", constraint.pin: "d", output: "q", **SUPPLY_NETS}
+    absent = [pin for pin in (clock, constraint.pin, output) if pin not in cell.ports]
+    if absent:
+        raise FlopError(f"{cell_name}: the kit netlist has no {', '.join(absent)} port, which the Liberty's "
+                        f"{clock}->{output} arc needs")
     missing = [port for port in cell.ports if port not in roles]
-    if missing or clock not in cell.ports:
-        raise FlopError(f"{cell_name}: ports {missing or [clock]} have no role in the flip-flop bench")
+    if missing:
+        raise FlopError(f"{cell_name}: ports {missing} have no role in the flip-flop bench")
 
     header = libheader.read_header(kit.tt_liberty)
     point = FlopPoint(_middle(arc.index_1), _middle(arc.index_2),
@@ -214,8 +219,11 @@ def _wave(v1: float, v2: float, delay: float, rise: float, fall: float, width: f
 
 
 def _clock_to_q_run(setup: FlopSetup, window: FlopWindow, sample: int, clock_transition: float, load: float,
-                    codes: dict[str, str]) -> dict:
-    """Three clock edges: the first sets Q low, the second raises it and the third lowers it."""
+                    codes: dict[str, str], prefix: str | None = None) -> dict:
+    """Three clock edges: the first sets Q low, the second raises it and the third lowers it.
+
+    Measure names are the prefix (s and the sample by default) and each figure's code.
+    """
     thresholds, vdd = setup.thresholds, setup.thresholds.vdd
     clock_rise = thresholds.ramp(clock_transition, True)
     clock_fall = thresholds.ramp(clock_transition, False)
@@ -232,7 +240,7 @@ def _clock_to_q_run(setup: FlopSetup, window: FlopWindow, sample: int, clock_tra
     names = []
 
     def add(code: str, text: str) -> None:
-        name = f"s{sample}_{code}"
+        name = f"{prefix or f's{sample}'}_{code}"
         measures.append(f"{name} {text}")
         names.append(name)
 
@@ -260,6 +268,70 @@ def _clock_to_q_run(setup: FlopSetup, window: FlopWindow, sample: int, clock_tra
             add(f"n_{net.lower()}", f"find v({node}) at=0")
     return {"clock": clock, "data": data, "load": load, "step": window.step, "stop": third + high,
             "measures": measures, "names": names, "high": high, "edges": (second, third)}
+
+
+# Clock-to-output tables
+
+def clock_cell(kit: Kit, cell_name: str) -> CellSetup:
+    """The flip-flop's clock-to-output arc on the kit's grid, as one bench that the table flow runs."""
+    arc_info = clock_arc(kit, cell_name)
+    if arc_info is None:
+        raise FlopError(f"{cell_name} has no sequential arc; the flip-flop bench needs a rising_edge arc")
+    flop = setup_flop(kit, cell_name, arc_info.related_pin, arc_info.pin)
+    arc = Arc(flop.clock, flop.output, arc_info.timing_sense, arc_info.timing_type, None, tuple(arc_info.index_1),
+              tuple(arc_info.index_2), ((),))
+    return CellSetup(kit, flop.cell, flop.info, flop.header, flop.thresholds, [arc], flop_benches(flop, [arc]),
+                     flop.parameters, flop.mismatch_columns, flop.models, flop=flop)
+
+
+def flop_benches(flop: FlopSetup, arcs: list[Arc]) -> list[Bench]:
+    """One bench, with the clock, data and output nets of the flip-flop deck."""
+    return [Bench(0, 0, 0, arcs[0], {}, flop.nets)]
+
+
+def point_window(flop: FlopSetup, transition: float, load: float, nominal: dict[str, float] | None) -> FlopWindow:
+    """Settling time and step at one grid point, generous from the load alone or from the nominal run there."""
+    thresholds = flop.thresholds
+    ramp = min(thresholds.ramp(transition, True), thresholds.ramp(transition, False))
+    if nominal is None:
+        return FlopWindow(FIRST_SETTLE + 3e4 * load + 2 * ramp, min(ramp, 20e-12) / 10, {})
+    missing = [figure for figure in CLOCK_TO_Q if not math.isfinite(nominal.get(figure, math.nan))]
+    if missing:
+        raise SessionError(f"{flop.cell.name}: no nominal {missing[0]} at clock transition "
+                           f"{transition * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
+    derate = thresholds.derate
+    slowest = max(nominal["cell_rise"] + 3 * nominal["rise_transition"] * derate,
+                  nominal["cell_fall"] + 3 * nominal["fall_transition"] * derate)
+    fastest = min(ramp, nominal["rise_transition"] * derate, nominal["fall_transition"] * derate)
+    return FlopWindow(1.5 * slowest + 20e-12, fastest / 10, {})
+
+
+def plan_clock_point(flop: FlopSetup, bench: Bench, point_index: int, window: FlopWindow, sample: int,
+                     scale: float = 1.0, charges: bool = False) -> PointPlan:
+    """Clock to output at one grid point, and the charge drawn from CLK and D over each of their edges."""
+    row, column = bench.arc.points[point_index]
+    transition, load = bench.arc.index_1[row], bench.arc.index_2[column]
+    prefix = measure_name(sample, bench.index, point_index, "cell_rise").rsplit("_", 1)[0]
+    codes = {figure: CODES[figure] for figure in CLOCK_TO_Q}
+    run = _clock_to_q_run(flop, replace(window, settle=window.settle * scale), sample, transition, load, codes,
+                          prefix)
+    plan = PointPlan(step=run["step"], stop=run["stop"])
+    plan.benches.append({"clock": run["clock"], "data": run["data"], "load": load})
+    plan.measures, plan.names = list(run["measures"]), list(run["names"])
+
+    # Charge over the clock edge that raises Q and the data edges before it and the next one
+    if charges:
+        second, third = run["edges"]
+        data_rise = run["data"]["delay"]
+        data_fall = data_rise + run["data"]["rise"] + run["data"]["width"]
+        for figure, node, start, end in (("charge_rise", "VCLK", second, second + run["high"]),
+                                         ("charge_fall", "VCLK", second + run["high"], third),
+                                         ("data_charge_rise", "VD", data_rise, second),
+                                         ("data_charge_fall", "VD", data_fall, third)):
+            name = measure_name(sample, bench.index, point_index, figure)
+            plan.measures.append(f"{name} integ i({node}) from={start:.6e} to={end:.6e}")
+            plan.names.append(name)
+    return plan
 
 
 def unsettled_node(setup: FlopSetup, voltages: dict[str, float]) -> str:

@@ -12,6 +12,7 @@ import pandas as pd
 
 from ugra.kit.cells import Cell, format_cell, load_cell
 from ugra.kit.kit import Kit
+from ugra.kit.variation import cell_parameters, derived_cell_text, derived_models_text, mismatch_parameters
 from ugra.liberty import libheader
 from ugra.measure.combinational import (
     EXTENSIONS,
@@ -27,8 +28,8 @@ from ugra.measure.combinational import (
     side_states,
     split_name,
 )
-from ugra.kit.variation import cell_parameters, derived_cell_text, derived_models_text, mismatch_parameters
-from ugra.spice.session import SessionError, render, run_shards
+from ugra.spice.session import SessionError, parse_output, render, run_shards
+from ugra.spice.tools import FLOP_TRANSIENT_S, deck_limit
 
 TEMPERATURE = 25.0
 
@@ -45,6 +46,13 @@ class CellSetup:
     parameters: list[str]
     mismatch_columns: list[int]
     models: str
+    flop: "FlopSetup | None" = None
+    varied: list[int] | None = None
+
+    @property
+    def varied_columns(self) -> list[int]:
+        """Columns that designs draw; the others stay at zero."""
+        return list(range(len(self.parameters))) if self.varied is None else list(self.varied)
 
 
 def thresholds_from_header(header: libheader.Header) -> Thresholds:
@@ -65,6 +73,9 @@ def thresholds_from_header(header: libheader.Header) -> Thresholds:
 def setup_cell(kit: Kit, cell_name: str) -> CellSetup:
     header = libheader.read_header(kit.tt_liberty)
     info = libheader.read_cell(kit.tt_liberty, cell_name)
+    if any(arc.timing_type == "rising_edge" for arc in info.arcs):
+        from ugra.measure.sequential import clock_cell
+        return clock_cell(kit, cell_name)
     cell = load_cell(kit, cell_name)
     inputs = [pin.name for pin in info.pins if pin.direction == "input"]
     arcs = []
@@ -96,6 +107,9 @@ def models_digest(kit: Kit, cell: Cell) -> str:
 def with_grid(setup: CellSetup, index_1: tuple[float, ...], index_2: tuple[float, ...]) -> CellSetup:
     """The same cell with every arc on another grid."""
     arcs = [replace(arc, index_1=tuple(index_1), index_2=tuple(index_2)) for arc in setup.arcs]
+    if setup.flop is not None:
+        from ugra.measure.sequential import flop_benches
+        return replace(setup, arcs=arcs, benches=flop_benches(setup.flop, arcs))
     return replace(setup, arcs=arcs, benches=make_benches(setup.cell, arcs))
 
 
@@ -120,6 +134,15 @@ def _windows(setup: CellSetup, point_index: int, nominal: pd.DataFrame | None) -
     windows = {}
     for bench in setup.benches:
         point = bench.arc.points[point_index]
+        if setup.flop is not None:
+            from ugra.measure.sequential import point_window
+            values = None
+            if nominal is not None:
+                rows = nominal[(nominal["bench"] == bench.index) & (nominal["point"] == point_index)]
+                values = {row.figure: row.value for row in rows.itertuples() if row.status == "ok"}
+            windows[bench.index] = point_window(setup.flop, bench.arc.index_1[point[0]], bench.arc.index_2[point[1]],
+                                                values)
+            continue
         if nominal is None:
             windows[bench.index] = first_window(setup.thresholds, bench.arc, point)
             continue
@@ -176,6 +199,7 @@ def run_job(
 def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples_per_shard,
               charges, derived, corner, names, scale, kit_seeds=None, points_per_shard=None) -> pd.DataFrame:
     shards = []
+    limits = {}
     sample_chunks = [samples[start:start + samples_per_shard] for start in range(0, len(samples), samples_per_shard)]
     step = points_per_shard or len(point_indices)
     point_chunks = [point_indices[start:start + step] for start in range(0, len(point_indices), step)]
@@ -187,7 +211,12 @@ def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples
         for index, vector in chunk:
             points = []
             for point in chunk_points:
-                plan = plan_point(setup.thresholds, setup.benches, point, windows[point], index, scale, charges)
+                if setup.flop is not None:
+                    from ugra.measure.sequential import plan_clock_point
+                    plan = plan_clock_point(setup.flop, setup.benches[0], point, windows[point][0], index, scale,
+                                            charges)
+                else:
+                    plan = plan_point(setup.thresholds, setup.benches, point, windows[point], index, scale, charges)
                 points.append(plan)
                 expected += plan.names
             rendered_samples.append({
@@ -197,18 +226,28 @@ def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples
                 "points": points,
             })
         deck = folder / "deck.sp"
-        text = render(
-            "combinational.sp",
-            **deck_fields(setup, pass_dir.parent.name, shard, corner, derived),
-            benches=[{"index": b.index, "side": b.side, "nets": b.nets} for b in setup.benches],
-            samples=rendered_samples,
-        )
+        fields = deck_fields(setup, pass_dir.parent.name, shard, corner, derived)
+        if setup.flop is not None:
+            for sample in rendered_samples:
+                sample["points"] = [{**plan.benches[0], "step": plan.step, "stop": plan.stop, "measures": plan.measures,
+                                     "name": f"s{sample['index']}p{point}"}
+                                    for plan, point in zip(sample["points"], chunk_points)]
+            text = render("clock_to_q.sp", **fields, nets=setup.benches[0].nets, samples=rendered_samples)
+            limits[deck] = deck_limit(len(chunk) * len(chunk_points), scale, FLOP_TRANSIENT_S)
+        else:
+            text = render("combinational.sp", **fields,
+                          benches=[{"index": b.index, "side": b.side, "nets": b.nets} for b in setup.benches],
+                          samples=rendered_samples)
         if not deck.exists() or deck.read_text() != text:
             deck.write_text(text)
             deck.with_suffix(".done").unlink(missing_ok=True)
         shards.append((deck, expected))
 
-    results = run_shards(shards, workers, f"{setup.cell.name} {pass_dir.parent.name}", scale)
+    if setup.flop is not None:
+        results = run_shards(shards, workers, f"{setup.cell.name} {pass_dir.parent.name}", scale, limits=limits,
+                             parse=lambda output, expected: parse_output(output, expected, retries=True))
+    else:
+        results = run_shards(shards, workers, f"{setup.cell.name} {pass_dir.parent.name}", scale)
     rows = []
     for result in results:
         for name, value in result.values.items():

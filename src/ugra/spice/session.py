@@ -38,6 +38,7 @@ class ShardResult:
     failures: dict[str, str] = field(default_factory=dict)
     samples_done: set[int] = field(default_factory=set)
     searches: list[str] = field(default_factory=list)
+    retries: int = 0
 
 
 def render(template: str, **fields) -> str:
@@ -76,16 +77,34 @@ def _first_error(output: str) -> str:
     return "no error line"
 
 
+STALLED_STEP = "doAnalyses: TRAN:  Timestep too small"
+
+
 def parse_output(output: str, expected: list[str], name: str = COMBINATIONAL_NAME,
-                 outcomes: str | None = None) -> ShardResult:
-    """Measures named by the name pattern; a failed measure named by outcomes is an outcome, not an error."""
+                 outcomes: str | None = None, retries: bool = False) -> ShardResult:
+    """Measures named by the name pattern; a failed measure named by outcomes is an outcome, not an error.
+
+    With retries, a deck may run a stalled transient once more with half the step. Each stall must then be
+    matched by a retry line of the deck, because ngspice prints the stall on stderr, apart from the echoes.
+    """
     measure_line, failed_line, measure_error = _measure_lines(name)
     outcome_line = re.compile(rf"^(Error: measure\s+|\s*meas\s+\S+\s+)({outcomes})\s") if outcomes else None
     result = ShardResult()
     reasons = {}
+    stalls = retried = 0
     for line in output.splitlines():
         if outcome_line and outcome_line.match(line):
             continue
+        if retries and STALLED_STEP in line:
+            stalls += 1
+            continue
+        if retries and line.strip() == "tran simulation(s) aborted":
+            continue
+        if retries and line.startswith("ugra retry "):
+            retried += 1
+            continue
+        if line.startswith("ugra abandoned "):
+            raise SessionError(f"ngspice stalled twice: {line.strip()}")
         if match := measure_line.match(line):
             result.values[match.group(1)] = float(match.group(2))
         elif match := measure_error.match(line):
@@ -105,6 +124,10 @@ def parse_output(output: str, expected: list[str], name: str = COMBINATIONAL_NAM
     for measure in result.failures:
         if measure in reasons:
             result.failures[measure] = reasons[measure]
+
+    if stalls != retried:
+        raise SessionError(f"ngspice stalled {stalls} times and the deck ran {retried} retries")
+    result.retries = retried
 
     missing = [measure for measure in expected if measure not in result.values and measure not in result.failures]
     if missing:

@@ -82,6 +82,24 @@ class Surface:
     def sigma(self, columns=None) -> float:
         return float(np.sqrt(self.variance(columns)))
 
+    def padded(self, columns: list[int], parameter_count: int) -> "Surface":
+        """The same surface over more parameters, its own at the given columns and zero weight on the rest."""
+        columns = list(columns)
+        if len(columns) != self.parameter_count or len(set(columns)) != len(columns) or (
+                columns and (min(columns) < 0 or max(columns) >= parameter_count)):
+            raise ValueError(f"columns {columns} cannot place {self.parameter_count} parameters among {parameter_count}")
+        if columns == list(range(parameter_count)):
+            return self
+        b = np.zeros(parameter_count)
+        b[columns] = self.b
+        A = np.zeros((parameter_count, parameter_count))
+        A[np.ix_(columns, columns)] = self.A
+        vectors = None
+        if self.method == "lowrank":
+            vectors = np.zeros((parameter_count, self.rank))
+            vectors[columns] = self.eigenvectors
+        return Surface(self.method, self.c, b, A, self.rank, self.eigenvalues, vectors)
+
     def to_dict(self) -> dict:
         lowrank = self.method == "lowrank"
         return {
@@ -290,6 +308,54 @@ def fit_surface(
     A = (vectors * values) @ vectors.T
     A = (A + A.T) / 2.0
     return Surface("lowrank", offset + scale * c, scale * b, A, rank, values, vectors)
+
+
+def capped_count(method: str, samples: int, rank: int | None = None) -> int:
+    """Most parameters that a sample count determines: (samples - 1) / (rank + 1) for lowrank."""
+    if int(samples) != samples or samples < 1:
+        raise ValueError(f"sample count must be a positive integer, got {samples}")
+    if method == "linear":
+        return samples - 1
+    if method == "lowrank":
+        if rank is None or int(rank) != rank or rank < 1:
+            raise ValueError(f"lowrank needs a rank of 1 or more, got {rank}")
+        return (samples - 1) // (rank + 1)
+    if method != "quad":
+        raise ValueError(f"unknown method {method!r}, expected one of {', '.join(designs.METHODS)}")
+    count = 0
+    while designs.least_samples("quad", count + 1) <= samples:
+        count += 1
+    return count
+
+
+def strongest_columns(X: np.ndarray, y: np.ndarray, count: int) -> tuple[list[int], float]:
+    """The count columns of largest linear weight, and the share of the linear variance of the others.
+
+    Weights come from a least-squares linear fit over every column, so the samples must outnumber the
+    columns. The kept columns are returned in their own order.
+    """
+    X, y = _training_data(X, y)
+    n = X.shape[1]
+    if not 1 <= count <= n:
+        raise ValueError(f"cannot keep {count} of {n} parameters")
+    if count == n:
+        return list(range(n)), 0.0
+    if len(y) < n + 1:
+        raise ValueError(f"ranking {n} parameters by a linear fit needs at least {n + 1} samples, got {len(y)}")
+    _, b = _fit_linear(X, y)
+    weights = b ** 2
+    order = np.argsort(-weights, kind="stable")
+    kept = sorted(order[:count].tolist())
+    total = float(weights.sum())
+    share = float(weights[order[count:]].sum()) / total if total > 0 else 0.0
+    return kept, share
+
+
+def fit_capped(method: str, X: np.ndarray, y: np.ndarray, rank: int | None, cap: int) -> tuple[Surface, list[int], float]:
+    """A surface over at most cap columns, the strongest first, with the linear variance share left out."""
+    X = np.asarray(X, dtype=float)
+    kept, share = strongest_columns(X, y, min(cap, X.shape[1]))
+    return fit_surface(method, X[:, kept], y, rank), kept, share
 
 
 def known_quadratic_surface() -> Surface:

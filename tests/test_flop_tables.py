@@ -1,0 +1,173 @@
+"""Flip-flop clock-to-output tables: bench, windows, points and kept parameters"""
+
+import json
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from ugra import flow
+from ugra.kit.cells import Cell
+from ugra.kit.kit import open_kit
+from ugra.measure import sequential
+from ugra.measure.combinational import split_name
+from ugra.measure.sequential import FlopError, clock_cell, plan_clock_point, point_window
+from ugra.spice.runs import setup_cell, with_grid
+from ugra.spice.session import SessionError
+
+FLOP = "sky130_fd_sc_hd__dfxtp_1"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return open_kit()
+
+
+@pytest.fixture(scope="module")
+def flop(kit):
+    return setup_cell(kit, FLOP)
+
+
+# Bench
+
+def test_flop_has_one_clock_to_output_bench(flop):
+    arc = flop.arcs[0]
+    print(f"{arc.related_pin}->{arc.pin} {arc.timing_type} {arc.sense}, {len(arc.index_1)}x{len(arc.index_2)}")
+    assert flop.flop is not None
+    assert (arc.related_pin, arc.pin, arc.timing_type, arc.sense) == ("CLK", "Q", "rising_edge", "non_unate")
+    assert (len(arc.index_1), len(arc.index_2)) == (7, 7)
+    assert len(flop.benches) == 1
+    assert dict(zip(flop.cell.ports, flop.benches[0].nets)) == {
+        "CLK": "clk", "D": "d", "Q": "q", "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
+
+
+def test_combinational_cell_is_refused_by_the_flop_bench(kit):
+    with pytest.raises(FlopError, match="has no sequential arc"):
+        clock_cell(kit, "sky130_fd_sc_hd__inv_1")
+
+
+@pytest.mark.parametrize("port", ["CLK", "D", "Q"])
+def test_netlist_without_a_flop_pin_names_it(kit, monkeypatch, port):
+    real = sequential.load_cell(kit, FLOP)
+    renamed = Cell(real.name, tuple(f"{name}X" if name == port else name for name in real.ports), real.devices)
+    monkeypatch.setattr(sequential, "load_cell", lambda kit, name: renamed)
+    with pytest.raises(FlopError, match=f"has no {port} port"):
+        setup_cell(kit, FLOP)
+
+
+def test_refined_grid_keeps_the_flop_bench(flop):
+    arc = flop.arcs[0]
+    finer = with_grid(flop, arc.index_1[:3] + ((arc.index_1[2] + arc.index_1[3]) / 2,) + arc.index_1[3:], arc.index_2)
+    assert finer.flop is flop.flop
+    assert len(finer.arcs[0].index_1) == 8
+    assert finer.benches[0].nets == flop.benches[0].nets
+
+
+# Windows and points
+
+NOMINAL = {"cell_rise": 300e-12, "cell_fall": 280e-12, "rise_transition": 60e-12, "fall_transition": 40e-12}
+
+
+def test_point_window_from_nominal_and_from_load(flop):
+    wide = point_window(flop.flop, 122.5e-12, 9e-15, None)
+    narrow = point_window(flop.flop, 122.5e-12, 9e-15, NOMINAL)
+    print(f"settle {wide.settle * 1e12:.4g} ps generous, {narrow.settle * 1e12:.4g} ps from nominal")
+    derate = flop.thresholds.derate
+    assert narrow.settle == pytest.approx(1.5 * (300e-12 + 3 * 60e-12 * derate) + 20e-12)
+    assert narrow.step == pytest.approx(min(flop.thresholds.ramp(122.5e-12, True), 40e-12 * derate) / 10)
+    assert wide.settle > narrow.settle
+
+
+def test_point_window_refuses_a_missing_nominal_figure(flop):
+    figures = dict(NOMINAL)
+    del figures["fall_transition"]
+    with pytest.raises(SessionError, match="no nominal fall_transition"):
+        point_window(flop.flop, 122.5e-12, 9e-15, figures)
+
+
+def test_point_plan_names_and_charge_windows(flop):
+    bench = flop.benches[0]
+    window = point_window(flop.flop, 122.5e-12, 9e-15, NOMINAL)
+    plan = plan_clock_point(flop.flop, bench, 24, window, 3, scale=2.0, charges=True)
+    figures = [split_name(name) for name in plan.names]
+    print(f"{len(plan.names)} measures, stop {plan.stop * 1e9:.4g} ns")
+    assert {(sample, bench_index, point) for sample, bench_index, point, _ in figures} == {(3, 0, 24)}
+    assert {figure for *_, figure in figures} == {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                                  "charge_rise", "charge_fall", "data_charge_rise",
+                                                  "data_charge_fall"}
+    clock = plan.benches[0]["clock"]
+    data = plan.benches[0]["data"]
+    assert plan.benches[0]["load"] == pytest.approx(flop.arcs[0].index_2[3])
+
+    # The clock stays high for the doubled settling time, and D moves only while the clock is low
+    assert clock["width"] + clock["rise"] == pytest.approx(flop.thresholds.ramp(122.5e-12, True) + 2 * window.settle)
+    high_end = clock["delay"] + clock["rise"] + clock["width"] + clock["fall"]
+    assert data["delay"] >= high_end - 1e-15
+    assert data["delay"] + data["rise"] < clock["delay"] + clock["period"]
+    windows = {name.split("_", 1)[1]: text for name, text in
+               (measure.split(" ", 1) for measure in plan.measures) if "integ" in text}
+    assert set(windows) == {"qr", "qf", "dr", "df"}
+    assert "i(VCLK)" in windows["qr"] and "i(VD)" in windows["dr"]
+
+
+def test_check_and_fit_points_of_the_flop(flop):
+    middle = flow.check_point_indices(flop)
+    fitted = flow.fit_point_indices(flop)
+    print(f"check points {middle}, fit points {fitted}")
+    assert middle == [3 * 7 + 3]
+    assert fitted == [row * 7 + column for row in (0, 3, 6) for column in (0, 3, 6)]
+    assert flow.fit_point_indices(flop, full=True) == list(range(49))
+
+
+def test_fit_points_follow_values_on_a_refined_grid(flop):
+    arc = flop.arcs[0]
+    index_1 = arc.index_1[:3] + ((arc.index_1[2] + arc.index_1[3]) / 2,) + arc.index_1[3:]
+    finer = with_grid(flop, index_1, arc.index_2)
+    assert flow.check_point_indices(finer) == [4 * 7 + 3]
+    assert flow.fit_point_indices(finer) == [row * 7 + column for row in (0, 4, 7) for column in (0, 3, 6)]
+    coarse = with_grid(flop, arc.index_1[:3] + arc.index_1[4:], arc.index_2)
+    with pytest.raises(flow.FlowError, match="no point at 122.5 ps"):
+        flow.check_point_indices(coarse)
+
+
+# Kept parameters
+
+def write_kept(folder, names, models):
+    path = folder / "dfxtp" / "screen" / "kept.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"kept": names, "responses": {"cell_rise": names}, "effects": {},
+                                "stamp": {"models": models}}))
+    return path
+
+
+def test_kept_columns_in_parameter_order(flop, tmp_path):
+    names = [flop.parameters[5], flop.parameters[1]]
+    write_kept(tmp_path, names, flop.models)
+    assert flow.kept_columns(flop, tmp_path) == [1, 5]
+    varied = replace(flop, varied=[1, 5])
+    rows = flow.embed(varied, np.array([[0.5, -2.0]]))
+    assert rows.shape == (1, len(flop.parameters))
+    assert rows[0, 1] == 0.5 and rows[0, 5] == -2.0 and np.count_nonzero(rows) == 2
+    assert flow.varied_names(varied) == [flop.parameters[1], flop.parameters[5]]
+
+
+def test_kept_columns_refuse_a_missing_or_foreign_list(flop, tmp_path):
+    with pytest.raises(flow.FlowError, match="run `ugra screen dfxtp CLK Q"):
+        flow.kept_columns(flop, tmp_path)
+    write_kept(tmp_path, ["m_nosuch_vth"], flop.models)
+    with pytest.raises(flow.FlowError, match="m_nosuch_vth"):
+        flow.kept_columns(flop, tmp_path)
+
+
+def test_kept_columns_refuse_other_models(flop, tmp_path):
+    write_kept(tmp_path, [flop.parameters[0]], "0" * 16)
+    with pytest.raises(flow.FlowError, match="other kit or derived device models"):
+        flow.kept_columns(flop, tmp_path)
+
+
+def test_stamp_with_another_kept_list_is_refused(flop, tmp_path):
+    varied = replace(flop, varied=[0, 2])
+    stamp = {"grid": flow.grid_stamp(varied), "models": varied.models, "varied": [flop.parameters[0]]}
+    with pytest.raises(flow.FlowError, match="varied other parameters"):
+        flow.check_stamp(varied, stamp, tmp_path)
+    flow.check_stamp(varied, {**stamp, "varied": flow.varied_names(varied)}, tmp_path)
