@@ -22,6 +22,7 @@ from ugra.spice import tools
 CASES = Path(__file__).parent / "cases" / "seqmap"
 MADE_UP = CASES / "made_up_cells.toml"
 STA_REPORT = CASES / "counter4_sta.txt"
+STA_NO_SETUP = CASES / "counter4_sta_no_setup.txt"
 MAPPED = CASES / "counter4_mapped.v"
 FLOP = seqmap.FLIP_FLOP
 INV = "sky130_fd_sc_hd__inv_1"
@@ -80,16 +81,25 @@ def made_up_cells(leave_out=(), timing_checks=True):
     return cells
 
 
-def write_made_up_library(path: Path, leave_out=(), timing_checks=True) -> Path:
+def write_made_up_library(path: Path, leave_out=(), timing_checks=True, left_out_arcs=()) -> Path:
     header = libheader.read_header(open_kit().tt_liberty)
     comment = ["Test library for the sequential mapping check", "Made-up values, no cell was simulated"]
-    return liberty.write_library(path, header, made_up_cells(leave_out, timing_checks), comment)
+    cells = made_up_cells(leave_out, timing_checks)
+    for cell in cells:
+        cell["arcs"] = [arc for arc in cell["arcs"] if arc["timing_type"] not in left_out_arcs]
+    return liberty.write_library(path, header, cells, comment)
 
 
 @pytest.fixture(scope="module")
 def made_up_library(tmp_path_factory):
     print("writing the made-up library with inv_1, nand2_1 and dfxtp_1")
     return write_made_up_library(tmp_path_factory.mktemp("seqmap") / "ugra_tt.lib")
+
+
+@pytest.fixture(scope="module")
+def no_setup_library(tmp_path_factory):
+    print("writing the made-up library without setup and hold on dfxtp_1")
+    return write_made_up_library(tmp_path_factory.mktemp("seqmap") / "no_checks.lib", timing_checks=False)
 
 
 def test_made_up_library_holds_the_flip_flop_arcs(made_up_library):
@@ -298,7 +308,7 @@ def in_section(kind: str, old: str, new: str):
     (lambda t: emptied(t, "reg2out"), "no register-to-output path"),
     (lambda t: t.replace("ugra_reg2out_end\n", ""), "no complete register-to-output section"),
     (lambda t: t.replace("ugra_registers 4 clock_pins 4 data_pins 4", "ugra_registers 4 clock_pins 4 data_pins 0"),
-     "0 register data pins among 4 registers, so sky130_fd_sc_hd__dfxtp_1 has no setup check"),
+     "0 register data pins among 4 registers, though sky130_fd_sc_hd__dfxtp_1 has a setup check on D"),
     (lambda t: t.replace("ugra_registers 4 clock_pins 4 data_pins 4", "ugra_registers 3 clock_pins 3 data_pins 3"),
      "finds 3 registers"),
     (lambda t: t.replace("ugra_registers 4 clock_pins 4 data_pins 4", "ugra_registers 5 clock_pins 5 data_pins 5"),
@@ -341,6 +351,305 @@ def test_slack_rounding_limit(slack, passes):
 def test_failed_sta_exit_fails():
     with pytest.raises(SeqmapError, match="exit 1"):
         seqmap.judge_sta(STA_REPORT.read_text(), returncode=1)
+
+
+# Unconstrained register-to-register report
+
+def test_unconstrained_report_parses():
+    timed = seqmap.judge_sta(STA_NO_SETUP.read_text(), setup=False)
+    for path in timed.values():
+        print(path.line())
+    register, output = timed["reg2reg"], timed["reg2out"]
+    assert (register.start, register.end, register.group) == ("_49_", "_52_", "unconstrained")
+    assert register.launch[0].pin == "_49_/CLK" and register.launch[-1].pin == "_52_/D"
+    assert register.arrival_s == pytest.approx(0.91162e-9, abs=1e-17)
+    assert not register.constrained and register.required_s is None and register.slack_s is None
+    assert register.line().endswith("arrival 0.91162 ns, unconstrained")
+    assert output.constrained and output.end == "wrap"
+    assert output.output_delay_s == pytest.approx(0.3e-9, abs=1e-17)
+    assert output.slack_s == pytest.approx(0.81032e-9, abs=1e-17)
+
+
+def seqmap_result(report: Path, setup: bool) -> seqmap.SeqmapResult:
+    timed = seqmap.judge_sta(report.read_text(), setup=setup)
+    return seqmap.SeqmapResult(Path("ugra_tt.lib"), "abc -g NAND", {FLOP: 4, INV: 13, NAND2: 12}, timed,
+                               100e-12, 5e-15, setup)
+
+
+def test_result_without_setup_says_what_is_not_judged():
+    result = seqmap_result(STA_NO_SETUP, setup=False)
+    lines = result.lines() + [result.summary()]
+    print("\n".join(lines))
+    assert lines[0] == ("seqmap: register-to-register _49_/CLK -> _52_/D, 21 pins, arrival 0.91162 ns, "
+                        "unconstrained")
+    assert lines[2] == ("seqmap: required time and slack of the register-to-register path are not judged, because "
+                        f"{FLOP} in ugra_tt.lib has no setup check on D, which stands in signoff/pending under "
+                        "unbuilt:setup_hold")
+    assert lines[3] == ("seqmap: PASS, 29 cells, register-to-register path reported unconstrained, "
+                        "register-to-output path timed")
+
+
+def test_result_with_setup_judges_both_paths():
+    result = seqmap_result(STA_REPORT, setup=True)
+    lines = result.lines() + [result.summary()]
+    print("\n".join(lines))
+    assert len(lines) == 3 and not any("not judged" in line for line in lines)
+    assert "slack +0.99966 ns" in lines[0]
+    assert lines[2] == "seqmap: PASS, 29 cells, register-to-register path timed, register-to-output path timed"
+
+
+def table_value(shape, slew_s, load_f):
+    offset, gain, resistance = shape
+    return offset + gain * slew_s + resistance * load_f
+
+
+def test_unconstrained_arrival_matches_a_hand_calculation():
+    # Every cell on the path inverts, so the edge flips at each stage. OpenSTA
+    # keeps the worst slew of every arc into a pin, so each slew is the
+    # largest over the driver's inputs, and loads are summed from the netlist
+    # and the pin capacitances. The tables are linear, so the sums are exact,
+    # and a swapped edge moves the arrival by tens of picoseconds.
+    cells = tomllib.loads(MADE_UP.read_text())["cells"]
+    netlist = parse_netlist(MAPPED.read_text())
+    instances = {instance.name: instance for instance in netlist.instances}
+    drivers = {net: instance for instance in netlist.instances for pin, net in instance.pins.items()
+               if pin in ("Q", "Y")}
+    ports = {netlist.net(bit) for bit in netlist.outputs}
+    primary = {netlist.net(bit) for bit in netlist.inputs}
+    flipped = {"rise": "fall", "fall": "rise"}
+    register = seqmap.judge_sta(STA_NO_SETUP.read_text(), setup=False)["reg2reg"]
+
+    def load_f(net: str) -> float:
+        pins = sum(cells[i.cell]["capacitance"].get(pin, 0.0) for i in netlist.instances
+                   for pin, connected in i.pins.items() if connected == net)
+        return pins + (5e-15 if net in ports else 0.0)
+
+    def slew_s(net: str, edge: str) -> float:
+        if net in primary:
+            return 100e-12
+        driver = drivers[net]
+        shape = cells[driver.cell]["delay"][f"{edge}_transition"]
+        if driver.cell == FLOP:
+            return table_value(shape, 100e-12, load_f(net))
+        return max(table_value(shape, slew_s(driver.pins[pin], flipped[edge]), load_f(net))
+                   for pin in cells[driver.cell]["capacitance"])
+
+    # Add up the stages for each edge at Q
+    stages = [row.pin.split("/") for row in register.launch if row.pin.endswith(("/Q", "/Y"))]
+    inputs = [row.pin.split("/") for row in register.launch[:-1] if row.pin.endswith(("/CLK", "/A", "/B"))]
+    assert len(stages) == len(inputs) == 10 and instances[stages[0][0]].cell == FLOP
+    arrivals = {}
+    for first_edge in ("rise", "fall"):
+        edge, time_s = first_edge, 0.0
+        for (name, output), (input_name, pin) in zip(stages, inputs):
+            assert input_name == name
+            instance = instances[name]
+            input_slew = 100e-12 if pin == "CLK" else slew_s(instance.pins[pin], flipped[edge])
+            time_s += table_value(cells[instance.cell]["delay"][f"cell_{edge}"], input_slew,
+                                  load_f(instance.pins[output]))
+            edge = flipped[edge]
+        arrivals[first_edge] = time_s
+    print(f"hand arrival with Q rising {arrivals['rise'] * 1e12:.3f} ps, Q falling {arrivals['fall'] * 1e12:.3f} ps, "
+          f"OpenSTA {register.arrival_s * 1e12:.3f} ps with Q {register.launch[1].edge}")
+    worst = max(arrivals, key=arrivals.get)
+    assert register.launch[1].edge == {"rise": "^", "fall": "v"}[worst]
+    assert register.arrival_s == pytest.approx(arrivals[worst], abs=0.01e-12)
+    assert abs(arrivals["rise"] - arrivals["fall"]) > 5e-12
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: emptied(t, "reg2reg"), "no register-to-register path"),
+    (lambda t: emptied(t, "reg2out"), "no register-to-output path"),
+    (lambda t: t.replace("ugra_reg2reg_end\n", ""), "no complete register-to-register section"),
+    (in_section("reg2reg", "Startpoint:", "No paths found.\nStartpoint:"), "found no register-to-register path"),
+    (in_section("reg2reg", "0.34456 ^ _49_/Q", "0.3445G ^ _49_/Q"), "cannot read OpenSTA register-to-register line"),
+    (in_section("reg2reg", "(Path is unconstrained)", "(Path is constrained)"),
+     "cannot read OpenSTA register-to-register line: (Path is constrained)"),
+    (in_section("reg2reg", "(Path is unconstrained)\n", ""), "does not end with its arrival, a rule and"),
+    (in_section("reg2reg", "0.91162   data arrival time\n", "0.91162   data arrival time\n"
+                                                           "                                    0.91162   "
+                                                           "data arrival time\n"), "cannot read"),
+    (in_section("reg2reg", "0.91162   data arrival time", "0.91162   data required time"), "cannot read"),
+    (in_section("reg2reg", "              0.10000    0.00000    0.00000 ^ _49_/CLK",
+                "              0.10000    0.00000    0.00000   clock clk (rise edge)\n"
+                "              0.10000    0.00000    0.00000 ^ _49_/CLK"), "cannot read"),
+    (in_section("reg2reg", "Path Group: unconstrained", "Path Group: clk"),
+     f"timed by group clk, though {FLOP} has no setup check on D"),
+    (in_section("reg2reg", "Path Type: max", "Path Type: min"), "not a max path"),
+    (in_section("reg2reg", "Path Type: max\n", "Path Type: max\nStartpoint: _50_ (rising edge-triggered "
+                                               "flip-flop clocked by clk)\n"), "more than one path"),
+    (in_section("reg2reg", "Endpoint: _52_/D (internal pin)",
+                "Endpoint: _52_ (rising edge-triggered flip-flop clocked by clk)"), "not from a register"),
+    (in_section("reg2reg", "Endpoint: _52_/D (internal pin)", "Endpoint: _52_/Q (internal pin)"),
+     "not from a register"),
+    (in_section("reg2reg", "Endpoint: _52_/D", "Endpoint: _51_/D"), "does not end at _51_/D"),
+    (in_section("reg2reg", "Startpoint: _49_", "Startpoint: _50_"), "does not start at the rising _50_/CLK"),
+    (in_section("reg2reg", "0.00000 ^ _49_/CLK", "0.00000 v _49_/CLK"), "does not start at the rising _49_/CLK"),
+    (in_section("reg2reg", "0.10000    0.00000    0.00000 ^ _49_/CLK", "0.10000    0.00000    0.00100 ^ _49_/CLK"),
+     "not at the clock edge"),
+    (in_section("reg2reg", "0.91162   data arrival time", "0.91163   data arrival time"), "times disagree"),
+    (in_section("reg2reg", "0.01811    0.00000    0.91162 v _52_/D", "0.91162 v _52_/D"),
+     "gives no delay at _52_/D"),
+    (in_section("reg2reg", "0.01811    0.00000    0.91162 v _52_/D (sky130_fd_sc_hd__dfxtp_1)\n", ""),
+     "does not end at _52_/D"),
+    (lambda t: t.replace("ugra_registers 4 clock_pins 4 data_pins 0", "ugra_registers 4 clock_pins 4 data_pins 4"),
+     f"4 register data pins among 4 registers, though {FLOP} has no setup check on D"),
+    (lambda t: t.replace("ugra_registers 4 clock_pins 4 data_pins 0", "ugra_registers 4 clock_pins 4 data_pins 1"),
+     f"1 register data pins among 4 registers, though {FLOP} has no setup check on D"),
+    (lambda t: t.replace("ugra_registers 4 clock_pins 4 data_pins 0", "ugra_registers 3 clock_pins 3 data_pins 0"),
+     "finds 3 registers"),
+    (lambda t: t.replace("ugra_registers 4 clock_pins 4 data_pins 0\n", ""), "no register count line"),
+    (in_section("reg2out", "Path Group: clk", "Path Group: unconstrained"), "not timed by clock clk"),
+])
+def test_damaged_unconstrained_report_fails(change, message):
+    text = change(STA_NO_SETUP.read_text())
+    assert text != STA_NO_SETUP.read_text()
+    with pytest.raises(SeqmapError, match=re.escape(message)) as error:
+        seqmap.judge_sta(text, setup=False)
+    print(error.value)
+
+
+@pytest.mark.parametrize("line", [
+    "Warning 473: seqmap_run.tcl line 1, no valid objects specified for -to.",
+    "Error 511: seqmap_run.tcl line 1, report_checks command failed.",
+])
+def test_any_sta_warning_fails_without_setup(line):
+    text = STA_NO_SETUP.read_text().replace("ugra_reg2reg_begin\n", f"{line}\nugra_reg2reg_begin\n")
+    with pytest.raises(SeqmapError, match="OpenSTA failed"):
+        seqmap.judge_sta(text, setup=False)
+    with pytest.raises(SeqmapError, match="exit 1"):
+        seqmap.judge_sta(STA_NO_SETUP.read_text(), returncode=1, setup=False)
+
+
+@pytest.mark.parametrize("delay, passes", [("0.05773", True), ("0.05774", False), ("0.05771", True),
+                                           ("0.05770", False)])
+def test_unconstrained_running_time_limit(delay, passes):
+    # A row's time and delay and the time before it are rounded to 0.01 ps
+    # each, so they may disagree by 0.015 ps at most
+    text = in_section("reg2reg", "0.05772    0.49612 ^ _30_/Y", f"{delay}    0.49612 ^ _30_/Y")(
+        STA_NO_SETUP.read_text())
+    if passes:
+        assert seqmap.judge_sta(text, setup=False)["reg2reg"].arrival_s == pytest.approx(0.91162e-9, abs=1e-17)
+    else:
+        message = rf"reaches _30_/Y at 0.49612 ns, not 0.43840 ns plus its delay {delay} ns"
+        with pytest.raises(SeqmapError, match=message):
+            seqmap.judge_sta(text, setup=False)
+
+
+def test_unconstrained_report_fails_where_setup_requires_a_constrained_path():
+    # Give the unconstrained report the data pin count of a library with
+    # setup, so that the path itself is what fails
+    text = STA_NO_SETUP.read_text().replace("data_pins 0", "data_pins 4")
+    with pytest.raises(SeqmapError, match=f"is in group unconstrained, not timed by clock clk, though {FLOP} has a "
+                                          f"setup check on D") as error:
+        seqmap.judge_sta(text, setup=True)
+    print(error.value)
+    with pytest.raises(SeqmapError, match="0 register data pins among 4 registers, though"):
+        seqmap.judge_sta(STA_NO_SETUP.read_text(), setup=True)
+
+
+def test_constrained_report_fails_where_no_setup_check_exists():
+    text = STA_REPORT.read_text().replace("data_pins 4", "data_pins 0")
+    with pytest.raises(SeqmapError, match=f"timed by group clk, though {FLOP} has no setup check on D") as error:
+        seqmap.judge_sta(text, setup=False)
+    print(error.value)
+    with pytest.raises(SeqmapError, match="4 register data pins among 4 registers, though"):
+        seqmap.judge_sta(STA_REPORT.read_text(), setup=False)
+
+
+def test_unconstrained_parse_is_only_for_register_paths():
+    with pytest.raises(ValueError, match="always constrained"):
+        seqmap.parse_report(STA_NO_SETUP.read_text(), "reg2out", constrained=False)
+
+
+# Setup check in the library
+
+def test_setup_check_is_read_from_the_library(made_up_library, no_setup_library):
+    assert seqmap.setup_on_d(made_up_library) is True
+    assert seqmap.setup_on_d(no_setup_library) is False
+
+
+def test_setup_check_against_another_pin_fails(tmp_path, made_up_library):
+    text = made_up_library.read_text()
+    old = 'related_pin : "CLK";\n                timing_type : setup_rising;'
+    assert text.count(old) == 1
+    library = tmp_path / "odd_setup.lib"
+    library.write_text(text.replace(old, old.replace('"CLK"', '"D"')))
+    with pytest.raises(SeqmapError, match="has a setup check on D against D, not against CLK"):
+        seqmap.setup_on_d(library)
+
+
+def test_setup_check_of_a_missing_or_garbled_cell_fails(tmp_path, made_up_library):
+    text = made_up_library.read_text()
+    without = tmp_path / "no_flop.lib"
+    without.write_text(text.replace(f'cell ("{FLOP}")', 'cell ("sky130_fd_sc_hd__dfxtp_2")'))
+    with pytest.raises(SeqmapError, match=f"no_flop.lib holds no {FLOP}"):
+        seqmap.setup_on_d(without)
+    garbled = tmp_path / "garbled.lib"
+    start = text.index('timing_type : setup_rising;')
+    garbled.write_text(text[:start] + "timing_type : setup_rising; {{" + text[start + 27:])
+    with pytest.raises(SeqmapError, match=f"cannot read {FLOP} in garbled.lib"):
+        seqmap.setup_on_d(garbled)
+    with pytest.raises(SeqmapError, match="cannot read"):
+        seqmap.setup_on_d(tmp_path / "absent.lib")
+
+
+def test_pending_row_for_setup_is_required(tmp_path):
+    assert seqmap.setup_row(seqmap.PENDING).startswith("setup and hold")
+    other = tmp_path / "pending"
+    other.write_text("unbuilt:compare   ugra compare is not built\n")
+    with pytest.raises(SeqmapError, match="holds no row unbuilt:setup_hold"):
+        seqmap.setup_row(other)
+    with pytest.raises(SeqmapError, match="does not exist"):
+        seqmap.setup_row(tmp_path / "absent")
+    other.write_text("unbuilt:setup_hold\n")
+    with pytest.raises(SeqmapError, match="expected a key and a reason"):
+        seqmap.setup_row(other)
+
+
+def test_check_without_setup_fails_without_its_pending_row(tmp_path, monkeypatch, no_setup_library):
+    monkeypatch.setattr(seqmap, "run_tool", fake_yosys(MAPPED.read_text(), DFFLIBMAP.read_text()))
+    pending = tmp_path / "pending"
+    pending.write_text("unbuilt:compare   ugra compare is not built\n")
+    with pytest.raises(SeqmapError, match=f"{FLOP} has no setup check on D and .* holds no row unbuilt:setup_hold"):
+        seqmap.check_seqmap(no_setup_library, tmp_path / "run", pending=pending)
+    assert not (tmp_path / "run" / "sta.log").exists()
+
+
+def test_register_name_that_get_pins_cannot_take_fails(tmp_path, monkeypatch, no_setup_library):
+    text = MAPPED.read_text().replace(f"{FLOP} _49_ (", f"{FLOP} \\count_reg[0]  (")
+    assert text != MAPPED.read_text()
+    monkeypatch.setattr(seqmap, "run_tool", fake_yosys(text, DFFLIBMAP.read_text()))
+    with pytest.raises(SeqmapError, match=r"register count_reg\[0\] has a name that the OpenSTA script cannot pass"):
+        seqmap.check_seqmap(no_setup_library, tmp_path / "run")
+
+
+def test_register_names_are_required_without_setup(tmp_path, made_up_library):
+    with pytest.raises(SeqmapError, match="needs the 4 registers' names, got 0"):
+        seqmap.run_sta(read_library(made_up_library), MAPPED, tmp_path, 100e-12, 5e-15, setup=False)
+
+
+# Missing kit
+
+@pytest.mark.parametrize("kit, pdk_root, message", [
+    ("sky130", None, "PDK_ROOT is not set"),
+    ("sky130", "empty", "has no sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"),
+    ("nokit", "/opt/pdk", "unknown kit 'nokit'"),
+])
+def test_command_fails_on_a_missing_kit(tmp_path, monkeypatch, capsys, made_up_library, kit, pdk_root, message):
+    monkeypatch.chdir(tmp_path)
+    if pdk_root is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        (tmp_path / "empty" / "sky130A").mkdir(parents=True)
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / pdk_root) if pdk_root == "empty" else pdk_root)
+    assert cli.main(["--kit", kit, "check", "seqmap", "--lib", str(made_up_library)]) == 1
+    output = capsys.readouterr()
+    lines = output.out.strip().splitlines()
+    print(lines)
+    assert lines[-1].startswith("seqmap: FAIL: ") and message in lines[-1]
+    assert "ugra: error" not in output.err
+    assert not (tmp_path / "build").exists()
 
 
 # Mapping with a stand-in for Yosys
@@ -443,14 +752,45 @@ def test_library_without_the_flip_flop_fails(tmp_path):
 
 
 @pytest.mark.slow
-def test_flip_flop_without_setup_and_hold_fails(tmp_path):
+def test_flip_flop_without_setup_and_hold_is_reported_unconstrained(tmp_path, no_setup_library):
     # OpenSTA reads such a cell without a warning, but its D pin ends no
-    # timed path, so the register-to-register path would be unconstrained
-    library = write_made_up_library(tmp_path / "no_checks.lib", timing_checks=False)
-    with pytest.raises(SeqmapError, match="0 register data pins among 4 registers") as error:
+    # timed path, so the register-to-register path is unconstrained
+    result = seqmap.check_seqmap(no_setup_library, tmp_path / "run")
+    for line in result.lines():
+        print(line)
+    register, output = result.paths["reg2reg"], result.paths["reg2out"]
+    assert not result.setup and not register.constrained and output.constrained
+    assert register.launch[0].pin.endswith("/CLK") and register.launch[-1].pin == f"{register.end}/D"
+    assert 0 < output.arrival_s <= register.arrival_s
+    log = (tmp_path / "run" / "sta.log").read_text()
+    assert "data_pins 0" in log and "(Path is unconstrained)" in log and not seqmap.tool_problems(log)
+
+
+@pytest.mark.slow
+def test_flip_flop_with_hold_alone_fails(tmp_path):
+    # OpenSTA counts D as a data pin for its hold check, while no setup
+    # check constrains the register-to-register path
+    library = write_made_up_library(tmp_path / "hold_only.lib", left_out_arcs=("setup_rising",))
+    assert not seqmap.setup_on_d(library)
+    with pytest.raises(SeqmapError, match=f"4 register data pins among 4 registers, though {FLOP} has no setup "
+                                          f"check on D") as error:
         seqmap.check_seqmap(library, tmp_path / "run")
     print(error.value)
-    assert not seqmap.tool_problems((tmp_path / "run" / "sta.log").read_text())
+
+
+@pytest.mark.slow
+def test_command_passes_without_setup(tmp_path, monkeypatch, capsys, no_setup_library):
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["check", "seqmap", "--lib", str(no_setup_library)]) == 0
+    lines = capsys.readouterr().out.strip().splitlines()
+    print("\n".join(lines))
+    assert re.fullmatch(r"seqmap: register-to-register _\d+_/CLK -> _\d+_/D, \d+ pins, arrival 0\.\d{5} ns, "
+                        r"unconstrained", lines[-4])
+    assert lines[-3].startswith("seqmap: register-to-output _") and "slack +" in lines[-3]
+    assert lines[-2] == ("seqmap: required time and slack of the register-to-register path are not judged, because "
+                         f"{FLOP} in no_checks.lib has no setup check on D, which stands in signoff/pending under "
+                         "unbuilt:setup_hold")
+    assert lines[-1].startswith("seqmap: PASS") and "register-to-register path reported unconstrained" in lines[-1]
 
 
 @pytest.mark.slow

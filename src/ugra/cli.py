@@ -165,6 +165,9 @@ def _run(arguments: argparse.Namespace) -> int:
             print(f"  {row.key:34s} {row.reason}")
         return 0
 
+    if arguments.command == "check" and arguments.kind == "seqmap":
+        return _check_seqmap(arguments)
+
     kit = open_kit(arguments.kit)
 
     if arguments.command == "cells":
@@ -294,18 +297,6 @@ def _check(kit, arguments, workers) -> int:
         result = check_paths(arguments.lib, Path("tests/cases"), flow.STORE / "paths")
         return 0 if _report(result) else 1
 
-    if arguments.kind == "seqmap":
-        from ugra.checks.seqmap import check_seqmap
-        try:
-            result = check_seqmap(arguments.lib, flow.STORE / "seqmap")
-        except (CheckError, OSError) as error:
-            print(f"seqmap: FAIL: {error}")
-            return 1
-        for line in result.lines():
-            print(line)
-        print(f"seqmap: PASS, {sum(result.cells.values())} cells, both register paths timed")
-        return 0
-
     if arguments.kind == "pocv":
         from ugra.checks.pocv import check_pocv
         result = check_pocv(arguments.lib, flow.STORE / "pocv")
@@ -325,6 +316,22 @@ def _check(kit, arguments, workers) -> int:
         result = check_capacitance(kit, resolve_cell(arguments.cell))
         return 0 if _report(result) else 1
     raise AssertionError(arguments.kind)
+
+
+def _check_seqmap(arguments) -> int:
+    # Open the kit inside the check, so that a missing PDK or an unknown kit name
+    # ends in a FAIL line like any other missing input
+    from ugra.checks.seqmap import check_seqmap
+    try:
+        open_kit(arguments.kit)
+        result = check_seqmap(arguments.lib, flow.STORE / "seqmap")
+    except (KitError, CheckError, OSError) as error:
+        print(f"seqmap: FAIL: {error}")
+        return 1
+    for line in result.lines():
+        print(line)
+    print(result.summary())
+    return 0
 
 
 def _library_holds(library: Path, cell: str) -> bool:
