@@ -75,6 +75,8 @@ def test_point_window_from_nominal_and_from_load(flop):
     derate = flop.thresholds.derate
     assert narrow.settle == pytest.approx(1.5 * (300e-12 + 3 * 60e-12 * derate) + 20e-12)
     assert narrow.step == pytest.approx(min(flop.thresholds.ramp(122.5e-12, True), 40e-12 * derate) / 10)
+    slow = point_window(flop.flop, 1.5e-9, 162e-15, {figure: 10 * value for figure, value in NOMINAL.items()})
+    assert slow.step == sequential.GRID_STEP_LIMIT
     assert wide.settle > narrow.settle
 
 
@@ -171,3 +173,51 @@ def test_stamp_with_another_kept_list_is_refused(flop, tmp_path):
     with pytest.raises(flow.FlowError, match="varied other parameters"):
         flow.check_stamp(varied, stamp, tmp_path)
     flow.check_stamp(varied, {**stamp, "varied": flow.varied_names(varied)}, tmp_path)
+
+
+# Time step at the grid's corners
+
+@pytest.mark.slow
+def test_halved_step_at_grid_corners(flop, tmp_path, monkeypatch):
+    import time
+
+    from ugra.spice.runs import run_job
+
+    arc = flop.arcs[0]
+    corners = [0, len(arc.index_2) - 1, len(arc.points) - len(arc.index_2), len(arc.points) - 1]
+    zero = [(0, np.zeros(len(flop.parameters)))]
+
+    def halved(*arguments):
+        window = point_window(*arguments)
+        return replace(window, step=window.step / 2)
+
+    # Compare the nominal run's generous windows and the windows that follow from it
+    start = time.time()
+    print(f"dfxtp_1: corners {corners}, generous windows, full then half step")
+    first = run_job(flop, tmp_path / "first", zero, corners, 2, 1, points_per_shard=2)
+    with monkeypatch.context() as patch:
+        patch.setattr(sequential, "point_window", halved)
+        first_half = run_job(flop, tmp_path / "first_half", zero, corners, 2, 1, points_per_shard=2)
+    print(f"dfxtp_1: nominal windows, full then half step ({time.time() - start:.1f} s so far)")
+    nominal = run_job(flop, tmp_path / "nominal", zero, corners, 2, 1, nominal=first, points_per_shard=2)
+    with monkeypatch.context() as patch:
+        patch.setattr(sequential, "point_window", halved)
+        nominal_half = run_job(flop, tmp_path / "nominal_half", zero, corners, 2, 1, nominal=first,
+                               points_per_shard=2)
+    print(f"dfxtp_1: done in {time.time() - start:.1f} s")
+
+    worst = []
+    for label, full, half in (("generous", first, first_half), ("nominal", nominal, nominal_half)):
+        full = full.set_index(["point", "figure"])["value"]
+        half = half.set_index(["point", "figure"])["value"]
+        for (point, figure), value in full.items():
+            if figure not in ("cell_rise", "cell_fall"):
+                continue
+            moved = abs(half[(point, figure)] - value)
+            limit = max(0.005 * abs(value), 0.1e-12)
+            print(f"  {label} point {point} {figure}: {value * 1e12:.4f} ps, half step moves "
+                  f"{moved * 1e12:.4f} ps, limit {limit * 1e12:.4f} ps")
+            worst.append((moved / limit, label, point, figure))
+    ratio, label, point, figure = max(worst)
+    print(f"dfxtp_1: worst move {ratio:.3f} of the limit, {label} windows at point {point} {figure}")
+    assert ratio < 1.0

@@ -272,6 +272,10 @@ def _clock_to_q_run(setup: FlopSetup, window: FlopWindow, sample: int, clock_tra
 
 # Clock-to-output tables
 
+# The inner nets switch in tens of picoseconds whatever the outer slews, so a step set by those slews alone
+# is too coarse: at a 1.5 ns clock transition and 162 fF, a 69 ps step moved cell_fall by 12 ps when halved.
+GRID_STEP_LIMIT = 10e-12
+
 def clock_cell(kit: Kit, cell_name: str) -> CellSetup:
     """The flip-flop's clock-to-output arc on the kit's grid, as one bench that the table flow runs."""
     arc_info = clock_arc(kit, cell_name)
@@ -303,7 +307,7 @@ def point_window(flop: FlopSetup, transition: float, load: float, nominal: dict[
     slowest = max(nominal["cell_rise"] + 3 * nominal["rise_transition"] * derate,
                   nominal["cell_fall"] + 3 * nominal["fall_transition"] * derate)
     fastest = min(ramp, nominal["rise_transition"] * derate, nominal["fall_transition"] * derate)
-    return FlopWindow(1.5 * slowest + 20e-12, fastest / 10, {})
+    return FlopWindow(1.5 * slowest + 20e-12, min(fastest / 10, GRID_STEP_LIMIT), {})
 
 
 def plan_clock_point(flop: FlopSetup, bench: Bench, point_index: int, window: FlopWindow, sample: int,

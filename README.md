@@ -2,7 +2,7 @@
 
 UGRA (Uncertainty Gauge by Rank-reduced Approximation) measures how few transistor-level simulations a timing sigma needs. It takes sky130_fd_sc_hd cells from the kit, exposes the kit's statistical variation as named deck parameters in sigma units, runs ngspice 45 on them, fits linear, quadratic and low-rank quadratic response surfaces, compares them with Monte Carlo, and writes a Liberty library with NLDM and LVF tables that OpenSTA and Yosys read.
 
-This release characterises sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at the tt corner (1.8 V, 25 C). It also screens the 34 statistical parameters of sky130_fd_sc_hd__dfxtp_1 for clock to output, setup and switching energy at one reference point, and checks its exposed variation against the kit's own draws. The flip-flop is not in the written library yet. The other three cells are netlisted, and what is not built yet stands in `signoff/pending`.
+This release characterises sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__dfxtp_1 at the tt corner (1.8 V, 25 C). The flip-flop's 34 statistical parameters are screened for clock to output, setup and switching energy at one reference point, and its Monte Carlo and fits vary the parameters that the screen keeps. Its setup and hold are not built yet. The other three cells are netlisted, and what is not built yet stands in `signoff/pending`.
 
 ## Getting started
 
@@ -10,7 +10,7 @@ You need ngspice 45, Yosys, OpenSTA (`sta`), the `signoff` command, Python 3.11 
 
 | Command | What it does |
 |---|---|
-| `make run` | Writes the cell netlists, characterises inv_1 and nand2_1, runs Monte Carlo and the low-rank fits, screens dfxtp_1, runs the checks that the library needs and writes `build/lib/ugra_tt.lib` |
+| `make run` | Writes the cell netlists, characterises inv_1, nand2_1 and dfxtp_1, screens dfxtp_1, runs Monte Carlo and the low-rank fits, runs the checks that the library needs and writes `build/lib/ugra_tt.lib` |
 | `make test` | Runs pytest, checks the committed netlists, then does what `make run` does, checks the written library and runs `signoff run signoff/ugra.toml` |
 
 The project needs `signoff`, the machine's tested sign-off command, and configures it in `signoff/ugra.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
@@ -21,10 +21,12 @@ The project needs `signoff`, the machine's tested sign-off command, and configur
 |---|---|
 | `ugra cells build` | tests/cases/CELL.sp for all six cells, from the kit's sky130_fd_sc_hd.spice |
 | `ugra char inv1 nand2` | nominal tables on the kit's grid, refined where the between-point bound needs it (see below), and pin capacitance |
-| `ugra mc inv1 --samples 200 --seed 11` | Monte Carlo over every exposed parameter at the check points (both ends and the middle of each table) |
+| `ugra char dfxtp` | the flip-flop's CLK-to-Q tables on the kit's 7x7 grid, refined in the same way, CLK and D capacitance, and the minimum pulse widths of CLK at the kit's three clock transitions |
+| `ugra mc inv1 --samples 200 --seed 11` | Monte Carlo over every exposed parameter at the check points (both ends and the middle of each table; for dfxtp the middle alone, over its kept parameters) |
 | `ugra mc inv1 --samples 200 --seed 11 --variation local` | the same with only the mismatch parameters drawn and the global ones at zero, in its own store folder |
 | `ugra screen dfxtp CLK Q --budget 60` | ranks the flip-flop's parameters by their effect on clock to output, setup and energy at the reference point, keeps those that matter and writes reports/screen_dfxtp.md (see below) |
 | `ugra fit nand2 --method lowrank --rank 3 --samples 40` | a surface for every grid point and figure; `linear` and `quad` are the other methods |
+| `ugra fit dfxtp --method lowrank --rank 3 --samples 80` | the flip-flop's surfaces over its kept parameters on the 3x3 grid of the ends and middle of each axis (`--full` for every grid point), each capped at the parameters that the samples determine |
 | `ugra lib --method lowrank --out build/ugra_tt.lib` | Liberty with NLDM tables and ocv_sigma tables (sigma_type early_and_late) of the local sigma; `--variation total` writes the total sigma |
 | `ugra check NAME` | the project's own checks, listed below |
 | `ugra bench inv1 nand2 dfxtp` | sessions, kit loads, samples, transients and wall time of Monte Carlo and each fit, and for dfxtp the cost of one sample and one setup search |
@@ -93,6 +95,39 @@ The committed reports/screen_dfxtp.md was made by `ugra screen dfxtp CLK Q --bud
 | one setup search (14 probes), from the two rows above | | | 2.4 s |
 
 The session's kit load is about 4 s of each row. A sample of the whole flip-flop (49 clock-to-output transients, 36 constraint searches and 6 pulse-width searches) therefore needs about 130 s of simulation at these figures (49 times 0.6 s, 36 times 2.4 s and six searches), and an 80-sample fit over the full grids about 2.9 core-hours, which is why CI will run the flip-flop's fits at its check points only.
+
+## The flip-flop in the library
+
+`ugra char dfxtp` runs the CLK-to-Q arc (rising_edge, non_unate) through the same table flow as the combinational cells. Each grid point is one transient of the flip-flop bench with three clock edges at the point's CLK transition and Q load. The first edge sets Q low, and D moves right after each falling edge, so it has settled for a whole settling time before the next rising edge. Q rises at the second edge and falls at the third, so both of Q's edges and both transitions come from one transient. The same transient integrates the current drawn from CLK over the clock-high and clock-low phases and from D over each of its edges, and the library's CLK and D capacitance is that charge over VDD at the grid's middle point. The grid is refined where the between-point bound needs it, as for the combinational cells. The kit's 7x7 grid needed no added point in the run below.
+
+A transient of the flip-flop can stall on a clock breakpoint, where ngspice reports "Timestep too small" after rounding the step to 1e-24 s (the nominal run at a 1.5 ns clock transition and 0.5 fF did so at the second clock edge). The deck then runs that point once more with half the time step. The parser requires every stall that ngspice prints to be matched by the deck's retry line, and a point that stalls twice fails its shard.
+
+Minimum pulse width is found on CLK at the three clock transitions of the kit's min_pulse_width table, with Q loaded by the reference load of 9.0 fF. The high pulse is written as rise_constraint and the low pulse as fall_constraint. PULSE_CRITERION
+
+The flip-flop's Monte Carlo, fits and held-out points vary only the union of the screen's kept lists (24 of the 34 parameters), with the others at zero, so `ugra screen` must run before them. Each surface is capped at the parameters that the sample count determines, (samples - 1)/(p + 1) for rank p, and keeps the strongest by the weights of a linear least-squares fit over all kept parameters on the same samples. The fit prints the share of the linear variance that each figure's surfaces leave out. With 80 samples and rank 3, every surface keeps 19 of the 24, and the most that any surface left out was 0.04% of a fall_transition variance.
+
+Monte Carlo and held-out runs of the flip-flop are at the middle of its grid (CLK transition 122.5 ps, Q load 9.0 fF) alone. The fit runs on the 3x3 grid of the ends and the middle of each of the kit's axes, and the ocv_sigma tables of dfxtp_1 carry that grid as their own indices, while its NLDM tables carry the whole grid. `ugra fit dfxtp --full` fits every grid point for the study, which is not built yet (pending row `unbuilt:dfxtp_full_lvf`).
+
+| Figure at the middle point | Held-out worst error | Sigma error, total | Sigma error, local |
+|---|---|---|---|
+| cell_rise | 1.26 ps of 13.7 ps allowed | 7.9% | 4.9% |
+| cell_fall | 0.60 ps of 11.4 ps | 1.5% | 0.9% |
+| rise_transition | 1.04 ps of 5.09 ps | 2.7% | 2.8% |
+| fall_transition | 0.41 ps of 2.60 ps | 1.6% | 4.2% |
+
+These figures come from `ugra char dfxtp`, `ugra mc dfxtp --samples 200 --seed 11` with and without `--variation local`, `ugra fit dfxtp --method lowrank --rank 3 --samples 80` and the `ugra check heldout` and `ugra check sigma` runs that follow, run on this release on 2026-12-20 with 3 workers.
+
+The clock-to-output delays are lower than the kit's tt tables by about 100 ps at light loads (cell_rise 168 ps against the kit's 269 ps at the smallest slew and load), and the flip-flop's own median error against the kit is about 20% over its four tables, against 25% allowed for plain netlists. The kit's tables were most likely characterised with layout parasitics on the inner nets, which the plain netlist lacks. The sign-off's own ngspice runs of the same netlist agree with the written tables.
+
+### Cost of the flip-flop
+
+| Job | Runs | Wall time |
+|---|---|---|
+| one sample over the whole 7x7 grid, nominal windows | 49 transients | 33 s |
+| one sample over the 3x3 fit grid | 9 transients | about 12.5 s |
+| `ugra char dfxtp`, 3 workers | 169 transients on the doubled grid, 49 on the grid, the pulse-width searches | about 4 min |
+PULSE_COST
+An 80-sample fit over the whole grid would take about 44 minutes of simulation, which is why CI fits the 3x3 grid. The sample times come from one session with one thread on the 8-core development machine, on 2026-12-20, less a kit load of about 7 s.
 
 ## Which sigma the library holds
 
