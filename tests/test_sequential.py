@@ -255,6 +255,40 @@ def test_shard_missing_a_measure_fails():
         parse_shard("s0_cr = 2.7e-10\n", ["s0_cr", "s0_cf"])
 
 
+# Searches without their relaxed reference
+
+@pytest.fixture(scope="module")
+def reference_plan():
+    from ugra.kit.kit import open_kit
+    from ugra.measure.sequential import first_window, plan_sample, setup_flop
+    flop = setup_flop(open_kit(), "sky130_fd_sc_hd__dfxtp_1", "CLK", "Q")
+    return flop, plan_sample(flop, first_window(flop), 0, energy=False)
+
+
+def test_search_without_its_relaxed_reference_is_stored_as_failed(reference_plan):
+    from ugra.measure.sequential import sample_records
+    from ugra.spice.session import ShardResult
+    flop, plan = reference_plan
+    result = ShardResult(failures={"s0_relr": "out of interval", "s0_relf": "out of interval"},
+                         searches=["ugra search s0 setup_rise no reference", "ugra search s0 setup_fall no reference"])
+    rows, _ = sample_records(flop, {0: plan}, result)
+    found = {row[1]: row for row in rows}
+    print(found["setup_rise"], found["setup_fall"])
+    assert found["setup_rise"][3:] == ("failed", "relaxed_rise was not measured")
+    assert found["setup_fall"][3:] == ("failed", "relaxed_fall was not measured")
+
+
+@pytest.mark.parametrize("line", ["ugra search s0p1 setup_rise no reference", "ugra search s0 setup_rise none"])
+def test_unreadable_search_line_fails(reference_plan, line):
+    from ugra.measure.sequential import sample_records
+    from ugra.spice.session import ShardResult
+    flop, plan = reference_plan
+    result = ShardResult(failures={"s0_relr": "out of interval", "s0_relf": "out of interval"},
+                         searches=[line, "ugra search s0 setup_fall no reference"])
+    with pytest.raises(SessionError, match="unreadable search line"):
+        sample_records(flop, {0: plan}, result)
+
+
 # Runs of the flip-flop in ngspice
 
 @pytest.fixture(scope="module")

@@ -97,6 +97,8 @@ def _parser() -> argparse.ArgumentParser:
     pocv.add_argument("--lib", type=Path, required=True)
     screen_check = kinds.add_parser("screen", help="screened effects against one-factor runs")
     screen_check.add_argument("cell")
+    pulse_check = kinds.add_parser("pulse", help="minimum pulse width searches against a direct sweep")
+    pulse_check.add_argument("cell")
     capacitance = kinds.add_parser("capacitance")
     capacitance.add_argument("cell")
 
@@ -305,6 +307,19 @@ def _check(kit, arguments, workers) -> int:
         print(f"screen {short_name(resolve_cell(arguments.cell))}: {'PASS' if passed else 'FAIL'}, "
               f"{len(results)} responses")
         return 0 if passed else 1
+
+    if arguments.kind == "pulse":
+        from ugra.measure.sequential import FlopError, check_pulse, clock_arc, setup_flop
+        cell = resolve_cell(arguments.cell)
+        arc = clock_arc(kit, cell)
+        if arc is None:
+            raise FlopError(f"{cell} has no sequential arc, so it has no clock pulse to search")
+        result = check_pulse(setup_flop(kit, cell, arc.related_pin, arc.pin),
+                             flow.STORE / short_name(cell) / "pulse_check", workers)
+        for line in result.lines:
+            print(line)
+        print(f"pulse {short_name(cell)}: {'PASS' if result.passed else 'FAIL'}, {len(result.lines)} searches")
+        return 0 if result.passed else 1
 
     if arguments.kind == "capacitance":
         from ugra.measure.capacitance import check_capacitance

@@ -20,7 +20,11 @@ VVGND vgnd 0 0
 {% endif %}
 
 * clock, data and load
+{% if clock_pwl %}
+VCLK clk 0 pwl(0 0 1 0)
+{% else %}
 VCLK clk 0 pulse(0 {{ vdd }} 20p 100p 100p 1n 4n)
+{% endif %}
 VD d 0 pulse(0 {{ vdd }} 1n 100p 100p 1n 4n)
 XDUT {{ nets | join(' ') }} {{ cell.name }}
 CL q 0 1f
@@ -34,19 +38,50 @@ CL q 0 1f
 {% macro source(name, wave) -%}
 alter @{{ name }}[pulse] = [ {{ '%.6g' % wave.v1 }} {{ '%.6g' % wave.v2 }} {{ '%.6e' % wave.delay }} {{ '%.6e' % wave.rise }} {{ '%.6e' % wave.fall }} {{ '%.6e' % wave.width }} {{ '%.6e' % wave.period }} ]
 {%- endmacro %}
+{% macro at(value) %}{{ value if value is string else '%.6e' % value }}{% endmacro %}
 {% macro probe(search, sample) %}
+{% if search.pulse %}
+{# Both edges keep the slope of a full ramp. A width shorter than the ramps leaves a clipped triangle that never
+   reaches the far rail, and its tip is cut a hair below the point where the edges meet so that the PWL times
+   still rise. The vertices go in as a vector, because $& prints six digits. #}
+  let pulse_second = {{ '%.12e' % search.first_mid }} + arrival
+  let pulse_top = {{ '%.12e' % search.top }}
+  let pulse_drop = pulse_second - {{ '%.12e' % search.drop_lead }}
+  let pulse_top_level = {{ '%.6g' % search.other }}
+  let pulse_drop_level = {{ '%.6g' % search.other }}
+  if pulse_drop - pulse_top < {{ '%.6e' % (2 * search.tip) }}
+    let pulse_tip = {{ '%.12e' % search.first_mid }} + ({{ '%.12e' % search.tip_offset }} + arrival) * {{ '%.12e' % search.tip_share }}
+    let pulse_top = pulse_tip - {{ '%.6e' % search.tip }}
+    let pulse_drop = pulse_tip + {{ '%.6e' % search.tip }}
+    let pulse_top_level = {{ '%.6g' % search.base }} + {{ '%.6g' % search.swing }} * ({{ '%.6g' % search.first_crossing }} + (pulse_top - {{ '%.12e' % search.first_mid }}) / {{ '%.12e' % search.first_ramp }})
+    let pulse_drop_level = {{ '%.6g' % search.base }} + {{ '%.6g' % search.swing }} * ({{ '%.6g' % search.second_crossing }} - (pulse_drop - pulse_second) / {{ '%.12e' % search.second_ramp }})
+  end
+  let pulse_end = pulse_second + {{ '%.12e' % search.end_lag }}
+  let clock_points[{{ search.vertex }}] = pulse_top
+  let clock_points[{{ search.vertex + 1 }}] = pulse_top_level
+  let clock_points[{{ search.vertex + 2 }}] = pulse_drop
+  let clock_points[{{ search.vertex + 3 }}] = pulse_drop_level
+  let clock_points[{{ search.vertex + 4 }}] = pulse_end
+  alter @VCLK[pwl] = clock_points
+  let probe_stop = pulse_end + {{ '%.6e' % search.settle }}
+  let probe_settled_at = probe_stop - {{ '%.4e' % search.step }}
+  tran {{ '%.4e' % search.step }} $&probe_stop 0 {{ '%.4e' % search.step }}
+  let probe_width = -1
+  meas tran probe_width trig v(clk) val={{ '%.6g' % search.first_level }} {{ search.first_edge }}=1 td={{ '%.6e' % search.edge_start }} targ v(clk) val={{ '%.6g' % search.second_level }} {{ search.second_edge }}=1 td={{ '%.6e' % search.edge_start }}
+{% else %}
   let arrival_start = {{ '%.6e' % search.data_mid }} - arrival - {{ '%.6e' % search.data_lead }}
   alter @VD[pulse] = [ {{ '%.6g' % search.data_from }} {{ '%.6g' % search.data_to }} $&arrival_start {{ '%.6e' % search.data_ramp }} {{ '%.6e' % search.data_ramp }} 1 2 ]
   tran {{ '%.4e' % search.step }} {{ '%.6e' % search.stop }} 0 {{ '%.4e' % search.step }}
+{% endif %}
   let probe_q = -1
-  meas tran probe_q when v(q)={{ '%.6g' % search.q_mid }} {{ search.q_edge }}=LAST td={{ '%.6e' % search.clock_start }}
-  meas tran probe_end find v(q) at={{ '%.6e' % search.settled_at }}
+  meas tran probe_q when v(q)={{ '%.6g' % search.q_mid }} {{ search.q_edge }}=LAST td={{ at(search.clock_start) }}
+  meas tran probe_end find v(q) at={{ at(search.settled_at) }}
   let probe_delay = -1
   let probe_late = 0
   let probe_settled = {{ search.settled_margin }}
   let probe_class = 0
   if probe_q > 0
-    let probe_delay = probe_q - {{ '%.6e' % search.clock_mid }}
+    let probe_delay = probe_q - {{ at(search.clock_mid) }}
     let probe_late = probe_delay - {{ '%.6g' % (1 + pushout) }} * reference
     if probe_settled > 0
       let probe_class = 2
@@ -55,11 +90,41 @@ alter @{{ name }}[pulse] = [ {{ '%.6g' % wave.v1 }} {{ '%.6g' % wave.v2 }} {{ '%
       end
     end
   end
-  echo "ugra probe s{{ sample }} {{ search.figure }} $&probe_count $&arrival $&probe_delay $&probe_late $&probe_settled $&probe_class"
+  echo "ugra probe s{{ sample }} {{ search.figure }} $&probe_count $&arrival $&probe_delay $&probe_late $&probe_settled $&probe_class{% if search.pulse %} $&probe_width{% endif %}"
   destroy all
   let probe_count = probe_count + 1
 {% endmacro %}
 
+{% macro bisection(search, sample, digits) %}
+{% if search.sweep %}
+{% for arrival in search.sweep %}
+  let arrival = {{ digits % arrival }}
+{{ probe(search, sample) }}
+{% endfor %}
+{% else %}
+  let arrival = {{ digits % search.high }}
+{{ probe(search, sample) }}
+  let high_class = probe_class
+  let arrival = {{ digits % search.low }}
+{{ probe(search, sample) }}
+  let low_class = probe_class
+  let low = {{ digits % search.low }}
+  let high = {{ digits % search.high }}
+  if high_class = 2
+    if low_class < 2
+      while probe_count < {{ search.probes + 2 }}
+        let arrival = (low + high) / 2
+{{ probe(search, sample) }}
+        if probe_class = 2
+          let high = arrival
+        else
+          let low = arrival
+        end
+      end
+    end
+  end
+{% endif %}
+{% endmacro %}
 .control
 set num_threads=1
 let reference = -1
@@ -86,6 +151,42 @@ setseed {{ sample.seed }}
 reset
 {% endif %}
 {% set plan = sample.plan %}
+{% if plan.pulses is defined %}
+{% for run in plan.references %}
+{% set label = sample.index ~ 'p' ~ run.point %}
+
+* clock to output with wide clock pulses at CLK transition {{ run.point }}
+compose clock_points values {{ run.clock_points }}
+alter @VCLK[pwl] = clock_points
+{{ source('VD', run.data) }}
+alter CL {{ '%.6e' % run.load }}
+tran {{ '%.4e' % run.step }} {{ '%.6e' % run.stop }} 0 {{ '%.4e' % run.step }}
+{% for name in run.names %}
+let {{ name }} = -1
+{% endfor %}
+{% for measure in run.measures %}
+meas tran {{ measure }}
+{% endfor %}
+let pulse_reference_rise_{{ run.point }} = s{{ label }}_{{ run.rise_code }}
+let pulse_reference_fall_{{ run.point }} = s{{ label }}_{{ run.fall_code }}
+destroy all
+{% endfor %}
+{% for search in plan.pulses %}
+{% set label = sample.index ~ 'p' ~ search.point %}
+
+* {{ search.figure }} at CLK transition {{ search.point }}: both ends first, then halve the window a fixed number of times
+compose clock_points values {{ search.clock_points }}
+{{ source('VD', search.data) }}
+alter CL {{ '%.6e' % search.load }}
+let reference = {{ search.reference_name }}
+let probe_count = 0
+if reference > 0
+{{ bisection(search, label, '%.9e') -}}
+else
+  echo "ugra search s{{ label }} {{ search.figure }} no reference"
+end
+{% endfor %}
+{% else %}
 {% if plan.clock_to_q %}
 {% set run = plan.clock_to_q %}
 
@@ -124,38 +225,12 @@ destroy all
 let reference = {{ search.reference_name }}
 let probe_count = 0
 if reference > 0
-{% if search.sweep %}
-{% for arrival in search.sweep %}
-  let arrival = {{ '%.6e' % arrival }}
-{{ probe(search, sample.index) }}
-{% endfor %}
-{% else %}
-  let arrival = {{ '%.6e' % search.high }}
-{{ probe(search, sample.index) }}
-  let high_class = probe_class
-  let arrival = {{ '%.6e' % search.low }}
-{{ probe(search, sample.index) }}
-  let low_class = probe_class
-  let low = {{ '%.6e' % search.low }}
-  let high = {{ '%.6e' % search.high }}
-  if high_class = 2
-    if low_class < 2
-      while probe_count < {{ search.probes + 2 }}
-        let arrival = (low + high) / 2
-{{ probe(search, sample.index) }}
-        if probe_class = 2
-          let high = arrival
-        else
-          let low = arrival
-        end
-      end
-    end
-  end
-{% endif %}
+{{ bisection(search, sample.index, '%.6e') -}}
 else
   echo "ugra search s{{ sample.index }} {{ search.figure }} no reference"
 end
 {% endfor %}
+{% endif %}
 {% endif %}
 echo "ugra sample {{ sample.index }} end"
 {% endfor %}
