@@ -16,7 +16,7 @@ The repairs change the architecture, so a reviewer who had only the
 requirements and the change reviewed them in turn. That reviewer's findings
 are Y1 to Y9. X2 and X3 were found while the flip-flop screening was built,
 and a reviewer who had only the requirements and that change found Z1 to
-Z6.
+Z6. X4 to X7 were found while the flip-flop was put into the library.
 
 .. list-table::
    :header-rows: 1
@@ -415,6 +415,53 @@ Z6.
        against 200 UGRA draws of its three terms. A direct test compares
        each derived card's vth0, toxe and voff with the kit's slopes.
      - CI check-exposure step, test_special_nfet.py, test_exposure.py
+   * - X4
+     - The flip-flop's grid step was a tenth of the fastest outer slew, as
+       for the combinational cells. At a 1.5 ns clock transition and
+       162 fF that is 69 ps, while the flip-flop's inner nets switch in
+       tens of picoseconds whatever the outer slews. Halving that step
+       moved cell_fall by 12.1 ps (limit 3.99 ps) and cell_rise by 4.8 ps.
+     - high
+     - The step of a flip-flop grid point is capped at 10 ps. Halving it
+       then moves no corner's delay by more than 0.086 of the limit.
+     - test_flop_tables.py (halved step at the four grid corners, with
+       generous and nominal windows)
+   * - X5
+     - The nominal flip-flop run at a 1.5 ns clock transition and 0.5 fF
+       stalled at the second clock edge with "Timestep too small" (step
+       2.5e-24 s), which voided its whole shard. A 1 ps or 5 ps step
+       passed the same point, so the stall is a rounding fault on the
+       breakpoint.
+     - medium
+     - The deck runs a stalled point once more with half the step. The
+       parser counts ngspice's stall lines, which come on stderr apart
+       from the echoes, and requires as many retry lines from the deck. A
+       point that stalls twice fails its shard.
+     - test_session.py (matched, unmatched and doubled stalls)
+   * - X6
+     - An 80-sample fit of the flip-flop over its whole 7x7 grid costs
+       about 33 s of simulation a sample, 44 minutes in all, which the
+       60-minute CI on 2 cores cannot hold beside the rest. A fit at the
+       middle point alone, as the CI check points are, gives no surface
+       for the other entries of the ocv_sigma tables.
+     - high
+     - CI fits the 3x3 grid of the ends and middle of each of the kit's
+       axes, and the flip-flop's ocv_sigma tables carry that grid as
+       their own indices. The whole-grid fit is `ugra fit dfxtp --full`
+       for the study.
+     - pending ``unbuilt:dfxtp_full_lvf``, test_flop_tables.py (fit
+       points), test_checks.py (library sigma on its own indices)
+   * - X7
+     - OpenSTA times no register-to-register path through a flip-flop
+       whose Liberty has no setup check on D, so the mapped counter's
+       register-to-register path could not be reported as constrained
+       before setup and hold are built.
+     - low
+     - `ugra check seqmap` reports that path as unconstrained, with its
+       arrival, while the library has no setup check, and says that its
+       required time is not judged. Once setup exists an unconstrained
+       path fails the check.
+     - test_seqmap.py, pending ``unbuilt:setup_hold``
    * - Z1
      - At budgets 35 to 44 the screen moved one factor at a time to plus
        one sigma and took each effect against the nominal run, which had

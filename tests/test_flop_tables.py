@@ -74,7 +74,7 @@ def test_point_window_from_nominal_and_from_load(flop):
     print(f"settle {wide.settle * 1e12:.4g} ps generous, {narrow.settle * 1e12:.4g} ps from nominal")
     derate = flop.thresholds.derate
     assert narrow.settle == pytest.approx(1.5 * (300e-12 + 3 * 60e-12 * derate) + 20e-12)
-    assert narrow.step == pytest.approx(min(flop.thresholds.ramp(122.5e-12, True), 40e-12 * derate) / 10)
+    assert narrow.step == pytest.approx(40e-12 * derate / 10)
     slow = point_window(flop.flop, 1.5e-9, 162e-15, {figure: 10 * value for figure, value in NOMINAL.items()})
     assert slow.step == sequential.GRID_STEP_LIMIT
     assert wide.settle > narrow.settle

@@ -6,6 +6,8 @@ import sys
 from dataclasses import asdict
 from pathlib import Path
 
+import pandas as pd
+
 from ugra import flow
 from ugra.checks import checks
 from ugra.checks.checks import CheckError, CheckResult
@@ -323,8 +325,13 @@ def _check(kit, arguments, workers) -> int:
         arc = clock_arc(kit, cell)
         if arc is None:
             raise FlopError(f"{cell} has no sequential arc, so it has no clock pulse to search")
+        stored = flow.STORE / short_name(cell) / "pulse" / "records.csv"
+        if not stored.is_file():
+            raise FlopError(f"no pulse widths for {short_name(cell)}: run `ugra char {short_name(cell)}` first")
+        print(f"{cell}: the searches of `ugra char {short_name(cell)}` in {stored}")
         result = check_pulse(setup_flop(kit, cell, arc.related_pin, arc.pin),
-                             flow.STORE / short_name(cell) / "pulse_check", workers)
+                             flow.STORE / short_name(cell) / "pulse_check", workers,
+                             pd.read_csv(stored, keep_default_na=False, na_values=[""]))
         for line in result.lines:
             print(line)
         print(f"pulse {short_name(cell)}: {'PASS' if result.passed else 'FAIL'}, {len(result.lines)} searches")

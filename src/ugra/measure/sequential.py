@@ -276,6 +276,8 @@ def _clock_to_q_run(setup: FlopSetup, window: FlopWindow, sample: int, clock_tra
 
 # The inner nets switch in tens of picoseconds whatever the outer slews, so a step set by those slews alone
 # is too coarse: at a 1.5 ns clock transition and 162 fF, a 69 ps step moved cell_fall by 12 ps when halved.
+# The clock's ramp does not set the step, because its corners are breakpoints: a tenth of a 10 ps clock
+# transition held the step to 1.7 ps over the 49 ns transient of the heaviest load.
 GRID_STEP_LIMIT = 10e-12
 
 def clock_cell(kit: Kit, cell_name: str) -> CellSetup:
@@ -308,7 +310,7 @@ def point_window(flop: FlopSetup, transition: float, load: float, nominal: dict[
     derate = thresholds.derate
     slowest = max(nominal["cell_rise"] + 3 * nominal["rise_transition"] * derate,
                   nominal["cell_fall"] + 3 * nominal["fall_transition"] * derate)
-    fastest = min(ramp, nominal["rise_transition"] * derate, nominal["fall_transition"] * derate)
+    fastest = min(nominal["rise_transition"] * derate, nominal["fall_transition"] * derate)
     return FlopWindow(1.5 * slowest + 20e-12, min(fastest / 10, GRID_STEP_LIMIT), {})
 
 
@@ -1299,14 +1301,19 @@ def judge_sweep(probes: pd.DataFrame, values: dict[str, float]) -> tuple[list[st
     return lines, passed
 
 
-def check_pulse(setup: FlopSetup, job_dir: Path, workers: int = 1) -> PulseCheck:
-    """Pulse searches of the nominal sample at the middle CLK transition against a direct sweep."""
+def check_pulse(setup: FlopSetup, job_dir: Path, workers: int = 1, nominal: pd.DataFrame | None = None) -> PulseCheck:
+    """Pulse searches of the nominal sample at the middle CLK transition against a direct sweep.
+
+    The searches are those of the given nominal records (the characterisation's own), or run here.
+    """
     transitions = pulse_transitions(setup)
     point = (len(transitions) - 1) // 2
-    print(f"{setup.cell.name}: nominal pulse searches at CLK transition {transitions[point] * 1e12:.4g} ps",
-          flush=True)
-    nominal = pulse_widths(setup, job_dir / "nominal", [(0, np.zeros(len(setup.parameters)))], workers,
-                           points=[point])
+    if nominal is None:
+        print(f"{setup.cell.name}: nominal pulse searches at CLK transition {transitions[point] * 1e12:.4g} ps",
+              flush=True)
+        nominal = pulse_widths(setup, job_dir / "nominal", [(0, np.zeros(len(setup.parameters)))], workers,
+                               points=[point])
+    nominal = nominal[(nominal["sample"] == 0) & (nominal["point"] == point)]
     searched = nominal[nominal["figure"].isin(PULSE_SEARCHES)]
     failed = searched[searched["status"] != "ok"]
     if len(failed) or len(searched) != len(PULSE_SEARCHES):

@@ -102,7 +102,17 @@ The session's kit load is about 4 s of each row. A sample of the whole flip-flop
 
 A transient of the flip-flop can stall on a clock breakpoint, where ngspice reports "Timestep too small" after rounding the step to 1e-24 s (the nominal run at a 1.5 ns clock transition and 0.5 fF did so at the second clock edge). The deck then runs that point once more with half the time step. The parser requires every stall that ngspice prints to be matched by the deck's retry line, and a point that stalls twice fails its shard.
 
-Minimum pulse width is found on CLK at the three clock transitions of the kit's min_pulse_width table, with Q loaded by the reference load of 9.0 fF. The high pulse is written as rise_constraint and the low pulse as fall_constraint. PULSE_CRITERION
+Minimum pulse width is found on CLK at the three clock transitions of the kit's min_pulse_width table, with Q loaded by the reference load of 9.0 fF. The high pulse is written as rise_constraint and the low pulse as fall_constraint. The width is measured between the 50% points of the two clock edges, and each edge is a straight ramp of the table transition. A width shorter than the full ramp gives a clipped triangle that does not reach the rail, which is the pulse that a slow clock delivers when it is that short.
+
+For the high pulse, a wide first pulse captures the old level of D, D moves while the clock is low, and the probed pulse follows. For the low pulse, a first rising edge captures the old level, D moves while the clock is high, and the probed low pulse ends in the rising edge that must capture the new level. Each probe is classed as the setup probes are: captured when Q crosses 50% and settles within 10% of the new rail no more than 10% later than the clock to output of a wide pulse at the same transition and load, pushed out when it is later than that, and not captured otherwise. Both ends of the window are simulated first and must differ. The bisection then takes ceil(log2(width / 0.1 ps)) steps and a false-position step places the boundary in the last bracket. Each pulse is searched with D rising and with D falling, and the wider of the two is written. A search whose ends do not bracket is stored as failed with its reason, a failed nominal search stops `ugra char`, and no sigma is computed from pulse widths with a failed sample.
+
+| CLK transition | High pulse (D rising, D falling) | Low pulse (D rising, D falling) |
+|---|---|---|
+| 10 ps | 98.9 ps (98.9, 52.8) | 126.6 ps (91.5, 126.6) |
+| 500 ps | 181.0 ps (181.0, 151.1) | 347.8 ps (347.8, 341.8) |
+| 1500 ps | 204.0 ps (204.0, 138.3) | 656.7 ps (656.7, 645.7) |
+
+At 500 and 1500 ps every one of these widths is shorter than the clock's ramp, so the pulse that just captures does not reach the rail. `ugra check pulse dfxtp` sweeps the nominal sample's pulse width in 1 ps steps around each search at 500 ps and requires the class to flip exactly once, inside the step that holds the search's value. The widths above come from `ugra char dfxtp` on this release on 2026-12-20.
 
 The flip-flop's Monte Carlo, fits and held-out points vary only the union of the screen's kept lists (24 of the 34 parameters), with the others at zero, so `ugra screen` must run before them. Each surface is capped at the parameters that the sample count determines, (samples - 1)/(p + 1) for rank p, and keeps the strongest by the weights of a linear least-squares fit over all kept parameters on the same samples. The fit prints the share of the linear variance that each figure's surfaces leave out. With 80 samples and rank 3, every surface keeps 19 of the 24, and the most that any surface left out was 0.04% of a fall_transition variance.
 
@@ -126,7 +136,8 @@ The clock-to-output delays are lower than the kit's tt tables by about 100 ps at
 | one sample over the whole 7x7 grid, nominal windows | 49 transients | 33 s |
 | one sample over the 3x3 fit grid | 9 transients | about 12.5 s |
 | `ugra char dfxtp`, 3 workers | 169 transients on the doubled grid, 49 on the grid, the pulse-width searches | about 4 min |
-PULSE_COST
+| one pulse-width search, one thread | 16 to 18 transients | 10 s at 10 ps, 12 s at 500 ps, 23 s at 1500 ps |
+| the nominal pulse widths, 12 searches and 3 references | 207 transients | 137 s |
 An 80-sample fit over the whole grid would take about 44 minutes of simulation, which is why CI fits the 3x3 grid. The sample times come from one session with one thread on the 8-core development machine, on 2026-12-20, less a kit load of about 7 s.
 
 ## Which sigma the library holds
