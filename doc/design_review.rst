@@ -16,7 +16,8 @@ The repairs change the architecture, so a reviewer who had only the
 requirements and the change reviewed them in turn. That reviewer's findings
 are Y1 to Y9. X2 and X3 were found while the flip-flop screening was built,
 and a reviewer who had only the requirements and that change found Z1 to
-Z6. X4 to X7 were found while the flip-flop was put into the library.
+Z6. X4 to X7 were found while the flip-flop was put into the library, and
+a reviewer who had only the requirements and that change found U1 to U9.
 
 .. list-table::
    :header-rows: 1
@@ -462,6 +463,87 @@ Z6. X4 to X7 were found while the flip-flop was put into the library.
        required time is not judged. Once setup exists an unconstrained
        path fails the check.
      - test_seqmap.py, pending ``unbuilt:setup_hold``
+   * - U1
+     - The flow called a pulse-width search that had not landed yet, so
+       `ugra char dfxtp` stopped with an AttributeError after writing its
+       grid, and `ugra check pulse` did not exist.
+     - high
+     - The search landed before CI ran, and `ugra char dfxtp` runs it.
+     - CI char and checks steps
+   * - U2
+     - The flip-flop's ocv_sigma tables were fitted on a 3x3 grid whose
+       load axis jumps from 9 to 162 fF. Sigma grows with load like
+       sqrt(s0^2 + (kC)^2), so OpenSTA's interpolation at 61.8 fF gave a
+       local cell_rise sigma of 15.9 ps against 13.46 ps from a direct
+       200-sample Monte Carlo (+18%).
+     - high
+     - The sigma grid takes the next to last load too (61.8 fF), so it is
+       3x4. A direct 200-sample local Monte Carlo (seed 11) at 23.6 fF
+       and 61.8 fF on the middle slew row and at 282 ps and 23.6 fF then
+       gave interpolated sigmas within +12.4% (cell_rise at 23.6 fF), and
+       every other figure within +8.5%.
+     - the one-off Monte Carlo above, test_flop_tables.py (fit points),
+       pending ``unbuilt:dfxtp_full_lvf`` for the rest of the grid
+   * - U3
+     - Only the middle point of the flip-flop's sigma grid is judged
+       against Monte Carlo in CI, so a regression at the other points
+       would pass. A direct Monte Carlo at the 3x3 points passed, worst
+       +13.2% (fall_transition at the lightest load).
+     - medium
+     - None in CI, because a Monte Carlo at every point of the grid would
+       take CI past 60 minutes. The study is to judge the whole grid.
+     - pending ``unbuilt:dfxtp_full_lvf``
+   * - U4
+     - Surfaces were capped by linear weight alone. A parameter that acts
+       only through curvature (2 ps, 8% of the variance) was dropped, the
+       printed share left out was 0.066%, and the capped sigma came out
+       43% high.
+     - medium
+     - The share of each parameter is b_i^2 + 2 A_ii^2, with A the
+       minimum-norm estimate from the linear fit's residual, which is the
+       low-rank fit's own start. The case now keeps the parameter, and
+       its sigma is within 0.2%.
+     - test_surfaces.py (curvature-only parameter, weights in both
+       orders)
+   * - U5
+     - min_pulse_width is written without ocv_sigma constraint tables,
+       and no pending row said so.
+     - medium
+     - A pending row states it, with the reason that a Monte Carlo at
+       the 1500 ps clock transition would have samples whose search
+       cannot bracket.
+     - pending ``unbuilt:min_pulse_width_sigma``
+   * - U6
+     - A flip-flop grid deck's time limit assumed 0.5 s a transient, as
+       the screening decks take, while a doubled-grid shard of slow-slew
+       points took 2.5 s a transient, within 1.6 times of its limit.
+     - medium
+     - Grid decks take 2.5 s a transient in their limit, the measured
+       figure of that shard.
+     - none beyond the constant and its measured shard in tools.py
+   * - U7
+     - Stored fits and their verdicts carry no digest of the windows, so
+       a store made before the step was capped still passes the library
+       gate.
+     - low
+     - None. A deck whose text changes runs again, CI starts from an
+       empty store, and a store from older code must be rebuilt with
+       `make run`.
+     - CI
+   * - U8
+     - A stamp with no record of the varied parameters passed the kept
+       list check for any kept list.
+     - low
+     - A flip-flop's stamp must name the varied parameters, or it is
+       refused.
+     - test_flop_tables.py (missing and other kept lists)
+   * - U9
+     - The README's CI table still gave the times without the
+       flip-flop, and the 2-core time was only estimated (about 43
+       minutes).
+     - low
+     - The table holds the step times of the 2-core run of this change.
+     - README, CI
    * - Z1
      - At budgets 35 to 44 the screen moved one factor at a time to plus
        one sigma and took each effect against the nominal run, which had

@@ -117,7 +117,7 @@ def test_check_and_fit_points_of_the_flop(flop):
     fitted = flow.fit_point_indices(flop)
     print(f"check points {middle}, fit points {fitted}")
     assert middle == [3 * 7 + 3]
-    assert fitted == [row * 7 + column for row in (0, 3, 6) for column in (0, 3, 6)]
+    assert fitted == [row * 7 + column for row in (0, 3, 6) for column in (0, 3, 5, 6)]
     assert flow.fit_point_indices(flop, full=True) == list(range(49))
 
 
@@ -126,7 +126,7 @@ def test_fit_points_follow_values_on_a_refined_grid(flop):
     index_1 = arc.index_1[:3] + ((arc.index_1[2] + arc.index_1[3]) / 2,) + arc.index_1[3:]
     finer = with_grid(flop, index_1, arc.index_2)
     assert flow.check_point_indices(finer) == [4 * 7 + 3]
-    assert flow.fit_point_indices(finer) == [row * 7 + column for row in (0, 4, 7) for column in (0, 3, 6)]
+    assert flow.fit_point_indices(finer) == [row * 7 + column for row in (0, 4, 7) for column in (0, 3, 5, 6)]
     coarse = with_grid(flop, arc.index_1[:3] + arc.index_1[4:], arc.index_2)
     with pytest.raises(flow.FlowError, match="no point at 122.5 ps"):
         flow.check_point_indices(coarse)
@@ -172,6 +172,9 @@ def test_stamp_with_another_kept_list_is_refused(flop, tmp_path):
     stamp = {"grid": flow.grid_stamp(varied), "models": varied.models, "varied": [flop.parameters[0]]}
     with pytest.raises(flow.FlowError, match="varied other parameters"):
         flow.check_stamp(varied, stamp, tmp_path)
+    without = {key: value for key, value in stamp.items() if key != "varied"}
+    with pytest.raises(flow.FlowError, match="varied other parameters"):
+        flow.check_stamp(varied, without, tmp_path)
     flow.check_stamp(varied, {**stamp, "varied": flow.varied_names(varied)}, tmp_path)
 
 

@@ -369,3 +369,16 @@ def test_capped_fit_padded_keeps_sigma_and_predictions():
         surface.padded([0], 10)
     with pytest.raises(ValueError):
         surface.padded([0, 10], 10)
+
+
+def test_capped_fit_keeps_a_parameter_that_acts_through_curvature():
+    X = designs.sobol_normal(24, 80)
+    weights = np.concatenate([[6.0, 4.0, 3.0, 2.0, 1.5, 1.0], np.full(17, 0.05)])
+    y = 1e-10 + 1e-12 * (X[:, :23] @ weights + 2.0 * X[:, 23] ** 2)
+    surface, kept, share = fit_capped("lowrank", X, y, 3, 19)
+    truth = np.sqrt(weights @ weights + 2 * 2.0 ** 2) * 1e-12
+    print(f"kept {kept}, share left out {share:.4f}, sigma {surface.sigma() * 1e12:.3f} ps against "
+          f"{truth * 1e12:.3f} ps")
+    assert 23 in kept
+    assert share > 0
+    assert surface.sigma() == pytest.approx(truth, rel=0.1)

@@ -4,6 +4,7 @@ import dataclasses
 import itertools
 import json
 import math
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -55,16 +56,18 @@ def all_point_indices(setup: CellSetup) -> list[int]:
 
 
 def fit_point_indices(setup: CellSetup, full: bool = False) -> list[int]:
-    """Points of a fit: the whole grid, or for a flip-flop the ends and middle of each of the kit's axes.
+    """Points of a fit: the whole grid, or a flip-flop's sigma grid on the kit's axes.
 
-    A flip-flop sample over the whole grid costs about 33 s, so its ocv_sigma tables are fitted on this
-    3x3 grid unless the whole grid is asked for.
+    A flip-flop sample over the whole grid costs about 33 s, so its ocv_sigma tables are fitted on the ends
+    and middle of the clock transitions and on the ends, the middle and the next to last of the loads,
+    unless the whole grid is asked for. Sigma grows with load like sqrt(s0^2 + (kC)^2), and from 9 fF
+    straight to 162 fF the interpolation at 61.8 fF was 18% high, so the last load interval is split.
     """
     if setup.flop is None or full:
         return all_point_indices(setup)
     kit_arc = sequential.clock_arc(setup.kit, setup.cell.name)
     rows = [kit_arc.index_1[0], setup.flop.point.clock_transition, kit_arc.index_1[-1]]
-    columns = [kit_arc.index_2[0], setup.flop.point.load, kit_arc.index_2[-1]]
+    columns = [kit_arc.index_2[0], setup.flop.point.load, kit_arc.index_2[-2], kit_arc.index_2[-1]]
     return [_grid_point(setup, row, column) for row in rows for column in columns]
 
 
@@ -99,7 +102,7 @@ def check_stamp(setup: CellSetup, stamp: dict | None, what: Path) -> None:
     if stamp.get("models") != setup.models:
         raise FlowError(f"{what} was run on other kit or derived device models than "
                         f"{short_name(setup.cell.name)}'s current ones: run it again")
-    if stamp.get("varied", varied_names(setup)) != varied_names(setup):
+    if setup.varied is not None and stamp.get("varied") != varied_names(setup):
         raise FlowError(f"{what} varied other parameters than {short_name(setup.cell.name)}'s kept list: run it again")
 
 
@@ -163,10 +166,10 @@ def between_misses(fine: pd.DataFrame, rows: int, columns: int, share: float = R
     return misses
 
 
-def _nominal(setup: CellSetup, folder: Path, workers: int, charges: bool) -> pd.DataFrame:
+def _nominal(setup: CellSetup, folder: Path, workers: int, charges: bool, windows: dict | None = None) -> pd.DataFrame:
     zero = np.zeros(len(setup.parameters))
     records = run_job(setup, folder, [(0, zero)], all_point_indices(setup), workers, SHARD_SAMPLES["char"],
-                      charges=charges, points_per_shard=NOMINAL_POINTS)
+                      charges=charges, points_per_shard=NOMINAL_POINTS, windows=windows)
     failed = records[records["status"] != "ok"]
     if len(failed):
         first = failed.iloc[0]
@@ -181,10 +184,18 @@ def char(kit: Kit, cell: str, workers: int, store: Path = STORE) -> pd.DataFrame
     folder = cell_dir(setup, store)
     index_1, index_2 = cell_grid(setup)
 
+    # Run a flip-flop's own grid first, whose points then set the windows of the points between them
+    kit_grid = None
+    if setup.flop is not None:
+        kit_grid = _nominal(setup, folder / "char", workers, charges=True)
+
     for round_index in range(REFINE_ROUNDS + 1):
         # Simulate the grid with every interval halved
         fine_setup = with_grid(setup, doubled(index_1), doubled(index_2))
-        fine = _nominal(fine_setup, folder / f"doubled{round_index}", workers, charges=False)
+        windows = None
+        if kit_grid is not None and round_index == 0:
+            windows = between_windows(setup, kit_grid, fine_setup)
+        fine = _nominal(fine_setup, folder / f"doubled{round_index}", workers, charges=False, windows=windows)
         misses = between_misses(arc_values(fine_setup, fine), len(index_1), len(index_2))
         if not misses:
             break
@@ -212,19 +223,52 @@ def char(kit: Kit, cell: str, workers: int, store: Path = STORE) -> pd.DataFrame
         index_2 = tuple(sorted(set(index_2) | {(index_2[column] + index_2[column + 1]) / 2 for column in columns}))
 
     # Characterise on the grid that passed
-    records = _nominal(with_grid(setup, index_1, index_2), folder / "char", workers, charges=True)
+    if kit_grid is not None and (index_1, index_2) == cell_grid(setup):
+        records = kit_grid
+    else:
+        records = _nominal(with_grid(setup, index_1, index_2), folder / "char", workers, charges=True)
     (folder / "grid.json").write_text(json.dumps({"index_1": index_1, "index_2": index_2, "models": setup.models}))
 
-    # Search the clock's pulse widths of a flip-flop
+    # Search the clock's pulse widths of a flip-flop, each clock transition in a session of its own
     if setup.flop is not None:
         zero = [(0, np.zeros(len(setup.parameters)))]
-        pulses = sequential.pulse_widths(setup.flop, folder / "pulse", zero, workers)
+        transitions = range(len(sequential.pulse_transitions(setup.flop)))
+        with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+            parts = list(pool.map(lambda point: sequential.pulse_widths(
+                setup.flop, folder / "pulse" / f"transition{point}", zero, 1, points=[point]), transitions))
+        pulses = pd.concat(parts, ignore_index=True).sort_values(["sample", "point", "figure"])
+        pulses.to_csv(folder / "pulse" / "records.csv", index=False)
         failed = pulses[pulses["status"] != "ok"]
         if len(failed):
             first = failed.iloc[0]
             raise FlowError(f"{setup.cell.name}: the nominal {first.figure} search at transition {first.point} "
                             f"failed: {first.reason}")
     return records
+
+
+def between_windows(setup: CellSetup, nominal: pd.DataFrame, fine_setup: CellSetup) -> dict[int, dict]:
+    """Windows of a flip-flop's doubled grid from the nominal runs of the grid's own points.
+
+    A point takes the longest settling time and the shortest step of the grid points around it, so that its
+    window holds the slowest neighbour's edges and resolves the fastest neighbour's.
+    """
+    from ugra.measure.sequential import FlopWindow, point_window
+
+    rows, columns = (len(axis) for axis in cell_grid(setup))
+    fine_columns = 2 * columns - 1
+    figures = {}
+    for row in nominal[(nominal["status"] == "ok") & (nominal["bench"] == 0)].itertuples():
+        figures.setdefault(int(row.point), {})[row.figure] = row.value
+    arc = fine_setup.arcs[0]
+    windows = {}
+    for point, (a, b) in enumerate(arc.points):
+        around = [row * columns + column for row in {a // 2, (a + 1) // 2} for column in {b // 2, (b + 1) // 2}]
+        found = [point_window(setup.flop, arc.index_1[a], arc.index_2[b], figures.get(index, {})) for index in around]
+        windows[point] = {0: FlopWindow(max(window.settle for window in found), min(window.step for window in found),
+                                        {})}
+    if len(windows) != (2 * rows - 1) * fine_columns:
+        raise FlowError(f"{setup.cell.name}: {len(windows)} windows for a doubled grid of {(2 * rows - 1) * fine_columns} points")
+    return windows
 
 
 def load_pulse_widths(setup: CellSetup, store: Path = STORE) -> tuple[tuple[float, ...], dict[str, np.ndarray]]:
@@ -363,7 +407,7 @@ def fit(kit: Kit, cell: str, method: str, rank: int | None, samples: int, worker
     # Report the variance that capped surfaces leave out
     if cap < len(varied):
         print(f"{setup.cell.name}: each surface keeps the {cap} strongest of {len(varied)} varied parameters; "
-              f"the linear variance left out is at most "
+              f"the share of linear and curvature variance left out is at most "
               + ", ".join(f"{max(shares):.2%} of {figure}" for figure, shares in sorted(left_out.items())))
 
     result = {

@@ -29,7 +29,7 @@ from ugra.measure.combinational import (
     split_name,
 )
 from ugra.spice.session import SessionError, parse_output, render, run_shards
-from ugra.spice.tools import FLOP_TRANSIENT_S, deck_limit
+from ugra.spice.tools import FLOP_GRID_TRANSIENT_S, deck_limit
 
 TEMPERATURE = 25.0
 
@@ -169,14 +169,15 @@ def run_job(
     parameter_names: list[str] | None = None,
     kit_seeds: Callable[[int], int] | None = None,
     points_per_shard: int | None = None,
+    windows: dict[int, dict[int, Window]] | None = None,
 ) -> pd.DataFrame:
     """Run samples over grid points; a sample that fails to cross is rerun with longer windows.
 
     With kit_seeds, a deck of the kit's own devices reseeds ngspice and resets before each sample,
-    which redraws the kit's AGAUSS mismatch.
+    which redraws the kit's AGAUSS mismatch. Windows, by point and bench, replace those from the nominal run.
     """
     names = parameter_names or setup.parameters
-    windows = {point: _windows(setup, point, nominal) for point in point_indices}
+    windows = windows or {point: _windows(setup, point, nominal) for point in point_indices}
     records = _run_pass(setup, job_dir / "pass0", samples, point_indices, windows, workers,
                         samples_per_shard, charges, derived, corner, names, 1.0, kit_seeds, points_per_shard)
 
@@ -233,7 +234,7 @@ def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples
                                      "name": f"s{sample['index']}p{point}"}
                                     for plan, point in zip(sample["points"], chunk_points)]
             text = render("clock_to_q.sp", **fields, nets=setup.benches[0].nets, samples=rendered_samples)
-            limits[deck] = deck_limit(len(chunk) * len(chunk_points), scale, FLOP_TRANSIENT_S)
+            limits[deck] = deck_limit(len(chunk) * len(chunk_points), scale, FLOP_GRID_TRANSIENT_S)
         else:
             text = render("combinational.sp", **fields,
                           benches=[{"index": b.index, "side": b.side, "nets": b.nets} for b in setup.benches],

@@ -23,6 +23,7 @@ SPICE_PROBE_S = 28.5    # probe library deck of test_paths.py, one transient ove
 KIT_LOAD_S = 11.0       # kit and a cell's derived models loaded, no analysis, slowest of 7 runs
 TRANSIENT_S = 0.1       # nand2 nominal deck with all 437 points of a doubled grid, less its load
 FLOP_TRANSIENT_S = 0.5  # dfxtp_1 nominal sample with wide search windows, 38 transients in 22.7 s less a 5.2 s load
+FLOP_GRID_TRANSIENT_S = 2.5  # dfxtp_1 doubled-grid shard of 40 slow-slew points with generous windows, 99.9 s
 PULSE_TRANSIENT_S = 1.2  # dfxtp_1 nominal pulse searches at its slowest CLK transition, 73 transients in 91 s less a
                         # 5 s load
 

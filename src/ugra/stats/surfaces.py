@@ -329,10 +329,12 @@ def capped_count(method: str, samples: int, rank: int | None = None) -> int:
 
 
 def strongest_columns(X: np.ndarray, y: np.ndarray, count: int) -> tuple[list[int], float]:
-    """The count columns of largest linear weight, and the share of the linear variance of the others.
+    """The count columns of largest variance share, and the share of the others.
 
-    Weights come from a least-squares linear fit over every column, so the samples must outnumber the
-    columns. The kept columns are returned in their own order.
+    A column's share is b_i^2 + 2 A_ii^2, from a least-squares linear fit over every column and the
+    minimum-norm quadratic estimate of its residual (the low-rank fit's own start), so that a parameter
+    that acts through curvature alone is kept too. The samples must outnumber the columns. The kept
+    columns are returned in their own order.
     """
     X, y = _training_data(X, y)
     n = X.shape[1]
@@ -342,8 +344,14 @@ def strongest_columns(X: np.ndarray, y: np.ndarray, count: int) -> tuple[list[in
         return list(range(n)), 0.0
     if len(y) < n + 1:
         raise ValueError(f"ranking {n} parameters by a linear fit needs at least {n + 1} samples, got {len(y)}")
-    _, b = _fit_linear(X, y)
-    weights = b ** 2
+
+    # Estimate each column's linear and quadratic variance
+    c, b = _fit_linear(X, y)
+    residual = y - c - X @ b
+    design = np.column_stack([np.ones(len(y)), X, _quadratic_features(X)])
+    curvature = np.diag(_symmetric_matrix(_least_squares(design, residual)[n + 1:], n))
+    weights = b ** 2 + 2.0 * curvature ** 2
+
     order = np.argsort(-weights, kind="stable")
     kept = sorted(order[:count].tolist())
     total = float(weights.sum())

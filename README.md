@@ -112,33 +112,33 @@ For the high pulse, a wide first pulse captures the old level of D, D moves whil
 | 500 ps | 181.0 ps (181.0, 151.1) | 347.8 ps (347.8, 341.8) |
 | 1500 ps | 204.0 ps (204.0, 138.3) | 656.7 ps (656.7, 645.7) |
 
-At 500 and 1500 ps every one of these widths is shorter than the clock's ramp, so the pulse that just captures does not reach the rail. `ugra check pulse dfxtp` sweeps the nominal sample's pulse width in 1 ps steps around each search at 500 ps and requires the class to flip exactly once, inside the step that holds the search's value. The widths above come from `ugra char dfxtp` on this release on 2026-12-20.
+At 500 and 1500 ps every one of these widths is shorter than the clock's ramp, so the pulse that just captures does not reach the rail. The kit's tt table gives exactly the full ramp at those two transitions (0.833 ns and 2.5 ns), so it appears to allow only pulses that reach the rail, and its widths are far above these. The sign-off simulates each pulse width at one grid point, requires the cell to work at it and to be disturbed 30% short of it, and compares pulse widths with the kit's only roughly. It reports the constraints 66% from the kit's at the median and does not judge that. `ugra check pulse dfxtp` sweeps the nominal sample's pulse width in 1 ps steps around each search at 500 ps and requires the class to flip exactly once, inside the step that holds the search's value. The widths above come from `ugra char dfxtp` on this release on 2026-12-20.
 
-The flip-flop's Monte Carlo, fits and held-out points vary only the union of the screen's kept lists (24 of the 34 parameters), with the others at zero, so `ugra screen` must run before them. Each surface is capped at the parameters that the sample count determines, (samples - 1)/(p + 1) for rank p, and keeps the strongest by the weights of a linear least-squares fit over all kept parameters on the same samples. The fit prints the share of the linear variance that each figure's surfaces leave out. With 80 samples and rank 3, every surface keeps 19 of the 24, and the most that any surface left out was 0.04% of a fall_transition variance.
+The flip-flop's Monte Carlo, fits and held-out points vary only the union of the screen's kept lists (24 of the 34 parameters), with the others at zero, so `ugra screen` must run before them. Each surface is capped at the parameters that the sample count determines, (samples - 1)/(p + 1) for rank p, and keeps the strongest by the weights of a linear least-squares fit over all kept parameters on the same samples. The fit prints the share of the linear variance that each figure's surfaces leave out. A parameter's share is b_i² + 2 A_ii², with A the minimum-norm estimate from the linear fit's residual, so that one that acts only through curvature is kept too. With 80 samples and rank 3, every surface keeps 19 of the 24, and the most that any surface left out was 0.05% of a fall_transition variance.
 
-Monte Carlo and held-out runs of the flip-flop are at the middle of its grid (CLK transition 122.5 ps, Q load 9.0 fF) alone. The fit runs on the 3x3 grid of the ends and the middle of each of the kit's axes, and the ocv_sigma tables of dfxtp_1 carry that grid as their own indices, while its NLDM tables carry the whole grid. `ugra fit dfxtp --full` fits every grid point for the study, which is not built yet (pending row `unbuilt:dfxtp_full_lvf`).
+Monte Carlo and held-out runs of the flip-flop are at the middle of its grid (CLK transition 122.5 ps, Q load 9.0 fF) alone. The fit runs on a 3x4 sigma grid: the ends and the middle of the kit's clock transitions, and the ends, the middle and the next to last of its loads. The ocv_sigma tables of dfxtp_1 carry that grid as their own indices, while its NLDM tables carry the whole grid. Sigma grows with load like sqrt(s0² + (kC)²), so the load axis needs the extra point: with a 3x3 grid, OpenSTA's interpolation at 61.8 fF was 18% above a direct Monte Carlo. With the 3x4 grid, a direct 200-sample local Monte Carlo (seed 11) at 23.6 fF and at 61.8 fF on the middle slew row, and at 282 ps and 23.6 fF, put the interpolated sigma within 12.4% (cell_rise at 23.6 fF), and every other figure within 8.5%. That run was made once and is not part of CI, which judges the middle point alone. `ugra fit dfxtp --full` fits every grid point for the study, which is not built yet (pending row `unbuilt:dfxtp_full_lvf`).
 
 | Figure at the middle point | Held-out worst error | Sigma error, total | Sigma error, local |
 |---|---|---|---|
 | cell_rise | 1.26 ps of 13.7 ps allowed | 7.9% | 4.9% |
 | cell_fall | 0.60 ps of 11.4 ps | 1.5% | 0.9% |
-| rise_transition | 1.04 ps of 5.09 ps | 2.7% | 2.8% |
-| fall_transition | 0.41 ps of 2.60 ps | 1.6% | 4.2% |
+| rise_transition | 0.31 ps of 4.96 ps | 2.7% | 2.8% |
+| fall_transition | 0.58 ps of 2.60 ps | 1.6% | 4.2% |
 
 These figures come from `ugra char dfxtp`, `ugra mc dfxtp --samples 200 --seed 11` with and without `--variation local`, `ugra fit dfxtp --method lowrank --rank 3 --samples 80` and the `ugra check heldout` and `ugra check sigma` runs that follow, run on this release on 2026-12-20 with 3 workers.
 
-The clock-to-output delays are lower than the kit's tt tables by about 100 ps at light loads (cell_rise 168 ps against the kit's 269 ps at the smallest slew and load), and the flip-flop's own median error against the kit is about 20% over its four tables, against 25% allowed for plain netlists. The kit's tables were most likely characterised with layout parasitics on the inner nets, which the plain netlist lacks. The sign-off's own ngspice runs of the same netlist agree with the written tables.
+The clock-to-output delays are lower than the kit's tt tables by about 100 ps at light loads (cell_rise 168 ps against the kit's 269 ps at the smallest slew and load), and the flip-flop's own median error against the kit is about 20% over its four tables (from the nominal tables of `ugra char dfxtp`), against 25% allowed for plain netlists. The kit's tables were most likely characterised with layout parasitics on the inner nets, which the plain netlist lacks. The sign-off's own ngspice runs of the same netlist agree with the written tables, and its median over the whole library passes.
 
 ### Cost of the flip-flop
 
 | Job | Runs | Wall time |
 |---|---|---|
 | one sample over the whole 7x7 grid, nominal windows | 49 transients | 33 s |
-| one sample over the 3x3 fit grid | 9 transients | about 12.5 s |
+| one sample over the 3x4 sigma grid | 12 transients | about 10 s |
 | `ugra char dfxtp`, 3 workers | 169 transients on the doubled grid, 49 on the grid, the pulse-width searches | about 4 min |
 | one pulse-width search, one thread | 16 to 18 transients | 10 s at 10 ps, 12 s at 500 ps, 23 s at 1500 ps |
 | the nominal pulse widths, 12 searches and 3 references | 207 transients | 137 s |
-An 80-sample fit over the whole grid would take about 44 minutes of simulation, which is why CI fits the 3x3 grid. The sample times come from one session with one thread on the 8-core development machine, on 2026-12-20, less a kit load of about 7 s.
+An 80-sample fit over the whole grid would take about 44 minutes of simulation, which is why CI fits the sigma grid. The sample times come from one session with one thread on the 8-core development machine, on 2026-12-20, less a kit load of about 7 s.
 
 ## Which sigma the library holds
 
@@ -154,7 +154,7 @@ Every surface is fitted over all parameters, global and mismatch. By default the
 | Check | Compares | Bound |
 |---|---|---|
 | `signoff run signoff/ugra.toml` | Liberty reading, logic, delay and slew at grid and between points, capacitance, median against the kit's tt tables | as the sign-off states (5% or 2 ps, median 25% for plain netlists) |
-| `ugra check heldout CELL` | surfaces at 20 parameter points from a seed that no fit uses, against direct runs at the check points | worst error 5% or 2 ps |
+| `ugra check heldout CELL` | surfaces at 20 parameter points from a seed that no fit uses, against direct runs at the check points (for dfxtp the middle point, over its kept parameters) | worst error 5% or 2 ps |
 | `ugra check sigma CELL --variation total` | surface sigma of every timing figure (delays and transitions) against the 200-sample Monte Carlo over all parameters | 15% |
 | `ugra check sigma CELL --variation local` | local surface sigma of every timing figure against the 200-sample mismatch-only Monte Carlo | 15% |
 | `ugra check libsigma CELL --lib LIB --method M` | the library's four ocv_sigma tables at each check point against the mismatch-only Monte Carlo | 15% |
@@ -163,6 +163,9 @@ Every surface is fitted over all parameters, global and mismatch. By default the
 | `ugra check exposure dfxtp` | the same on the flip-flop's clock to output at the reference point, and on one special_nfet_01v8's drain current and each of its three model-card terms | F-test at 99% |
 | `ugra check screen dfxtp` | each response's strongest screened effect against one factor at plus and minus one sigma | 10% |
 | `ugra check capacitance inv1` | transient charge over the swing against an AC admittance sweep | 10% |
+| `ugra check capacitance dfxtp` | the library's CLK and D capacitance (transient charge at the middle point) against an AC admittance sweep in each held state of the latches | 10% |
+| `ugra check pulse dfxtp` | the nominal pulse-width searches at the 500 ps clock transition against a direct sweep of widths in 1 ps steps | one flip, in the step that holds the search's value |
+| `ugra check seqmap --lib LIB` | a 4-bit counter with enable mapped by Yosys onto the library (dfflibmap for the registers, ABC to NAND gates mapped onto inv_1 and nand2_1, because `abc -liberty` refuses a library of two logic cells), its function checked on all 32 state and enable combinations, and read by OpenSTA with a 2.0 ns clock: a register-to-register and a register-to-output path, with no warning from either tool. Until the library has a setup check on D, the register-to-register path is reported unconstrained, and its required time is not judged (pending `unbuilt:setup_hold`) | both paths reported |
 | `ugra check paths --lib LIB` | a 4-bit adder mapped by Yosys (its function checked on all 512 vectors) and timed by OpenSTA, against ngspice on the whole mapped netlist | 10% |
 | `ugra check pocv --lib LIB` | OpenSTA's POCV delay against mean plus 3 sigma from the written tables | 0.5% or 0.1 ps |
 
