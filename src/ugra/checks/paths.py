@@ -775,6 +775,28 @@ def techmap_text(cells: dict[str, tuple[LibraryCell, dict[str, str]]]) -> str:
     return "".join(modules)
 
 
+def library_mapper(library: Library, workdir: Path, error: type[Exception] = PathCheckError) -> tuple[dict, str]:
+    """Yosys settings that map logic onto the library, and a description of the mapper.
+
+    ABC refuses a Liberty library with fewer than three function classes, and
+    its &nf mapper crashes on a library without a buffer. Such a library is
+    mapped to the Yosys gates that its own cells implement, then onto them.
+    """
+    classes = function_classes(library)
+    if len(classes) >= 3 and (1, (False, True)) in classes:
+        return {"UGRA_MAPPER": "liberty"}, "abc -liberty"
+    cells = gate_cells(library)
+    if "NOT" not in cells or not any(gate in cells for gate in COMPLETE_GATES):
+        raise error(f"{library.path.name} cannot be mapped by ABC and has no inverter and two-input gate "
+                    f"to map onto")
+    techmap = workdir / "library_gates.v"
+    techmap.write_text(techmap_text(cells))
+    gates = ",".join(gate for gate in cells if gate != "NOT")
+    mapper = f"abc -g {gates} and a techmap onto " + ", ".join(
+        f"{cell.name} ({gate})" for gate, (cell, _) in cells.items())
+    return {"UGRA_MAPPER": "gates", "UGRA_GATES": gates, "UGRA_TECHMAP": str(techmap.resolve())}, mapper
+
+
 def map_design(library: Library, design: Path, top: str, reference: Reference,
                workdir: Path) -> tuple[Netlist, Path, str]:
     """Map the design with Yosys, check its function and return the netlist, its file and the mapper used."""
@@ -790,25 +812,9 @@ def map_design(library: Library, design: Path, top: str, reference: Reference,
     scratch = workdir / "yosys_tmp"
     scratch.mkdir(exist_ok=True)
     env = {"TMPDIR": str(scratch.resolve()), "UGRA_LIBERTY": str(library.path.resolve()),
-           "UGRA_DESIGN": str(design.resolve()), "UGRA_TOP": top, "UGRA_NETLIST": str(netlist_path),
-           "UGRA_MAPPER": "liberty"}
-
-    # ABC refuses a Liberty library with fewer than three function classes, and
-    # its &nf mapper crashes on a library without a buffer. Such a library is
-    # mapped to the Yosys gates that its own cells implement, then onto them.
-    mapper = "abc -liberty"
-    classes = function_classes(library)
-    if len(classes) < 3 or (1, (False, True)) not in classes:
-        cells = gate_cells(library)
-        if "NOT" not in cells or not any(gate in cells for gate in COMPLETE_GATES):
-            raise PathCheckError(f"{library.path.name} cannot be mapped by ABC and has no inverter "
-                                 f"and two-input gate to map onto")
-        techmap = workdir / "library_gates.v"
-        techmap.write_text(techmap_text(cells))
-        gates = ",".join(gate for gate in cells if gate != "NOT")
-        env.update(UGRA_MAPPER="gates", UGRA_GATES=gates, UGRA_TECHMAP=str(techmap.resolve()))
-        mapper = f"abc -g {gates} and a techmap onto " + ", ".join(
-            f"{cell.name} ({gate})" for gate, (cell, _) in cells.items())
+           "UGRA_DESIGN": str(design.resolve()), "UGRA_TOP": top, "UGRA_NETLIST": str(netlist_path)}
+    settings, mapper = library_mapper(library, workdir)
+    env.update(settings)
 
     if netlist_path.exists():
         netlist_path.unlink()

@@ -9,8 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ugra.checks.paths import (
-    COMPLETE_GATES, Library, Netlist, PathCheckError, evaluate, function_classes, gate_cells, parse_netlist,
-    read_library, techmap_text,
+    Library, Netlist, PathCheckError, evaluate, library_mapper, parse_netlist, read_library,
 )
 from ugra.checks.pending import PendingError, read_pending
 from ugra.liberty.libheader import read_cell
@@ -130,29 +129,6 @@ def dff_mapping(log: str, library: Path) -> str | None:
     return mapped[0][1]
 
 
-def library_mapper(library: Library, workdir: Path) -> tuple[dict, str]:
-    """Yosys settings that map logic onto the library, and a description of the mapper.
-
-    This is the rule of the timed-path check. ABC refuses a library with
-    fewer than three function classes, and its &nf mapper crashes on one
-    without a buffer, so such a library is mapped to the Yosys gates that
-    its own cells implement and then onto them.
-    """
-    classes = function_classes(library)
-    if len(classes) >= 3 and (1, (False, True)) in classes:
-        return {"UGRA_MAPPER": "liberty"}, "abc -liberty"
-    cells = gate_cells(library)
-    if "NOT" not in cells or not any(gate in cells for gate in COMPLETE_GATES):
-        raise SeqmapError(f"{library.path.name} cannot be mapped by ABC and has no inverter and two-input gate "
-                          f"to map onto")
-    techmap = workdir / "library_gates.v"
-    techmap.write_text(techmap_text(cells))
-    gates = ",".join(gate for gate in cells if gate != "NOT")
-    mapper = f"abc -g {gates} and a techmap onto " + ", ".join(
-        f"{cell.name} ({gate})" for gate, (cell, _) in cells.items())
-    return {"UGRA_MAPPER": "gates", "UGRA_GATES": gates, "UGRA_TECHMAP": str(techmap.resolve())}, mapper
-
-
 def map_counter(library: Library, workdir: Path, design: Path = DESIGN) -> tuple[Netlist, Path, str]:
     """Map the counter with dfflibmap and ABC, check it, and return the netlist, its file and the mapper."""
     require_tool("yosys", SeqmapError)
@@ -168,7 +144,7 @@ def map_counter(library: Library, workdir: Path, design: Path = DESIGN) -> tuple
     scratch.mkdir(exist_ok=True)
     env = {"TMPDIR": str(scratch.resolve()), "UGRA_LIBERTY": str(library.path.resolve()),
            "UGRA_DESIGN": str(design.resolve()), "UGRA_TOP": TOP, "UGRA_NETLIST": str(netlist_path)}
-    settings, mapper = library_mapper(library, workdir)
+    settings, mapper = library_mapper(library, workdir, SeqmapError)
     env.update(settings)
 
     # Run Yosys and read its log
