@@ -114,7 +114,7 @@ For the high pulse, a wide first pulse captures the old level of D, D moves whil
 
 At 500 and 1500 ps every one of these widths is shorter than the clock's ramp, so the pulse that just captures does not reach the rail. The kit's tt table gives exactly the full ramp at those two transitions (0.833 ns and 2.5 ns), so it appears to allow only pulses that reach the rail, and its widths are far above these. The sign-off simulates each pulse width at one grid point, requires the cell to work at it and to be disturbed 30% short of it, and compares pulse widths with the kit's only roughly. It reports the constraints 66% from the kit's at the median and does not judge that. `ugra check pulse dfxtp` sweeps the nominal sample's pulse width in 1 ps steps around each search at 500 ps and requires the class to flip exactly once, inside the step that holds the search's value. The widths above come from `ugra char dfxtp` on this release on 2026-12-20.
 
-The flip-flop's Monte Carlo, fits and held-out points vary only the union of the screen's kept lists (24 of the 34 parameters), with the others at zero, so `ugra screen` must run before them. Each surface is capped at the parameters that the sample count determines, (samples - 1)/(p + 1) for rank p, and keeps the strongest by the weights of a linear least-squares fit over all kept parameters on the same samples. The fit prints the share of the linear variance that each figure's surfaces leave out. A parameter's share is b_i² + 2 A_ii², with A the minimum-norm estimate from the linear fit's residual, so that one that acts only through curvature is kept too. With 80 samples and rank 3, every surface keeps 19 of the 24, and the most that any surface left out was 0.05% of a fall_transition variance.
+The flip-flop's Monte Carlo, fits and held-out points vary only the union of the screen's kept lists (24 of the 34 parameters), with the others at zero, so `ugra screen` must run before them. Each surface is capped at the parameters that the sample count determines, (samples - 1)/(p + 1) for rank p, and keeps those with the largest share of the variance on the same samples. A parameter's share is b_i² + 2 A_ii², with b from a linear least-squares fit over all kept parameters and A the minimum-norm estimate from that fit's residual, so that a parameter that acts only through curvature is kept too. The fit prints the largest share that each figure's surfaces leave out. With 80 samples and rank 3, every surface keeps 19 of the 24, and the most that any surface left out was 0.05% of a fall_transition variance.
 
 Monte Carlo and held-out runs of the flip-flop are at the middle of its grid (CLK transition 122.5 ps, Q load 9.0 fF) alone. The fit runs on a 3x4 sigma grid: the ends and the middle of the kit's clock transitions, and the ends, the middle and the next to last of its loads. The ocv_sigma tables of dfxtp_1 carry that grid as their own indices, while its NLDM tables carry the whole grid. Sigma grows with load like sqrt(s0² + (kC)²), so the load axis needs the extra point: with a 3x3 grid, OpenSTA's interpolation at 61.8 fF was 18% above a direct Monte Carlo. With the 3x4 grid, a direct 200-sample local Monte Carlo (seed 11) at 23.6 fF and at 61.8 fF on the middle slew row, and at 282 ps and 23.6 fF, put the interpolated sigma within 12.4% (cell_rise at 23.6 fF), and every other figure within 8.5%. That run was made once and is not part of CI, which judges the middle point alone. `ugra fit dfxtp --full` fits every grid point for the study, which is not built yet (pending row `unbuilt:dfxtp_full_lvf`).
 
