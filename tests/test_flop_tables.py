@@ -224,3 +224,16 @@ def test_halved_step_at_grid_corners(flop, tmp_path, monkeypatch):
     ratio, label, point, figure = max(worst)
     print(f"dfxtp_1: worst move {ratio:.3f} of the limit, {label} windows at point {point} {figure}")
     assert ratio < 1.0
+
+
+@pytest.mark.parametrize("slower", ["rise", "fall"])
+def test_point_window_takes_the_slower_edge_and_the_faster_slew(flop, slower):
+    quick, slow = {"cell": 200e-12, "transition": 30e-12}, {"cell": 260e-12, "transition": 90e-12}
+    edges = {"rise": slow, "fall": quick} if slower == "rise" else {"rise": quick, "fall": slow}
+    figures = {f"cell_{edge}": values["cell"] for edge, values in edges.items()}
+    figures.update({f"{edge}_transition": values["transition"] for edge, values in edges.items()})
+    window = point_window(flop.flop, 122.5e-12, 9e-15, figures)
+    derate = flop.thresholds.derate
+    print(f"{slower} slower: settle {window.settle * 1e12:.4g} ps, step {window.step * 1e12:.4g} ps")
+    assert window.settle == pytest.approx(1.5 * (260e-12 + 3 * 90e-12 * derate) + 20e-12)
+    assert window.step == pytest.approx(30e-12 * derate / 10)

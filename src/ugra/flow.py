@@ -32,7 +32,7 @@ BETWEEN_PS = 2.0
 NOMINAL_POINTS = 40
 
 # Samples per shard, so that a stopped job loses at most one shard a worker
-SHARD_SAMPLES = {"char": 1, "mc": 25, "sobol": 4, "heldout": 10}
+SHARD_SAMPLES = {"char": 1, "mc": 25, "sobol": 8, "heldout": 10}
 
 
 class FlowError(Exception):

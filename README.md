@@ -94,7 +94,7 @@ The committed reports/screen_dfxtp.md was made by `ugra screen dfxtp CLK Q --bud
 | the same sample, clock to output and energy only | 1 | 0 | 4.6 s |
 | one setup search (14 probes), from the two rows above | | | 2.4 s |
 
-The session's kit load is about 4 s of each row. A sample of the whole flip-flop (49 clock-to-output transients, 36 constraint searches and 6 pulse-width searches) therefore needs about 130 s of simulation at these figures (49 times 0.6 s, 36 times 2.4 s and six searches), and an 80-sample fit over the full grids about 2.9 core-hours, which is why CI will run the flip-flop's fits at its check points only.
+The session's kit load is about 4 s of each row. A sample of the whole flip-flop (49 clock-to-output transients, 36 constraint searches and 6 pulse-width searches) therefore needs about 130 s of simulation at these figures (49 times 0.6 s, 36 times 2.4 s and six searches), and an 80-sample fit over the full grids about 2.9 core-hours. CI therefore runs no constraint search in its fits, and fits the clock-to-output arc on a sigma grid (see The flip-flop in the library).
 
 ## The flip-flop in the library
 
@@ -125,20 +125,20 @@ Monte Carlo and held-out runs of the flip-flop are at the middle of its grid (CL
 | rise_transition | 0.31 ps of 4.96 ps | 2.7% | 2.8% |
 | fall_transition | 0.58 ps of 2.60 ps | 1.6% | 4.2% |
 
-These figures come from `ugra char dfxtp`, `ugra mc dfxtp --samples 200 --seed 11` with and without `--variation local`, `ugra fit dfxtp --method lowrank --rank 3 --samples 80` and the `ugra check heldout` and `ugra check sigma` runs that follow, run on this release on 2026-12-20 with 3 workers.
+These figures come from `ugra char dfxtp`, `ugra mc dfxtp --samples 200 --seed 11` with and without `--variation local`, `ugra fit dfxtp --method lowrank --rank 3 --samples 80` and the `ugra check heldout` and `ugra check sigma` runs that follow, run on this release on 2026-12-20 with 2 and 3 workers.
 
-The clock-to-output delays are lower than the kit's tt tables by about 100 ps at light loads (cell_rise 168 ps against the kit's 269 ps at the smallest slew and load), and the flip-flop's own median error against the kit is about 20% over its four tables (from the nominal tables of `ugra char dfxtp`), against 25% allowed for plain netlists. The kit's tables were most likely characterised with layout parasitics on the inner nets, which the plain netlist lacks. The sign-off's own ngspice runs of the same netlist agree with the written tables, and its median over the whole library passes.
+The clock-to-output delays are lower than the kit's tt tables by about 100 ps at light loads (cell_rise 168 ps against the kit's 269 ps at the smallest slew and load), and the flip-flop's own median error against the kit is about 20% over its four tables (from the nominal tables of `ugra char dfxtp`), against 25% allowed for plain netlists. The kit's tables were most likely characterised with layout parasitics on the inner nets, which the plain netlist lacks. The sign-off's own ngspice runs of the same netlist agree with the written tables, and its median error over the whole library's delays and slews was 9.2% in the `make test` run that wrote the committed lib/ugra_tt.lib.
 
 ### Cost of the flip-flop
 
-| Job | Runs | Wall time |
+| Job | Runs | Time |
 |---|---|---|
-| one sample over the whole 7x7 grid, nominal windows | 49 transients | 33 s |
-| one sample over the 3x4 sigma grid | 12 transients | about 10 s |
-| `ugra char dfxtp`, 3 workers | 169 transients on the doubled grid, 49 on the grid, the pulse-width searches | about 4 min |
-| one pulse-width search, one thread | 16 to 18 transients | 10 s at 10 ps, 12 s at 500 ps, 23 s at 1500 ps |
+| one sample over the whole 7x7 grid, nominal windows | 49 transients | 37 s |
+| one sample over the 3x4 sigma grid | 12 transients | 13 s |
+| one pulse-width search | 16 to 18 transients | 10 s at 10 ps, 12 s at 500 ps, 23 s at 1500 ps |
 | the nominal pulse widths, 12 searches and 3 references | 207 transients | 137 s |
-An 80-sample fit over the whole grid would take about 44 minutes of simulation, which is why CI fits the sigma grid. The sample times come from one session with one thread on the 8-core development machine, on 2026-12-20, less a kit load of about 7 s.
+
+An 80-sample fit over the whole grid would take about 49 minutes of simulation, which is why CI fits the sigma grid. The sample rows come from one session with one thread on the 8-core development machine on 2026-12-20, less the session's kit load of 6 s, with a varied sample of the kept parameters at plus and minus one sigma. The pulse-width rows come from the nominal searches of `ugra char dfxtp` on one thread each. The CI table below gives the whole char step.
 
 ## Which sigma the library holds
 
@@ -179,22 +179,24 @@ Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off
 
 ## CI
 
-`.ci/run` installs any missing Debian package (make, patch, diffutils, rsync), checks that ngspice, Yosys, OpenSTA and `signoff` are on the path, and runs `make test`. The times below come from one run of `.ci/run` on a clean clone of the commit "README: flip-flop sample cost from the bench rows", with an empty HOME and a copy of shared/ beside it, pinned to 2 cores with `taskset -c 0,1`, on 2026-12-20. It ended with `SIGNOFF PASS`.
+`.ci/run` installs any missing Debian package (make, patch, diffutils, rsync), checks that ngspice, Yosys, OpenSTA and `signoff` are on the path, and runs `make test`. The times below come from one run of `.ci/run` on a clean clone of the commit "Pending and README: the flip-flop's 3x4 sigma grid and how capped surfaces rank their parameters", with an empty HOME and a copy of shared/ beside it, pinned to 2 cores with `taskset -c 0,1`, on 2026-12-20. It ended with `SIGNOFF PASS` after 2926 s. The fit shards have held 8 samples since that run, not 4, which saves kit loads but changes no result.
 
 | Step | What it runs | Time |
 |---|---|---|
-| pending | prints `signoff/pending` and fails if a row names an accuracy check | 2 s |
-| pytest | every test, including the ngspice, Yosys and OpenSTA runs marked slow (781 passed, 7 listed misses) | 459 s |
-| cells-check | `ugra cells build` into build/cells, compared with tests/cases | 2 s |
-| char | nominal tables of inv1 and nand2, with grid refinement on doubled grids | 224 s |
-| mc | 200 samples with seed 11 at the check points of each cell, over all parameters and over the mismatch parameters alone | 129 s |
-| fit | lowrank rank 3, 28 samples for inv1 and 40 for nand2, full grids | 192 s |
-| screen | `ugra screen dfxtp CLK Q --budget 60` (58 runs), its report compared with reports/screen_dfxtp.md, and `ugra check screen dfxtp` (8 runs) | 290 s |
-| checks | known, exposure of inv1 and dfxtp, heldout, sigma of both populations, each saving its verdict | 150 s |
-| lib | `ugra lib` into build/lib/ugra_tt.lib, local sigma | 4 s |
-| lib-checks | libsigma on the written library, capacitance, paths, pocv | 38 s |
-| signoff | `signoff run signoff/ugra.toml`, with its three planted faults | 87 s |
-| total | `make test`, after the set-up of `.venv` | 1627 s |
+| pending | prints `signoff/pending` and fails if a row names an accuracy check | 3 s |
+| pytest | every test, including the ngspice, Yosys and OpenSTA runs marked slow (1098 passed, 7 listed misses) | 645 s |
+| cells-check | `ugra cells build` into build/cells, compared with tests/cases | 1 s |
+| char | nominal tables of inv1, nand2 and dfxtp, with grid refinement on doubled grids, and dfxtp's pulse widths | 474 s |
+| screen | `ugra screen dfxtp CLK Q --budget 60` (58 runs), its report compared with reports/screen_dfxtp.md, and `ugra check screen dfxtp` (8 runs) | 353 s |
+| mc | 200 samples with seed 11 at the check points of each cell, over all parameters (dfxtp: its kept parameters) and over the mismatch parameters alone | 289 s |
+| fit | lowrank rank 3: 28 samples for inv1 and 40 for nand2 on full grids, 80 for dfxtp on its 3x4 sigma grid | 702 s |
+| checks | known, pulse, exposure of inv1 and dfxtp, heldout, sigma of both populations, each saving its verdict | 259 s |
+| lib | `ugra lib` into build/lib/ugra_tt.lib, local sigma | 5 s |
+| lib-checks | libsigma on the written library, capacitance of inv1 and dfxtp, paths, seqmap, pocv | 69 s |
+| signoff | `signoff run signoff/ugra.toml`, with its three planted faults | 77 s |
+| total | `make test`, after the set-up of `.venv` | 2926 s |
+
+A step that would take CI past 60 minutes on 2 cores moves to the study, with a pending row that says so.
 
 ## Tool time limits
 
