@@ -73,6 +73,7 @@ def thresholds_from_header(header: libheader.Header) -> Thresholds:
 def setup_cell(kit: Kit, cell_name: str) -> CellSetup:
     header = libheader.read_header(kit.tt_liberty)
     info = libheader.read_cell(kit.tt_liberty, cell_name)
+    # Hand a flip-flop to its own bench, which imports this module and so is imported late
     if any(arc.timing_type == "rising_edge" for arc in info.arcs):
         from ugra.measure.sequential import clock_cell
         return clock_cell(kit, cell_name)
