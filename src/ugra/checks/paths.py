@@ -797,15 +797,14 @@ def library_mapper(library: Library, workdir: Path, error: type[Exception] = Pat
     return {"UGRA_MAPPER": "gates", "UGRA_GATES": gates, "UGRA_TECHMAP": str(techmap.resolve())}, mapper
 
 
-def map_design(library: Library, design: Path, top: str, reference: Reference,
-               workdir: Path) -> tuple[Netlist, Path, str]:
-    """Map the design with Yosys, check its function and return the netlist, its file and the mapper used."""
-    require_tool("yosys", PathCheckError)
-    for path in (design, MAP_SCRIPT):
+def yosys_setup(library: Library, design: Path, top: str, script: Path, workdir: Path,
+                error: type[Exception] = PathCheckError) -> tuple[dict, str, Path, Path]:
+    """Environment of a Yosys mapping run, the mapper it uses, and the paths of its netlist and log."""
+    require_tool("yosys", error)
+    for path in (design, script):
         if not path.is_file():
-            raise PathCheckError(f"missing {path}")
+            raise error(f"missing {path}")
     netlist_path = workdir / f"{top}_mapped.v"
-    log = workdir / "yosys.log"
 
     # Yosys caches the converted library under TMPDIR by path and time stamp,
     # so a private folder keeps a rewritten library from meeting a stale copy.
@@ -813,9 +812,15 @@ def map_design(library: Library, design: Path, top: str, reference: Reference,
     scratch.mkdir(exist_ok=True)
     env = {"TMPDIR": str(scratch.resolve()), "UGRA_LIBERTY": str(library.path.resolve()),
            "UGRA_DESIGN": str(design.resolve()), "UGRA_TOP": top, "UGRA_NETLIST": str(netlist_path)}
-    settings, mapper = library_mapper(library, workdir)
+    settings, mapper = library_mapper(library, workdir, error)
     env.update(settings)
+    return env, mapper, netlist_path, workdir / "yosys.log"
 
+
+def map_design(library: Library, design: Path, top: str, reference: Reference,
+               workdir: Path) -> tuple[Netlist, Path, str]:
+    """Map the design with Yosys, check its function and return the netlist, its file and the mapper used."""
+    env, mapper, netlist_path, log = yosys_setup(library, design, top, MAP_SCRIPT, workdir, PathCheckError)
     if netlist_path.exists():
         netlist_path.unlink()
     run = run_tool(["yosys", "-Q", "-T", "-l", str(log), "-c", str(MAP_SCRIPT)], workdir, YOSYS_MAP_LIMIT_S,

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ugra.checks.paths import (
-    Library, Netlist, PathCheckError, evaluate, library_mapper, parse_netlist, read_library,
+    Library, Netlist, PathCheckError, evaluate, parse_netlist, read_library, yosys_setup,
 )
 from ugra.checks.pending import PendingError, read_pending
 from ugra.liberty.libheader import read_cell
@@ -131,21 +131,7 @@ def dff_mapping(log: str, library: Path) -> str | None:
 
 def map_counter(library: Library, workdir: Path, design: Path = DESIGN) -> tuple[Netlist, Path, str]:
     """Map the counter with dfflibmap and ABC, check it, and return the netlist, its file and the mapper."""
-    require_tool("yosys", SeqmapError)
-    for path in (design, MAP_SCRIPT):
-        if not path.is_file():
-            raise SeqmapError(f"missing {path}")
-    netlist_path = workdir / f"{TOP}_mapped.v"
-    log = workdir / "yosys.log"
-
-    # Keep Yosys's converted-library cache in a private folder, because a
-    # shared one can hold a stale copy of a rewritten library
-    scratch = workdir / "yosys_tmp"
-    scratch.mkdir(exist_ok=True)
-    env = {"TMPDIR": str(scratch.resolve()), "UGRA_LIBERTY": str(library.path.resolve()),
-           "UGRA_DESIGN": str(design.resolve()), "UGRA_TOP": TOP, "UGRA_NETLIST": str(netlist_path)}
-    settings, mapper = library_mapper(library, workdir, SeqmapError)
-    env.update(settings)
+    env, mapper, netlist_path, log = yosys_setup(library, design, TOP, MAP_SCRIPT, workdir, SeqmapError)
 
     # Run Yosys and read its log
     for stale in (netlist_path, log):

@@ -75,6 +75,24 @@ def parse_capacitances(output: str, count: int) -> np.ndarray:
     return capacitances
 
 
+def connect_ports(cell, pin: str, side: dict, outputs: list[str], tag: str = "") -> tuple[list[str], list[str]]:
+    """Bench nets of the cell's ports, and those of its outputs, with the tag of one instance in each name."""
+    nets, output_nets = [], []
+    for port in cell.ports:
+        if port == pin:
+            nets.append(f"in{tag}")
+        elif port in side:
+            nets.append(f"side{tag}_{port}")
+        elif port in SUPPLY_NETS:
+            nets.append(SUPPLY_NETS[port])
+        elif port in outputs:
+            nets.append(f"out{tag}_{port}")
+            output_nets.append(f"out{tag}_{port}")
+        else:
+            raise ValueError(f"{cell.name}: port {port} is neither input, output nor supply")
+    return nets, output_nets
+
+
 def pin_capacitance_ac(
     kit: Kit,
     cell_name: str,
@@ -110,21 +128,7 @@ def pin_capacitance_ac(
     if not (math.isfinite(frequency) and frequency > 0.0):
         raise ValueError(f"frequency must be positive, got {frequency}")
 
-    # Connect the ports
-    nets = []
-    output_nets = []
-    for port in cell.ports:
-        if port == pin:
-            nets.append("in")
-        elif port in side_levels:
-            nets.append(f"side_{port}")
-        elif port in SUPPLY_NETS:
-            nets.append(SUPPLY_NETS[port])
-        elif port in outputs:
-            nets.append(f"out_{port}")
-            output_nets.append(f"out_{port}")
-        else:
-            raise ValueError(f"{cell_name}: port {port} is neither input, output nor supply")
+    nets, output_nets = connect_ports(cell, pin, side_levels, outputs)
 
     # Write and run the deck
     workdir = Path(workdir)

@@ -10,7 +10,7 @@ import numpy as np
 from ugra.kit.cells import Cell, format_cell, load_cell
 from ugra.kit.kit import Kit, resolve_cell
 from ugra.liberty import libheader
-from ugra.measure.capacitance import SUPPLY_NETS, CapacitanceReport, compare_capacitance
+from ugra.measure.capacitance import CapacitanceReport, compare_capacitance, connect_ports
 from ugra.measure.combinational import Thresholds
 from ugra.spice.runs import TEMPERATURE
 from ugra.spice.session import SessionError, render, run_deck
@@ -207,19 +207,7 @@ def _benches(kit: Kit, cell: Cell, states: list[StorageState]) -> list[_Bench]:
     # Connect one instance per state
     benches = []
     for index, state in enumerate(states):
-        nets, output_nets = [], []
-        for port in cell.ports:
-            if port == state.pin:
-                nets.append(f"in{index}")
-            elif port in state.side:
-                nets.append(f"side{index}_{port}")
-            elif port in SUPPLY_NETS:
-                nets.append(SUPPLY_NETS[port])
-            elif port in outputs:
-                nets.append(f"out{index}_{port}")
-                output_nets.append(f"out{index}_{port}")
-            else:
-                raise ValueError(f"{cell.name}: port {port} is neither input, output nor supply")
+        nets, output_nets = connect_ports(cell, state.pin, state.side, outputs, str(index))
         nodes = tuple(_node(index, net, outputs) for net in state.levels)
         starts = tuple((_node(index, net, outputs), share) for net, share in state.starts().items())
         benches.append(_Bench(index, state, tuple(nets), tuple(output_nets), nodes, starts))
