@@ -2,28 +2,53 @@
 VENV = .venv
 PYTHON ?= $(VENV)/bin/python
 UGRA = PYTHONPATH=src $(PYTHON) -m ugra
-LIB = build/lib/ugra_tt.lib
-CELLS = inv1 nand2 dfxtp
 FIT = --method lowrank --rank 3
 FIT_SAMPLES_inv1 = 28
 FIT_SAMPLES_nand2 = 40
 FIT_SAMPLES_dfxtp = 80
 SEED = 11
 
-.PHONY: run test setup pytest cells cells-check char mc fit screen checks lib lib-checks check-known check-exposure signoff pending bench
+# The CI sample's cells stand in one file, and the release holds every built cell
+SAMPLE_CELLS = lib/ugra_ci.cells
+SAMPLE := $(shell sed -e 's/\#.*//' $(SAMPLE_CELLS))
+RELEASE = inv1 nand2 dfxtp
+CELLS = $(SAMPLE)
 
-# The library is written only after the checks that it needs have passed
+# A flip-flop's release fits its whole grid and is judged at both ends and the middle of its table,
+# while the sample judges the middle alone; a combinational cell's runs are the same in both
+FULL = dfxtp
+
+SAMPLE_LIB = build/lib/ugra_ci.lib
+RELEASE_LIB = build/lib/ugra_tt.lib
+
+# The release names the commit that its run started from
+COMMIT = $(shell git rev-parse HEAD)
+
+.PHONY: run test steps setup pytest cells cells-check char mc fit screen checks lib lib-checks check-known \
+	check-exposure mc-full fit-full checks-full release release-checks libraries check-release signoff \
+	signoff-release pending bench
+
+# The flip-flop's Monte Carlo and fits vary the kept parameters, so the screen runs before them.
+# A library is written only after the checks that it needs have passed.
+TEST_STEPS = pending pytest cells-check char screen mc fit checks lib lib-checks signoff signoff-release
+RUN_STEPS = cells char screen mc fit checks lib lib-checks mc-full fit-full checks-full release release-checks \
+	libraries check-release signoff-release
+
+# A release must name a commit that holds every file of its run
 run: setup
-	$(MAKE) --no-print-directory cells char screen mc fit checks lib lib-checks
-
-# The flip-flop's Monte Carlo and fits vary the kept parameters, so the screen runs before them
-STEPS = pending pytest cells-check char screen mc fit checks lib lib-checks signoff
+	@test -z "$$(git status --porcelain)" || { git status --short; \
+	    echo "run: the tree differs from its commit; commit first, because the release names it"; exit 1; }
+	@$(MAKE) --no-print-directory steps LABEL=run STEPS="$(RUN_STEPS)" CELLS="$(RELEASE)" PYTHON=$(PYTHON) \
+	    COMMIT=$(COMMIT)
 
 test: setup
+	@$(MAKE) --no-print-directory steps LABEL=test STEPS="$(TEST_STEPS)" PYTHON=$(PYTHON)
+
+steps:
 	@for step in $(STEPS); do \
 	    start=$$(date +%s); \
-	    $(MAKE) --no-print-directory $$step PYTHON=$(PYTHON) || exit 1; \
-	    echo "test: step $$step took $$(( $$(date +%s) - start )) s"; \
+	    $(MAKE) --no-print-directory $$step || exit 1; \
+	    echo "$(LABEL): step $$step took $$(( $$(date +%s) - start )) s"; \
 	done
 
 setup: $(VENV)/installed
@@ -69,15 +94,15 @@ checks: check-known check-exposure
 	$(foreach cell,$(CELLS),$(UGRA) check sigma $(cell) --method lowrank --seed $(SEED) --variation local &&) true
 
 lib:
-	$(UGRA) lib --method lowrank --out $(LIB) --cells $(subst $(eval) ,$(comma),$(CELLS))
+	$(UGRA) lib --method lowrank --out $(SAMPLE_LIB) --cells-from $(SAMPLE_CELLS)
 
 lib-checks:
-	$(foreach cell,$(CELLS),$(UGRA) check libsigma $(cell) --lib $(LIB) --method lowrank --seed $(SEED) &&) true
+	$(foreach cell,$(SAMPLE),$(UGRA) check libsigma $(cell) --lib $(SAMPLE_LIB) --method lowrank --seed $(SEED) &&) true
 	$(UGRA) check capacitance inv1
 	$(UGRA) check capacitance dfxtp
-	$(UGRA) check paths --lib $(LIB)
-	$(UGRA) check seqmap --lib $(LIB)
-	$(UGRA) check pocv --lib $(LIB)
+	$(UGRA) check paths --lib $(SAMPLE_LIB)
+	$(UGRA) check seqmap --lib $(SAMPLE_LIB)
+	$(UGRA) check pocv --lib $(SAMPLE_LIB)
 
 check-known:
 	$(UGRA) check known
@@ -86,13 +111,49 @@ check-exposure:
 	$(UGRA) check exposure inv1 --samples 200 --seed $(SEED)
 	$(UGRA) check exposure dfxtp --samples 200 --seed $(SEED)
 
+# The release's own runs, fits and checks
+mc-full:
+	$(foreach cell,$(FULL),$(UGRA) mc $(cell) --samples 200 --seed $(SEED) --full &&) true
+	$(foreach cell,$(FULL),$(UGRA) mc $(cell) --samples 200 --seed $(SEED) --variation local --full &&) true
+
+fit-full:
+	$(foreach cell,$(FULL),$(UGRA) fit $(cell) $(FIT) --samples $(FIT_SAMPLES_$(cell)) --full &&) true
+
+checks-full:
+	$(foreach cell,$(FULL),$(UGRA) check heldout $(cell) --method lowrank --full &&) true
+	$(foreach cell,$(FULL),$(UGRA) check sigma $(cell) --method lowrank --seed $(SEED) --variation total --full &&) true
+	$(foreach cell,$(FULL),$(UGRA) check sigma $(cell) --method lowrank --seed $(SEED) --variation local --full &&) true
+
+# The release's header names the commit and the SHA-256 of the sample that this run wrote
+release:
+	$(UGRA) lib --method lowrank --out $(RELEASE_LIB) --cells $(subst $(eval) ,$(comma),$(RELEASE)) --full \
+	    --sample $(SAMPLE_LIB) --commit $(COMMIT)
+
+release-checks:
+	$(foreach cell,$(RELEASE),$(UGRA) check libsigma $(cell) --lib $(RELEASE_LIB) --method lowrank --seed $(SEED) --full &&) true
+	$(UGRA) check paths --lib $(RELEASE_LIB)
+	$(UGRA) check seqmap --lib $(RELEASE_LIB)
+	$(UGRA) check pocv --lib $(RELEASE_LIB)
+
+# Copy both libraries into lib/, to be committed together
+libraries:
+	cp $(SAMPLE_LIB) lib/ugra_ci.lib
+	cp $(RELEASE_LIB) lib/ugra_tt.lib
+	@echo "libraries: lib/ugra_ci.lib and lib/ugra_tt.lib written by this run"
+
+check-release:
+	$(UGRA) check release --lib lib/ugra_tt.lib --sample lib/ugra_ci.lib
+
 signoff:
+	signoff run signoff/ugra_ci.toml
+
+signoff-release:
 	signoff run signoff/ugra.toml
 
 pending:
 	$(UGRA) pending signoff/pending
 
 bench:
-	$(UGRA) bench $(CELLS) dfxtp
+	$(UGRA) bench $(CELLS)
 
 comma := ,

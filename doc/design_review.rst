@@ -18,6 +18,9 @@ are Y1 to Y9. X2 and X3 were found while the flip-flop screening was built,
 and a reviewer who had only the requirements and that change found Z1 to
 Z6. X4 to X7 were found while the flip-flop was put into the library, and
 a reviewer who had only the requirements and that change found U1 to U9.
+The split into a release library and a CI sample changed the plan again.
+A reviewer who had no part in it read the specification and the whole plan
+and found S1 to S5, each checked against the project's measured figures.
 
 .. list-table::
    :header-rows: 1
@@ -448,10 +451,10 @@ a reviewer who had only the requirements and that change found U1 to U9.
      - high
      - CI fits the 3x3 grid of the ends and middle of each of the kit's
        axes, and the flip-flop's ocv_sigma tables carry that grid as
-       their own indices. The whole-grid fit is `ugra fit dfxtp --full`
-       for the study.
-     - pending ``unbuilt:dfxtp_full_lvf``, test_flop_tables.py (fit
-       points), test_checks.py (library sigma on its own indices)
+       their own indices. The release library fits the whole grid
+       (`ugra fit dfxtp --full`) in `make run`.
+     - test_flop_tables.py (fit points), test_checks.py (library sigma
+       on its own indices), `make run` (fit-full step)
    * - X7
      - OpenSTA times no register-to-register path through a flip-flop
        whose Liberty has no setup check on D, so the mapped counter's
@@ -482,8 +485,8 @@ a reviewer who had only the requirements and that change found U1 to U9.
        and 61.8 fF on the middle slew row and at 282 ps and 23.6 fF then
        gave interpolated sigmas within +12.4% (cell_rise at 23.6 fF), and
        every other figure within +8.5%.
-     - the one-off Monte Carlo above, test_flop_tables.py (fit points),
-       pending ``unbuilt:dfxtp_full_lvf`` for the rest of the grid
+     - the one-off Monte Carlo above, test_flop_tables.py (fit points).
+       The release carries the whole grid (S1).
    * - U3
      - Only the middle point of the flip-flop's sigma grid is judged
        against Monte Carlo in CI, so a regression at the other points
@@ -491,8 +494,10 @@ a reviewer who had only the requirements and that change found U1 to U9.
        +13.2% (fall_transition at the lightest load).
      - medium
      - None in CI, because a Monte Carlo at every point of the grid would
-       take CI past 60 minutes. The study is to judge the whole grid.
-     - pending ``unbuilt:dfxtp_full_lvf``
+       take CI past 60 minutes. The release's whole-grid fit is judged at
+       both ends and the middle of the table in `make run`, and the
+       points between them are not judged by Monte Carlo.
+     - `make run` (checks-full and release-checks steps)
    * - U4
      - Surfaces were capped by linear weight alone. A parameter that acts
        only through curvature (2 ps, 8% of the variance) was dropped, the
@@ -612,3 +617,57 @@ a reviewer who had only the requirements and that change found U1 to U9.
      - Paley II orders and the doubles of every available order are
        added, and every order up to 64 is tested for orthogonality.
      - test_screen.py
+   * - S1
+     - The CI sample as first planned had to hold every arc type and
+       every check. CI took 2,736 to 2,926 s before setup and hold, and
+       the constraint fits, held-out points and references would add 13
+       to 53 minutes, mux2 about 5 and a pulse-width sigma about 60.
+     - high
+     - The CI sample is inv_1, nand2_1 and dfxtp_1, listed in
+       lib/ugra_ci.cells. `make run` writes the release library with
+       every built cell on its whole grids, and CI signs off the
+       committed release with the sign-off's own ngspice runs. A figure
+       that does not fit in CI runs in `make run` only and says so.
+     - the README's CI table (2 cores), test_release.py (sign-off cell
+       lists)
+   * - S2
+     - At the 1500 ps clock transition about 13.6% of draws capture even
+       the narrowest pulse, so a pulse-width search cannot bracket and no
+       sigma could ever be written. A sigma over survivors is about 0.81
+       of the true one.
+     - high
+     - A draw whose narrowest pulse captures takes the definition's
+       floor as its width, counted and printed. Not built yet, because
+       the pulse-width sigma is not built.
+     - pending ``unbuilt:min_pulse_width_sigma``. Its test comes with the
+       pulse-width sigma.
+   * - S3
+     - The paired constraint reference passes with reused draws (both
+       sample sigmas zero) and with draws at half scale (error 0.17 ps).
+     - medium
+     - s_f must lie within the 99% interval of the surface's exact sigma
+       for N draws, and a zero s_y or s_f fails. Not built yet, because
+       setup and hold are not built.
+     - pending ``unbuilt:setup_hold``. Its tests come with setup and
+       hold.
+   * - S4
+     - A landing that moves the sample's sigmas makes the rebuilt check
+       fail, the committed sample is renewed and CI passes, while the
+       release keeps the old sigmas, which the sign-off never reads.
+     - medium
+     - `make run` writes both libraries from one store and names the
+       SHA-256 of the sample that it wrote, and the commit, in the
+       release's header. A test fails when the committed sample does not
+       match that digest.
+     - test_release.py (committed pair, another digest, no digest, a
+       commit with uncommitted changes)
+   * - S5
+     - Eight modules import from a later stage, and measure, which is
+       third, needs the Liberty function parser and the header reader
+       that the plan put in liberty, which is fifth.
+     - medium
+     - libheader and the function parser move to kit, the store's paths
+       and loaders to spice, and flow calls the verdict gate before the
+       writer. Not done yet. The moves and a test that reads every
+       module's imports come with the repair that follows this one.
+     - none yet

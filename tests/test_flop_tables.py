@@ -121,6 +121,41 @@ def test_check_and_fit_points_of_the_flop(flop):
     assert flow.fit_point_indices(flop, full=True) == list(range(49))
 
 
+def test_release_of_the_flop_runs_apart_at_the_ends_and_middle(flop, tmp_path):
+    from ugra.checks.verdicts import verdict_name
+
+    full = flow.check_point_indices(flop, full=True)
+    print(f"release check points {full}")
+    assert full == [0, 3 * 7 + 3, 48]
+    assert flow.mc_dir(flop, 11, "local", tmp_path, full=True).name == "mc_local_full_s11"
+    assert flow.mc_dir(flop, 11, "total", tmp_path).name == "mc_s11"
+    assert flow.fit_path(flop, "lowrank", tmp_path, full=True).name == "fit_lowrank_full.json"
+    assert flow.fit_path(flop, "lowrank", tmp_path).name == "fit_lowrank.json"
+    assert verdict_name("sigma_local", flop, full=True) == "sigma_local_full_dfxtp"
+    assert verdict_name("heldout", flop) == "heldout_dfxtp"
+
+
+def test_release_of_a_combinational_cell_is_its_sample(kit, tmp_path):
+    from ugra.checks.verdicts import verdict_name
+
+    inverter = setup_cell(kit, "sky130_fd_sc_hd__inv_1")
+    assert flow.check_point_indices(inverter, full=True) == flow.check_point_indices(inverter)
+    assert flow.mc_dir(inverter, 11, "local", tmp_path, full=True) == flow.mc_dir(inverter, 11, "local", tmp_path)
+    assert flow.fit_path(inverter, "lowrank", tmp_path, full=True) == flow.fit_path(inverter, "lowrank", tmp_path)
+    assert verdict_name("heldout", inverter, full=True) == "heldout_inv1"
+
+
+def test_release_of_the_flop_needs_its_own_verdicts(kit, flop, tmp_path):
+    from ugra.checks.verdicts import VerdictError, cell_misses
+
+    fit_data = {"method": "lowrank", "rank": 3, "samples": 80, "grid": flow.grid_stamp(flop), "models": flop.models,
+                "parameters": flop.parameters, "surfaces": {}}
+    with pytest.raises(VerdictError, match=r"no heldout_full verdict.*ugra check heldout dfxtp --method lowrank --full"):
+        cell_misses(kit, flop, fit_data, "local", tmp_path, full=True)
+    with pytest.raises(VerdictError, match=r"no heldout verdict.*ugra check heldout dfxtp --method lowrank`"):
+        cell_misses(kit, flop, fit_data, "local", tmp_path)
+
+
 def test_fit_points_follow_values_on_a_refined_grid(flop):
     arc = flop.arcs[0]
     index_1 = arc.index_1[:3] + ((arc.index_1[2] + arc.index_1[3]) / 2,) + arc.index_1[3:]

@@ -312,7 +312,8 @@ def test_fit_and_monte_carlo_of_another_grid_are_refused(tmp_path, variation, jo
     (folder / job).mkdir(parents=True)
     (folder / job / "records.csv").write_text("sample,bench,point,figure,value,status,reason\n")
     stale = {"index_1": list(setup.arcs[0].index_1[:-1]), "index_2": list(setup.arcs[0].index_2)}
-    stamp = {"variation": variation, "seed": 11, "samples": 200, "models": setup.models}
+    stamp = {"variation": variation, "seed": 11, "samples": 200, "models": setup.models,
+             "points": flow.check_point_indices(setup)}
     (folder / job / "stamp.json").write_text(json.dumps({**stamp, "grid": stale}))
     (folder / "fit_lowrank.json").write_text(json.dumps({"parameters": setup.parameters, "grid": stale,
                                                          "models": setup.models}))
@@ -338,6 +339,30 @@ def test_fit_and_monte_carlo_of_another_grid_are_refused(tmp_path, variation, jo
     other = "local" if variation == "total" else "total"
     with pytest.raises(FlowError, match=f"no {other} Monte Carlo with seed 11"):
         flow.load_mc(setup, 11, other, tmp_path)
+
+
+@pytest.mark.parametrize("variation, job", [("total", "mc_s11"), ("local", "mc_local_s11")])
+def test_monte_carlo_and_fit_at_other_points_are_refused(tmp_path, variation, job):
+    setup = setup_cell(open_kit(), INV)
+    folder = tmp_path / "inv1"
+    (folder / job).mkdir(parents=True)
+    (folder / job / "records.csv").write_text("sample,bench,point,figure,value,status,reason\n")
+    current = {"grid": flow.grid_stamp(setup), "models": setup.models}
+    middle = flow.check_point_indices(setup)[1:2]
+    (folder / job / "stamp.json").write_text(json.dumps({"variation": variation, "seed": 11, "samples": 200,
+                                                         **current, "points": middle}))
+    (folder / "fit_lowrank.json").write_text(json.dumps({"parameters": setup.parameters, **current,
+                                                         "points": middle}))
+    with pytest.raises(FlowError, match="other points than the check points of inv1"):
+        flow.load_mc(setup, 11, variation, tmp_path)
+    with pytest.raises(FlowError, match="other points than inv1's fit points"):
+        flow.load_fit(setup, "lowrank", tmp_path)
+
+    # A stamp that names no points is refused too
+    (folder / job / "stamp.json").write_text(json.dumps({"variation": variation, "seed": 11, "samples": 200,
+                                                         **current}))
+    with pytest.raises(FlowError, match="other points"):
+        flow.load_mc(setup, 11, variation, tmp_path)
 
 
 def test_unknown_variation_is_refused(tmp_path):

@@ -60,7 +60,7 @@ def fake_cell(kit, store, name):
                            for point in range(9)} for arc in range(len(setup.arcs))}
     fit_data = {"cell": setup.cell.name, "method": "quad", "rank": None, "samples": 30, "failed_samples": [],
                 "parameters": setup.parameters, "grid": flow.grid_stamp(setup), "models": setup.models,
-                "surfaces": surfaces}
+                "points": list(range(9)), "surfaces": surfaces}
     (folder / "fit_quad.json").write_text(json.dumps(fit_data))
     return setup, fit_data
 
@@ -70,14 +70,16 @@ def pass_item(setup, arc=0, error=0.01):
                 1.0, 1.0, error, 0.15, error <= 0.15)
 
 
-def save_check(folder, name, setup, fit_data, items, size=None):
-    """A verdict stamped as its check stamps it, on the reference size that the gate needs unless size is given."""
+def save_check(folder, name, setup, fit_data, items, size=None, points=None):
+    """A verdict stamped as its check stamps it, on the reference size and points that the gate needs unless given."""
     stamp = {"fit": fit_stamp(fit_data)}
+    points = flow.check_point_indices(setup) if points is None else points
     if name.startswith("heldout"):
-        stamp["points"] = {"seed": 20270531, "count": size or 20}
+        stamp["points"] = {"seed": 20270531, "count": size or 20, "grid_points": points}
     else:
         variation = name.split("_")[1]
-        stamp["mc"] = {"variation": variation, "seed": 11, "samples": size or 200, "grid": fit_data["grid"]}
+        stamp["mc"] = {"variation": variation, "seed": 11, "samples": size or 200, "grid": fit_data["grid"],
+                       "points": points}
     CheckResult(name, items, stamp=stamp).save(folder)
 
 
@@ -335,7 +337,8 @@ def fake_local_monte_carlo(gate, name, spread=1.0, samples=200):
     pd.DataFrame(rows, columns=["sample", "bench", "point", "figure", "value", "status", "reason"]).to_csv(
         folder / "records.csv", index=False)
     (folder / "stamp.json").write_text(json.dumps({"variation": "local", "seed": 11, "samples": samples,
-                                                   "grid": flow.grid_stamp(setup), "models": setup.models}))
+                                                   "grid": flow.grid_stamp(setup), "models": setup.models,
+                                                   "points": flow.check_point_indices(setup)}))
 
 
 def check_sigma(gate, capsys):

@@ -13,7 +13,8 @@ from ugra.checks import checks
 from ugra.checks.checks import CheckError, CheckResult
 from ugra.checks.checks import save_verdict
 from ugra.checks.pending import PendingError, read_pending
-from ugra.checks.verdicts import VERDICTS, arc_misses, cell_misses, exposure_misses, fit_stamp, model_digests, uncovered
+from ugra.checks.verdicts import (VERDICTS, arc_misses, cell_misses, exposure_misses, fit_stamp, model_digests,
+                                  uncovered, verdict_name)
 from ugra.kit.kit import KitError, open_kit, resolve_cell, short_name
 from ugra.spice.session import SessionError, default_workers
 from ugra.spice.tools import stop_on_signals
@@ -45,6 +46,7 @@ def _parser() -> argparse.ArgumentParser:
     mc.add_argument("--seed", type=int, required=True)
     mc.add_argument("--variation", choices=flow.VARIATIONS, default="total",
                     help="draw every parameter (total) or the mismatch parameters alone (local)")
+    mc.add_argument("--full", action="store_true", help="the release's runs: a flip-flop's whole grid, judged at both ends and the middle of its table")
 
     screen = commands.add_parser("screen", help="rank the statistical parameters of a flip-flop arc")
     screen.add_argument("cell")
@@ -65,7 +67,14 @@ def _parser() -> argparse.ArgumentParser:
     lib = commands.add_parser("lib", help="write a Liberty library with LVF")
     lib.add_argument("--method", choices=designs.METHODS, required=True)
     lib.add_argument("--out", type=Path, required=True)
-    lib.add_argument("--cells", default="inv1,nand2")
+    cells_of = lib.add_mutually_exclusive_group()
+    cells_of.add_argument("--cells", default="inv1,nand2")
+    cells_of.add_argument("--cells-from", type=Path, default=None,
+                          help="a file that lists the cells, one a line (lib/ugra_ci.cells for the CI sample)")
+    lib.add_argument("--full", action="store_true", help="the release's runs: a flip-flop's whole grid, judged at both ends and the middle of its table")
+    lib.add_argument("--sample", type=Path, default=None,
+                     help="a release (with --full): name this CI sample's SHA-256 and the commit in the header")
+    lib.add_argument("--commit", default=None, help="a release: the commit that its run started from")
     lib.add_argument("--variation", choices=flow.VARIATIONS, default="local",
                      help="population of the ocv_sigma tables (default local, for POCV beside corner libraries)")
     lib.add_argument("--pending", type=Path, default=PENDING)
@@ -76,11 +85,13 @@ def _parser() -> argparse.ArgumentParser:
     heldout.add_argument("cell")
     heldout.add_argument("--method", choices=designs.METHODS, required=True)
     heldout.add_argument("--count", type=int, default=checks.HELDOUT_COUNT)
+    heldout.add_argument("--full", action="store_true", help="the release's runs: a flip-flop's whole grid, judged at both ends and the middle of its table")
     sigma = kinds.add_parser("sigma")
     sigma.add_argument("cell")
     sigma.add_argument("--method", choices=designs.METHODS, required=True)
     sigma.add_argument("--seed", type=int, default=11)
     sigma.add_argument("--variation", choices=flow.VARIATIONS, default="total")
+    sigma.add_argument("--full", action="store_true", help="the release's runs: a flip-flop's whole grid, judged at both ends and the middle of its table")
     sigma.add_argument("--pending", type=Path, default=PENDING)
     libsigma = kinds.add_parser("libsigma", help="a written library's ocv_sigma tables against Monte Carlo")
     libsigma.add_argument("cell")
@@ -88,6 +99,7 @@ def _parser() -> argparse.ArgumentParser:
     libsigma.add_argument("--method", choices=designs.METHODS, required=True)
     libsigma.add_argument("--seed", type=int, default=11)
     libsigma.add_argument("--variation", choices=flow.VARIATIONS, default="local")
+    libsigma.add_argument("--full", action="store_true", help="the release's runs: a flip-flop's whole grid, judged at both ends and the middle of its table")
     libsigma.add_argument("--pending", type=Path, default=PENDING)
     kinds.add_parser("known")
     exposure = kinds.add_parser("exposure")
@@ -101,6 +113,9 @@ def _parser() -> argparse.ArgumentParser:
     seqmap.add_argument("--lib", type=Path, required=True)
     pocv = kinds.add_parser("pocv")
     pocv.add_argument("--lib", type=Path, required=True)
+    release = kinds.add_parser("release", help="a release library against the CI sample that its run wrote")
+    release.add_argument("--lib", type=Path, required=True)
+    release.add_argument("--sample", type=Path, required=True)
     screen_check = kinds.add_parser("screen", help="screened effects against one-factor runs")
     screen_check.add_argument("cell")
     pulse_check = kinds.add_parser("pulse", help="minimum pulse width searches against a direct sweep")
@@ -190,7 +205,7 @@ def _run(arguments: argparse.Namespace) -> int:
 
     if arguments.command == "mc":
         records = flow.mc(kit, arguments.cell, arguments.samples, arguments.seed, workers,
-                          variation=arguments.variation)
+                          variation=arguments.variation, full=arguments.full)
         failed = records[records["status"] != "ok"]
         print(f"{resolve_cell(arguments.cell)}: {arguments.variation} variation, {arguments.samples} samples, "
               f"seed {arguments.seed}, "
@@ -227,13 +242,27 @@ def _run(arguments: argparse.Namespace) -> int:
         return 0
 
     if arguments.command == "lib":
+        from ugra.kit.kit import read_cell_list
         from ugra.liberty.library import build_library
-        cells = [cell for cell in arguments.cells.split(",") if cell]
+        if arguments.sample is not None and not arguments.full:
+            raise flow.FlowError("--sample names the CI sample in a release, which is written with --full")
+        if arguments.cells_from is not None:
+            cells = read_cell_list(arguments.cells_from)
+            for cell in cells:
+                try:
+                    flow.load_setup(kit, cell)
+                except flow.FlowError as error:
+                    raise flow.FlowError(f"{arguments.cells_from} names {cell}, which the store cannot give: "
+                                         f"{error}") from error
+        else:
+            cells = [cell for cell in arguments.cells.split(",") if cell]
         path, written, left_out = build_library(kit, cells, arguments.method, arguments.out, arguments.variation,
-                                                arguments.pending)
+                                                arguments.pending, full=arguments.full, sample=arguments.sample,
+                                                commit=arguments.commit)
         for miss in left_out:
             print(f"left out {miss.cell}: {miss.detail} (pending {miss.key})")
-        print(f"wrote {path} with {', '.join(written)}, {arguments.variation} ocv_sigma")
+        print(f"wrote {path} with {', '.join(written)}, {arguments.variation} ocv_sigma"
+              f"{', whole grids' if arguments.full else ''}")
         return 0
 
     if arguments.command == "check":
@@ -249,26 +278,28 @@ def _check(kit, arguments, workers) -> int:
 
     if arguments.kind == "heldout":
         setup = flow.load_setup(kit, arguments.cell)
-        fit_data = flow.load_fit(setup, arguments.method)
-        points, direct = flow.heldout_runs(kit, arguments.cell, arguments.count, workers)
+        fit_data = flow.load_fit(setup, arguments.method, full=arguments.full)
+        points, direct = flow.heldout_runs(kit, arguments.cell, arguments.count, workers, full=arguments.full)
         arcs, names = _names(setup)
         result = checks.judge_heldout(setup.cell.name, arcs, points, direct, fit_data["surfaces"], names)
-        result.name = f"heldout_{short_name(setup.cell.name)}"
-        result.stamp = {"fit": fit_stamp(fit_data), "points": {"seed": designs.HELDOUT_SEED, "count": arguments.count}}
+        result.name = verdict_name("heldout", setup, arguments.full)
+        result.stamp = {"fit": fit_stamp(fit_data),
+                        "points": {"seed": designs.HELDOUT_SEED, "count": arguments.count,
+                                   "grid_points": flow.check_point_indices(setup, arguments.full)}}
         return _finish(result)
 
     if arguments.kind == "sigma":
         from ugra.spice.runs import arc_values
         setup = flow.load_setup(kit, arguments.cell)
-        fit_data = flow.load_fit(setup, arguments.method)
-        records, mc_stamp = flow.load_mc(setup, arguments.seed, arguments.variation)
+        fit_data = flow.load_fit(setup, arguments.method, full=arguments.full)
+        records, mc_stamp = flow.load_mc(setup, arguments.seed, arguments.variation, full=arguments.full)
         if mc_stamp["samples"] < checks.SIGMA_SAMPLES:
             raise CheckError(f"the {arguments.variation} Monte Carlo of {arguments.cell} has {mc_stamp['samples']} "
                              f"samples; the 15% bound needs {checks.SIGMA_SAMPLES}")
         arcs, names = _names(setup)
         columns = setup.mismatch_columns if arguments.variation == "local" else None
         result = checks.judge_sigma(setup.cell.name, arcs, arc_values(setup, records), fit_data["surfaces"], names,
-                                    name=f"sigma_{arguments.variation}_{short_name(setup.cell.name)}",
+                                    name=verdict_name(f"sigma_{arguments.variation}", setup, arguments.full),
                                     columns=columns)
         result.stamp = {"fit": fit_stamp(fit_data), "mc": mc_stamp}
         return _finish(result, arguments.pending)
@@ -278,11 +309,11 @@ def _check(kit, arguments, workers) -> int:
         from ugra.spice.runs import arc_values
         setup = flow.load_setup(kit, arguments.cell)
         if not _library_holds(arguments.lib, setup.cell.name):
-            fit_data = flow.load_fit(setup, arguments.method)
+            fit_data = flow.load_fit(setup, arguments.method, full=arguments.full)
             return _left_out_of_library(kit, setup, fit_data, arguments)
-        records, mc_stamp = flow.load_mc(setup, arguments.seed, arguments.variation)
+        records, mc_stamp = flow.load_mc(setup, arguments.seed, arguments.variation, full=arguments.full)
         result = judge_library_sigma(arguments.lib, setup, arc_values(setup, records),
-                                     name=f"libsigma_{short_name(setup.cell.name)}")
+                                     name=verdict_name("libsigma", setup, arguments.full))
         result.stamp = {"library": str(arguments.lib), "mc": mc_stamp}
         return _finish(result)
 
@@ -309,6 +340,13 @@ def _check(kit, arguments, workers) -> int:
         from ugra.checks.pocv import check_pocv
         result = check_pocv(arguments.lib, flow.STORE / "pocv")
         return 0 if _report(result) else 1
+
+    if arguments.kind == "release":
+        from ugra.checks.release import check_release
+        found = check_release(arguments.lib, arguments.sample)
+        print(f"release: PASS, {arguments.lib} written at commit {found.commit} names {arguments.sample} "
+              f"(SHA-256 {found.digest}) and holds its {found.values} values of {', '.join(found.cells)} unchanged")
+        return 0
 
     if arguments.kind == "screen":
         results = flow.check_screen(kit, arguments.cell, workers)
@@ -372,7 +410,7 @@ def _library_holds(library: Path, cell: str) -> bool:
 def _left_out_of_library(kit, setup, fit_data: dict, arguments) -> int:
     """A cell that the library leaves out passes only where its own misses all stand in signoff/pending."""
     cell = setup.cell.name
-    misses = cell_misses(kit, setup, fit_data, arguments.variation)
+    misses = cell_misses(kit, setup, fit_data, arguments.variation, full=arguments.full)
     missing = uncovered(misses, read_pending(arguments.pending))
     if not misses or missing:
         print(f"{arguments.lib} does not hold {cell}, and its checks give no miss that {arguments.pending} holds")

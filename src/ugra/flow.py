@@ -43,12 +43,21 @@ def cell_dir(setup: CellSetup, store: Path = STORE) -> Path:
     return store / short_name(setup.cell.name)
 
 
-def check_point_indices(setup: CellSetup) -> list[int]:
-    """Points of the Monte Carlo and held-out runs: for a flip-flop the middle of the kit's grids alone."""
-    if setup.flop is not None:
+def check_point_indices(setup: CellSetup, full: bool = False) -> list[int]:
+    """Points of the Monte Carlo and held-out runs: both ends and the middle of the table.
+
+    A flip-flop point costs a whole transient a sample, so the CI sample judges the middle of the kit's grids
+    alone, and only the release (full) judges the ends too.
+    """
+    if setup.flop is not None and not full:
         return [_grid_point(setup, setup.flop.point.clock_transition, setup.flop.point.load)]
     columns = len(cell_grid(setup)[1])
     return [row * columns + column for row, column in setup.arcs[0].check_points]
+
+
+def scope_suffix(setup: CellSetup, full: bool) -> str:
+    """'_full' where a cell's release runs differ from those of the CI sample, as a flip-flop's do."""
+    return "_full" if full and setup.flop is not None else ""
 
 
 def all_point_indices(setup: CellSetup) -> list[int]:
@@ -336,18 +345,19 @@ def load_nominal(setup: CellSetup, store: Path = STORE) -> pd.DataFrame:
 VARIATIONS = ("total", "local")
 
 
-def mc_dir(setup: CellSetup, seed: int, variation: str, store: Path = STORE) -> Path:
+def mc_dir(setup: CellSetup, seed: int, variation: str, store: Path = STORE, full: bool = False) -> Path:
     if variation not in VARIATIONS:
         raise FlowError(f"unknown variation {variation!r}, expected one of {', '.join(VARIATIONS)}")
     prefix = "mc_local" if variation == "local" else "mc"
-    return cell_dir(setup, store) / f"{prefix}_s{seed}"
+    return cell_dir(setup, store) / f"{prefix}{scope_suffix(setup, full)}_s{seed}"
 
 
 def mc(kit: Kit, cell: str, samples: int, seed: int, workers: int, store: Path = STORE,
-       variation: str = "total") -> pd.DataFrame:
+       variation: str = "total", full: bool = False) -> pd.DataFrame:
     """Monte Carlo at the check points, over every parameter or over the mismatch block alone."""
     setup = load_setup(kit, cell, store)
-    job_dir = mc_dir(setup, seed, variation, store)
+    job_dir = mc_dir(setup, seed, variation, store, full)
+    points = check_point_indices(setup, full)
     nominal = load_nominal(setup, store)
     varied = setup.varied_columns
     if variation == "local":
@@ -355,25 +365,30 @@ def mc(kit: Kit, cell: str, samples: int, seed: int, workers: int, store: Path =
         design = embed(setup, designs.monte_carlo_block(len(varied), local, samples, seed))
     else:
         design = embed(setup, designs.monte_carlo(len(varied), samples, seed))
-    records = run_job(setup, job_dir, list(enumerate(design)), check_point_indices(setup), workers,
-                      SHARD_SAMPLES["mc"], nominal=nominal)
+    records = run_job(setup, job_dir, list(enumerate(design)), points, workers, SHARD_SAMPLES["mc"],
+                      nominal=nominal)
     stamp = {"variation": variation, "seed": seed, "samples": samples, "grid": grid_stamp(setup),
-             "models": setup.models, "varied": varied_names(setup)}
+             "models": setup.models, "varied": varied_names(setup), "points": points}
     (job_dir / "stamp.json").write_text(json.dumps(stamp))
     return records
 
 
-def load_mc(setup: CellSetup, seed: int, variation: str = "total", store: Path = STORE) -> tuple[pd.DataFrame, dict]:
+def load_mc(setup: CellSetup, seed: int, variation: str = "total", store: Path = STORE,
+            full: bool = False) -> tuple[pd.DataFrame, dict]:
     """Monte Carlo records and the stamp of the run that made them."""
-    job_dir = mc_dir(setup, seed, variation, store)
+    job_dir = mc_dir(setup, seed, variation, store, full)
     path = job_dir / "records.csv"
     stamp_path = job_dir / "stamp.json"
+    command = (f"ugra mc {short_name(setup.cell.name)} --seed {seed}"
+               f"{' --variation local' if variation == 'local' else ''}{' --full' if full else ''}")
     if not path.is_file() or not stamp_path.is_file():
-        option = " --variation local" if variation == "local" else ""
         raise FlowError(f"no {variation} Monte Carlo with seed {seed} for {short_name(setup.cell.name)}: "
-                        f"run `ugra mc {short_name(setup.cell.name)} --seed {seed}{option}` first")
+                        f"run `{command}` first")
     stamp = json.loads(stamp_path.read_text())
     check_stamp(setup, stamp, job_dir)
+    if stamp.get("points") != check_point_indices(setup, full):
+        raise FlowError(f"{job_dir} was run at other points than the check points of "
+                        f"{short_name(setup.cell.name)}: run `{command}` again")
     return pd.read_csv(path, keep_default_na=False, na_values=[""]), stamp
 
 
@@ -389,7 +404,7 @@ def fit(kit: Kit, cell: str, method: str, rank: int | None, samples: int, worker
     design = embed(setup, designs.sobol_normal(len(varied), samples))
     nominal = load_nominal(setup, store)
     points = fit_point_indices(setup, full)
-    records = run_job(setup, cell_dir(setup, store) / ("sobol_full" if full else "sobol"), list(enumerate(design)),
+    records = run_job(setup, cell_dir(setup, store) / f"sobol{scope_suffix(setup, full)}", list(enumerate(design)),
                       points, workers, SHARD_SAMPLES["sobol"], nominal=nominal)
     values = arc_values(setup, records)
 
@@ -425,19 +440,27 @@ def fit(kit: Kit, cell: str, method: str, rank: int | None, samples: int, worker
         "models": setup.models,
         "surfaces": surfaces,
     }
-    path = cell_dir(setup, store) / f"fit_{method}.json"
-    path.write_text(json.dumps(result))
+    fit_path(setup, method, store, full).write_text(json.dumps(result))
     return result
 
 
-def load_fit(setup: CellSetup, method: str, store: Path = STORE) -> dict:
-    path = cell_dir(setup, store) / f"fit_{method}.json"
+def fit_path(setup: CellSetup, method: str, store: Path = STORE, full: bool = False) -> Path:
+    return cell_dir(setup, store) / f"fit_{method}{scope_suffix(setup, full)}.json"
+
+
+def load_fit(setup: CellSetup, method: str, store: Path = STORE, full: bool = False) -> dict:
+    path = fit_path(setup, method, store, full)
     if not path.is_file():
-        raise FlowError(f"no {method} fit for {short_name(setup.cell.name)}: run `ugra fit` first")
+        option = " --full" if scope_suffix(setup, full) else ""
+        raise FlowError(f"no {method} fit for {short_name(setup.cell.name)}: run `ugra fit "
+                        f"{short_name(setup.cell.name)} --method {method}{option}` first")
     data = json.loads(path.read_text())
     if data.get("parameters") != setup.parameters:
         raise FlowError(f"{path} was fitted over other parameters")
     check_stamp(setup, data, path)
+    if data.get("points") != fit_point_indices(setup, full):
+        raise FlowError(f"{path} was fitted at other points than {short_name(setup.cell.name)}'s "
+                        f"{'whole grid' if full else 'fit points'}: run `ugra fit` again")
     return data
 
 
@@ -463,12 +486,13 @@ def nominal_tables(setup: CellSetup, nominal: pd.DataFrame) -> dict[int, dict[st
     return tables
 
 
-def heldout_runs(kit: Kit, cell: str, count: int, workers: int, store: Path = STORE) -> tuple[np.ndarray, pd.DataFrame]:
+def heldout_runs(kit: Kit, cell: str, count: int, workers: int, store: Path = STORE,
+                 full: bool = False) -> tuple[np.ndarray, pd.DataFrame]:
     setup = load_setup(kit, cell, store)
     nominal = load_nominal(setup, store)
     points = embed(setup, designs.heldout_points(len(setup.varied_columns), count))
-    records = run_job(setup, cell_dir(setup, store) / "heldout", list(enumerate(points)),
-                      check_point_indices(setup), workers, SHARD_SAMPLES["heldout"], nominal=nominal)
+    records = run_job(setup, cell_dir(setup, store) / f"heldout{scope_suffix(setup, full)}", list(enumerate(points)),
+                      check_point_indices(setup, full), workers, SHARD_SAMPLES["heldout"], nominal=nominal)
     return points, arc_values(setup, records)
 
 

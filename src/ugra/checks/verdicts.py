@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ugra.checks.checks import EXPOSURE_SAMPLES, HELDOUT_COUNT, SIGMA_SAMPLES
 from ugra.checks.pending import Row
-from ugra.flow import STORE, FlowError
+from ugra.flow import STORE, FlowError, check_point_indices, scope_suffix
 from ugra.kit.cells import Cell
 from ugra.kit.kit import Kit, short_name
 from ugra.kit.variation import EXPOSED_MODELS, derive_model, kit_model_lines
@@ -39,6 +39,15 @@ def fit_stamp(fit_data: dict) -> dict:
         "parameters": fit_data["parameters"],
         "surfaces": digest(fit_data["surfaces"]),
     }
+
+
+def verdict_name(check: str, setup: CellSetup, full: bool = False) -> str:
+    """The name that a check's verdict is saved under, as in sigma_local_full_dfxtp for a flip-flop's release."""
+    return f"{check}{scope_suffix(setup, full)}_{short_name(setup.cell.name)}"
+
+
+def is_gate(check: str) -> bool:
+    return any(check == gate or check.startswith(f"{gate}_") for gate in GATE_CHECKS)
 
 
 def describe_fit(stamp: dict | None) -> str:
@@ -105,35 +114,43 @@ def arc_misses(cell: str, check: str, items: list[dict]) -> list[CheckMiss]:
     return misses
 
 
-def cell_misses(kit: Kit, setup: CellSetup, fit_data: dict, variation: str, folder: Path = VERDICTS) -> list[CheckMiss]:
+def cell_misses(kit: Kit, setup: CellSetup, fit_data: dict, variation: str, folder: Path = VERDICTS,
+                full: bool = False) -> list[CheckMiss]:
     """Misses of every verdict that the library needs for this cell; a missing or stale verdict is refused."""
     cell = setup.cell.name
     short = short_name(cell)
     method = fit_data["method"]
     current = fit_stamp(fit_data)
+    suffix = scope_suffix(setup, full)
+    option = " --full" if suffix else ""
+    points = check_point_indices(setup, full)
     misses = []
 
-    # Held-out and sigma verdicts of this fit
+    # Held-out and sigma verdicts of this fit, at this scope's check points
     required = {
-        "heldout": f"ugra check heldout {short} --method {method}",
-        f"sigma_{variation}": f"ugra check sigma {short} --method {method} --variation {variation}",
+        f"heldout{suffix}": f"ugra check heldout {short} --method {method}{option}",
+        f"sigma_{variation}{suffix}": f"ugra check sigma {short} --method {method} --variation {variation}{option}",
     }
     for check, command in required.items():
-        verdict = load_verdict(folder, f"{check}_{short}")
+        verdict = load_verdict(folder, verdict_name(check, setup))
         if verdict is None:
             raise VerdictError(f"{cell}: no {check} verdict, so it cannot be written; run `{command}` first")
         judged = verdict["stamp"].get("fit")
         if judged != current:
             raise VerdictError(f"{cell}: the {check} verdict judged {describe_fit(judged)}, not the current fit "
                                f"({describe_fit(current)}); run `{command}` again")
-        if check == "heldout":
-            size, least = (verdict["stamp"].get("points") or {}).get("count", 0), HELDOUT_COUNT
+        if is_gate(check):
+            judged = verdict["stamp"].get("points") or {}
+            size, least, at = judged.get("count", 0), HELDOUT_COUNT, judged.get("grid_points")
         else:
             reference = verdict["stamp"].get("mc") or {}
             if reference.get("variation") != variation:
                 raise VerdictError(f"{cell}: the {check} verdict was judged against a {reference.get('variation')} "
                                    f"Monte Carlo; run `{command}` again")
-            size, least = reference.get("samples", 0), SIGMA_SAMPLES
+            size, least, at = reference.get("samples", 0), SIGMA_SAMPLES, reference.get("points")
+        if at != points:
+            raise VerdictError(f"{cell}: the {check} verdict judged grid points {at}, not the check points {points}; "
+                               f"run `{command}` again")
         if size < least:
             raise VerdictError(f"{cell}: the {check} verdict was judged on {size} samples, fewer than {least}; "
                                f"run `{command}` again")
@@ -183,4 +200,4 @@ def exposure_misses(verdict: dict, cell: str, models: list[str]) -> list[CheckMi
 def uncovered(misses: list[CheckMiss], rows: list[Row]) -> list[CheckMiss]:
     """Misses that no pending row states exactly, with the point, figure and measured error of this run."""
     reasons = {row.key: row.reason for row in rows}
-    return [miss for miss in misses if miss.check in GATE_CHECKS or reasons.get(miss.key) != miss.detail]
+    return [miss for miss in misses if is_gate(miss.check) or reasons.get(miss.key) != miss.detail]

@@ -166,3 +166,28 @@ def short_name(kit_name: str) -> str:
         if full == kit_name:
             return short
     raise KitError(f"unknown cell '{kit_name}'")
+
+
+def read_cell_list(path: Path) -> list[str]:
+    """Short cell names of a list file, one a line, with # comments.
+
+    The Makefile reads the same file with sed and keys the fit counts by short name, so a kit name is refused.
+    """
+    if not path.is_file():
+        raise KitError(f"{path} does not exist")
+    names = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        if len(text.split()) != 1:
+            raise KitError(f"{path}:{number}: expected one cell name, got {text!r}")
+        if text not in CELLS:
+            raise KitError(f"{path}:{number}: {text!r} is not a short cell name ({', '.join(CELLS)})")
+        names.append(text)
+    if not names:
+        raise KitError(f"{path} lists no cell")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise KitError(f"{path} lists {repeated[0]} twice")
+    return names

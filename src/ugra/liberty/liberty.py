@@ -282,8 +282,11 @@ def read_table(path: str | os.PathLike, cell: str, related_pin: str, pin: str, t
         raise KeyError(label)
     if len(matches) > 1:
         raise ValueError(f"{label}: {len(matches)} tables match, give timing_type, timing_sense or when")
-    table = matches[0]
+    return table_arrays(matches[0], header, label)
 
+
+def table_arrays(table, header: Header, label: str) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Index_1, index_2 and values of a parsed table group in SI."""
     template = header.templates.get(libheader.group_argument(table))
     if template is None:
         raise ValueError(f"{label}: template {libheader.group_argument(table)!r} not in the header")

@@ -4,16 +4,18 @@ UGRA (Uncertainty Gauge by Rank-reduced Approximation) measures how few transist
 
 This release characterises sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__dfxtp_1 at the tt corner (1.8 V, 25 C). The flip-flop's 34 statistical parameters are screened for clock to output, setup and switching energy at one reference point, and its Monte Carlo and fits vary the parameters that the screen keeps. Its setup and hold are not built yet. The other three cells are netlisted, and what is not built yet stands in `signoff/pending`.
 
+Two libraries are written from one results store. The release library, lib/ugra_tt.lib, holds every built cell on its whole grids and is written by `make run`. The CI sample, lib/ugra_ci.lib, holds the cells listed in lib/ugra_ci.cells and is written again by every CI run (see The release library and the CI sample).
+
 ## Getting started
 
 You need ngspice 45, Yosys, OpenSTA (`sta`), the `signoff` command, Python 3.11 and `PDK_ROOT` pointing at a folder that holds sky130A. Either command below first makes a virtual environment in `.venv` and installs the package into it, so nothing else needs to be set up.
 
 | Command | What it does |
 |---|---|
-| `make run` | Writes the cell netlists, characterises inv_1, nand2_1 and dfxtp_1, screens dfxtp_1, runs Monte Carlo and the low-rank fits, runs the checks that the library needs and writes `build/lib/ugra_tt.lib` |
-| `make test` | Runs pytest, checks the committed netlists, then does what `make run` does, checks the written library and runs `signoff run signoff/ugra.toml` |
+| `make run` | Writes the cell netlists, characterises every built cell, screens dfxtp_1, runs Monte Carlo and the low-rank fits with the checks that each library needs, writes the CI sample and the release into lib/ and ends with `signoff run signoff/ugra.toml` on the release |
+| `make test` | Runs pytest, checks the committed netlists, writes the CI sample again into build/lib/ugra_ci.lib with its checks, runs `signoff run signoff/ugra_ci.toml` on it and `signoff run signoff/ugra.toml` on the committed release |
 
-The project needs `signoff`, the machine's tested sign-off command, and configures it in `signoff/ugra.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs `signoff`, the machine's tested sign-off command, and configures it in `signoff/ugra.toml` for the release and `signoff/ugra_ci.toml` for the CI sample. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
 ## Commands
 
@@ -24,15 +26,17 @@ The project needs `signoff`, the machine's tested sign-off command, and configur
 | `ugra char dfxtp` | the flip-flop's CLK-to-Q tables on the kit's 7x7 grid, refined in the same way, CLK and D capacitance, and the minimum pulse widths of CLK at the kit's three clock transitions |
 | `ugra mc inv1 --samples 200 --seed 11` | Monte Carlo over every exposed parameter at the check points (both ends and the middle of each table; for dfxtp the middle alone, over its kept parameters) |
 | `ugra mc inv1 --samples 200 --seed 11 --variation local` | the same with only the mismatch parameters drawn and the global ones at zero, in its own store folder |
+| `ugra mc dfxtp --samples 200 --seed 11 --full` | the release's Monte Carlo of the flip-flop, at both ends and the middle of its table |
 | `ugra screen dfxtp CLK Q --budget 60` | ranks the flip-flop's parameters by their effect on clock to output, setup and energy at the reference point, keeps those that matter and writes reports/screen_dfxtp.md (see below) |
 | `ugra fit nand2 --method lowrank --rank 3 --samples 40` | a surface for every grid point and figure; `linear` and `quad` are the other methods |
-| `ugra fit dfxtp --method lowrank --rank 3 --samples 80` | the flip-flop's surfaces over its kept parameters on the 3x3 grid of the ends and middle of each axis (`--full` for every grid point), each capped at the parameters that the samples determine |
-| `ugra lib --method lowrank --out build/ugra_tt.lib` | Liberty with NLDM tables and ocv_sigma tables (sigma_type early_and_late) of the local sigma; `--variation total` writes the total sigma |
+| `ugra fit dfxtp --method lowrank --rank 3 --samples 80` | the flip-flop's surfaces over its kept parameters on its 3x4 sigma grid (`--full` for every grid point), each capped at the parameters that the samples determine |
+| `ugra lib --method lowrank --out build/lib/ugra_ci.lib --cells-from lib/ugra_ci.cells` | Liberty with NLDM tables and ocv_sigma tables (sigma_type early_and_late) of the local sigma; `--variation total` writes the total sigma |
+| `ugra lib --method lowrank --out build/lib/ugra_tt.lib --cells inv1,nand2,dfxtp --full --sample build/lib/ugra_ci.lib` | the release: the flip-flop's whole-grid fit, and a header that names the commit and the SHA-256 of the CI sample |
 | `ugra check NAME` | the project's own checks, listed below |
 | `ugra bench inv1 nand2 dfxtp` | sessions, kit loads, samples, transients and wall time of Monte Carlo and each fit, and for dfxtp the cost of one sample and one setup search |
 | `ugra pending` | prints `signoff/pending` and fails if a row names an accuracy check |
 
-Short names (inv1, inv4, nand2, a21oi, mux2, dfxtp) map to the kit's cell names. Set `--workers N` or `UGRA_WORKERS` to limit the ngspice sessions that run at once. A stopped command starts again where it left off, because each shard of samples writes a marker when it is done.
+Short names (inv1, inv4, nand2, a21oi, mux2, dfxtp) map to the kit's cell names. `--full` gives the release's runs of `ugra mc`, `ugra fit`, `ugra check heldout`, `ugra check sigma`, `ugra check libsigma` and `ugra lib`. It changes the runs of a flip-flop alone and keeps them in store folders and verdicts of their own (for example `mc_full_s11` and `sigma_local_full_dfxtp`), while a combinational cell's release runs are its sample runs. Set `--workers N` or `UGRA_WORKERS` to limit the ngspice sessions that run at once. A stopped command starts again where it left off, because each shard of samples writes a marker when it is done.
 
 A count below a method's least samples is refused, with the least count in the message.
 
@@ -58,6 +62,19 @@ Each ngspice session loads `libs.tech/combined/sky130.lib.spice` once, in its ow
 The global parameters do not reach special_nfet_01v8, whose kit model has no sw_polycd or sw_activecd. The kit's relative GAUSS terms on zero nominals (the junction capacitances and sw_nldd of the fet parameter file) evaluate to zero in ngspice, so they are not exposed, and the screening report lists them.
 
 Thresholds, slew derate, units and index grids are read from the kit's tt Liberty. A grid gains points where interpolation between its points would miss the sign-off's between-point bound (5% or 2 ps). `ugra char` simulates the nominal cell on the grid with every interval halved, compares each added point with the interpolation of its grid neighbours, and splits every interval whose error exceeds 0.8 of the bound. After at most three rounds the final grid must keep every added point within the bound, or `ugra char` fails. The NLDM tables hold nominal runs. Measured values are never replaced. A sample whose output does not cross is rerun twice with longer windows, and then stored as failed with ngspice's reason.
+
+## The release library and the CI sample
+
+The library holds more than CI can characterise again in 60 minutes on 2 cores, so `make run` writes two libraries from one results store, with the same code and the same seeds.
+
+| Library | Written by | Holds | Signed off by |
+|---|---|---|---|
+| lib/ugra_tt.lib, the release | `make run` on a clean clone, committed with both libraries | every built cell on its whole grids, with LVF at the NLDM indices | `signoff run signoff/ugra.toml`, at the end of `make run` and in every CI run on the committed file |
+| lib/ugra_ci.lib, the CI sample | `make run`, and `make test` into build/lib/ugra_ci.lib in every CI run | the cells of lib/ugra_ci.cells (inv_1, nand2_1 and dfxtp_1) on their whole NLDM grids | `signoff run signoff/ugra_ci.toml`, with the three faults and a check that the committed sample equals the one that CI just wrote |
+
+The two differ only where a cell costs more than CI can spend. A combinational cell's sample runs are its release runs, and both libraries hold the same tables for it. The flip-flop's sample fits a 3x4 sigma grid and judges its middle point alone against Monte Carlo, and this is the sample's design, not a shortfall. Its release fits every point of the 7x7 grid (`ugra fit dfxtp --full`) and is judged at both ends and the middle of the table by the held-out check, by the sigma check of both populations against 200-sample Monte Carlo runs (seed 11) and by the library sigma check. These runs and their verdicts are kept under names of their own (`fit_lowrank_full.json`, `mc_full_s11`, `heldout_full_dfxtp`), so a sample verdict never serves the release. Every verdict is stamped with the grid points that it judged, and `ugra lib` refuses one judged at other points.
+
+`make run` refuses to start on a tree that differs from its commit, because the release's header names that commit. The header also gives the SHA-256 of the CI sample that the same run wrote. `ugra check release --lib lib/ugra_tt.lib --sample lib/ugra_ci.lib` fails when the sample's SHA-256 differs from the one named, when the named commit is not a clean 40-digit hash, or when any pin attribute or table value of the sample differs from the release's value at the same indices. `make run` runs it after copying both libraries into lib/, and tests/test_release.py runs it on the committed pair in every CI run. After any change that moves the sample, run `make run` on a clean clone and commit both libraries together.
 
 ## Flip-flop screening
 
@@ -116,7 +133,7 @@ At 500 and 1500 ps every one of these widths is shorter than the clock's ramp, s
 
 The flip-flop's Monte Carlo, fits and held-out points vary only the union of the screen's kept lists (24 of the 34 parameters), with the others at zero, so `ugra screen` must run before them. Each surface is capped at the parameters that the sample count determines, (samples - 1)/(p + 1) for rank p, and keeps those with the largest share of the variance on the same samples. A parameter's share is b_i² + 2 A_ii², with b from a linear least-squares fit over all kept parameters and A the minimum-norm estimate from that fit's residual, so that a parameter that acts only through curvature is kept too. The fit prints the largest share that each figure's surfaces leave out. With 80 samples and rank 3, every surface keeps 19 of the 24, and the most that any surface left out was 0.05% of a fall_transition variance.
 
-Monte Carlo and held-out runs of the flip-flop are at the middle of its grid (CLK transition 122.5 ps, Q load 9.0 fF) alone. The fit runs on a 3x4 sigma grid: the ends and the middle of the kit's clock transitions, and the ends, the middle and the next to last of its loads. The ocv_sigma tables of dfxtp_1 carry that grid as their own indices, while its NLDM tables carry the whole grid. Sigma grows with load like sqrt(s0² + (kC)²), so the load axis needs the extra point: with a 3x3 grid, OpenSTA's interpolation at 61.8 fF was 18% above a direct Monte Carlo. With the 3x4 grid, a direct 200-sample local Monte Carlo (seed 11) at 23.6 fF and at 61.8 fF on the middle slew row, and at 282 ps and 23.6 fF, put the interpolated sigma within 12.4% (cell_rise at 23.6 fF), and every other figure within 8.5%. That run was made once and is not part of CI, which judges the middle point alone. `ugra fit dfxtp --full` fits every grid point for the study, which is not built yet (pending row `unbuilt:dfxtp_full_lvf`).
+In the CI sample, Monte Carlo and held-out runs of the flip-flop are at the middle of its grid (CLK transition 122.5 ps, Q load 9.0 fF) alone. The sample's fit runs on a 3x4 sigma grid: the ends and the middle of the kit's clock transitions, and the ends, the middle and the next to last of its loads. The ocv_sigma tables of dfxtp_1 carry that grid as their own indices, while its NLDM tables carry the whole grid. Sigma grows with load like sqrt(s0² + (kC)²), so the load axis needs the extra point: with a 3x3 grid, OpenSTA's interpolation at 61.8 fF was 18% above a direct Monte Carlo. With the 3x4 grid, a direct 200-sample local Monte Carlo (seed 11) at 23.6 fF and at 61.8 fF on the middle slew row, and at 282 ps and 23.6 fF, put the interpolated sigma within 12.4% (cell_rise at 23.6 fF), and every other figure within 8.5%. That run was made once and is not part of CI, which judges the middle point alone. The release fits every grid point instead (`ugra fit dfxtp --full`), and its ocv_sigma tables carry the NLDM indices.
 
 | Figure at the middle point | Held-out worst error | Sigma error, total | Sigma error, local |
 |---|---|---|---|
@@ -153,8 +170,8 @@ Every surface is fitted over all parameters, global and mismatch. By default the
 
 | Check | Compares | Bound |
 |---|---|---|
-| `signoff run signoff/ugra.toml` | Liberty reading, logic, delay and slew at grid and between points, capacitance, median against the kit's tt tables | as the sign-off states (5% or 2 ps, median 25% for plain netlists) |
-| `ugra check heldout CELL` | surfaces at 20 parameter points from a seed that no fit uses, against direct runs at the check points (for dfxtp the middle point, over its kept parameters) | worst error 5% or 2 ps |
+| `signoff run signoff/ugra.toml`, `signoff run signoff/ugra_ci.toml` | Liberty reading, logic, delay and slew at grid and between points, capacitance, median against the kit's tt tables | as the sign-off states (5% or 2 ps, median 25% for plain netlists) |
+| `ugra check heldout CELL` | surfaces at 20 parameter points from a seed that no fit uses, against direct runs at the check points (for the sample's dfxtp the middle point, for the release's both ends and the middle, over its kept parameters) | worst error 5% or 2 ps |
 | `ugra check sigma CELL --variation total` | surface sigma of every timing figure (delays and transitions) against the 200-sample Monte Carlo over all parameters | 15% |
 | `ugra check sigma CELL --variation local` | local surface sigma of every timing figure against the 200-sample mismatch-only Monte Carlo | 15% |
 | `ugra check libsigma CELL --lib LIB --method M` | the library's four ocv_sigma tables at each check point against the mismatch-only Monte Carlo | 15% |
@@ -168,14 +185,15 @@ Every surface is fitted over all parameters, global and mismatch. By default the
 | `ugra check seqmap --lib LIB` | a 4-bit counter with enable mapped by Yosys onto the library (dfflibmap for the registers, ABC to NAND gates mapped onto inv_1 and nand2_1, because `abc -liberty` refuses a library of two logic cells), its function checked on all 32 state and enable combinations, and read by OpenSTA with a 2.0 ns clock: a register-to-register and a register-to-output path, with no warning from either tool. Until the library has a setup check on D, the register-to-register path is reported unconstrained, and its required time is not judged (pending `unbuilt:setup_hold`) | both paths reported |
 | `ugra check paths --lib LIB` | a 4-bit adder mapped by Yosys (its function checked on all 512 vectors) and timed by OpenSTA, against ngspice on the whole mapped netlist | 10% |
 | `ugra check pocv --lib LIB` | OpenSTA's POCV delay against mean plus 3 sigma from the written tables | 0.5% or 0.1 ps |
+| `ugra check release --lib LIB --sample LIB` | the release's header against the CI sample's SHA-256, and every pin attribute and table value of the sample against the release | exact |
 
-The held-out, sigma and exposure checks run before `ugra lib`, and each saves its verdict under build/ugra/checks. A verdict is stamped with what it judged: the fit's method, rank, sample count, grid, parameters and surfaces, and the Monte Carlo's population, seed, sample count and grid. An exposure verdict is stamped with a digest of each derived device model that it exercised, taken with the kit's model files. `ugra lib` refuses a cell whose held-out or sigma verdict is missing, was made on another fit or on a smaller reference (200 Monte Carlo samples, 20 held-out points), and a cell with a device model that no exposure verdict of 200 samples a side covers. The message names the cell, the check and the command to run.
+The held-out, sigma and exposure checks run before `ugra lib`, and each saves its verdict under build/ugra/checks. A verdict is stamped with what it judged: the fit's method, rank, sample count, grid, parameters and surfaces, the grid points that it judged, and the Monte Carlo's population, seed, sample count and grid. An exposure verdict is stamped with a digest of each derived device model that it exercised, taken with the kit's model files. `ugra lib` refuses a cell whose held-out or sigma verdict is missing, was made on another fit or on a smaller reference (200 Monte Carlo samples, 20 held-out points), and a cell with a device model that no exposure verdict of 200 samples a side covers. The message names the cell, the check and the command to run.
 
 Every deck's title line carries a digest of the kit's model files, the derived device models and the cell netlist, so a change to any of them runs a finished deck again. The nominal tables, Monte Carlo runs and fits carry the same digest, and a command refuses results that other models gave.
 
 A cell that misses a check is left out of the library whole, because a cell without one of its arcs would be timed as if that arc did not exist. Its misses must stand in `signoff/pending`, one row per missed arc, with the key `miss:CELL:PIN-PIN:CHECK` and a reason that states the miss exactly as the check prints it (for example `miss:sky130_fd_sc_hd__nand2_1:B-Y:sigma_local  sigma_local missed at (4,5) fall_transition: error 0.1633 against 0.15`). The check and `ugra lib` print the row that is needed and fail until it stands there. A held-out miss is an accuracy gate and fails whatever the list holds, and so does an exposure check that measured no finite variance ratio.
 
-Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off's faults check and must each fail a sigma check: keeping the smallest eigenvalues in the low-rank fit, writing the variance where the sigma belongs, and reusing one sample's parameters for every sample.
+Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off's faults check of `signoff/ugra_ci.toml` and must each fail a sigma check: keeping the smallest eigenvalues in the low-rank fit, writing the variance where the sigma belongs, and reusing one sample's parameters for every sample.
 
 ## CI
 
