@@ -21,6 +21,8 @@ a reviewer who had only the requirements and that change found U1 to U9.
 The split into a release library and a CI sample changed the plan again.
 A reviewer who had no part in it read the specification and the whole plan
 and found S1 to S5, each checked against the project's measured figures.
+A reviewer who had only the requirements and the change that built the split
+found G1 to G5.
 
 .. list-table::
    :header-rows: 1
@@ -671,3 +673,48 @@ and found S1 to S5, each checked against the project's measured figures.
        writer. Not done yet. The moves and a test that reads every
        module's imports come with the repair that follows this one.
      - none yet
+   * - G1
+     - The digest tied only the sample. A release from an older run whose
+       digest line was changed to the new sample's SHA-256 passed, with
+       inv_1's sigmas from the older fit, and any 40-digit commit passed.
+     - medium
+     - `ugra check release` also requires every pin attribute and table
+       value of the sample to equal the release's at the same indices,
+       which holds exactly because both come from the same runs. The
+       named commit is checked for form only and not for being in the
+       history, because a CI clone may be shallow and the check could
+       then not run.
+     - test_release.py (one delay and one sigma changed, a cell and an
+       index missing, the committed pair)
+   * - G2
+     - `make run` read HEAD at the release step, about 30 minutes in, and
+       ignored untracked files, so the header could name a commit made
+       during the run or one without a file that the run used. A tree
+       with changes gave a marked header that only a later test refused.
+     - low
+     - `make run` refuses a tree with any change, untracked files
+       included, and passes the commit it started from to `ugra lib`,
+       which refuses a moved HEAD or a changed tree. `make run` runs
+       `ugra check release` after copying the libraries.
+     - test_release.py (changed tree, untracked file, moved HEAD)
+   * - G3
+     - Nothing required signoff/ugra_ci.toml to include the locked
+       limits, because no locked file carries its name, and the sign-off
+       only noted its absence.
+     - low
+     - A test requires both configurations to include
+       signoff/ugra.limits.toml.
+     - test_release.py
+   * - G4
+     - lib/ugra_ci.cells accepted the kit's cell names, which the
+       Makefile reads verbatim and keys the fit counts by short name, so
+       a kit name gave a fit with no sample count.
+     - low
+     - The list takes short names only.
+     - test_release.py (garbled lists)
+   * - G5
+     - The README still named the removed pending row and said that
+       `make run` wrote build/lib/ugra_tt.lib.
+     - low
+     - The README describes both libraries and their commands.
+     - README

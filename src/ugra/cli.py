@@ -21,6 +21,7 @@ from ugra.spice.tools import stop_on_signals
 from ugra.stats import designs
 
 PENDING = Path("signoff/pending")
+FULL_HELP = "the release's runs: a flip-flop's whole grid, judged at both ends and the middle of its table"
 NOT_BUILT = {
     "compare": "unbuilt:compare",
     "vsweep": "unbuilt:vsweep",
@@ -46,7 +47,7 @@ def _parser() -> argparse.ArgumentParser:
     mc.add_argument("--seed", type=int, required=True)
     mc.add_argument("--variation", choices=flow.VARIATIONS, default="total",
                     help="draw every parameter (total) or the mismatch parameters alone (local)")
-    mc.add_argument("--full", action="store_true", help="the release's runs: a flip-flop's whole grid, judged at both ends and the middle of its table")
+    mc.add_argument("--full", action="store_true", help=FULL_HELP)
 
     screen = commands.add_parser("screen", help="rank the statistical parameters of a flip-flop arc")
     screen.add_argument("cell")
@@ -71,7 +72,7 @@ def _parser() -> argparse.ArgumentParser:
     cells_of.add_argument("--cells", default="inv1,nand2")
     cells_of.add_argument("--cells-from", type=Path, default=None,
                           help="a file that lists the cells, one a line (lib/ugra_ci.cells for the CI sample)")
-    lib.add_argument("--full", action="store_true", help="the release's runs: a flip-flop's whole grid, judged at both ends and the middle of its table")
+    lib.add_argument("--full", action="store_true", help=FULL_HELP)
     lib.add_argument("--sample", type=Path, default=None,
                      help="a release (with --full): name this CI sample's SHA-256 and the commit in the header")
     lib.add_argument("--commit", default=None, help="a release: the commit that its run started from")
@@ -85,13 +86,13 @@ def _parser() -> argparse.ArgumentParser:
     heldout.add_argument("cell")
     heldout.add_argument("--method", choices=designs.METHODS, required=True)
     heldout.add_argument("--count", type=int, default=checks.HELDOUT_COUNT)
-    heldout.add_argument("--full", action="store_true", help="the release's runs: a flip-flop's whole grid, judged at both ends and the middle of its table")
+    heldout.add_argument("--full", action="store_true", help=FULL_HELP)
     sigma = kinds.add_parser("sigma")
     sigma.add_argument("cell")
     sigma.add_argument("--method", choices=designs.METHODS, required=True)
     sigma.add_argument("--seed", type=int, default=11)
     sigma.add_argument("--variation", choices=flow.VARIATIONS, default="total")
-    sigma.add_argument("--full", action="store_true", help="the release's runs: a flip-flop's whole grid, judged at both ends and the middle of its table")
+    sigma.add_argument("--full", action="store_true", help=FULL_HELP)
     sigma.add_argument("--pending", type=Path, default=PENDING)
     libsigma = kinds.add_parser("libsigma", help="a written library's ocv_sigma tables against Monte Carlo")
     libsigma.add_argument("cell")
@@ -99,7 +100,7 @@ def _parser() -> argparse.ArgumentParser:
     libsigma.add_argument("--method", choices=designs.METHODS, required=True)
     libsigma.add_argument("--seed", type=int, default=11)
     libsigma.add_argument("--variation", choices=flow.VARIATIONS, default="local")
-    libsigma.add_argument("--full", action="store_true", help="the release's runs: a flip-flop's whole grid, judged at both ends and the middle of its table")
+    libsigma.add_argument("--full", action="store_true", help=FULL_HELP)
     libsigma.add_argument("--pending", type=Path, default=PENDING)
     kinds.add_parser("known")
     exposure = kinds.add_parser("exposure")
@@ -244,8 +245,6 @@ def _run(arguments: argparse.Namespace) -> int:
     if arguments.command == "lib":
         from ugra.kit.kit import read_cell_list
         from ugra.liberty.library import build_library
-        if arguments.sample is not None and not arguments.full:
-            raise flow.FlowError("--sample names the CI sample in a release, which is written with --full")
         if arguments.cells_from is not None:
             cells = read_cell_list(arguments.cells_from)
             for cell in cells:

@@ -132,7 +132,7 @@ def cell_misses(kit: Kit, setup: CellSetup, fit_data: dict, variation: str, fold
         f"sigma_{variation}{suffix}": f"ugra check sigma {short} --method {method} --variation {variation}{option}",
     }
     for check, command in required.items():
-        verdict = load_verdict(folder, verdict_name(check, setup))
+        verdict = load_verdict(folder, f"{check}_{short}")
         if verdict is None:
             raise VerdictError(f"{cell}: no {check} verdict, so it cannot be written; run `{command}` first")
         judged = verdict["stamp"].get("fit")
