@@ -135,14 +135,24 @@ The flip-flop's Monte Carlo, fits and held-out points vary only the union of the
 
 In the CI sample, Monte Carlo and held-out runs of the flip-flop are at the middle of its grid (CLK transition 122.5 ps, Q load 9.0 fF) alone. The sample's fit runs on a 3x4 sigma grid: the ends and the middle of the kit's clock transitions, and the ends, the middle and the next to last of its loads. The ocv_sigma tables of dfxtp_1 carry that grid as their own indices, while its NLDM tables carry the whole grid. Sigma grows with load like sqrt(s0² + (kC)²), so the load axis needs the extra point: with a 3x3 grid, OpenSTA's interpolation at 61.8 fF was 18% above a direct Monte Carlo. With the 3x4 grid, a direct 200-sample local Monte Carlo (seed 11) at 23.6 fF and at 61.8 fF on the middle slew row, and at 282 ps and 23.6 fF, put the interpolated sigma within 12.4% (cell_rise at 23.6 fF), and every other figure within 8.5%. That run was made once and is not part of CI, which judges the middle point alone. The release fits every grid point instead (`ugra fit dfxtp --full`), and its ocv_sigma tables carry the NLDM indices.
 
-| Figure at the middle point | Held-out worst error | Sigma error, total | Sigma error, local |
-|---|---|---|---|
-| cell_rise | 1.26 ps of 13.7 ps allowed | 7.9% | 4.9% |
-| cell_fall | 0.60 ps of 11.4 ps | 1.5% | 0.9% |
-| rise_transition | 0.31 ps of 4.96 ps | 2.7% | 2.8% |
-| fall_transition | 0.58 ps of 2.60 ps | 1.6% | 4.2% |
+The table gives the worst held-out error of 20 parameter points and the error of the surface sigma against the 200-sample Monte Carlo (seed 11) of each population. The middle point (3,3) is a CLK transition of 122.5 ps and a Q load of 9.0 fF, (0,0) is 10 ps and 0.5 fF, and (6,6) is 1500 ps and 162 fF. The release's surfaces at the middle point equal the sample's, because both fits run the same samples there.
 
-These figures come from `ugra char dfxtp`, `ugra mc dfxtp --samples 200 --seed 11` with and without `--variation local`, `ugra fit dfxtp --method lowrank --rank 3 --samples 80` and the `ugra check heldout` and `ugra check sigma` runs that follow, run on this release on 2026-12-20 with 2 and 3 workers.
+| Point | Figure | Held-out worst error | Sigma error, total | Sigma error, local |
+|---|---|---|---|---|
+| (0,0) | cell_rise | 1.69 ps of 8.50 ps allowed | 8.7% | 1.5% |
+| (0,0) | cell_fall | 0.54 ps of 7.75 ps | 1.8% | 3.3% |
+| (0,0) | rise_transition | 0.15 ps of 2.00 ps | 0.8% | 2.6% |
+| (0,0) | fall_transition | 0.26 ps of 2.00 ps | 9.9% | 5.7% |
+| (3,3) | cell_rise | 1.26 ps of 13.70 ps | 7.9% | 4.9% |
+| (3,3) | cell_fall | 0.60 ps of 11.39 ps | 1.5% | 0.9% |
+| (3,3) | rise_transition | 0.31 ps of 4.96 ps | 2.0% | 3.2% |
+| (3,3) | fall_transition | 0.58 ps of 2.60 ps | 1.5% | 4.3% |
+| (6,6) | cell_rise | 24.34 ps of 74.78 ps | 4.0% | 3.4% |
+| (6,6) | cell_fall | 6.26 ps of 34.62 ps | 0.2% | 1.3% |
+| (6,6) | rise_transition | 11.87 ps of 87.83 ps | 2.8% | 3.1% |
+| (6,6) | fall_transition | 10.14 ps of 40.70 ps | 1.6% | 4.4% |
+
+These figures come from the `make run` on a clean clone of commit f89d28b that wrote both committed libraries, on 2026-12-20 (`ugra check heldout dfxtp --full` and `ugra check sigma dfxtp --full` of both populations, and the sample's checks at the middle point). The library sigma check of the release gave the same local errors at the three points.
 
 The clock-to-output delays are lower than the kit's tt tables by about 100 ps at light loads (cell_rise 168 ps against the kit's 269 ps at the smallest slew and load), and the flip-flop's own median error against the kit is about 20% over its four tables (from the nominal tables of `ugra char dfxtp`), against 25% allowed for plain netlists. The kit's tables were most likely characterised with layout parasitics on the inner nets, which the plain netlist lacks. The sign-off's own ngspice runs of the same netlist agree with the written tables, and its median error over the whole library's delays and slews was 9.2% in the `make test` run that wrote the committed lib/ugra_tt.lib.
 
