@@ -76,6 +76,25 @@ The two differ only where a cell costs more than CI can spend. A combinational c
 
 `make run` refuses to start on a tree that differs from its commit, because the release's header names that commit. The header also gives the SHA-256 of the CI sample that the same run wrote. `ugra check release --lib lib/ugra_tt.lib --sample lib/ugra_ci.lib` fails when the sample's SHA-256 differs from the one named, when the named commit is not a clean 40-digit hash, or when any pin attribute or table value of the sample differs from the release's value at the same indices. `make run` runs it after copying both libraries into lib/, and tests/test_release.py runs it on the committed pair in every CI run. After any change that moves the sample, run `make run` on a clean clone and commit both libraries together.
 
+The committed libraries were written by `make run` on a clean clone of commit f89d28b with 6 workers pinned to 6 of the 8 cores, while a CI run used the other two, in 2944 s. The table gives the steps of a second `make run` on a clean clone of commit 4459cd5 with all 8 cores and 8 workers, on 2026-12-20. It wrote both libraries again byte for byte, except for the commit that the release's header names.
+
+| Step | What it runs | Time |
+|---|---|---|
+| cells | `ugra cells build` | 4 s |
+| char | nominal tables of inv1, nand2 and dfxtp with grid refinement, and dfxtp's pulse widths | 416 s |
+| screen | the flip-flop's screen, its report compared with the committed one, and `ugra check screen dfxtp` | 187 s |
+| mc | 200 samples with seed 11 of each population at the sample's check points | 143 s |
+| fit | lowrank rank 3 at the sample's fit points | 426 s |
+| checks | known, exposure, pulse, heldout and sigma of both populations at the sample's check points | 283 s |
+| lib, lib-checks | the CI sample into build/lib/ugra_ci.lib, and its library checks | 94 s |
+| mc-full | the flip-flop's 200 samples of each population at both ends and the middle of its table | 148 s |
+| fit-full | the flip-flop's 80 samples on its whole 7x7 grid | 672 s |
+| checks-full | the flip-flop's held-out and sigma checks of both populations at those three points | 55 s |
+| release, release-checks | the release into build/lib/ugra_tt.lib, libsigma of every cell, paths, seqmap and pocv on it | 51 s |
+| libraries, check-release | both libraries copied into lib/, and `ugra check release` | 2 s |
+| signoff-release | `signoff run signoff/ugra.toml` on lib/ugra_tt.lib | 9 s |
+| total | `make run`, after the set-up of `.venv` | 2574 s |
+
 ## Flip-flop screening
 
 `ugra screen dfxtp CLK Q --budget 60` runs every sample of the flip-flop in one deck at the reference point, which is the middle of the kit's grids. Clock to output and energy use the middle of the CLK-to-Q table (CLK transition 122.5 ps, Q load 9.0 fF). Setup uses the middle of the setup_rising template (CLK and D transitions of 500 ps) with the same load.
