@@ -25,12 +25,12 @@ RELEASE_LIB = build/lib/ugra_tt.lib
 COMMIT = $(shell git rev-parse HEAD)
 
 .PHONY: run test steps setup pytest cells cells-check char mc fit screen checks lib lib-checks check-known \
-	check-exposure mc-full fit-full checks-full release release-checks libraries check-release signoff \
+	check-exposure screen-kept mc-full fit-full checks-full release release-checks libraries check-release signoff \
 	signoff-release pending bench
 
 # The flip-flop's Monte Carlo and fits vary the kept parameters, so the screen runs before them.
 # A library is written only after the checks that it needs have passed.
-TEST_STEPS = pending pytest cells-check char screen mc fit checks lib lib-checks signoff signoff-release
+TEST_STEPS = pending pytest cells-check char screen-kept mc fit checks lib lib-checks signoff signoff-release
 RUN_STEPS = cells char screen mc fit checks lib lib-checks mc-full fit-full checks-full release release-checks \
 	libraries check-release signoff-release
 
@@ -58,8 +58,19 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install -q -e '.[test]'
 	touch $@
 
+# Run the slowest test files in a second process, because most tests drive one ngspice session at a time.
+# test_tools.py stays in the first, because its Ctrl-C test needs the SIGINT that a background job loses.
+PYTEST_APART = tests/test_sequential.py tests/test_exposure.py tests/test_pulse.py tests/test_paths.py tests/test_cli.py
+
 pytest:
-	PYTHONPATH=src $(PYTHON) -m pytest -q tests
+	@rm -rf build/pytest && mkdir -p build/pytest
+	@PYTHONPATH=src $(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=build/pytest/apart $(PYTEST_APART) \
+	    > build/pytest/apart.txt 2>&1 & apart=$$!; \
+	echo "pytest: $(PYTEST_APART) run in a second process"; \
+	PYTHONPATH=src $(PYTHON) -m pytest -q tests $(PYTEST_APART:%=--ignore=%); rest=$$?; \
+	wait $$apart; apart_status=$$?; \
+	echo "pytest: the second process:"; cat build/pytest/apart.txt; \
+	test $$rest -eq 0 && test $$apart_status -eq 0
 
 cells:
 	$(UGRA) cells build
@@ -80,11 +91,17 @@ mc:
 fit:
 	$(foreach cell,$(CELLS),$(UGRA) fit $(cell) $(FIT) --samples $(FIT_SAMPLES_$(cell)) &&) true
 
-# The report must come out as committed, because the screen has fixed seeds and counts
+# The report and kept lists must come out as committed, because the screen has fixed seeds and counts
 screen:
 	$(UGRA) screen dfxtp CLK Q --budget 60 --seed $(SEED) --report build/reports/screen_dfxtp.md
 	cmp build/reports/screen_dfxtp.md reports/screen_dfxtp.md
-	@echo "screen: the committed report equals a fresh run"
+	cmp build/reports/screen_dfxtp.json reports/screen_dfxtp.json
+	@echo "screen: the committed report and kept lists equal a fresh run"
+	$(UGRA) check screen dfxtp
+
+# CI takes the committed kept lists, which `make run` makes again, and checks their strongest effects
+screen-kept:
+	$(UGRA) screen dfxtp CLK Q --budget 60 --seed $(SEED) --kept reports/screen_dfxtp.json
 	$(UGRA) check screen dfxtp
 
 checks: check-known check-exposure

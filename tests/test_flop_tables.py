@@ -2,6 +2,7 @@
 
 import json
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -211,6 +212,60 @@ def test_stamp_with_another_kept_list_is_refused(flop, tmp_path):
     with pytest.raises(flow.FlowError, match="varied other parameters"):
         flow.check_stamp(varied, without, tmp_path)
     flow.check_stamp(varied, {**stamp, "varied": flow.varied_names(varied)}, tmp_path)
+
+
+# A committed screen
+
+def committed_screen(folder, flop, **changes):
+    names = [flop.parameters[3], flop.parameters[0]]
+    stamp = {"command": "ugra screen dfxtp CLK Q --budget 60 --seed 11", "cell": FLOP, "clock": "CLK",
+             "output": "Q", "budget": 60, "seed": 11, "spent": 58, "models": flop.models, **changes}
+    path = folder / "screen_dfxtp.json"
+    path.write_text(json.dumps({"kept": names, "responses": {"cell_rise": names}, "effects": {}, "stamp": stamp}))
+    return path
+
+
+def test_committed_screen_is_taken_into_the_store(kit, flop, tmp_path):
+    source = committed_screen(tmp_path, flop)
+    kept, stamp = flow.take_screen(kit, "dfxtp", "CLK", "Q", 60, 11, source, tmp_path / "store")
+    print(f"kept {kept} from {stamp['command']}")
+    assert (tmp_path / "store" / "dfxtp" / "screen" / "kept.json").read_bytes() == source.read_bytes()
+    assert flow.kept_columns(flop, tmp_path / "store") == [0, 3]
+
+
+@pytest.mark.parametrize("key, value", [("budget", 50), ("seed", 12), ("models", "0" * 16), ("clock", "D"),
+                                        ("command", "ugra screen dfxtp CLK Q --budget 60 --seed 12")])
+def test_committed_screen_of_another_command_is_refused(kit, flop, tmp_path, key, value):
+    source = committed_screen(tmp_path, flop, **{key: value})
+    with pytest.raises(flow.FlowError, match=f"was screened with {key}"):
+        flow.take_screen(kit, "dfxtp", "CLK", "Q", 60, 11, source, tmp_path / "store")
+    assert not (tmp_path / "store").exists()
+
+
+def test_committed_screen_missing_or_garbled_is_refused(kit, flop, tmp_path):
+    with pytest.raises(flow.FlowError, match="does not exist"):
+        flow.take_screen(kit, "dfxtp", "CLK", "Q", 60, 11, tmp_path / "absent.json", tmp_path / "store")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(committed_screen(tmp_path, flop).read_text()[:-20])
+    with pytest.raises(ValueError, match="not a kept-parameter file"):
+        flow.take_screen(kit, "dfxtp", "CLK", "Q", 60, 11, garbled, tmp_path / "store")
+    unknown = committed_screen(tmp_path, flop)
+    unknown.write_text(unknown.read_text().replace(flop.parameters[3], "m_nosuch_vth"))
+    with pytest.raises(flow.FlowError, match="m_nosuch_vth"):
+        flow.take_screen(kit, "dfxtp", "CLK", "Q", 60, 11, unknown, tmp_path / "store")
+
+
+def test_committed_screen_is_the_screen_that_make_run_repeats():
+    from ugra.stats import screen as screening
+
+    root = Path(__file__).resolve().parents[1]
+    kept, stamp = screening.load_kept(root / "reports" / "screen_dfxtp.json")
+    print(f"{len(kept)} kept by `{stamp['command']}`")
+    assert stamp["command"] == "ugra screen dfxtp CLK Q --budget 60 --seed 11"
+    assert f"`{stamp['command']}`" in (root / "reports" / "screen_dfxtp.md").read_text()
+    makefile = (root / "Makefile").read_text()
+    assert f"--budget {stamp['budget']} --seed $(SEED) --kept reports/screen_dfxtp.json" in makefile
+    assert f"\nSEED = {stamp['seed']}\n" in makefile
 
 
 # Time step at the grid's corners

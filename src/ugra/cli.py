@@ -56,6 +56,8 @@ def _parser() -> argparse.ArgumentParser:
     screen.add_argument("--budget", type=int, required=True, help="most simulations to spend")
     screen.add_argument("--seed", type=int, default=11, help="seed of the design's column assignment")
     screen.add_argument("--report", type=Path, default=None, help="report path (default reports/screen_CELL.md)")
+    screen.add_argument("--kept", type=Path, default=None,
+                        help="take the kept lists of this committed screen, made by the same command, and run nothing")
 
     fit = commands.add_parser("fit", help="fit response surfaces over the grid")
     fit.add_argument("cell")
@@ -211,6 +213,13 @@ def _run(arguments: argparse.Namespace) -> int:
         print(f"{resolve_cell(arguments.cell)}: {arguments.variation} variation, {arguments.samples} samples, "
               f"seed {arguments.seed}, "
               f"{records['sample'].nunique()} stored, {failed['sample'].nunique()} with a failed measure")
+        return 0
+
+    if arguments.command == "screen" and arguments.kept is not None:
+        kept, stamp = flow.take_screen(kit, arguments.cell, arguments.clock, arguments.output, arguments.budget,
+                                       arguments.seed, arguments.kept)
+        print(f"{resolve_cell(arguments.cell)}: kept {len(kept)} parameters from {arguments.kept}, made by "
+              f"`{stamp['command']}` with {stamp['spent']} simulations")
         return 0
 
     if arguments.command == "screen":

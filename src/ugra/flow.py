@@ -516,14 +516,7 @@ def screen(kit: Kit, cell: str, clock: str, output: str, budget: int, seed: int,
     folder = screen_dir(cell_name, store)
 
     # Set the windows from a nominal run with wide ones, which counts against the budget
-    zero = [(0, np.zeros(count))]
-    nominal = sequential.run_flop_job(setup, folder / "nominal", zero, 1, 1, sequential.first_window(setup),
-                                      budget=budget)
-    spent = nominal.attrs["runs"]
-    failed = nominal[nominal["status"] != "ok"]
-    if len(failed):
-        raise FlowError(f"{cell_name}: the nominal sample failed {failed.iloc[0].figure}: {failed.iloc[0].reason}")
-    window = sequential.nominal_window(setup, dict(zip(nominal["figure"], nominal["value"])))
+    window, spent = screen_window(setup, folder, budget)
     design = screening.screening_design(count, budget - spent, seed)
     print(f"{cell_name} {clock}->{output}: {design.kind} screening of {count} parameters in {design.runs} runs, "
           f"{spent} spent on the windows, budget {budget}")
@@ -548,16 +541,61 @@ def screen(kit: Kit, cell: str, clock: str, output: str, budget: int, seed: int,
         responses[response] = rows_of.loc[list(range(design.runs)), "value"].to_numpy(dtype=float)
 
     result = screening.screen(setup.parameters, design, responses)
-    command = f"ugra screen {short_name(cell_name)} {clock} {output} --budget {budget} --seed {seed}"
-    stamp = {"cell": cell_name, "clock": clock, "output": output, "budget": budget, "kind": design.kind,
-             "seed": seed, "spent": spent, "models": setup.models, "point": dataclasses.asdict(setup.point)}
+    command = screen_command(cell_name, clock, output, budget, seed)
+    stamp = {"command": command, "cell": cell_name, "clock": clock, "output": output, "budget": budget,
+             "kind": design.kind, "seed": seed, "spent": spent, "models": setup.models,
+             "point": dataclasses.asdict(setup.point)}
     screening.save_kept(folder / "kept.json", result, stamp)
+
+    # Write the report, and the kept lists beside it for CI to take
     report = report or Path("reports") / f"screen_{short_name(cell_name)}.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.with_suffix(".json").write_bytes((folder / "kept.json").read_bytes())
     screening.write_report(report, result, cell=cell_name, command=command, seed=seed, spent=spent, budget=budget,
                            units=sequential.UNITS, not_exposed=zero_gauss_terms(kit),
                            conditions=sequential.conditions(setup),
                            nominal={response: values[0] for response, values in responses.items()})
     return result, spent
+
+
+def screen_command(cell_name: str, clock: str, output: str, budget: int, seed: int) -> str:
+    return f"ugra screen {short_name(cell_name)} {clock} {output} --budget {budget} --seed {seed}"
+
+
+def screen_window(setup, folder: Path, budget: int | None = None) -> tuple:
+    """Windows of the screening rows from a nominal run with wide ones, and the runs that it spent."""
+    zero = [(0, np.zeros(len(setup.parameters)))]
+    nominal = sequential.run_flop_job(setup, folder / "nominal", zero, 1, 1, sequential.first_window(setup),
+                                      budget=budget)
+    failed = nominal[nominal["status"] != "ok"]
+    if len(failed):
+        raise FlowError(f"{setup.cell.name}: the nominal sample failed {failed.iloc[0].figure}: "
+                        f"{failed.iloc[0].reason}")
+    return sequential.nominal_window(setup, dict(zip(nominal["figure"], nominal["value"]))), nominal.attrs["runs"]
+
+
+def take_screen(kit: Kit, cell: str, clock: str, output: str, budget: int, seed: int, source: Path,
+                store: Path = STORE) -> tuple[list[str], dict]:
+    """Put a committed screen's kept lists into the store, where they must come from this very command."""
+    cell_name = resolve_cell(cell)
+    setup = sequential.setup_flop(kit, cell_name, clock, output)
+    if not source.is_file():
+        raise FlowError(f"{source} does not exist")
+    kept, stamp = screening.load_kept(source)
+    wanted = {"command": screen_command(cell_name, clock, output, budget, seed), "cell": cell_name,
+              "clock": clock, "output": output, "budget": budget, "seed": seed, "models": setup.models}
+    differing = [key for key, value in wanted.items() if stamp.get(key) != value]
+    if differing:
+        key = differing[0]
+        raise FlowError(f"{source} was screened with {key} {stamp.get(key)!r}, not {wanted[key]!r}: run "
+                        f"`{wanted['command']}` and commit its kept list again")
+    unknown = sorted(set(kept) - set(setup.parameters))
+    if unknown:
+        raise FlowError(f"{source}: kept parameters {unknown} are not parameters of {cell_name}")
+    target = screen_dir(cell_name, store) / "kept.json"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_bytes(source.read_bytes())
+    return kept, stamp
 
 
 def check_screen(kit: Kit, cell: str, workers: int, store: Path = STORE) -> list[screening.EffectCheck]:
@@ -572,8 +610,9 @@ def check_screen(kit: Kit, cell: str, workers: int, store: Path = STORE) -> list
     if stamp.get("models") != setup.models:
         raise FlowError(f"{path} was screened on other kit or derived device models: run `ugra screen` again")
     effects = screening.load_effects(path)
-    nominal = pd.read_csv(folder / "nominal" / "records.csv", keep_default_na=False, na_values=[""])
-    window = sequential.nominal_window(setup, dict(zip(nominal["figure"], nominal["value"])))
+
+    # Take the screen's own windows, running its nominal sample where the kept list was committed
+    window, _ = screen_window(setup, folder)
 
     # Run every strongest parameter at plus and minus one sigma
     names = sorted({screening.strongest_parameter(values) for values in effects.values()},

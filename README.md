@@ -27,7 +27,8 @@ The project needs `signoff`, the machine's tested sign-off command, and configur
 | `ugra mc inv1 --samples 200 --seed 11` | Monte Carlo over every exposed parameter at the check points (both ends and the middle of each table; for dfxtp the middle alone, over its kept parameters) |
 | `ugra mc inv1 --samples 200 --seed 11 --variation local` | the same with only the mismatch parameters drawn and the global ones at zero, in its own store folder |
 | `ugra mc dfxtp --samples 200 --seed 11 --full` | the release's Monte Carlo of the flip-flop, at both ends and the middle of its table |
-| `ugra screen dfxtp CLK Q --budget 60` | ranks the flip-flop's parameters by their effect on clock to output, setup and energy at the reference point, keeps those that matter and writes reports/screen_dfxtp.md (see below) |
+| `ugra screen dfxtp CLK Q --budget 60` | ranks the flip-flop's parameters by their effect on clock to output, setup and energy at the reference point, keeps those that matter and writes reports/screen_dfxtp.md and the kept lists in reports/screen_dfxtp.json (see below) |
+| `ugra screen dfxtp CLK Q --budget 60 --seed 11 --kept reports/screen_dfxtp.json` | takes the committed kept lists into the store and runs nothing, after checking that the same command made them on the same models |
 | `ugra fit nand2 --method lowrank --rank 3 --samples 40` | a surface for every grid point and figure; `linear` and `quad` are the other methods |
 | `ugra fit dfxtp --method lowrank --rank 3 --samples 80` | the flip-flop's surfaces over its kept parameters on its 3x4 sigma grid (`--full` for every grid point), each capped at the parameters that the samples determine |
 | `ugra lib --method lowrank --out build/lib/ugra_ci.lib --cells-from lib/ugra_ci.cells` | Liberty with NLDM tables and ocv_sigma tables (sigma_type early_and_late) of the local sigma; `--variation total` writes the total sigma |
@@ -113,7 +114,7 @@ The supply current that still flows when the clock-high phase ends is the fading
 
 The design spends at most the budget. One run, the nominal sample with wide windows, sets the search windows. The design's own nominal row then runs with the same windows and time step as every other row, so that no effect carries the difference between two settings. With 2n + 1 runs left it moves one factor at a time to plus and minus one sigma. Otherwise it takes the largest Plackett-Burman design of order N, at least n + 1, for which N + 1 runs fit, and with less it moves one factor at a time to plus one sigma. The orders are those of the Sylvester, Paley I and Paley II constructions and their doubles (up to 64: 2, 4, 8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 56, 60 and 64). A budget below n + 2 is refused before anything runs. For 34 parameters and a budget of 60 this is the window run, the nominal row and a Plackett-Burman design of 56 runs, 58 runs in all, and the seed picks which of the 55 columns each parameter takes. A sample rerun with a wider search window counts against the budget too, and a rerun that the budget cannot hold is not started.
 
-Each response's squared effects are divided by that response's own total, so energy in joules and delay in seconds are ranked alike. The kept list is the union of the smallest sets that explain 99% of each response. `ugra screen` writes reports/screen_dfxtp.md with every parameter's share of each response, and stores the kept list with its effects and stamp in build/ugra/dfxtp/screen/kept.json for the fits and Monte Carlo that follow. CI runs the same command into build/reports and requires the report to equal the committed one. To refresh the committed report after a change, run `ugra screen dfxtp CLK Q --budget 60`.
+Each response's squared effects are divided by that response's own total, so energy in joules and delay in seconds are ranked alike. The kept list is the union of the smallest sets that explain 99% of each response. `ugra screen` writes reports/screen_dfxtp.md with every parameter's share of each response, and stores the kept lists with their effects and stamp in build/ugra/dfxtp/screen/kept.json for the fits and Monte Carlo that follow, with a copy beside the report (reports/screen_dfxtp.json). `make run` runs the screen into build/reports and requires the report and the kept lists to equal the committed ones. CI cannot spend the screen's 58 runs, so it takes the committed kept lists with `--kept`, which refuses them when their stamp names another command or other models, and then runs `ugra check screen dfxtp`. To refresh both committed files after a change, run `ugra screen dfxtp CLK Q --budget 60 --seed 11`.
 
 The committed reports/screen_dfxtp.md was made by `ugra screen dfxtp CLK Q --budget 60 --seed 11` on 2026-12-20. It keeps 24 of the 34 parameters, against 25 of 211 in the response-surface paper. Setup and clock to output are each set by a few devices, led by the clock inverter's nfet (X18) and, for D rising, the data inverter's nfet (X21). The energy effects are below 0.1% of the nominal energy a sigma and spread over many devices, so each energy response keeps 15 parameters.
 
