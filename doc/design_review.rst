@@ -22,7 +22,7 @@ The split into a release library and a CI sample changed the plan again.
 A reviewer who had no part in it read the specification and the whole plan
 and found S1 to S5, each checked against the project's measured figures.
 A reviewer who had only the requirements and the change that built the split
-found G1 to G5.
+found G1 to G5, and X8 was found while it was built.
 
 .. list-table::
    :header-rows: 1
@@ -718,3 +718,17 @@ found G1 to G5.
      - low
      - The README describes both libraries and their commands.
      - README
+   * - X8
+     - A clean-clone `.ci/run` of the split on 2 cores, alone on the
+       machine, took 858 s for pytest, 716 s for char and 474 s for the
+       screen, against 645, 474 and 353 s in the earlier CI table, which
+       projects the whole run to about 66 minutes.
+     - high
+     - CI takes the screen's committed kept lists (reports/screen_dfxtp.json)
+       after checking that their stamp names the same command and models,
+       and `make run` runs the screen again and requires both committed
+       files to equal its own, as Budgets in the plan allows. pytest runs
+       its slowest files in a second process. The next CI run took
+       3365 s, less than 4 minutes inside the limit.
+     - test_flop_tables.py (a committed screen of another command, other
+       models, a garbled file), the README's CI table

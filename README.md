@@ -227,24 +227,25 @@ Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off
 
 ## CI
 
-`.ci/run` installs any missing Debian package (make, patch, diffutils, rsync), checks that ngspice, Yosys, OpenSTA and `signoff` are on the path, and runs `make test`. The times below come from one run of `.ci/run` on a clean clone of the commit "Pending and README: the flip-flop's 3x4 sigma grid and how capped surfaces rank their parameters", with an empty HOME and a copy of shared/ beside it, pinned to 2 cores with `taskset -c 0,1`, on 2026-12-20. It ended with `SIGNOFF PASS` after 2926 s. The fit shards have held 8 samples since that run, not 4, which saves kit loads but changes no result.
+`.ci/run` installs any missing Debian package (make, patch, diffutils, rsync), checks that ngspice, Yosys, OpenSTA and `signoff` are on the path, and runs `make test`. The times below come from one run of `.ci/run` on a clean clone of commit d3b08d8, with an empty HOME and a copy of shared/ beside it, pinned to 2 cores with `taskset -c 0,1`, alone on the machine, on 2026-12-20. It ended with `SIGNOFF PASS` from both configurations after 3365 s.
 
 | Step | What it runs | Time |
 |---|---|---|
-| pending | prints `signoff/pending` and fails if a row names an accuracy check | 3 s |
-| pytest | every test, including the ngspice, Yosys and OpenSTA runs marked slow (1098 passed, 7 listed misses) | 645 s |
-| cells-check | `ugra cells build` into build/cells, compared with tests/cases | 1 s |
-| char | nominal tables of inv1, nand2 and dfxtp, with grid refinement on doubled grids, and dfxtp's pulse widths | 474 s |
-| screen | `ugra screen dfxtp CLK Q --budget 60` (58 runs), its report compared with reports/screen_dfxtp.md, and `ugra check screen dfxtp` (8 runs) | 353 s |
-| mc | 200 samples with seed 11 at the check points of each cell, over all parameters (dfxtp: its kept parameters) and over the mismatch parameters alone | 289 s |
-| fit | lowrank rank 3: 28 samples for inv1 and 40 for nand2 on full grids, 80 for dfxtp on its 3x4 sigma grid | 702 s |
-| checks | known, pulse, exposure of inv1 and dfxtp, heldout, sigma of both populations, each saving its verdict | 259 s |
-| lib | `ugra lib` into build/lib/ugra_tt.lib, local sigma | 5 s |
-| lib-checks | libsigma on the written library, capacitance of inv1 and dfxtp, paths, seqmap, pocv | 69 s |
-| signoff | `signoff run signoff/ugra.toml`, with its three planted faults | 77 s |
-| total | `make test`, after the set-up of `.venv` | 2926 s |
+| pending | prints `signoff/pending` and fails if a row names an accuracy check | 4 s |
+| pytest | every test, including the ngspice, Yosys and OpenSTA runs marked slow, in two processes (860 passed and 7 listed misses, and 287 passed) | 599 s |
+| cells-check | `ugra cells build` into build/cells, compared with tests/cases | 2 s |
+| char | nominal tables of inv1, nand2 and dfxtp, with grid refinement on doubled grids, and dfxtp's pulse widths | 685 s |
+| screen-kept | the committed kept lists of `ugra screen dfxtp CLK Q --budget 60 --seed 11` taken into the store, and `ugra check screen dfxtp` (the screen's nominal run and 8 one-factor runs) | 121 s |
+| mc | 200 samples with seed 11 at the check points of each cell, over all parameters (dfxtp: its kept parameters) and over the mismatch parameters alone | 386 s |
+| fit | lowrank rank 3: 28 samples for inv1 and 40 for nand2 on full grids, 80 for dfxtp on its 3x4 sigma grid | 897 s |
+| checks | known, pulse, exposure of inv1 and dfxtp, heldout, sigma of both populations, each saving its verdict | 365 s |
+| lib | `ugra lib` into build/lib/ugra_ci.lib, local sigma | 7 s |
+| lib-checks | libsigma on the written sample, capacitance of inv1 and dfxtp, paths, seqmap, pocv | 100 s |
+| signoff | `signoff run signoff/ugra_ci.toml` on the sample, with its three planted faults and the rebuilt check | 124 s |
+| signoff-release | `signoff run signoff/ugra.toml` on the committed release | 11 s |
+| total | `make test`, after the set-up of `.venv` | 3365 s |
 
-A step that would take CI past 60 minutes on 2 cores moves to the study, with a pending row that says so.
+The machine ran more slowly during these runs than during those of the earlier CI table, whose char step took 474 s. A run of the previous commit, 9bd2af4, under the same conditions took 858 s for pytest, 716 s for char and 474 s for the screen, which projected the whole run to about 66 minutes, so CI now takes the committed kept lists and runs pytest in two processes. The margin to 60 minutes is under 4 minutes, so setup and hold cannot be added to CI without a further measure of Budgets in the plan (slow tests that read the flow's store instead of repeating its runs). A step that would take CI past 60 minutes on 2 cores moves to `make run`, with a pending row that says so.
 
 ## Tool time limits
 
