@@ -9,14 +9,14 @@ import pytest
 
 from ugra.measure.capacitance import (
     CapacitanceReport,
-    check_capacitance,
     compare_capacitance,
     parse_capacitances,
     pin_capacitance_ac,
     transient_capacitances,
 )
+from ugra import flow
 from ugra.kit.kit import open_kit
-from ugra.liberty.libheader import cell_group, read_cell, read_header
+from ugra.kit.libheader import cell_group, read_cell, read_header
 from ugra.measure import flop_capacitance
 from ugra.measure.flop_capacitance import (
     FLOP,
@@ -29,7 +29,8 @@ from ugra.measure.flop_capacitance import (
     flop_states,
     parse_values,
 )
-from ugra.spice.runs import setup_cell, thresholds_from_header
+from ugra.kit.libheader import thresholds_from_header
+from ugra.measure.benches import setup_cell
 from ugra.spice.session import SessionError
 
 AC = 2.0e-15
@@ -162,7 +163,7 @@ def test_inverter_pin_a_two_methods(kit, tmp_path):
 
 @pytest.mark.slow
 def test_nand_check_covers_both_pins(kit, tmp_path):
-    report = check_capacitance(kit, "nand2", build=tmp_path)
+    report = flow.check_capacitance(kit, "nand2", store=tmp_path)
     print("\n".join(report.lines()))
     assert [(pin, edge) for pin, edge, _ in report.items] == [("A", "rise"), ("A", "fall"), ("B", "rise"), ("B", "fall")]
     assert report.passed

@@ -22,7 +22,8 @@ from ugra.checks.checks import (
 )
 from ugra.checks.libsigma import judge_library_sigma
 from ugra.kit.kit import open_kit
-from ugra.spice.runs import setup_cell, with_grid
+from ugra.measure.benches import setup_cell
+from ugra.spice.runs import with_grid
 from ugra.stats.surfaces import Surface
 
 PS = 1e-12

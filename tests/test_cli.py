@@ -12,7 +12,9 @@ from ugra import cli
 from ugra import flow
 from ugra.kit.kit import TT_LIBERTY, open_kit
 from ugra.spice import runs
-from ugra.spice.runs import setup_cell, with_grid
+from ugra.measure.benches import setup_cell
+from ugra.spice.runs import with_grid
+from ugra.spice.store import check_point_indices
 
 INV = "sky130_fd_sc_hd__inv_1"
 MISSING_ATTRIBUTE = "slew_lower_threshold_pct_rise"
@@ -188,7 +190,7 @@ def test_ngspice_error_in_one_shard(store, capsys, monkeypatch):
 
     # Run nominal tables at the check points of the 3x3 grid
     start = time.time()
-    points = flow.check_point_indices(setup)
+    points = check_point_indices(setup)
     say(f"inv_1: nominal run at points {points}")
     nominal = runs.run_job(setup, folder / "char", [(0, np.zeros(len(setup.parameters)))], points, 1, 1)
     assert (nominal["status"] == "ok").all()

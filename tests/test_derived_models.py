@@ -9,8 +9,9 @@ import pytest
 
 from ugra.kit.cells import format_cell, load_cell, read_case
 from ugra.kit.kit import SPECIAL_NFET, Kit, open_kit
-from ugra.measure.combinational import TIMING_FIGURES
-from ugra.spice.runs import setup_cell, run_job
+from ugra.kit.libheader import TIMING_FIGURES
+from ugra.measure.benches import setup_cell
+from ugra.spice.runs import run_job
 from ugra.spice.session import run_deck
 from ugra.kit.variation import (
     EXPOSED_MODELS,

@@ -18,7 +18,7 @@ from ugra.checks.exposure import (
     sample_sigma,
 )
 from ugra.kit.kit import open_kit
-from ugra.spice.runs import setup_cell
+from ugra.measure.benches import setup_cell
 
 COUNT = 200
 KIT_SIGMA = 4.2e-12

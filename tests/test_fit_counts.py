@@ -7,7 +7,7 @@ import pytest
 
 from ugra.checks.checks import SIGMA_PERCENT, reference_sigma, sigma_error
 from ugra.kit.kit import open_kit
-from ugra.spice.runs import setup_cell
+from ugra.measure.benches import setup_cell
 from ugra.stats import designs
 from ugra.stats.surfaces import fit_surface
 

@@ -10,11 +10,14 @@ import pytest
 from ugra import flow
 from ugra.kit.cells import Cell
 from ugra.kit.kit import open_kit
-from ugra.measure import sequential
-from ugra.measure.combinational import split_name
-from ugra.measure.sequential import FlopError, clock_cell, plan_clock_point, point_window
-from ugra.spice.runs import setup_cell, with_grid
+from ugra.kit.libheader import read_cell, read_header
+from ugra.measure import clock_to_output
+from ugra.spice.runs import split_name
+from ugra.measure.clock_to_output import FlopError, clock_cell, plan_clock_point, point_window
+from ugra.measure.benches import setup_cell
+from ugra.spice.runs import with_grid
 from ugra.spice.session import SessionError
+from ugra.spice.store import check_point_indices, check_stamp, fit_path, fit_point_indices, grid_stamp, mc_dir, varied_names
 
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 
@@ -44,14 +47,15 @@ def test_flop_has_one_clock_to_output_bench(flop):
 
 def test_combinational_cell_is_refused_by_the_flop_bench(kit):
     with pytest.raises(FlopError, match="has no sequential arc"):
-        clock_cell(kit, "sky130_fd_sc_hd__inv_1")
+        clock_cell(kit, "sky130_fd_sc_hd__inv_1", read_header(kit.tt_liberty),
+                   read_cell(kit.tt_liberty, "sky130_fd_sc_hd__inv_1"))
 
 
 @pytest.mark.parametrize("port", ["CLK", "D", "Q"])
 def test_netlist_without_a_flop_pin_names_it(kit, monkeypatch, port):
-    real = sequential.load_cell(kit, FLOP)
+    real = clock_to_output.load_cell(kit, FLOP)
     renamed = Cell(real.name, tuple(f"{name}X" if name == port else name for name in real.ports), real.devices)
-    monkeypatch.setattr(sequential, "load_cell", lambda kit, name: renamed)
+    monkeypatch.setattr(clock_to_output, "load_cell", lambda kit, name: renamed)
     with pytest.raises(FlopError, match=f"has no {port} port"):
         setup_cell(kit, FLOP)
 
@@ -77,7 +81,7 @@ def test_point_window_from_nominal_and_from_load(flop):
     assert narrow.settle == pytest.approx(1.5 * (300e-12 + 3 * 60e-12 * derate) + 20e-12)
     assert narrow.step == pytest.approx(40e-12 * derate / 10)
     slow = point_window(flop.flop, 1.5e-9, 162e-15, {figure: 10 * value for figure, value in NOMINAL.items()})
-    assert slow.step == sequential.GRID_STEP_LIMIT
+    assert slow.step == clock_to_output.GRID_STEP_LIMIT
     assert wide.settle > narrow.settle
 
 
@@ -114,24 +118,24 @@ def test_point_plan_names_and_charge_windows(flop):
 
 
 def test_check_and_fit_points_of_the_flop(flop):
-    middle = flow.check_point_indices(flop)
-    fitted = flow.fit_point_indices(flop)
+    middle = check_point_indices(flop)
+    fitted = fit_point_indices(flop)
     print(f"check points {middle}, fit points {fitted}")
     assert middle == [3 * 7 + 3]
     assert fitted == [row * 7 + column for row in (0, 3, 6) for column in (0, 3, 5, 6)]
-    assert flow.fit_point_indices(flop, full=True) == list(range(49))
+    assert fit_point_indices(flop, full=True) == list(range(49))
 
 
 def test_release_of_the_flop_runs_apart_at_the_ends_and_middle(flop, tmp_path):
     from ugra.checks.verdicts import verdict_name
 
-    full = flow.check_point_indices(flop, full=True)
+    full = check_point_indices(flop, full=True)
     print(f"release check points {full}")
     assert full == [0, 3 * 7 + 3, 48]
-    assert flow.mc_dir(flop, 11, "local", tmp_path, full=True).name == "mc_local_full_s11"
-    assert flow.mc_dir(flop, 11, "total", tmp_path).name == "mc_s11"
-    assert flow.fit_path(flop, "lowrank", tmp_path, full=True).name == "fit_lowrank_full.json"
-    assert flow.fit_path(flop, "lowrank", tmp_path).name == "fit_lowrank.json"
+    assert mc_dir(flop, 11, "local", tmp_path, full=True).name == "mc_local_full_s11"
+    assert mc_dir(flop, 11, "total", tmp_path).name == "mc_s11"
+    assert fit_path(flop, "lowrank", tmp_path, full=True).name == "fit_lowrank_full.json"
+    assert fit_path(flop, "lowrank", tmp_path).name == "fit_lowrank.json"
     assert verdict_name("sigma_local", flop, full=True) == "sigma_local_full_dfxtp"
     assert verdict_name("heldout", flop) == "heldout_dfxtp"
 
@@ -140,16 +144,16 @@ def test_release_of_a_combinational_cell_is_its_sample(kit, tmp_path):
     from ugra.checks.verdicts import verdict_name
 
     inverter = setup_cell(kit, "sky130_fd_sc_hd__inv_1")
-    assert flow.check_point_indices(inverter, full=True) == flow.check_point_indices(inverter)
-    assert flow.mc_dir(inverter, 11, "local", tmp_path, full=True) == flow.mc_dir(inverter, 11, "local", tmp_path)
-    assert flow.fit_path(inverter, "lowrank", tmp_path, full=True) == flow.fit_path(inverter, "lowrank", tmp_path)
+    assert check_point_indices(inverter, full=True) == check_point_indices(inverter)
+    assert mc_dir(inverter, 11, "local", tmp_path, full=True) == mc_dir(inverter, 11, "local", tmp_path)
+    assert fit_path(inverter, "lowrank", tmp_path, full=True) == fit_path(inverter, "lowrank", tmp_path)
     assert verdict_name("heldout", inverter, full=True) == "heldout_inv1"
 
 
 def test_release_of_the_flop_needs_its_own_verdicts(kit, flop, tmp_path):
     from ugra.checks.verdicts import VerdictError, cell_misses
 
-    fit_data = {"method": "lowrank", "rank": 3, "samples": 80, "grid": flow.grid_stamp(flop), "models": flop.models,
+    fit_data = {"method": "lowrank", "rank": 3, "samples": 80, "grid": grid_stamp(flop), "models": flop.models,
                 "parameters": flop.parameters, "surfaces": {}}
     with pytest.raises(VerdictError, match=r"no heldout_full verdict.*ugra check heldout dfxtp --method lowrank --full"):
         cell_misses(kit, flop, fit_data, "local", tmp_path, full=True)
@@ -161,11 +165,11 @@ def test_fit_points_follow_values_on_a_refined_grid(flop):
     arc = flop.arcs[0]
     index_1 = arc.index_1[:3] + ((arc.index_1[2] + arc.index_1[3]) / 2,) + arc.index_1[3:]
     finer = with_grid(flop, index_1, arc.index_2)
-    assert flow.check_point_indices(finer) == [4 * 7 + 3]
-    assert flow.fit_point_indices(finer) == [row * 7 + column for row in (0, 4, 7) for column in (0, 3, 5, 6)]
+    assert check_point_indices(finer) == [4 * 7 + 3]
+    assert fit_point_indices(finer) == [row * 7 + column for row in (0, 4, 7) for column in (0, 3, 5, 6)]
     coarse = with_grid(flop, arc.index_1[:3] + arc.index_1[4:], arc.index_2)
-    with pytest.raises(flow.FlowError, match="no point at 122.5 ps"):
-        flow.check_point_indices(coarse)
+    with pytest.raises(flow.StoreError, match="no point at 122.5 ps"):
+        check_point_indices(coarse)
 
 
 # Kept parameters
@@ -186,32 +190,32 @@ def test_kept_columns_in_parameter_order(flop, tmp_path):
     rows = flow.embed(varied, np.array([[0.5, -2.0]]))
     assert rows.shape == (1, len(flop.parameters))
     assert rows[0, 1] == 0.5 and rows[0, 5] == -2.0 and np.count_nonzero(rows) == 2
-    assert flow.varied_names(varied) == [flop.parameters[1], flop.parameters[5]]
+    assert varied_names(varied) == [flop.parameters[1], flop.parameters[5]]
 
 
 def test_kept_columns_refuse_a_missing_or_foreign_list(flop, tmp_path):
-    with pytest.raises(flow.FlowError, match="run `ugra screen dfxtp CLK Q"):
+    with pytest.raises(flow.StoreError, match="run `ugra screen dfxtp CLK Q"):
         flow.kept_columns(flop, tmp_path)
     write_kept(tmp_path, ["m_nosuch_vth"], flop.models)
-    with pytest.raises(flow.FlowError, match="m_nosuch_vth"):
+    with pytest.raises(flow.StoreError, match="m_nosuch_vth"):
         flow.kept_columns(flop, tmp_path)
 
 
 def test_kept_columns_refuse_other_models(flop, tmp_path):
     write_kept(tmp_path, [flop.parameters[0]], "0" * 16)
-    with pytest.raises(flow.FlowError, match="other kit or derived device models"):
+    with pytest.raises(flow.StoreError, match="other kit or derived device models"):
         flow.kept_columns(flop, tmp_path)
 
 
 def test_stamp_with_another_kept_list_is_refused(flop, tmp_path):
     varied = replace(flop, varied=[0, 2])
-    stamp = {"grid": flow.grid_stamp(varied), "models": varied.models, "varied": [flop.parameters[0]]}
-    with pytest.raises(flow.FlowError, match="varied other parameters"):
-        flow.check_stamp(varied, stamp, tmp_path)
+    stamp = {"grid": grid_stamp(varied), "models": varied.models, "varied": [flop.parameters[0]]}
+    with pytest.raises(flow.StoreError, match="varied other parameters"):
+        check_stamp(varied, stamp, tmp_path)
     without = {key: value for key, value in stamp.items() if key != "varied"}
-    with pytest.raises(flow.FlowError, match="varied other parameters"):
-        flow.check_stamp(varied, without, tmp_path)
-    flow.check_stamp(varied, {**stamp, "varied": flow.varied_names(varied)}, tmp_path)
+    with pytest.raises(flow.StoreError, match="varied other parameters"):
+        check_stamp(varied, without, tmp_path)
+    check_stamp(varied, {**stamp, "varied": varied_names(varied)}, tmp_path)
 
 
 # A committed screen
@@ -237,13 +241,13 @@ def test_committed_screen_is_taken_into_the_store(kit, flop, tmp_path):
                                         ("command", "ugra screen dfxtp CLK Q --budget 60 --seed 12")])
 def test_committed_screen_of_another_command_is_refused(kit, flop, tmp_path, key, value):
     source = committed_screen(tmp_path, flop, **{key: value})
-    with pytest.raises(flow.FlowError, match=f"was screened with {key}"):
+    with pytest.raises(flow.StoreError, match=f"was screened with {key}"):
         flow.take_screen(kit, "dfxtp", "CLK", "Q", 60, 11, source, tmp_path / "store")
     assert not (tmp_path / "store").exists()
 
 
 def test_committed_screen_missing_or_garbled_is_refused(kit, flop, tmp_path):
-    with pytest.raises(flow.FlowError, match="does not exist"):
+    with pytest.raises(flow.StoreError, match="does not exist"):
         flow.take_screen(kit, "dfxtp", "CLK", "Q", 60, 11, tmp_path / "absent.json", tmp_path / "store")
     garbled = tmp_path / "garbled.json"
     garbled.write_text(committed_screen(tmp_path, flop).read_text()[:-20])
@@ -251,7 +255,7 @@ def test_committed_screen_missing_or_garbled_is_refused(kit, flop, tmp_path):
         flow.take_screen(kit, "dfxtp", "CLK", "Q", 60, 11, garbled, tmp_path / "store")
     unknown = committed_screen(tmp_path, flop)
     unknown.write_text(unknown.read_text().replace(flop.parameters[3], "m_nosuch_vth"))
-    with pytest.raises(flow.FlowError, match="m_nosuch_vth"):
+    with pytest.raises(flow.StoreError, match="m_nosuch_vth"):
         flow.take_screen(kit, "dfxtp", "CLK", "Q", 60, 11, unknown, tmp_path / "store")
 
 
@@ -289,12 +293,12 @@ def test_halved_step_at_grid_corners(flop, tmp_path, monkeypatch):
     print(f"dfxtp_1: corners {corners}, generous windows, full then half step")
     first = run_job(flop, tmp_path / "first", zero, corners, 2, 1, points_per_shard=2)
     with monkeypatch.context() as patch:
-        patch.setattr(sequential, "point_window", halved)
+        patch.setattr(clock_to_output, "point_window", halved)
         first_half = run_job(flop, tmp_path / "first_half", zero, corners, 2, 1, points_per_shard=2)
     print(f"dfxtp_1: nominal windows, full then half step ({time.time() - start:.1f} s so far)")
     nominal = run_job(flop, tmp_path / "nominal", zero, corners, 2, 1, nominal=first, points_per_shard=2)
     with monkeypatch.context() as patch:
-        patch.setattr(sequential, "point_window", halved)
+        patch.setattr(clock_to_output, "point_window", halved)
         nominal_half = run_job(flop, tmp_path / "nominal_half", zero, corners, 2, 1, nominal=first,
                                points_per_shard=2)
     print(f"dfxtp_1: done in {time.time() - start:.1f} s")

@@ -11,12 +11,15 @@ import pytest
 from ugra.spice.session import SessionError
 
 from ugra import flow
-from ugra.flow import BETWEEN_PS, REFINE_SHARE, FlowError, between_misses
+from ugra.flow import BETWEEN_PS, REFINE_SHARE, StoreError, between_misses
 from ugra.kit.kit import open_kit
-from ugra.measure.combinational import TIMING_FIGURES, Window
+from ugra.kit.libheader import TIMING_FIGURES
+from ugra.measure.combinational import Window
 from ugra.spice import runs
-from ugra.spice.runs import arc_values, run_job, setup_cell
+from ugra.measure.benches import setup_cell
+from ugra.spice.runs import arc_values, run_job
 from ugra.stats import designs
+from ugra.spice.store import check_point_indices, grid_stamp, load_fit, load_mc
 
 PS = 1e-12
 INV = "sky130_fd_sc_hd__inv_1"
@@ -154,7 +157,7 @@ def test_edge_middle_miss_with_a_clean_centre():
 
 def test_missing_point_raises():
     frame = grid_frame(bilinear_fine())
-    with pytest.raises(FlowError, match="24 values on a doubled grid of 25"):
+    with pytest.raises(StoreError, match="24 values on a doubled grid of 25"):
         between_misses(frame[frame["point"] != 4], 3, 3)
 
 
@@ -162,7 +165,7 @@ def test_missing_point_raises():
 def test_failed_point_raises(point):
     values = bilinear_fine().ravel().copy()
     values[point] = np.nan
-    with pytest.raises(FlowError, match="missing on the doubled grid"):
+    with pytest.raises(StoreError, match="missing on the doubled grid"):
         between_misses(grid_frame(values), 3, 3)
 
 
@@ -183,7 +186,7 @@ def test_doubled_axis():
 
 def test_check_points_are_ends_and_middle():
     setup = setup_cell(open_kit(), INV)
-    indices = flow.check_point_indices(setup)
+    indices = check_point_indices(setup)
     print(f"inv_1 grid {len(setup.arcs[0].index_1)}x{len(setup.arcs[0].index_2)}, check points {indices}")
     assert indices == [0, 24, 48]
 
@@ -313,32 +316,32 @@ def test_fit_and_monte_carlo_of_another_grid_are_refused(tmp_path, variation, jo
     (folder / job / "records.csv").write_text("sample,bench,point,figure,value,status,reason\n")
     stale = {"index_1": list(setup.arcs[0].index_1[:-1]), "index_2": list(setup.arcs[0].index_2)}
     stamp = {"variation": variation, "seed": 11, "samples": 200, "models": setup.models,
-             "points": flow.check_point_indices(setup)}
+             "points": check_point_indices(setup)}
     (folder / job / "stamp.json").write_text(json.dumps({**stamp, "grid": stale}))
     (folder / "fit_lowrank.json").write_text(json.dumps({"parameters": setup.parameters, "grid": stale,
                                                          "models": setup.models}))
-    with pytest.raises(FlowError, match="another grid"):
-        flow.load_mc(setup, 11, variation, tmp_path)
-    with pytest.raises(FlowError, match="another grid"):
-        flow.load_fit(setup, "lowrank", tmp_path)
+    with pytest.raises(StoreError, match="another grid"):
+        load_mc(setup, 11, variation, tmp_path)
+    with pytest.raises(StoreError, match="another grid"):
+        load_fit(setup, "lowrank", tmp_path)
 
     # Other kit or derived models are refused on the right grid
-    current = flow.grid_stamp(setup)
+    current = grid_stamp(setup)
     (folder / job / "stamp.json").write_text(json.dumps({**stamp, "grid": current, "models": "0" * 16}))
     (folder / "fit_lowrank.json").write_text(json.dumps({"parameters": setup.parameters, "grid": current,
                                                          "models": "0" * 16}))
-    with pytest.raises(FlowError, match="other kit or derived device models"):
-        flow.load_mc(setup, 11, variation, tmp_path)
-    with pytest.raises(FlowError, match="other kit or derived device models"):
-        flow.load_fit(setup, "lowrank", tmp_path)
+    with pytest.raises(StoreError, match="other kit or derived device models"):
+        load_mc(setup, 11, variation, tmp_path)
+    with pytest.raises(StoreError, match="other kit or derived device models"):
+        load_fit(setup, "lowrank", tmp_path)
 
     # The current grid and models are accepted, and the other population is not read in its place
     (folder / job / "stamp.json").write_text(json.dumps({**stamp, "grid": current}))
-    records, found = flow.load_mc(setup, 11, variation, tmp_path)
+    records, found = load_mc(setup, 11, variation, tmp_path)
     assert records.empty and found["variation"] == variation
     other = "local" if variation == "total" else "total"
-    with pytest.raises(FlowError, match=f"no {other} Monte Carlo with seed 11"):
-        flow.load_mc(setup, 11, other, tmp_path)
+    with pytest.raises(StoreError, match=f"no {other} Monte Carlo with seed 11"):
+        load_mc(setup, 11, other, tmp_path)
 
 
 @pytest.mark.parametrize("variation, job", [("total", "mc_s11"), ("local", "mc_local_s11")])
@@ -347,28 +350,28 @@ def test_monte_carlo_and_fit_at_other_points_are_refused(tmp_path, variation, jo
     folder = tmp_path / "inv1"
     (folder / job).mkdir(parents=True)
     (folder / job / "records.csv").write_text("sample,bench,point,figure,value,status,reason\n")
-    current = {"grid": flow.grid_stamp(setup), "models": setup.models}
-    middle = flow.check_point_indices(setup)[1:2]
+    current = {"grid": grid_stamp(setup), "models": setup.models}
+    middle = check_point_indices(setup)[1:2]
     (folder / job / "stamp.json").write_text(json.dumps({"variation": variation, "seed": 11, "samples": 200,
                                                          **current, "points": middle}))
     (folder / "fit_lowrank.json").write_text(json.dumps({"parameters": setup.parameters, **current,
                                                          "points": middle}))
-    with pytest.raises(FlowError, match="other points than the check points of inv1"):
-        flow.load_mc(setup, 11, variation, tmp_path)
-    with pytest.raises(FlowError, match="other points than inv1's fit points"):
-        flow.load_fit(setup, "lowrank", tmp_path)
+    with pytest.raises(StoreError, match="other points than the check points of inv1"):
+        load_mc(setup, 11, variation, tmp_path)
+    with pytest.raises(StoreError, match="other points than inv1's fit points"):
+        load_fit(setup, "lowrank", tmp_path)
 
     # A stamp that names no points is refused too
     (folder / job / "stamp.json").write_text(json.dumps({"variation": variation, "seed": 11, "samples": 200,
                                                          **current}))
-    with pytest.raises(FlowError, match="other points"):
-        flow.load_mc(setup, 11, variation, tmp_path)
+    with pytest.raises(StoreError, match="other points"):
+        load_mc(setup, 11, variation, tmp_path)
 
 
 def test_unknown_variation_is_refused(tmp_path):
     setup = setup_cell(open_kit(), INV)
-    with pytest.raises(FlowError, match="unknown variation 'global'"):
-        flow.load_mc(setup, 11, "global", tmp_path)
+    with pytest.raises(StoreError, match="unknown variation 'global'"):
+        load_mc(setup, 11, "global", tmp_path)
 
 
 # Decks of other models

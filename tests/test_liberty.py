@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from ugra.kit.kit import open_kit
-from ugra.liberty import libheader
+from ugra.kit import libheader
 from ugra.liberty import liberty
 from ugra.spice import tools
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from ugra.kit.kit import open_kit
-from ugra.liberty import libheader
+from ugra.kit import libheader
 
 CASES = Path(__file__).parent / "cases" / "liberty"
 HEADER = CASES / "header.lib"

@@ -8,18 +8,11 @@ import pytest
 
 from ugra.kit.cells import read_case
 from ugra.kit.kit import open_kit
+from ugra.kit.libheader import Thresholds
+from ugra.measure.benches import setup_cell
+from ugra.measure.combinational import Arc, Window, evaluate, make_benches, plan_point, side_states
 from ugra.spice import runs
-from ugra.measure.combinational import (
-    Arc,
-    Thresholds,
-    Window,
-    evaluate,
-    make_benches,
-    measure_name,
-    plan_point,
-    side_states,
-    split_name,
-)
+from ugra.spice.runs import measure_name, split_name
 from ugra.spice.session import ShardResult
 
 CASES = Path(__file__).parent / "cases"
@@ -229,7 +222,7 @@ def test_plan_point_timing():
 
 def test_stored_transition_is_measured_time_over_derate(tmp_path, monkeypatch):
     kit = open_kit()
-    setup = runs.setup_cell(kit, "sky130_fd_sc_hd__inv_1")
+    setup = setup_cell(kit, "sky130_fd_sc_hd__inv_1")
     setup = dataclasses.replace(setup, thresholds=dataclasses.replace(setup.thresholds, derate=0.5))
 
     # Answer every measure without ngspice, 10 ps for a slew and 30 ps for a delay

@@ -9,11 +9,12 @@ from pathlib import Path
 import pytest
 
 from ugra.checks import paths
+from ugra.kit.function import FunctionError, parse_function
 from ugra.kit.kit import open_kit
 from ugra.spice import tools
 from ugra.checks.paths import (
     FalsePathError, Library, LibraryCell, PathCheckError, Stage, StaPath, compare_delays, evaluate,
-    map_design, parse_function, parse_netlist, parse_sta_report, read_library, sensitise,
+    map_design, parse_netlist, parse_sta_report, read_library, sensitise,
 )
 
 CASES = Path(__file__).parent / "cases"
@@ -64,7 +65,7 @@ def test_function_evaluation(text, values, expected):
 
 @pytest.mark.parametrize("text", ["!(A&B", "A & & B", "A % B", ""])
 def test_garbled_function_fails(text):
-    with pytest.raises(PathCheckError):
+    with pytest.raises(FunctionError):
         parse_function(text)({"A": True, "B": True})
 
 
@@ -359,6 +360,11 @@ def test_flip_flop_is_left_out_of_the_logic(tmp_path):
 def test_function_naming_an_unknown_pin_fails(tmp_path):
     with pytest.raises(PathCheckError, match="Z"):
         read_library(mapping_library(tmp_path / "bad.lib", {INV: (["A"], "!Z"), NAND2: (["A", "B"], "!(A&B)")}))
+
+
+def test_garbled_library_function_fails(tmp_path):
+    with pytest.raises(PathCheckError, match="unclosed parenthesis"):
+        read_library(mapping_library(tmp_path / "bad.lib", {INV: (["A"], "!A"), NAND2: (["A", "B"], "!(A&B")}))
 
 
 def test_undriven_output_fails_mapping(tmp_path):

@@ -8,30 +8,9 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from ugra.measure.sequential import (
-    CAPTURED,
-    HOLD_CLEAR,
-    NARROWEST,
-    PULSE_ENDS,
-    PULSE_SEARCHES,
-    PUSHOUT,
-    RESOLUTION,
-    SETTLED,
-    SWEEP_STEP,
-    FlopError,
-    Probe,
-    PulseWindow,
-    checked_class,
-    classify,
-    judge_sweep,
-    parse_probe,
-    probe_count,
-    pulse_points,
-    pulse_statistics,
-    search_value,
-    sweep_widths,
-    worst_pulses,
-)
+from ugra.measure.clock_to_output import SETTLED, FlopError
+from ugra.measure.pulse_width import NARROWEST, PULSE_ENDS, PULSE_SEARCHES, SWEEP_STEP, PulseWindow, judge_sweep, pulse_points, pulse_statistics, sweep_widths, worst_pulses
+from ugra.measure.search import CAPTURED, HOLD_CLEAR, PUSHOUT, RESOLUTION, Probe, checked_class, classify, parse_probe, probe_count, search_value
 from ugra.spice.session import SessionError, ShardResult
 
 VDD = 1.8
@@ -43,12 +22,12 @@ SETTLE = 1.27e-9
 @pytest.fixture(scope="module")
 def flop():
     from ugra.kit.kit import open_kit
-    from ugra.measure.sequential import setup_flop
+    from ugra.measure.clock_to_output import setup_flop
     return setup_flop(open_kit(), "sky130_fd_sc_hd__dfxtp_1", "CLK", "Q")
 
 
 def plan_for(flop, searches: dict, settle: float = SETTLE):
-    from ugra.measure.sequential import plan_pulses
+    from ugra.measure.pulse_width import plan_pulses
     return plan_pulses(flop, PulseWindow(settle, searches), 0)
 
 
@@ -107,8 +86,8 @@ def probe_line(probe: Probe) -> str:
 # Transitions and windows
 
 def test_transitions_are_the_header_index(flop):
-    from ugra.liberty import libheader
-    from ugra.measure.sequential import pulse_transitions
+    from ugra.kit import libheader
+    from ugra.measure.pulse_width import pulse_transitions
     group = next(arc for arc in libheader.read_cell(flop.kit.tt_liberty, flop.cell.name).arcs
                  if arc.timing_type == "min_pulse_width")
     found = pulse_transitions(flop)
@@ -118,7 +97,8 @@ def test_transitions_are_the_header_index(flop):
 
 
 def test_nominal_window_spans_both_ramps_and_the_settling(flop):
-    from ugra.measure.sequential import first_pulse_window, first_window, pulse_transitions
+    from ugra.measure.pulse_width import first_pulse_window, pulse_transitions
+    from ugra.measure.search import first_window
     window = first_pulse_window(flop)
     settle = first_window(flop).settle
     for point, transition in enumerate(pulse_transitions(flop)):
@@ -133,7 +113,7 @@ def test_nominal_window_spans_both_ramps_and_the_settling(flop):
 
 
 def test_half_width_follows_the_clock_ramp_above_the_setup_spread(flop):
-    from ugra.measure.sequential import SETUP_SIGMA, pulse_half_width, pulse_transitions
+    from ugra.measure.pulse_width import SETUP_SIGMA, pulse_half_width, pulse_transitions
     halves = [pulse_half_width(flop, transition) for transition in pulse_transitions(flop)]
     print(f"setup sigma {SETUP_SIGMA * 1e12:.2f} ps; half-widths {[round(half * 1e12, 1) for half in halves]} ps")
     assert SETUP_SIGMA == pytest.approx(36.6e-12, rel=1e-3)
@@ -146,7 +126,7 @@ def test_half_width_follows_the_clock_ramp_above_the_setup_spread(flop):
 
 
 def test_varied_window_is_centred_on_the_nominal_width(flop):
-    from ugra.measure.sequential import nominal_pulse_window, pulse_half_width, pulse_transitions
+    from ugra.measure.pulse_width import nominal_pulse_window, pulse_half_width, pulse_transitions
     rows = [(0, 0, 1, figure, value, "ok", "") for figure, value in zip(PULSE_SEARCHES, (181e-12, 151e-12, 648e-12,
                                                                                          642e-12))]
     nominal = pd.DataFrame(rows, columns=["sample", "bench", "point", "figure", "value", "status", "reason"])
@@ -167,7 +147,7 @@ def test_varied_window_is_centred_on_the_nominal_width(flop):
 
 
 def test_widened_window_keeps_a_positive_narrow_end():
-    from ugra.measure.sequential import pulse_widened
+    from ugra.measure.pulse_width import pulse_widened
     window = PulseWindow(SETTLE, {("pulse_high_rise", 0): (NARROWEST, 401e-12),
                                   ("pulse_low_rise", 1): (300e-12, 700e-12)})
     wider = pulse_widened(window, 2.0)
@@ -222,7 +202,7 @@ def test_wide_pulse_reaches_the_rail_and_keeps_its_width(flop, figure):
 @pytest.mark.parametrize("figure", PULSE_SEARCHES)
 @pytest.mark.parametrize("point", [0, 1, 2])
 def test_pulse_shorter_than_the_ramp_is_a_clipped_triangle(flop, figure, point):
-    from ugra.measure.sequential import TIP, pulse_transitions
+    from ugra.measure.pulse_width import TIP, pulse_transitions
     plan = plan_for(flop, {(figure, point): (NARROWEST, 3e-9)})
     search = plan.pulses[0]
     high = figure.startswith("pulse_high")
@@ -288,7 +268,7 @@ def test_search_finds_the_width_within_the_resolution(figure):
 
 
 def shard(flop, searches: dict, probes: list[Probe], references=("s0p1_pwr", "s0p1_pwf")):
-    from ugra.measure.sequential import pulse_records
+    from ugra.measure.pulse_width import pulse_records
     plan = plan_for(flop, searches)
     result = ShardResult(values={name: REFERENCE for name in references},
                          searches=[probe_line(probe) for probe in probes])
@@ -391,7 +371,7 @@ def test_pulse_measured_on_clk_at_another_width_fails(flop, error):
 
 
 def test_unreadable_search_line_fails(flop):
-    from ugra.measure.sequential import pulse_records
+    from ugra.measure.pulse_width import pulse_records
     plan = plan_for(flop, {("pulse_high_rise", 1): (NARROWEST, 2.9e-9)})
     result = ShardResult(values={"s0p1_pwr": REFERENCE, "s0p1_pwf": REFERENCE},
                          searches=["ugra search s0 pulse_high_rise no reference"])
@@ -401,7 +381,7 @@ def test_unreadable_search_line_fails(flop):
 
 @pytest.mark.parametrize("name", ["s0_pwr", "s0p1_cr", "s0p1_zz", "s0p_pwr", "s0p1_pwr2"])
 def test_unreadable_pulse_measure_name_fails(name):
-    from ugra.measure.sequential import split_pulse_measure
+    from ugra.measure.pulse_width import split_pulse_measure
     with pytest.raises(SessionError, match="unreadable measure name"):
         split_pulse_measure(name)
 
@@ -476,7 +456,7 @@ def test_statistics_refuse_too_few_or_repeated_samples():
 # Reruns with a doubled window
 
 def test_search_that_misses_runs_again_with_doubled_windows(flop, tmp_path, monkeypatch):
-    from ugra.measure import sequential
+    from ugra.measure import pulse_width
 
     # A search brackets when its window holds the boundary; the high pulse's boundary lies far out
     boundaries = {"pulse_high_rise": 900e-12, "pulse_high_fall": 150e-12, "pulse_low_rise": 350e-12,
@@ -498,9 +478,9 @@ def test_search_that_misses_runs_again_with_doubled_windows(flop, tmp_path, monk
         probes = pd.DataFrame(columns=list(Probe.__dataclass_fields__))
         return records, probes, 10 * len(samples)
 
-    monkeypatch.setattr(sequential, "_run_pulse_pass", fake_pass)
+    monkeypatch.setattr(pulse_width, "_run_pulse_pass", fake_pass)
     window = PulseWindow(SETTLE, {(figure, 1): (NARROWEST, 700e-12) for figure in PULSE_SEARCHES})
-    records = sequential.pulse_widths(flop, tmp_path, [(0, np.zeros(3)), (1, np.zeros(3))], 1, window)
+    records = pulse_width.pulse_widths(flop, tmp_path, [(0, np.zeros(3)), (1, np.zeros(3))], 1, window)
     for name, scale, windows in calls:
         print(f"{name} scale {scale}: {windows}")
     assert [call[0] for call in calls] == ["pass0", "pass1", "pass2"]
@@ -582,14 +562,14 @@ def test_sweep_without_its_probes_fails():
 # Cells that have no pulse to search
 
 def test_cell_without_a_min_pulse_width_group_is_refused(flop):
-    from ugra.measure.sequential import first_pulse_window
+    from ugra.measure.pulse_width import first_pulse_window
     info = replace(flop.info, arcs=tuple(arc for arc in flop.info.arcs if arc.timing_type != "min_pulse_width"))
     with pytest.raises(FlopError, match="sky130_fd_sc_hd__dfxtp_1 has no min_pulse_width group on pin CLK"):
         first_pulse_window(replace(flop, info=info))
 
 
 def test_min_pulse_width_group_without_a_fall_table_is_refused(flop):
-    from ugra.measure.sequential import pulse_transitions
+    from ugra.measure.pulse_width import pulse_transitions
     arcs = tuple(replace(arc, tables=("rise_constraint",)) if arc.timing_type == "min_pulse_width" else arc
                  for arc in flop.info.arcs)
     with pytest.raises(FlopError, match="dfxtp_1: the min_pulse_width group on pin CLK has no fall_constraint"):
@@ -597,7 +577,7 @@ def test_min_pulse_width_group_without_a_fall_table_is_refused(flop):
 
 
 def test_cell_without_the_clock_pin_is_refused(flop):
-    from ugra.measure.sequential import pulse_transitions
+    from ugra.measure.pulse_width import pulse_transitions
     info = replace(flop.info, pins=tuple(pin for pin in flop.info.pins if pin.name != "CLK"))
     with pytest.raises(FlopError, match="sky130_fd_sc_hd__dfxtp_1 has no pin CLK"):
         pulse_transitions(replace(flop, info=info))
@@ -617,7 +597,7 @@ def test_check_of_a_combinational_cell_is_refused(tmp_path, monkeypatch, capsys)
 
 @pytest.mark.slow
 def test_nominal_searches_at_the_middle_transition(flop, tmp_path):
-    from ugra.measure.sequential import first_pulse_window, pulse_transitions, pulse_widths
+    from ugra.measure.pulse_width import first_pulse_window, pulse_transitions, pulse_widths
     point = 1
     window = first_pulse_window(flop, [point])
     print(f"dfxtp_1 nominal pulse searches at CLK transition {pulse_transitions(flop)[point] * 1e12:g} ps")
@@ -648,7 +628,7 @@ def test_nominal_searches_at_the_middle_transition(flop, tmp_path):
 
 @pytest.mark.slow
 def test_windows_that_miss_fail_on_each_side_in_ngspice(flop, tmp_path):
-    from ugra.measure.sequential import pulse_widths
+    from ugra.measure.pulse_width import pulse_widths
     window = PulseWindow(first_window_settle(flop), {("pulse_high_rise", 1): (1.0e-9, 1.2e-9),
                                                      ("pulse_low_fall", 1): (NARROWEST, 50e-12)})
     records = pulse_widths(flop, tmp_path, [(0, np.zeros(len(flop.parameters)))], 1, window, extensions=0)
@@ -664,5 +644,5 @@ def test_windows_that_miss_fail_on_each_side_in_ngspice(flop, tmp_path):
 
 
 def first_window_settle(flop) -> float:
-    from ugra.measure.sequential import first_window
+    from ugra.measure.search import first_window
     return first_window(flop).settle

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ugra import cli
+from ugra import cli, flow
 from ugra.checks.checks import CheckError
 from ugra.checks.release import check_release, header_comment
 from ugra.kit.kit import KitError, read_cell_list, resolve_cell
@@ -58,7 +58,7 @@ def git(folder: Path, *arguments: str) -> str:
 
 
 def write_release(gate, commit, out=None):
-    return library.build_library(gate["kit"], list(CELLS), "quad", out or gate["release"], "local", gate["pending"],
+    return flow.build_library(gate["kit"], list(CELLS), "quad", out or gate["release"], "local", gate["pending"],
                                  gate["store"], gate["verdicts"], full=True, sample=gate["sample"], commit=commit)[0]
 
 
@@ -213,11 +213,11 @@ def test_release_without_a_sample_index_fails(pair):
 def test_release_of_a_changed_tree_is_refused(pair):
     folder = pair["out"].parent.parent
     (folder / "tracked.txt").write_text("two\n")
-    with pytest.raises(library.FlowError, match="the tree differs from"):
+    with pytest.raises(library.StoreError, match="the tree differs from"):
         write_release(pair, pair["head"])
     (folder / "tracked.txt").write_text("one\n")
     (folder / "untracked.py").write_text("\n")
-    with pytest.raises(library.FlowError, match="untracked.py"):
+    with pytest.raises(library.StoreError, match="untracked.py"):
         write_release(pair, pair["head"])
 
 
@@ -225,22 +225,22 @@ def test_release_after_head_moved_is_refused(pair):
     folder = pair["out"].parent.parent
     (folder / "tracked.txt").write_text("two\n")
     git(folder, "commit", "-q", "-am", "second")
-    with pytest.raises(library.FlowError, match=f"the run started at commit {pair['head']} and HEAD is now"):
+    with pytest.raises(library.StoreError, match=f"the run started at commit {pair['head']} and HEAD is now"):
         write_release(pair, pair["head"])
 
 
 def test_release_outside_a_git_clone_fails(gate, tmp_path):
     gate["sample"], _, _ = build(gate)
     gate["release"] = gate["out"].parent / "release.lib"
-    with pytest.raises(library.FlowError, match="git cannot give it"):
+    with pytest.raises(library.StoreError, match="git cannot give it"):
         write_release(gate, "0" * 40)
 
 
 def test_sample_without_full_or_commit_is_refused(pair):
-    with pytest.raises(library.FlowError, match="written on whole grids"):
-        library.build_library(pair["kit"], list(CELLS), "quad", pair["out"], "local", pair["pending"],
+    with pytest.raises(library.StoreError, match="written on whole grids"):
+        flow.build_library(pair["kit"], list(CELLS), "quad", pair["out"], "local", pair["pending"],
                               pair["store"], pair["verdicts"], sample=pair["sample"], commit=pair["head"])
-    with pytest.raises(library.FlowError, match="none was given"):
+    with pytest.raises(library.StoreError, match="none was given"):
         write_release(pair, None)
 
 

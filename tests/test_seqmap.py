@@ -16,7 +16,8 @@ from ugra.checks import seqmap
 from ugra.checks.paths import Library, LibraryCell, PathCheckError, parse_netlist, read_library
 from ugra.checks.seqmap import SeqmapError
 from ugra.kit.kit import open_kit
-from ugra.liberty import libheader, liberty
+from ugra.kit import libheader
+from ugra.liberty import liberty
 from ugra.spice import tools
 
 CASES = Path(__file__).parent / "cases" / "seqmap"

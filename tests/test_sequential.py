@@ -5,18 +5,8 @@ from dataclasses import replace
 
 import pytest
 
-from ugra.measure.sequential import (
-    CAPTURED,
-    PUSHOUT,
-    RESOLUTION,
-    SETTLED,
-    Probe,
-    classify,
-    parse_probe,
-    parse_shard,
-    probe_count,
-    search_value,
-)
+from ugra.measure.clock_to_output import SETTLED
+from ugra.measure.search import CAPTURED, PUSHOUT, RESOLUTION, Probe, classify, parse_probe, parse_shard, probe_count, search_value
 from ugra.spice.session import SessionError
 
 VDD = 1.8
@@ -260,13 +250,14 @@ def test_shard_missing_a_measure_fails():
 @pytest.fixture(scope="module")
 def reference_plan():
     from ugra.kit.kit import open_kit
-    from ugra.measure.sequential import first_window, plan_sample, setup_flop
+    from ugra.measure.clock_to_output import setup_flop
+    from ugra.measure.search import first_window, plan_sample
     flop = setup_flop(open_kit(), "sky130_fd_sc_hd__dfxtp_1", "CLK", "Q")
     return flop, plan_sample(flop, first_window(flop), 0, energy=False)
 
 
 def test_search_without_its_relaxed_reference_is_stored_as_failed(reference_plan):
-    from ugra.measure.sequential import sample_records
+    from ugra.measure.search import sample_records
     from ugra.spice.session import ShardResult
     flop, plan = reference_plan
     result = ShardResult(failures={"s0_relr": "out of interval", "s0_relf": "out of interval"},
@@ -280,7 +271,7 @@ def test_search_without_its_relaxed_reference_is_stored_as_failed(reference_plan
 
 @pytest.mark.parametrize("line", ["ugra search s0p1 setup_rise no reference", "ugra search s0 setup_rise none"])
 def test_unreadable_search_line_fails(reference_plan, line):
-    from ugra.measure.sequential import sample_records
+    from ugra.measure.search import sample_records
     from ugra.spice.session import ShardResult
     flop, plan = reference_plan
     result = ShardResult(failures={"s0_relr": "out of interval", "s0_relf": "out of interval"},
@@ -294,14 +285,14 @@ def test_unreadable_search_line_fails(reference_plan, line):
 @pytest.fixture(scope="module")
 def flop():
     from ugra.kit.kit import open_kit
-    from ugra.measure.sequential import setup_flop
+    from ugra.measure.clock_to_output import setup_flop
     return setup_flop(open_kit(), "sky130_fd_sc_hd__dfxtp_1", "CLK", "Q")
 
 
 @pytest.fixture(scope="module")
 def nominal(flop, tmp_path_factory):
     import numpy as np
-    from ugra.measure.sequential import first_window, run_flop_job
+    from ugra.measure.search import first_window, run_flop_job
     print("dfxtp_1 nominal sample with the wide first window")
     records = run_flop_job(flop, tmp_path_factory.mktemp("nominal"), [(0, np.zeros(len(flop.parameters)))], 1, 1,
                            first_window(flop))
@@ -318,7 +309,7 @@ def zero(flop):
 @pytest.mark.slow
 def test_window_that_misses_fails_on_each_side(flop, nominal, tmp_path):
     from dataclasses import replace
-    from ugra.measure.sequential import nominal_window, run_flop_job
+    from ugra.measure.search import nominal_window, run_flop_job
     window = nominal_window(flop, nominal)
     rise, fall = nominal["setup_rise"], nominal["setup_fall"]
     window = replace(window, searches={"setup_rise": (rise + 10e-12, rise + 40e-12),
@@ -336,7 +327,7 @@ def test_window_that_misses_fails_on_each_side(flop, nominal, tmp_path):
 
 @pytest.mark.slow
 def test_setup_agrees_with_a_direct_sweep(flop, nominal, tmp_path):
-    from ugra.measure.sequential import nominal_window, sweep
+    from ugra.measure.search import nominal_window, sweep
     window = nominal_window(flop, nominal)
     arrivals = {figure: [nominal[figure] + step * 1e-12 for step in range(-5, 6)] for figure in ("setup_rise",
                                                                                                  "setup_fall")}
@@ -354,7 +345,7 @@ def test_setup_agrees_with_a_direct_sweep(flop, nominal, tmp_path):
 
 @pytest.mark.slow
 def test_energy_agrees_with_the_load_charge(flop, nominal, tmp_path):
-    from ugra.measure.sequential import first_window, nominal_window, run_flop_job
+    from ugra.measure.search import first_window, nominal_window, run_flop_job
 
     # Give both loads the window of the heavier one, so that Q settles inside it at both
     heavy = replace(flop, point=replace(flop.point, load=3 * flop.point.load))
@@ -384,7 +375,7 @@ def test_energy_agrees_with_the_load_charge(flop, nominal, tmp_path):
 @pytest.mark.slow
 def test_halved_step_moves_no_figure(flop, nominal, tmp_path):
     from dataclasses import replace
-    from ugra.measure.sequential import nominal_window, run_flop_job
+    from ugra.measure.search import nominal_window, run_flop_job
     window = nominal_window(flop, nominal)
     runs = {}
     for name, step in (("step", window.step), ("halved", window.step / 2)):
@@ -402,7 +393,7 @@ def test_halved_step_moves_no_figure(flop, nominal, tmp_path):
 @pytest.mark.slow
 def test_stopped_run_resumes_without_repeating_finished_shards(flop, nominal, tmp_path, monkeypatch):
     import numpy as np
-    from ugra.measure.sequential import nominal_window, run_flop_job
+    from ugra.measure.search import nominal_window, run_flop_job
     from ugra.spice import session
     window = nominal_window(flop, nominal, searches=False)
     samples = [(index, np.full(len(flop.parameters), 0.5 * index)) for index in range(2)]
@@ -434,7 +425,8 @@ def test_stopped_run_resumes_without_repeating_finished_shards(flop, nominal, tm
 # Energy and settling from a shard's values
 
 def energy_shard(flop, charge=-2.6434e-14, leakage=-3.1e-11, delay=270e-12, slew=60e-12):
-    from ugra.measure.sequential import first_window, operating_nodes, plan_sample
+    from ugra.measure.clock_to_output import operating_nodes
+    from ugra.measure.search import first_window, plan_sample
     from ugra.spice.session import ShardResult
     window = first_window(flop)
     plan = plan_sample(flop, window, 0, searches=False)
@@ -446,7 +438,7 @@ def energy_shard(flop, charge=-2.6434e-14, leakage=-3.1e-11, delay=270e-12, slew
 
 
 def test_energy_is_supply_charge_less_leakage(flop):
-    from ugra.measure.sequential import sample_records
+    from ugra.measure.search import sample_records
     plan, result = energy_shard(flop)
     rows, _ = sample_records(flop, {0: plan}, result)
     found = {row[1]: row for row in rows}
@@ -460,7 +452,7 @@ def test_energy_is_supply_charge_less_leakage(flop):
 
 
 def test_energy_window_that_q_outlasts_is_refused(flop):
-    from ugra.measure.sequential import sample_records
+    from ugra.measure.search import sample_records
     plan, _ = energy_shard(flop)
     high = plan.clock_to_q["high"]
     ramp = flop.thresholds.ramp(flop.point.clock_transition, True)
@@ -474,7 +466,7 @@ def test_energy_window_that_q_outlasts_is_refused(flop):
 
 
 def test_energy_without_its_charge_fails(flop):
-    from ugra.measure.sequential import sample_records
+    from ugra.measure.search import sample_records
     plan, result = energy_shard(flop)
     del result.values["s0_sr"]
     result.failures["s0_sr"] = "out of interval"
@@ -486,7 +478,7 @@ def test_energy_without_its_charge_fails(flop):
 
 def test_samples_beyond_the_budget_are_refused_before_any_run(flop, tmp_path):
     import numpy as np
-    from ugra.measure.sequential import first_window, run_flop_job
+    from ugra.measure.search import first_window, run_flop_job
     samples = [(index, np.zeros(len(flop.parameters))) for index in range(3)]
     with pytest.raises(ValueError, match="3 samples exceed the budget of 2 runs"):
         run_flop_job(flop, tmp_path, samples, 1, 1, first_window(flop), budget=2)
@@ -496,7 +488,7 @@ def test_samples_beyond_the_budget_are_refused_before_any_run(flop, tmp_path):
 @pytest.mark.parametrize("voltage, status", [(0.1 * VDD * (1 - 1e-6), "ok"), (0.1 * VDD * (1 + 1e-6), "failed"),
                                              (0.9 * VDD * (1 + 1e-6), "ok"), (0.9 * VDD * (1 - 1e-6), "failed")])
 def test_energy_needs_a_settled_operating_point(flop, voltage, status):
-    from ugra.measure.sequential import sample_records
+    from ugra.measure.search import sample_records
     plan, result = energy_shard(flop)
     result.values["s0_n_q"] = voltage
     result.values["s0_n_slave_hold_n"] = 0.77 * VDD
@@ -509,7 +501,7 @@ def test_energy_needs_a_settled_operating_point(flop, voltage, status):
 
 
 def test_energy_without_an_operating_node_fails(flop):
-    from ugra.measure.sequential import sample_records
+    from ugra.measure.search import sample_records
     plan, result = energy_shard(flop)
     del result.values["s0_n_q"]
     rows, _ = sample_records(flop, {0: plan}, result)
@@ -520,6 +512,6 @@ def test_energy_without_an_operating_node_fails(flop):
 
 @pytest.mark.parametrize("name", ["s0_zz", "s0_n_", "0_cr", "s0_n_Slave", "sx_cr"])
 def test_unreadable_measure_name_fails(name):
-    from ugra.measure.sequential import split_measure
+    from ugra.measure.search import split_measure
     with pytest.raises(SessionError, match="unreadable measure name"):
         split_measure(name)

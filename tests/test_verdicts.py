@@ -13,9 +13,11 @@ from ugra.checks.checks import save_verdict
 from ugra.checks.verdicts import VerdictError, arc_misses, fit_stamp, load_verdict, model_digests
 from ugra.kit.kit import open_kit
 from ugra.liberty import liberty
-from ugra.liberty.library import build_library
-from ugra.spice.runs import setup_cell, with_grid
+from ugra.flow import build_library
+from ugra.measure.benches import setup_cell
+from ugra.spice.runs import with_grid
 from ugra.stats.surfaces import Surface
+from ugra.spice.store import cell_dir, check_point_indices, grid_stamp, mc_dir
 
 PS = 1e-12
 CELLS = {"inv1": "sky130_fd_sc_hd__inv_1", "nand2": "sky130_fd_sc_hd__nand2_1"}
@@ -44,9 +46,9 @@ def surface_at(setup, arc, point, figure):
 def fake_cell(kit, store, name):
     """Grid, nominal records and a fit of a cell on a 3x3 grid, written to a store."""
     setup = small_setup(kit, name)
-    folder = flow.cell_dir(setup, store)
+    folder = cell_dir(setup, store)
     (folder / "char").mkdir(parents=True)
-    (folder / "grid.json").write_text(json.dumps({**flow.grid_stamp(setup), "models": setup.models}))
+    (folder / "grid.json").write_text(json.dumps({**grid_stamp(setup), "models": setup.models}))
     rows = []
     for bench in setup.benches:
         for point in range(9):
@@ -59,7 +61,7 @@ def fake_cell(kit, store, name):
     surfaces = {str(arc): {str(point): {figure: surface_at(setup, arc, point, figure).to_dict() for figure in FIGURES}
                            for point in range(9)} for arc in range(len(setup.arcs))}
     fit_data = {"cell": setup.cell.name, "method": "quad", "rank": None, "samples": 30, "failed_samples": [],
-                "parameters": setup.parameters, "grid": flow.grid_stamp(setup), "models": setup.models,
+                "parameters": setup.parameters, "grid": grid_stamp(setup), "models": setup.models,
                 "points": list(range(9)), "surfaces": surfaces}
     (folder / "fit_quad.json").write_text(json.dumps(fit_data))
     return setup, fit_data
@@ -73,7 +75,7 @@ def pass_item(setup, arc=0, error=0.01):
 def save_check(folder, name, setup, fit_data, items, size=None, points=None):
     """A verdict stamped as its check stamps it, on the reference size and points that the gate needs unless given."""
     stamp = {"fit": fit_stamp(fit_data)}
-    points = flow.check_point_indices(setup) if points is None else points
+    points = check_point_indices(setup) if points is None else points
     if name.startswith("heldout"):
         stamp["points"] = {"seed": 20270531, "count": size or 20, "grid_points": points}
     else:
@@ -327,18 +329,18 @@ def fake_local_monte_carlo(gate, name, spread=1.0, samples=200):
     design = designs.monte_carlo_block(len(setup.parameters), setup.mismatch_columns, samples, 11)
     rows = []
     for bench in setup.benches:
-        for point in flow.check_point_indices(setup):
+        for point in check_point_indices(setup):
             for figure in FIGURES:
                 values = surface_at(setup, bench.arc_index, point, figure).predict(design)
                 values = values.mean() + spread * (values - values.mean())
                 rows += [(sample, bench.index, point, figure, value, "ok", "") for sample, value in enumerate(values)]
-    folder = flow.mc_dir(setup, 11, "local", gate["store"])
+    folder = mc_dir(setup, 11, "local", gate["store"])
     folder.mkdir(parents=True)
     pd.DataFrame(rows, columns=["sample", "bench", "point", "figure", "value", "status", "reason"]).to_csv(
         folder / "records.csv", index=False)
     (folder / "stamp.json").write_text(json.dumps({"variation": "local", "seed": 11, "samples": samples,
-                                                   "grid": flow.grid_stamp(setup), "models": setup.models,
-                                                   "points": flow.check_point_indices(setup)}))
+                                                   "grid": grid_stamp(setup), "models": setup.models,
+                                                   "points": check_point_indices(setup)}))
 
 
 def check_sigma(gate, capsys):

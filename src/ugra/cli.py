@@ -17,6 +17,7 @@ from ugra.checks.verdicts import (VERDICTS, arc_misses, cell_misses, exposure_mi
                                   uncovered, verdict_name)
 from ugra.kit.kit import KitError, open_kit, resolve_cell, short_name
 from ugra.spice.session import SessionError, default_workers
+from ugra.spice.store import STORE, VARIATIONS, check_point_indices, load_fit, load_mc
 from ugra.spice.tools import stop_on_signals
 from ugra.stats import designs
 
@@ -45,7 +46,7 @@ def _parser() -> argparse.ArgumentParser:
     mc.add_argument("cell")
     mc.add_argument("--samples", type=int, required=True)
     mc.add_argument("--seed", type=int, required=True)
-    mc.add_argument("--variation", choices=flow.VARIATIONS, default="total",
+    mc.add_argument("--variation", choices=VARIATIONS, default="total",
                     help="draw every parameter (total) or the mismatch parameters alone (local)")
     mc.add_argument("--full", action="store_true", help=FULL_HELP)
 
@@ -78,7 +79,7 @@ def _parser() -> argparse.ArgumentParser:
     lib.add_argument("--sample", type=Path, default=None,
                      help="a release (with --full): name this CI sample's SHA-256 and the commit in the header")
     lib.add_argument("--commit", default=None, help="a release: the commit that its run started from")
-    lib.add_argument("--variation", choices=flow.VARIATIONS, default="local",
+    lib.add_argument("--variation", choices=VARIATIONS, default="local",
                      help="population of the ocv_sigma tables (default local, for POCV beside corner libraries)")
     lib.add_argument("--pending", type=Path, default=PENDING)
 
@@ -93,7 +94,7 @@ def _parser() -> argparse.ArgumentParser:
     sigma.add_argument("cell")
     sigma.add_argument("--method", choices=designs.METHODS, required=True)
     sigma.add_argument("--seed", type=int, default=11)
-    sigma.add_argument("--variation", choices=flow.VARIATIONS, default="total")
+    sigma.add_argument("--variation", choices=VARIATIONS, default="total")
     sigma.add_argument("--full", action="store_true", help=FULL_HELP)
     sigma.add_argument("--pending", type=Path, default=PENDING)
     libsigma = kinds.add_parser("libsigma", help="a written library's ocv_sigma tables against Monte Carlo")
@@ -101,7 +102,7 @@ def _parser() -> argparse.ArgumentParser:
     libsigma.add_argument("--lib", type=Path, required=True)
     libsigma.add_argument("--method", choices=designs.METHODS, required=True)
     libsigma.add_argument("--seed", type=int, default=11)
-    libsigma.add_argument("--variation", choices=flow.VARIATIONS, default="local")
+    libsigma.add_argument("--variation", choices=VARIATIONS, default="local")
     libsigma.add_argument("--full", action="store_true", help=FULL_HELP)
     libsigma.add_argument("--pending", type=Path, default=PENDING)
     kinds.add_parser("known")
@@ -240,33 +241,28 @@ def _run(arguments: argparse.Namespace) -> int:
         return 0
 
     if arguments.command == "bench":
-        from ugra.measure.bench import bench, bench_flop
-        from ugra.measure.sequential import clock_arc
-        flops = [cell for cell in arguments.cells if clock_arc(kit, resolve_cell(cell))]
+        from ugra.bench import bench, bench_flop
+        from ugra.kit.libheader import read_cell
+        from ugra.measure.clock_to_output import clock_arc
+        infos = {cell: read_cell(kit.tt_liberty, resolve_cell(cell)) for cell in arguments.cells}
+        flops = [cell for cell in arguments.cells if clock_arc(infos[cell])]
         others = [cell for cell in arguments.cells if cell not in flops]
         if others:
             bench(kit, others, workers)
         for cell in flops:
-            bench_flop(kit, cell)
+            bench_flop(kit, cell, infos[cell])
         print(f"bench: {workers} workers on {len(os.sched_getaffinity(0))} cores")
         return 0
 
     if arguments.command == "lib":
         from ugra.kit.kit import read_cell_list
-        from ugra.liberty.library import build_library
         if arguments.cells_from is not None:
             cells = read_cell_list(arguments.cells_from)
-            for cell in cells:
-                try:
-                    flow.load_setup(kit, cell)
-                except flow.FlowError as error:
-                    raise flow.FlowError(f"{arguments.cells_from} names {cell}, which the store cannot give: "
-                                         f"{error}") from error
         else:
             cells = [cell for cell in arguments.cells.split(",") if cell]
-        path, written, left_out = build_library(kit, cells, arguments.method, arguments.out, arguments.variation,
-                                                arguments.pending, full=arguments.full, sample=arguments.sample,
-                                                commit=arguments.commit)
+        path, written, left_out = flow.build_library(kit, cells, arguments.method, arguments.out, arguments.variation,
+                                                     arguments.pending, full=arguments.full, sample=arguments.sample,
+                                                     commit=arguments.commit, cells_from=arguments.cells_from)
         for miss in left_out:
             print(f"left out {miss.cell}: {miss.detail} (pending {miss.key})")
         print(f"wrote {path} with {', '.join(written)}, {arguments.variation} ocv_sigma"
@@ -286,21 +282,21 @@ def _check(kit, arguments, workers) -> int:
 
     if arguments.kind == "heldout":
         setup = flow.load_setup(kit, arguments.cell)
-        fit_data = flow.load_fit(setup, arguments.method, full=arguments.full)
+        fit_data = load_fit(setup, arguments.method, full=arguments.full)
         points, direct = flow.heldout_runs(kit, arguments.cell, arguments.count, workers, full=arguments.full)
         arcs, names = _names(setup)
         result = checks.judge_heldout(setup.cell.name, arcs, points, direct, fit_data["surfaces"], names)
         result.name = verdict_name("heldout", setup, arguments.full)
         result.stamp = {"fit": fit_stamp(fit_data),
                         "points": {"seed": designs.HELDOUT_SEED, "count": arguments.count,
-                                   "grid_points": flow.check_point_indices(setup, arguments.full)}}
+                                   "grid_points": check_point_indices(setup, arguments.full)}}
         return _finish(result)
 
     if arguments.kind == "sigma":
         from ugra.spice.runs import arc_values
         setup = flow.load_setup(kit, arguments.cell)
-        fit_data = flow.load_fit(setup, arguments.method, full=arguments.full)
-        records, mc_stamp = flow.load_mc(setup, arguments.seed, arguments.variation, full=arguments.full)
+        fit_data = load_fit(setup, arguments.method, full=arguments.full)
+        records, mc_stamp = load_mc(setup, arguments.seed, arguments.variation, full=arguments.full)
         if mc_stamp["samples"] < checks.SIGMA_SAMPLES:
             raise CheckError(f"the {arguments.variation} Monte Carlo of {arguments.cell} has {mc_stamp['samples']} "
                              f"samples; the 15% bound needs {checks.SIGMA_SAMPLES}")
@@ -317,9 +313,9 @@ def _check(kit, arguments, workers) -> int:
         from ugra.spice.runs import arc_values
         setup = flow.load_setup(kit, arguments.cell)
         if not _library_holds(arguments.lib, setup.cell.name):
-            fit_data = flow.load_fit(setup, arguments.method, full=arguments.full)
+            fit_data = load_fit(setup, arguments.method, full=arguments.full)
             return _left_out_of_library(kit, setup, fit_data, arguments)
-        records, mc_stamp = flow.load_mc(setup, arguments.seed, arguments.variation, full=arguments.full)
+        records, mc_stamp = load_mc(setup, arguments.seed, arguments.variation, full=arguments.full)
         result = judge_library_sigma(arguments.lib, setup, arc_values(setup, records),
                                      name=verdict_name("libsigma", setup, arguments.full))
         result.stamp = {"library": str(arguments.lib), "mc": mc_stamp}
@@ -341,12 +337,12 @@ def _check(kit, arguments, workers) -> int:
 
     if arguments.kind == "paths":
         from ugra.checks.paths import check_paths
-        result = check_paths(arguments.lib, Path("tests/cases"), flow.STORE / "paths")
+        result = check_paths(arguments.lib, Path("tests/cases"), STORE / "paths")
         return 0 if _report(result) else 1
 
     if arguments.kind == "pocv":
         from ugra.checks.pocv import check_pocv
-        result = check_pocv(arguments.lib, flow.STORE / "pocv")
+        result = check_pocv(arguments.lib, STORE / "pocv")
         return 0 if _report(result) else 1
 
     if arguments.kind == "release":
@@ -366,17 +362,20 @@ def _check(kit, arguments, workers) -> int:
         return 0 if passed else 1
 
     if arguments.kind == "pulse":
-        from ugra.measure.sequential import FlopError, check_pulse, clock_arc, setup_flop
+        from ugra.kit.libheader import read_cell
+        from ugra.measure.clock_to_output import FlopError, clock_arc, setup_flop
+        from ugra.measure.pulse_width import check_pulse
         cell = resolve_cell(arguments.cell)
-        arc = clock_arc(kit, cell)
+        info = read_cell(kit.tt_liberty, cell)
+        arc = clock_arc(info)
         if arc is None:
             raise FlopError(f"{cell} has no sequential arc, so it has no clock pulse to search")
-        stored = flow.STORE / short_name(cell) / "pulse" / "records.csv"
+        stored = STORE / short_name(cell) / "pulse" / "records.csv"
         if not stored.is_file():
             raise FlopError(f"no pulse widths for {short_name(cell)}: run `ugra char {short_name(cell)}` first")
         print(f"{cell}: the searches of `ugra char {short_name(cell)}` in {stored}")
-        result = check_pulse(setup_flop(kit, cell, arc.related_pin, arc.pin),
-                             flow.STORE / short_name(cell) / "pulse_check", workers,
+        result = check_pulse(setup_flop(kit, cell, arc.related_pin, arc.pin, info),
+                             STORE / short_name(cell) / "pulse_check", workers,
                              pd.read_csv(stored, keep_default_na=False, na_values=[""]))
         for line in result.lines:
             print(line)
@@ -384,8 +383,7 @@ def _check(kit, arguments, workers) -> int:
         return 0 if result.passed else 1
 
     if arguments.kind == "capacitance":
-        from ugra.measure.capacitance import check_capacitance
-        result = check_capacitance(kit, resolve_cell(arguments.cell))
+        result = flow.check_capacitance(kit, arguments.cell)
         return 0 if _report(result) else 1
     raise AssertionError(arguments.kind)
 
@@ -396,7 +394,7 @@ def _check_seqmap(arguments) -> int:
     from ugra.checks.seqmap import check_seqmap
     try:
         open_kit(arguments.kit)
-        result = check_seqmap(arguments.lib, flow.STORE / "seqmap")
+        result = check_seqmap(arguments.lib, STORE / "seqmap")
     except (KitError, CheckError, OSError) as error:
         print(f"seqmap: FAIL: {error}")
         return 1
@@ -407,7 +405,7 @@ def _check_seqmap(arguments) -> int:
 
 
 def _library_holds(library: Path, cell: str) -> bool:
-    from ugra.liberty.libheader import cell_group
+    from ugra.kit.libheader import cell_group
     try:
         cell_group(library, cell)
     except KeyError:
@@ -442,7 +440,7 @@ def main(argv: list[str] | None = None) -> int:
     stop_on_signals()
     try:
         return _run(arguments)
-    except (KitError, flow.FlowError, SessionError, CheckError, PendingError, ValueError, FileNotFoundError,
+    except (KitError, flow.StoreError, SessionError, CheckError, PendingError, ValueError, FileNotFoundError,
             KeyError) as error:
         message = str(error).strip("'\"")
         print(f"ugra: error: {message}", file=sys.stderr)

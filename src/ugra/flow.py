@@ -3,7 +3,6 @@
 import dataclasses
 import itertools
 import json
-import math
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -11,16 +10,24 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
+from ugra.checks.pending import read_pending
+from ugra.checks.verdicts import VERDICTS, CheckMiss, VerdictError, cell_misses, uncovered
 from ugra.kit.kit import Kit, resolve_cell, short_name
 from ugra.kit.variation import zero_gauss_terms
-from ugra.measure import sequential
-from ugra.spice.runs import CellSetup, arc_values, run_job, setup_cell, with_grid
+from ugra.liberty import library
+from ugra.measure import capacitance, clock_to_output, pulse_width, search
+from ugra.measure.benches import setup_cell
+from ugra.measure.capacitance import CapacitanceReport
+from ugra.measure.flop_capacitance import check_flop_capacitance
+from ugra.measure.clock_to_output import FlopWindow, point_window
+from ugra.spice.runs import CellSetup, arc_values, run_job, with_grid
 from ugra.spice.session import SessionError
+from ugra.spice.store import (STORE, StoreError, all_point_indices, cell_dir, cell_grid, check_point_indices,
+                              fit_path, fit_point_indices, grid_stamp, load_fit, load_nominal, mc_dir, scope_suffix,
+                              screen_dir, stored_grid, varied_names)
 from ugra.stats import designs
 from ugra.stats import screen as screening
-from ugra.stats.surfaces import Surface, capped_count, fit_capped
-
-STORE = Path("build/ugra")
+from ugra.stats.surfaces import capped_count, fit_capped
 
 # Refinement rounds of the index grids, and the share of the between-point bound that triggers one
 REFINE_ROUNDS = 3
@@ -33,90 +40,6 @@ NOMINAL_POINTS = 40
 
 # Samples per shard, so that a stopped job loses at most one shard a worker
 SHARD_SAMPLES = {"char": 1, "mc": 25, "sobol": 8, "heldout": 10}
-
-
-class FlowError(Exception):
-    """A job that cannot start with what the store holds."""
-
-
-def cell_dir(setup: CellSetup, store: Path = STORE) -> Path:
-    return store / short_name(setup.cell.name)
-
-
-def check_point_indices(setup: CellSetup, full: bool = False) -> list[int]:
-    """Points of the Monte Carlo and held-out runs: both ends and the middle of the table.
-
-    A flip-flop point costs a whole transient a sample, so the CI sample judges the middle of the kit's grids
-    alone, and only the release (full) judges the ends too.
-    """
-    if setup.flop is not None and not full:
-        return [_grid_point(setup, setup.flop.point.clock_transition, setup.flop.point.load)]
-    columns = len(cell_grid(setup)[1])
-    return [row * columns + column for row, column in setup.arcs[0].check_points]
-
-
-def scope_suffix(setup: CellSetup, full: bool) -> str:
-    """'_full' where a cell's release runs differ from those of the CI sample, as a flip-flop's do."""
-    return "_full" if full and setup.flop is not None else ""
-
-
-def all_point_indices(setup: CellSetup) -> list[int]:
-    return list(range(len(setup.arcs[0].points)))
-
-
-def fit_point_indices(setup: CellSetup, full: bool = False) -> list[int]:
-    """Points of a fit: the whole grid, or a flip-flop's sigma grid on the kit's axes.
-
-    A flip-flop sample over the whole grid costs about 33 s, so its ocv_sigma tables are fitted on the ends
-    and middle of the clock transitions and on the ends, the middle and the next to last of the loads,
-    unless the whole grid is asked for. Sigma grows with load like sqrt(s0^2 + (kC)^2), and from 9 fF
-    straight to 162 fF the interpolation at 61.8 fF was 18% high, so the last load interval is split.
-    """
-    if setup.flop is None or full:
-        return all_point_indices(setup)
-    kit_arc = sequential.clock_arc(setup.kit, setup.cell.name)
-    rows = [kit_arc.index_1[0], setup.flop.point.clock_transition, kit_arc.index_1[-1]]
-    columns = [kit_arc.index_2[0], setup.flop.point.load, kit_arc.index_2[-2], kit_arc.index_2[-1]]
-    return [_grid_point(setup, row, column) for row in rows for column in columns]
-
-
-def _grid_point(setup: CellSetup, transition: float, load: float) -> int:
-    index_1, index_2 = cell_grid(setup)
-    try:
-        row = next(position for position, value in enumerate(index_1) if math.isclose(value, transition, rel_tol=1e-9))
-        column = next(position for position, value in enumerate(index_2) if math.isclose(value, load, rel_tol=1e-9))
-    except StopIteration:
-        raise FlowError(f"{setup.cell.name}: the grid has no point at {transition * 1e12:.4g} ps, "
-                        f"{load * 1e15:.4g} fF") from None
-    return row * len(index_2) + column
-
-
-def cell_grid(setup: CellSetup) -> tuple[tuple[float, ...], tuple[float, ...]]:
-    grids = {(arc.index_1, arc.index_2) for arc in setup.arcs}
-    if len(grids) != 1:
-        raise FlowError(f"{setup.cell.name}: arcs have different index grids")
-    return grids.pop()
-
-
-def grid_stamp(setup: CellSetup) -> dict:
-    index_1, index_2 = cell_grid(setup)
-    return {"index_1": list(index_1), "index_2": list(index_2)}
-
-
-def check_stamp(setup: CellSetup, stamp: dict | None, what: Path) -> None:
-    """Refuse results whose point numbers belong to another grid, or that other models or kept lists gave."""
-    stamp = stamp or {}
-    if stamp.get("grid") != grid_stamp(setup):
-        raise FlowError(f"{what} was run on another grid than {short_name(setup.cell.name)}'s current one: run it again")
-    if stamp.get("models") != setup.models:
-        raise FlowError(f"{what} was run on other kit or derived device models than "
-                        f"{short_name(setup.cell.name)}'s current ones: run it again")
-    if setup.varied is not None and stamp.get("varied") != varied_names(setup):
-        raise FlowError(f"{what} varied other parameters than {short_name(setup.cell.name)}'s kept list: run it again")
-
-
-def varied_names(setup: CellSetup) -> list[str]:
-    return [setup.parameters[column] for column in setup.varied_columns]
 
 
 def embed(setup: CellSetup, design: np.ndarray) -> np.ndarray:
@@ -157,11 +80,11 @@ def between_misses(fine: pd.DataFrame, rows: int, columns: int, share: float = R
     for (arc, figure), group in fine.groupby(["arc", "figure"]):
         values = dict(zip(group["point"], group["value"]))
         if len(values) != (2 * rows - 1) * fine_columns:
-            raise FlowError(f"arc {arc} {figure}: {len(values)} values on a doubled grid of "
-                            f"{(2 * rows - 1) * fine_columns} points")
+            raise StoreError(f"arc {arc} {figure}: {len(values)} values on a doubled grid of "
+                             f"{(2 * rows - 1) * fine_columns} points")
         table = np.array([values[point] for point in range(len(values))], dtype=float).reshape(2 * rows - 1, fine_columns)
         if not np.all(np.isfinite(table)):
-            raise FlowError(f"arc {arc} {figure}: a nominal value is missing on the doubled grid")
+            raise StoreError(f"arc {arc} {figure}: a nominal value is missing on the doubled grid")
         for a, b in itertools.product(range(2 * rows - 1), range(fine_columns)):
             if a % 2 == 0 and b % 2 == 0:
                 continue
@@ -182,8 +105,8 @@ def _nominal(setup: CellSetup, folder: Path, workers: int, charges: bool, window
     failed = records[records["status"] != "ok"]
     if len(failed):
         first = failed.iloc[0]
-        raise FlowError(f"{setup.cell.name}: {len(failed)} nominal measures failed, first {first.figure} "
-                        f"at point {first.point}: {first.reason}")
+        raise StoreError(f"{setup.cell.name}: {len(failed)} nominal measures failed, first {first.figure} "
+                         f"at point {first.point}: {first.reason}")
     return records
 
 
@@ -216,8 +139,8 @@ def char(kit: Kit, cell: str, workers: int, store: Path = STORE) -> pd.DataFrame
         # Stop when the last round still misses the bound itself
         if round_index == REFINE_ROUNDS:
             if worst.ratio > 1.0:
-                raise FlowError(f"{setup.cell.name}: after {REFINE_ROUNDS} refinements interpolation still misses "
-                                f"the between-point bound, {worst.ratio:.2f} of it at {where}")
+                raise StoreError(f"{setup.cell.name}: after {REFINE_ROUNDS} refinements interpolation still misses "
+                                 f"the between-point bound, {worst.ratio:.2f} of it at {where}")
             print(f"{setup.cell.name}: kept with {len(misses)} points above {REFINE_SHARE:g} of the between-point "
                   f"bound, worst {worst.ratio:.2f} of it at {where}")
             break
@@ -241,17 +164,17 @@ def char(kit: Kit, cell: str, workers: int, store: Path = STORE) -> pd.DataFrame
     # Search the clock's pulse widths of a flip-flop, each clock transition in a session of its own
     if setup.flop is not None:
         zero = [(0, np.zeros(len(setup.parameters)))]
-        transitions = range(len(sequential.pulse_transitions(setup.flop)))
+        transitions = range(len(pulse_width.pulse_transitions(setup.flop)))
         with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-            parts = list(pool.map(lambda point: sequential.pulse_widths(
+            parts = list(pool.map(lambda point: pulse_width.pulse_widths(
                 setup.flop, folder / "pulse" / f"transition{point}", zero, 1, points=[point]), transitions))
         pulses = pd.concat(parts, ignore_index=True).sort_values(["sample", "point", "figure"])
         pulses.to_csv(folder / "pulse" / "records.csv", index=False)
         failed = pulses[pulses["status"] != "ok"]
         if len(failed):
             first = failed.iloc[0]
-            raise FlowError(f"{setup.cell.name}: the nominal {first.figure} search at transition {first.point} "
-                            f"failed: {first.reason}")
+            raise StoreError(f"{setup.cell.name}: the nominal {first.figure} search at transition {first.point} "
+                             f"failed: {first.reason}")
     return records
 
 
@@ -261,8 +184,6 @@ def between_windows(setup: CellSetup, nominal: pd.DataFrame, fine_setup: CellSet
     A point takes the longest settling time and the shortest step of the grid points around it, so that its
     window holds the slowest neighbour's edges and resolves the fastest neighbour's.
     """
-    from ugra.measure.sequential import FlopWindow, point_window
-
     rows, columns = (len(axis) for axis in cell_grid(setup))
     fine_columns = 2 * columns - 1
     figures = {}
@@ -276,43 +197,13 @@ def between_windows(setup: CellSetup, nominal: pd.DataFrame, fine_setup: CellSet
         windows[point] = {0: FlopWindow(max(window.settle for window in found), min(window.step for window in found),
                                         {})}
     if len(windows) != (2 * rows - 1) * fine_columns:
-        raise FlowError(f"{setup.cell.name}: {len(windows)} windows for a doubled grid of {(2 * rows - 1) * fine_columns} points")
+        raise StoreError(f"{setup.cell.name}: {len(windows)} windows for a doubled grid of {(2 * rows - 1) * fine_columns} points")
     return windows
-
-
-def load_pulse_widths(setup: CellSetup, store: Path = STORE) -> tuple[tuple[float, ...], dict[str, np.ndarray]]:
-    """The kit's clock transitions of min_pulse_width and the nominal high and low pulse widths at each."""
-    short = short_name(setup.cell.name)
-    path = cell_dir(setup, store) / "pulse" / "records.csv"
-    if not path.is_file():
-        raise FlowError(f"no pulse widths for {short}: run `ugra char {short}` first")
-    records = pd.read_csv(path, keep_default_na=False, na_values=[""])
-    transitions = sequential.pulse_transitions(setup.flop)
-    widths = {}
-    for figure in sequential.PULSES:
-        rows = records[(records["figure"] == figure) & (records["sample"] == 0)].set_index("point")
-        missing = [point for point in range(len(transitions)) if point not in rows.index]
-        if missing:
-            raise FlowError(f"{path}: no {figure} at clock transition {transitions[missing[0]] * 1e12:.4g} ps")
-        bad = rows[rows["status"] != "ok"]
-        if len(bad):
-            raise FlowError(f"{path}: the {figure} search failed at transition point {bad.index[0]}: "
-                            f"{bad.iloc[0]['reason']}")
-        widths[figure] = rows.loc[list(range(len(transitions))), "value"].to_numpy(dtype=float)
-    return transitions, widths
 
 
 def load_setup(kit: Kit, cell: str, store: Path = STORE) -> CellSetup:
     """The cell on the grid that its nominal run settled; a flip-flop varies the union of its kept lists."""
-    setup = setup_cell(kit, resolve_cell(cell))
-    path = cell_dir(setup, store) / "grid.json"
-    if not path.is_file():
-        raise FlowError(f"no grid for {short_name(setup.cell.name)}: run `ugra char {short_name(setup.cell.name)}` first")
-    grid = json.loads(path.read_text())
-    if grid.get("models") != setup.models:
-        raise FlowError(f"the nominal tables of {short_name(setup.cell.name)} were run on other kit or derived "
-                        f"device models: run `ugra char {short_name(setup.cell.name)}` again")
-    setup = with_grid(setup, tuple(grid["index_1"]), tuple(grid["index_2"]))
+    setup = stored_grid(setup_cell(kit, resolve_cell(cell)), store)
     if setup.flop is not None:
         setup = replace(setup, varied=kept_columns(setup, store))
     return setup
@@ -323,33 +214,16 @@ def kept_columns(setup: CellSetup, store: Path = STORE) -> list[int]:
     short = short_name(setup.cell.name)
     path = screen_dir(setup.cell.name, store) / "kept.json"
     if not path.is_file():
-        raise FlowError(f"no screening of {short}: run `ugra screen {short} {setup.flop.clock} {setup.flop.output} "
-                        f"--budget N` first, because its Monte Carlo and fits vary the kept parameters alone")
+        raise StoreError(f"no screening of {short}: run `ugra screen {short} {setup.flop.clock} {setup.flop.output} "
+                         f"--budget N` first, because its Monte Carlo and fits vary the kept parameters alone")
     kept, stamp = screening.load_kept(path)
     if stamp.get("models") != setup.models:
-        raise FlowError(f"{path} was screened on other kit or derived device models: run `ugra screen` again")
+        raise StoreError(f"{path} was screened on other kit or derived device models: run `ugra screen` again")
     names = set(kept)
     unknown = sorted(names - set(setup.parameters))
     if unknown or not names:
-        raise FlowError(f"{path}: kept parameters {unknown or 'none'} are not parameters of {setup.cell.name}")
+        raise StoreError(f"{path}: kept parameters {unknown or 'none'} are not parameters of {setup.cell.name}")
     return [column for column, name in enumerate(setup.parameters) if name in names]
-
-
-def load_nominal(setup: CellSetup, store: Path = STORE) -> pd.DataFrame:
-    path = cell_dir(setup, store) / "char" / "records.csv"
-    if not path.is_file():
-        raise FlowError(f"no nominal tables for {short_name(setup.cell.name)}: run `ugra char {short_name(setup.cell.name)}` first")
-    return pd.read_csv(path, keep_default_na=False, na_values=[""])
-
-
-VARIATIONS = ("total", "local")
-
-
-def mc_dir(setup: CellSetup, seed: int, variation: str, store: Path = STORE, full: bool = False) -> Path:
-    if variation not in VARIATIONS:
-        raise FlowError(f"unknown variation {variation!r}, expected one of {', '.join(VARIATIONS)}")
-    prefix = "mc_local" if variation == "local" else "mc"
-    return cell_dir(setup, store) / f"{prefix}{scope_suffix(setup, full)}_s{seed}"
 
 
 def mc(kit: Kit, cell: str, samples: int, seed: int, workers: int, store: Path = STORE,
@@ -371,25 +245,6 @@ def mc(kit: Kit, cell: str, samples: int, seed: int, workers: int, store: Path =
              "models": setup.models, "varied": varied_names(setup), "points": points}
     (job_dir / "stamp.json").write_text(json.dumps(stamp))
     return records
-
-
-def load_mc(setup: CellSetup, seed: int, variation: str = "total", store: Path = STORE,
-            full: bool = False) -> tuple[pd.DataFrame, dict]:
-    """Monte Carlo records and the stamp of the run that made them."""
-    job_dir = mc_dir(setup, seed, variation, store, full)
-    path = job_dir / "records.csv"
-    stamp_path = job_dir / "stamp.json"
-    command = (f"ugra mc {short_name(setup.cell.name)} --seed {seed}"
-               f"{' --variation local' if variation == 'local' else ''}{' --full' if full else ''}")
-    if not path.is_file() or not stamp_path.is_file():
-        raise FlowError(f"no {variation} Monte Carlo with seed {seed} for {short_name(setup.cell.name)}: "
-                        f"run `{command}` first")
-    stamp = json.loads(stamp_path.read_text())
-    check_stamp(setup, stamp, job_dir)
-    if stamp.get("points") != check_point_indices(setup, full):
-        raise FlowError(f"{job_dir} was run at other points than the check points of "
-                        f"{short_name(setup.cell.name)}: run `{command}` again")
-    return pd.read_csv(path, keep_default_na=False, na_values=[""]), stamp
 
 
 def fit(kit: Kit, cell: str, method: str, rank: int | None, samples: int, workers: int,
@@ -444,48 +299,6 @@ def fit(kit: Kit, cell: str, method: str, rank: int | None, samples: int, worker
     return result
 
 
-def fit_path(setup: CellSetup, method: str, store: Path = STORE, full: bool = False) -> Path:
-    return cell_dir(setup, store) / f"fit_{method}{scope_suffix(setup, full)}.json"
-
-
-def load_fit(setup: CellSetup, method: str, store: Path = STORE, full: bool = False) -> dict:
-    path = fit_path(setup, method, store, full)
-    if not path.is_file():
-        option = " --full" if scope_suffix(setup, full) else ""
-        raise FlowError(f"no {method} fit for {short_name(setup.cell.name)}: run `ugra fit "
-                        f"{short_name(setup.cell.name)} --method {method}{option}` first")
-    data = json.loads(path.read_text())
-    if data.get("parameters") != setup.parameters:
-        raise FlowError(f"{path} was fitted over other parameters")
-    check_stamp(setup, data, path)
-    if data.get("points") != fit_point_indices(setup, full):
-        raise FlowError(f"{path} was fitted at other points than {short_name(setup.cell.name)}'s "
-                        f"{'whole grid' if full else 'fit points'}: run `ugra fit` again")
-    return data
-
-
-def surface_of(fit_data: dict, arc: int, point: int, figure: str) -> Surface:
-    try:
-        return Surface.from_dict(fit_data["surfaces"][str(arc)][str(point)][figure])
-    except KeyError as error:
-        raise FlowError(f"{fit_data['cell']} {fit_data['method']} fit has no surface for arc {arc} "
-                        f"point {point} {figure}") from error
-
-
-def nominal_tables(setup: CellSetup, nominal: pd.DataFrame) -> dict[int, dict[str, np.ndarray]]:
-    values = arc_values(setup, nominal)
-    tables = {}
-    for arc_index, arc in enumerate(setup.arcs):
-        shape = (len(arc.index_1), len(arc.index_2))
-        tables[arc_index] = {}
-        for figure, group in values[values["arc"] == arc_index].groupby("figure"):
-            group = group.sort_values("point")
-            if len(group) != shape[0] * shape[1] or group["value"].isna().any():
-                raise FlowError(f"{setup.cell.name} arc {arc_index} {figure}: nominal table incomplete")
-            tables[arc_index][figure] = group["value"].to_numpy().reshape(shape)
-    return tables
-
-
 def heldout_runs(kit: Kit, cell: str, count: int, workers: int, store: Path = STORE,
                  full: bool = False) -> tuple[np.ndarray, pd.DataFrame]:
     setup = load_setup(kit, cell, store)
@@ -499,20 +312,16 @@ def heldout_runs(kit: Kit, cell: str, count: int, workers: int, store: Path = ST
 SCREEN_SHARD_SAMPLES = 2
 
 
-def screen_dir(cell_name: str, store: Path = STORE) -> Path:
-    return store / short_name(cell_name) / "screen"
-
-
 def screen(kit: Kit, cell: str, clock: str, output: str, budget: int, seed: int, workers: int,
            report: Path | None = None, store: Path = STORE) -> tuple[screening.Screening, int]:
     """Rank every parameter by its effect on clk-to-q, setup and energy at the reference point, within the budget."""
     cell_name = resolve_cell(cell)
-    setup = sequential.setup_flop(kit, cell_name, clock, output)
+    setup = clock_to_output.setup_flop(kit, cell_name, clock, output)
     count = len(setup.parameters)
     if budget < count + 2:
-        raise FlowError(f"a screening budget of {budget} runs is too small for {count} parameters: one run sets "
-                        f"the search windows and the smallest design takes {count + 1}, so the least budget is "
-                        f"{count + 2}")
+        raise StoreError(f"a screening budget of {budget} runs is too small for {count} parameters: one run sets "
+                         f"the search windows and the smallest design takes {count + 1}, so the least budget is "
+                         f"{count + 2}")
     folder = screen_dir(cell_name, store)
 
     # Set the windows from a nominal run with wide ones, which counts against the budget
@@ -523,21 +332,21 @@ def screen(kit: Kit, cell: str, clock: str, output: str, budget: int, seed: int,
 
     # Run every row with the same windows, the nominal row among them
     rows = [(index, design.rows[index]) for index in range(design.runs)]
-    records = sequential.run_flop_job(setup, folder / f"{design.kind}_s{seed}", rows, workers,
+    records = search.run_flop_job(setup, folder / f"{design.kind}_s{seed}", rows, workers,
                                       SCREEN_SHARD_SAMPLES, window, budget=budget - spent)
     spent += records.attrs["runs"]
 
     # Refuse a failed run, naming it
     responses = {}
-    for response in sequential.RESPONSES:
+    for response in search.RESPONSES:
         rows_of = records[records["figure"] == response].set_index("sample")
         missing = [index for index in range(design.runs) if index not in rows_of.index]
         if missing:
-            raise FlowError(f"{cell_name}: run {missing[0]} has no {response}")
+            raise StoreError(f"{cell_name}: run {missing[0]} has no {response}")
         bad = rows_of[rows_of["status"] != "ok"]
         if len(bad):
-            raise FlowError(f"{cell_name}: run {bad.index[0]} failed {response}: {bad.iloc[0].reason}; "
-                            f"{spent} of {budget} runs spent")
+            raise StoreError(f"{cell_name}: run {bad.index[0]} failed {response}: {bad.iloc[0].reason}; "
+                             f"{spent} of {budget} runs spent")
         responses[response] = rows_of.loc[list(range(design.runs)), "value"].to_numpy(dtype=float)
 
     result = screening.screen(setup.parameters, design, responses)
@@ -552,8 +361,8 @@ def screen(kit: Kit, cell: str, clock: str, output: str, budget: int, seed: int,
     report.parent.mkdir(parents=True, exist_ok=True)
     report.with_suffix(".json").write_bytes((folder / "kept.json").read_bytes())
     screening.write_report(report, result, cell=cell_name, command=command, seed=seed, spent=spent, budget=budget,
-                           units=sequential.UNITS, not_exposed=zero_gauss_terms(kit),
-                           conditions=sequential.conditions(setup),
+                           units=search.UNITS, not_exposed=zero_gauss_terms(kit),
+                           conditions=search.conditions(setup),
                            nominal={response: values[0] for response, values in responses.items()})
     return result, spent
 
@@ -565,33 +374,33 @@ def screen_command(cell_name: str, clock: str, output: str, budget: int, seed: i
 def screen_window(setup, folder: Path, budget: int | None = None) -> tuple:
     """Windows of the screening rows from a nominal run with wide ones, and the runs that it spent."""
     zero = [(0, np.zeros(len(setup.parameters)))]
-    nominal = sequential.run_flop_job(setup, folder / "nominal", zero, 1, 1, sequential.first_window(setup),
+    nominal = search.run_flop_job(setup, folder / "nominal", zero, 1, 1, search.first_window(setup),
                                       budget=budget)
     failed = nominal[nominal["status"] != "ok"]
     if len(failed):
-        raise FlowError(f"{setup.cell.name}: the nominal sample failed {failed.iloc[0].figure}: "
-                        f"{failed.iloc[0].reason}")
-    return sequential.nominal_window(setup, dict(zip(nominal["figure"], nominal["value"]))), nominal.attrs["runs"]
+        raise StoreError(f"{setup.cell.name}: the nominal sample failed {failed.iloc[0].figure}: "
+                         f"{failed.iloc[0].reason}")
+    return search.nominal_window(setup, dict(zip(nominal["figure"], nominal["value"]))), nominal.attrs["runs"]
 
 
 def take_screen(kit: Kit, cell: str, clock: str, output: str, budget: int, seed: int, source: Path,
                 store: Path = STORE) -> tuple[list[str], dict]:
     """Put a committed screen's kept lists into the store, where they must come from this very command."""
     cell_name = resolve_cell(cell)
-    setup = sequential.setup_flop(kit, cell_name, clock, output)
+    setup = clock_to_output.setup_flop(kit, cell_name, clock, output)
     if not source.is_file():
-        raise FlowError(f"{source} does not exist")
+        raise StoreError(f"{source} does not exist")
     kept, stamp = screening.load_kept(source)
     wanted = {"command": screen_command(cell_name, clock, output, budget, seed), "cell": cell_name,
               "clock": clock, "output": output, "budget": budget, "seed": seed, "models": setup.models}
     differing = [key for key, value in wanted.items() if stamp.get(key) != value]
     if differing:
         key = differing[0]
-        raise FlowError(f"{source} was screened with {key} {stamp.get(key)!r}, not {wanted[key]!r}: run "
-                        f"`{wanted['command']}` and commit its kept list again")
+        raise StoreError(f"{source} was screened with {key} {stamp.get(key)!r}, not {wanted[key]!r}: run "
+                         f"`{wanted['command']}` and commit its kept list again")
     unknown = sorted(set(kept) - set(setup.parameters))
     if unknown:
-        raise FlowError(f"{source}: kept parameters {unknown} are not parameters of {cell_name}")
+        raise StoreError(f"{source}: kept parameters {unknown} are not parameters of {cell_name}")
     target = screen_dir(cell_name, store) / "kept.json"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_bytes(source.read_bytes())
@@ -604,11 +413,11 @@ def check_screen(kit: Kit, cell: str, workers: int, store: Path = STORE) -> list
     folder = screen_dir(cell_name, store)
     path = folder / "kept.json"
     if not path.is_file():
-        raise FlowError(f"no screening of {short_name(cell_name)}: run `ugra screen` first")
+        raise StoreError(f"no screening of {short_name(cell_name)}: run `ugra screen` first")
     _, stamp = screening.load_kept(path)
-    setup = sequential.setup_flop(kit, cell_name, stamp["clock"], stamp["output"])
+    setup = clock_to_output.setup_flop(kit, cell_name, stamp["clock"], stamp["output"])
     if stamp.get("models") != setup.models:
-        raise FlowError(f"{path} was screened on other kit or derived device models: run `ugra screen` again")
+        raise StoreError(f"{path} was screened on other kit or derived device models: run `ugra screen` again")
     effects = screening.load_effects(path)
 
     # Take the screen's own windows, running its nominal sample where the kept list was committed
@@ -624,15 +433,74 @@ def check_screen(kit: Kit, cell: str, workers: int, store: Path = STORE) -> list
             vector[setup.parameters.index(name)] = sign
             rows.append((len(rows), vector))
     print(f"{cell_name}: {len(rows)} one-factor runs of {', '.join(names)}")
-    records = sequential.run_flop_job(setup, folder / "one_factor", rows, workers, 1, window)
+    records = search.run_flop_job(setup, folder / "one_factor", rows, workers, 1, window)
     failed = records[records["status"] != "ok"]
     if len(failed):
-        raise FlowError(f"{cell_name}: one-factor run {failed.iloc[0]['sample']} failed {failed.iloc[0].figure}: "
-                        f"{failed.iloc[0].reason}")
+        raise StoreError(f"{cell_name}: one-factor run {failed.iloc[0]['sample']} failed {failed.iloc[0].figure}: "
+                         f"{failed.iloc[0].reason}")
     values = records.pivot(index="sample", columns="figure", values="value")
     direct = {response: {name: float(values.loc[2 * index, response] - values.loc[2 * index + 1, response]) / 2
                          for index, name in enumerate(names)} for response in effects}
     return screening.compare_effects(effects, direct)
 
 
-__all__ = ["FlowError", "SessionError", "char", "mc", "fit", "heldout_runs", "screen", "check_screen"]
+def check_capacitance(kit: Kit, cell: str, store: Path = STORE) -> CapacitanceReport:
+    """Pin capacitance against the AC figure, of a flip-flop from its stored nominal tables."""
+    setup = setup_cell(kit, resolve_cell(cell))
+    if setup.flop is None:
+        return capacitance.check_capacitance(kit, setup, store)
+    setup = stored_grid(setup, store)
+    return check_flop_capacitance(kit, setup, load_nominal(setup, store), store)
+
+
+def build_library(kit: Kit, cells: list[str], method: str, out: Path, variation: str = "local",
+                  pending: Path = Path("signoff/pending"), store: Path = STORE,
+                  verdicts: Path = VERDICTS, full: bool = False, sample: Path | None = None,
+                  commit: str | None = None, cells_from: Path | None = None) -> tuple[Path, list[str], list[CheckMiss]]:
+    """Write the cells whose checks passed; a missed cell is left out and must stand in signoff/pending.
+
+    A release (full) takes each flip-flop's whole-grid fit and the verdicts judged on it, and with a sample
+    its header names the commit that the run started from and the CI sample's SHA-256. The cells of a list
+    file (cells_from) are each loaded before any is judged, so that a cell the store lacks names the file.
+    """
+    if variation not in library.POPULATIONS:
+        raise StoreError(f"unknown variation {variation!r}, expected one of {', '.join(library.POPULATIONS)}")
+    if sample is not None and not full:
+        raise StoreError("a release names its CI sample, and is written on whole grids (full)")
+    if sample is not None and not commit:
+        raise StoreError("a release names the commit that its run started from, and none was given")
+    setups = []
+    for name in cells:
+        try:
+            setups.append(load_setup(kit, name, store))
+        except StoreError as error:
+            if cells_from is None:
+                raise
+            raise StoreError(f"{cells_from} names {name}, which the store cannot give: {error}") from error
+    release = library.release_lines(sample, library.source_commit(commit)) if sample is not None else []
+    rows = read_pending(pending)
+    models = []
+    written = []
+    left_out = []
+    header = None
+
+    # Judge each cell's verdicts before its model is built
+    for setup in setups:
+        header = setup.header
+        fit_data = load_fit(setup, method, store, full)
+        misses = cell_misses(kit, setup, fit_data, variation, verdicts, full)
+        if misses:
+            missing = uncovered(misses, rows)
+            if missing:
+                needed = "\n".join(f"  {miss.row()}" for miss in missing)
+                raise VerdictError(f"{setup.cell.name} missed its checks and {pending} does not hold "
+                                   f"{'it' if len(missing) == 1 else 'them'} with the measured error:\n{needed}")
+            left_out += misses
+            continue
+        models.append(library.cell_model(setup, fit_data, variation, store))
+        written.append(setup.cell.name)
+    path = library.write_cells(out, header, models, method, variation, full, release)
+    return path, written, left_out
+
+
+__all__ = ["StoreError", "SessionError", "char", "mc", "fit", "heldout_runs", "screen", "check_screen"]

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ugra.measure.combinational import TIMING_FIGURES
+from ugra.kit.libheader import TIMING_FIGURES
 from ugra.stats import designs
 from ugra.stats.surfaces import Surface, fit_surface, known_quadratic_surface
 

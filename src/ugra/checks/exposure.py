@@ -10,14 +10,15 @@ import pandas as pd
 from scipy.stats import f as f_distribution
 
 from ugra.kit.kit import Kit, resolve_cell
-from ugra.liberty import libheader
-from ugra.measure.sequential import clock_arc, first_window, nominal_window, run_flop_job, setup_flop
-from ugra.spice.runs import TEMPERATURE, CellSetup, run_job, setup_cell
+from ugra.kit.variation import (EXPOSED_MODELS, MODEL_TERMS, cell_parameters, derived_models_text, kit_model_lines,
+                                mismatch_parameters)
+from ugra.measure.benches import setup_cell
+from ugra.measure.clock_to_output import FlopSetup
+from ugra.measure.search import first_window, nominal_window, run_flop_job
+from ugra.spice.runs import TEMPERATURE, CellSetup, run_job
 from ugra.spice.session import SessionError, render, run_deck
 from ugra.spice.tools import deck_limit
 from ugra.stats.designs import monte_carlo, monte_carlo_block
-from ugra.kit.variation import (EXPOSED_MODELS, MODEL_TERMS, cell_parameters, derived_models_text, kit_model_lines,
-                            mismatch_parameters)
 
 FIGURES = ("cell_fall", "cell_rise")
 LEVEL = 0.99
@@ -258,10 +259,9 @@ def check_exposure(
     cell_name = resolve_cell(cell_name)
     if int(samples) != samples or samples < 2:
         raise ValueError(f"exposure check needs at least 2 samples, got {samples}")
-    edge = clock_arc(kit, cell_name)
-    if edge:
-        return check_flop_exposure(kit, cell_name, edge.related_pin, edge.pin, samples, seed, workers, build)
     setup = setup_cell(kit, cell_name)
+    if setup.flop is not None:
+        return check_flop_exposure(kit, setup.flop, samples, seed, workers, build)
     arc = setup.arcs[0]
     if point is None:
         point = arc.check_points[1]
@@ -291,12 +291,12 @@ def check_exposure(
     return ExposureResult(cell_name, point, samples, seed, comparisons, failures)
 
 
-def check_flop_exposure(kit: Kit, cell_name: str, clock: str, output: str, samples: int, seed: int, workers: int,
+def check_flop_exposure(kit: Kit, setup: FlopSetup, samples: int, seed: int, workers: int,
                         build: Path) -> ExposureResult:
     """The same comparison on a flip-flop's clock-to-output at its reference point."""
-    setup = setup_flop(kit, cell_name, clock, output)
-    info = libheader.read_cell(kit.tt_liberty, cell_name)
-    arc = next(arc for arc in info.arcs if (arc.related_pin, arc.pin, arc.timing_type) == (clock, output, "rising_edge"))
+    cell_name, clock, output = setup.cell.name, setup.clock, setup.output
+    arc = next(arc for arc in setup.info.arcs
+               if (arc.related_pin, arc.pin, arc.timing_type) == (clock, output, "rising_edge"))
     point = (arc.index_1.index(setup.point.clock_transition), arc.index_2.index(setup.point.load))
     job_dir = Path(build) / "exposure" / cell_name / f"seed{seed}_n{samples}_p{point[0]}_{point[1]}"
     per_shard = max(1, math.ceil(samples / max(1, workers)))

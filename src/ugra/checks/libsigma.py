@@ -7,7 +7,7 @@ import pandas as pd
 
 from ugra.checks.checks import SIGMA_PERCENT, CheckError, CheckResult, Item, reference_sigma, sigma_error
 from ugra.liberty import liberty
-from ugra.measure.combinational import TIMING_FIGURES
+from ugra.kit.libheader import TIMING_FIGURES
 from ugra.spice.runs import CellSetup
 
 

@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import functools
 import itertools
 import math
 import re
@@ -13,6 +12,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from ugra.checks.checks import CheckError
+from ugra.kit.function import FunctionError, parse_function
 from ugra.kit.kit import KitError, open_kit
 from ugra.spice.tools import SPICE_PATH_LIMIT_S, STA_LIMIT_S, YOSYS_MAP_LIMIT_S, require_tool, run_tool
 
@@ -35,96 +35,6 @@ class PathCheckError(CheckError):
 
 class FalsePathError(PathCheckError):
     """An STA path that no assignment of the other inputs can sensitise."""
-
-
-# Liberty boolean functions
-
-def _function_tokens(text: str) -> list[str]:
-    tokens = re.findall(r"[A-Za-z_][\w\[\]\.]*|[01]|[!'&*|+^()]|\S", text)
-    for token in tokens:
-        if not re.fullmatch(r"[A-Za-z_][\w\[\]\.]*|[01]|[!'&*|+^()]", token):
-            raise PathCheckError(f"cannot read '{token}' in function \"{text}\"")
-    return tokens
-
-
-@functools.lru_cache(maxsize=None)
-def parse_function(text: str):
-    """Return a callable that evaluates a Liberty function on a dict of pin values."""
-    tokens = _function_tokens(text)
-    position = 0
-
-    def peek():
-        return tokens[position] if position < len(tokens) else None
-
-    def take():
-        nonlocal position
-        token = tokens[position]
-        position += 1
-        return token
-
-    def primary():
-        token = peek()
-        if token is None:
-            raise PathCheckError(f"function \"{text}\" ends early")
-        if token == "(":
-            take()
-            inner = or_expr()
-            if peek() != ")":
-                raise PathCheckError(f"function \"{text}\" has an unclosed parenthesis")
-            take()
-            return inner
-        if token in ("0", "1"):
-            take()
-            constant = token == "1"
-            return lambda values: constant
-        if re.fullmatch(r"[A-Za-z_][\w\[\]\.]*", token):
-            take()
-            return lambda values, name=token: values[name]
-        raise PathCheckError(f"unexpected '{token}' in function \"{text}\"")
-
-    def unary():
-        if peek() == "!":
-            take()
-            operand = unary()
-            return lambda values: not operand(values)
-        operand = primary()
-        while peek() == "'":
-            take()
-            operand = (lambda inner: lambda values: not inner(values))(operand)
-        return operand
-
-    def xor_expr():
-        left = unary()
-        while peek() == "^":
-            take()
-            right = unary()
-            left = (lambda a, b: lambda values: a(values) != b(values))(left, right)
-        return left
-
-    def and_expr():
-        left = xor_expr()
-        while True:
-            token = peek()
-            if token in ("&", "*"):
-                take()
-            elif token is None or token in ("|", "+", ")", "^", "'"):
-                break
-            right = xor_expr()
-            left = (lambda a, b: lambda values: a(values) and b(values))(left, right)
-        return left
-
-    def or_expr():
-        left = and_expr()
-        while peek() in ("|", "+"):
-            take()
-            right = and_expr()
-            left = (lambda a, b: lambda values: a(values) or b(values))(left, right)
-        return left
-
-    expression = or_expr()
-    if position != len(tokens):
-        raise PathCheckError(f"function \"{text}\" has trailing text from '{tokens[position]}'")
-    return expression
 
 
 # Library reading
@@ -212,8 +122,12 @@ def read_library(path: Path) -> Library:
         area = cell.get("area")
         cells[name] = LibraryCell(name, float(area) if area is not None else 0.0, inputs, outputs)
 
-        # Reject a function that names a pin the cell does not have
+        # Reject a function that cannot be read or names a pin the cell does not have
         for pin_name, function in outputs.items():
+            try:
+                parse_function(function)
+            except FunctionError as error:
+                raise PathCheckError(f"{name} pin {pin_name}: {error}") from error
             names = set(re.findall(r"[A-Za-z_][\w\[\]\.]*", function))
             if not names <= set(inputs):
                 raise PathCheckError(f"{name} pin {pin_name} function \"{function}\" names "

@@ -12,7 +12,8 @@ import numpy as np
 from liberty.parser import parse_liberty
 
 from ugra.checks.checks import CheckError
-from ugra.checks.paths import PathCheckError, liberty_text, parse_function, parse_sta_report
+from ugra.checks.paths import PathCheckError, liberty_text, parse_sta_report
+from ugra.kit.function import FunctionError, parse_function
 from ugra.spice.tools import STA_LIMIT_S, require_tool, run_tool
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -189,7 +190,7 @@ def side_values(arc: Arc) -> dict[str, int]:
     others = [p for p in arc.inputs if p != arc.pin]
     try:
         function = parse_function(arc.function)
-    except PathCheckError as error:
+    except FunctionError as error:
         raise PocvCheckError(str(error)) from error
     for bits in itertools.product((False, True), repeat=len(others)):
         values = dict(zip(others, bits))

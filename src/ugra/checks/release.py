@@ -8,7 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from ugra.checks.checks import CheckError
-from ugra.liberty import libheader, liberty
+from ugra.kit import libheader
+from ugra.liberty import liberty
 from ugra.liberty.library import RELEASE_LINE, SAMPLE_DIGEST
 
 DIGEST_LINE = re.compile(rf"^\s*\*\s*{re.escape(SAMPLE_DIGEST)} \((?P<name>[^)]+)\): (?P<digest>\S*)\s*$")

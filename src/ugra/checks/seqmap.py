@@ -12,7 +12,7 @@ from ugra.checks.paths import (
     Library, Netlist, PathCheckError, evaluate, parse_netlist, read_library, yosys_setup,
 )
 from ugra.checks.pending import PendingError, read_pending
-from ugra.liberty.libheader import read_cell
+from ugra.kit.libheader import read_cell
 from ugra.spice.tools import STA_SEQMAP_LIMIT_S, YOSYS_SEQMAP_LIMIT_S, require_tool, run_tool
 
 ROOT = Path(__file__).resolve().parents[3]

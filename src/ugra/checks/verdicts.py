@@ -8,11 +8,11 @@ from pathlib import Path
 
 from ugra.checks.checks import EXPOSURE_SAMPLES, HELDOUT_COUNT, SIGMA_SAMPLES
 from ugra.checks.pending import Row
-from ugra.flow import STORE, FlowError, check_point_indices, scope_suffix
 from ugra.kit.cells import Cell
 from ugra.kit.kit import Kit, short_name
 from ugra.kit.variation import EXPOSED_MODELS, derive_model, kit_model_lines
 from ugra.spice.runs import CellSetup
+from ugra.spice.store import STORE, StoreError, check_point_indices, scope_suffix
 
 VERDICTS = STORE / "checks"
 
@@ -20,7 +20,7 @@ VERDICTS = STORE / "checks"
 GATE_CHECKS = ("heldout",)
 
 
-class VerdictError(FlowError):
+class VerdictError(StoreError):
     """A verdict that is missing, stale or unreadable, or a miss that signoff/pending does not hold."""
 
 

@@ -11,8 +11,8 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from ugra.liberty import libheader
-from ugra.liberty.libheader import THRESHOLD_ATTRIBUTES, Header
+from ugra.kit import libheader
+from ugra.kit.libheader import THRESHOLD_ATTRIBUTES, Header
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")

@@ -5,47 +5,14 @@ import subprocess
 from pathlib import Path
 
 import numpy as np
-import pandas as pd
 
-from ugra.checks.pending import read_pending
-from ugra.checks.verdicts import VERDICTS, CheckMiss, VerdictError, cell_misses, uncovered
-from ugra.flow import (STORE, FlowError, load_fit, load_nominal, load_pulse_widths, load_setup, nominal_tables,
-                       surface_of)
-from ugra.kit.kit import Kit
+from ugra.kit.libheader import TIMING_FIGURES, Header
 from ugra.liberty import liberty
-from ugra.measure.combinational import TIMING_FIGURES
+from ugra.measure.capacitance import pin_capacitances
+from ugra.measure.pulse_width import load_pulse_widths
 from ugra.spice.runs import CellSetup
-
-
-def pin_capacitances(setup: CellSetup, nominal: pd.DataFrame) -> dict[str, dict[str, float]]:
-    """Charge over the swing at the middle grid point, for each input pin.
-
-    A flip-flop's bench draws the clock's charge from CLK and the data's from D in the same transient.
-    """
-    vdd = setup.thresholds.vdd
-    middle = len(setup.arcs[0].points) // 2
-    found: dict[str, list[tuple[float, float]]] = {}
-    for bench in setup.benches:
-        rows = nominal[(nominal["bench"] == bench.index) & (nominal["point"] == middle) & (nominal["status"] == "ok")]
-        charges = {row.figure: row.value for row in rows.itertuples()}
-        sources = [(bench.arc.related_pin, "charge_rise", "charge_fall")]
-        if setup.flop is not None:
-            sources.append((setup.flop.data, "data_charge_rise", "data_charge_fall"))
-        for pin, rising, falling in sources:
-            if rising not in charges or falling not in charges:
-                raise FlowError(f"{setup.cell.name} pin {pin}: no nominal charge at the middle point")
-            rise, fall = -charges[rising] / vdd, charges[falling] / vdd
-            if not (rise > 0 and fall > 0):
-                raise FlowError(f"{setup.cell.name} pin {pin}: charge has the wrong sign "
-                                f"({rise:.3g} F rising, {fall:.3g} F falling)")
-            found.setdefault(pin, []).append((rise, fall))
-
-    capacitances = {}
-    for pin, pairs in found.items():
-        rise = float(np.mean([pair[0] for pair in pairs]))
-        fall = float(np.mean([pair[1] for pair in pairs]))
-        capacitances[pin] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
-    return capacitances
+from ugra.spice.store import STORE, StoreError, load_nominal, nominal_tables
+from ugra.stats.surfaces import surface_of
 
 
 def cell_model(setup: CellSetup, fit_data: dict, variation: str, store: Path = STORE) -> dict:
@@ -60,7 +27,7 @@ def cell_model(setup: CellSetup, fit_data: dict, variation: str, store: Path = S
                  "related_ground_pin": "VGND", "clock": pin.clock}
         if pin.direction == "input":
             if pin.name not in capacitances:
-                raise FlowError(f"{setup.cell.name}: input {pin.name} has no measured capacitance")
+                raise StoreError(f"{setup.cell.name}: input {pin.name} has no measured capacitance")
             entry.update(capacitances[pin.name])
         else:
             entry["function"] = pin.function
@@ -116,7 +83,7 @@ def sigma_grid(setup: CellSetup, fit_data: dict) -> tuple[list[int], list[int]]:
     rows = sorted({point // columns_count for point in points})
     columns = sorted({point % columns_count for point in points})
     if sorted(points) != sorted(row * columns_count + column for row in rows for column in columns):
-        raise FlowError(f"{setup.cell.name}: the fitted points do not form a whole sub-grid")
+        raise StoreError(f"{setup.cell.name}: the fitted points do not form a whole sub-grid")
     return rows, columns
 
 
@@ -153,18 +120,18 @@ def source_commit(started: str, root: Path = Path(".")) -> str:
         changes = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True,
                                  check=True, timeout=GIT_LIMIT_S).stdout.strip()
     except (OSError, subprocess.SubprocessError) as error:
-        raise FlowError(f"a release names the commit that wrote it, and git cannot give it: {error}") from error
+        raise StoreError(f"a release names the commit that wrote it, and git cannot give it: {error}") from error
     if head != started:
-        raise FlowError(f"the run started at commit {started} and HEAD is now {head}: run `make run` again")
+        raise StoreError(f"the run started at commit {started} and HEAD is now {head}: run `make run` again")
     if changes:
-        raise FlowError(f"a release names the commit that wrote it, and the tree differs from {head} "
-                        f"({changes.splitlines()[0].strip()}): commit first and run `make run` again")
+        raise StoreError(f"a release names the commit that wrote it, and the tree differs from {head} "
+                         f"({changes.splitlines()[0].strip()}): commit first and run `make run` again")
     return head
 
 
 def sample_digest(sample: Path) -> str:
     if not sample.is_file():
-        raise FlowError(f"no CI sample at {sample}: write it with `ugra lib --cells-from` before the release")
+        raise StoreError(f"no CI sample at {sample}: write it with `ugra lib --cells-from` before the release")
     return hashlib.sha256(sample.read_bytes()).hexdigest()
 
 
@@ -174,52 +141,18 @@ def release_lines(sample: Path, commit: str) -> list[str]:
 
 
 
-def build_library(kit: Kit, cells: list[str], method: str, out: Path, variation: str = "local",
-                  pending: Path = Path("signoff/pending"), store: Path = STORE,
-                  verdicts: Path = VERDICTS, full: bool = False, sample: Path | None = None,
-                  commit: str | None = None) -> tuple[Path, list[str], list[CheckMiss]]:
-    """Write the cells whose checks passed; a missed cell is left out and must stand in signoff/pending.
-
-    A release (full) takes each flip-flop's whole-grid fit and the verdicts judged on it, and with a sample
-    its header names the commit that the run started from and the CI sample's SHA-256.
-    """
-    if variation not in POPULATIONS:
-        raise FlowError(f"unknown variation {variation!r}, expected one of {', '.join(POPULATIONS)}")
-    if sample is not None and not full:
-        raise FlowError("a release names its CI sample, and is written on whole grids (full)")
-    if sample is not None and not commit:
-        raise FlowError("a release names the commit that its run started from, and none was given")
-    release = release_lines(sample, source_commit(commit)) if sample is not None else []
-    rows = read_pending(pending)
-    models = []
-    written = []
-    left_out = []
-    header = None
-    for name in cells:
-        setup = load_setup(kit, name, store)
-        header = setup.header
-        fit_data = load_fit(setup, method, store, full)
-        misses = cell_misses(kit, setup, fit_data, variation, verdicts, full)
-        if misses:
-            missing = uncovered(misses, rows)
-            if missing:
-                needed = "\n".join(f"  {miss.row()}" for miss in missing)
-                raise VerdictError(f"{setup.cell.name} missed its checks and {pending} does not hold "
-                                   f"{'it' if len(missing) == 1 else 'them'} with the measured error:\n{needed}")
-            left_out += misses
-            continue
-        models.append(cell_model(setup, fit_data, variation, store))
-        written.append(setup.cell.name)
-    if header is None or not models:
-        raise FlowError("no cell to write")
+def write_cells(out: Path, header: Header, models: list[dict], method: str, variation: str, full: bool,
+                release: list[str]) -> Path:
+    """The library of cell models that passed their checks, with the header comment of their run."""
+    if not models:
+        raise StoreError("no cell to write")
     comments = [
         *release,
         f"Generated by `ugra lib --method {method} --variation {variation}{' --full' if full else ''}` from UGRA's "
         f"own ngspice runs",
-        f"of {', '.join(written)}. NLDM tables are nominal runs.",
+        f"of {', '.join(model['name'] for model in models)}. NLDM tables are nominal runs.",
         *POPULATIONS[variation],
         "Header units, thresholds and derate are read from the kit's tt Liberty. Index grids start from its",
         "grids and gain points where the between-point bound needs them. Do not edit.",
     ]
-    path = liberty.write_library(out, header, models, comments, name="ugra_tt_025C_1v80")
-    return path, written, left_out
+    return liberty.write_library(out, header, models, comments, name="ugra_tt_025C_1v80")

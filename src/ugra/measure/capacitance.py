@@ -7,11 +7,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+import pandas as pd
 
+from ugra.kit import libheader
 from ugra.kit.cells import format_cell, load_cell
 from ugra.kit.kit import Kit, resolve_cell
-from ugra.liberty import libheader
-from ugra.spice.runs import TEMPERATURE, CellSetup, run_job, setup_cell
+from ugra.spice.runs import TEMPERATURE, CellSetup, run_job
 from ugra.spice.session import SessionError, render, run_deck
 
 SUPPLY_NETS = {"VGND": "vgnd", "VNB": "vgnd", "VPWR": "vpwr", "VPB": "vpwr"}
@@ -208,12 +209,9 @@ class CapacitanceReport:
         return lines
 
 
-def check_capacitance(kit: Kit, cell_name: str, build: Path = Path("build/ugra")) -> CapacitanceReport:
+def check_capacitance(kit: Kit, setup: CellSetup, build: Path = Path("build/ugra")) -> CapacitanceReport:
     """Transient charge over the swing against the AC figure, for the related pin of every arc."""
-    cell_name = resolve_cell(cell_name)
-    setup = setup_cell(kit, cell_name)
-    if setup.flop is not None:
-        return check_flop_capacitance(kit, cell_name, build)
+    cell_name = setup.cell.name
     arc = setup.arcs[0]
 
     # Take the slowest input slew and the lightest load, where the output follows the input
@@ -236,18 +234,32 @@ def check_capacitance(kit: Kit, cell_name: str, build: Path = Path("build/ugra")
     return report
 
 
-def check_flop_capacitance(kit: Kit, cell_name: str, build: Path = Path("build/ugra")) -> CapacitanceReport:
-    """The library's CLK and D capacitance, from the nominal tables' middle point, against the AC figure there."""
-    from ugra.flow import load_nominal, load_setup
-    from ugra.liberty.library import pin_capacitances
-    from ugra.measure.flop_capacitance import compare_flop_capacitance, flop_pin_capacitance_ac, flop_states
+def pin_capacitances(setup: CellSetup, nominal: pd.DataFrame) -> dict[str, dict[str, float]]:
+    """Charge over the swing at the middle grid point, for each input pin.
 
-    setup = load_setup(kit, cell_name, build)
-    arc = setup.arcs[0]
-    point = arc.points[len(arc.points) // 2]
-    transient = {pin: (values["rise_capacitance"], values["fall_capacitance"])
-                 for pin, values in pin_capacitances(setup, load_nominal(setup, build)).items()}
-    print(f"capacitance {cell_name}: input admittance of {', '.join(sorted(transient))} in held states")
-    ac = flop_pin_capacitance_ac(kit, cell_name, flop_states(cell_name), arc.index_2[point[1]],
-                                 setup.thresholds.vdd, Path(build) / "capacitance" / cell_name / "ac")
-    return compare_flop_capacitance(cell_name, point, ac, transient)
+    A flip-flop's bench draws the clock's charge from CLK and the data's from D in the same transient.
+    """
+    vdd = setup.thresholds.vdd
+    middle = len(setup.arcs[0].points) // 2
+    found: dict[str, list[tuple[float, float]]] = {}
+    for bench in setup.benches:
+        rows = nominal[(nominal["bench"] == bench.index) & (nominal["point"] == middle) & (nominal["status"] == "ok")]
+        charges = {row.figure: row.value for row in rows.itertuples()}
+        sources = [(bench.arc.related_pin, "charge_rise", "charge_fall")]
+        if setup.flop is not None:
+            sources.append((setup.flop.data, "data_charge_rise", "data_charge_fall"))
+        for pin, rising, falling in sources:
+            if rising not in charges or falling not in charges:
+                raise SessionError(f"{setup.cell.name} pin {pin}: no nominal charge at the middle point")
+            rise, fall = -charges[rising] / vdd, charges[falling] / vdd
+            if not (rise > 0 and fall > 0):
+                raise SessionError(f"{setup.cell.name} pin {pin}: charge has the wrong sign "
+                                f"({rise:.3g} F rising, {fall:.3g} F falling)")
+            found.setdefault(pin, []).append((rise, fall))
+
+    capacitances = {}
+    for pin, pairs in found.items():
+        rise = float(np.mean([pair[0] for pair in pairs]))
+        fall = float(np.mean([pair[1] for pair in pairs]))
+        capacitances[pin] = {"capacitance": (rise + fall) / 2, "rise_capacitance": rise, "fall_capacitance": fall}
+    return capacitances

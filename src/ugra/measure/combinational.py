@@ -1,48 +1,17 @@
 """Combinational delay, slew and pin charge benches"""
 
 import itertools
-import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
-from ugra.kit.cells import Cell
-
-FIGURES = {
-    "cr": "cell_rise",
-    "cf": "cell_fall",
-    "rt": "rise_transition",
-    "ft": "fall_transition",
-    "qr": "charge_rise",
-    "qf": "charge_fall",
-    "dr": "data_charge_rise",
-    "df": "data_charge_fall",
-}
-CODES = {name: code for code, name in FIGURES.items()}
-TIMING_FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+from ugra.kit.cells import Cell, load_cell
+from ugra.kit.function import FunctionError, parse_function
+from ugra.kit.kit import Kit
+from ugra.kit.libheader import TIMING_FIGURES, CellInfo, Header, Thresholds, thresholds_from_header
+from ugra.kit.variation import cell_parameters, mismatch_parameters
+from ugra.spice.runs import CellSetup, PointPlan, measure_name, models_digest
+from ugra.spice.session import SessionError, render
 
 START_DELAY = 20e-12
-EXTENSIONS = 2
-
-
-@dataclass(frozen=True)
-class Thresholds:
-    vdd: float
-    input_rise: float
-    input_fall: float
-    output_rise: float
-    output_fall: float
-    slew_lower_rise: float
-    slew_upper_rise: float
-    slew_lower_fall: float
-    slew_upper_fall: float
-    derate: float
-
-    def ramp(self, transition: float, rising: bool) -> float:
-        """Full 0-100% ramp of an input whose table transition is given."""
-        if rising:
-            share = self.slew_upper_rise - self.slew_lower_rise
-        else:
-            share = self.slew_upper_fall - self.slew_lower_fall
-        return transition * self.derate / share
 
 
 @dataclass(frozen=True)
@@ -78,11 +47,9 @@ class Bench:
 
 def evaluate(function: str, values: dict[str, int]) -> int:
     """Evaluate a Liberty function string such as !(A&B) or (A0&!S)|(A1&S)."""
-    from ugra.checks.paths import PathCheckError, parse_function
-
     try:
         return int(bool(parse_function(function)({name: bool(level) for name, level in values.items()})))
-    except PathCheckError as error:
+    except FunctionError as error:
         raise ValueError(f"function '{function}': {error}") from error
     except KeyError as error:
         raise ValueError(f"function '{function}' names unknown pins [{error}]") from error
@@ -165,26 +132,6 @@ def nominal_window(thresholds: Thresholds, arc: Arc, point: tuple[int, int], nom
     return Window(settle_rise, settle_fall, fastest / 10)
 
 
-def measure_name(sample: int, bench: int, point: int, figure: str) -> str:
-    return f"s{sample}b{bench}p{point}_{CODES[figure]}"
-
-
-def split_name(name: str) -> tuple[int, int, int, str]:
-    match = re.fullmatch(r"s(\d+)b(\d+)p(\d+)_([a-z]+)", name)
-    if not match or match.group(4) not in FIGURES:
-        raise ValueError(f"unreadable measure name '{name}'")
-    return int(match.group(1)), int(match.group(2)), int(match.group(3)), FIGURES[match.group(4)]
-
-
-@dataclass
-class PointPlan:
-    benches: list[dict] = field(default_factory=list)
-    measures: list[str] = field(default_factory=list)
-    names: list[str] = field(default_factory=list)
-    step: float = 0.0
-    stop: float = 0.0
-
-
 def plan_point(
     thresholds: Thresholds,
     benches: list[Bench],
@@ -259,3 +206,53 @@ def plan_point(
                 plan.measures.append(f"{name} integ i(VIN{bench.index}) from={start:.6e} to={end:.6e}")
                 plan.names.append(name)
     return plan
+
+
+class CombinationalKind:
+    """Benches of every arc and side state, switched together in one transient a point."""
+
+    retries = False
+
+    def benches(self, setup: CellSetup, arcs: list[Arc]) -> list[Bench]:
+        return make_benches(setup.cell, arcs)
+
+    def window(self, setup: CellSetup, bench: Bench, point_index: int, nominal: dict[str, float] | None) -> Window:
+        point = bench.arc.points[point_index]
+        if nominal is None:
+            return first_window(setup.thresholds, bench.arc, point)
+        missing = [figure for figure in TIMING_FIGURES if figure not in nominal]
+        if missing:
+            raise SessionError(f"{setup.cell.name} bench {bench.index} point {point_index}: no nominal {missing[0]}")
+        return nominal_window(setup.thresholds, bench.arc, point, nominal)
+
+    def plan(self, setup: CellSetup, point_index: int, windows: dict[int, Window], sample: int, scale: float,
+             charges: bool) -> PointPlan:
+        return plan_point(setup.thresholds, setup.benches, point_index, windows, sample, scale, charges)
+
+    def deck(self, setup: CellSetup, fields: dict, samples: list[dict], points: list[int],
+             scale: float) -> tuple[str, None]:
+        benches = [{"index": bench.index, "side": bench.side, "nets": bench.nets} for bench in setup.benches]
+        return render("combinational.sp", **fields, benches=benches, samples=samples), None
+
+
+def combinational_cell(kit: Kit, cell_name: str, header: Header, info: CellInfo) -> CellSetup:
+    """A combinational cell's arcs on the kit's grid, with a bench for each side state that sensitises an arc."""
+    cell = load_cell(kit, cell_name)
+    inputs = [pin.name for pin in info.pins if pin.direction == "input"]
+    arcs = []
+    for arc in info.arcs:
+        if arc.timing_type != "combinational":
+            raise SessionError(f"{cell_name}: {arc.timing_type} arcs are not built yet")
+        function = info.pin(arc.pin).function
+        if function is None:
+            raise SessionError(f"{cell_name}: pin {arc.pin} has no function")
+        states = side_states(function, inputs, arc.related_pin, arc.timing_sense)
+        arcs.append(
+            Arc(arc.related_pin, arc.pin, arc.timing_sense, arc.timing_type, arc.when,
+                tuple(arc.index_1), tuple(arc.index_2), tuple(states))
+        )
+    benches = make_benches(cell, arcs)
+    exposed = cell_parameters(cell)
+    return CellSetup(kit, cell, info, header, thresholds_from_header(header), arcs, benches,
+                     [parameter.name for parameter in exposed], mismatch_parameters(exposed), models_digest(kit, cell),
+                     CombinationalKind())

@@ -6,13 +6,14 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
+import pandas as pd
 
+from ugra.kit import libheader
 from ugra.kit.cells import Cell, format_cell, load_cell
 from ugra.kit.kit import Kit, resolve_cell
-from ugra.liberty import libheader
-from ugra.measure.capacitance import CapacitanceReport, compare_capacitance, connect_ports
-from ugra.measure.combinational import Thresholds
-from ugra.spice.runs import TEMPERATURE
+from ugra.kit.libheader import Thresholds
+from ugra.measure.capacitance import CapacitanceReport, compare_capacitance, connect_ports, pin_capacitances
+from ugra.spice.runs import TEMPERATURE, CellSetup
 from ugra.spice.session import SessionError, render, run_deck
 
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
@@ -402,3 +403,17 @@ def compare_flop_capacitance(
         report.items.append((pin, "rise", compare_capacitance(rise, ac[pin].mean)))
         report.items.append((pin, "fall", compare_capacitance(fall, ac[pin].mean)))
     return report
+
+
+def check_flop_capacitance(kit: Kit, setup: CellSetup, nominal: pd.DataFrame,
+                           build: Path = Path("build/ugra")) -> CapacitanceReport:
+    """The library's CLK and D capacitance, from the nominal tables' middle point, against the AC figure there."""
+    cell_name = setup.cell.name
+    arc = setup.arcs[0]
+    point = arc.points[len(arc.points) // 2]
+    transient = {pin: (values["rise_capacitance"], values["fall_capacitance"])
+                 for pin, values in pin_capacitances(setup, nominal).items()}
+    print(f"capacitance {cell_name}: input admittance of {', '.join(sorted(transient))} in held states")
+    ac = flop_pin_capacitance_ac(kit, cell_name, flop_states(cell_name), arc.index_2[point[1]],
+                                 setup.thresholds.vdd, Path(build) / "capacitance" / cell_name / "ac")
+    return compare_flop_capacitance(cell_name, point, ac, transient)

@@ -2,50 +2,91 @@
 
 import hashlib
 import itertools
+import re
 from collections import Counter
 from collections.abc import Callable
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
+from typing import Protocol
 
 import numpy as np
 import pandas as pd
 
-from ugra.kit.cells import Cell, format_cell, load_cell
+from ugra.kit.cells import Cell, format_cell
 from ugra.kit.kit import Kit
-from ugra.kit.variation import cell_parameters, derived_cell_text, derived_models_text, mismatch_parameters
-from ugra.liberty import libheader
-from ugra.measure.combinational import (
-    EXTENSIONS,
-    TIMING_FIGURES,
-    Arc,
-    Bench,
-    Thresholds,
-    Window,
-    first_window,
-    make_benches,
-    nominal_window,
-    plan_point,
-    side_states,
-    split_name,
-)
-from ugra.spice.session import SessionError, parse_output, render, run_shards
-from ugra.spice.tools import FLOP_GRID_TRANSIENT_S, deck_limit
+from ugra.kit.libheader import TIMING_FIGURES, CellInfo, Header, Thresholds
+from ugra.kit.variation import derived_cell_text, derived_models_text
+from ugra.spice.session import SessionError, parse_output, run_shards
 
 TEMPERATURE = 25.0
+
+# Reruns of a sample whose outputs did not cross, each with its windows doubled
+EXTENSIONS = 2
+
+# Measure codes of the figures that a bench prints
+FIGURES = {
+    "cr": "cell_rise",
+    "cf": "cell_fall",
+    "rt": "rise_transition",
+    "ft": "fall_transition",
+    "qr": "charge_rise",
+    "qf": "charge_fall",
+    "dr": "data_charge_rise",
+    "df": "data_charge_fall",
+}
+CODES = {name: code for code, name in FIGURES.items()}
+
+
+def measure_name(sample: int, bench: int, point: int, figure: str) -> str:
+    return f"s{sample}b{bench}p{point}_{CODES[figure]}"
+
+
+def split_name(name: str) -> tuple[int, int, int, str]:
+    match = re.fullmatch(r"s(\d+)b(\d+)p(\d+)_([a-z]+)", name)
+    if not match or match.group(4) not in FIGURES:
+        raise ValueError(f"unreadable measure name '{name}'")
+    return int(match.group(1)), int(match.group(2)), int(match.group(3)), FIGURES[match.group(4)]
+
+
+@dataclass
+class PointPlan:
+    benches: list[dict] = field(default_factory=list)
+    measures: list[str] = field(default_factory=list)
+    names: list[str] = field(default_factory=list)
+    step: float = 0.0
+    stop: float = 0.0
+
+
+class BenchKind(Protocol):
+    """What the runs take from a kind of bench: its benches, the window and plan of a point, and its deck."""
+
+    # Whether a session may retry a transient that stalls
+    retries: bool
+
+    def benches(self, setup: "CellSetup", arcs: list) -> list: ...
+
+    def window(self, setup: "CellSetup", bench, point_index: int, nominal: dict[str, float] | None): ...
+
+    def plan(self, setup: "CellSetup", point_index: int, windows: dict, sample: int, scale: float,
+             charges: bool) -> PointPlan: ...
+
+    def deck(self, setup: "CellSetup", fields: dict, samples: list[dict], points: list[int],
+             scale: float) -> tuple[str, float | None]: ...
 
 
 @dataclass
 class CellSetup:
     kit: Kit
     cell: Cell
-    info: libheader.CellInfo
-    header: libheader.Header
+    info: CellInfo
+    header: Header
     thresholds: Thresholds
-    arcs: list[Arc]
-    benches: list[Bench]
+    arcs: list
+    benches: list
     parameters: list[str]
     mismatch_columns: list[int]
     models: str
+    kind: BenchKind
     flop: "FlopSetup | None" = None
     varied: list[int] | None = None
 
@@ -53,49 +94,6 @@ class CellSetup:
     def varied_columns(self) -> list[int]:
         """Columns that designs draw; the others stay at zero."""
         return list(range(len(self.parameters))) if self.varied is None else list(self.varied)
-
-
-def thresholds_from_header(header: libheader.Header) -> Thresholds:
-    return Thresholds(
-        vdd=header.nom_voltage,
-        input_rise=header.input_threshold_pct_rise / 100,
-        input_fall=header.input_threshold_pct_fall / 100,
-        output_rise=header.output_threshold_pct_rise / 100,
-        output_fall=header.output_threshold_pct_fall / 100,
-        slew_lower_rise=header.slew_lower_threshold_pct_rise / 100,
-        slew_upper_rise=header.slew_upper_threshold_pct_rise / 100,
-        slew_lower_fall=header.slew_lower_threshold_pct_fall / 100,
-        slew_upper_fall=header.slew_upper_threshold_pct_fall / 100,
-        derate=header.slew_derate_from_library,
-    )
-
-
-def setup_cell(kit: Kit, cell_name: str) -> CellSetup:
-    header = libheader.read_header(kit.tt_liberty)
-    info = libheader.read_cell(kit.tt_liberty, cell_name)
-    # Hand a flip-flop to its own bench, which imports this module and so is imported late
-    if any(arc.timing_type == "rising_edge" for arc in info.arcs):
-        from ugra.measure.sequential import clock_cell
-        return clock_cell(kit, cell_name)
-    cell = load_cell(kit, cell_name)
-    inputs = [pin.name for pin in info.pins if pin.direction == "input"]
-    arcs = []
-    for arc in info.arcs:
-        if arc.timing_type != "combinational":
-            raise SessionError(f"{cell_name}: {arc.timing_type} arcs are not built yet")
-        function = info.pin(arc.pin).function
-        if function is None:
-            raise SessionError(f"{cell_name}: pin {arc.pin} has no function")
-        states = side_states(function, inputs, arc.related_pin, arc.timing_sense)
-        arcs.append(
-            Arc(arc.related_pin, arc.pin, arc.timing_sense, arc.timing_type, arc.when,
-                tuple(arc.index_1), tuple(arc.index_2), tuple(states))
-        )
-    benches = make_benches(cell, arcs)
-    exposed = cell_parameters(cell)
-    parameters = [parameter.name for parameter in exposed]
-    return CellSetup(kit, cell, info, header, thresholds_from_header(header), arcs, benches, parameters,
-                     mismatch_parameters(exposed), models_digest(kit, cell))
 
 
 def models_digest(kit: Kit, cell: Cell) -> str:
@@ -108,10 +106,7 @@ def models_digest(kit: Kit, cell: Cell) -> str:
 def with_grid(setup: CellSetup, index_1: tuple[float, ...], index_2: tuple[float, ...]) -> CellSetup:
     """The same cell with every arc on another grid."""
     arcs = [replace(arc, index_1=tuple(index_1), index_2=tuple(index_2)) for arc in setup.arcs]
-    if setup.flop is not None:
-        from ugra.measure.sequential import flop_benches
-        return replace(setup, arcs=arcs, benches=flop_benches(setup.flop, arcs))
-    return replace(setup, arcs=arcs, benches=make_benches(setup.cell, arcs))
+    return replace(setup, arcs=arcs, benches=setup.kind.benches(setup, arcs))
 
 
 def prepare_folder(setup: CellSetup, folder: Path, derived: bool) -> None:
@@ -131,28 +126,14 @@ def deck_fields(setup: CellSetup, job: str, shard: int, corner: str, derived: bo
             "parameters": setup.parameters}
 
 
-def _windows(setup: CellSetup, point_index: int, nominal: pd.DataFrame | None) -> dict[int, Window]:
+def _windows(setup: CellSetup, point_index: int, nominal: pd.DataFrame | None) -> dict:
     windows = {}
     for bench in setup.benches:
-        point = bench.arc.points[point_index]
-        if setup.flop is not None:
-            from ugra.measure.sequential import point_window
-            values = None
-            if nominal is not None:
-                rows = nominal[(nominal["bench"] == bench.index) & (nominal["point"] == point_index)]
-                values = {row.figure: row.value for row in rows.itertuples() if row.status == "ok"}
-            windows[bench.index] = point_window(setup.flop, bench.arc.index_1[point[0]], bench.arc.index_2[point[1]],
-                                                values)
-            continue
-        if nominal is None:
-            windows[bench.index] = first_window(setup.thresholds, bench.arc, point)
-            continue
-        rows = nominal[(nominal["bench"] == bench.index) & (nominal["point"] == point_index)]
-        values = {row.figure: row.value for row in rows.itertuples() if row.status == "ok"}
-        missing = [figure for figure in TIMING_FIGURES if figure not in values]
-        if missing:
-            raise SessionError(f"{setup.cell.name} bench {bench.index} point {point_index}: no nominal {missing[0]}")
-        windows[bench.index] = nominal_window(setup.thresholds, bench.arc, point, values)
+        values = None
+        if nominal is not None:
+            rows = nominal[(nominal["bench"] == bench.index) & (nominal["point"] == point_index)]
+            values = {row.figure: row.value for row in rows.itertuples() if row.status == "ok"}
+        windows[bench.index] = setup.kind.window(setup, bench, point_index, values)
     return windows
 
 
@@ -170,7 +151,7 @@ def run_job(
     parameter_names: list[str] | None = None,
     kit_seeds: Callable[[int], int] | None = None,
     points_per_shard: int | None = None,
-    windows: dict[int, dict[int, Window]] | None = None,
+    windows: dict[int, dict] | None = None,
 ) -> pd.DataFrame:
     """Run samples over grid points; a sample that fails to cross is rerun with longer windows.
 
@@ -213,12 +194,7 @@ def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples
         for index, vector in chunk:
             points = []
             for point in chunk_points:
-                if setup.flop is not None:
-                    from ugra.measure.sequential import plan_clock_point
-                    plan = plan_clock_point(setup.flop, setup.benches[0], point, windows[point][0], index, scale,
-                                            charges)
-                else:
-                    plan = plan_point(setup.thresholds, setup.benches, point, windows[point], index, scale, charges)
+                plan = setup.kind.plan(setup, point, windows[point], index, scale, charges)
                 points.append(plan)
                 expected += plan.names
             rendered_samples.append({
@@ -229,23 +205,15 @@ def _run_pass(setup, pass_dir, samples, point_indices, windows, workers, samples
             })
         deck = folder / "deck.sp"
         fields = deck_fields(setup, pass_dir.parent.name, shard, corner, derived)
-        if setup.flop is not None:
-            for sample in rendered_samples:
-                sample["points"] = [{**plan.benches[0], "step": plan.step, "stop": plan.stop, "measures": plan.measures,
-                                     "name": f"s{sample['index']}p{point}"}
-                                    for plan, point in zip(sample["points"], chunk_points)]
-            text = render("clock_to_q.sp", **fields, nets=setup.benches[0].nets, samples=rendered_samples)
-            limits[deck] = deck_limit(len(chunk) * len(chunk_points), scale, FLOP_GRID_TRANSIENT_S)
-        else:
-            text = render("combinational.sp", **fields,
-                          benches=[{"index": b.index, "side": b.side, "nets": b.nets} for b in setup.benches],
-                          samples=rendered_samples)
+        text, limit = setup.kind.deck(setup, fields, rendered_samples, chunk_points, scale)
+        if limit is not None:
+            limits[deck] = limit
         if not deck.exists() or deck.read_text() != text:
             deck.write_text(text)
             deck.with_suffix(".done").unlink(missing_ok=True)
         shards.append((deck, expected))
 
-    if setup.flop is not None:
+    if setup.kind.retries:
         results = run_shards(shards, workers, f"{setup.cell.name} {pass_dir.parent.name}", scale, limits=limits,
                              parse=lambda output, expected: parse_output(output, expected, retries=True))
     else:

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ugra.spice.store import StoreError
 from ugra.stats import designs
 
 # Bound the Levenberg-Marquardt damping, relative to each column's scale
@@ -380,3 +381,11 @@ def known_quadratic_surface() -> Surface:
     A = (A + A.T) / 2.0
     c = 50e-12 - np.trace(A)
     return Surface("lowrank", c, scale * b, A, 2, values, vectors)
+
+
+def surface_of(fit_data: dict, arc: int, point: int, figure: str) -> Surface:
+    try:
+        return Surface.from_dict(fit_data["surfaces"][str(arc)][str(point)][figure])
+    except KeyError as error:
+        raise StoreError(f"{fit_data['cell']} {fit_data['method']} fit has no surface for arc {arc} "
+                         f"point {point} {figure}") from error

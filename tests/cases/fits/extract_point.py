@@ -8,6 +8,7 @@ import pandas as pd
 from ugra import flow
 from ugra.kit.kit import open_kit
 from ugra.spice.runs import arc_values
+from ugra.spice.store import STORE, cell_dir, load_mc
 
 parser = argparse.ArgumentParser()
 parser.add_argument("cell")
@@ -15,7 +16,7 @@ parser.add_argument("arc", type=int)
 parser.add_argument("row", type=int)
 parser.add_argument("column", type=int)
 parser.add_argument("figure")
-parser.add_argument("--store", type=Path, default=flow.STORE)
+parser.add_argument("--store", type=Path, default=STORE)
 parser.add_argument("--seed", type=int, default=11)
 parser.add_argument("--out", type=Path, required=True)
 arguments = parser.parse_args()
@@ -23,10 +24,10 @@ arguments = parser.parse_args()
 # Read the fit runs and the local Monte Carlo
 setup = flow.load_setup(open_kit(), arguments.cell, arguments.store)
 point = arguments.row * len(setup.arcs[0].index_2) + arguments.column
-records = pd.read_csv(flow.cell_dir(setup, arguments.store) / "sobol" / "records.csv", keep_default_na=False,
+records = pd.read_csv(cell_dir(setup, arguments.store) / "sobol" / "records.csv", keep_default_na=False,
                       na_values=[""])
 sobol = arc_values(setup, records)
-local, stamp = flow.load_mc(setup, arguments.seed, "local", arguments.store)
+local, stamp = load_mc(setup, arguments.seed, "local", arguments.store)
 local = arc_values(setup, local)
 
 # Write one row per run

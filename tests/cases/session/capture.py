@@ -9,7 +9,8 @@ import numpy as np
 from ugra.kit.kit import open_kit
 from ugra.measure.combinational import first_window, plan_point
 from ugra.spice import session
-from ugra.spice.runs import TEMPERATURE, _prepare_folder, setup_cell
+from ugra.measure.benches import setup_cell
+from ugra.spice.runs import TEMPERATURE, prepare_folder
 
 HERE = Path(__file__).parent
 
@@ -33,7 +34,7 @@ def deck_text(setup, samples, edit=None):
 def capture(setup, name, text):
     with tempfile.TemporaryDirectory() as folder:
         folder = Path(folder)
-        _prepare_folder(setup, folder, True)
+        prepare_folder(setup, folder, True)
         deck = folder / "deck.sp"
         deck.write_text(text)
         output = session.run_deck(deck)

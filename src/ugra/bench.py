@@ -4,8 +4,13 @@ import shutil
 import time
 from pathlib import Path
 
+import numpy as np
+
 from ugra import flow
-from ugra.kit.kit import Kit
+from ugra.kit.kit import Kit, resolve_cell
+from ugra.kit.libheader import CellInfo
+from ugra.measure import clock_to_output, search
+from ugra.spice.store import cell_dir
 from ugra.stats import designs
 
 
@@ -34,7 +39,7 @@ def bench(kit: Kit, cells: list[str], workers: int, store: Path = Path("build/be
         started = time.time()
         flow.char(kit, cell, workers, base)
         setup = flow.load_setup(kit, cell, base)
-        folder = flow.cell_dir(setup, base)
+        folder = cell_dir(setup, base)
         char_sessions = [job for job in sorted(folder.iterdir()) if job.name.startswith(("doubled", "char"))]
         sessions = samples = transients = 0
         for job_dir in char_sessions:
@@ -51,35 +56,31 @@ def bench(kit: Kit, cells: list[str], workers: int, store: Path = Path("build/be
                  for method in designs.METHODS]
         for job, method, rank, count in jobs:
             job_store = store / job.replace(" ", "_")
-            shutil.copytree(folder, flow.cell_dir(setup, job_store), dirs_exist_ok=True)
+            shutil.copytree(folder, cell_dir(setup, job_store), dirs_exist_ok=True)
             started = time.time()
             if method is None:
                 flow.mc(kit, cell, count, 11, workers, job_store)
-                job_dir = flow.cell_dir(setup, job_store) / "mc_s11"
+                job_dir = cell_dir(setup, job_store) / "mc_s11"
             else:
                 flow.fit(kit, cell, method, rank, count, workers, job_store)
-                job_dir = flow.cell_dir(setup, job_store) / "sobol"
+                job_dir = cell_dir(setup, job_store) / "sobol"
             row(cell, f"{job} ({count})", job_dir, time.time() - started)
     return lines
 
 
-def bench_flop(kit: Kit, cell: str, store: Path = Path("build/bench")) -> list[str]:
+def bench_flop(kit: Kit, cell: str, info: CellInfo, store: Path = Path("build/bench")) -> list[str]:
     """Cost of one flip-flop sample and of one setup search, each in a session of its own."""
-    import numpy as np
-    from ugra.kit.kit import resolve_cell
-    from ugra.measure import sequential
-
     cell_name = resolve_cell(cell)
-    edge = sequential.clock_arc(kit, cell_name)
-    setup = sequential.setup_flop(kit, cell_name, edge.related_pin, edge.pin)
+    edge = clock_to_output.clock_arc(info)
+    setup = clock_to_output.setup_flop(kit, cell_name, edge.related_pin, edge.pin, info)
     folder = store / cell
     shutil.rmtree(folder, ignore_errors=True)
     lines = [f"{'cell':6s} {'job':34s} {'transients':>10s} {'probes':>6s} {'wall s':>7s}"]
     print(lines[0])
 
-    def timed(job: str, vector: np.ndarray, window: sequential.FlopWindow, searches: bool) -> tuple[dict, float]:
+    def timed(job: str, vector: np.ndarray, window: clock_to_output.FlopWindow, searches: bool) -> tuple[dict, float]:
         started = time.time()
-        records = sequential.run_flop_job(setup, folder / job.split()[0], [(0, vector)], 1, 1, window,
+        records = search.run_flop_job(setup, folder / job.split()[0], [(0, vector)], 1, 1, window,
                                           searches=searches, extensions=0)
         seconds = time.time() - started
         outputs = (folder / job.split()[0]).glob("pass0/shard*/deck.out")
@@ -91,8 +92,8 @@ def bench_flop(kit: Kit, cell: str, store: Path = Path("build/bench")) -> list[s
 
     # Nominal sample with wide windows, then one varied sample with and without its searches
     zero = np.zeros(len(setup.parameters))
-    nominal, _ = timed("nominal (wide windows)", zero, sequential.first_window(setup), True)
-    window = sequential.nominal_window(setup, nominal)
+    nominal, _ = timed("nominal (wide windows)", zero, search.first_window(setup), True)
+    window = search.nominal_window(setup, nominal)
     vector = np.where(np.arange(len(zero)) % 2, 1.0, -1.0)
     _, whole = timed("sample (clk-to-q, energy, 2 setups)", vector, window, True)
     _, alone = timed("clock (clk-to-q and energy only)", vector, window, False)

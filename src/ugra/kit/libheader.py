@@ -25,6 +25,9 @@ THRESHOLD_ATTRIBUTES = (
 TIME_PREFIXES = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 CAP_PREFIXES = {"pf": 1e-12, "ff": 1e-15}
 
+# Delay and slew tables of a timing arc
+TIMING_FIGURES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
 # Timing tables in the order that picks the grid of an arc
 GRID_TABLES = (
     "cell_rise",
@@ -100,6 +103,43 @@ class Header:
         if variable.endswith("capacitance"):
             return self.cap_scale
         raise ValueError(f"no unit known for table variable {variable!r}")
+
+
+@dataclass(frozen=True)
+class Thresholds:
+    vdd: float
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    slew_lower_rise: float
+    slew_upper_rise: float
+    slew_lower_fall: float
+    slew_upper_fall: float
+    derate: float
+
+    def ramp(self, transition: float, rising: bool) -> float:
+        """Full 0-100% ramp of an input whose table transition is given."""
+        if rising:
+            share = self.slew_upper_rise - self.slew_lower_rise
+        else:
+            share = self.slew_upper_fall - self.slew_lower_fall
+        return transition * self.derate / share
+
+
+def thresholds_from_header(header: Header) -> Thresholds:
+    return Thresholds(
+        vdd=header.nom_voltage,
+        input_rise=header.input_threshold_pct_rise / 100,
+        input_fall=header.input_threshold_pct_fall / 100,
+        output_rise=header.output_threshold_pct_rise / 100,
+        output_fall=header.output_threshold_pct_fall / 100,
+        slew_lower_rise=header.slew_lower_threshold_pct_rise / 100,
+        slew_upper_rise=header.slew_upper_threshold_pct_rise / 100,
+        slew_lower_fall=header.slew_lower_threshold_pct_fall / 100,
+        slew_upper_fall=header.slew_upper_threshold_pct_fall / 100,
+        derate=header.slew_derate_from_library,
+    )
 
 
 @dataclass(frozen=True)
