@@ -341,12 +341,12 @@ def inverter():
 SIGMA_AT = {"cell_rise": 3 * PS, "cell_fall": 2 * PS, "rise_transition": 0.6 * PS, "fall_transition": 0.9 * PS}
 
 
-def write_inverter(setup, path, sigma_scale=1.0, index_1=None):
+def write_inverter(setup, path, sigma_scale=1.0, index_1=None, sigma_at=SIGMA_AT):
     arc = setup.arcs[0]
     index_1 = list(index_1 or arc.index_1)
     shape = (len(index_1), len(arc.index_2))
     tables = {figure: np.full(shape, 40 * PS) for figure in SIGMA_AT}
-    sigma = {figure: np.full(shape, value * sigma_scale) for figure, value in SIGMA_AT.items()}
+    sigma = {figure: np.full(shape, value * sigma_scale) for figure, value in sigma_at.items()}
     cell = {
         "name": setup.cell.name, "area": setup.info.area,
         "pg_pins": [{"name": pg.name, "pg_type": pg.pg_type, "voltage_name": pg.voltage_name} for pg in setup.info.pg_pins],
@@ -424,6 +424,69 @@ def test_library_sigma_twice_too_big_fails(inverter, tmp_path):
     print(worst.line())
     assert not result.passed
     assert worst.error == pytest.approx(1.0, rel=1e-6)
+
+
+LIMIT = checks.SIGMA_PERCENT / 100
+
+
+def reference_at_limit(written, side):
+    """A float reference with an error of exactly the limit against written, or None if no float has one."""
+    guess = written / (1 + side * LIMIT)
+    for reference in (guess, np.nextafter(guess, 0.0), np.nextafter(guess, np.inf)):
+        if sigma_error(written, float(reference)) == LIMIT:
+            return float(reference)
+    return None
+
+
+def sigma_at_limit(header, side):
+    """A sigma to write, its value as read back, and a reference at an error of the limit itself in floating point.
+
+    Most written values have no float reference at exactly 15%, so the written sigma is stepped
+    in its last printed digit from 3 ps times 1.15 (over) or 0.85 (under) until one has.
+    """
+    for step in range(200):
+        value = (3 * (1 + side * LIMIT) + step * 1e-6) * PS
+        written = float(liberty.number(value / header.time_scale)) * header.time_scale
+        reference = reference_at_limit(written, side)
+        if reference is not None:
+            print(f"written {liberty.number(value / header.time_scale)} ns against reference {reference.hex()} s")
+            return value, written, reference
+    raise AssertionError("no written sigma within 200 steps has a reference at the limit")
+
+
+def exact_monte_carlo(reference):
+    """Three samples at -r, 0 and r at each check point, whose sample sigma is r in floating point."""
+    rows = [{"sample": sample, "arc": 0, "point": point, "figure": figure, "value": value, "failed": 0}
+            for figure in SIGMA_AT for point in (0, 4, 8)
+            for sample, value in enumerate((-reference, 0.0, reference))]
+    return pd.DataFrame(rows)
+
+
+@pytest.mark.parametrize("side", [1, -1], ids=["over", "under"])
+def test_library_sigma_at_exactly_the_limit_passes(inverter, tmp_path, side):
+    value, written, reference = sigma_at_limit(inverter.header, side)
+    path = write_inverter(inverter, tmp_path / "inv.lib", sigma_at={figure: value for figure in SIGMA_AT})
+    result = judge_library_sigma(path, inverter, exact_monte_carlo(reference))
+    print(f"{result.worst().line()} ({result.worst().error!r} against {LIMIT!r})")
+    assert len(result.items) == 12
+    for entry in result.items:
+        assert entry.measured == written and entry.reference == reference
+        assert entry.error == entry.limit == LIMIT
+    assert result.passed
+
+
+@pytest.mark.parametrize("side", [1, -1], ids=["over", "under"])
+def test_library_sigma_just_past_the_limit_fails(inverter, tmp_path, side):
+    value, written, reference = sigma_at_limit(inverter.header, side)
+    path = write_inverter(inverter, tmp_path / "inv.lib", sigma_at={figure: value for figure in SIGMA_AT})
+
+    # Move the reference one float away from the written sigma
+    past = float(np.nextafter(reference, 0.0 if side > 0 else np.inf))
+    result = judge_library_sigma(path, inverter, exact_monte_carlo(past))
+    print(f"{result.worst().line()} ({result.worst().error!r} against {LIMIT!r})")
+    assert len(result.items) == 12
+    assert all(entry.error > entry.limit and not entry.passed for entry in result.items)
+    assert not result.passed
 
 
 def test_library_sigma_grid_mismatch_raises(inverter, tmp_path):

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
 from ugra.kit.kit import open_kit
 from ugra.liberty import libheader
@@ -208,6 +209,41 @@ def test_written_header_matches_kit(library, header):
     assert text.startswith("/*\n * " + COMMENT[0])
     assert text.count('sigma_type : "early_and_late";') == 3 * 4
     assert "delay_model : \"table_lookup\";" in text
+
+
+def groups_below(group):
+    for child in group.groups:
+        yield child
+        yield from groups_below(child)
+
+
+def test_template_indices_count_from_one(library, flop_library):
+    for path in (library, flop_library[0]):
+        parsed = parse_liberty(path.read_text())
+        templates = parsed.get_groups("lu_table_template")
+        assert templates, f"{path} has no lu_table_template"
+        template_names = {libheader.group_argument(template) for template in templates}
+
+        # Collect the index lengths of every table that names each template
+        lengths = {}
+        for group in groups_below(parsed):
+            name = libheader.group_argument(group)
+            if group.get_attributes("values") and name in template_names:
+                lengths.setdefault(name, set()).add(
+                    tuple(len(libheader.index_values(group, f"index_{position}")) for position in (1, 2)))
+
+        for template in templates:
+            name = libheader.group_argument(template)
+            variables = [libheader.attribute_string(template, f"variable_{position}") for position in (1, 2, 3)]
+            variables = [variable for variable in variables if variable is not None]
+            indices = [libheader.index_values(template, f"index_{position}") for position in (1, 2, 3)]
+            print(f"{path.name} {name}: {variables} {indices}")
+            assert len(lengths.get(name, ())) == 1, f"{name} is used by tables of {lengths.get(name)} index lengths"
+            (table_lengths,) = lengths[name]
+            for position, variable in enumerate(variables):
+                expected = tuple(float(number) for number in range(1, table_lengths[position] + 1))
+                assert indices[position] == expected, f"{name} index_{position + 1} of {variable}"
+            assert not any(indices[len(variables):]), f"{name} has more indices than variables"
 
 
 def test_read_table_missing_and_ambiguous(library, tmp_path, header, cells):

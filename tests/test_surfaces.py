@@ -230,6 +230,31 @@ def test_from_dict_refuses_garbled_records():
         surfaces.Surface.from_dict(record | {"method": "cubic"})
 
 
+@pytest.mark.parametrize("above", [True, False], ids=["upper", "lower"])
+@pytest.mark.parametrize("skew, accepted", [(0.5e-12, True), (1.5e-12, False)])
+def test_symmetry_tolerance_on_each_side(above, skew, accepted):
+    truth = surfaces.known_quadratic_surface()
+    assert np.array_equal(truth.A, truth.A.T)
+
+    # Scale the largest off-diagonal entry on one side only, so its mirror differs by skew relative
+    off_diagonal = np.abs(truth.A) * (1 - np.eye(truth.parameter_count))
+    row, column = sorted(np.unravel_index(np.argmax(off_diagonal), truth.A.shape))
+    A = truth.A.copy()
+    if above:
+        A[row, column] *= 1 + skew
+    else:
+        A[column, row] *= 1 + skew
+    relative = abs(A[row, column] - A[column, row]) / min(abs(A[row, column]), abs(A[column, row]))
+    print(f"A[{row},{column}] against its mirror: relative difference {relative:.3e}")
+    assert relative == pytest.approx(skew, rel=1e-3)
+
+    if accepted:
+        surfaces.Surface("quad", truth.c, truth.b, A)
+    else:
+        with pytest.raises(ValueError, match="must be symmetric"):
+            surfaces.Surface("quad", truth.c, truth.b, A)
+
+
 @pytest.mark.parametrize(
     "method, rank, least", [("linear", None, 7), ("quad", None, 28), ("lowrank", 2, 19)]
 )
