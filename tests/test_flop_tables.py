@@ -8,16 +8,17 @@ import numpy as np
 import pytest
 
 from ugra import flow
+from ugra.kit import libheader
 from ugra.kit.cells import Cell
 from ugra.kit.kit import open_kit
 from ugra.kit.libheader import read_cell, read_header
 from ugra.measure import clock_to_output
-from ugra.spice.runs import split_name
-from ugra.measure.clock_to_output import FlopError, clock_cell, plan_clock_point, point_window
 from ugra.measure.benches import setup_cell
-from ugra.spice.runs import with_grid
+from ugra.measure.clock_to_output import FlopError, clock_cell, plan_clock_point, point_window
+from ugra.spice.runs import split_name, with_grid
 from ugra.spice.session import SessionError
-from ugra.spice.store import check_point_indices, check_stamp, fit_path, fit_point_indices, grid_stamp, mc_dir, varied_names
+from ugra.spice.store import (check_point_indices, check_stamp, fit_path, fit_point_indices, grid_stamp, mc_dir,
+                              varied_names)
 
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 
@@ -191,6 +192,37 @@ def test_kept_columns_in_parameter_order(flop, tmp_path):
     assert rows.shape == (1, len(flop.parameters))
     assert rows[0, 1] == 0.5 and rows[0, 5] == -2.0 and np.count_nonzero(rows) == 2
     assert varied_names(varied) == [flop.parameters[1], flop.parameters[5]]
+
+
+def counted_reads(monkeypatch) -> list[str]:
+    """Names of the cells whose Liberty entries are read from here on."""
+    reads = []
+    real = libheader.read_cell
+
+    def read(path, cell_name):
+        reads.append(cell_name)
+        return real(path, cell_name)
+
+    monkeypatch.setattr(libheader, "read_cell", read)
+    return reads
+
+
+def test_flop_entry_is_read_once_for_its_runs(kit, flop, tmp_path, monkeypatch):
+    arc = flop.arcs[0]
+    folder = tmp_path / "dfxtp"
+    folder.mkdir()
+    (folder / "grid.json").write_text(json.dumps({"index_1": arc.index_1, "index_2": arc.index_2,
+                                                  "models": flop.models}))
+    write_kept(tmp_path, flop.parameters[:3], flop.models)
+    reads = counted_reads(monkeypatch)
+
+    # Load the cell as mc, fit and the held-out runs do, and ask for each scope's points
+    setup = flow.load_setup(kit, "dfxtp", tmp_path)
+    points = [fit_point_indices(setup), fit_point_indices(setup, True), check_point_indices(setup),
+              check_point_indices(setup, True)]
+    print(f"reads {reads}; {[len(group) for group in points]} points")
+    assert reads == [FLOP]
+    assert setup.varied == [0, 1, 2]
 
 
 def test_kept_columns_refuse_a_missing_or_foreign_list(flop, tmp_path):

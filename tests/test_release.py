@@ -11,6 +11,7 @@ import pytest
 from ugra import cli, flow
 from ugra.checks.checks import CheckError
 from ugra.checks.release import check_release, header_comment
+from ugra.kit import libheader
 from ugra.kit.kit import KitError, read_cell_list, resolve_cell
 from ugra.liberty import liberty, library
 
@@ -288,12 +289,17 @@ def test_cell_list_with_a_cell_the_store_lacks_names_it(gate, capsys):
     assert not gate["out"].exists()
 
 
-def test_cell_list_of_stored_cells_is_written(gate, capsys):
+def test_cell_list_of_stored_cells_is_written(gate, capsys, monkeypatch):
     listing = gate["out"].parent.parent / "sample.cells"
     listing.write_text("nand2\ninv1\n")
+    reads = []
+    real = libheader.read_cell
+    monkeypatch.setattr(libheader, "read_cell", lambda path, name: reads.append(name) or real(path, name))
     code = cli.main(["lib", "--method", "quad", "--out", str(gate["out"]), "--cells-from", str(listing),
                      "--pending", str(gate["pending"])])
     print(capsys.readouterr().out)
+    print(f"reads {reads}")
     assert code == 0
+    assert reads == [CELLS["nand2"], CELLS["inv1"]]
     assert re.findall(r'^    cell \("([^"]+)"\)', gate["out"].read_text(), flags=re.MULTILINE) == [
         CELLS["nand2"], CELLS["inv1"]]

@@ -6,18 +6,17 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from ugra import cli
-from ugra import flow
-from ugra.checks.checks import CheckResult, Item
-from ugra.checks.checks import save_verdict
+from ugra import cli, flow
+from ugra.checks.checks import CheckResult, Item, save_verdict
 from ugra.checks.verdicts import VerdictError, arc_misses, fit_stamp, load_verdict, model_digests
+from ugra.flow import build_library
+from ugra.kit import libheader
 from ugra.kit.kit import open_kit
 from ugra.liberty import liberty
-from ugra.flow import build_library
 from ugra.measure.benches import setup_cell
 from ugra.spice.runs import with_grid
-from ugra.stats.surfaces import Surface
 from ugra.spice.store import cell_dir, check_point_indices, grid_stamp, mc_dir
+from ugra.stats.surfaces import Surface
 
 PS = 1e-12
 CELLS = {"inv1": "sky130_fd_sc_hd__inv_1", "nand2": "sky130_fd_sc_hd__nand2_1"}
@@ -110,6 +109,15 @@ def build(gate, variation="local"):
 
 
 # Writing
+
+def test_library_reads_each_cell_entry_once(gate, monkeypatch):
+    reads = []
+    real = libheader.read_cell
+    monkeypatch.setattr(libheader, "read_cell", lambda path, name: reads.append(name) or real(path, name))
+    build(gate)
+    print(f"reads {reads}")
+    assert sorted(reads) == sorted(setup.cell.name for setup, _ in gate["cells"].values())
+
 
 @pytest.mark.parametrize("variation", ["local", "total"])
 def test_library_holds_the_population_it_names(gate, variation):

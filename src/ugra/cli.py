@@ -283,7 +283,7 @@ def _check(kit, arguments, workers) -> int:
     if arguments.kind == "heldout":
         setup = flow.load_setup(kit, arguments.cell)
         fit_data = load_fit(setup, arguments.method, full=arguments.full)
-        points, direct = flow.heldout_runs(kit, arguments.cell, arguments.count, workers, full=arguments.full)
+        points, direct = flow.heldout_runs(setup, arguments.count, workers, full=arguments.full)
         arcs, names = _names(setup)
         result = checks.judge_heldout(setup.cell.name, arcs, points, direct, fit_data["surfaces"], names)
         result.name = verdict_name("heldout", setup, arguments.full)

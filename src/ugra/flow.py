@@ -299,9 +299,9 @@ def fit(kit: Kit, cell: str, method: str, rank: int | None, samples: int, worker
     return result
 
 
-def heldout_runs(kit: Kit, cell: str, count: int, workers: int, store: Path = STORE,
+def heldout_runs(setup: CellSetup, count: int, workers: int, store: Path = STORE,
                  full: bool = False) -> tuple[np.ndarray, pd.DataFrame]:
-    setup = load_setup(kit, cell, store)
+    """Runs at the held-out points of the cell as load_setup gave it, at its check points."""
     nominal = load_nominal(setup, store)
     points = embed(setup, designs.heldout_points(len(setup.varied_columns), count))
     records = run_job(setup, cell_dir(setup, store) / f"heldout{scope_suffix(setup, full)}", list(enumerate(points)),

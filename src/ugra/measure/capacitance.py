@@ -105,11 +105,15 @@ def pin_capacitance_ac(
     points: int = 73,
     frequency: float = 1e6,
     corner: str = "tt",
+    info: libheader.CellInfo | None = None,
 ) -> float:
-    """Quasi-static charge over the swing divided by VDD, from Im(Y) / (2 pi f) at DC biases."""
+    """Quasi-static charge over the swing divided by VDD, from Im(Y) / (2 pi f) at DC biases.
+
+    The cell's Liberty entry is read here unless it is given.
+    """
     cell_name = resolve_cell(cell_name)
     cell = load_cell(kit, cell_name)
-    info = libheader.read_cell(kit.tt_liberty, cell_name)
+    info = info or libheader.read_cell(kit.tt_liberty, cell_name)
     inputs = [item.name for item in info.pins if item.direction == "input"]
     outputs = [item.name for item in info.pins if item.direction == "output"]
 
@@ -227,7 +231,7 @@ def check_capacitance(kit: Kit, setup: CellSetup, build: Path = Path("build/ugra
         pin = bench.arc.related_pin
         print(f"capacitance {cell_name} pin {pin}: input admittance")
         ac = pin_capacitance_ac(kit, cell_name, pin, dict(bench.side), bench.arc.index_2[point[1]],
-                                setup.thresholds.vdd, folder / f"ac_{pin}")
+                                setup.thresholds.vdd, folder / f"ac_{pin}", info=setup.info)
         rise, fall = transient[bench.index]
         report.items.append((pin, "rise", compare_capacitance(rise, ac)))
         report.items.append((pin, "fall", compare_capacitance(fall, ac)))

@@ -11,7 +11,7 @@ import pandas as pd
 from ugra.kit import libheader
 from ugra.kit.cells import Cell, format_cell, load_cell
 from ugra.kit.kit import Kit, resolve_cell
-from ugra.kit.libheader import Thresholds
+from ugra.kit.libheader import CellInfo, Thresholds
 from ugra.measure.capacitance import CapacitanceReport, compare_capacitance, connect_ports, pin_capacitances
 from ugra.spice.runs import TEMPERATURE, CellSetup
 from ugra.spice.session import SessionError, render, run_deck
@@ -172,8 +172,8 @@ def _inner_nets(cell: Cell) -> set[str]:
     return nets - set(cell.ports)
 
 
-def _benches(kit: Kit, cell: Cell, states: list[StorageState]) -> list[_Bench]:
-    info = libheader.read_cell(kit.tt_liberty, cell.name)
+def _benches(kit: Kit, cell: Cell, states: list[StorageState], info: CellInfo | None = None) -> list[_Bench]:
+    info = info or libheader.read_cell(kit.tt_liberty, cell.name)
     inputs = [item.name for item in info.pins if item.direction == "input"]
     outputs = [item.name for item in info.pins if item.direction == "output"]
     inner = _inner_nets(cell)
@@ -247,6 +247,7 @@ def flop_pin_capacitance_ac(
     points: int = 73,
     frequency: float = 1e6,
     corner: str = "tt",
+    info: CellInfo | None = None,
 ) -> dict[str, PinStates]:
     """AC capacitance of each swept pin in each held state, in farads.
 
@@ -255,11 +256,11 @@ def flop_pin_capacitance_ac(
     latch nets start from .nodeset values at the state's logic levels, and the operating point at every bias
     is checked against those levels before its figure is used. The op and the ac analysis of a bias start
     from the same nodeset, so they solve to the same point. compare_flop_capacitance holds a transient
-    figure against the mean over a pin's states.
+    figure against the mean over a pin's states. The cell's Liberty entry is read here unless it is given.
     """
     cell_name = resolve_cell(cell_name)
     cell = load_cell(kit, cell_name)
-    benches = _benches(kit, cell, states)
+    benches = _benches(kit, cell, states, info)
     _check_bench_inputs(load, vdd)
     if int(points) != points or points < 3:
         raise ValueError(f"need at least 3 bias points, got {points}")
@@ -415,5 +416,6 @@ def check_flop_capacitance(kit: Kit, setup: CellSetup, nominal: pd.DataFrame,
                  for pin, values in pin_capacitances(setup, nominal).items()}
     print(f"capacitance {cell_name}: input admittance of {', '.join(sorted(transient))} in held states")
     ac = flop_pin_capacitance_ac(kit, cell_name, flop_states(cell_name), arc.index_2[point[1]],
-                                 setup.thresholds.vdd, Path(build) / "capacitance" / cell_name / "ac")
+                                 setup.thresholds.vdd, Path(build) / "capacitance" / cell_name / "ac",
+                                 info=setup.info)
     return compare_flop_capacitance(cell_name, point, ac, transient)
