@@ -668,11 +668,14 @@ found G1 to G5, and X8 was found while it was built.
        third, needs the Liberty function parser and the header reader
        that the plan put in liberty, which is fifth.
      - medium
-     - libheader and the function parser move to kit, the store's paths
-       and loaders to spice, and flow calls the verdict gate before the
-       writer. Not done yet. The moves and a test that reads every
-       module's imports come with the repair that follows this one.
-     - none yet
+     - libheader and the function parser moved to kit, the store's paths
+       and loaders to spice (spice/store.py), and the choice of bench to
+       measure (measure/benches.py), which hands spice a bench kind to
+       call, so spice never imports measure. flow calls the verdict gate
+       and then the Liberty writer. The three pairs of files that
+       imported each other were parted.
+     - test_imports.py (every module's imports, no circle, a copy of the
+       package with a planted back import)
    * - G1
      - The digest tied only the sample. A release from an older run whose
        digest line was changed to the new sample's SHA-256 passed, with

@@ -328,7 +328,6 @@ def parse_shard(output: str, expected: list[str]) -> ShardResult:
 def sample_records(setup: FlopSetup, plans: dict[int, SamplePlan],
                    result: ShardResult) -> tuple[list[tuple], list[Probe]]:
     """Records of every figure of the shard's samples, and the probes of their searches."""
-    vdd = setup.thresholds.vdd
     rows = []
     values = {}
     for name, value in result.values.items():
@@ -339,6 +338,7 @@ def sample_records(setup: FlopSetup, plans: dict[int, SamplePlan],
         sample, figure = split_measure(name)
         rows.append((sample, figure, math.nan, "failed", reason))
 
+    # Energy per clock edge
     rows += energy_rows(setup, plans, values)
 
     # Setup from each search's probes

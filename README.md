@@ -223,7 +223,7 @@ Every deck's title line carries a digest of the kit's model files, the derived d
 
 A cell that misses a check is left out of the library whole, because a cell without one of its arcs would be timed as if that arc did not exist. Its misses must stand in `signoff/pending`, one row per missed arc, with the key `miss:CELL:PIN-PIN:CHECK` and a reason that states the miss exactly as the check prints it (for example `miss:sky130_fd_sc_hd__nand2_1:B-Y:sigma_local  sigma_local missed at (4,5) fall_transition: error 0.1633 against 0.15`). The check and `ugra lib` print the row that is needed and fail until it stands there. A held-out miss is an accuracy gate and fails whatever the list holds, and so does an exposure check that measured no finite variance ratio.
 
-Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off's faults check of `signoff/ugra_ci.toml` and must each fail a sigma check: keeping the smallest eigenvalues in the low-rank fit, writing the variance where the sigma belongs, and reusing one sample's parameters for every sample.
+Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off's faults check of `signoff/ugra_ci.toml`, and each must make a check fail. Keeping the smallest eigenvalues in the low-rank fit and writing the variance where the sigma belongs must fail `ugra check known` (`make check-known`), whose surfaces have a known sigma. Reusing one sample's parameters for every sample must fail `ugra check exposure` (`make check-exposure`) with a sigma of zero. The checks of stored runs (held-out points, sigma against Monte Carlo) are not run under these patches, so a fit bug that stays inside their limits is seen only by `ugra check known` and pytest.
 
 ## CI
 
