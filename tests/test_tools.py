@@ -4,6 +4,7 @@ import os
 import signal
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -155,6 +156,11 @@ def stand_in_pids(path: Path) -> list[int]:
 def child_python(script: str, tmp_path: Path, stand_in_folder: Path) -> subprocess.Popen:
     environment = {**os.environ, "PYTHONPATH": str(SOURCE),
                    "PATH": f"{stand_in_folder}{os.pathsep}{os.environ['PATH']}"}
+
+    # Give the child Python's own Ctrl-C handler. A shell that starts the tests
+    # in the background has them ignore SIGINT, the child inherits that, and
+    # Python installs no handler for an ignored SIGINT.
+    script = "import signal\nsignal.signal(signal.SIGINT, signal.default_int_handler)\n" + script
     return subprocess.Popen([sys.executable, "-c", script], cwd=tmp_path, env=environment)
 
 
@@ -210,3 +216,96 @@ def test_ctrl_c_stops_the_sessions_and_starts_no_more(tmp_path, stand_in):
             for pid in stand_in_pids(path):
                 if not gone(pid):
                     os.kill(pid, signal.SIGKILL)
+
+
+# Stop asked for in this process
+
+GAP_LIMIT_S = 20.0
+
+
+def stopped_deck(tmp_path: Path) -> Path:
+    folder = tmp_path / "shard0000"
+    folder.mkdir()
+    deck = folder / "deck.sp"
+    deck.write_text("* stopped shard\n.control\ntran 1p 1n\nquit\n.endc\n.end\n")
+    return deck
+
+
+@pytest.mark.parametrize("moment", ["while it runs", "between its start and the running set"])
+def test_stop_kills_a_session_at_once(tmp_path, stand_in, monkeypatch, moment):
+    stand_in("hang.sh", "ngspice")
+    monkeypatch.setattr(tools, "_stopping", False)
+    deck = stopped_deck(tmp_path)
+    starts = deck.parent / "-b"
+    started = []
+
+    def ask_for_the_stop():
+        assert wait_for(lambda: stand_in_pids(starts))
+        print(f"stand-in ngspice runs as {stand_in_pids(starts)[0]}; asking for the stop {moment}")
+        tools.kill_running()
+
+    # Ask from another thread while the session runs, or from inside Popen
+    # after the tool has started and before it joins the running set
+    if moment == "while it runs":
+        asker = threading.Thread(target=ask_for_the_stop)
+        asker.start()
+    else:
+        popen = subprocess.Popen
+
+        def start_then_stop(*args, **kwargs):
+            process = popen(*args, **kwargs)
+            started.append(process.pid)
+            ask_for_the_stop()
+            return process
+
+        monkeypatch.setattr(tools.subprocess, "Popen", start_then_stop)
+
+    begin = time.monotonic()
+    try:
+        with pytest.raises(SessionError) as error:
+            session.run_deck(deck, limit_s=GAP_LIMIT_S)
+        elapsed = time.monotonic() - begin
+        print(f"error after {elapsed:.1f} s: {error.value}")
+        assert str(error.value).startswith(f"ngspice exited {-signal.SIGKILL} on {deck}")
+        assert elapsed < 5
+        (pid,) = stand_in_pids(starts)
+        assert started == ([] if moment == "while it runs" else [pid])
+        assert gone(pid), f"stand-in {pid} outlived the stop"
+    finally:
+        if moment == "while it runs":
+            asker.join()
+        for pid in stand_in_pids(starts):
+            if not gone(pid):
+                os.kill(pid, signal.SIGKILL)
+
+
+def test_no_tool_starts_once_the_stop_was_asked_for(tmp_path, stand_in, monkeypatch):
+    stand_in("hang.sh", "yosys")
+    monkeypatch.setattr(tools, "_stopping", False)
+    starts = tmp_path / "starts"
+    print("asking for the stop, then running yosys")
+    tools.kill_running()
+    try:
+        with pytest.raises(PathCheckError) as error:
+            tools.run_tool(["yosys", str(starts)], tmp_path, LIMIT_S, PathCheckError)
+        print(f"error: {error.value}")
+        assert str(error.value) == "Yosys was not started because the run is stopping"
+        assert stand_in_pids(starts) == []
+    finally:
+        for pid in stand_in_pids(starts):
+            if not gone(pid):
+                os.kill(pid, signal.SIGKILL)
+
+
+def test_error_in_the_shard_pool_asks_for_no_stop(tmp_path, monkeypatch):
+    monkeypatch.setattr(tools, "_stopping", False)
+    deck = stopped_deck(tmp_path)
+
+    def broken_run(deck, scale=1.0):
+        raise ValueError("broken parser")
+
+    monkeypatch.setattr(session, "run_deck", broken_run)
+    with pytest.raises(ValueError, match="broken parser"):
+        session.run_shards([(deck, [])], 1, "test")
+    print(f"stop asked for after a ValueError in the pool: {tools._stopping}")
+    assert not tools._stopping

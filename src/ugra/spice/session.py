@@ -177,10 +177,12 @@ def run_shards(shards: list[tuple[Path, list[str]]], workers: int, label: str,
                         errors.append(str(error))
                     bar.update(1)
 
-        # Start no further shard and stop the running sessions on Ctrl-C
-        except BaseException:
+        # Start no further shard and kill the running sessions. Only Ctrl-C or
+        # a signal stops later tools too, so that an error here leaves this
+        # process able to run tools again.
+        except BaseException as error:
             pool.shutdown(wait=False, cancel_futures=True)
-            kill_running()
+            kill_running(stop=isinstance(error, (KeyboardInterrupt, SystemExit)))
             raise
     if errors:
         raise SessionError(f"{len(errors)} of {len(shards)} shards failed; {errors[0]}")

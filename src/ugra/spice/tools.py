@@ -63,14 +63,19 @@ YOSYS_STARTS = 2
 KILL_WAIT_S = 10
 
 
-# Tools that run now, each in a process group of its own
+# Tools that run now, each in a process group of its own, and whether a stop
+# was asked for. The lock is reentrant, because a signal handler calls
+# kill_running in the main thread, which may hold the lock at that moment.
 _running: set[subprocess.Popen] = set()
-_running_lock = threading.Lock()
+_running_lock = threading.RLock()
+_stopping = False
 
 
-def kill_running() -> None:
-    """Kill the process group of every tool that runs now."""
+def kill_running(stop: bool = True) -> None:
+    """Kill the process group of every tool that runs now, and with stop, of every tool started later."""
+    global _stopping
     with _running_lock:
+        _stopping = _stopping or stop
         processes = list(_running)
     for process in processes:
         try:
@@ -135,6 +140,11 @@ def run_tool(command: list[str], workdir: Path, limit_s: float, error: type[Exce
 
 def _start(command: list[str], workdir: Path, environment: dict, limit_s: float, name: str,
            error: type[Exception]) -> subprocess.CompletedProcess | None:
+    # Start no tool once a stop was asked for
+    with _running_lock:
+        if _stopping:
+            raise error(f"{name} was not started because the run is stopping")
+
     # Start the tool as the leader of its own process group, so that the
     # children it starts (yosys-abc) can be killed with it
     try:
@@ -143,9 +153,18 @@ def _start(command: list[str], workdir: Path, environment: dict, limit_s: float,
                                    start_new_session=True)
     except OSError as failure:
         raise error(f"{name} could not start: {failure}") from failure
-    with _running_lock:
-        _running.add(process)
     try:
+        # Join the running set and read the stop flag under one lock. A stop
+        # asked for while Popen ran found the set without this tool, so the
+        # tool is killed here and ends as a tool killed by kill_running does.
+        with _running_lock:
+            _running.add(process)
+            stopping = _stopping
+        if stopping:
+            try:
+                os.killpg(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
         stdout, stderr = process.communicate(timeout=limit_s)
     except subprocess.TimeoutExpired:
         _kill_group(process)

@@ -249,7 +249,7 @@ The machine ran more slowly during these runs than during those of the earlier C
 
 ## Tool time limits
 
-Every run of Yosys, OpenSTA and ngspice goes through `src/ugra/spice/tools.py`. A run is stopped at five times its time measured on the 8-core development machine, and never sooner than 30 s. It then fails with the tool's name, its command line and the limit, and its whole process group is killed, because yosys-abc would otherwise keep the output pipes open. Only Yosys is started a second time. A SIGTERM, SIGHUP or Ctrl-C to `ugra` kills the running tools too, and Ctrl-C starts no further shard. The limit of an ngspice session is computed from its own deck, so a larger shard or a rerun pass with longer windows gets a longer limit. Sample counts, rerun passes and ngspice's iteration limits still bound the simulations, and a limit only stops a run that hangs.
+Every run of Yosys, OpenSTA and ngspice goes through `src/ugra/spice/tools.py`. A run is stopped at five times its time measured on the 8-core development machine, and never sooner than 30 s. It then fails with the tool's name, its command line and the limit, and its whole process group is killed, because yosys-abc would otherwise keep the output pipes open. Only Yosys is started a second time. A SIGTERM, SIGHUP or Ctrl-C to `ugra` kills the running tools too, and no further shard or tool is started after it. A tool that was being started at that moment is killed as soon as it has started. The limit of an ngspice session is computed from its own deck, so a larger shard or a rerun pass with longer windows gets a longer limit. Sample counts, rerun passes and ngspice's iteration limits still bound the simulations, and a limit only stops a run that hangs.
 
 | Run | Measured | Measured in | Limit |
 |---|---|---|---|
