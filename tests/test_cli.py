@@ -8,11 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ugra import cli
-from ugra import flow
+from ugra import cli, flow
 from ugra.kit.kit import TT_LIBERTY, open_kit
-from ugra.spice import runs
+from ugra.measure import combinational
 from ugra.measure.benches import setup_cell
+from ugra.spice import runs
 from ugra.spice.runs import with_grid
 from ugra.spice.store import check_point_indices
 
@@ -196,7 +196,7 @@ def test_ngspice_error_in_one_shard(store, capsys, monkeypatch):
     assert (nominal["status"] == "ok").all()
 
     # Break the second shard of the Monte Carlo after its sample
-    render = runs.render
+    render = combinational.render
 
     def broken(template, **fields):
         text = render(template, **fields)
@@ -207,7 +207,7 @@ def test_ngspice_error_in_one_shard(store, capsys, monkeypatch):
 
     monkeypatch.setitem(flow.SHARD_SAMPLES, "mc", 1)
     with monkeypatch.context() as patch:
-        patch.setattr(runs, "render", broken)
+        patch.setattr(combinational, "render", broken)
         say(f"inv_1: Monte Carlo of 3 samples with a bad line in shard 1 ({time.time() - start:.1f} s so far)")
         code, error = run_cli(["--workers", "2", "mc", "inv1", "--samples", "3", "--seed", "11"], capsys)
     assert code == 2

@@ -8,18 +8,18 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from ugra.spice.session import SessionError
-
 from ugra import flow
 from ugra.flow import BETWEEN_PS, REFINE_SHARE, StoreError, between_misses
 from ugra.kit.kit import open_kit
 from ugra.kit.libheader import TIMING_FIGURES
+from ugra.measure import combinational
+from ugra.measure.benches import setup_cell
 from ugra.measure.combinational import Window
 from ugra.spice import runs
-from ugra.measure.benches import setup_cell
 from ugra.spice.runs import arc_values, run_job
-from ugra.stats import designs
+from ugra.spice.session import SessionError
 from ugra.spice.store import check_point_indices, grid_stamp, load_fit, load_mc
+from ugra.stats import designs
 
 PS = 1e-12
 INV = "sky130_fd_sc_hd__inv_1"
@@ -254,12 +254,12 @@ def test_halved_step_at_grid_ends(kit, tmp_path, monkeypatch, cell_name):
     print(f"{cell_name}: points {ends}, first windows, full then half step")
     first = run_job(setup, tmp_path / "first", zero, ends, 1, 1)
     with monkeypatch.context() as patch:
-        patch.setattr(runs, "first_window", halved(runs.first_window))
+        patch.setattr(combinational, "first_window", halved(combinational.first_window))
         first_half = run_job(setup, tmp_path / "first_half", zero, ends, 1, 1)
     print(f"{cell_name}: nominal windows, full then half step ({time.time() - start:.1f} s so far)")
     nominal = run_job(setup, tmp_path / "nominal", zero, ends, 1, 1, nominal=first)
     with monkeypatch.context() as patch:
-        patch.setattr(runs, "nominal_window", halved(runs.nominal_window))
+        patch.setattr(combinational, "nominal_window", halved(combinational.nominal_window))
         nominal_half = run_job(setup, tmp_path / "nominal_half", zero, ends, 1, 1, nominal=first)
     print(f"{cell_name}: done in {time.time() - start:.1f} s")
 
