@@ -421,8 +421,8 @@ def _run_pulse_pass(setup, pass_dir, samples, workers, samples_per_shard, window
     names = [f"pulse_reference_{edge}_{point}" for point in range(len(pulse_transitions(setup)))
              for edge in ("rise", "fall")]
     fields = {"nodeset": [], "reference_names": names, "clock_pwl": True}
-    rows, probes = run_decks(setup, pass_dir, samples, workers, samples_per_shard, scale, plan_of, fields,
-                              parse_pulse_shard, pulse_records, PULSE_TRANSIENT_S)
+    rows, probes = run_decks(setup, "pulse_width.sp", pass_dir, samples, workers, samples_per_shard, scale, plan_of,
+                             fields, parse_pulse_shard, pulse_records, PULSE_TRANSIENT_S)
     records = pd.DataFrame(rows, columns=["sample", "point", "figure", "value", "status", "reason"])
     records.insert(1, "bench", 0)
     probe_frame = pd.DataFrame([vars(probe) for probe in probes], columns=list(Probe.__dataclass_fields__))

@@ -438,8 +438,8 @@ def _run_pass(setup, pass_dir, samples, workers, samples_per_shard, window, scal
     fields = {"nodeset": [(node, window.nodeset[net.lower()]) for net, node in operating_nodes(setup)
                           if net.lower() in window.nodeset],
               "reference_names": ["reference_rise", "reference_fall"], "clock_pwl": False}
-    rows, probes = run_decks(setup, pass_dir, samples, workers, samples_per_shard, scale, plan_of, fields,
-                              parse_shard, sample_records, FLOP_TRANSIENT_S, derived, corner, kit_seeds)
+    rows, probes = run_decks(setup, "setup_search.sp", pass_dir, samples, workers, samples_per_shard, scale, plan_of,
+                             fields, parse_shard, sample_records, FLOP_TRANSIENT_S, derived, corner, kit_seeds)
     records = pd.DataFrame(rows, columns=["sample", "figure", "value", "status", "reason"])
     records.insert(1, "bench", 0)
     records.insert(2, "point", 0)
@@ -451,9 +451,9 @@ def _run_pass(setup, pass_dir, samples, workers, samples_per_shard, window, scal
     return records, probe_frame
 
 
-def run_decks(setup, pass_dir, samples, workers, samples_per_shard, scale, plan_of, fields, parse, read,
-               transient_s, derived=True, corner="tt", kit_seeds=None) -> tuple[list, list]:
-    """Write and run the shards of one pass; each deck's records and probes come from read."""
+def run_decks(setup, template, pass_dir, samples, workers, samples_per_shard, scale, plan_of, fields, parse, read,
+              transient_s, derived=True, corner="tt", kit_seeds=None) -> tuple[list, list]:
+    """Write and run the shards of one pass of a search deck; each deck's records and probes come from read."""
     chunks = [samples[start:start + samples_per_shard] for start in range(0, len(samples), samples_per_shard)]
     shards = []
     shard_plans = []
@@ -465,7 +465,7 @@ def run_decks(setup, pass_dir, samples, workers, samples_per_shard, scale, plan_
                      "seed": kit_seeds(index) if kit_seeds else None, "plan": plans[index]}
                     for index, vector in chunk]
         text = render(
-            "sequential.sp",
+            template,
             **deck_fields(setup, pass_dir.parent.name, shard, corner, derived),
             nets=setup.nets,
             pushout=PUSHOUT,

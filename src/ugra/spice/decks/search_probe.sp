@@ -1,40 +1,4 @@
-* UGRA {{ cell.name }} {{ job }} shard {{ shard }} models {{ models }}
-.lib "{{ model_library }}" {{ corner }}
-{% if derived %}
-.include "derived_models.spice"
-.include "derived_cell.spice"
-{% else %}
-.include "{{ kit_cell }}"
-{% endif %}
-.temp {{ temperature }}
-
-* supplies
-VVPWR vpwr 0 {{ vdd }}
-VVGND vgnd 0 0
-
-{% if derived %}
-* variation parameters in sigma units
-{% for parameter in parameters %}
-.param {{ parameter }}=0
-{% endfor %}
-{% endif %}
-
-* clock, data and load
-{% if clock_pwl %}
-VCLK clk 0 pwl(0 0 1 0)
-{% else %}
-VCLK clk 0 pulse(0 {{ vdd }} 20p 100p 100p 1n 4n)
-{% endif %}
-VD d 0 pulse(0 {{ vdd }} 1n 100p 100p 1n 4n)
-XDUT {{ nets | join(' ') }} {{ cell.name }}
-CL q 0 1f
-{% if nodeset %}
-
-* start every sample's operating point near the nominal sample's settled one
-.nodeset{% for node, value in nodeset %} v({{ node }})={{ '%.4g' % value }}{% endfor %}
-
-{% endif %}
-
+{# Probe and bisection of a search, shared by the search decks #}
 {% macro source(name, wave) -%}
 alter @{{ name }}[pulse] = [ {{ '%.6g' % wave.v1 }} {{ '%.6g' % wave.v2 }} {{ '%.6e' % wave.delay }} {{ '%.6e' % wave.rise }} {{ '%.6e' % wave.fall }} {{ '%.6e' % wave.width }} {{ '%.6e' % wave.period }} ]
 {%- endmacro %}
@@ -125,115 +89,3 @@ alter @{{ name }}[pulse] = [ {{ '%.6g' % wave.v1 }} {{ '%.6g' % wave.v2 }} {{ '%
   end
 {% endif %}
 {% endmacro %}
-.control
-set num_threads=1
-let reference = -1
-{% for name in reference_names %}
-let {{ name }} = -1
-{% endfor %}
-let arrival = 0
-let low = 0
-let high = 0
-let low_class = 0
-let probe_class = 0
-let high_class = 0
-let probe_count = 0
-{% for sample in samples %}
-echo "ugra sample {{ sample.index }} begin"
-{% if derived %}
-{% for name, value in sample.parameters %}
-alterparam {{ name }}={{ '%.9g' % value }}
-{% endfor %}
-reset
-{% elif sample.seed is not none %}
-* reseed, then reset to redraw every AGAUSS of the kit's models
-setseed {{ sample.seed }}
-reset
-{% endif %}
-{% set plan = sample.plan %}
-{% if plan.pulses is defined %}
-{% for run in plan.references %}
-{% set label = sample.index ~ 'p' ~ run.point %}
-
-* clock to output with wide clock pulses at CLK transition {{ run.point }}
-compose clock_points values {{ run.clock_points }}
-alter @VCLK[pwl] = clock_points
-{{ source('VD', run.data) }}
-alter CL {{ '%.6e' % run.load }}
-tran {{ '%.4e' % run.step }} {{ '%.6e' % run.stop }} 0 {{ '%.4e' % run.step }}
-{% for name in run.names %}
-let {{ name }} = -1
-{% endfor %}
-{% for measure in run.measures %}
-meas tran {{ measure }}
-{% endfor %}
-let pulse_reference_rise_{{ run.point }} = s{{ label }}_{{ run.rise_code }}
-let pulse_reference_fall_{{ run.point }} = s{{ label }}_{{ run.fall_code }}
-destroy all
-{% endfor %}
-{% for search in plan.pulses %}
-{% set label = sample.index ~ 'p' ~ search.point %}
-
-* {{ search.figure }} at CLK transition {{ search.point }}: both ends first, then halve the window a fixed number of times
-compose clock_points values {{ search.clock_points }}
-{{ source('VD', search.data) }}
-alter CL {{ '%.6e' % search.load }}
-let reference = {{ search.reference_name }}
-let probe_count = 0
-if reference > 0
-{{ bisection(search, label, '%.9e') -}}
-else
-  echo "ugra search s{{ label }} {{ search.figure }} no reference"
-end
-{% endfor %}
-{% else %}
-{% if plan.clock_to_q %}
-{% set run = plan.clock_to_q %}
-
-* clock to output, Q rising at the second clock edge and falling at the third
-{{ source('VCLK', run.clock) }}
-{{ source('VD', run.data) }}
-alter CL {{ '%.6e' % run.load }}
-tran {{ '%.4e' % run.step }} {{ '%.6e' % run.stop }} 0 {{ '%.4e' % run.step }}
-{% for measure in run.measures %}
-meas tran {{ measure }}
-{% endfor %}
-destroy all
-{% endif %}
-{% if plan.searches %}
-{% set run = plan.relaxed %}
-
-* clock to output with relaxed data at the constraint slews
-{{ source('VCLK', run.clock) }}
-{{ source('VD', run.data) }}
-alter CL {{ '%.6e' % run.load }}
-tran {{ '%.4e' % run.step }} {{ '%.6e' % run.stop }} 0 {{ '%.4e' % run.step }}
-{% for search in plan.searches %}
-let s{{ sample.index }}_{{ search.reference_code }} = -1
-{% endfor %}
-{% for measure in run.measures %}
-meas tran {{ measure }}
-{% endfor %}
-{% for search in plan.searches %}
-let {{ search.reference_name }} = s{{ sample.index }}_{{ search.reference_code }}
-{% endfor %}
-destroy all
-{% for search in plan.searches %}
-
-* {{ search.figure }}: both ends first, then halve the window a fixed number of times
-{{ source('VCLK', search.clock) }}
-let reference = {{ search.reference_name }}
-let probe_count = 0
-if reference > 0
-{{ bisection(search, sample.index, '%.6e') -}}
-else
-  echo "ugra search s{{ sample.index }} {{ search.figure }} no reference"
-end
-{% endfor %}
-{% endif %}
-{% endif %}
-echo "ugra sample {{ sample.index }} end"
-{% endfor %}
-quit
-.endc
-.end
