@@ -46,6 +46,13 @@ def test_flop_has_one_clock_to_output_bench(flop):
         "CLK": "clk", "D": "d", "Q": "q", "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
 
 
+@pytest.mark.parametrize("cell_name", ["sky130_fd_sc_hd__inv_1", FLOP])
+def test_setups_of_one_cell_are_equal(kit, cell_name):
+    first, second = setup_cell(kit, cell_name), setup_cell(kit, cell_name)
+    print(f"{cell_name}: {type(first.kind).__name__}")
+    assert first == second and first.kind == second.kind
+
+
 def test_combinational_cell_is_refused_by_the_flop_bench(kit):
     with pytest.raises(FlopError, match="has no sequential arc"):
         clock_cell(kit, "sky130_fd_sc_hd__inv_1", read_header(kit.tt_liberty),

@@ -67,7 +67,14 @@ def imports(path: Path, module: str, package: Path) -> list[tuple[int, str]]:
             for alias in node.names:
                 name = f"{target}.{alias.name}"
                 found.append((node.lineno, name if is_module(package, name) else target))
-    return found
+
+        # Count importlib.import_module("ugra.flow") and __import__("ugra.flow") with a written name too
+        elif isinstance(node, ast.Call) and node.args and isinstance(node.args[0], ast.Constant):
+            function = node.func.attr if isinstance(node.func, ast.Attribute) else getattr(node.func, "id", "")
+            name = node.args[0].value
+            if function in ("import_module", "__import__") and isinstance(name, str) and name.split(".")[0] == top:
+                found.append((node.lineno, name))
+    return sorted(set(found))
 
 
 def import_graph(package: Path) -> dict[str, list[tuple[str, int, str]]]:
@@ -175,6 +182,18 @@ def test_each_form_of_import_is_read(tmp_path):
         "ugra/kit/kit.py:2 imports ugra.flow, which comes after ugra.kit.kit",
         "ugra/kit/late.py:2 imports ugra.spice.runs, which comes after ugra.kit.late",
     ]
+
+
+def test_import_by_a_written_name_is_read(tmp_path):
+    package = write_package(tmp_path, {
+        "spice/runs.py": ("import importlib\n\ndef late():\n    importlib.import_module(\"ugra.flow\")\n"
+                          "    return __import__(\"ugra.measure.search\")\n"),
+        "measure/search.py": "", "flow.py": "",
+    })
+    found = back_imports(package)
+    print("\n".join(found))
+    assert found == ["ugra/spice/runs.py:4 imports ugra.flow, which comes after ugra.spice.runs",
+                     "ugra/spice/runs.py:5 imports ugra.measure.search, which comes after ugra.spice.runs"]
 
 
 def test_next_stage_is_refused_and_the_one_before_is_not(tmp_path):

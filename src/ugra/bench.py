@@ -8,7 +8,7 @@ import numpy as np
 
 from ugra import flow
 from ugra.kit.kit import Kit, resolve_cell
-from ugra.kit.libheader import CellInfo
+from ugra.kit.libheader import CellInfo, clock_arc
 from ugra.measure import clock_to_output, search
 from ugra.spice.store import cell_dir
 from ugra.stats import designs
@@ -71,7 +71,7 @@ def bench(kit: Kit, cells: list[str], workers: int, store: Path = Path("build/be
 def bench_flop(kit: Kit, cell: str, info: CellInfo, store: Path = Path("build/bench")) -> list[str]:
     """Cost of one flip-flop sample and of one setup search, each in a session of its own."""
     cell_name = resolve_cell(cell)
-    edge = clock_to_output.clock_arc(info)
+    edge = clock_arc(info)
     setup = clock_to_output.setup_flop(kit, cell_name, edge.related_pin, edge.pin, info)
     folder = store / cell
     shutil.rmtree(folder, ignore_errors=True)

@@ -242,8 +242,7 @@ def _run(arguments: argparse.Namespace) -> int:
 
     if arguments.command == "bench":
         from ugra.bench import bench, bench_flop
-        from ugra.kit.libheader import read_cell
-        from ugra.measure.clock_to_output import clock_arc
+        from ugra.kit.libheader import clock_arc, read_cell
         infos = {cell: read_cell(kit.tt_liberty, resolve_cell(cell)) for cell in arguments.cells}
         flops = [cell for cell in arguments.cells if clock_arc(infos[cell])]
         others = [cell for cell in arguments.cells if cell not in flops]
@@ -362,8 +361,8 @@ def _check(kit, arguments, workers) -> int:
         return 0 if passed else 1
 
     if arguments.kind == "pulse":
-        from ugra.kit.libheader import read_cell
-        from ugra.measure.clock_to_output import FlopError, clock_arc, setup_flop
+        from ugra.kit.libheader import clock_arc, read_cell
+        from ugra.measure.clock_to_output import FlopError, setup_flop
         from ugra.measure.pulse_width import check_pulse
         cell = resolve_cell(arguments.cell)
         info = read_cell(kit.tt_liberty, cell)

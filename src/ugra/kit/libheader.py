@@ -199,6 +199,11 @@ class CellInfo:
         raise KeyError(f"{self.name}: no pin {name}")
 
 
+def clock_arc(info: CellInfo) -> ArcInfo | None:
+    """The first rising_edge arc of a cell's entry, or None for a combinational cell."""
+    return next((arc for arc in info.arcs if arc.timing_type == "rising_edge"), None)
+
+
 def parse_time_unit(text: str) -> float:
     match = re.fullmatch(r"\s*(1|10|100)\s*([a-zA-Z]+)\s*", text)
     if not match or match.group(2).lower() not in TIME_PREFIXES:

@@ -14,6 +14,7 @@ from ugra.kit.cells import format_cell, load_cell
 from ugra.kit.kit import Kit, resolve_cell
 from ugra.spice.runs import TEMPERATURE, CellSetup, run_job
 from ugra.spice.session import SessionError, render, run_deck
+from ugra.spice.store import StoreError
 
 SUPPLY_NETS = {"VGND": "vgnd", "VNB": "vgnd", "VPWR": "vpwr", "VPB": "vpwr"}
 CAPACITANCE_LINE = re.compile(r"^ugra_cap(\d+)\s*=\s*(\S+)\s*$")
@@ -254,11 +255,11 @@ def pin_capacitances(setup: CellSetup, nominal: pd.DataFrame) -> dict[str, dict[
             sources.append((setup.flop.data, "data_charge_rise", "data_charge_fall"))
         for pin, rising, falling in sources:
             if rising not in charges or falling not in charges:
-                raise SessionError(f"{setup.cell.name} pin {pin}: no nominal charge at the middle point")
+                raise StoreError(f"{setup.cell.name} pin {pin}: no nominal charge at the middle point")
             rise, fall = -charges[rising] / vdd, charges[falling] / vdd
             if not (rise > 0 and fall > 0):
-                raise SessionError(f"{setup.cell.name} pin {pin}: charge has the wrong sign "
-                                f"({rise:.3g} F rising, {fall:.3g} F falling)")
+                raise StoreError(f"{setup.cell.name} pin {pin}: charge has the wrong sign "
+                                 f"({rise:.3g} F rising, {fall:.3g} F falling)")
             found.setdefault(pin, []).append((rise, fall))
 
     capacitances = {}

@@ -2,11 +2,12 @@
 
 import math
 from dataclasses import dataclass, field, replace
+from typing import ClassVar
 
 from ugra.kit.cells import Cell, load_cell
 from ugra.kit.kit import Kit
 from ugra.kit import libheader
-from ugra.kit.libheader import TIMING_FIGURES, ArcInfo, CellInfo, Header, Thresholds, thresholds_from_header
+from ugra.kit.libheader import TIMING_FIGURES, CellInfo, Header, Thresholds, clock_arc, thresholds_from_header
 from ugra.kit.variation import cell_parameters, mismatch_parameters
 from ugra.measure.combinational import START_DELAY, Arc, Bench
 from ugra.spice import runs
@@ -66,11 +67,6 @@ class FlopSetup:
     parameters: list[str]
     mismatch_columns: list[int]
     models: str
-
-
-def clock_arc(info: CellInfo) -> ArcInfo | None:
-    """The first rising_edge arc of a cell's Liberty entry, or None for a combinational cell."""
-    return next((arc for arc in info.arcs if arc.timing_type == "rising_edge"), None)
 
 
 def _middle(values: tuple[float, ...]) -> float:
@@ -259,10 +255,11 @@ def plan_clock_point(flop: FlopSetup, bench: Bench, point_index: int, window: Fl
     return plan
 
 
+@dataclass(frozen=True)
 class ClockToOutputKind:
     """The flip-flop's one bench, a transient a point, whose sessions retry a step that stalls on a clock corner."""
 
-    retries = True
+    retries: ClassVar[bool] = True
 
     def benches(self, setup: CellSetup, arcs: list[Arc]) -> list[Bench]:
         return flop_benches(setup.flop, arcs)

@@ -2,6 +2,7 @@
 
 import itertools
 from dataclasses import dataclass
+from typing import ClassVar
 
 from ugra.kit.cells import Cell, load_cell
 from ugra.kit.function import FunctionError, parse_function
@@ -208,10 +209,11 @@ def plan_point(
     return plan
 
 
+@dataclass(frozen=True)
 class CombinationalKind:
     """Benches of every arc and side state, switched together in one transient a point."""
 
-    retries = False
+    retries: ClassVar[bool] = False
 
     def benches(self, setup: CellSetup, arcs: list[Arc]) -> list[Bench]:
         return make_benches(setup.cell, arcs)

@@ -8,6 +8,7 @@ import numpy as np
 import pandas as pd
 
 from ugra.kit.kit import short_name
+from ugra.kit.libheader import clock_arc
 from ugra.spice.runs import CellSetup, arc_values, with_grid
 
 STORE = Path("build/ugra")
@@ -52,7 +53,7 @@ def fit_point_indices(setup: CellSetup, full: bool = False) -> list[int]:
     """
     if setup.flop is None or full:
         return all_point_indices(setup)
-    kit_arc = next(arc for arc in setup.info.arcs if arc.timing_type == "rising_edge")
+    kit_arc = clock_arc(setup.info)
     rows = [kit_arc.index_1[0], setup.flop.point.clock_transition, kit_arc.index_1[-1]]
     columns = [kit_arc.index_2[0], setup.flop.point.load, kit_arc.index_2[-2], kit_arc.index_2[-1]]
     return [grid_point(setup, row, column) for row in rows for column in columns]
