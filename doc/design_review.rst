@@ -22,7 +22,13 @@ The split into a release library and a CI sample changed the plan again.
 A reviewer who had no part in it read the specification and the whole plan
 and found S1 to S5, each checked against the project's measured figures.
 A reviewer who had only the requirements and the change that built the split
-found G1 to G5, and X8 was found while it was built.
+found G1 to G5, and X8 was found while it was built. The repair that made
+imports run one way changed the layout, so a reviewer who had only the
+issue, the layout rule and the change compared it with the code before it
+and found I1 to I9. K1 to K4 come from the Ctrl-C part of that repair, M1
+to M3 are the survivors of a mutation draw (seed 20261220, 12 mutants in
+stats, liberty and checks/libsigma), and X9 was found while their tests were
+written.
 
 .. list-table::
    :header-rows: 1
@@ -735,3 +741,139 @@ found G1 to G5, and X8 was found while it was built.
        3365 s, less than 4 minutes inside the limit.
      - test_flop_tables.py (a committed screen of another command, other
        models, a garbled file), the README's CI table
+   * - I1
+     - `ugra check capacitance` of a flip-flop loaded the cell with its
+       kept list, so it refused to run before `ugra screen` although it
+       varies no parameter. The repair loads the stored grid alone, which
+       changes the first error on a store without a screen.
+     - low
+     - Kept. The check reads the nominal tables and the grid, and nothing
+       of the screen.
+     - The CI checks step runs it on a store with a screen. No test runs
+       it on a store without one.
+   * - I2
+     - `ugra lib` now loads every listed cell before it checks the release
+       options, signoff/pending and git, so a command with two faults
+       names another one first (an empty store with `--cells inv1` gives
+       "no grid for inv1" where it gave "signoff/pending does not exist").
+     - low
+     - None. Every fault is still refused with exit code 2. The order
+       follows from loading each cell once.
+     - test_release.py (a cell list naming a cell the store lacks)
+   * - I3
+     - Exceptions changed class under their callers. FlowError is now
+       StoreError, raised in spice/store.py. The function parser raises
+       FunctionError (a ValueError) from kit, not PathCheckError. The
+       nominal charge check moved with its code to measure and first
+       raised SessionError.
+     - low
+     - The charge check raises StoreError as before the move. The timed
+       path check turns a FunctionError into a PathCheckError when it
+       reads a library. The command line catches every one of them.
+     - test_paths.py (garbled functions, a garbled library function)
+   * - I4
+     - The timed-path check now refuses a library with a garbled function
+       when it reads it, where it refused it only when a truth table of
+       that cell was built.
+     - low
+     - Kept, because a library that cannot be read whole is no input for
+       the check.
+     - test_paths.py (a garbled library function)
+   * - I5
+     - Two cell setups of one cell compared unequal, because the new bench
+       kind was a plain object.
+     - low
+     - The bench kinds are frozen dataclasses.
+     - test_flop_tables.py (setups of one cell are equal)
+   * - I6
+     - The import test missed importlib.import_module and __import__ with
+       a written module name. A string annotation (CellSetup.flop names
+       FlopSetup), star imports and attribute access after a bare
+       `import ugra` are missed too. store.py repeated the rule for a
+       flip-flop's clock arc.
+     - low
+     - Imports by a written name are read. The package uses none of the
+       other forms to reach a later stage. The clock arc rule is in
+       libheader, which kit, spice and measure share.
+     - test_imports.py (imports by a written name)
+   * - I7
+     - `ugra bench inv1` reads the cell's entry seven times, because it
+       runs char, the Monte Carlo and each fit as commands of their own.
+       `ugra check libsigma` parses the header of the library under test
+       once a figure.
+     - low
+     - None. bench is a cost measure over several commands, and the
+       library under test is not the kit's entry.
+     - none
+   * - I8
+     - The layout in the plan lists neither spice/store.py nor
+       measure/benches.py, the modules of the split flip-flop bench, or
+       the cost command (bench), which imports flow.
+     - low
+     - bench sits at the top beside flow, and the import test places it
+       there. The plan's layout is not changed here.
+     - test_imports.py
+   * - I9
+     - FlowError no longer exists, so a script outside the repository that
+       catches it fails.
+     - low
+     - None. Nothing in the repository catches it.
+     - none
+   * - K1
+     - test_ctrl_c_stops_the_sessions_and_starts_no_more failed whenever
+       pytest started with SIGINT ignored, as a shell sets it for a
+       background command, because the child Python inherited it.
+     - medium
+     - The child starts with Python's own Ctrl-C handler.
+     - test_tools.py, run with SIGINT ignored and from a background shell
+   * - K2
+     - A tool joined the running set only after Popen returned, so a
+       Ctrl-C between the two found the set empty and the pool then waited
+       on that tool until its limit.
+     - medium
+     - A stop flag under the set's lock. A tool that joins after the stop
+       is killed at once, and no tool starts after it. An error other than
+       Ctrl-C or a signal kills the running sessions and asks for no stop.
+     - test_tools.py (the gap forced, no start after a stop, an error in
+       the pool)
+   * - K3
+     - A tool run in the main thread (Yosys and OpenSTA in the checks) can
+       outlive a signal that Python handles inside Popen after the fork, or
+       before Popen's result is assigned, because it never joins the set.
+     - low
+     - None. Blocking signals around Popen would pass the blocked mask on
+       to the tool.
+     - none
+   * - K4
+     - After an error in the shard pool that is not a stop, a session that
+       was just starting can still be waited on until its limit.
+     - low
+     - None. Only a stop closes the gap, so that the process can run tools
+       again after an ordinary error.
+     - none
+   * - M1
+     - The library sigma check passed the mutant that reads its limit as
+       strictly less than 15%.
+     - low
+     - A test judges a sigma exactly at 15%, which must pass, and one float
+       past it, which must fail, on each side.
+     - test_checks.py
+   * - M2
+     - lu_table_template placeholder indices written as -1, 0, 1 passed,
+       and OpenSTA and Yosys read that library too.
+     - low
+     - A test reads every template back and requires 1 to N.
+     - test_liberty.py
+   * - M3
+     - The symmetry tolerance of a surface's matrix at 2e-12 instead of
+       1e-12 passed.
+     - low
+     - A test refuses an asymmetry of 1.5e-12 and takes 0.5e-12.
+     - test_surfaces.py
+   * - X9
+     - The README said that each of the three planted faults fails a sigma
+       check. Two fail `ugra check known` and one the exposure check, and
+       the checks of stored runs never run under them.
+     - low
+     - The README names the check that each fault must fail.
+     - README, signoff/ugra_ci.toml
