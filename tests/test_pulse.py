@@ -9,8 +9,10 @@ import pandas as pd
 import pytest
 
 from ugra.measure.clock_to_output import SETTLED, FlopError
-from ugra.measure.pulse_width import NARROWEST, PULSE_ENDS, PULSE_SEARCHES, SWEEP_STEP, PulseWindow, judge_sweep, pulse_points, pulse_statistics, sweep_widths, worst_pulses
-from ugra.measure.search import CAPTURED, HOLD_CLEAR, PUSHOUT, RESOLUTION, Probe, checked_class, classify, parse_probe, probe_count, search_value
+from ugra.measure.pulse_width import (NARROWEST, PULSE_ENDS, PULSE_SEARCHES, SWEEP_STEP, PulseWindow, judge_sweep,
+                                      pulse_points, pulse_statistics, sweep_widths, worst_pulses)
+from ugra.measure.search import (CAPTURED, HOLD_CLEAR, PUSHOUT, RESOLUTION, Probe, checked_class, classify, parse_probe,
+                                 probe_count, search_value)
 from ugra.spice.session import SessionError, ShardResult
 
 VDD = 1.8

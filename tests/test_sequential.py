@@ -3,10 +3,12 @@
 import math
 from dataclasses import replace
 
+import pandas as pd
 import pytest
 
 from ugra.measure.clock_to_output import SETTLED
-from ugra.measure.search import CAPTURED, PUSHOUT, RESOLUTION, Probe, classify, parse_probe, parse_shard, probe_count, search_value
+from ugra.measure.search import (CAPTURED, PUSHOUT, RESOLUTION, Probe, classify, counted_sweep, parse_probe,
+                                 parse_shard, probe_count, search_value)
 from ugra.spice.session import SessionError
 
 VDD = 1.8
@@ -515,3 +517,13 @@ def test_unreadable_measure_name_fails(name):
     from ugra.measure.search import split_measure
     with pytest.raises(SessionError, match="unreadable measure name"):
         split_measure(name)
+
+
+def test_sweep_count_must_match_each_figure():
+    probes = pd.DataFrame({"figure": ["setup_rise", "setup_rise", "setup_fall"], "arrival": [1e-12, 2e-12, 3e-12]})
+    found = counted_sweep(probes.copy(), [0, 2, 2], {"setup_rise": 2, "setup_fall": 1})
+    print(found)
+    assert list(found["found"]) == [0, 2, 2]
+    for expected in ({"setup_rise": 2, "setup_fall": 2}, {"setup_rise": 2}, {"setup_rise": 1, "setup_fall": 1}):
+        with pytest.raises(SessionError, match="sweep printed"):
+            counted_sweep(probes.copy(), [0, 2, 2], expected)

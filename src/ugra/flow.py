@@ -18,8 +18,8 @@ from ugra.liberty import library
 from ugra.measure import capacitance, clock_to_output, pulse_width, search
 from ugra.measure.benches import setup_cell
 from ugra.measure.capacitance import CapacitanceReport
-from ugra.measure.flop_capacitance import check_flop_capacitance
 from ugra.measure.clock_to_output import FlopWindow, point_window
+from ugra.measure.flop_capacitance import check_flop_capacitance
 from ugra.spice.runs import CellSetup, arc_values, run_job, with_grid
 from ugra.spice.session import SessionError
 from ugra.spice.store import (STORE, StoreError, all_point_indices, cell_dir, cell_grid, check_point_indices,

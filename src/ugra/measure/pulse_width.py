@@ -13,7 +13,8 @@ from ugra.measure.clock_to_output import (CODES, FIGURES, SETTLED, FlopError, Fl
                                           wave)
 from ugra.measure.combinational import START_DELAY
 from ugra.measure.search import (CAPTURED, EXTENSIONS, HOLD_CLEAR, NO_REFERENCE_LINE, PRINTED, RESOLUTION, Probe,
-                                 checked_class, first_window, parse_probe, probe_count, run_decks, search_value)
+                                 checked_class, counted_sweep, first_window, parse_probe, probe_count, run_decks,
+                                 search_value)
 from ugra.spice.runs import CellSetup
 from ugra.spice.session import ShardResult, SessionError, parse_output
 from ugra.spice.store import STORE, StoreError, cell_dir
@@ -505,12 +506,7 @@ def pulse_sweep(setup: FlopSetup, job_dir: Path, values: dict[str, float], point
         if len(reference) != 1 or not reference.iloc[0] > 0:
             raise SessionError(f"the sweep has no {relative} at transition {point}")
         classes.append(checked_class(probe, reference.iloc[0]))
-    probes["found"] = classes
-    expected = {figure: len(steps) for figure, steps in widths.items()}
-    counted = probes.groupby("figure").size().to_dict()
-    if counted != expected:
-        raise SessionError(f"sweep printed {counted} probes, expected {expected}")
-    return probes
+    return counted_sweep(probes, classes, {figure: len(steps) for figure, steps in widths.items()})
 
 
 def judge_sweep(probes: pd.DataFrame, values: dict[str, float]) -> tuple[list[str], bool]:

@@ -419,8 +419,12 @@ def sweep(setup: FlopSetup, job_dir: Path, window: FlopWindow, arrivals: dict[st
         if len(reference) != 1 or not reference.iloc[0] > 0:
             raise SessionError(f"the sweep has no {relaxed}")
         classes.append(checked_class(Probe(*row), reference.iloc[0]))
+    return counted_sweep(probes, classes, {figure: len(values) for figure, values in arrivals.items()})
+
+
+def counted_sweep(probes: pd.DataFrame, classes: list[int], expected: dict[str, int]) -> pd.DataFrame:
+    """A sweep's probes with the class found for each, refused unless each figure printed its count."""
     probes["found"] = classes
-    expected = {figure: len(values) for figure, values in arrivals.items()}
     counted = probes.groupby("figure").size().to_dict()
     if counted != expected:
         raise SessionError(f"sweep printed {counted} probes, expected {expected}")
