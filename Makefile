@@ -25,13 +25,14 @@ RELEASE_LIB = build/lib/ugra_tt.lib
 COMMIT = $(shell git rev-parse HEAD)
 
 .PHONY: run test steps setup pytest cells cells-check char mc fit screen checks lib lib-checks check-known \
-	check-exposure screen-kept mc-full fit-full checks-full release release-checks libraries check-release signoff \
+	check-exposure screen-kept constraints mc-full fit-full checks-full release release-checks libraries check-release signoff \
 	signoff-release pending bench
 
 # The flip-flop's Monte Carlo and fits vary the kept parameters, so the screen runs before them.
 # A library is written only after the checks that it needs have passed.
-TEST_STEPS = pending pytest cells-check char screen-kept mc fit checks lib lib-checks signoff signoff-release
-RUN_STEPS = cells char screen mc fit checks lib lib-checks mc-full fit-full checks-full release release-checks \
+TEST_STEPS = pending pytest cells-check char screen-kept mc fit checks constraints lib lib-checks signoff \
+	signoff-release
+RUN_STEPS = cells char screen mc fit checks constraints lib lib-checks mc-full fit-full checks-full release release-checks \
 	libraries check-release signoff-release
 
 # A release must name a commit that holds every file of its run
@@ -109,6 +110,11 @@ checks: check-known check-exposure
 	$(foreach cell,$(CELLS),$(UGRA) check heldout $(cell) --method lowrank &&) true
 	$(foreach cell,$(CELLS),$(UGRA) check sigma $(cell) --method lowrank --seed $(SEED) --variation total &&) true
 	$(foreach cell,$(CELLS),$(UGRA) check sigma $(cell) --method lowrank --seed $(SEED) --variation local &&) true
+
+# Setup and hold of the flip-flop at the middle of their grid: surfaces, then the paired reference
+constraints:
+	$(UGRA) constraints fit dfxtp
+	$(UGRA) check constraints dfxtp --seed $(SEED)
 
 lib:
 	$(UGRA) lib --method lowrank --out $(SAMPLE_LIB) --cells-from $(SAMPLE_CELLS)

@@ -13,8 +13,8 @@ from ugra.checks import checks
 from ugra.checks.checks import CheckError, CheckResult
 from ugra.checks.checks import save_verdict
 from ugra.checks.pending import PendingError, read_pending
-from ugra.checks.verdicts import (VERDICTS, arc_misses, cell_misses, exposure_misses, fit_stamp, model_digests,
-                                  uncovered, verdict_name)
+from ugra.checks.verdicts import (VERDICTS, arc_misses, cell_misses, digest, exposure_misses, fit_stamp,
+                                  model_digests, uncovered, verdict_name)
 from ugra.kit.kit import KitError, open_kit, resolve_cell, short_name
 from ugra.spice.session import SessionError, default_workers
 from ugra.spice.store import STORE, VARIATIONS, check_point_indices, load_fit, load_mc
@@ -68,6 +68,14 @@ def _parser() -> argparse.ArgumentParser:
     fit.add_argument("--full", action="store_true",
                      help="a flip-flop: fit every grid point, not the ends and middle of each axis")
 
+    constraint = commands.add_parser("constraints", help="setup and hold surfaces of a flip-flop, or a plain "
+                                                         "Monte Carlo of one constraint")
+    constraint.add_argument("action", choices=["fit", "mc"])
+    constraint.add_argument("cell")
+    constraint.add_argument("--samples", type=int, default=None, help="mc: samples of the plain Monte Carlo")
+    constraint.add_argument("--seed", type=int, default=None, help="mc: its seed")
+    constraint.add_argument("--figure", default=None, help="mc: the constraint drawn (setup_rise)")
+
     lib = commands.add_parser("lib", help="write a Liberty library with LVF")
     lib.add_argument("--method", choices=designs.METHODS, required=True)
     lib.add_argument("--out", type=Path, required=True)
@@ -106,6 +114,10 @@ def _parser() -> argparse.ArgumentParser:
     libsigma.add_argument("--full", action="store_true", help=FULL_HELP)
     libsigma.add_argument("--pending", type=Path, default=PENDING)
     kinds.add_parser("known")
+    constraints_check = kinds.add_parser("constraints", help="setup and hold sigma against the paired reference")
+    constraints_check.add_argument("cell")
+    constraints_check.add_argument("--seed", type=int, default=11)
+    constraints_check.add_argument("--pending", type=Path, default=PENDING)
     exposure = kinds.add_parser("exposure")
     exposure.add_argument("cell", nargs="?", default="inv1")
     exposure.add_argument("--samples", type=int, default=checks.EXPOSURE_SAMPLES)
@@ -240,6 +252,21 @@ def _run(arguments: argparse.Namespace) -> int:
               f"parameters, at most {result['cap']} a surface, {len(result['failed_samples'])} failed samples left out")
         return 0
 
+    if arguments.command == "constraints" and arguments.action == "fit":
+        result = flow.fit_constraints(kit, arguments.cell, workers)
+        print(f"{result['cell']}: setup and hold fitted on {result['samples']} samples at constraint point "
+              f"{result['point']}, lists of " + ", ".join(f"{len(names)} for {figure}"
+                                                         for figure, names in result["lists"].items()))
+        return 0
+
+    if arguments.command == "constraints":
+        if arguments.samples is None or arguments.seed is None or arguments.figure is None:
+            raise CheckError("ugra constraints mc needs --samples, --seed and --figure")
+        for line in flow.plain_constraint_mc(kit, arguments.cell, arguments.figure, arguments.samples,
+                                             arguments.seed, workers):
+            print(line)
+        return 0
+
     if arguments.command == "bench":
         from ugra.bench import bench, bench_flop
         from ugra.kit.libheader import clock_arc, read_cell
@@ -290,6 +317,26 @@ def _check(kit, arguments, workers) -> int:
                         "points": {"seed": designs.HELDOUT_SEED, "count": arguments.count,
                                    "grid_points": check_point_indices(setup, arguments.full)}}
         return _finish(result)
+
+    if arguments.kind == "constraints":
+        from ugra.checks.constraints import reference_lines
+        setup, fit_data, results = flow.check_constraints(kit, arguments.cell, workers, seed=arguments.seed)
+        short = short_name(setup.cell.name)
+        stamp = {"fit": digest(fit_data), "seed": arguments.seed, "variation": "local",
+                 "draws": {figure: result.count for figure, result in results.items()}}
+        for result in results.values():
+            for line in reference_lines(result):
+                print(line)
+        sigma = CheckResult(f"sigma_constraints_{short}", [result.item() for result in results.values()],
+                            stamp=stamp)
+        heldout = CheckResult(f"heldout_constraints_{short}",
+                              [result.heldout for result in results.values() if result.heldout is not None],
+                              stamp=stamp)
+        if len(heldout.items) != len(results):
+            heldout.notes.append("a reference with a failed search judges no held-out point, which fails")
+            heldout.items.append(next(result.item() for result in results.values() if result.heldout is None))
+        gate = _finish(heldout)
+        return _finish(sigma, arguments.pending) or gate
 
     if arguments.kind == "sigma":
         from ugra.spice.runs import arc_values

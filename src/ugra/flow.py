@@ -11,11 +11,14 @@ import numpy as np
 import pandas as pd
 
 from ugra.checks.pending import read_pending
-from ugra.checks.verdicts import VERDICTS, CheckMiss, VerdictError, cell_misses, uncovered
+from ugra.checks.checks import heldout_error
+from ugra.checks.constraints import ConstraintFigure, reference_sizes, run_reference, surface_kurtosis
+from ugra.checks.verdicts import (VERDICTS, CheckMiss, VerdictError, arc_misses, cell_misses, digest, load_verdict,
+                                  uncovered)
 from ugra.kit.kit import Kit, resolve_cell, short_name
 from ugra.kit.variation import zero_gauss_terms
 from ugra.liberty import library
-from ugra.measure import capacitance, clock_to_output, pulse_width, search
+from ugra.measure import capacitance, clock_to_output, constraints, pulse_width, search
 from ugra.measure.benches import setup_cell
 from ugra.measure.capacitance import CapacitanceReport
 from ugra.measure.clock_to_output import FlopWindow, point_window
@@ -27,7 +30,7 @@ from ugra.spice.store import (STORE, StoreError, all_point_indices, cell_dir, ce
                               screen_dir, stored_grid, varied_names)
 from ugra.stats import designs
 from ugra.stats import screen as screening
-from ugra.stats.surfaces import capped_count, fit_capped
+from ugra.stats.surfaces import Surface, capped_count, curved_least, curved_samples, fit_capped, fit_curved
 
 # Refinement rounds of the index grids, and the share of the between-point bound that triggers one
 REFINE_ROUNDS = 3
@@ -175,6 +178,9 @@ def char(kit: Kit, cell: str, workers: int, store: Path = STORE) -> pd.DataFrame
             first = failed.iloc[0]
             raise StoreError(f"{setup.cell.name}: the nominal {first.figure} search at transition {first.point} "
                              f"failed: {first.reason}")
+
+        # Search setup and hold on the kit's constraint grid
+        nominal_constraint_job(setup, workers, store)
     return records
 
 
@@ -497,10 +503,336 @@ def build_library(kit: Kit, cells: list[str], method: str, out: Path, variation:
                                    f"{'it' if len(missing) == 1 else 'them'} with the measured error:\n{needed}")
             left_out += misses
             continue
-        models.append(library.cell_model(setup, fit_data, variation, store))
+        constraint_model = None
+        if setup.flop is not None:
+            misses = constraint_misses(kit, setup, variation, pending, verdicts, store)
+            if misses:
+                left_out += misses
+                continue
+            constraint_model = constraint_tables(setup, variation, store)
+        models.append(library.cell_model(setup, fit_data, variation, store, constraint_model))
         written.append(setup.cell.name)
     path = library.write_cells(out, header, models, method, variation, full, release)
     return path, written, left_out
 
 
 __all__ = ["StoreError", "SessionError", "char", "mc", "fit", "heldout_runs", "screen", "check_screen"]
+
+
+# Setup and hold
+
+# Constraint searches a shard, and the screening sigmas that a fit sample's window spans each side
+CONSTRAINT_SHARD_SAMPLES = 4
+WINDOW_SIGMAS = 4.0
+
+# The paired reference draws the mismatch parameters with this seed, and the second method another
+CONSTRAINT_SEED = 11
+PLAIN_SEED = 12
+PLAIN_SAMPLES = 200
+PLAIN_FIGURE = "setup_rise"
+
+
+def constraint_dir(setup: CellSetup, store: Path = STORE) -> Path:
+    return cell_dir(setup, store) / "constraints"
+
+
+def nominal_constraint_job(setup: CellSetup, workers: int, store: Path = STORE) -> pd.DataFrame:
+    """Nominal setup and hold on the kit's grid; a search that still misses after its reruns fails char."""
+    folder = constraint_dir(setup, store) / "nominal"
+    records = constraints.nominal_constraints(setup.flop, folder, workers)
+    searched = records[records["figure"].isin(constraints.CONSTRAINTS)]
+    failed = searched[searched["status"] != "ok"]
+    if len(failed):
+        first = failed.iloc[0]
+        raise StoreError(f"{setup.cell.name}: the nominal {first.figure} search at constraint point {first.point} "
+                         f"failed: {first.reason}")
+    grid = constraints.constraint_grid(setup.flop)
+    stamp = {"models": setup.models, "clock": list(grid.clock), "data": list(grid.data)}
+    (folder / "stamp.json").write_text(json.dumps(stamp))
+    return searched
+
+
+def load_constraint_nominal(setup: CellSetup, store: Path = STORE) -> tuple[constraints.ConstraintGrid,
+                                                                            dict[str, np.ndarray]]:
+    """Nominal constraint tables of a flip-flop, refused when stale or incomplete."""
+    folder = constraint_dir(setup, store) / "nominal"
+    stamp_path, records_path = folder / "stamp.json", folder / "records.csv"
+    if not stamp_path.is_file() or not records_path.is_file():
+        raise StoreError(f"{setup.cell.name}: no nominal setup and hold in the store; run `ugra char "
+                         f"{short_name(setup.cell.name)}` first")
+    grid = constraints.constraint_grid(setup.flop)
+    stamp = json.loads(stamp_path.read_text())
+    wanted = {"models": setup.models, "clock": list(grid.clock), "data": list(grid.data)}
+    if stamp != wanted:
+        raise StoreError(f"{stamp_path} was made on other models or another grid; run `ugra char` again")
+    records = pd.read_csv(records_path)
+    tables = {}
+    for figure in constraints.CONSTRAINTS:
+        rows = records[(records["figure"] == figure) & (records["sample"] == 0)].set_index("point")
+        values = np.full(grid.points, np.nan)
+        for point in range(grid.points):
+            if point in rows.index and rows.loc[point, "status"] == "ok":
+                values[point] = float(rows.loc[point, "value"])
+        if not np.isfinite(values).all():
+            raise StoreError(f"{records_path}: {figure} lacks a value at constraint point "
+                             f"{int(np.flatnonzero(~np.isfinite(values))[0])}")
+        tables[figure] = values.reshape(len(grid.clock), len(grid.data))
+    return grid, tables
+
+
+def constraint_lists(setup: CellSetup, store: Path = STORE) -> dict[str, list[int]]:
+    """Columns of each constraint's kept list from the screen in the store."""
+    path = screen_dir(setup.cell.name, store) / "kept.json"
+    if not path.is_file():
+        raise StoreError(f"no screening of {short_name(setup.cell.name)} in the store: run `ugra screen` first")
+    lists = screening.load_constraint_lists(path)
+    columns = {}
+    for figure in constraints.CONSTRAINTS:
+        if figure not in lists:
+            raise StoreError(f"{path} holds no constraint list for {figure}")
+        unknown = sorted(set(lists[figure]) - set(setup.parameters))
+        if unknown:
+            raise StoreError(f"{path}: {figure} keeps {unknown}, which are not parameters of {setup.cell.name}")
+        columns[figure] = [setup.parameters.index(name) for name in lists[figure]]
+    return columns
+
+
+def _screen_sigmas(setup: CellSetup, lists: dict[str, list[int]], store: Path) -> tuple[dict, dict]:
+    """Each constraint's root-sum-square screened effect, over every parameter and over those its list leaves out."""
+    effects = screening.load_effects(screen_dir(setup.cell.name, store) / "kept.json")
+    whole, left = {}, {}
+    for figure, columns in lists.items():
+        values = effects[figure]
+        kept = {setup.parameters[column] for column in columns}
+        whole[figure] = float(np.sqrt(sum(value * value for value in values.values())))
+        left[figure] = float(np.sqrt(sum(value * value for name, value in values.items() if name not in kept)))
+    return whole, left
+
+
+def fit_constraints(kit: Kit, cell: str, workers: int, store: Path = STORE) -> dict:
+    """Setup and hold surfaces at the middle of the constraint grid, each over its own kept list.
+
+    Every sample varies the union of the four lists and is searched for all four constraints, so that one
+    design serves them. Each surface is quadratic in its list's two strongest parameters and linear in the rest.
+    """
+    setup = load_setup(kit, cell, store)
+    if setup.flop is None:
+        raise StoreError(f"{setup.cell.name} has no setup or hold")
+    grid, nominal = load_constraint_nominal(setup, store)
+    lists = constraint_lists(setup, store)
+    union = sorted({column for columns in lists.values() for column in columns})
+    count = max(curved_samples(len(columns)) for columns in lists.values())
+    design = np.zeros((count, len(setup.parameters)))
+    design[:, union] = designs.sobol_normal(len(union), count)
+
+    # Centre each window on the nominal value, with a half-width from the screened effects
+    whole, _ = _screen_sigmas(setup, lists, store)
+    middle = np.unravel_index(grid.middle, (len(grid.clock), len(grid.data)))
+    centres = {figure: np.full(count, nominal[figure][middle]) for figure in constraints.CONSTRAINTS}
+    half_widths = {figure: WINDOW_SIGMAS * whole[figure] for figure in constraints.CONSTRAINTS}
+    records = constraints.constraint_searches(setup.flop, constraint_dir(setup, store) / "fit",
+                                              list(enumerate(design)), grid.middle, centres, half_widths, workers,
+                                              CONSTRAINT_SHARD_SAMPLES)
+
+    surfaces, failed = {}, {}
+    for figure in constraints.CONSTRAINTS:
+        rows = records[records["figure"] == figure].set_index("sample")
+        good = [index for index in range(count) if index in rows.index and rows.loc[index, "status"] == "ok"]
+        failed[figure] = [index for index in range(count) if index not in good]
+        columns = lists[figure]
+        least = curved_least(len(columns))
+        if len(good) < least:
+            raise StoreError(f"{setup.cell.name}: {figure} has {len(good)} searched samples of {count}, fewer than "
+                             f"the {least} that its surface needs")
+        X = design[good][:, columns]
+        y = rows.loc[good, "value"].to_numpy(dtype=float)
+        surfaces[figure] = fit_curved(X, y).padded(columns, len(setup.parameters)).to_dict()
+        print(f"{setup.cell.name}: {figure} surface over {len(columns)} parameters from {len(good)} of {count} "
+              f"samples")
+
+    result = {
+        "cell": setup.cell.name,
+        "method": "curved",
+        "samples": count,
+        "failed_samples": failed,
+        "parameters": setup.parameters,
+        "lists": {figure: [setup.parameters[column] for column in columns] for figure, columns in lists.items()},
+        "point": grid.middle,
+        "grid": {"clock": list(grid.clock), "data": list(grid.data)},
+        "models": setup.models,
+        "surfaces": surfaces,
+    }
+    (constraint_dir(setup, store) / "fit.json").write_text(json.dumps(result))
+    return result
+
+
+def load_constraint_fit(setup: CellSetup, store: Path = STORE) -> dict:
+    """The constraint surfaces in the store, refused when made on other models, grid or lists."""
+    path = constraint_dir(setup, store) / "fit.json"
+    short = short_name(setup.cell.name)
+    if not path.is_file():
+        raise StoreError(f"{setup.cell.name}: no setup and hold surfaces; run `ugra fit {short} --constraints` first")
+    data = json.loads(path.read_text())
+    grid = constraints.constraint_grid(setup.flop)
+    lists = {figure: [setup.parameters[column] for column in columns]
+             for figure, columns in constraint_lists(setup, store).items()}
+    if (data.get("models") != setup.models or data.get("grid") != {"clock": list(grid.clock), "data": list(grid.data)}
+            or data.get("lists") != lists or data.get("parameters") != setup.parameters):
+        raise StoreError(f"{path} was fitted on other models, grid or kept lists; run `ugra fit {short} "
+                         f"--constraints` again")
+    return data
+
+
+def constraint_surface(fit_data: dict, figure: str) -> Surface:
+    try:
+        return Surface.from_dict(fit_data["surfaces"][figure])
+    except KeyError as error:
+        raise StoreError(f"the constraint fit has no {figure} surface") from error
+
+
+def reference_draws(setup: CellSetup, count: int, seed: int = CONSTRAINT_SEED) -> np.ndarray:
+    """Mismatch-only draws over every mismatch parameter, nested in their count."""
+    return designs.monte_carlo_block(len(setup.parameters), setup.mismatch_columns, count, seed)
+
+
+def check_constraints(kit: Kit, cell: str, workers: int, store: Path = STORE,
+                      seed: int = CONSTRAINT_SEED) -> list:
+    """The paired reference of each constraint's local sigma, and its draws as held-out points.
+
+    Each draw is searched around the surface's prediction. The window's half-width is four times the
+    screened effect that the surface's list leaves out, and at least the held-out bound at the prediction,
+    so that a draw which the held-out check would pass lies inside it before any rerun.
+    """
+    setup = load_setup(kit, cell, store)
+    fit_data = load_constraint_fit(setup, store)
+    lists = constraint_lists(setup, store)
+    _, left = _screen_sigmas(setup, lists, store)
+    surfaces = {figure: constraint_surface(fit_data, figure) for figure in constraints.CONSTRAINTS}
+    folder = constraint_dir(setup, store) / f"reference_s{seed}"
+    results = {}
+
+    def searched(size: int) -> pd.DataFrame:
+        # Search the draws in nested chunks, so that a larger reference reuses every smaller one
+        parts, start = [], 0
+        for end in reference_sizes():
+            if start >= size:
+                break
+            draws = reference_draws(setup, end, seed)[start:end]
+            indices = list(range(start, end))
+            centres = {figure: surface.predict(draws) for figure, surface in surfaces.items()}
+            half_widths = {figure: max(WINDOW_SIGMAS * left[figure],
+                                       float(np.max([heldout_error(value, value)[1] for value in centres[figure]])))
+                           for figure in constraints.CONSTRAINTS}
+            parts.append(constraints.constraint_searches(setup.flop, folder / f"draws{start}", list(zip(indices, draws)),
+                                                         fit_data["point"], centres, half_widths, workers,
+                                                         CONSTRAINT_SHARD_SAMPLES))
+            start = end
+        return pd.concat(parts, ignore_index=True)
+
+    cache = {}
+
+    def draw_of(figure: str):
+        def draw(size: int):
+            if size not in cache:
+                cache[size] = searched(size)
+            records = cache[size]
+            rows = records[(records["figure"] == figure) & (records["sample"] < size)].set_index("sample")
+            if sorted(rows.index) != list(range(size)):
+                raise StoreError(f"{setup.cell.name}: the reference of {figure} lacks draws")
+            points = reference_draws(setup, size, seed)
+            predicted = surfaces[figure].predict(points)
+            failed = (rows.loc[list(range(size)), "status"] != "ok").to_numpy()
+            values = rows.loc[list(range(size)), "value"].to_numpy(dtype=float)
+            return values, predicted, failed
+        return draw
+
+    grid = constraints.constraint_grid(setup.flop)
+    row, column = divmod(int(fit_data["point"]), len(grid.data))
+    for figure in constraints.CONSTRAINTS:
+        surface = surfaces[figure]
+        sigma_f = surface.sigma(setup.mismatch_columns)
+        kurtosis = surface_kurtosis(surface, setup.mismatch_columns)
+        label = ConstraintFigure(setup.cell.name, f"{setup.flop.clock}->{setup.flop.data}", f"({row},{column})",
+                                 figure)
+        results[figure] = run_reference(label, draw_of(figure), sigma_f, kurtosis)
+    return setup, fit_data, results
+
+
+def constraint_tables(setup: CellSetup, variation: str, store: Path = STORE) -> dict:
+    """Nominal setup and hold tables, and each figure's sigma at the fitted point, for the Liberty writer."""
+    grid, tables = load_constraint_nominal(setup, store)
+    fit_data = load_constraint_fit(setup, store)
+    columns = setup.mismatch_columns if variation == "local" else None
+    sigma = {figure: constraint_surface(fit_data, figure).sigma(columns) for figure in constraints.CONSTRAINTS}
+    return {"clock": grid.clock, "data": grid.data, "tables": tables, "sigma": sigma,
+            "sigma_point": divmod(int(fit_data["point"]), len(grid.data))}
+
+
+def constraint_misses(kit: Kit, setup: CellSetup, variation: str, pending: Path, folder: Path = VERDICTS,
+                      store: Path = STORE) -> list[CheckMiss]:
+    """Misses of the setup and hold verdicts of the current constraint fit; a held-out miss is never held."""
+    short = short_name(setup.cell.name)
+    command = f"ugra check constraints {short}"
+    fit_data = load_constraint_fit(setup, store)
+    current = digest(fit_data)
+    misses = []
+    for check in ("heldout_constraints", "sigma_constraints"):
+        verdict = load_verdict(folder, f"{check}_{short}")
+        if verdict is None:
+            raise VerdictError(f"{setup.cell.name}: no {check} verdict, so it cannot be written; run `{command}` first")
+        if verdict["stamp"].get("fit") != current:
+            raise VerdictError(f"{setup.cell.name}: the {check} verdict judged another constraint fit; run "
+                               f"`{command}` again")
+        if check == "sigma_constraints" and verdict["stamp"].get("variation") != variation:
+            raise VerdictError(f"{setup.cell.name}: the {check} verdict judged the {verdict['stamp'].get('variation')} "
+                               f"sigma, not the {variation} one")
+        if verdict["passed"]:
+            continue
+        if check == "heldout_constraints":
+            raise VerdictError(f"{setup.cell.name}: the setup and hold surfaces missed the held-out bound, an "
+                               f"accuracy gate that no pending row can hold")
+        found = arc_misses(setup.cell.name, check, verdict["items"])
+        if not found:
+            raise VerdictError(f"{setup.cell.name}: the {check} verdict failed with no missed item")
+        missing = uncovered(found, read_pending(pending))
+        if missing:
+            needed = "\n".join(f"  {miss.row()}" for miss in missing)
+            raise VerdictError(f"{setup.cell.name} missed its setup and hold sigma and {pending} does not hold it "
+                               f"with the measured error:\n{needed}")
+        misses += found
+    return misses
+
+
+def plain_constraint_mc(kit: Kit, cell: str, figure: str, samples: int, seed: int, workers: int,
+                        store: Path = STORE) -> list[str]:
+    """A plain Monte Carlo of one constraint's local sigma at the fitted point, the second method beside the
+    paired reference. Its windows are those of the fit, centred on the nominal value."""
+    setup = load_setup(kit, cell, store)
+    if figure not in constraints.CONSTRAINTS:
+        raise StoreError(f"{figure} is not one of {', '.join(constraints.CONSTRAINTS)}")
+    grid, nominal = load_constraint_nominal(setup, store)
+    fit_data = load_constraint_fit(setup, store)
+    lists = constraint_lists(setup, store)
+    whole, _ = _screen_sigmas(setup, lists, store)
+    draws = designs.monte_carlo_block(len(setup.parameters), setup.mismatch_columns, samples, seed)
+    middle = divmod(int(fit_data["point"]), len(grid.data))
+    records = constraints.constraint_searches(
+        setup.flop, constraint_dir(setup, store) / f"plain_{figure}_s{seed}", list(enumerate(draws)),
+        fit_data["point"], {figure: np.full(samples, nominal[figure][middle])},
+        {figure: WINDOW_SIGMAS * whole[figure]}, workers, CONSTRAINT_SHARD_SAMPLES, figures=(figure,))
+    rows = records[records["figure"] == figure]
+    failed = rows[rows["status"] != "ok"]
+    if len(failed) or len(rows) != samples:
+        raise StoreError(f"{setup.cell.name}: {len(failed)} of {samples} plain {figure} samples failed or are "
+                         f"missing, so no sigma is given")
+    values = rows["value"].to_numpy(dtype=float)
+    sigma = float(np.std(values, ddof=1))
+    centred = values - values.mean()
+    kurtosis = float(np.mean(centred ** 4) / np.mean(centred ** 2) ** 2)
+    error = sigma * float(np.sqrt((kurtosis - 1) / (4 * samples)))
+    surface = constraint_surface(fit_data, figure)
+    return [f"{setup.cell.name} {figure} plain Monte Carlo, local, {samples} samples, seed {seed}: sigma "
+            f"{sigma * 1e12:.3f} ps, standard error {error * 1e12:.3f} ps (sample kurtosis {kurtosis:.3f}), mean "
+            f"{values.mean() * 1e12:.3f} ps",
+            f"the written local sigma is {surface.sigma(setup.mismatch_columns) * 1e12:.3f} ps, "
+            f"{(sigma - surface.sigma(setup.mismatch_columns)) / error:+.2f} standard errors from this one"]

@@ -15,7 +15,8 @@ from ugra.spice.store import STORE, StoreError, load_nominal, nominal_tables
 from ugra.stats.surfaces import surface_of
 
 
-def cell_model(setup: CellSetup, fit_data: dict, variation: str, store: Path = STORE) -> dict:
+def cell_model(setup: CellSetup, fit_data: dict, variation: str, store: Path = STORE,
+               constraints: dict | None = None) -> dict:
     nominal = load_nominal(setup, store)
     tables = nominal_tables(setup, nominal)
     capacitances = pin_capacitances(setup, nominal)
@@ -58,8 +59,11 @@ def cell_model(setup: CellSetup, fit_data: dict, variation: str, store: Path = S
             entry["sigma_index_2"] = [arc.index_2[column] for column in columns]
         arcs.append(entry)
 
-    # Add the clock's pulse widths, which carry no sigma yet
+    # Add setup and hold on D, then the clock's pulse widths, which carry no sigma yet
     if setup.flop is not None:
+        if constraints is None:
+            raise StoreError(f"{setup.cell.name}: a flip-flop is written with its setup and hold")
+        arcs += constraint_arcs(setup, constraints)
         arcs.append(pulse_width_arc(setup, store))
 
     return {
@@ -85,6 +89,38 @@ def sigma_grid(setup: CellSetup, fit_data: dict) -> tuple[list[int], list[int]]:
     if sorted(points) != sorted(row * columns_count + column for row in rows for column in columns):
         raise StoreError(f"{setup.cell.name}: the fitted points do not form a whole sub-grid")
     return rows, columns
+
+
+def constraint_arcs(setup: CellSetup, constraints: dict) -> list[dict]:
+    """setup_rising and hold_rising on the data pin, with their sigma at the grid point that was fitted.
+
+    constraints holds the grid's axes (clock, data), the nominal tables of setup_rise, setup_fall,
+    hold_rise and hold_fall, the fitted point's row and column, and each figure's sigma there.
+    """
+    clock, data = list(constraints["clock"]), list(constraints["data"])
+    row, column = constraints["sigma_point"]
+    arcs = []
+    for timing_type, kind in (("setup_rising", "setup"), ("hold_rising", "hold")):
+        tables, sigma = {}, {}
+        for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
+            values = np.asarray(constraints["tables"][f"{kind}_{edge}"], dtype=float)
+            if values.shape != (len(clock), len(data)) or not np.isfinite(values).all():
+                raise StoreError(f"{setup.cell.name}: the {kind}_{edge} table is not a finite "
+                                 f"{len(clock)}x{len(data)} table")
+            tables[table] = values
+            sigma[table] = np.array([[float(constraints["sigma"][f"{kind}_{edge}"])]])
+        arcs.append({
+            "related_pin": setup.flop.clock,
+            "pin": setup.flop.data,
+            "timing_type": timing_type,
+            "index_1": clock,
+            "index_2": data,
+            "tables": tables,
+            "sigma": sigma,
+            "sigma_index_1": [clock[row]],
+            "sigma_index_2": [data[column]],
+        })
+    return arcs
 
 
 def pulse_width_arc(setup: CellSetup, store: Path = STORE) -> dict:
