@@ -11,9 +11,10 @@ from ugra.stats import screen
 # Orders of the Sylvester, Paley I, Paley II and doubling constructions, listed apart from the code
 ORDERS = [2, 4, 8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 56, 60, 64, 68, 72, 76, 80, 84, 88, 96, 104, 108, 112,
           120, 124, 128]
-RESPONSES = ("clk_q_rise", "clk_q_fall", "setup_rise", "setup_fall", "energy_rise", "energy_fall")
-UNITS = {"clk_q_rise": "ps", "clk_q_fall": "ps", "setup_rise": "ps", "setup_fall": "ps",
-         "energy_rise": "fJ", "energy_fall": "fJ"}
+RESPONSES = ("cell_rise", "cell_fall", "setup_rise", "setup_fall", "hold_rise", "hold_fall", "energy_rise",
+             "energy_fall")
+UNITS = {"cell_rise": "ps", "cell_fall": "ps", "setup_rise": "ps", "setup_fall": "ps", "hold_rise": "ps",
+         "hold_fall": "ps", "energy_rise": "fJ", "energy_fall": "fJ"}
 NOT_EXPOSED = [("sky130_fd_pr__nfet_01v8 junction capacitance", "relative GAUSS term on a zero nominal"),
                ("sky130_fd_pr__pfet_01v8_hvt nldd", "relative GAUSS term on a zero nominal")]
 
@@ -207,7 +208,7 @@ def test_energy_only_parameter_is_kept():
     delay = np.array([3.0, -2.0, 1.0, 0.5, 0.2, 0.0]) * 1e-12
     energy = np.array([0.0, 0.0, 0.0, 0.0, 0.0, 1.0]) * 1e-15
     responses = {
-        "clk_q_rise": linear_responses(design, 300e-12, delay),
+        "cell_rise": linear_responses(design, 300e-12, delay),
         "setup_rise": linear_responses(design, 80e-12, -delay),
         "energy_rise": linear_responses(design, 20e-15, energy),
     }
@@ -227,7 +228,7 @@ def test_screen_refuses_failed_run():
     failed = values.copy()
     failed[5] = np.nan
     with pytest.raises(ValueError, match=r"response setup_fall: run 5 \(nan\)"):
-        screen.screen(list("abcd"), design, {"clk_q_rise": values, "setup_fall": failed})
+        screen.screen(list("abcd"), design, {"cell_rise": values, "setup_fall": failed})
     print("a NaN run names its response and run")
 
 
@@ -235,11 +236,11 @@ def test_screen_refuses_zero_total_and_wrong_length():
     design = screen.screening_design(4, 9)
     values = linear_responses(design, 1e-10, np.array([1.0, 2.0, 3.0, 4.0]) * 1e-12)
     with pytest.raises(ValueError, match="response energy_fall: the squared effects total 0"):
-        screen.screen(list("abcd"), design, {"clk_q_rise": values, "energy_fall": np.full(9, 2e-14)})
+        screen.screen(list("abcd"), design, {"cell_rise": values, "energy_fall": np.full(9, 2e-14)})
     with pytest.raises(ValueError, match="response energy_fall: .* needs 9 response values"):
-        screen.screen(list("abcd"), design, {"clk_q_rise": values, "energy_fall": values[:8]})
+        screen.screen(list("abcd"), design, {"cell_rise": values, "energy_fall": values[:8]})
     with pytest.raises(ValueError, match="parameter names"):
-        screen.screen(list("abc"), design, {"clk_q_rise": values})
+        screen.screen(list("abc"), design, {"cell_rise": values})
     with pytest.raises(ValueError, match="no response"):
         screen.screen(list("abcd"), design, {})
     print("zero-total, short and misnamed screenings are refused")
@@ -275,7 +276,7 @@ def test_report_contents_and_repeatability(tmp_path):
 
 def test_report_refuses_unknown_units(tmp_path):
     screening = example_screening()
-    missing = {key: UNITS[key] for key in RESPONSES[:5]}
+    missing = {key: UNITS[key] for key in RESPONSES[:7]}
     with pytest.raises(ValueError, match="no unit given for response energy_fall"):
         screen.write_report(tmp_path / "report.md", screening, cell="dfxtp", command="ugra screen", seed=11,
                             spent=13, budget=13, units=missing, not_exposed=[])
@@ -301,15 +302,18 @@ def test_kept_file_round_trip(tmp_path):
 @pytest.mark.parametrize(
     "text, words",
     [
-        ('{"kept": ["a"], "responses": {"r": ["a"]', "not a kept-parameter file"),
+        ('{"kept": ["a"], "responses": {"cell_rise": ["a"]', "not a kept-parameter file"),
         ("", "not a kept-parameter file"),
         ('["a"]', "holds no object"),
-        ('{"kept": ["a"], "responses": {"r": ["a"]}}', "lacks stamp"),
-        ('{"responses": {"r": ["a"]}, "stamp": {}}', "lacks kept"),
-        ('{"kept": ["a", "b"], "responses": {"r": ["a"]}, "stamp": {}}', "does not match"),
-        ('{"kept": "a", "responses": {"r": ["a"]}, "stamp": {}}', "list of parameter names"),
-        ('{"kept": ["a"], "responses": {"r": "a"}, "stamp": {}}', "responses must map"),
-        ('{"kept": ["a"], "responses": {"r": ["a"]}, "stamp": []}', "stamp must be an object"),
+        ('{"kept": ["a"], "responses": {"cell_rise": ["a"]}}', "lacks stamp"),
+        ('{"responses": {"cell_rise": ["a"]}, "stamp": {}}', "lacks kept"),
+        ('{"kept": ["a", "b"], "responses": {"cell_rise": ["a"]}, "stamp": {}}', "does not match"),
+        ('{"kept": ["a", "b"], "responses": {"cell_rise": ["a"], "hold_rise": ["b"]}, "stamp": {}}',
+         "does not match"),
+        ('{"kept": "a", "responses": {"cell_rise": ["a"]}, "stamp": {}}', "list of parameter names"),
+        ('{"kept": ["a"], "responses": {"cell_rise": "a"}, "stamp": {}}', "responses must map"),
+        ('{"kept": ["a"], "responses": {"cell_rise": ["a"]}, "stamp": []}', "stamp must be an object"),
+        ('{"kept": ["a"], "responses": {"r": ["a"]}, "stamp": {}}', "unknown responses r"),
     ],
 )
 def test_kept_file_refuses_garbled(tmp_path, text, words):
@@ -391,3 +395,145 @@ def test_seeded_design_draws_orthogonal_columns_from_the_seed():
     columns = np.hstack([np.ones((order, 1)), first.rows[1:]])
     assert np.array_equal(columns.T @ columns, order * np.eye(35))
     assert screen.screening_design(34, 69, 11).kind == "ofat2"
+
+
+# Constraint lists
+PS = 1e-12
+
+
+@pytest.mark.parametrize("factor, count", [(1.000001, 4), (0.999999, 3)])
+def test_constraint_list_one_effect_just_past_and_just_short(factor, count):
+    effects = np.array([3.0, -2.0, 1.0, 0.25 * factor]) * PS
+    listed = screen.constraint_list(effects)
+    print(f"left-out effect {0.25 * factor:.7f} ps keeps {listed}")
+    assert listed == list(range(count))
+
+
+@pytest.mark.parametrize("factor, count", [(1.0001, 3), (0.9999, 2)])
+def test_constraint_list_two_effects_just_past_and_just_short(factor, count):
+    effects = np.array([-3.0, 2.0, 0.15 * factor, 0.2 * factor]) * PS
+    listed = screen.constraint_list(effects)
+    print(f"left-out effects {0.15 * factor:.5f} and {0.2 * factor:.5f} ps keep {listed}")
+    assert listed == [0, 1, 3, 2][:count]
+
+
+def test_constraint_list_unequal_effects_in_both_orders():
+    forward = screen.constraint_list(np.array([4.0, -3.0, 2.0, 0.1, 0.05]) * PS)
+    backward = screen.constraint_list(np.array([0.05, 0.1, 2.0, -3.0, 4.0]) * PS)
+    print(f"constraint list forward {forward}, backward {backward}")
+    assert forward == [0, 1, 2]
+    assert backward == [4, 3, 2]
+
+
+def test_constraint_list_ties_go_to_the_lower_index():
+    assert screen.constraint_list(np.array([1.0, -1.0, 1.0, 0.1]) * PS) == [0, 1, 2]
+    assert screen.constraint_list(np.array([0.1, 1.0, 1.0, -1.0, 1.0, 0.1]) * PS) == [1, 2, 3, 4]
+    assert screen.constraint_list(np.array([0.1, 0.1, 0.1, 0.1]) * PS) == [0, 1]
+    print("ties in a constraint list go to the lower index")
+
+
+def test_constraint_list_keeps_two_when_little_is_left_out():
+    assert screen.constraint_list(np.array([0.1, 3.0, 0.05]) * PS) == [1, 0]
+    assert screen.constraint_list(np.array([3.0]) * PS) == [0]
+    assert screen.constraint_list(np.array([0.0, 0.0, 0.0])) == [0, 1]
+    print("a constraint list holds two parameters when the rest fall within the limit")
+
+
+@pytest.mark.parametrize("effects", [[], [[1e-12, 2e-12]], [1e-12, np.nan], [np.inf, 1e-12]])
+def test_constraint_list_refuses_garbled_effects(effects):
+    print(f"constraint list refuses {effects}")
+    with pytest.raises(ValueError, match="effects"):
+        screen.constraint_list(np.array(effects))
+
+
+def constraint_screening() -> screen.Screening:
+    names = ["g_polycd", "g_activecd", "m_n1_vth", "m_p1_vth", "m_n2_vth", "m_s1_toxe"]
+    design = screen.screening_design(len(names), 13)
+    responses = {
+        "cell_rise": linear_responses(design, 300e-12, np.array([3.0, -2.0, 1.0, 0.5, 0.0, 0.0]) * PS),
+        "setup_rise": linear_responses(design, 80e-12, np.array([-3.0, 0.0, 0.0, 0.5, 0.2, 0.2]) * PS),
+        "setup_fall": linear_responses(design, 90e-12, np.array([0.0, 2.0, 0.3, 0.0, 0.1, 0.0]) * PS),
+        "hold_rise": linear_responses(design, -20e-12, np.array([0.0, 0.0, 0.0, 0.0, 4.0, 1.0]) * PS),
+        "hold_fall": linear_responses(design, -30e-12, np.array([0.0, 0.0, 0.0, 0.0, -4.0, 0.3]) * PS),
+        "energy_rise": linear_responses(design, 20e-15, np.array([0.0, 0.0, 0.0, 0.0, 0.0, 1.0]) * 1e-15),
+    }
+    return screen.screen(names, design, responses)
+
+
+def test_hold_lists_stay_out_of_the_union():
+    result = constraint_screening()
+    print(f"99% lists {result.kept}\nconstraint lists {result.constraints}\nunion {result.union}")
+    assert result.kept["hold_rise"] == ["m_n2_vth", "m_s1_toxe"]
+    assert result.kept["hold_fall"] == ["m_n2_vth"]
+    assert "m_n2_vth" not in result.union
+    assert result.union == ["g_polycd", "g_activecd", "m_n1_vth", "m_p1_vth", "m_s1_toxe"]
+    assert result.constraints == {
+        "setup_rise": ["g_polycd", "m_p1_vth", "m_n2_vth"],
+        "setup_fall": ["g_activecd", "m_n1_vth"],
+        "hold_rise": ["m_n2_vth", "m_s1_toxe"],
+        "hold_fall": ["m_n2_vth", "m_s1_toxe"],
+    }
+    assert result.left_out("setup_rise") == pytest.approx(0.2 * PS, rel=1e-12)
+    assert result.left_out("setup_fall") == pytest.approx(0.1 * PS, rel=1e-12)
+
+
+def test_screen_refuses_unknown_response_and_an_empty_union():
+    design = screen.screening_design(4, 9)
+    values = linear_responses(design, 1e-10, np.array([1.0, 2.0, 3.0, 4.0]) * PS)
+    with pytest.raises(ValueError, match="unknown responses clk_q_rise"):
+        screen.screen(list("abcd"), design, {"clk_q_rise": values})
+    with pytest.raises(ValueError, match="kept union is empty"):
+        screen.screen(list("abcd"), design, {"hold_rise": values, "hold_fall": values})
+    print("an unknown response and a screen of hold alone are refused")
+
+
+def test_constraint_lists_round_trip(tmp_path):
+    result = constraint_screening()
+    path = tmp_path / "kept.json"
+    screen.save_kept(path, result, {"cell": "dfxtp"})
+    lists = screen.load_constraint_lists(path)
+    union, _ = screen.load_kept(path)
+    print(f"constraint lists read back: {lists}")
+    assert lists == result.constraints
+    assert list(lists) == list(screen.CONSTRAINT_RESPONSES)
+    assert union == result.union
+    assert json.loads(path.read_text())["constraints"] == result.constraints
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda data: data.pop("constraints"), "lacks constraints"),
+    (lambda data: data.update(constraints=["setup_rise"]), "must map"),
+    (lambda data: data["constraints"].pop("hold_fall"), "constraints lack hold_fall"),
+    (lambda data: data["constraints"].update(clk_q_rise=["g_polycd"]), "unknown responses clk_q_rise"),
+    (lambda data: data["constraints"].update(hold_rise=[]), "non-empty list"),
+    (lambda data: data["constraints"].update(hold_rise="m_n2_vth"), "non-empty list"),
+    (lambda data: data["constraints"].update(hold_rise=["m_n2_vth", 3]), "non-empty list"),
+    (lambda data: data["constraints"].update(hold_rise=["m_n2_vth", "m_n2_vth"]), "twice"),
+    (lambda data: data["constraints"].update(hold_rise=["m_n2_vth", "m_x99_vth"]), "names m_x99_vth"),
+    (lambda data: data["constraints"].update(hold_rise=["m_s1_toxe", "m_n2_vth"]), "not the one"),
+    (lambda data: data["constraints"].update(setup_fall=["g_activecd"]), "not the one"),
+    (lambda data: data["effects"].pop("hold_fall"), "no effects beside it"),
+])
+def test_constraint_lists_refuse_garbled(tmp_path, change, words):
+    path = tmp_path / "kept.json"
+    screen.save_kept(path, constraint_screening(), {"cell": "dfxtp"})
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+    print(f"constraint lists refused for {words!r}")
+    with pytest.raises(ValueError, match=words):
+        screen.load_constraint_lists(path)
+
+
+def test_report_lists_the_constraint_lists(tmp_path):
+    result = constraint_screening()
+    path = tmp_path / "report.md"
+    screen.write_report(path, result, cell="dfxtp", command="ugra screen dfxtp CLK Q --budget 13", seed=11,
+                        spent=13, budget=13, units=UNITS, not_exposed=[])
+    text = path.read_text()
+    print(text)
+    assert "## Constraint lists" in text
+    assert "at most 0.25 ps per sigma" in text
+    assert "| setup_rise | 3 | 0.200 ps | g_polycd, m_p1_vth, m_n2_vth |" in text
+    assert "| hold_fall | 2 | 0 ps | m_n2_vth, m_s1_toxe |" in text
+    assert "Hold's own sets are listed for reference and do not enter it." in text

@@ -1,7 +1,7 @@
 """Parameter screening"""
 
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -9,6 +9,10 @@ from scipy.linalg import hadamard
 
 KINDS = ("ofat2", "pb", "ofat1")
 KEPT_KEYS = ("kept", "responses", "stamp")
+UNION_RESPONSES = ("cell_rise", "cell_fall", "setup_rise", "setup_fall", "energy_rise", "energy_fall")
+HOLD_RESPONSES = ("hold_rise", "hold_fall")
+CONSTRAINT_RESPONSES = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+RESPONSES = UNION_RESPONSES + HOLD_RESPONSES
 UNIT_SCALES = {"s": 1.0, "ns": 1e9, "ps": 1e12, "fs": 1e15, "J": 1.0, "pJ": 1e12, "fJ": 1e15, "aJ": 1e18}
 
 # Accept a running sum this far below the coverage, because rounding can leave a full sum just short of 1
@@ -16,6 +20,12 @@ COVERAGE_ROUNDING = 1e-12
 
 # Shares must add up to one within this
 SHARE_SUM_TOLERANCE = 1e-9
+
+# Root-sum-square of the effects that a constraint list may leave out, in seconds per sigma
+CONSTRAINT_LEFT_OUT = 0.25e-12
+
+# A constraint list holds at least the two columns that the curved surface squares
+CONSTRAINT_LEAST = 2
 
 
 @dataclass(frozen=True)
@@ -73,11 +83,18 @@ class Screening:
     shares: dict[str, np.ndarray]
     kept: dict[str, list[str]]
     union: list[str]
+    constraints: dict[str, list[str]] = field(default_factory=dict)
 
     def reached(self, response: str) -> float:
         """Share of the response that its kept parameters explain."""
         index = {name: position for position, name in enumerate(self.names)}
         return float(sum(self.shares[response][index[name]] for name in self.kept[response]))
+
+    def left_out(self, response: str) -> float:
+        """Root-sum-square of the effects that a constraint list leaves out."""
+        listed = set(self.constraints[response])
+        values = [value for name, value in zip(self.names, self.effects[response]) if name not in listed]
+        return float(np.sqrt(np.sum(np.square(values))))
 
     def strongest(self, response: str) -> tuple[str, float]:
         """Strongest parameter of a response and its effect per sigma."""
@@ -278,6 +295,25 @@ def kept(shares: np.ndarray, coverage: float = 0.99) -> list[int]:
     return [int(index) for index in order[:min(count, values.size)]]
 
 
+def constraint_list(effects: np.ndarray, limit: float = CONSTRAINT_LEFT_OUT) -> list[int]:
+    """Parameter indices, strongest first, until the effects left out have a root-sum-square within the limit."""
+    values = np.asarray(effects, dtype=float)
+    if values.ndim != 1 or values.size == 0:
+        raise ValueError(f"effects must be one value per parameter, got shape {values.shape}")
+    if not np.isfinite(values).all():
+        raise ValueError("effects must be finite")
+    if not limit > 0.0:
+        raise ValueError(f"the left-out limit must be positive, got {limit}")
+
+    # Rank by size, lower index first on a tie
+    order = np.lexsort((np.arange(values.size), -np.abs(values)))
+    for count in range(min(CONSTRAINT_LEAST, values.size), values.size + 1):
+        left = float(np.sqrt(np.sum(np.square(values[order[count:]]))))
+        if left <= limit:
+            break
+    return [int(index) for index in order[:count]]
+
+
 def screen(
     names: list[str], design: Design, responses: dict[str, np.ndarray], coverage: float = 0.99
 ) -> Screening:
@@ -289,21 +325,34 @@ def screen(
         )
     if not responses:
         raise ValueError("no response to screen")
+    unknown = [response for response in responses if response not in RESPONSES]
+    if unknown:
+        raise ValueError(f"unknown responses {', '.join(unknown)}, expected some of {', '.join(RESPONSES)}")
 
     # Screen each response on its own
-    effect_table, share_table, kept_table = {}, {}, {}
+    effect_table, share_table, kept_table, constraint_table = {}, {}, {}, {}
     for response, values in responses.items():
         try:
             effect_table[response] = effects(design, values)
             share_table[response] = shares(effect_table[response])
             kept_table[response] = [names[index] for index in kept(share_table[response], coverage)]
+            if response in CONSTRAINT_RESPONSES:
+                constraint_table[response] = [names[index] for index in constraint_list(effect_table[response])]
         except ValueError as error:
             raise ValueError(f"response {response}: {error}") from error
 
-    # Keep the union in parameter order
-    chosen = {name for listed in kept_table.values() for name in listed}
-    union = [name for name in names if name in chosen]
-    return Screening(names, design.kind, design.runs, coverage, effect_table, share_table, kept_table, union)
+    # Keep the union in parameter order, without hold
+    union = union_of(names, kept_table)
+    if not union:
+        raise ValueError(f"no response of {', '.join(UNION_RESPONSES)} was screened, so the kept union is empty")
+    return Screening(names, design.kind, design.runs, coverage, effect_table, share_table, kept_table, union,
+                     constraint_table)
+
+
+def union_of(names: list[str], kept_table: dict[str, list[str]]) -> list[str]:
+    """Union of the clock-to-output, setup and energy lists, in parameter order."""
+    chosen = {name for response, listed in kept_table.items() if response in UNION_RESPONSES for name in listed}
+    return [name for name in names if name in chosen]
 
 
 def _significant(value: float) -> str:
@@ -376,7 +425,8 @@ def write_report(
         "## Effects",
         "",
         "Each entry is the parameter's share of the response's squared effects, in percent. "
-        "A star marks a parameter that is kept for that response, and the last column marks the union.",
+        "A star marks a parameter that is kept for that response, and the last column marks the union "
+        "of the clock-to-output, setup and energy lists.",
         "",
         "| Parameter | " + " | ".join(responses) + " | Kept |",
         "|---" * (len(responses) + 2) + "|",
@@ -415,9 +465,31 @@ def write_report(
         "",
         f"Screening kept {len(screening.union)} of {n} parameters, "
         f"and the response-surface paper kept {paper[0]} of {paper[1]}. "
-        f"The union of the response sets is {', '.join(screening.union)}.",
+        f"The union of the clock-to-output, setup and energy sets is {', '.join(screening.union)}. "
+        "The Monte Carlo and the fits of the clock to output vary this union. "
+        "Hold's own sets are listed for reference and do not enter it.",
         "",
     ]
+
+    # Constraint lists
+    if screening.constraints:
+        limit = UNIT_SCALES["ps"] * CONSTRAINT_LEFT_OUT
+        lines += [
+            "## Constraint lists",
+            "",
+            "Each setup and hold surface is fitted over a list of its own. "
+            "The list takes the response's parameters strongest first, by the size of their effects, "
+            f"until the root-sum-square of the effects left out is at most {limit:g} ps per sigma, "
+            f"and it holds at least {CONSTRAINT_LEAST} parameters.",
+            "",
+            "| Response | Kept | Left out per sigma | Kept, strongest first |",
+            "|---|---|---|---|",
+        ]
+        for response, listed in screening.constraints.items():
+            unit = units[response]
+            left = f"{_significant(screening.left_out(response) * UNIT_SCALES[unit])} {unit}"
+            lines.append(f"| {response} | {len(listed)} | {left} | {', '.join(listed)} |")
+        lines.append("")
 
     # Terms left out of the decks
     lines += ["## Terms not exposed", ""]
@@ -441,7 +513,8 @@ def write_report(
 def save_kept(path: Path, screening: Screening, stamp: dict) -> None:
     """Kept parameters of every response and their union, with the run's stamp."""
     effects = {response: dict(zip(screening.names, map(float, values))) for response, values in screening.effects.items()}
-    data = {"kept": screening.union, "responses": screening.kept, "effects": effects, "stamp": stamp}
+    data = {"kept": screening.union, "responses": screening.kept, "constraints": screening.constraints,
+            "effects": effects, "stamp": stamp}
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, indent=1) + "\n")
@@ -473,12 +546,58 @@ def load_kept(path: Path) -> tuple[list[str], dict]:
         raise ValueError(f"{path}: responses must map each response to a list of parameter names")
     if not isinstance(stamp, dict):
         raise ValueError(f"{path}: stamp must be an object")
+    unknown = [response for response in responses if response not in RESPONSES]
+    if unknown:
+        raise ValueError(f"{path}: unknown responses {', '.join(unknown)}")
 
-    # The union must match the response sets
-    chosen = {name for listed in responses.values() for name in listed}
+    # The union must match the clock-to-output, setup and energy sets
+    chosen = {name for response, listed in responses.items() if response in UNION_RESPONSES for name in listed}
     if chosen != set(union):
-        raise ValueError(f"{path}: kept does not match the union of the response sets")
+        raise ValueError(f"{path}: kept does not match the union of the {', '.join(UNION_RESPONSES)} sets")
     return union, stamp
+
+
+def load_constraint_lists(path: Path) -> dict[str, list[str]]:
+    """Parameter list of every setup and hold response, strongest first, from a saved screening."""
+    path = Path(path)
+    effects = load_effects(path)
+    data = json.loads(path.read_text())
+
+    # Check the key and its shape
+    if "constraints" not in data:
+        raise ValueError(f"{path} lacks constraints: run `ugra screen` again")
+    constraints = data["constraints"]
+    if not isinstance(constraints, dict):
+        raise ValueError(f"{path}: constraints must map each setup and hold response to a list of parameter names")
+    unknown = [response for response in constraints if response not in CONSTRAINT_RESPONSES]
+    if unknown:
+        raise ValueError(f"{path}: constraints hold unknown responses {', '.join(map(str, unknown))}, "
+                         f"expected {', '.join(CONSTRAINT_RESPONSES)}")
+    missing = [response for response in CONSTRAINT_RESPONSES if response not in constraints]
+    if missing:
+        raise ValueError(f"{path}: constraints lack {', '.join(missing)}")
+
+    # Check each list against its response's effects
+    lists = {}
+    for response in CONSTRAINT_RESPONSES:
+        listed = constraints[response]
+        if not isinstance(listed, list) or not listed or not all(isinstance(name, str) for name in listed):
+            raise ValueError(f"{path}: the constraint list of {response} must be a non-empty list of parameter names")
+        if len(set(listed)) != len(listed):
+            raise ValueError(f"{path}: the constraint list of {response} names a parameter twice")
+        if response not in effects:
+            raise ValueError(f"{path}: the constraint list of {response} has no effects beside it")
+        foreign = [name for name in listed if name not in effects[response]]
+        if foreign:
+            raise ValueError(f"{path}: the constraint list of {response} names {', '.join(foreign)}, "
+                             f"which are not among its effects' parameters")
+        names = list(effects[response])
+        expected = [names[index] for index in constraint_list(np.array(list(effects[response].values())))]
+        if listed != expected:
+            raise ValueError(f"{path}: the constraint list of {response} is not the one that its effects give "
+                             f"({', '.join(expected)})")
+        lists[response] = listed
+    return lists
 
 
 def load_effects(path: Path) -> dict[str, dict[str, float]]:
