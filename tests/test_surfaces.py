@@ -407,3 +407,118 @@ def test_capped_fit_keeps_a_parameter_that_acts_through_curvature():
     assert 23 in kept
     assert share > 0
     assert surface.sigma() == pytest.approx(truth, rel=0.1)
+
+
+# Curved surface, quadratic in two columns
+CURVED_B = np.array([0.3, -2.1, 0.45, 1.7, -0.6]) * 1e-12
+CURVED_BLOCK = (0.37e-12, -0.21e-12, 0.52e-12)
+
+
+def curved_truth_values(X: np.ndarray, first: int = 1, second: int = 3) -> np.ndarray:
+    square, product, other = CURVED_BLOCK
+    a, b = X[:, first], X[:, second]
+    return 31.5e-12 + X @ CURVED_B + square * a * a + product * a * b + other * b * b
+
+
+def test_curved_counts():
+    print(f"curved least and sample counts for 2, 5 and 11 parameters: "
+          f"{[(surfaces.curved_least(n), surfaces.curved_samples(n)) for n in (2, 5, 11)]}")
+    assert [surfaces.curved_least(n) for n in (2, 5, 11)] == [6, 9, 15]
+    assert [surfaces.curved_samples(n) for n in (2, 5, 11)] == [9, 14, 23]
+    for bad in (1, 0, 2.5):
+        with pytest.raises(ValueError, match="at least 2 parameters"):
+            surfaces.curved_least(bad)
+
+
+def test_curved_recovers_a_known_surface():
+    X = designs.sobol_normal(5, surfaces.curved_samples(5))
+    surface = surfaces.fit_curved(X, curved_truth_values(X))
+    square, product, other = CURVED_BLOCK
+    print(f"curved fit c {surface.c:.6e}, b {surface.b}, block {surface.A[np.ix_([1, 3], [1, 3])].ravel()}")
+    assert surface.method == "lowrank" and surface.rank == 2
+    assert surface.c == pytest.approx(31.5e-12, rel=1e-10)
+    assert surface.b == pytest.approx(CURVED_B, rel=1e-9, abs=1e-22)
+    expected = np.zeros((5, 5))
+    expected[np.ix_([1, 3], [1, 3])] = [[square, product / 2.0], [product / 2.0, other]]
+    assert surface.A == pytest.approx(expected, rel=1e-9, abs=1e-22)
+    assert np.count_nonzero(surface.A) == 4
+
+    # Eigenpairs rebuild the block, largest magnitude first, zero outside the two columns
+    rebuilt = (surface.eigenvectors * surface.eigenvalues) @ surface.eigenvectors.T
+    assert rebuilt == pytest.approx(surface.A, abs=1e-24)
+    assert abs(surface.eigenvalues[0]) > abs(surface.eigenvalues[1])
+    assert not surface.eigenvectors[[0, 2, 4]].any()
+    assert surfaces.Surface.from_dict(json.loads(json.dumps(surface.to_dict()))).predict(X) == pytest.approx(
+        surface.predict(X), rel=1e-14)
+
+
+@pytest.mark.parametrize("first, second", [(1, 3), (3, 1), (0, 4), (4, 0)])
+def test_curved_picks_the_strongest_slopes_in_both_orders(first, second):
+    slopes = np.array([0.1, -0.2, 0.15, 0.05, -0.12]) * 1e-12
+    slopes[first], slopes[second] = 2.0e-12, -1.5e-12
+    X = designs.sobol_normal(5, 20)
+    y = 10e-12 + X @ slopes + 0.4e-12 * X[:, first] * X[:, second]
+    surface = surfaces.fit_curved(X, y)
+    held = designs.heldout_points(5, 50)
+    print(f"strongest slopes at {first} and {second}: block at {np.flatnonzero(surface.A.any(axis=0)).tolist()}")
+    assert surfaces.curved_columns(slopes) == (first, second)
+    assert sorted(np.flatnonzero(surface.A.any(axis=0)).tolist()) == sorted([first, second])
+    assert surface.predict(held) == pytest.approx(10e-12 + held @ slopes + 0.4e-12 * held[:, first] * held[:, second],
+                                                  rel=1e-9)
+
+
+def test_curved_columns_ties_and_refusals():
+    assert surfaces.curved_columns(np.array([1.0, -1.0, 1.0])) == (0, 1)
+    assert surfaces.curved_columns(np.array([0.5, 2.0, -2.0, 2.0])) == (1, 2)
+    assert surfaces.curved_columns(np.array([-3.0, 0.5, 0.5])) == (0, 1)
+    for bad in ([1.0], [1.0, np.nan], [[1.0, 2.0]]):
+        with pytest.raises(ValueError, match="two finite slopes"):
+            surfaces.curved_columns(np.array(bad))
+    print("ties go to the lower index, and one or a non-finite slope is refused")
+
+
+def test_curved_refuses_one_below_the_least_count_and_takes_it():
+    X = designs.sobol_normal(5, surfaces.curved_least(5))
+    y = curved_truth_values(X)
+    with pytest.raises(ValueError, match="over 5 parameters needs at least 9 samples, got 8"):
+        surfaces.fit_curved(X[:-1], y[:-1])
+    surface = surfaces.fit_curved(X, y)
+    held = designs.heldout_points(5, 50)
+    print(f"curved fit on exactly {len(y)} samples: worst held-out error "
+          f"{np.abs(surface.predict(held) - curved_truth_values(held)).max():.2e} s")
+    assert surface.predict(held) == pytest.approx(curved_truth_values(held), rel=1e-8)
+
+
+def test_curved_refuses_one_column_and_bad_samples():
+    X = designs.sobol_normal(2, 10)
+    with pytest.raises(ValueError, match="at least 2 parameters, got 1"):
+        surfaces.fit_curved(X[:, :1], X[:, 0])
+    y = X[:, 0] + X[:, 1] ** 2
+    y[3] = np.nan
+    with pytest.raises(ValueError, match="1 of 10 samples are not finite"):
+        surfaces.fit_curved(X, y)
+    with pytest.raises(ValueError, match="X must be"):
+        surfaces.fit_curved(X, y[:-1])
+    print("one column, a failed sample and a short response are refused")
+
+
+def test_curved_sigma_against_numpy():
+    X = designs.sobol_normal(5, surfaces.curved_samples(5))
+    surface = surfaces.fit_curved(X, curved_truth_values(X))
+    square, product, other = CURVED_BLOCK
+
+    # Variance of b.x + s a^2 + p a b + t b^2 for independent standard normal a and b
+    variance = np.sum(CURVED_B ** 2) + 2.0 * square ** 2 + product ** 2 + 2.0 * other ** 2
+    print(f"curved sigma {surface.sigma():.6e} s against {np.sqrt(variance):.6e} s")
+    assert surface.sigma() == pytest.approx(np.sqrt(variance), rel=1e-9)
+    assert surface.mean() == pytest.approx(31.5e-12 + square + other, rel=1e-9)
+
+    # Sample sigma of 400000 draws, whose standard error is near 0.1%
+    draws = np.random.Generator(np.random.PCG64(11)).standard_normal((400000, 5))
+    sampled = np.std(curved_truth_values(draws), ddof=1)
+    print(f"sample sigma of 400000 draws {sampled:.6e} s")
+    assert surface.sigma() == pytest.approx(sampled, rel=5e-3)
+
+    # Prediction at one point
+    point = np.array([[0.4, -1.3, 0.8, 2.1, -0.7]])
+    assert surface.predict(point)[0] == pytest.approx(curved_truth_values(point)[0], rel=1e-10)

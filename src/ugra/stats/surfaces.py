@@ -367,6 +367,58 @@ def fit_capped(method: str, X: np.ndarray, y: np.ndarray, rank: int | None, cap:
     return fit_surface(method, X[:, kept], y, rank), kept, share
 
 
+def curved_least(parameter_count: int) -> int:
+    """Unknowns of a curved surface: c, b and three quadratic terms."""
+    if int(parameter_count) != parameter_count or parameter_count < 2:
+        raise ValueError(f"a curved surface needs at least 2 parameters, got {parameter_count}")
+    return int(parameter_count) + 4
+
+
+def curved_samples(parameter_count: int) -> int:
+    """Sample count of a curved fit, one and a half times its unknowns, rounded up."""
+    least = curved_least(parameter_count)
+    return (3 * least + 1) // 2
+
+
+def curved_columns(slopes: np.ndarray) -> tuple[int, int]:
+    """The two columns of largest |b|, strongest first, lower index first on a tie."""
+    slopes = np.asarray(slopes, dtype=float)
+    if slopes.ndim != 1 or slopes.size < 2 or not np.isfinite(slopes).all():
+        raise ValueError(f"picking two columns needs at least two finite slopes, got {slopes.tolist()}")
+    order = np.lexsort((np.arange(slopes.size), -np.abs(slopes)))
+    return int(order[0]), int(order[1])
+
+
+def fit_curved(X: np.ndarray, y: np.ndarray) -> Surface:
+    """Least-squares surface quadratic in the two columns of largest linear slope and linear in the rest."""
+    X, y = _training_data(X, y)
+    n = X.shape[1]
+    if n < 2:
+        raise ValueError(f"a curved surface needs at least 2 parameters, got {n}")
+    least = curved_least(n)
+    if len(y) < least:
+        raise ValueError(f"a curved surface over {n} parameters needs at least {least} samples, got {len(y)}")
+
+    # Pick the two columns from a plain linear fit
+    _, slopes = _fit_linear(X, y)
+    first, second = curved_columns(slopes)
+
+    # Refit with their squares and product
+    a, b = X[:, first], X[:, second]
+    coefficients = _least_squares(np.column_stack([np.ones(len(y)), X, a * a, a * b, b * b]), y)
+    block = np.array([[coefficients[n + 1], coefficients[n + 2] / 2.0],
+                      [coefficients[n + 2] / 2.0, coefficients[n + 3]]])
+
+    # Place the block and its eigenpairs among every parameter
+    values, small_vectors = np.linalg.eigh(block)
+    order = np.argsort(-np.abs(values), kind="stable")
+    vectors = np.zeros((n, 2))
+    vectors[[first, second]] = small_vectors[:, order]
+    A = np.zeros((n, n))
+    A[np.ix_([first, second], [first, second])] = block
+    return Surface("lowrank", coefficients[0], coefficients[1:n + 1], A, 2, values[order], vectors)
+
+
 def known_quadratic_surface() -> Surface:
     """Rank-2 surface over six parameters with mean 50 ps and sigma exactly 3 ps."""
     b = np.array([0.8, -0.5, 0.3, 0.2, -0.1, 0.4])
