@@ -25,23 +25,10 @@ set clock_pins [all_registers -clock_pins]
 set data_pins [all_registers -data_pins]
 puts "ugra_registers [llength [all_registers -cells]] clock_pins [llength $clock_pins] data_pins [llength $data_pins]"
 
-# Report the worst path of each kind. A flip-flop without a setup check on D
-# ends no timed path, so its register-to-register path is reported
-# unconstrained between the register pins that the caller names.
+# Report the worst path of each kind
 puts "ugra_reg2reg_begin"
-if {$ugra_setup_on_d} {
-    if {[llength $data_pins] > 0} {
-        report_checks -from $clock_pins -to $data_pins -path_delay max \
-            -format full -fields {slew cap input_pins} -digits 5
-    }
-} else {
-    set register_clock_pins {}
-    set register_data_pins {}
-    foreach register $ugra_registers {
-        lappend register_clock_pins [get_pins $register/CLK]
-        lappend register_data_pins [get_pins $register/D]
-    }
-    report_checks -unconstrained -from $register_clock_pins -to $register_data_pins -path_delay max \
+if {[llength $data_pins] > 0} {
+    report_checks -from $clock_pins -to $data_pins -path_delay max \
         -format full -fields {slew cap input_pins} -digits 5
 }
 puts "ugra_reg2reg_end"

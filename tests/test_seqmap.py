@@ -1,5 +1,6 @@
 """Sequential mapping check tests"""
 
+import dataclasses
 import os
 import re
 import subprocess
@@ -25,6 +26,7 @@ MADE_UP = CASES / "made_up_cells.toml"
 STA_REPORT = CASES / "counter4_sta.txt"
 STA_NO_SETUP = CASES / "counter4_sta_no_setup.txt"
 MAPPED = CASES / "counter4_mapped.v"
+CONSTRAINTS_LIB = Path(__file__).parent / "cases" / "pocv" / "ugra_ci_constraints.lib"
 FLOP = seqmap.FLIP_FLOP
 INV = "sky130_fd_sc_hd__inv_1"
 NAND2 = "sky130_fd_sc_hd__nand2_1"
@@ -354,49 +356,42 @@ def test_failed_sta_exit_fails():
         seqmap.judge_sta(STA_REPORT.read_text(), returncode=1)
 
 
-# Unconstrained register-to-register report
-
-def test_unconstrained_report_parses():
-    timed = seqmap.judge_sta(STA_NO_SETUP.read_text(), setup=False)
-    for path in timed.values():
-        print(path.line())
-    register, output = timed["reg2reg"], timed["reg2out"]
-    assert (register.start, register.end, register.group) == ("_49_", "_52_", "unconstrained")
-    assert register.launch[0].pin == "_49_/CLK" and register.launch[-1].pin == "_52_/D"
-    assert register.arrival_s == pytest.approx(0.91162e-9, abs=1e-17)
-    assert not register.constrained and register.required_s is None and register.slack_s is None
-    assert register.line().endswith("arrival 0.91162 ns, unconstrained")
-    assert output.constrained and output.end == "wrap"
-    assert output.output_delay_s == pytest.approx(0.3e-9, abs=1e-17)
-    assert output.slack_s == pytest.approx(0.81032e-9, abs=1e-17)
+def test_capture_clock_slew_is_read():
+    register = seqmap.judge_sta(STA_REPORT.read_text())["reg2reg"]
+    assert register.clock_slew_s == pytest.approx(0.1e-9, abs=1e-17)
 
 
-def seqmap_result(report: Path, setup: bool) -> seqmap.SeqmapResult:
-    timed = seqmap.judge_sta(report.read_text(), setup=setup)
-    return seqmap.SeqmapResult(Path("ugra_tt.lib"), "abc -g NAND", {FLOP: 4, INV: 13, NAND2: 12}, timed,
-                               100e-12, 5e-15, setup)
+def test_capture_clock_without_a_slew_fails():
+    text = in_section("reg2reg", "              0.10000    2.00000    2.00000   clock clk (rise edge)",
+                      "                         2.00000    2.00000   clock clk (rise edge)")(STA_REPORT.read_text())
+    with pytest.raises(SeqmapError, match="no slew of its capturing clock edge"):
+        seqmap.judge_sta(text)
 
 
-def test_result_without_setup_says_what_is_not_judged():
-    result = seqmap_result(STA_NO_SETUP, setup=False)
-    lines = result.lines() + [result.summary()]
-    print("\n".join(lines))
-    assert lines[0] == ("seqmap: register-to-register _49_/CLK -> _52_/D, 21 pins, arrival 0.91162 ns, "
-                        "unconstrained")
-    assert lines[2] == ("seqmap: required time and slack of the register-to-register path are not judged, because "
-                        f"{FLOP} in ugra_tt.lib has no setup check on D, which stands in signoff/pending under "
-                        "unbuilt:setup_hold")
-    assert lines[3] == ("seqmap: PASS, 29 cells, register-to-register path reported unconstrained, "
-                        "register-to-output path timed")
+@pytest.mark.parametrize("delay, passes", [("0.05773", True), ("0.05774", False), ("0.05771", True),
+                                           ("0.05770", False)])
+def test_running_time_limit(delay, passes):
+    # A row's time and delay and the time before it are rounded to 0.01 ps
+    # each, so they may disagree by 0.015 ps at most
+    text = in_section("reg2reg", "0.05772    0.49612 ^ _30_/Y", f"{delay}    0.49612 ^ _30_/Y")(STA_REPORT.read_text())
+    if passes:
+        assert seqmap.judge_sta(text)["reg2reg"].arrival_s == pytest.approx(0.91162e-9, abs=1e-17)
+    else:
+        message = rf"reaches _30_/Y at 0.49612 ns, not 0.43840 ns plus its delay {delay} ns"
+        with pytest.raises(SeqmapError, match=message):
+            seqmap.judge_sta(text)
 
 
-def test_result_with_setup_judges_both_paths():
-    result = seqmap_result(STA_REPORT, setup=True)
-    lines = result.lines() + [result.summary()]
-    print("\n".join(lines))
-    assert len(lines) == 3 and not any("not judged" in line for line in lines)
-    assert "slack +0.99966 ns" in lines[0]
-    assert lines[2] == "seqmap: PASS, 29 cells, register-to-register path timed, register-to-output path timed"
+def test_report_of_a_flip_flop_without_setup_fails():
+    # OpenSTA reports the path unconstrained where the library has no setup
+    # check on D, and neither its count line nor its path passes
+    with pytest.raises(SeqmapError, match="0 register data pins among 4 registers, though"):
+        seqmap.judge_sta(STA_NO_SETUP.read_text())
+    text = STA_NO_SETUP.read_text().replace("data_pins 0", "data_pins 4")
+    with pytest.raises(SeqmapError, match=f"is in group unconstrained, not timed by clock clk, though {FLOP} has a "
+                                          f"setup check on D") as error:
+        seqmap.judge_sta(text)
+    print(error.value)
 
 
 def table_value(shape, slew_s, load_f):
@@ -404,7 +399,7 @@ def table_value(shape, slew_s, load_f):
     return offset + gain * slew_s + resistance * load_f
 
 
-def test_unconstrained_arrival_matches_a_hand_calculation():
+def test_register_arrival_matches_a_hand_calculation():
     # Every cell on the path inverts, so the edge flips at each stage. OpenSTA
     # keeps the worst slew of every arc into a pin, so each slew is the
     # largest over the driver's inputs, and loads are summed from the netlist
@@ -418,7 +413,7 @@ def test_unconstrained_arrival_matches_a_hand_calculation():
     ports = {netlist.net(bit) for bit in netlist.outputs}
     primary = {netlist.net(bit) for bit in netlist.inputs}
     flipped = {"rise": "fall", "fall": "rise"}
-    register = seqmap.judge_sta(STA_NO_SETUP.read_text(), setup=False)["reg2reg"]
+    register = seqmap.judge_sta(STA_REPORT.read_text())["reg2reg"]
 
     def load_f(net: str) -> float:
         pins = sum(cells[i.cell]["capacitance"].get(pin, 0.0) for i in netlist.instances
@@ -458,109 +453,105 @@ def test_unconstrained_arrival_matches_a_hand_calculation():
     assert abs(arrivals["rise"] - arrivals["fall"]) > 5e-12
 
 
-@pytest.mark.parametrize("change, message", [
-    (lambda t: emptied(t, "reg2reg"), "no register-to-register path"),
-    (lambda t: emptied(t, "reg2out"), "no register-to-output path"),
-    (lambda t: t.replace("ugra_reg2reg_end\n", ""), "no complete register-to-register section"),
-    (in_section("reg2reg", "Startpoint:", "No paths found.\nStartpoint:"), "found no register-to-register path"),
-    (in_section("reg2reg", "0.34456 ^ _49_/Q", "0.3445G ^ _49_/Q"), "cannot read OpenSTA register-to-register line"),
-    (in_section("reg2reg", "(Path is unconstrained)", "(Path is constrained)"),
-     "cannot read OpenSTA register-to-register line: (Path is constrained)"),
-    (in_section("reg2reg", "(Path is unconstrained)\n", ""), "does not end with its arrival, a rule and"),
-    (in_section("reg2reg", "0.91162   data arrival time\n", "0.91162   data arrival time\n"
-                                                           "                                    0.91162   "
-                                                           "data arrival time\n"), "cannot read"),
-    (in_section("reg2reg", "0.91162   data arrival time", "0.91162   data required time"), "cannot read"),
-    (in_section("reg2reg", "              0.10000    0.00000    0.00000 ^ _49_/CLK",
-                "              0.10000    0.00000    0.00000   clock clk (rise edge)\n"
-                "              0.10000    0.00000    0.00000 ^ _49_/CLK"), "cannot read"),
-    (in_section("reg2reg", "Path Group: unconstrained", "Path Group: clk"),
-     f"timed by group clk, though {FLOP} has no setup check on D"),
-    (in_section("reg2reg", "Path Type: max", "Path Type: min"), "not a max path"),
-    (in_section("reg2reg", "Path Type: max\n", "Path Type: max\nStartpoint: _50_ (rising edge-triggered "
-                                               "flip-flop clocked by clk)\n"), "more than one path"),
-    (in_section("reg2reg", "Endpoint: _52_/D (internal pin)",
-                "Endpoint: _52_ (rising edge-triggered flip-flop clocked by clk)"), "not from a register"),
-    (in_section("reg2reg", "Endpoint: _52_/D (internal pin)", "Endpoint: _52_/Q (internal pin)"),
-     "not from a register"),
-    (in_section("reg2reg", "Endpoint: _52_/D", "Endpoint: _51_/D"), "does not end at _51_/D"),
-    (in_section("reg2reg", "Startpoint: _49_", "Startpoint: _50_"), "does not start at the rising _50_/CLK"),
-    (in_section("reg2reg", "0.00000 ^ _49_/CLK", "0.00000 v _49_/CLK"), "does not start at the rising _49_/CLK"),
-    (in_section("reg2reg", "0.10000    0.00000    0.00000 ^ _49_/CLK", "0.10000    0.00000    0.00100 ^ _49_/CLK"),
-     "not at the clock edge"),
-    (in_section("reg2reg", "0.91162   data arrival time", "0.91163   data arrival time"), "times disagree"),
-    (in_section("reg2reg", "0.01811    0.00000    0.91162 v _52_/D", "0.91162 v _52_/D"),
-     "gives no delay at _52_/D"),
-    (in_section("reg2reg", "0.01811    0.00000    0.91162 v _52_/D (sky130_fd_sc_hd__dfxtp_1)\n", ""),
-     "does not end at _52_/D"),
-    (lambda t: t.replace("ugra_registers 4 clock_pins 4 data_pins 0", "ugra_registers 4 clock_pins 4 data_pins 4"),
-     f"4 register data pins among 4 registers, though {FLOP} has no setup check on D"),
-    (lambda t: t.replace("ugra_registers 4 clock_pins 4 data_pins 0", "ugra_registers 4 clock_pins 4 data_pins 1"),
-     f"1 register data pins among 4 registers, though {FLOP} has no setup check on D"),
-    (lambda t: t.replace("ugra_registers 4 clock_pins 4 data_pins 0", "ugra_registers 3 clock_pins 3 data_pins 0"),
-     "finds 3 registers"),
-    (lambda t: t.replace("ugra_registers 4 clock_pins 4 data_pins 0\n", ""), "no register count line"),
-    (in_section("reg2out", "Path Group: clk", "Path Group: unconstrained"), "not timed by clock clk"),
+# Setup time against the library's table
+
+def test_result_judges_both_paths_and_the_setup_time(made_up_library):
+    timed = seqmap.judge_sta(STA_REPORT.read_text())
+    setup = seqmap.judge_setup(timed["reg2reg"], made_up_library)
+    result = seqmap.SeqmapResult(Path("ugra_tt.lib"), "abc -g NAND", {FLOP: 4, INV: 13, NAND2: 12}, timed,
+                                 100e-12, 5e-15, setup)
+    lines = result.lines() + [result.summary()]
+    print("\n".join(lines))
+    assert len(lines) == 4 and "slack +0.99966 ns" in lines[0]
+    assert lines[2] == ("seqmap: setup time of _52_ for a fall at D, OpenSTA 88.72 ps against 88.72 ps of the "
+                        "setup_rising fall_constraint table at CLK 100.00 ps and D 18.11 ps, allowed 0.44 ps")
+    assert lines[3] == ("seqmap: PASS, 29 cells, register-to-register and register-to-output paths timed, setup "
+                        "time as the library's table")
+
+
+def test_setup_time_matches_the_made_up_table(made_up_library):
+    # The made-up table is linear, so its value at the path's slews is exact
+    offset, clock_gain, data_gain = tomllib.loads(MADE_UP.read_text())["cells"][FLOP]["setup_rising"]["fall_constraint"]
+    register = seqmap.judge_sta(STA_REPORT.read_text())["reg2reg"]
+    setup = seqmap.judge_setup(register, made_up_library)
+    hand = offset + clock_gain * 0.1e-9 + data_gain * 0.01811e-9
+    print(setup.line())
+    assert setup.passed and setup.edge == "fall"
+    assert setup.table_s == pytest.approx(hand, rel=1e-9)
+
+
+# Over 88.7165 ps, 0.5% allows 0.4436 ps
+@pytest.mark.parametrize("offset_ps, passed", [(0.44, True), (0.45, False), (-0.44, True), (-0.45, False)])
+def test_setup_tolerance_at_the_limit(made_up_library, offset_ps, passed):
+    register = seqmap.judge_sta(STA_REPORT.read_text())["reg2reg"]
+    register = dataclasses.replace(register, setup_s=88.7165e-12 + offset_ps * 1e-12)
+    setup = seqmap.judge_setup(register, made_up_library)
+    print(setup.line())
+    assert setup.passed is passed
+
+
+def test_small_setup_time_has_a_tenth_of_a_picosecond(tmp_path):
+    # Give the fall table 10 ps everywhere, where 0.5% is below 0.1 ps
+    text = CONSTRAINTS_LIB.read_text()
+    for row in ("0.118, 0.236, 0.417", "0.082, 0.197, 0.371", "0.035, 0.149, 0.322"):
+        assert text.count(f'"{row}"') == 1
+        text = text.replace(f'"{row}"', '"0.01, 0.01, 0.01"')
+    library = tmp_path / "flat.lib"
+    library.write_text(text)
+    register = seqmap.judge_sta(STA_REPORT.read_text())["reg2reg"]
+    for offset_ps, passed in ((0.09, True), (0.11, False), (-0.09, True), (-0.11, False)):
+        setup = seqmap.judge_setup(dataclasses.replace(register, setup_s=(10 + offset_ps) * 1e-12), library)
+        print(setup.line())
+        assert setup.passed is passed and setup.allowed_s == pytest.approx(0.1e-12)
+
+
+def moved_path(clock_slew_s, data_slew_s, data_edge, setup_s):
+    register = seqmap.judge_sta(STA_REPORT.read_text())["reg2reg"]
+    data = dataclasses.replace(register.launch[-1], edge=data_edge, slew_ns=data_slew_s * 1e9)
+    return dataclasses.replace(register, launch=register.launch[:-1] + [data], clock_slew_s=clock_slew_s,
+                               setup_s=setup_s)
+
+
+def test_setup_is_interpolated_in_the_last_interval_of_both_axes():
+    # The rise table of the test library, with corners 0.071, 0.298, 0.009 and
+    # 0.224 ns, at CLK 1.0 ns and D 0.9 ns: 0.5 and 0.4 of the last intervals
+    tx, ty = 0.5, 0.4
+    hand = ((1 - tx) * (1 - ty) * 0.121 + tx * (1 - ty) * 0.087 + (1 - tx) * ty * 0.262 + tx * ty * 0.224) * 1e-9
+    setup = seqmap.judge_setup(moved_path(1.0e-9, 0.9e-9, "^", hand), CONSTRAINTS_LIB)
+    print(setup.line())
+    assert setup.passed and setup.table_s == pytest.approx(hand, rel=1e-12)
+
+    # Swapped slews read another point of the table
+    swapped = seqmap.judge_setup(moved_path(0.9e-9, 1.0e-9, "^", hand), CONSTRAINTS_LIB)
+    assert not swapped.passed
+
+
+def test_setup_is_interpolated_off_the_grid_with_the_data_edge():
+    # CLK 0.255 ns and D 0.75 ns lie half and a quarter of the way into their intervals
+    tx, ty = 0.5, 0.25
+    for edge, mark, corners in (("rise", "^", (0.152, 0.121, 0.298, 0.262)), ("fall", "v", (0.236, 0.197, 0.417, 0.371))):
+        hand = ((1 - tx) * (1 - ty) * corners[0] + tx * (1 - ty) * corners[1] + (1 - tx) * ty * corners[2]
+                + tx * ty * corners[3]) * 1e-9
+        setup = seqmap.judge_setup(moved_path(0.255e-9, 0.75e-9, mark, hand), CONSTRAINTS_LIB)
+        print(setup.line())
+        assert setup.passed and setup.edge == edge
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("timing_type : setup_rising;", "timing_type : setup_falling;", "0 setup_rising groups"),
+    ('"0.118, 0.236, 0.417"', '"0.118, 0.2O6, 0.417"', "cannot"),
 ])
-def test_damaged_unconstrained_report_fails(change, message):
-    text = change(STA_NO_SETUP.read_text())
-    assert text != STA_NO_SETUP.read_text()
-    with pytest.raises(SeqmapError, match=re.escape(message)) as error:
-        seqmap.judge_sta(text, setup=False)
+def test_setup_without_a_readable_table_fails(tmp_path, old, new, message):
+    library = tmp_path / "damaged.lib"
+    library.write_text(CONSTRAINTS_LIB.read_text().replace(old, new))
+    with pytest.raises(SeqmapError, match=message) as error:
+        seqmap.judge_setup(moved_path(0.255e-9, 0.75e-9, "v", 300e-12), library)
     print(error.value)
 
 
-@pytest.mark.parametrize("line", [
-    "Warning 473: seqmap_run.tcl line 1, no valid objects specified for -to.",
-    "Error 511: seqmap_run.tcl line 1, report_checks command failed.",
-])
-def test_any_sta_warning_fails_without_setup(line):
-    text = STA_NO_SETUP.read_text().replace("ugra_reg2reg_begin\n", f"{line}\nugra_reg2reg_begin\n")
-    with pytest.raises(SeqmapError, match="OpenSTA failed"):
-        seqmap.judge_sta(text, setup=False)
-    with pytest.raises(SeqmapError, match="exit 1"):
-        seqmap.judge_sta(STA_NO_SETUP.read_text(), returncode=1, setup=False)
-
-
-@pytest.mark.parametrize("delay, passes", [("0.05773", True), ("0.05774", False), ("0.05771", True),
-                                           ("0.05770", False)])
-def test_unconstrained_running_time_limit(delay, passes):
-    # A row's time and delay and the time before it are rounded to 0.01 ps
-    # each, so they may disagree by 0.015 ps at most
-    text = in_section("reg2reg", "0.05772    0.49612 ^ _30_/Y", f"{delay}    0.49612 ^ _30_/Y")(
-        STA_NO_SETUP.read_text())
-    if passes:
-        assert seqmap.judge_sta(text, setup=False)["reg2reg"].arrival_s == pytest.approx(0.91162e-9, abs=1e-17)
-    else:
-        message = rf"reaches _30_/Y at 0.49612 ns, not 0.43840 ns plus its delay {delay} ns"
-        with pytest.raises(SeqmapError, match=message):
-            seqmap.judge_sta(text, setup=False)
-
-
-def test_unconstrained_report_fails_where_setup_requires_a_constrained_path():
-    # Give the unconstrained report the data pin count of a library with
-    # setup, so that the path itself is what fails
-    text = STA_NO_SETUP.read_text().replace("data_pins 0", "data_pins 4")
-    with pytest.raises(SeqmapError, match=f"is in group unconstrained, not timed by clock clk, though {FLOP} has a "
-                                          f"setup check on D") as error:
-        seqmap.judge_sta(text, setup=True)
-    print(error.value)
-    with pytest.raises(SeqmapError, match="0 register data pins among 4 registers, though"):
-        seqmap.judge_sta(STA_NO_SETUP.read_text(), setup=True)
-
-
-def test_constrained_report_fails_where_no_setup_check_exists():
-    text = STA_REPORT.read_text().replace("data_pins 4", "data_pins 0")
-    with pytest.raises(SeqmapError, match=f"timed by group clk, though {FLOP} has no setup check on D") as error:
-        seqmap.judge_sta(text, setup=False)
-    print(error.value)
-    with pytest.raises(SeqmapError, match="4 register data pins among 4 registers, though"):
-        seqmap.judge_sta(STA_REPORT.read_text(), setup=False)
-
-
-def test_unconstrained_parse_is_only_for_register_paths():
-    with pytest.raises(ValueError, match="always constrained"):
-        seqmap.parse_report(STA_NO_SETUP.read_text(), "reg2out", constrained=False)
+def test_output_path_has_no_setup_to_judge(made_up_library):
+    with pytest.raises(SeqmapError, match="no library setup time"):
+        seqmap.judge_setup(seqmap.judge_sta(STA_REPORT.read_text())["reg2out"], made_up_library)
 
 
 # Setup check in the library
@@ -595,39 +586,12 @@ def test_setup_check_of_a_missing_or_garbled_cell_fails(tmp_path, made_up_librar
         seqmap.setup_on_d(tmp_path / "absent.lib")
 
 
-def test_pending_row_for_setup_is_required(tmp_path):
-    assert seqmap.setup_row(seqmap.PENDING).startswith("setup and hold")
-    other = tmp_path / "pending"
-    other.write_text("unbuilt:compare   ugra compare is not built\n")
-    with pytest.raises(SeqmapError, match="holds no row unbuilt:setup_hold"):
-        seqmap.setup_row(other)
-    with pytest.raises(SeqmapError, match="does not exist"):
-        seqmap.setup_row(tmp_path / "absent")
-    other.write_text("unbuilt:setup_hold\n")
-    with pytest.raises(SeqmapError, match="expected a key and a reason"):
-        seqmap.setup_row(other)
-
-
-def test_check_without_setup_fails_without_its_pending_row(tmp_path, monkeypatch, no_setup_library):
+def test_check_without_setup_fails_before_opensta(tmp_path, monkeypatch, no_setup_library):
     monkeypatch.setattr(seqmap, "run_tool", fake_yosys(MAPPED.read_text(), DFFLIBMAP.read_text()))
-    pending = tmp_path / "pending"
-    pending.write_text("unbuilt:compare   ugra compare is not built\n")
-    with pytest.raises(SeqmapError, match=f"{FLOP} has no setup check on D and .* holds no row unbuilt:setup_hold"):
-        seqmap.check_seqmap(no_setup_library, tmp_path / "run", pending=pending)
-    assert not (tmp_path / "run" / "sta.log").exists()
-
-
-def test_register_name_that_get_pins_cannot_take_fails(tmp_path, monkeypatch, no_setup_library):
-    text = MAPPED.read_text().replace(f"{FLOP} _49_ (", f"{FLOP} \\count_reg[0]  (")
-    assert text != MAPPED.read_text()
-    monkeypatch.setattr(seqmap, "run_tool", fake_yosys(text, DFFLIBMAP.read_text()))
-    with pytest.raises(SeqmapError, match=r"register count_reg\[0\] has a name that the OpenSTA script cannot pass"):
+    with pytest.raises(SeqmapError, match=f"{FLOP} in no_checks.lib has no setup check on D, so the "
+                                          "register-to-register path cannot be timed"):
         seqmap.check_seqmap(no_setup_library, tmp_path / "run")
-
-
-def test_register_names_are_required_without_setup(tmp_path, made_up_library):
-    with pytest.raises(SeqmapError, match="needs the 4 registers' names, got 0"):
-        seqmap.run_sta(read_library(made_up_library), MAPPED, tmp_path, 100e-12, 5e-15, setup=False)
+    assert not (tmp_path / "run" / "sta.log").exists()
 
 
 # Missing kit
@@ -753,45 +717,24 @@ def test_library_without_the_flip_flop_fails(tmp_path):
 
 
 @pytest.mark.slow
-def test_flip_flop_without_setup_and_hold_is_reported_unconstrained(tmp_path, no_setup_library):
-    # OpenSTA reads such a cell without a warning, but its D pin ends no
-    # timed path, so the register-to-register path is unconstrained
-    result = seqmap.check_seqmap(no_setup_library, tmp_path / "run")
-    for line in result.lines():
-        print(line)
-    register, output = result.paths["reg2reg"], result.paths["reg2out"]
-    assert not result.setup and not register.constrained and output.constrained
-    assert register.launch[0].pin.endswith("/CLK") and register.launch[-1].pin == f"{register.end}/D"
-    assert 0 < output.arrival_s <= register.arrival_s
-    log = (tmp_path / "run" / "sta.log").read_text()
-    assert "data_pins 0" in log and "(Path is unconstrained)" in log and not seqmap.tool_problems(log)
-
-
-@pytest.mark.slow
-def test_flip_flop_with_hold_alone_fails(tmp_path):
-    # OpenSTA counts D as a data pin for its hold check, while no setup
-    # check constrains the register-to-register path
-    library = write_made_up_library(tmp_path / "hold_only.lib", left_out_arcs=("setup_rising",))
+@pytest.mark.parametrize("left_out", [("setup_rising", "hold_rising"), ("setup_rising",)])
+def test_flip_flop_without_setup_fails(tmp_path, left_out):
+    library = write_made_up_library(tmp_path / "no_setup.lib", left_out_arcs=left_out)
     assert not seqmap.setup_on_d(library)
-    with pytest.raises(SeqmapError, match=f"4 register data pins among 4 registers, though {FLOP} has no setup "
-                                          f"check on D") as error:
+    with pytest.raises(SeqmapError, match=f"{FLOP} in no_setup.lib has no setup check on D, so the "
+                                          "register-to-register path cannot be timed") as error:
         seqmap.check_seqmap(library, tmp_path / "run")
     print(error.value)
 
 
 @pytest.mark.slow
-def test_command_passes_without_setup(tmp_path, monkeypatch, capsys, no_setup_library):
+def test_command_fails_without_setup(tmp_path, monkeypatch, capsys, no_setup_library):
     monkeypatch.chdir(tmp_path)
-    assert cli.main(["check", "seqmap", "--lib", str(no_setup_library)]) == 0
+    assert cli.main(["check", "seqmap", "--lib", str(no_setup_library)]) == 1
     lines = capsys.readouterr().out.strip().splitlines()
     print("\n".join(lines))
-    assert re.fullmatch(r"seqmap: register-to-register _\d+_/CLK -> _\d+_/D, \d+ pins, arrival 0\.\d{5} ns, "
-                        r"unconstrained", lines[-4])
-    assert lines[-3].startswith("seqmap: register-to-output _") and "slack +" in lines[-3]
-    assert lines[-2] == ("seqmap: required time and slack of the register-to-register path are not judged, because "
-                         f"{FLOP} in no_checks.lib has no setup check on D, which stands in signoff/pending under "
-                         "unbuilt:setup_hold")
-    assert lines[-1].startswith("seqmap: PASS") and "register-to-register path reported unconstrained" in lines[-1]
+    assert lines[-1] == (f"seqmap: FAIL: {FLOP} in no_checks.lib has no setup check on D, so the "
+                         "register-to-register path cannot be timed")
 
 
 @pytest.mark.slow

@@ -450,6 +450,47 @@ def _constraint_table(group, name: str, templates: dict, time_scale: float) -> C
     return ConstraintTable(name, clock * time_scale, data * time_scale, values * time_scale)
 
 
+def _data_timings(path: Path, cell_name: str) -> tuple[dict, dict, float]:
+    """Setup and hold groups of the data pin against the clock, the templates and the time scale."""
+    library, time_scale, _, templates = _open_library(path)
+    cell = _cell(library, path, cell_name)
+    pins = [pin for pin in cell.get_groups("pin") if liberty_text(pin.args[0]) == DATA_PIN]
+    if len(pins) != 1:
+        raise PocvCheckError(f"{cell_name} has {len(pins)} pins named {DATA_PIN}")
+    timings = {}
+    for timing_type in CONSTRAINT_TYPES:
+        found = [t for t in pins[0].get_groups("timing") if liberty_text(t.get("timing_type")) == timing_type]
+        if len(found) != 1:
+            raise PocvCheckError(f"{cell_name} pin {DATA_PIN} has {len(found)} {timing_type} groups, "
+                                 "the check needs one")
+        related = liberty_text(found[0].get("related_pin") or "")
+        if related != CLOCK_PIN:
+            raise PocvCheckError(f"{cell_name} {timing_type} on {DATA_PIN} is related to '{related}', "
+                                 f"not {CLOCK_PIN}")
+        timings[timing_type] = found[0]
+    return timings, templates, time_scale
+
+
+def _mean_table(timing, timing_type: str, edge: str, cell_name: str, templates: dict,
+                time_scale: float) -> ConstraintTable:
+    label = f"{cell_name} {timing_type} {edge}_constraint"
+    means = timing.get_groups(f"{edge}_constraint")
+    if len(means) != 1:
+        raise PocvCheckError(f"{label}: {len(means)} tables, the check needs one")
+    mean = _constraint_table(means[0], label, templates, time_scale)
+    if min(mean.shape) < 2:
+        raise PocvCheckError(f"{label} needs at least two points on each axis, has {mean.shape}")
+    return mean
+
+
+def constraint_table(path: Path, timing_type: str, edge: str, cell_name: str = FLIP_FLOP) -> ConstraintTable:
+    """One nominal setup or hold table of the data pin, in seconds."""
+    timings, templates, time_scale = _data_timings(Path(path), cell_name)
+    if timing_type not in timings or edge not in ("rise", "fall"):
+        raise PocvCheckError(f"no {timing_type} {edge}_constraint table is read by this check")
+    return _mean_table(timings[timing_type], timing_type, edge, cell_name, templates, time_scale)
+
+
 def read_constraints(path: Path, cell_name: str = FLIP_FLOP) -> dict[tuple[str, str], Constraint]:
     """Setup and hold tables of the data pin and their late sigma, in seconds, by timing type and edge.
 
@@ -457,31 +498,11 @@ def read_constraints(path: Path, cell_name: str = FLIP_FLOP) -> dict[tuple[str, 
     is either on that grid or a single point at its middle, which needs an
     odd count on each axis.
     """
-    library, time_scale, _, templates = _open_library(path)
-    cell = _cell(library, path, cell_name)
-    pins = [pin for pin in cell.get_groups("pin") if liberty_text(pin.args[0]) == DATA_PIN]
-    if len(pins) != 1:
-        raise PocvCheckError(f"{cell_name} has {len(pins)} pins named {DATA_PIN}")
-
+    timings, templates, time_scale = _data_timings(Path(path), cell_name)
     constraints = {}
-    for timing_type in CONSTRAINT_TYPES:
-        timings = [t for t in pins[0].get_groups("timing") if liberty_text(t.get("timing_type")) == timing_type]
-        if len(timings) != 1:
-            raise PocvCheckError(f"{cell_name} pin {DATA_PIN} has {len(timings)} {timing_type} groups, "
-                                 "the check needs one")
-        timing = timings[0]
-        related = liberty_text(timing.get("related_pin") or "")
-        if related != CLOCK_PIN:
-            raise PocvCheckError(f"{cell_name} {timing_type} on {DATA_PIN} is related to '{related}', "
-                                 f"not {CLOCK_PIN}")
+    for timing_type, timing in timings.items():
         for edge in ("rise", "fall"):
-            label = f"{cell_name} {timing_type} {edge}_constraint"
-            means = timing.get_groups(f"{edge}_constraint")
-            if len(means) != 1:
-                raise PocvCheckError(f"{label}: {len(means)} tables, the check needs one")
-            mean = _constraint_table(means[0], label, templates, time_scale)
-            if min(mean.shape) < 2:
-                raise PocvCheckError(f"{label} needs at least two points on each axis, has {mean.shape}")
+            mean = _mean_table(timing, timing_type, edge, cell_name, templates, time_scale)
 
             # Take the late sigma, which a setup check uses
             sigmas = {}

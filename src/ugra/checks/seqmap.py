@@ -11,7 +11,7 @@ from pathlib import Path
 from ugra.checks.paths import (
     Library, Netlist, PathCheckError, evaluate, parse_netlist, read_library, yosys_setup,
 )
-from ugra.checks.pending import PendingError, read_pending
+from ugra.checks.pocv import PocvCheckError, constraint_table, within_tolerance
 from ugra.kit.libheader import read_cell
 from ugra.spice.tools import STA_SEQMAP_LIMIT_S, YOSYS_SEQMAP_LIMIT_S, require_tool, run_tool
 
@@ -21,8 +21,6 @@ TOP = "counter4"
 CLOCK_PORT = "clk"
 MAP_SCRIPT = ROOT / "yosys" / "seqmap.tcl"
 STA_SCRIPT = ROOT / "sta" / "seqmap.tcl"
-PENDING = ROOT / "signoff" / "pending"
-SETUP_ROW = "unbuilt:setup_hold"
 
 FLIP_FLOP = "sky130_fd_sc_hd__dfxtp_1"
 DFF_TYPE = "$_DFF_P_"
@@ -192,40 +190,28 @@ class TimedPath:
     slack_s: float | None
     setup_s: float | None
     output_delay_s: float | None
-
-    @property
-    def constrained(self) -> bool:
-        return self.required_s is not None
+    clock_slew_s: float | None
 
     def line(self) -> str:
-        text = (f"seqmap: {KINDS[self.kind]} {self.launch[0].pin} -> {self.launch[-1].pin}, {len(self.launch)} pins, "
-                f"arrival {self.arrival_s * 1e9:.5f} ns")
-        if not self.constrained:
-            return f"{text}, unconstrained"
-        return f"{text}, required {self.required_s * 1e9:.5f} ns, slack {self.slack_s * 1e9:+.5f} ns"
+        return (f"seqmap: {KINDS[self.kind]} {self.launch[0].pin} -> {self.launch[-1].pin}, {len(self.launch)} pins, "
+                f"arrival {self.arrival_s * 1e9:.5f} ns, required {self.required_s * 1e9:.5f} ns, slack "
+                f"{self.slack_s * 1e9:+.5f} ns")
 
 
 NUMBER = r"-?\d+\.\d+"
 _HEADER = {"Startpoint", "Endpoint", "Path Group", "Path Type"}
 _TABLE_HEADER = ["Cap", "Slew", "Delay", "Time", "Description"]
 _PIN = re.compile(rf"^\s*((?:{NUMBER}\s+){{1,4}})([\^v])\s+(\S+)\s+\(([^)]+)\)\s*$")
-_CLOCK = re.compile(rf"^\s*(?:{NUMBER}\s+){{2,3}}clock (\S+) \((rise|fall) edge\)\s*$")
+_CLOCK = re.compile(rf"^\s*((?:{NUMBER}\s+){{2,3}})clock (\S+) \((rise|fall) edge\)\s*$")
 _LABELLED = re.compile(rf"^\s*((?:{NUMBER}\s+){{1,2}})(clock network delay \(ideal\)|clock reconvergence pessimism|"
                        rf"library setup time|output external delay|data arrival time|data required time|"
                        rf"slack \((?:MET|VIOLATED)\))\s*$")
 _REGISTER = "rising edge-triggered flip-flop clocked by {clock}"
 
 
-def parse_report(text: str, kind: str, clock: str = CLOCK_PORT, constrained: bool = True) -> TimedPath:
-    """Read the one path of a report_checks -format full -fields {slew cap input_pins} section.
-
-    With constrained false the section must hold a register-to-register
-    path of report_checks -unconstrained, which ends at a D pin that no
-    setup check constrains.
-    """
+def parse_report(text: str, kind: str, clock: str = CLOCK_PORT) -> TimedPath:
+    """Read the one path of a report_checks -format full -fields {slew cap input_pins} section."""
     label = KINDS[kind]
-    if not constrained and kind != "reg2reg":
-        raise ValueError(f"a {label} path is always constrained")
     begin, end = text.find(f"ugra_{kind}_begin"), text.find(f"ugra_{kind}_end")
     if begin < 0 or end < 0 or end < begin:
         raise SeqmapError(f"OpenSTA output has no complete {label} section")
@@ -259,8 +245,6 @@ def parse_report(text: str, kind: str, clock: str = CLOCK_PORT, constrained: boo
     if fields["Path Type"][0] != "max":
         raise SeqmapError(f"OpenSTA {label} path is a {fields['Path Type'][0]} path, not a max path")
     register = _REGISTER.format(clock=clock)
-    if not constrained:
-        return _unconstrained_path(fields, lines[body:], clock)
     if fields["Path Group"][0] != clock:
         reason = f", though {FLIP_FLOP} has a setup check on D" if kind == "reg2reg" else ""
         raise SeqmapError(f"OpenSTA {label} path {start} -> {end_point} is in group {fields['Path Group'][0]}, "
@@ -272,6 +256,7 @@ def parse_report(text: str, kind: str, clock: str = CLOCK_PORT, constrained: boo
     # Read the launch rows, the capture rows and the summary
     part = "launch"
     launch, capture = [], []
+    clock_slews: dict[str, list[float | None]] = {"launch": [], "capture": []}
     times: dict[str, list[float]] = {}
     closed = 0
     for line in lines[body:]:
@@ -292,8 +277,11 @@ def parse_report(text: str, kind: str, clock: str = CLOCK_PORT, constrained: boo
             continue
         match = _CLOCK.match(line)
         if match and part != "summary":
-            if match.group(1) != clock:
-                raise SeqmapError(f"OpenSTA {label} path is launched or captured by another clock: {line.strip()}")
+            if match.group(2) != clock or match.group(3) != "rise":
+                raise SeqmapError(f"OpenSTA {label} path is launched or captured by another clock edge: "
+                                  f"{line.strip()}")
+            numbers = [float(x) for x in match.group(1).split()]
+            clock_slews[part].append(numbers[0] if len(numbers) == 3 else None)
             continue
         match = _LABELLED.match(line)
         if match:
@@ -331,6 +319,12 @@ def parse_report(text: str, kind: str, clock: str = CLOCK_PORT, constrained: boo
             raise SeqmapError(f"OpenSTA {label} path is not captured at {end_point}/CLK")
     elif launch[-1].pin != end_point or launch[-1].cell != "out" or "output external delay" not in times:
         raise SeqmapError(f"OpenSTA {label} path does not end at output {end_point} with an external delay")
+    for before, row in zip(launch, launch[1:]):
+        if row.delay_ns is None:
+            raise SeqmapError(f"OpenSTA {label} path gives no delay at {row.pin}")
+        if abs(before.time_ns + row.delay_ns - row.time_ns) > 1.5e-5:
+            raise SeqmapError(f"OpenSTA {label} path reaches {row.pin} at {row.time_ns:.5f} ns, not "
+                              f"{before.time_ns:.5f} ns plus its delay {row.delay_ns:.5f} ns")
     summary = (one("summary data required time"), -one("summary data arrival time"))
     if not math.isclose(launch[-1].time_ns, arrival, abs_tol=1e-9) or summary != (required, arrival):
         raise SeqmapError(f"OpenSTA {label} path times disagree: last pin at {launch[-1].time_ns}, arrival "
@@ -342,69 +336,13 @@ def parse_report(text: str, kind: str, clock: str = CLOCK_PORT, constrained: boo
             raise SeqmapError(f"OpenSTA {label} path has a time that is not a number")
     if arrival <= 0:
         raise SeqmapError(f"OpenSTA {label} path arrives at {arrival} ns, not after the clock edge")
+    if len(clock_slews["capture"]) != 1 or clock_slews["capture"][0] is None:
+        raise SeqmapError(f"OpenSTA {label} path has no slew of its capturing clock edge")
 
     setup = -one("library setup time delay") * 1e-9 if kind == "reg2reg" else None
     output_delay = -one("output external delay delay") * 1e-9 if kind == "reg2out" else None
     return TimedPath(kind, start, end_point, fields["Path Group"][0], launch, arrival * 1e-9, required * 1e-9,
-                     slack * 1e-9, setup, output_delay)
-
-
-def _unconstrained_path(fields: dict, lines: list[str], clock: str) -> TimedPath:
-    """Register-to-register path of report_checks -unconstrained, from the table below its heading."""
-    label = KINDS["reg2reg"]
-    start, start_kind = fields["Startpoint"]
-    end_pin, end_kind = fields["Endpoint"]
-    if fields["Path Group"][0] != "unconstrained":
-        raise SeqmapError(f"OpenSTA {label} path {start} -> {end_pin} is timed by group {fields['Path Group'][0]}, "
-                          f"though {FLIP_FLOP} has no setup check on D")
-    if start_kind != _REGISTER.format(clock=clock) or end_kind != "internal pin" or not end_pin.endswith("/D"):
-        raise SeqmapError(f"OpenSTA {label} path runs from {start} ({start_kind}) to {end_pin} ({end_kind}), "
-                          f"not from a register clocked by {clock} to a register's D pin")
-
-    # Read the rows, the arrival and the closing note
-    rows = []
-    arrivals = []
-    tail = []
-    for line in lines:
-        if not line.strip():
-            continue
-        match = _PIN.match(line)
-        if match and not arrivals:
-            numbers = [float(x) for x in match.group(1).split()]
-            values = [None] * (4 - len(numbers)) + numbers
-            rows.append(PinRow(match.group(3), match.group(4), match.group(2), *values))
-            continue
-        match = _LABELLED.match(line)
-        if match and match.group(2) == "data arrival time" and len(match.group(1).split()) == 1 and not arrivals:
-            arrivals.append(float(match.group(1)))
-            continue
-        if arrivals and (set(line.strip()) == {"-"} or line.strip() == "(Path is unconstrained)"):
-            tail.append("rule" if line.strip().startswith("-") else "note")
-            continue
-        raise SeqmapError(f"cannot read OpenSTA {label} line: {line.strip()}")
-    if not arrivals or tail != ["rule", "note"]:
-        raise SeqmapError(f"OpenSTA {label} path does not end with its arrival, a rule and (Path is unconstrained)")
-    arrival = arrivals[0]
-
-    # Check the pins and the running time
-    if not rows or rows[0].pin != f"{start}/CLK" or rows[0].cell != FLIP_FLOP or rows[0].edge != "^":
-        raise SeqmapError(f"OpenSTA {label} path does not start at the rising {start}/CLK of a {FLIP_FLOP}")
-    if rows[0].time_ns != 0:
-        raise SeqmapError(f"OpenSTA {label} path leaves {start}/CLK at {rows[0].time_ns} ns, not at the clock edge")
-    if len(rows) < 3 or rows[-1].pin != end_pin or rows[-1].cell != FLIP_FLOP:
-        raise SeqmapError(f"OpenSTA {label} path does not end at {end_pin} of a {FLIP_FLOP}")
-    for before, row in zip(rows, rows[1:]):
-        if row.delay_ns is None:
-            raise SeqmapError(f"OpenSTA {label} path gives no delay at {row.pin}")
-        if abs(before.time_ns + row.delay_ns - row.time_ns) > 1.5e-5:
-            raise SeqmapError(f"OpenSTA {label} path reaches {row.pin} at {row.time_ns:.5f} ns, not "
-                              f"{before.time_ns:.5f} ns plus its delay {row.delay_ns:.5f} ns")
-    if not math.isclose(rows[-1].time_ns, arrival, abs_tol=1e-9):
-        raise SeqmapError(f"OpenSTA {label} path times disagree: last pin at {rows[-1].time_ns}, arrival {arrival}")
-    if not math.isfinite(arrival) or arrival <= 0:
-        raise SeqmapError(f"OpenSTA {label} path arrives at {arrival} ns, not after the clock edge")
-    return TimedPath("reg2reg", start, end_pin.removesuffix("/D"), fields["Path Group"][0], rows, arrival * 1e-9,
-                     None, None, None, None)
+                     slack * 1e-9, setup, output_delay, clock_slews["capture"][0] * 1e-9)
 
 
 def register_counts(text: str) -> dict[str, int]:
@@ -430,26 +368,10 @@ def setup_on_d(library: Path) -> bool:
     return bool(checks)
 
 
-def setup_row(pending: Path) -> str:
-    """Reason of the pending row that holds setup and hold back."""
-    try:
-        rows = read_pending(pending)
-    except PendingError as error:
-        raise SeqmapError(str(error)) from error
-    for row in rows:
-        if row.key == SETUP_ROW:
-            return row.reason
-    raise SeqmapError(f"{FLIP_FLOP} has no setup check on D and {pending} holds no row {SETUP_ROW}")
-
-
 def run_sta(library: Library, netlist_path: Path, workdir: Path, input_slew_s: float,
-            output_load_f: float, setup: bool = True,
-            registers: tuple[str, ...] = ()) -> tuple[dict[str, TimedPath], str]:
-    """Time the mapped counter in OpenSTA. Without a setup check the registers' names must be given."""
+            output_load_f: float) -> tuple[dict[str, TimedPath], str]:
+    """Time the mapped counter in OpenSTA."""
     require_tool("sta", SeqmapError)
-    if not setup and len(registers) != len(STATE):
-        raise SeqmapError(f"an unconstrained register-to-register report needs the {len(STATE)} registers' names, "
-                          f"got {len(registers)}")
     if not STA_SCRIPT.is_file():
         raise SeqmapError(f"missing {STA_SCRIPT}")
     script = workdir / "seqmap_run.tcl"
@@ -460,23 +382,16 @@ def run_sta(library: Library, netlist_path: Path, workdir: Path, input_slew_s: f
         f"set ugra_clock {CLOCK_PORT}\n"
         f"set ugra_input_slew_ns {input_slew_s * 1e9:.6g}\n"
         f"set ugra_output_load_pf {output_load_f * 1e12:.6g}\n"
-        f"set ugra_setup_on_d {int(setup)}\n"
-        f"set ugra_registers {{{' '.join(registers)}}}\n"
         f"source {{{STA_SCRIPT}}}\n")
     run = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], workdir, STA_SEQMAP_LIMIT_S,
                    SeqmapError)
     text = run.stdout + run.stderr
     (workdir / "sta.log").write_text(text)
-    return judge_sta(text, run.returncode, setup), text
+    return judge_sta(text, run.returncode), text
 
 
-def judge_sta(text: str, returncode: int = 0, setup: bool = True) -> dict[str, TimedPath]:
-    """Both paths of an OpenSTA run, or a failure that names what is wrong.
-
-    Setup tells whether the library's flip-flop has a setup check on D. With
-    it the register-to-register path must be constrained, and without it the
-    path must be an unconstrained one to a D pin.
-    """
+def judge_sta(text: str, returncode: int = 0) -> dict[str, TimedPath]:
+    """Both paths of an OpenSTA run, or a failure that names what is wrong."""
     problems = tool_problems(text)
     if returncode != 0 or problems:
         raise SeqmapError(f"OpenSTA failed (exit {returncode}): {'; '.join(problems[:5]) or 'no message'}")
@@ -484,13 +399,48 @@ def judge_sta(text: str, returncode: int = 0, setup: bool = True) -> dict[str, T
     if counts["registers"] != len(STATE) or counts["clock_pins"] != len(STATE):
         raise SeqmapError(f"OpenSTA finds {counts['registers']} registers with {counts['clock_pins']} clock pins, "
                           f"the counter has {len(STATE)}")
-    if setup and counts["data_pins"] != len(STATE):
+    if counts["data_pins"] != len(STATE):
         raise SeqmapError(f"OpenSTA finds {counts['data_pins']} register data pins among {counts['registers']} "
                           f"registers, though {FLIP_FLOP} has a setup check on D in the library")
-    if not setup and counts["data_pins"] != 0:
-        raise SeqmapError(f"OpenSTA finds {counts['data_pins']} register data pins among {counts['registers']} "
-                          f"registers, though {FLIP_FLOP} has no setup check on D in the library")
-    return {"reg2reg": parse_report(text, "reg2reg", constrained=setup), "reg2out": parse_report(text, "reg2out")}
+    return {"reg2reg": parse_report(text, "reg2reg"), "reg2out": parse_report(text, "reg2out")}
+
+
+# Setup time against the library
+
+@dataclass
+class SetupCheck:
+    register: str
+    edge: str
+    clock_slew_s: float
+    data_slew_s: float
+    table_s: float
+    reported_s: float
+    allowed_s: float
+    passed: bool
+
+    def line(self) -> str:
+        return (f"seqmap: setup time of {self.register} for a {self.edge} at D, OpenSTA {self.reported_s * 1e12:.2f} ps "
+                f"against {self.table_s * 1e12:.2f} ps of the setup_rising {self.edge}_constraint table at CLK "
+                f"{self.clock_slew_s * 1e12:.2f} ps and D {self.data_slew_s * 1e12:.2f} ps, allowed "
+                f"{self.allowed_s * 1e12:.2f} ps")
+
+
+def judge_setup(path: TimedPath, library: Path, relative: float = 0.005, absolute_s: float = 0.1e-12) -> SetupCheck:
+    """OpenSTA's setup time of the register path against the library's table at the path's CLK and D slews."""
+    data = path.launch[-1]
+    if path.kind != "reg2reg" or path.setup_s is None:
+        raise SeqmapError(f"the {KINDS[path.kind]} path has no library setup time to judge")
+    if data.slew_ns is None or path.clock_slew_s is None:
+        raise SeqmapError(f"OpenSTA {KINDS[path.kind]} path gives no slew at {data.pin} or its clock")
+    edge = {"^": "rise", "v": "fall"}[data.edge]
+    try:
+        table = constraint_table(library, "setup_rising", edge)
+        expected = table.at(path.clock_slew_s, data.slew_ns * 1e-9)
+        _, allowed, passed = within_tolerance(path.setup_s, expected, relative, absolute_s)
+    except PocvCheckError as error:
+        raise SeqmapError(f"cannot judge the setup time of {path.end}: {error}") from error
+    return SetupCheck(path.end, edge, path.clock_slew_s, data.slew_ns * 1e-9, expected, path.setup_s, allowed,
+                      passed)
 
 
 # Check
@@ -503,30 +453,19 @@ class SeqmapResult:
     paths: dict[str, TimedPath]
     input_slew_s: float
     output_load_f: float
-    setup: bool
+    setup: SetupCheck
 
     def lines(self) -> list[str]:
-        lines = [path.line() for path in self.paths.values()]
-        if not self.setup:
-            lines.append(f"seqmap: required time and slack of the {KINDS['reg2reg']} path are not judged, because "
-                         f"{FLIP_FLOP} in {self.library.name} has no setup check on D, which stands in "
-                         f"signoff/pending under {SETUP_ROW}")
-        return lines
+        return [path.line() for path in self.paths.values()] + [self.setup.line()]
 
     def summary(self) -> str:
-        register = "timed" if self.setup else "reported unconstrained"
-        return (f"seqmap: PASS, {sum(self.cells.values())} cells, {KINDS['reg2reg']} path {register}, "
-                f"{KINDS['reg2out']} path timed")
+        return (f"seqmap: PASS, {sum(self.cells.values())} cells, {KINDS['reg2reg']} and {KINDS['reg2out']} paths "
+                f"timed, setup time as the library's table")
 
 
 def check_seqmap(library: Path, workdir: Path, input_slew_s: float = 100e-12,
-                 output_load_f: float = 5e-15, pending: Path = PENDING) -> SeqmapResult:
-    """Map the counter onto a written library with Yosys and time its register paths in OpenSTA.
-
-    A flip-flop without a setup check on D passes with an unconstrained
-    register-to-register path only while the pending list holds setup and
-    hold back.
-    """
+                 output_load_f: float = 5e-15) -> SeqmapResult:
+    """Map the counter onto a written library with Yosys and time its register paths in OpenSTA."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     lib = read_library(Path(library))
@@ -541,18 +480,18 @@ def check_seqmap(library: Path, workdir: Path, input_slew_s: float = 100e-12,
     print(f"seqmap: {len(netlist.instances)} cells by dfflibmap and {mapper}: "
           + ", ".join(f"{count} {cell}" for cell, count in sorted(cells.items())), flush=True)
 
-    # Find out whether the register-to-register path can be constrained
-    setup = setup_on_d(lib.path)
-    registers = tuple(i.name for i in netlist.instances if i.cell == FLIP_FLOP)
-    if not setup:
-        setup_row(pending)
-        odd = [name for name in registers if not re.fullmatch(r"\w+", name)]
-        if odd:
-            raise SeqmapError(f"register {odd[0]} has a name that the OpenSTA script cannot pass to get_pins")
-        print(f"seqmap: {FLIP_FLOP} has no setup check on D, so the {KINDS['reg2reg']} path is reported "
-              f"unconstrained from {', '.join(registers)}", flush=True)
+    # Refuse a register path that no setup check constrains
+    if not setup_on_d(lib.path):
+        raise SeqmapError(f"{FLIP_FLOP} in {lib.path.name} has no setup check on D, so the {KINDS['reg2reg']} "
+                          "path cannot be timed")
 
     print(f"seqmap: timing in OpenSTA, slew {input_slew_s * 1e12:.1f} ps, output load "
           f"{output_load_f * 1e15:.2f} fF", flush=True)
-    timed, _ = run_sta(lib, netlist_path, workdir, input_slew_s, output_load_f, setup, registers)
+    timed, _ = run_sta(lib, netlist_path, workdir, input_slew_s, output_load_f)
+    setup = judge_setup(timed["reg2reg"], lib.path)
+    print(setup.line(), flush=True)
+    if not setup.passed:
+        raise SeqmapError(f"OpenSTA's library setup time of {setup.register}, {setup.reported_s * 1e12:.2f} ps, "
+                          f"differs from the setup_rising {setup.edge}_constraint table at the path's slews, "
+                          f"{setup.table_s * 1e12:.2f} ps, by more than {setup.allowed_s * 1e12:.2f} ps")
     return SeqmapResult(lib.path, mapper, cells, timed, input_slew_s, output_load_f, setup)
