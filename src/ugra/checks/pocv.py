@@ -817,7 +817,7 @@ class LibraryPocvResult:
     setup: list[SetupItem]
     read_back: list[ReadBackItem]
     pending: Path
-    held: str | None = None
+    held: bool = False
     problems: list[str] = field(default_factory=list)
 
     @property
@@ -828,9 +828,8 @@ class LibraryPocvResult:
         lines = self.delay.lines() + [item.line(self.sigma_factor) for item in self.setup]
         lines += [item.line(self.sigma_factor) for item in self.read_back]
         if self.held:
-            lines.append(f"pocv: the setup sigma that OpenSTA left out stands in {self.pending} under {SETUP_ROW}"
-                         f" ({self.held}), and the liberty-parser read-back of the constraint tables stands in for "
-                         "it")
+            lines.append(f"pocv: the setup sigma that OpenSTA left out stands in {self.pending} under {SETUP_ROW}, "
+                         "and the read-back of the constraint tables stands in for it")
         lines += [f"pocv: FAIL: {problem}" for problem in self.problems]
         lines.append(f"pocv: {self.library.name}: {'PASS' if self.passed else 'FAIL'}")
         return lines
@@ -878,5 +877,5 @@ def check_library(library: Path, workdir: Path, pending: Path = PENDING, sigma_f
         print(f"  {item.line(sigma_factor)}", flush=True)
     reason = setup_row(pending)
     problems = hold_setup(setup, reason, pending)
-    held = reason if any(item.status == "sigma left out" for item in setup) and not problems else None
+    held = any(item.status == "sigma left out" for item in setup) and not problems
     return LibraryPocvResult(Path(library), sigma_factor, delay, setup, items, Path(pending), held, problems)
