@@ -126,6 +126,7 @@ lib-checks:
 	$(UGRA) check paths --lib $(SAMPLE_LIB)
 	$(UGRA) check seqmap --lib $(SAMPLE_LIB)
 	$(UGRA) check pocv --lib $(SAMPLE_LIB)
+	$(UGRA) check kitmedian --lib $(SAMPLE_LIB)
 
 check-known:
 	$(UGRA) check known
@@ -157,6 +158,7 @@ release-checks:
 	$(UGRA) check paths --lib $(RELEASE_LIB)
 	$(UGRA) check seqmap --lib $(RELEASE_LIB)
 	$(UGRA) check pocv --lib $(RELEASE_LIB)
+	$(UGRA) check kitmedian --lib $(RELEASE_LIB)
 
 # Copy both libraries into lib/, to be committed together
 libraries:

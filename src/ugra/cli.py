@@ -129,6 +129,10 @@ def _parser() -> argparse.ArgumentParser:
     seqmap.add_argument("--lib", type=Path, required=True)
     pocv = kinds.add_parser("pocv")
     pocv.add_argument("--lib", type=Path, required=True)
+    pocv.add_argument("--pending", type=Path, default=PENDING)
+    kitmedian = kinds.add_parser("kitmedian", help="setup, hold and pulse width against the kit's tt tables")
+    kitmedian.add_argument("--lib", type=Path, required=True)
+    kitmedian.add_argument("--cell", default="dfxtp")
     release = kinds.add_parser("release", help="a release library against the CI sample that its run wrote")
     release.add_argument("--lib", type=Path, required=True)
     release.add_argument("--sample", type=Path, required=True)
@@ -387,8 +391,13 @@ def _check(kit, arguments, workers) -> int:
         return 0 if _report(result) else 1
 
     if arguments.kind == "pocv":
-        from ugra.checks.pocv import check_pocv
-        result = check_pocv(arguments.lib, STORE / "pocv")
+        from ugra.checks.pocv import check_library
+        result = check_library(arguments.lib, STORE / "pocv", arguments.pending)
+        return 0 if _report(result) else 1
+
+    if arguments.kind == "kitmedian":
+        from ugra.checks.kitmedian import kit_median
+        result = kit_median(arguments.lib, kit.tt_liberty, resolve_cell(arguments.cell))
         return 0 if _report(result) else 1
 
     if arguments.kind == "release":
