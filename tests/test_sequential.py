@@ -212,7 +212,8 @@ def test_probe_line_is_read():
     "ugra probe s3 setup_fall 7 2.03125E-10 -1 0 1.8",
     "ugra probe s3 setup_fall 7 2.03125E-10 -1 0 1.8 3",
     "ugra probe s3 setup_fall 7 2.03125E-10 nan 0 1.8 0",
-    "ugra probe s3 hold_fall 7 2.03125E-10 -1 0 1.8 0",
+    "ugra probe s3 removal_fall 7 2.03125E-10 -1 0 1.8 0",
+    "ugra probe s3 hold_fall 7 2.03125E-10 -1 0 1.8 0 4.1E-10",
     "ugra probe s3 setup_fall 7 2.03125E-1x -1 0 1.8 0",
 ])
 def test_garbled_probe_line_fails(line):

@@ -1,4 +1,4 @@
-"""Setup searches of the screening sample, with its clock to output and energy"""
+"""Setup and hold searches of the screening sample, with its clock to output and energy"""
 
 import math
 import re
@@ -16,11 +16,20 @@ from ugra.spice.runs import TEMPERATURE, deck_fields, prepare_folder
 from ugra.spice.session import ShardResult, SessionError, parse_output, render, run_shards
 from ugra.spice.tools import FLOP_TRANSIENT_S, deck_limit
 
-SEARCHES = ("setup_rise", "setup_fall")
-RESPONSES = ("cell_rise", "cell_fall", "setup_rise", "setup_fall", "energy_rise", "energy_fall")
-UNITS = {"cell_rise": "ps", "cell_fall": "ps", "setup_rise": "ps", "setup_fall": "ps",
-         "energy_rise": "fJ", "energy_fall": "fJ"}
+SEARCHES = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+RESPONSES = ("cell_rise", "cell_fall", *SEARCHES, "energy_rise", "energy_fall")
+UNITS = {**{response: "ps" for response in RESPONSES}, "energy_rise": "fJ", "energy_fall": "fJ"}
 MEASURE_NAME = r"s\d+_[a-z_]+"
+
+
+def q_rises(figure: str) -> bool:
+    """Whether Q rises in a search. Setup captures D's new level and hold its old one."""
+    kind, edge = figure.split("_")
+    return (edge == "rise") == (kind == "setup")
+
+
+# Relaxed clock to output that each search's pushout is judged against, the same Q edge
+RELAXED = {figure: "relaxed_rise" if q_rises(figure) else "relaxed_fall" for figure in SEARCHES}
 
 # Search criterion and resolution
 PUSHOUT = 0.10
@@ -46,10 +55,18 @@ def conditions(setup: FlopSetup) -> str:
         f"of {point.load * 1e15:.4g} fF. Setup uses {setup.clock} and {setup.data} transitions of "
         f"{point.constraint_clock * 1e12:.4g} ps and {point.constraint_data * 1e12:.4g} ps with the same load, and "
         f"is the data arrival before the clock's 50% point at which clock to output has pushed out by "
-        f"{PUSHOUT:.0%} over its value with relaxed data, found to {RESOLUTION * 1e12:g} ps. Energy is drawn "
+        f"{PUSHOUT:.0%} over its value with relaxed data, found to {RESOLUTION * 1e12:g} ps. Hold uses the same "
+        f"slews, load and criterion, and is the time after the clock's 50% point at which {setup.data} may leave "
+        f"the level that the edge must still capture. Energy is drawn "
         f"from the supply that feeds VPWR and VPB over the clock-high phase after the rising edge that moves "
         f"{setup.output}, less the leakage of the settled operating point over the same time."
     )
+
+
+def reach(setup: FlopSetup) -> float:
+    """Farthest that a nominal search looks from the clock: both constraint ramps and half a nanosecond."""
+    thresholds, point = setup.thresholds, setup.point
+    return thresholds.ramp(point.constraint_clock, True) + thresholds.ramp(point.constraint_data, True) + 0.5e-9
 
 
 def first_window(setup: FlopSetup) -> FlopWindow:
@@ -57,9 +74,8 @@ def first_window(setup: FlopSetup) -> FlopWindow:
     thresholds, point = setup.thresholds, setup.point
     ramps = [thresholds.ramp(point.clock_transition, True), thresholds.ramp(point.constraint_clock, True),
              thresholds.ramp(point.constraint_data, True)]
-    reach = thresholds.ramp(point.constraint_clock, True) + thresholds.ramp(point.constraint_data, True) + 0.5e-9
     return FlopWindow(FIRST_SETTLE + 3e4 * point.load, min(ramps + [20e-12]) / 10,
-                      {figure: (-reach, reach) for figure in SEARCHES})
+                      {figure: (-reach(setup), reach(setup)) for figure in SEARCHES})
 
 
 def nominal_window(setup: FlopSetup, nominal: dict[str, float], searches: bool = True) -> FlopWindow:
@@ -101,48 +117,82 @@ def probe_count(low: float, high: float, resolution: float = RESOLUTION) -> int:
     return max(0, math.ceil(math.log2((high - low) / resolution)))
 
 
-def _search_run(setup: FlopSetup, window: FlopWindow, figure: str) -> dict:
-    """Two clock edges; the first captures the old data level and the second is probed."""
+def search_run(setup: FlopSetup, window: FlopWindow, figure: str) -> dict:
+    """Two clock edges. The first stores Q's old level, and D moves for the second, which is probed.
+
+    D is a pulse source, and each probe moves one of its times by the arrival. A setup probe moves D to the
+    new level at the arrival before the clock's 50% point. A hold probe starts D at the level that it returns
+    to, so that the first edge stores the opposite of the level to be captured. D moves to that level well
+    ahead of the probed edge and back at the arrival after it, and the pulse between is never narrower than
+    HOLD_CLEAR. Every data edge starts once the clock is low again.
+    """
     thresholds, point, vdd = setup.thresholds, setup.point, setup.thresholds.vdd
-    rising = figure == "setup_rise"
+    kind, edge = figure.split("_")
+    hold, rising, q_rising = kind == "hold", edge == "rise", q_rises(figure)
     low, high = window.searches[figure]
     clock_rise = thresholds.ramp(point.constraint_clock, True)
     clock_fall = thresholds.ramp(point.constraint_clock, False)
-    data_ramp = thresholds.ramp(point.constraint_data, rising)
     clock_lead = thresholds.input_rise * clock_rise
+    data_ramp = thresholds.ramp(point.constraint_data, rising)
     data_lead = thresholds.input_rise * data_ramp if rising else (1 - thresholds.input_fall) * data_ramp
+    before, after = (0.0, vdd) if rising else (vdd, 0.0)
 
-    # Keep the latest data edge clear of the first clock edge, and the second edge's Q inside the period
-    period = clock_rise + HOLD_CLEAR + data_lead + max(high, 0.0) + clock_lead
-    period = max(period, clock_lead + window.settle + clock_rise + clock_fall)
+    # Free D once the first edge has settled and the clock has fallen
     start = START_DELAY
+    free = start + clock_rise + window.settle + clock_fall + HOLD_CLEAR
+    if hold:
+        capture_ramp = thresholds.ramp(point.constraint_data, not rising)
+        clear = max(reach(setup), data_lead - low + HOLD_CLEAR)
+        clock_mid = free + capture_ramp + clear
+    else:
+        clock_mid = free + data_lead + max(high, 0.0)
+    clock_mid = max(clock_mid, free + clock_lead)
+
+    # Keep the third clock edge after the latest stop
+    tail = data_ramp - data_lead
+    span = clock_lead + window.settle + (max(high + tail, 0.0) if hold else 0.0)
+    period = max(clock_mid - clock_lead - start, span + HOLD_CLEAR)
     second = start + period
     clock_mid = second + clock_lead
-    stop = clock_mid + window.settle
+
+    if hold:
+        data = wave(after, before, free, capture_ramp, data_ramp, clock_mid + low - data_lead - free - capture_ramp,
+                    1.0)
+        data_index, data_base, data_sign = 5, clock_mid - data_lead - free - capture_ramp, "+"
+    else:
+        data = wave(before, after, clock_mid - high - data_lead, data_ramp, data_ramp, 1.0, 2.0)
+        data_index, data_base, data_sign = 2, clock_mid - data_lead, "-"
     return {
         "figure": figure,
-        "clock": wave(0, vdd, start, clock_rise, clock_fall, clock_rise, period),
-        "data_from": 0 if rising else vdd,
-        "data_to": vdd if rising else 0,
-        "data_ramp": data_ramp,
-        "data_mid": clock_mid,
-        "data_lead": data_lead,
-        "clock_start": second,
-        "clock_mid": clock_mid,
-        "q_mid": vdd * (thresholds.output_rise if rising else thresholds.output_fall),
-        "q_edge": "rise" if rising else "fall",
-        "settled_margin": f"probe_end - {SETTLED * vdd:.6g}" if rising else f"{(1 - SETTLED) * vdd:.6g} - probe_end",
+        "hold": hold,
+        "clock": wave(0, vdd, start, clock_rise, clock_fall, window.settle, period),
+        "data": data,
+        "data_index": data_index,
+        "data_base": data_base,
+        "data_sign": data_sign,
+        "clock_start": f"{second:.12e}",
+        "clock_mid": f"{clock_mid:.12e}",
+        "q_mid": vdd * (thresholds.output_rise if q_rising else thresholds.output_fall),
+        "q_edge": "rise" if q_rising else "fall",
+        "settled_margin": (f"probe_end - {SETTLED * vdd:.6g}" if q_rising
+                           else f"{(1 - SETTLED) * vdd:.6g} - probe_end"),
         "step": window.step,
-        "stop": stop,
-        "settled_at": stop - window.step,
+        "stop": clock_mid + window.settle,
+        "tail": tail if hold else None,
+        "settled_at": "$&probe_settled_at",
         "low": low,
         "high": high,
         "probes": probe_count(low, high),
-        "reference_name": f"reference_{figure.split('_')[1]}",
-        "reference_code": CODES["relaxed_rise" if rising else "relaxed_fall"],
+        "reference_name": "reference_rise" if q_rising else "reference_fall",
+        "reference_code": CODES[RELAXED[figure]],
         "sweep": [],
         "pulse": False,
     }
+
+
+def hold_width(search: dict, arrival: float) -> float:
+    """Width of a hold probe's data pulse at the level to be captured, as the deck sets it."""
+    return search["data_base"] + arrival
 
 
 @dataclass
@@ -161,7 +211,7 @@ class SamplePlan:
 
 def plan_sample(setup: FlopSetup, window: FlopWindow, sample: int, searches: bool = True,
                 energy: bool = True) -> SamplePlan:
-    """Clock-to-output with energy at the clk-to-q point, then each setup search at the constraint slews."""
+    """Clock-to-output with energy at the clk-to-q point, then each setup and hold search at the constraint slews."""
     codes = {figure: CODES[figure] for figure in CLOCK_TO_Q}
     if energy:
         codes.update({figure: CODES[figure]
@@ -174,18 +224,17 @@ def plan_sample(setup: FlopSetup, window: FlopWindow, sample: int, searches: boo
     relaxed_codes = {"cell_rise": CODES["relaxed_rise"], "cell_fall": CODES["relaxed_fall"]}
     relaxed = clock_to_q_run(setup, window, sample, setup.point.constraint_clock, setup.point.load, relaxed_codes)
     names += relaxed["names"]
-    return SamplePlan(clock_to_q, relaxed, [_search_run(setup, window, figure) for figure in SEARCHES], names,
+    return SamplePlan(clock_to_q, relaxed, [search_run(setup, window, figure) for figure in SEARCHES], names,
                       energy)
 
 
-# Probe lines. A pulse probe names its transition after the sample and ends with the width measured on CLK.
+# Probe lines. A grid search and a pulse probe name their point after the sample, and a pulse probe ends with
+# the width measured on CLK.
+SEARCHED = r"(?:setup|hold)_(?:rise|fall)|pulse_(?:high|low)_(?:rise|fall)"
 PROBE_LINE = re.compile(
-    r"^ugra probe s(\d+)(?:p(\d+))? (setup_rise|setup_fall|pulse_(?:high|low)_(?:rise|fall)) (\d+) "
-    r"(\S+) (\S+) (\S+) (\S+) (\S+)(?: (\S+))?$"
+    rf"^ugra probe s(\d+)(?:p(\d+))? ({SEARCHED}) (\d+) (\S+) (\S+) (\S+) (\S+) (\S+)(?: (\S+))?$"
 )
-NO_REFERENCE_LINE = re.compile(
-    r"^ugra search s(\d+)(?:p(\d+))? (setup_rise|setup_fall|pulse_(?:high|low)_(?:rise|fall)) no reference$"
-)
+NO_REFERENCE_LINE = re.compile(rf"^ugra search s(\d+)(?:p(\d+))? ({SEARCHED}) no reference$")
 
 
 @dataclass(frozen=True)
@@ -213,7 +262,7 @@ def parse_probe(line: str) -> Probe:
     if not match:
         raise SessionError(f"unreadable probe line '{line}'")
     pulse = match.group(3).startswith("pulse_")
-    if pulse != (match.group(2) is not None) or pulse != (match.group(10) is not None):
+    if (pulse and match.group(2) is None) or pulse != (match.group(10) is not None):
         raise SessionError(f"unreadable probe line '{line}'")
     try:
         numbers = [float(text) for text in match.group(5, 6, 7, 8, 9, 10) if text is not None]
@@ -221,8 +270,10 @@ def parse_probe(line: str) -> Probe:
         raise SessionError(f"unreadable probe line '{line}'") from error
     if not all(math.isfinite(value) for value in numbers) or numbers[4] not in CLASSES:
         raise SessionError(f"unreadable probe line '{line}'")
-    extra = (int(match.group(2)), numbers[5]) if pulse else ()
-    return Probe(int(match.group(1)), match.group(3), int(match.group(4)), *numbers[:4], int(numbers[4]), *extra)
+    point = int(match.group(2)) if match.group(2) is not None else 0
+    extra = (numbers[5],) if pulse else ()
+    return Probe(int(match.group(1)), match.group(3), int(match.group(4)), *numbers[:4], int(numbers[4]), point,
+                 *extra)
 
 
 def classify(delay: float, late: float, settled: float) -> int:
@@ -322,7 +373,7 @@ def split_measure(name: str) -> tuple[int, str]:
 
 
 def parse_shard(output: str, expected: list[str]) -> ShardResult:
-    return parse_output(output, expected, name=MEASURE_NAME, outcomes="probe_q")
+    return parse_output(output, expected, name=MEASURE_NAME, outcomes="probe_q", retries=True)
 
 
 def sample_records(setup: FlopSetup, plans: dict[int, SamplePlan],
@@ -341,7 +392,7 @@ def sample_records(setup: FlopSetup, plans: dict[int, SamplePlan],
     # Energy per clock edge
     rows += energy_rows(setup, plans, values)
 
-    # Setup from each search's probes
+    # Setup and hold from each search's probes
     probes = [parse_probe(line) for line in result.searches if line.startswith("ugra probe ")]
     missing_reference = set()
     for line in result.searches:
@@ -356,7 +407,7 @@ def sample_records(setup: FlopSetup, plans: dict[int, SamplePlan],
                 continue
             figure = search["figure"]
             mine = [probe for probe in probes if probe.sample == sample and probe.figure == figure]
-            relaxed = "relaxed_rise" if figure == "setup_rise" else "relaxed_fall"
+            relaxed = RELAXED[figure]
             reference = values.get((sample, relaxed), math.nan)
             if (sample, figure) in missing_reference or not reference > 0:
                 if mine:
@@ -414,7 +465,7 @@ def sweep(setup: FlopSetup, job_dir: Path, window: FlopWindow, arrivals: dict[st
                                 False, True, "tt", None, arrivals)
     classes = []
     for row in probes.itertuples(index=False):
-        relaxed = "relaxed_rise" if row.figure == "setup_rise" else "relaxed_fall"
+        relaxed = RELAXED[row.figure]
         reference = records.loc[records["figure"] == relaxed, "value"]
         if len(reference) != 1 or not reference.iloc[0] > 0:
             raise SessionError(f"the sweep has no {relaxed}")

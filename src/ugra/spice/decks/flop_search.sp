@@ -49,6 +49,9 @@ let low_class = 0
 let probe_class = 0
 let high_class = 0
 let probe_count = 0
+let probe_stop = 0
+let probe_settled_at = 0
+let tran_end = 0
 {% for sample in samples %}
 echo "ugra sample {{ sample.index }} begin"
 {% if derived %}

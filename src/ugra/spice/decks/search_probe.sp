@@ -2,6 +2,23 @@
 {% macro source(name, wave) -%}
 alter @{{ name }}[pulse] = [ {{ '%.6g' % wave.v1 }} {{ '%.6g' % wave.v2 }} {{ '%.6e' % wave.delay }} {{ '%.6e' % wave.rise }} {{ '%.6e' % wave.fall }} {{ '%.6e' % wave.width }} {{ '%.6e' % wave.period }} ]
 {%- endmacro %}
+{% macro data_source(search) -%}
+compose data_wave values {{ '%.6g' % search.data.v1 }} {{ '%.6g' % search.data.v2 }} {{ '%.12e' % search.data.delay }} {{ '%.12e' % search.data.rise }} {{ '%.12e' % search.data.fall }} {{ '%.12e' % search.data.width }} {{ '%.12e' % search.data.period }}
+{%- endmacro %}
+{% macro transient(step, stop, label) %}
+  tran {{ '%.4e' % step }} {{ stop }} 0 {{ '%.4e' % step }}
+  let tran_end = time[length(time) - 1]
+  if tran_end < {{ stop | replace('$&', '') }} - {{ '%.4e' % (step / 2) }}
+{# A step can stall at a source corner by roundoff, so the transient runs once more with half the step #}
+    echo "ugra retry {{ label }} at $&tran_end"
+    destroy all
+    tran {{ '%.4e' % (step / 2) }} {{ stop }} 0 {{ '%.4e' % (step / 2) }}
+    let tran_end = time[length(time) - 1]
+    if tran_end < {{ stop | replace('$&', '') }} - {{ '%.4e' % (step / 2) }}
+      echo "ugra abandoned {{ label }} at $&tran_end"
+    end
+  end
+{% endmacro %}
 {% macro at(value) %}{{ value if value is string else '%.6e' % value }}{% endmacro %}
 {% macro probe(search, sample) %}
 {% if search.pulse %}
@@ -33,9 +50,17 @@ alter @{{ name }}[pulse] = [ {{ '%.6g' % wave.v1 }} {{ '%.6g' % wave.v2 }} {{ '%
   let probe_width = -1
   meas tran probe_width trig v(clk) val={{ '%.6g' % search.first_level }} {{ search.first_edge }}=1 td={{ '%.6e' % search.edge_start }} targ v(clk) val={{ '%.6g' % search.second_level }} {{ search.second_edge }}=1 td={{ '%.6e' % search.edge_start }}
 {% else %}
-  let arrival_start = {{ '%.6e' % search.data_mid }} - arrival - {{ '%.6e' % search.data_lead }}
-  alter @VD[pulse] = [ {{ '%.6g' % search.data_from }} {{ '%.6g' % search.data_to }} $&arrival_start {{ '%.6e' % search.data_ramp }} {{ '%.6e' % search.data_ramp }} 1 2 ]
-  tran {{ '%.4e' % search.step }} {{ '%.6e' % search.stop }} 0 {{ '%.4e' % search.step }}
+{# The data edge goes in through a vector, because $& prints six digits #}
+  let data_wave[{{ search.data_index }}] = {{ '%.12e' % search.data_base }} {{ search.data_sign }} arrival
+  alter @VD[pulse] = data_wave
+  let probe_stop = {{ '%.12e' % search.stop }}
+{% if search.tail is not none %}
+  if arrival > {{ '%.12e' % -search.tail }}
+    let probe_stop = probe_stop + arrival + {{ '%.12e' % search.tail }}
+  end
+{% endif %}
+  let probe_settled_at = probe_stop - {{ '%.4e' % search.step }}
+{{ transient(search.step, '$&probe_stop', 's' ~ sample ~ ' ' ~ search.figure ~ ' probe $&probe_count') -}}
 {% endif %}
   let probe_q = -1
   meas tran probe_q when v(q)={{ '%.6g' % search.q_mid }} {{ search.q_edge }}=LAST td={{ at(search.clock_start) }}

@@ -1,4 +1,4 @@
-{# Setup searches of the screening sample, with its clock to output and energy #}
+{# Setup and hold searches of the screening sample, with its clock to output and energy #}
 {% extends "flop_search.sp" %}
 {% block sample scoped %}
 {% import "search_probe.sp" as probes with context %}
@@ -37,6 +37,7 @@ destroy all
 
 * {{ search.figure }}: both ends first, then halve the window a fixed number of times
 {{ probes.source('VCLK', search.clock) }}
+{{ probes.data_source(search) }}
 let reference = {{ search.reference_name }}
 let probe_count = 0
 if reference > 0
