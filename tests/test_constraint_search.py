@@ -9,7 +9,7 @@ import pytest
 
 from ugra.measure import constraints
 from ugra.measure.clock_to_output import SETTLED, FlopError
-from ugra.measure.constraints import (CONSTRAINTS, TABLES, ConstraintGrid, Job, constraint_grid, constraint_records,
+from ugra.measure.constraints import (CONSTRAINTS, TABLES, Job, constraint_grid, constraint_records,
                                       constraint_searches, plan_job, point_setup, run_constraints)
 from ugra.measure.search import (CAPTURED, HOLD_CLEAR, PUSHOUT, RELAXED, RESOLUTION, Probe, checked_class, classify,
                                  first_window, hold_width, parse_probe, probe_count, reach, search_value)
@@ -397,3 +397,17 @@ def test_nominal_hold_search_agrees_with_probes_on_both_sides(flop, grid, tmp_pa
     below, above = sorted(found)
     assert found[above] == CAPTURED
     assert found[below] != CAPTURED
+
+
+@pytest.mark.slow
+def test_shard_size_and_workers_move_no_figure(flop, grid, tmp_path):
+    window = (-67e-12, -61e-12)
+    vectors = [np.zeros(len(flop.parameters)), np.full(len(flop.parameters), 0.3)]
+    runs = {}
+    for name, workers, per_shard in (("apart", 2, 1), ("together", 1, 2)):
+        jobs = [Job(index, grid.middle, vector, {"hold_rise": window}) for index, vector in enumerate(vectors)]
+        print(f"two samples of hold_rise, {workers} workers, {per_shard} samples a shard")
+        records = run_constraints(flop, grid, tmp_path / name, jobs, workers, per_shard)
+        runs[name] = records
+        print(records.to_string())
+    pd.testing.assert_frame_equal(runs["apart"], runs["together"])

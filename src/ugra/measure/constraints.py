@@ -8,10 +8,9 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ugra.measure.clock_to_output import CODES, FIGURES, FlopError, FlopSetup, FlopWindow, clock_to_q_run
+from ugra.measure.clock_to_output import CODES, FIGURES, FlopError, FlopSetup, clock_to_q_run
 from ugra.measure.search import (EXTENSIONS, NO_REFERENCE_LINE, RELAXED, RESOLUTION, Probe, checked_class,
-                                 counted_sweep, first_window, parse_probe, run_decks, search_run, search_value,
-                                 widened)
+                                 counted_sweep, first_window, parse_probe, run_decks, search_run, search_value)
 from ugra.spice.session import ShardResult, SessionError, parse_output
 
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
@@ -24,8 +23,8 @@ TABLES = {
 COLUMNS = ["sample", "point", "figure", "value", "status", "reason"]
 MEASURE_NAME = r"s\d+p\d+_[a-z]+"
 
-# dfxtp_1 nominal searches at CLK and D transitions of 1500 ps with first windows, 79 transients in 121 s less a
-# 5 s load
+# dfxtp_1 nominal searches at CLK and D transitions of 1500 ps with first windows, 77 transients in 114 s with
+# the load
 TRANSIENT_S = 1.5
 
 
@@ -203,13 +202,18 @@ def _run_pass(setup: FlopSetup, grid: ConstraintGrid, pass_dir: Path, jobs: list
     """Run the jobs in shards of samples_per_shard, each job a sample of the deck."""
     plans = {index: plan_job(setup, grid, job) for index, job in enumerate(jobs)}
     fields = {"nodeset": [], "reference_names": ["reference_rise", "reference_fall"], "clock_pwl": False}
-    rows, probes = run_decks(setup, "constraint_search.sp", pass_dir, [(index, job.vector) for index, job in
-                                                                        enumerate(jobs)],
-                             workers, samples_per_shard, scale, plans.__getitem__, fields, parse_shard,
-                             constraint_records, TRANSIENT_S)
+    samples = [(index, job.vector) for index, job in enumerate(jobs)]
+    rows, probes = run_decks(setup, "constraint_search.sp", pass_dir, samples, workers, samples_per_shard, scale,
+                             plans.__getitem__, fields, parse_shard, constraint_records, TRANSIENT_S)
     records = pd.DataFrame(rows, columns=COLUMNS)
     probe_frame = pd.DataFrame([vars(probe) for probe in probes], columns=list(Probe.__dataclass_fields__))
     return records, probe_frame
+
+
+def _widened(window: tuple[float, float], scale: float) -> tuple[float, float]:
+    low, high = window
+    middle, half = (low + high) / 2, (high - low) / 2 * scale
+    return middle - half, middle + half
 
 
 def _missed(records: pd.DataFrame) -> pd.DataFrame:
@@ -239,8 +243,8 @@ def run_constraints(setup: FlopSetup, grid: ConstraintGrid, job_dir: Path, jobs:
         for job in jobs:
             figures = missed.loc[(missed["sample"] == job.sample) & (missed["point"] == job.point), "figure"]
             if len(figures):
-                window = widened(FlopWindow(0.0, 0.0, {figure: job.windows[figure] for figure in figures}), scale)
-                retry.append(Job(job.sample, job.point, job.vector, window.searches))
+                windows = {figure: _widened(job.windows[figure], scale) for figure in figures}
+                retry.append(Job(job.sample, job.point, job.vector, windows))
         spent += len(retry)
         print(f"{setup.cell.name}: {len(missed)} searches of {len(retry)} runs missed their windows, again at "
               f"{scale:g} times the half-width", flush=True)

@@ -211,7 +211,7 @@ class SamplePlan:
 
 def plan_sample(setup: FlopSetup, window: FlopWindow, sample: int, searches: bool = True,
                 energy: bool = True) -> SamplePlan:
-    """Clock-to-output with energy at the clk-to-q point, then each setup and hold search at the constraint slews."""
+    """Clock-to-output with energy at the clk-to-q point, then each search of the window at the constraint slews."""
     codes = {figure: CODES[figure] for figure in CLOCK_TO_Q}
     if energy:
         codes.update({figure: CODES[figure]
@@ -224,8 +224,8 @@ def plan_sample(setup: FlopSetup, window: FlopWindow, sample: int, searches: boo
     relaxed_codes = {"cell_rise": CODES["relaxed_rise"], "cell_fall": CODES["relaxed_fall"]}
     relaxed = clock_to_q_run(setup, window, sample, setup.point.constraint_clock, setup.point.load, relaxed_codes)
     names += relaxed["names"]
-    return SamplePlan(clock_to_q, relaxed, [search_run(setup, window, figure) for figure in SEARCHES], names,
-                      energy)
+    runs = [search_run(setup, window, figure) for figure in SEARCHES if figure in window.searches]
+    return SamplePlan(clock_to_q, relaxed, runs, names, energy)
 
 
 # Probe lines. A grid search and a pulse probe name their point after the sample, and a pulse probe ends with
@@ -461,6 +461,7 @@ def sweep(setup: FlopSetup, job_dir: Path, window: FlopWindow, arrivals: dict[st
         low, high = window.searches[figure]
         if not values or min(values) < low or max(values) > high:
             raise ValueError(f"{figure} sweep arrivals must lie inside the window [{low}, {high}]")
+    window = replace(window, searches={figure: window.searches[figure] for figure in arrivals})
     records, probes = _run_pass(setup, job_dir, [(0, np.zeros(len(setup.parameters)))], 1, 1, window, 1.0, True,
                                 False, True, "tt", None, arrivals)
     classes = []
