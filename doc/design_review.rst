@@ -44,17 +44,20 @@ written.
        49 clk-to-q transients, 36 constraint searches and 6 pulse-width
        searches, 45 to 240 s.
      - high
-     - Brackets centred on each sample's nominal value, Monte Carlo only at
-       check points, nested fit designs. The flip-flop is not built yet.
-     - pending ``unbuilt:dfxtp``, ``unbuilt:setup_hold``
+     - Brackets centred on each sample's nominal value or on the surface's
+       prediction, Monte Carlo only at check points, nested fit designs,
+       and setup and hold fitted and judged at the middle of their grid.
+     - ``ugra bench dfxtp``, the README's CI table, pending
+       ``unbuilt:setup_hold_grid_lvf``
    * - R2
      - A setup probe that misses capture fails its meas and the whole sample
        was stored as failed. A window that misses the boundary returns a
        value at the window edge. A hold probe can cross 50% and flip back.
      - high
-     - Each probe is to be classed as captured, pushed out or not captured,
-       and both ends simulated first. Not built yet.
-     - pending ``unbuilt:setup_hold``
+     - Each probe is classed as captured, pushed out or not captured, and
+       both ends are simulated first.
+     - test_constraint_search.py (a window that misses on each side, a hold
+       probe that crosses and flips back)
    * - R3
      - With one sample's parameters reused, Monte Carlo and fitted sigma are
        both zero and every check that compares them passes.
@@ -84,8 +87,10 @@ written.
      - A 200-sample reference for a 30 ps setup sigma has a standard error
        of 1.4 to 2 ps, so the 2 ps bound fails a perfect model.
      - high
-     - The constraint reference is to be sized from a pilot. Not built yet.
-     - pending ``unbuilt:setup_hold``
+     - The constraint reference is the paired Monte Carlo of the plan,
+       from 50 draws doubled until its bootstrap standard error is at most
+       0.67 ps, at the middle point.
+     - ``ugra check constraints dfxtp``, test_constraint_reference.py
    * - R7
      - Screening summed squared effects in SI units, so an energy-only
        parameter was never kept.
@@ -103,11 +108,13 @@ written.
      - OpenSTA 3.1.0 spells its constraint LVF groups with two i's and
        ignores the standard ones without a warning.
      - medium
-     - Standard names are kept. ``ugra check pocv`` compares one delay with
-       mean plus quantile times sigma. The constraint part waits for the
-       flip-flop.
-     - ``ugra check pocv``, the listed miss in test_liberty.py, pending
-       ``unbuilt:setup_hold``
+     - Standard names are kept. ``ugra check pocv`` compares one delay and
+       one setup time with mean plus quantile times sigma. The setup part
+       fails on this OpenSTA and stands in pending with a 'tool:' reason,
+       and a read-back of the constraint tables with liberty-parser stands
+       in for it.
+     - ``ugra check pocv``, the listed misses in test_liberty.py and
+       test_pocv.py, pending ``pocv:setup_constraint_sigma``
    * - R10
      - The empirical 99.865th percentile of 200 samples sits about 0.34
        sigma low.
@@ -133,16 +140,18 @@ written.
      - Dropping searches that fail to bracket truncates the setup and hold
        sigma to that of a normal cut at about one sigma.
      - high
-     - The rule is written into the pending row: widen and search again,
-       and fail any constraint sigma that still has a failed sample.
-     - pending ``unbuilt:setup_hold``
+     - A window that does not bracket is widened twice and searched
+       again, and a constraint sigma with any failed sample fails.
+     - test_constraint_search.py (widened reruns),
+       test_constraint_reference.py (a failed sample)
    * - C2
      - Regula falsi on pushout has no value for a probe that is not
        captured and stalls on a flat pushout curve.
      - high
-     - The rule is written into the pending row: bisect on the probe's
-       class with a step count set by the window and 0.1 ps.
-     - pending ``unbuilt:setup_hold``
+     - The search bisects on the probe's class with a step count set by
+       the window and 0.1 ps, and false position on the pushout only
+       places the boundary inside the last bracket.
+     - test_constraint_search.py
    * - C3
      - Parameters kept for one arc are used to fit every arc, so the B
        pfet of nand2 is dropped from the B to Y surface.
@@ -469,11 +478,10 @@ written.
        register-to-register path could not be reported as constrained
        before setup and hold are built.
      - low
-     - `ugra check seqmap` reports that path as unconstrained, with its
-       arrival, while the library has no setup check, and says that its
-       required time is not judged. Once setup exists an unconstrained
-       path fails the check.
-     - test_seqmap.py, pending ``unbuilt:setup_hold``
+     - A library without a setup check on D now fails `ugra check seqmap`,
+       and the register-to-register path's library setup time is judged
+       against the setup_rising table at the path's CLK and D slews.
+     - test_seqmap.py
    * - U1
      - The flow called a pulse-width search that had not landed yet, so
        `ugra char dfxtp` stopped with an AttributeError after writing its
@@ -654,10 +662,9 @@ written.
        sample sigmas zero) and with draws at half scale (error 0.17 ps).
      - medium
      - s_f must lie within the 99% interval of the surface's exact sigma
-       for N draws, and a zero s_y or s_f fails. Not built yet, because
-       setup and hold are not built.
-     - pending ``unbuilt:setup_hold``. Its tests come with setup and
-       hold.
+       for N draws, with the surface's exact kurtosis, and a zero s_y or
+       s_f fails.
+     - test_constraint_reference.py (reused draws, draws at half scale)
    * - S4
      - A landing that moves the sample's sigmas makes the rebuilt check
        fail, the committed sample is renewed and CI passes, while the

@@ -671,15 +671,15 @@ def load_constraint_fit(setup: CellSetup, store: Path = STORE) -> dict:
     path = constraint_dir(setup, store) / "fit.json"
     short = short_name(setup.cell.name)
     if not path.is_file():
-        raise StoreError(f"{setup.cell.name}: no setup and hold surfaces; run `ugra fit {short} --constraints` first")
+        raise StoreError(f"{setup.cell.name}: no setup and hold surfaces; run `ugra constraints fit {short}` first")
     data = json.loads(path.read_text())
     grid = constraints.constraint_grid(setup.flop)
     lists = {figure: [setup.parameters[column] for column in columns]
              for figure, columns in constraint_lists(setup, store).items()}
     if (data.get("models") != setup.models or data.get("grid") != {"clock": list(grid.clock), "data": list(grid.data)}
             or data.get("lists") != lists or data.get("parameters") != setup.parameters):
-        raise StoreError(f"{path} was fitted on other models, grid or kept lists; run `ugra fit {short} "
-                         f"--constraints` again")
+        raise StoreError(f"{path} was fitted on other models, grid or kept lists; run `ugra constraints fit "
+                         f"{short}` again")
     return data
 
 

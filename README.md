@@ -2,7 +2,7 @@
 
 UGRA (Uncertainty Gauge by Rank-reduced Approximation) measures how few transistor-level simulations a timing sigma needs. It takes sky130_fd_sc_hd cells from the kit, exposes the kit's statistical variation as named deck parameters in sigma units, runs ngspice 45 on them, fits linear, quadratic and low-rank quadratic response surfaces, compares them with Monte Carlo, and writes a Liberty library with NLDM and LVF tables that OpenSTA and Yosys read.
 
-This release characterises sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__dfxtp_1 at the tt corner (1.8 V, 25 C). The flip-flop's 34 statistical parameters are screened for clock to output, setup and switching energy at one reference point, and its Monte Carlo and fits vary the parameters that the screen keeps. Its setup and hold are not built yet. The other three cells are netlisted, and what is not built yet stands in `signoff/pending`.
+This release characterises sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__dfxtp_1 at the tt corner (1.8 V, 25 C). The flip-flop's 34 statistical parameters are screened for clock to output, setup and switching energy at one reference point, and its Monte Carlo and fits vary the parameters that the screen keeps. Its setup and hold are searched on the kit's 3x3 grid, with their LVF at the middle of it. The other three cells are netlisted, and what is not built yet stands in `signoff/pending`.
 
 Two libraries are written from one results store. The release library, lib/ugra_tt.lib, holds every built cell on its whole grids and is written by `make run`. The CI sample, lib/ugra_ci.lib, holds the cells listed in lib/ugra_ci.cells and is written again by every CI run (see The release library and the CI sample).
 
@@ -23,14 +23,16 @@ The project needs `signoff`, the machine's tested sign-off command, and configur
 |---|---|
 | `ugra cells build` | tests/cases/CELL.sp for all six cells, from the kit's sky130_fd_sc_hd.spice |
 | `ugra char inv1 nand2` | nominal tables on the kit's grid, refined where the between-point bound needs it (see below), and pin capacitance |
-| `ugra char dfxtp` | the flip-flop's CLK-to-Q tables on the kit's 7x7 grid, refined in the same way, CLK and D capacitance, and the minimum pulse widths of CLK at the kit's three clock transitions |
+| `ugra char dfxtp` | the flip-flop's CLK-to-Q tables on the kit's 7x7 grid, refined in the same way, CLK and D capacitance, the minimum pulse widths of CLK at the kit's three clock transitions, and setup and hold on D on the kit's 3x3 grid |
 | `ugra mc inv1 --samples 200 --seed 11` | Monte Carlo over every exposed parameter at the check points (both ends and the middle of each table; for dfxtp the middle alone, over its kept parameters) |
 | `ugra mc inv1 --samples 200 --seed 11 --variation local` | the same with only the mismatch parameters drawn and the global ones at zero, in its own store folder |
 | `ugra mc dfxtp --samples 200 --seed 11 --full` | the release's Monte Carlo of the flip-flop, at both ends and the middle of its table |
-| `ugra screen dfxtp CLK Q --budget 60` | ranks the flip-flop's parameters by their effect on clock to output, setup and energy at the reference point, keeps those that matter and writes reports/screen_dfxtp.md and the kept lists in reports/screen_dfxtp.json (see below) |
+| `ugra screen dfxtp CLK Q --budget 60` | ranks the flip-flop's parameters by their effect on clock to output, setup, hold and energy at the reference point, keeps those that matter, with a list of its own for each setup and hold figure, and writes reports/screen_dfxtp.md and the kept lists in reports/screen_dfxtp.json (see below) |
 | `ugra screen dfxtp CLK Q --budget 60 --seed 11 --kept reports/screen_dfxtp.json` | takes the committed kept lists into the store and runs nothing, after checking that the same command made them on the same models |
 | `ugra fit nand2 --method lowrank --rank 3 --samples 40` | a surface for every grid point and figure; `linear` and `quad` are the other methods |
 | `ugra fit dfxtp --method lowrank --rank 3 --samples 80` | the flip-flop's surfaces over its kept parameters on its 3x4 sigma grid (`--full` for every grid point), each capped at the parameters that the samples determine |
+| `ugra constraints fit dfxtp` | the setup and hold surfaces at the middle of their grid, each over its own list (see Setup and hold) |
+| `ugra constraints mc dfxtp --figure setup_rise --samples 200 --seed 12` | a plain mismatch-only Monte Carlo of one constraint at that point, the second method beside the paired reference |
 | `ugra lib --method lowrank --out build/lib/ugra_ci.lib --cells-from lib/ugra_ci.cells` | Liberty with NLDM tables and ocv_sigma tables (sigma_type early_and_late) of the local sigma; `--variation total` writes the total sigma |
 | `ugra lib --method lowrank --out build/lib/ugra_tt.lib --cells inv1,nand2,dfxtp --full --sample build/lib/ugra_ci.lib` | the release: the flip-flop's whole-grid fit, and a header that names the commit and the SHA-256 of the CI sample |
 | `ugra check NAME` | the project's own checks, listed below |
@@ -187,6 +189,39 @@ The clock-to-output delays are lower than the kit's tt tables by about 100 ps at
 
 An 80-sample fit over the whole grid would take about 49 minutes of simulation, which is why CI fits the sigma grid. The sample rows come from one session with one thread on the 8-core development machine on 2026-12-20, less the session's kit load of 6 s, with a varied sample of the kept parameters at plus and minus one sigma. The pulse-width rows come from the nominal searches of `ugra char dfxtp` on one thread each. The CI table below gives the whole char step.
 
+## Setup and hold
+
+`ugra char dfxtp` searches setup_rising and hold_rising on D, related to CLK, at every point of the kit's 3x3 constraint grid (CLK transitions of 10, 500 and 1500 ps as index_1 and D transitions of the same values as index_2, read from the kit's tables). Setup is the data arrival before the clock's 50% point, and hold the time after it at which D may first change, at which clock to output has pushed out by 10% over its value with relaxed data. rise_constraint is searched with D rising and fall_constraint with D falling, so that hold's rise_constraint is the hold of a stored 0.
+
+| Figure | D before the probed edge | Q at the probed edge | Relaxed reference |
+|---|---|---|---|
+| setup_rise | rises at the arrival before the edge | rises | cell_rise |
+| setup_fall | falls at the arrival before the edge | falls | cell_fall |
+| hold_rise | falls well ahead of the edge, rises again at the arrival after it | falls | cell_fall |
+| hold_fall | rises well ahead of the edge, falls again at the arrival after it | rises | cell_rise |
+
+Each probe is one transient with two clock edges, the first of which stores the opposite level in Q. A probe is captured when Q crosses 50% for the last time and ends within 10% of the new rail no more than 10% later than the relaxed clock to output, pushed out when it is later than that, and not captured when Q never crosses or settles back at its old level (a hold probe whose Q crosses and then flips back). Not captured is a result of the probe, never a failed sample. The deck simulates both ends of the window first, and the late end (the early data of a setup probe, the late change of a hold probe) must be captured while the other must not. A window that does not bracket is widened to twice and then four times its half-width and searched again, and only then is the figure stored as failed with its reason. Inside the window the deck halves the bracket ceil(log2(width / 0.1 ps)) times, and a false-position step on the pushout places the boundary in the last bracket.
+
+@@FILL_NOMINAL
+
+### Setup and hold sigma
+
+Setup and hold are screening responses of `ugra screen`, and each of the four keeps its own parameter list. A list takes parameters strongest first until the root-sum-square of the screened effects that it leaves out is at most 0.25 ps a sigma, an eighth of the 2 ps sigma bound, because surfaces over the 99% lists missed the held-out bound. Hold's lists do not enter the kept union that the clock-to-output Monte Carlo and fits vary, so setup and hold leave those runs as they were.
+
+`ugra constraints fit dfxtp` fits the four surfaces at the middle of the grid (CLK and D at 500 ps). Each is quadratic in its list's two strongest parameters and linear in the rest, a rank-2 low-rank surface with n + 4 unknowns for a list of n, fitted on 1.5 times that count. One Sobol design over the union of the four lists serves all four, and each sample searches all four in a window centred on the nominal value, four screened sigmas wide on each side.
+
+`ugra check constraints dfxtp` judges each local sigma with the paired reference of the plan. Each mismatch-only draw of seed 11 is searched in a window centred on the surface's prediction, with a half-width of four times the screened effect that the list leaves out, and never less than the held-out bound at the prediction. With y the searched values and f the surface's predictions at the same draws, the reference sigma is σ_f + (s_y − s_f), where σ_f is the surface's exact local sigma. N starts at 50 and doubles, up to 400, until the bootstrap standard error of s_y − s_f is at most 0.67 ps. The sigma error |s_y − s_f| must be at most 2 ps, s_f must lie within σ_f (1 ± 2.58 sqrt((k − 1)/4N)) with k the surface's exact kurtosis, a zero s_y or s_f fails, and a failed search fails the figure. The same draws are the held-out points of the surfaces, each held to 5% or 2 ps, and a held-out miss fails CI whatever `signoff/pending` holds. The release and the CI sample both carry ocv_sigma_rise_constraint and ocv_sigma_fall_constraint at the middle point, as those tables' own 1x1 index. Surfaces at the other eight points are not fitted, which `signoff/pending` holds as `unbuilt:setup_hold_grid_lvf`.
+
+@@FILL_REFERENCE
+
+@@FILL_SECOND
+
+@@FILL_KIT
+
+OpenSTA 3.1.0 reads the constraint sigma only under the names ocv_sigma_rise_constraiint and ocv_sigma_fall_constraiint, and ignores the standard names without a warning, so its POCV setup time is the mean. The library keeps the standard names. `ugra check pocv` times a setup check of dfxtp_1 in POCV mode, reports that OpenSTA's setup time lacks its sigma, and passes that part only while `signoff/pending` holds `pocv:setup_constraint_sigma` with a reason that starts with 'tool:'. Its read-back of the setup_rising and hold_rising tables and their sigma tables with liberty-parser, which reports mean plus 3 sigma at the middle point, stands in.
+
+@@FILL_COST
+
 ## Which sigma the library holds
 
 Every surface is fitted over all parameters, global and mismatch. By default the ocv_sigma tables hold each surface's local sigma, the sigma of its mismatch block with the global parameters at zero, sqrt(b_mᵀb_m + 2 tr A_mm²). POCV in OpenSTA adds the sigmas of the arcs on a path as if every instance varied on its own, which holds for within-die mismatch and not for die-to-die variation. Die-to-die variation moves every instance together and belongs in corner libraries. Use the default library for POCV beside corner libraries. Use `ugra lib --variation total`, which writes the sigma over all parameters, only in a flow that has no corner libraries. The header comment of every library says which population its tables hold.
@@ -212,9 +247,11 @@ Every surface is fitted over all parameters, global and mismatch. By default the
 | `ugra check capacitance inv1` | transient charge over the swing against an AC admittance sweep | 10% |
 | `ugra check capacitance dfxtp` | the library's CLK and D capacitance (transient charge at the middle point) against an AC admittance sweep in each held state of the latches | 10% |
 | `ugra check pulse dfxtp` | the nominal pulse-width searches at the 500 ps clock transition against a direct sweep of widths in 1 ps steps | one flip, in the step that holds the search's value |
-| `ugra check seqmap --lib LIB` | a 4-bit counter with enable mapped by Yosys onto the library (dfflibmap for the registers, ABC to NAND gates mapped onto inv_1 and nand2_1, because `abc -liberty` refuses a library of two logic cells), its function checked on all 32 state and enable combinations, and read by OpenSTA with a 2.0 ns clock: a register-to-register and a register-to-output path, with no warning from either tool. Until the library has a setup check on D, the register-to-register path is reported unconstrained, and its required time is not judged (pending `unbuilt:setup_hold`) | both paths reported |
+| `ugra check seqmap --lib LIB` | a 4-bit counter with enable mapped by Yosys onto the library (dfflibmap for the registers, ABC to NAND gates mapped onto inv_1 and nand2_1, because `abc -liberty` refuses a library of two logic cells), its function checked on all 32 state and enable combinations, and read by OpenSTA with a 2.0 ns clock: a register-to-register and a register-to-output path, with no warning from either tool. A library without a setup check on D fails, and the register-to-register path's library setup time is compared with the setup_rising table at the path's CLK and D transitions, interpolated bilinearly | both paths reported, setup time 0.5% or 0.1 ps |
 | `ugra check paths --lib LIB` | a 4-bit adder mapped by Yosys (its function checked on all 512 vectors) and timed by OpenSTA, against ngspice on the whole mapped netlist | 10% |
-| `ugra check pocv --lib LIB` | OpenSTA's POCV delay against mean plus 3 sigma from the written tables | 0.5% or 0.1 ps |
+| `ugra check pocv --lib LIB` | OpenSTA's POCV delay of inv_1 and setup time of dfxtp_1 against mean plus 3 sigma from the written tables, and the setup and hold tables read back with liberty-parser (see Setup and hold) | 0.5% or 0.1 ps |
+| `ugra check constraints dfxtp` | each setup and hold local sigma at the middle point against the paired reference, and its draws as held-out points | sigma 2 ps, standard error 0.67 ps; held-out 5% or 2 ps |
+| `ugra check kitmedian --lib LIB` | the written setup, hold and pulse width against the kit's tt tables at the same indices, apart and together | none, a reported figure |
 | `ugra check release --lib LIB --sample LIB` | the release's header against the CI sample's SHA-256, and every pin attribute and table value of the sample against the release | exact |
 
 The held-out, sigma and exposure checks run before `ugra lib`, and each saves its verdict under build/ugra/checks. A verdict is stamped with what it judged: the fit's method, rank, sample count, grid, parameters and surfaces, the grid points that it judged, and the Monte Carlo's population, seed, sample count and grid. An exposure verdict is stamped with a digest of each derived device model that it exercised, taken with the kit's model files. `ugra lib` refuses a cell whose held-out or sigma verdict is missing, was made on another fit or on a smaller reference (200 Monte Carlo samples, 20 held-out points), and a cell with a device model that no exposure verdict of 200 samples a side covers. The message names the cell, the check and the command to run.
