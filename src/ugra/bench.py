@@ -69,7 +69,7 @@ def bench(kit: Kit, cells: list[str], workers: int, store: Path = Path("build/be
 
 
 def bench_flop(kit: Kit, cell: str, info: CellInfo, store: Path = Path("build/bench")) -> list[str]:
-    """Cost of one flip-flop sample and of one setup search, each in a session of its own."""
+    """Cost of one flip-flop sample and of one setup or hold search, each in a session of its own."""
     cell_name = resolve_cell(cell)
     edge = clock_arc(info)
     setup = clock_to_output.setup_flop(kit, cell_name, edge.related_pin, edge.pin, info)
@@ -95,8 +95,9 @@ def bench_flop(kit: Kit, cell: str, info: CellInfo, store: Path = Path("build/be
     nominal, _ = timed("nominal (wide windows)", zero, search.first_window(setup), True)
     window = search.nominal_window(setup, nominal)
     vector = np.where(np.arange(len(zero)) % 2, 1.0, -1.0)
-    _, whole = timed("sample (clk-to-q, energy, 2 setups)", vector, window, True)
+    _, whole = timed(f"sample (clk-to-q, energy, {len(search.SEARCHES)} searches)", vector, window, True)
     _, alone = timed("clock (clk-to-q and energy only)", vector, window, False)
-    lines.append(f"{cell:6s} {'one setup search, from the two above':34s} {'':10s} {'':6s} {(whole - alone) / 2:7.1f}")
+    lines.append(f"{cell:6s} {'one search, from the two above':34s} {'':10s} {'':6s} "
+                 f"{(whole - alone) / len(search.SEARCHES):7.1f}")
     print(lines[-1])
     return lines

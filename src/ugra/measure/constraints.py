@@ -9,8 +9,9 @@ import numpy as np
 import pandas as pd
 
 from ugra.measure.clock_to_output import CODES, FIGURES, FlopError, FlopSetup, clock_to_q_run
-from ugra.measure.search import (EXTENSIONS, NO_REFERENCE_LINE, RELAXED, RESOLUTION, Probe, checked_class,
-                                 counted_sweep, first_window, parse_probe, run_decks, search_run, search_value)
+from ugra.measure.search import (EXTENSIONS, HOLD_SETUP, NO_REFERENCE_LINE, RELAXED, RESOLUTION, Probe,
+                                 checked_class, counted_sweep, first_window, hold_lead, parse_probe, run_decks,
+                                 search_run, search_value)
 from ugra.spice.session import ShardResult, SessionError, parse_output
 
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
@@ -26,6 +27,13 @@ MEASURE_NAME = r"s\d+p\d+_[a-z]+"
 # dfxtp_1 nominal searches at CLK and D transitions of 1500 ps with first windows, 77 transients in 114 s with
 # the load
 TRANSIENT_S = 1.5
+
+# Largest time step and truncation tolerances of every run on the grid. ngspice's default chgtol of 1e-14 C
+# exceeds the charge on the cell's nodes, so the step would follow the largest step alone. With these tolerances
+# the step shrinks on every edge and grows in the quiet stretches, and the relaxed clock to output and each
+# search stay within 0.1 ps of a fixed 2 ps step.
+STEP = 20e-12
+OPTIONS = "chgtol=1e-18 trtol=1 reltol=5e-4"
 
 
 @dataclass(frozen=True)
@@ -114,6 +122,7 @@ class Job:
     vector: np.ndarray
     windows: dict[str, tuple[float, float]] = field(default_factory=dict)
     sweeps: dict[str, list[float]] = field(default_factory=dict)
+    leads: dict[str, float | None] = field(default_factory=dict)
 
 
 def plan_job(setup: FlopSetup, grid: ConstraintGrid, job: Job) -> ConstraintPlan:
@@ -122,11 +131,13 @@ def plan_job(setup: FlopSetup, grid: ConstraintGrid, job: Job) -> ConstraintPlan
     if unknown:
         raise ValueError(f"{unknown[0]} is not a setup or hold search")
     bench = point_setup(setup, grid, job.point)
-    window = replace(first_window(bench), searches=dict(job.windows))
+    window = replace(first_window(bench), step=STEP, searches=dict(job.windows))
     codes = {"cell_rise": CODES["relaxed_rise"], "cell_fall": CODES["relaxed_fall"]}
     relaxed = clock_to_q_run(bench, window, job.sample, bench.point.constraint_clock, bench.point.load, codes,
                              f"s{job.sample}p{job.point}")
-    searches = [search_run(bench, window, figure) for figure in CONSTRAINTS if figure in job.windows]
+    leads = {figure: job.leads[figure] if figure in job.leads else hold_lead(job.windows, figure)
+             for figure in HOLD_SETUP if figure in job.windows}
+    searches = [search_run(bench, window, figure, leads.get(figure)) for figure in CONSTRAINTS if figure in job.windows]
     for search in searches:
         search["sweep"] = list(job.sweeps.get(search["figure"], []))
     return ConstraintPlan(job.sample, job.point, bench.point.constraint_clock, bench.point.constraint_data, relaxed,
@@ -201,7 +212,8 @@ def _run_pass(setup: FlopSetup, grid: ConstraintGrid, pass_dir: Path, jobs: list
               samples_per_shard: int, scale: float) -> tuple[pd.DataFrame, pd.DataFrame]:
     """Run the jobs in shards of samples_per_shard, each job a sample of the deck."""
     plans = {index: plan_job(setup, grid, job) for index, job in enumerate(jobs)}
-    fields = {"nodeset": [], "reference_names": ["reference_rise", "reference_fall"], "clock_pwl": False}
+    fields = {"nodeset": [], "reference_names": ["reference_rise", "reference_fall"], "clock_pwl": False,
+              "options": OPTIONS}
     samples = [(index, job.vector) for index, job in enumerate(jobs)]
     rows, probes = run_decks(setup, "constraint_search.sp", pass_dir, samples, workers, samples_per_shard, scale,
                              plans.__getitem__, fields, parse_shard, constraint_records, TRANSIENT_S)
@@ -222,29 +234,53 @@ def _missed(records: pd.DataFrame) -> pd.DataFrame:
     return records[searched & records["reason"].astype(str).str.startswith("window ")]
 
 
+def _setup_above(records: pd.DataFrame) -> set[tuple[int, int, str]]:
+    """Setup searches whose boundary lies above their window, so that a hold led by that window needs more lead."""
+    missed = _missed(records)
+    above = missed[missed["figure"].str.startswith("setup_") & missed["reason"].str.endswith("high end is not "
+                                                                                                "captured")]
+    return set(zip(above["sample"], above["point"], above["figure"]))
+
+
 def run_constraints(setup: FlopSetup, grid: ConstraintGrid, job_dir: Path, jobs: list[Job], workers: int,
                     samples_per_shard: int, extensions: int = EXTENSIONS) -> pd.DataFrame:
     """Run the jobs; a search whose window misses runs again with its half-width doubled, a fixed number of times.
 
-    Only the missed searches run again, each with the relaxed reference of its job. A search that still misses
-    is stored as failed with its last reason.
+    Only the missed searches run again, each with the relaxed reference of its job. A hold whose lead came from
+    a setup window that the setup boundary lies above runs again too, with the whole reach as its lead, and
+    fails if no pass is left for that. A search that still misses is stored as failed with its last reason.
     """
     keys = [(job.sample, job.point) for job in jobs]
     if len(set(keys)) != len(keys):
         raise ValueError("a sample is given twice at one point")
     records, probes = _run_pass(setup, grid, job_dir / "pass0", jobs, workers, samples_per_shard, 1.0)
     spent = len(jobs)
+    current = {(job.sample, job.point): dict(job.windows) for job in jobs}
+    leads = {(job.sample, job.point, hold): hold_lead(job.windows, hold) for job in jobs for hold in HOLD_SETUP
+             if hold in job.windows}
     for extension in range(1, extensions + 1):
         missed = _missed(records)
         if missed.empty:
             break
         scale = 2.0 ** extension
+        above = _setup_above(records)
         retry = []
         for job in jobs:
             figures = missed.loc[(missed["sample"] == job.sample) & (missed["point"] == job.point), "figure"]
-            if len(figures):
-                windows = {figure: _widened(job.windows[figure], scale) for figure in figures}
-                retry.append(Job(job.sample, job.point, job.vector, windows))
+            if not len(figures):
+                continue
+            windows = current[(job.sample, job.point)]
+            windows.update({figure: _widened(job.windows[figure], scale) for figure in figures})
+            searched = {figure: windows[figure] for figure in figures}
+
+            # Search again each hold whose setup window was too low to lead it, led by the reach
+            for hold, partner in HOLD_SETUP.items():
+                if hold in windows and (job.sample, job.point, partner) in above:
+                    searched[hold] = windows[hold]
+                    leads[(job.sample, job.point, hold)] = None
+            retry.append(Job(job.sample, job.point, job.vector, searched,
+                             leads={hold: leads[(job.sample, job.point, hold)] for hold in HOLD_SETUP
+                                    if hold in searched}))
         spent += len(retry)
         print(f"{setup.cell.name}: {len(missed)} searches of {len(retry)} runs missed their windows, again at "
               f"{scale:g} times the half-width", flush=True)
@@ -258,6 +294,15 @@ def run_constraints(setup: FlopSetup, grid: ConstraintGrid, job_dir: Path, jobs:
         records = pd.concat([records[keep], again[fresh]], ignore_index=True)
         keep = [key not in rerun for key in zip(probes["sample"], probes["point"], probes["figure"])]
         probes = pd.concat([probes[keep], again_probes], ignore_index=True)
+
+    # Fail each hold whose setup boundary lies above the window that set its last lead
+    for sample, point, partner in _setup_above(records):
+        hold = next(hold for hold, setup_figure in HOLD_SETUP.items() if setup_figure == partner)
+        mine = (records["sample"] == sample) & (records["point"] == point) & (records["figure"] == hold)
+        lead = leads.get((sample, point, hold))
+        if lead is not None and (records.loc[mine, "status"] == "ok").any():
+            records.loc[mine, ["value", "status", "reason"]] = [
+                math.nan, "failed", f"its lead of {lead * 1e12:.4g} ps rests on a {partner} window that missed"]
 
     records = records.sort_values(["sample", "point", "figure"]).reset_index(drop=True)
     probes = probes.sort_values(["sample", "point", "figure", "index"]).reset_index(drop=True)
@@ -282,8 +327,9 @@ def nominal_constraints(setup: FlopSetup, job_dir: Path, workers: int) -> pd.Dat
 
 def constraint_searches(setup: FlopSetup, job_dir: Path, samples: list[tuple[int, np.ndarray]], point: int,
                         centres: dict[str, np.ndarray], half_widths: dict[str, float], workers: int,
-                        samples_per_shard: int) -> pd.DataFrame:
-    """The four searches of each sample at one grid point, each in a window about its own centre.
+                        samples_per_shard: int, figures: tuple[str, ...] = CONSTRAINTS) -> pd.DataFrame:
+    """The searches of each sample at one grid point, all four unless figures names some, each in a window
+    about its own centre.
 
     centres[figure][k] belongs to samples[k], so that a fit can centre every window on the nominal value and a
     reference on the surface's prediction. The half-widths come from the screen's effects.
@@ -291,7 +337,13 @@ def constraint_searches(setup: FlopSetup, job_dir: Path, samples: list[tuple[int
     grid = constraint_grid(setup)
     grid.slews(point)
     count = len(setup.parameters)
-    for figure in CONSTRAINTS:
+    figures = tuple(figures)
+    unknown = [figure for figure in figures if figure not in CONSTRAINTS]
+    if unknown:
+        raise ValueError(f"{unknown[0]} is not a setup or hold search")
+    if not figures or len(set(figures)) != len(figures):
+        raise ValueError(f"the searches {list(figures)} must name each figure once, and at least one")
+    for figure in figures:
         if figure not in centres or figure not in half_widths:
             raise ValueError(f"no window centre or half-width for {figure}")
         if len(centres[figure]) != len(samples):
@@ -306,7 +358,7 @@ def constraint_searches(setup: FlopSetup, job_dir: Path, samples: list[tuple[int
     jobs = []
     for position, (index, vector) in enumerate(samples):
         windows = {}
-        for figure in CONSTRAINTS:
+        for figure in figures:
             centre, half = float(centres[figure][position]), half_widths[figure]
             windows[figure] = (centre - half, centre + half)
         jobs.append(Job(index, point, np.asarray(vector, dtype=float), windows))

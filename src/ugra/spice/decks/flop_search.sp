@@ -7,6 +7,9 @@
 .include "{{ kit_cell }}"
 {% endif %}
 .temp {{ temperature }}
+{% if options is defined and options %}
+.options {{ options }}
+{% endif %}
 
 * supplies
 VVPWR vpwr 0 {{ vdd }}
