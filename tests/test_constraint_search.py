@@ -413,113 +413,6 @@ def test_shard_size_and_workers_move_no_figure(flop, grid, tmp_path):
     pd.testing.assert_frame_equal(runs["apart"], runs["together"])
 
 
-# Hold lead from the setup window of the same data edge
-
-def narrow_job(flop, grid, point, windows):
-    return plan_job(flop, grid, Job(0, point, np.zeros(len(flop.parameters)), windows))
-
-
-def capture_lead(search: dict) -> float:
-    """Time from D reaching the captured level to the clock's 50% point."""
-    return float(search["clock_mid"]) - (search["data"]["delay"] + search["data"]["rise"])
-
-
-@pytest.mark.parametrize("hold, partner", [("hold_rise", "setup_fall"), ("hold_fall", "setup_rise")])
-def test_hold_is_led_by_its_setup_window(flop, grid, hold, partner):
-    bench = point_setup(flop, grid, grid.middle)
-    windows = {partner: (150e-12, 450e-12), hold: (0.0, 100e-12)}
-    search = next(search for search in narrow_job(flop, grid, grid.middle, windows).searches
-                  if search["figure"] == hold)
-    lead = capture_lead(search)
-    print(f"{hold}: D at its captured level {lead * 1e12:.1f} ps ahead of the clock, reach {reach(bench) * 1e12:.1f} ps")
-    assert lead == pytest.approx(450e-12 + HOLD_CLEAR, abs=1e-15)
-    assert hold_width(search, search["low"]) >= HOLD_CLEAR * (1 - 1e-9)
-
-
-def test_hold_without_its_setup_window_keeps_the_reach(flop, grid):
-    bench = point_setup(flop, grid, grid.middle)
-    plan = narrow_job(flop, grid, grid.middle, {"hold_rise": (-200e-12, 100e-12), "setup_rise": (0.0, 1e-10)})
-    assert capture_lead(plan.searches[-1]) == pytest.approx(reach(bench), abs=1e-15)
-
-
-@pytest.mark.parametrize("high, expected", [("reach_less", "lead"), ("reach_more", "reach")])
-def test_hold_lead_is_the_lesser_of_setup_bound_and_reach(flop, grid, high, expected):
-    # A setup window just inside and just past the reach, less HOLD_CLEAR
-    bench = point_setup(flop, grid, grid.middle)
-    edge = reach(bench) - HOLD_CLEAR + (-1e-12 if high == "reach_less" else 1e-12)
-    plan = narrow_job(flop, grid, grid.middle, {"setup_fall": (edge - 1e-10, edge), "hold_rise": (-2e-10, 1e-10)})
-    lead = capture_lead(plan.searches[-1])
-    wanted = edge + HOLD_CLEAR if expected == "lead" else reach(bench)
-    print(f"setup window high end {edge * 1e12:.1f} ps: lead {lead * 1e12:.1f} ps")
-    assert lead == pytest.approx(wanted, abs=1e-15)
-
-
-def test_hold_pulse_width_outweighs_a_short_lead(flop, grid):
-    # A hold window reaching far below zero needs a longer held pulse than the lead gives
-    plan = narrow_job(flop, grid, grid.middle, {"setup_fall": (0.0, 1e-11), "hold_rise": (-1.5e-9, -1.2e-9)})
-    search = plan.searches[-1]
-    print(f"lead {capture_lead(search) * 1e12:.1f} ps, narrowest pulse {hold_width(search, search['low']) * 1e12:.1f} ps")
-    assert capture_lead(search) > 1e-11 + HOLD_CLEAR
-    assert hold_width(search, search["low"]) == pytest.approx(HOLD_CLEAR, abs=1e-15)
-
-
-def test_first_windows_keep_the_lead_of_a_hold_alone(flop, grid):
-    for point in range(grid.points):
-        searches = first_window(point_setup(flop, grid, point)).searches
-        together = narrow_job(flop, grid, point, searches).searches
-        for search in together:
-            if search["hold"]:
-                alone = narrow_job(flop, grid, point, {search["figure"]: searches[search["figure"]]}).searches[0]
-                assert capture_lead(search) == capture_lead(alone), (point, search["figure"])
-
-
-def test_setup_window_that_misses_low_leaves_its_hold(flop, tmp_path, monkeypatch):
-    calls = []
-    # setup_fall lies below its window, so the hold led by that window had more lead than it needed
-    boundaries = {"setup_rise": 0.0, "setup_fall": -30e-12, "hold_rise": 0.0, "hold_fall": 0.0}
-    monkeypatch.setattr(constraints, "_run_pass", fake_pass(boundaries, calls))
-    samples = [(0, np.zeros(len(flop.parameters)))]
-    constraint_searches(flop, tmp_path, samples, 4, {figure: np.zeros(1) for figure in CONSTRAINTS},
-                        {figure: 20e-12 for figure in CONSTRAINTS}, 1, 1)
-    print([(name, [windows for _, windows in jobs]) for name, _, jobs in calls])
-    assert [set(windows) for _, windows in calls[1][2]] == [{"setup_fall"}]
-
-
-def test_setup_window_that_misses_high_searches_its_hold_again_with_the_reach(flop, tmp_path, monkeypatch):
-    calls, leads = [], []
-    boundaries = {"setup_rise": 0.0, "setup_fall": 30e-12, "hold_rise": 0.0, "hold_fall": 0.0}
-    run = fake_pass(boundaries, calls)
-
-    def recorded(setup, grid, pass_dir, jobs, *rest):
-        leads.append([dict(job.leads) for job in jobs])
-        return run(setup, grid, pass_dir, jobs, *rest)
-
-    monkeypatch.setattr(constraints, "_run_pass", recorded)
-    samples = [(0, np.zeros(len(flop.parameters)))]
-    records = constraint_searches(flop, tmp_path, samples, 4, {figure: np.zeros(1) for figure in CONSTRAINTS},
-                                  {figure: 20e-12 for figure in CONSTRAINTS}, 1, 1)
-    print(leads)
-    assert calls[1][2][0][1] == {"setup_fall": pytest.approx((-40e-12, 40e-12)),
-                                 "hold_rise": pytest.approx((-20e-12, 20e-12))}
-    assert leads[1] == [{"hold_rise": None}]
-    assert len(calls) == 2
-    assert (records["status"] == "ok").all()
-
-
-def test_hold_led_by_a_missed_setup_window_fails_without_a_pass_left(flop, grid, tmp_path, monkeypatch):
-    calls = []
-    boundaries = {"setup_rise": 0.0, "setup_fall": 30e-12, "hold_rise": 0.0, "hold_fall": 0.0}
-    monkeypatch.setattr(constraints, "_run_pass", fake_pass(boundaries, calls))
-    windows = {figure: (-20e-12, 20e-12) for figure in CONSTRAINTS}
-    records = run_constraints(flop, grid, tmp_path, [Job(0, 4, np.zeros(len(flop.parameters)), windows)], 1, 1,
-                              extensions=0).set_index("figure")
-    print(records.to_string())
-    assert records.loc["hold_rise", "status"] == "failed"
-    assert "setup_fall window that missed" in records.loc["hold_rise", "reason"]
-    assert math.isnan(records.loc["hold_rise", "value"])
-    assert records.loc["hold_fall", "status"] == "ok"
-
-
 # Searches of chosen figures
 
 def test_chosen_figure_alone_is_searched(flop, tmp_path, monkeypatch):
@@ -564,3 +457,23 @@ def test_grid_deck_carries_its_step_and_tolerances(flop, grid):
     bare = render("constraint_search.sp", **deck_fields(flop, "job", 0, "tt", True), nets=flop.nets,
                   pushout=pushout, samples=[], nodeset=[], reference_names=[], clock_pwl=False)
     assert ".options" not in bare
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("point", [0, 8])
+def test_halved_step_moves_no_constraint(flop, grid, tmp_path, monkeypatch, point):
+    # Search at the step, then at half of it within 5 ps of the first values
+    window = first_window(point_setup(flop, grid, point))
+    zero = np.zeros(len(flop.parameters))
+    print(f"dfxtp_1 nominal setup and hold at point {point}, step {constraints.STEP * 1e12:g} ps")
+    full = run_constraints(flop, grid, tmp_path / "step", [Job(0, point, zero, window.searches)], 1, 1)
+    full = dict(zip(full["figure"], full["value"]))
+    monkeypatch.setattr(constraints, "STEP", constraints.STEP / 2)
+    windows = {figure: (full[figure] - 5e-12, full[figure] + 5e-12) for figure in CONSTRAINTS}
+    print(f"again at {constraints.STEP * 1e12:g} ps")
+    halved = run_constraints(flop, grid, tmp_path / "halved", [Job(0, point, zero, windows)], 1, 1)
+    halved = dict(zip(halved["figure"], halved["value"]))
+    for figure in (*CONSTRAINTS, "relaxed_rise", "relaxed_fall"):
+        change = abs(halved[figure] - full[figure])
+        print(f"{figure}: {full[figure] * 1e12:.4f} ps, halved step {halved[figure] * 1e12:.4f} ps")
+        assert change < max(0.005 * abs(full[figure]), 0.1e-12), figure

@@ -9,9 +9,8 @@ import numpy as np
 import pandas as pd
 
 from ugra.measure.clock_to_output import CODES, FIGURES, FlopError, FlopSetup, clock_to_q_run
-from ugra.measure.search import (EXTENSIONS, HOLD_SETUP, NO_REFERENCE_LINE, RELAXED, RESOLUTION, Probe,
-                                 checked_class, counted_sweep, first_window, hold_lead, parse_probe, run_decks,
-                                 search_run, search_value)
+from ugra.measure.search import (EXTENSIONS, NO_REFERENCE_LINE, RELAXED, RESOLUTION, Probe, checked_class,
+                                 counted_sweep, first_window, parse_probe, run_decks, search_run, search_value)
 from ugra.spice.session import ShardResult, SessionError, parse_output
 
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
@@ -122,7 +121,6 @@ class Job:
     vector: np.ndarray
     windows: dict[str, tuple[float, float]] = field(default_factory=dict)
     sweeps: dict[str, list[float]] = field(default_factory=dict)
-    leads: dict[str, float | None] = field(default_factory=dict)
 
 
 def plan_job(setup: FlopSetup, grid: ConstraintGrid, job: Job) -> ConstraintPlan:
@@ -135,9 +133,7 @@ def plan_job(setup: FlopSetup, grid: ConstraintGrid, job: Job) -> ConstraintPlan
     codes = {"cell_rise": CODES["relaxed_rise"], "cell_fall": CODES["relaxed_fall"]}
     relaxed = clock_to_q_run(bench, window, job.sample, bench.point.constraint_clock, bench.point.load, codes,
                              f"s{job.sample}p{job.point}")
-    leads = {figure: job.leads[figure] if figure in job.leads else hold_lead(job.windows, figure)
-             for figure in HOLD_SETUP if figure in job.windows}
-    searches = [search_run(bench, window, figure, leads.get(figure)) for figure in CONSTRAINTS if figure in job.windows]
+    searches = [search_run(bench, window, figure) for figure in CONSTRAINTS if figure in job.windows]
     for search in searches:
         search["sweep"] = list(job.sweeps.get(search["figure"], []))
     return ConstraintPlan(job.sample, job.point, bench.point.constraint_clock, bench.point.constraint_data, relaxed,
@@ -234,53 +230,29 @@ def _missed(records: pd.DataFrame) -> pd.DataFrame:
     return records[searched & records["reason"].astype(str).str.startswith("window ")]
 
 
-def _setup_above(records: pd.DataFrame) -> set[tuple[int, int, str]]:
-    """Setup searches whose boundary lies above their window, so that a hold led by that window needs more lead."""
-    missed = _missed(records)
-    above = missed[missed["figure"].str.startswith("setup_") & missed["reason"].str.endswith("high end is not "
-                                                                                                "captured")]
-    return set(zip(above["sample"], above["point"], above["figure"]))
-
-
 def run_constraints(setup: FlopSetup, grid: ConstraintGrid, job_dir: Path, jobs: list[Job], workers: int,
                     samples_per_shard: int, extensions: int = EXTENSIONS) -> pd.DataFrame:
     """Run the jobs; a search whose window misses runs again with its half-width doubled, a fixed number of times.
 
-    Only the missed searches run again, each with the relaxed reference of its job. A hold whose lead came from
-    a setup window that the setup boundary lies above runs again too, with the whole reach as its lead, and
-    fails if no pass is left for that. A search that still misses is stored as failed with its last reason.
+    Only the missed searches run again, each with the relaxed reference of its job. A search that still misses
+    is stored as failed with its last reason.
     """
     keys = [(job.sample, job.point) for job in jobs]
     if len(set(keys)) != len(keys):
         raise ValueError("a sample is given twice at one point")
     records, probes = _run_pass(setup, grid, job_dir / "pass0", jobs, workers, samples_per_shard, 1.0)
     spent = len(jobs)
-    current = {(job.sample, job.point): dict(job.windows) for job in jobs}
-    leads = {(job.sample, job.point, hold): hold_lead(job.windows, hold) for job in jobs for hold in HOLD_SETUP
-             if hold in job.windows}
     for extension in range(1, extensions + 1):
         missed = _missed(records)
         if missed.empty:
             break
         scale = 2.0 ** extension
-        above = _setup_above(records)
         retry = []
         for job in jobs:
             figures = missed.loc[(missed["sample"] == job.sample) & (missed["point"] == job.point), "figure"]
-            if not len(figures):
-                continue
-            windows = current[(job.sample, job.point)]
-            windows.update({figure: _widened(job.windows[figure], scale) for figure in figures})
-            searched = {figure: windows[figure] for figure in figures}
-
-            # Search again each hold whose setup window was too low to lead it, led by the reach
-            for hold, partner in HOLD_SETUP.items():
-                if hold in windows and (job.sample, job.point, partner) in above:
-                    searched[hold] = windows[hold]
-                    leads[(job.sample, job.point, hold)] = None
-            retry.append(Job(job.sample, job.point, job.vector, searched,
-                             leads={hold: leads[(job.sample, job.point, hold)] for hold in HOLD_SETUP
-                                    if hold in searched}))
+            if len(figures):
+                windows = {figure: _widened(job.windows[figure], scale) for figure in figures}
+                retry.append(Job(job.sample, job.point, job.vector, windows))
         spent += len(retry)
         print(f"{setup.cell.name}: {len(missed)} searches of {len(retry)} runs missed their windows, again at "
               f"{scale:g} times the half-width", flush=True)
@@ -294,15 +266,6 @@ def run_constraints(setup: FlopSetup, grid: ConstraintGrid, job_dir: Path, jobs:
         records = pd.concat([records[keep], again[fresh]], ignore_index=True)
         keep = [key not in rerun for key in zip(probes["sample"], probes["point"], probes["figure"])]
         probes = pd.concat([probes[keep], again_probes], ignore_index=True)
-
-    # Fail each hold whose setup boundary lies above the window that set its last lead
-    for sample, point, partner in _setup_above(records):
-        hold = next(hold for hold, setup_figure in HOLD_SETUP.items() if setup_figure == partner)
-        mine = (records["sample"] == sample) & (records["point"] == point) & (records["figure"] == hold)
-        lead = leads.get((sample, point, hold))
-        if lead is not None and (records.loc[mine, "status"] == "ok").any():
-            records.loc[mine, ["value", "status", "reason"]] = [
-                math.nan, "failed", f"its lead of {lead * 1e12:.4g} ps rests on a {partner} window that missed"]
 
     records = records.sort_values(["sample", "point", "figure"]).reset_index(drop=True)
     probes = probes.sort_values(["sample", "point", "figure", "index"]).reset_index(drop=True)

@@ -117,15 +117,14 @@ def probe_count(low: float, high: float, resolution: float = RESOLUTION) -> int:
     return max(0, math.ceil(math.log2((high - low) / resolution)))
 
 
-def search_run(setup: FlopSetup, window: FlopWindow, figure: str, lead: float | None = None) -> dict:
+def search_run(setup: FlopSetup, window: FlopWindow, figure: str) -> dict:
     """Two clock edges. The first stores Q's old level, and D moves for the second, which is probed.
 
     D is a pulse source, and each probe moves one of its times by the arrival. A setup probe moves D to the
     new level at the arrival before the clock's 50% point. A hold probe starts D at the level that it returns
-    to, so that the first edge stores the opposite of the level to be captured. D has reached that level a
-    lead ahead of the probed edge (the reach unless a shorter lead is given) and returns at the arrival after
-    it, and the pulse between is never narrower than HOLD_CLEAR. Every data edge starts once the clock is low
-    again.
+    to, so that the first edge stores the opposite of the level to be captured. D moves to that level well
+    ahead of the probed edge and back at the arrival after it, and the pulse between is never narrower than
+    HOLD_CLEAR. Every data edge starts once the clock is low again.
     """
     thresholds, point, vdd = setup.thresholds, setup.point, setup.thresholds.vdd
     kind, edge = figure.split("_")
@@ -143,8 +142,7 @@ def search_run(setup: FlopSetup, window: FlopWindow, figure: str, lead: float | 
     free = start + clock_rise + window.settle + clock_fall + HOLD_CLEAR
     if hold:
         capture_ramp = thresholds.ramp(point.constraint_data, not rising)
-        ahead = reach(setup) if lead is None else min(lead, reach(setup))
-        clear = max(ahead, data_lead - low + HOLD_CLEAR)
+        clear = max(reach(setup), data_lead - low + HOLD_CLEAR)
         clock_mid = free + capture_ramp + clear
     else:
         clock_mid = free + data_lead + max(high, 0.0)
@@ -190,22 +188,6 @@ def search_run(setup: FlopSetup, window: FlopWindow, figure: str, lead: float | 
         "sweep": [],
         "pulse": False,
     }
-
-
-# Setup search of the edge that brings D to the level that a hold probe captures
-HOLD_SETUP = {"hold_rise": "setup_fall", "hold_fall": "setup_rise"}
-
-
-def hold_lead(windows: dict[str, tuple[float, float]], figure: str) -> float | None:
-    """How far ahead of the clock a hold probe's D must reach the captured level, or None for the reach.
-
-    The setup search of the same edge bounds the sample's setup by its window's high end, and HOLD_CLEAR more
-    keeps the edge far from any pushout.
-    """
-    partner = windows.get(HOLD_SETUP[figure])
-    if partner is None:
-        return None
-    return max(partner[1], 0.0) + HOLD_CLEAR
 
 
 def hold_width(search: dict, arrival: float) -> float:
