@@ -411,3 +411,69 @@ def test_shard_size_and_workers_move_no_figure(flop, grid, tmp_path):
         runs[name] = records
         print(records.to_string())
     pd.testing.assert_frame_equal(runs["apart"], runs["together"])
+
+
+# Searches of chosen figures
+
+def test_chosen_figure_alone_is_searched(flop, tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(constraints, "_run_pass", fake_pass({figure: 0.0 for figure in CONSTRAINTS}, calls))
+    samples = [(index, np.zeros(len(flop.parameters))) for index in range(3)]
+    records = constraint_searches(flop, tmp_path, samples, 4, {"setup_rise": np.zeros(3)}, {"setup_rise": 1e-11},
+                                  1, 1, figures=("setup_rise",))
+    assert [set(windows) for _, windows in calls[0][2]] == [{"setup_rise"}] * 3
+    assert set(records["figure"]) == {"setup_rise", "relaxed_rise", "relaxed_fall"}
+
+
+@pytest.mark.parametrize("figures, centred, message", [
+    (("setup_rise", "hold_fall"), ("setup_rise",), "no window centre or half-width for hold_fall"),
+    (("setup_up",), ("setup_rise",), "setup_up is not a setup or hold search"),
+    ((), ("setup_rise",), "at least one"),
+    (("setup_rise", "setup_rise"), ("setup_rise",), "each figure once"),
+])
+def test_bad_figures_are_refused_before_any_run(flop, tmp_path, monkeypatch, figures, centred, message):
+    monkeypatch.setattr(constraints, "_run_pass", lambda *args: pytest.fail("a run started"))
+    samples = [(0, np.zeros(len(flop.parameters)))]
+    with pytest.raises(ValueError, match=message):
+        constraint_searches(flop, tmp_path, samples, 4, {figure: np.zeros(1) for figure in centred},
+                            {figure: 1e-11 for figure in centred}, 1, 1, figures=figures)
+
+
+# Step and tolerances of the deck
+
+def test_grid_deck_carries_its_step_and_tolerances(flop, grid):
+    from ugra.measure.search import PUSHOUT as pushout
+    from ugra.spice.runs import deck_fields
+    from ugra.spice.session import render
+    window = first_window(point_setup(flop, grid, 4))
+    plan = plan_job(flop, grid, Job(0, 4, np.zeros(len(flop.parameters)), window.searches))
+    text = render("constraint_search.sp", **deck_fields(flop, "job", 0, "tt", True), nets=flop.nets, pushout=pushout,
+                  samples=[{"index": 0, "parameters": [], "seed": None, "plan": plan}], nodeset=[],
+                  reference_names=["reference_rise", "reference_fall"], clock_pwl=False,
+                  options=constraints.OPTIONS)
+    assert f".options {constraints.OPTIONS}\n" in text
+    steps = {line.split()[1] for line in text.splitlines() if line.strip().startswith("tran ")}
+    assert steps == {f"{constraints.STEP:.4e}", f"{constraints.STEP / 2:.4e}"}
+    bare = render("constraint_search.sp", **deck_fields(flop, "job", 0, "tt", True), nets=flop.nets,
+                  pushout=pushout, samples=[], nodeset=[], reference_names=[], clock_pwl=False)
+    assert ".options" not in bare
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("point", [0, 8])
+def test_halved_step_moves_no_constraint(flop, grid, tmp_path, monkeypatch, point):
+    # Search at the step, then at half of it within 5 ps of the first values
+    window = first_window(point_setup(flop, grid, point))
+    zero = np.zeros(len(flop.parameters))
+    print(f"dfxtp_1 nominal setup and hold at point {point}, step {constraints.STEP * 1e12:g} ps")
+    full = run_constraints(flop, grid, tmp_path / "step", [Job(0, point, zero, window.searches)], 1, 1)
+    full = dict(zip(full["figure"], full["value"]))
+    monkeypatch.setattr(constraints, "STEP", constraints.STEP / 2)
+    windows = {figure: (full[figure] - 5e-12, full[figure] + 5e-12) for figure in CONSTRAINTS}
+    print(f"again at {constraints.STEP * 1e12:g} ps")
+    halved = run_constraints(flop, grid, tmp_path / "halved", [Job(0, point, zero, windows)], 1, 1)
+    halved = dict(zip(halved["figure"], halved["value"]))
+    for figure in (*CONSTRAINTS, "relaxed_rise", "relaxed_fall"):
+        change = abs(halved[figure] - full[figure])
+        print(f"{figure}: {full[figure] * 1e12:.4f} ps, halved step {halved[figure] * 1e12:.4f} ps")
+        assert change < max(0.005 * abs(full[figure]), 0.1e-12), figure

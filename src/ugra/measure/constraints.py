@@ -27,6 +27,13 @@ MEASURE_NAME = r"s\d+p\d+_[a-z]+"
 # the load
 TRANSIENT_S = 1.5
 
+# Largest time step and truncation tolerances of every run on the grid. ngspice's default chgtol of 1e-14 C
+# exceeds the charge on the cell's nodes, so the step would follow the largest step alone. With these tolerances
+# the step shrinks on every edge and grows in the quiet stretches, and the relaxed clock to output and each
+# search stay within 0.1 ps of a fixed 2 ps step.
+STEP = 20e-12
+OPTIONS = "chgtol=1e-18 trtol=1 reltol=5e-4"
+
 
 @dataclass(frozen=True)
 class ConstraintGrid:
@@ -122,7 +129,7 @@ def plan_job(setup: FlopSetup, grid: ConstraintGrid, job: Job) -> ConstraintPlan
     if unknown:
         raise ValueError(f"{unknown[0]} is not a setup or hold search")
     bench = point_setup(setup, grid, job.point)
-    window = replace(first_window(bench), searches=dict(job.windows))
+    window = replace(first_window(bench), step=STEP, searches=dict(job.windows))
     codes = {"cell_rise": CODES["relaxed_rise"], "cell_fall": CODES["relaxed_fall"]}
     relaxed = clock_to_q_run(bench, window, job.sample, bench.point.constraint_clock, bench.point.load, codes,
                              f"s{job.sample}p{job.point}")
@@ -201,7 +208,8 @@ def _run_pass(setup: FlopSetup, grid: ConstraintGrid, pass_dir: Path, jobs: list
               samples_per_shard: int, scale: float) -> tuple[pd.DataFrame, pd.DataFrame]:
     """Run the jobs in shards of samples_per_shard, each job a sample of the deck."""
     plans = {index: plan_job(setup, grid, job) for index, job in enumerate(jobs)}
-    fields = {"nodeset": [], "reference_names": ["reference_rise", "reference_fall"], "clock_pwl": False}
+    fields = {"nodeset": [], "reference_names": ["reference_rise", "reference_fall"], "clock_pwl": False,
+              "options": OPTIONS}
     samples = [(index, job.vector) for index, job in enumerate(jobs)]
     rows, probes = run_decks(setup, "constraint_search.sp", pass_dir, samples, workers, samples_per_shard, scale,
                              plans.__getitem__, fields, parse_shard, constraint_records, TRANSIENT_S)
@@ -282,8 +290,9 @@ def nominal_constraints(setup: FlopSetup, job_dir: Path, workers: int) -> pd.Dat
 
 def constraint_searches(setup: FlopSetup, job_dir: Path, samples: list[tuple[int, np.ndarray]], point: int,
                         centres: dict[str, np.ndarray], half_widths: dict[str, float], workers: int,
-                        samples_per_shard: int) -> pd.DataFrame:
-    """The four searches of each sample at one grid point, each in a window about its own centre.
+                        samples_per_shard: int, figures: tuple[str, ...] = CONSTRAINTS) -> pd.DataFrame:
+    """The searches of each sample at one grid point, all four unless figures names some, each in a window
+    about its own centre.
 
     centres[figure][k] belongs to samples[k], so that a fit can centre every window on the nominal value and a
     reference on the surface's prediction. The half-widths come from the screen's effects.
@@ -291,7 +300,13 @@ def constraint_searches(setup: FlopSetup, job_dir: Path, samples: list[tuple[int
     grid = constraint_grid(setup)
     grid.slews(point)
     count = len(setup.parameters)
-    for figure in CONSTRAINTS:
+    figures = tuple(figures)
+    unknown = [figure for figure in figures if figure not in CONSTRAINTS]
+    if unknown:
+        raise ValueError(f"{unknown[0]} is not a setup or hold search")
+    if not figures or len(set(figures)) != len(figures):
+        raise ValueError(f"the searches {list(figures)} must name each figure once, and at least one")
+    for figure in figures:
         if figure not in centres or figure not in half_widths:
             raise ValueError(f"no window centre or half-width for {figure}")
         if len(centres[figure]) != len(samples):
@@ -306,7 +321,7 @@ def constraint_searches(setup: FlopSetup, job_dir: Path, samples: list[tuple[int
     jobs = []
     for position, (index, vector) in enumerate(samples):
         windows = {}
-        for figure in CONSTRAINTS:
+        for figure in figures:
             centre, half = float(centres[figure][position]), half_widths[figure]
             windows[figure] = (centre - half, centre + half)
         jobs.append(Job(index, point, np.asarray(vector, dtype=float), windows))
