@@ -28,7 +28,12 @@ issue, the layout rule and the change compared it with the code before it
 and found I1 to I9. K1 to K4 come from the Ctrl-C part of that repair, M1
 to M3 are the survivors of a mutation draw (seed 20261220, 12 mutants in
 stats, liberty and checks/libsigma), and X9 was found while their tests were
-written.
+written. Setup and hold changed the plan in four places (kept lists of
+their own, a curved surface, LVF at the middle point of the release too,
+and the search's time step), so X10 to X16 were found while they were built
+and a reviewer who had only the requirements and that change found the
+T rows. X10 to X13 rest on development runs of 2026-12-21 whose commits
+were not kept, so their figures cannot be made again from this tree.
 
 .. list-table::
    :header-rows: 1
@@ -884,3 +889,74 @@ written.
      - low
      - The README names the check that each fault must fail.
      - README, signoff/ugra_ci.toml
+   * - X10
+     - Setup and hold surfaces over the 99% kept lists missed the held-out
+       bound (worst 2.05 and 3.35 ps against 2 ps), and lists that left out
+       up to a quarter of the 2 ps bound still reached 2.004 ps.
+     - high
+     - Each constraint keeps parameters until the root-sum-square of the
+       screened effects that it leaves out is at most 0.25 ps a sigma, an
+       eighth of the bound. The lists hold 17 or 18 of the 34 parameters.
+     - test_screen.py (just past and just short of 0.25 ps),
+       ``ugra check constraints dfxtp`` in CI
+   * - X11
+     - The longer setup and hold lists grew the union that the
+       clock-to-output Monte Carlo and fits vary from 24 to 31 parameters.
+       With 80 samples each surface is capped at 19 of them, and the
+       release's local fall_transition sigma at (0,0) then missed, 16.94%
+       against 15%.
+     - high
+     - Hold's lists and the constraint lists stay out of the kept union,
+       which remains the union of the 99% lists of clock to output, setup
+       and energy (24 parameters). The constraint fit varies the union of
+       the four constraint lists (26).
+     - test_screen.py (hold stays out of the union), reports/screen_dfxtp.json
+   * - X12
+     - Low-rank constraint surfaces whose directions came from the samples
+       missed the held-out bound (2.44 ps).
+     - medium
+     - Each constraint surface is quadratic in its list's two strongest
+       parameters and linear in the rest. Fitted on 1.5 times its n + 4
+       unknowns (33 samples), setup_rise still missed the held-out bound
+       at one of the 50 reference draws (2.092 of 2.000 ps, a trial of
+       commit db1f92c), so the fit takes twice its unknowns.
+     - test_surfaces.py, ``ugra check constraints dfxtp``
+   * - X13
+     - Whole-grid constraint surfaces missed at the slowest corner (CLK
+       and D at 1500 ps, constraint sigmas near 100 ps): setup_rise
+       held-out 2.335 of 2.000 ps, setup_fall sigma error 2.003 ps at N 200,
+       hold_rise held-out 4.087 of 2.000 ps. The lists come from the screen
+       at the middle point.
+     - medium
+     - The release carries the constraint LVF at the middle point, as the
+       CI sample does, and the whole grid stands in pending.
+     - pending ``unbuilt:setup_hold_grid_lvf``
+   * - X14
+     - A constraint probe ran 7.1 ns at a 2 ps maximum step, 0.6 to 1.5 s a
+       probe. A larger maximum step alone moved the relaxed fall delay by
+       2.4 ps at 20 ps, because ngspice's default chgtol of 1e-14 C exceeds
+       the charge on the cell's nodes, so the truncation error never
+       shortens the step.
+     - medium
+     - The constraint decks run at a 20 ps maximum step with chgtol 1e-18,
+       trtol 1 and reltol 5e-4. At three points and three samples every
+       setup, hold and relaxed value stayed within 0.09 ps of the 2 ps
+       runs, and a probe costs 0.23 to 0.41 s.
+     - test_constraint_search.py (halved step at points 0 and 8)
+   * - X15
+     - A hold probe's data lead shortened to the nominal setup plus the
+       window's reach moved hold_fall by 0.37 ps at 500/500 and 0.56 ps at
+       1500/1500.
+     - low
+     - The lead stays at the whole reach, so hold probes are not shortened.
+     - none, the waveform is unchanged
+   * - X16
+     - A surface that is exact still fails the s_f interval for about one
+       draw set in a hundred. In the flow test's known response, seed 11's
+       first mismatch column has a sample sigma of 1.17 over 50 draws and
+       puts hold_rise's s_f at 26.78 ps against an interval that ends at
+       26.60 ps.
+     - low
+     - None. The interval is the plan's guard against reused and
+       half-scale draws, and a check at 99% must miss at that rate.
+     - test_constraint_flow.py

@@ -110,7 +110,7 @@ def test_fit_and_reference_of_a_known_response(store, monkeypatch):
     fit_data = flow.fit_constraints(None, "dfxtp", 1, store.path)
     print(f"fit on {fit_data['samples']} samples, lists {fit_data['lists']}")
     longest = max(len(names) for names in store.lists.values())
-    assert fit_data["samples"] == -(-3 * (longest + 4) // 2)
+    assert fit_data["samples"] == 2 * (longest + 4)
     assert fit_data["point"] == GRID.middle
 
     # Fit windows sit on the nominal value, four screened sigmas wide each side

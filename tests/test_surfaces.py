@@ -424,7 +424,7 @@ def test_curved_counts():
     print(f"curved least and sample counts for 2, 5 and 11 parameters: "
           f"{[(surfaces.curved_least(n), surfaces.curved_samples(n)) for n in (2, 5, 11)]}")
     assert [surfaces.curved_least(n) for n in (2, 5, 11)] == [6, 9, 15]
-    assert [surfaces.curved_samples(n) for n in (2, 5, 11)] == [9, 14, 23]
+    assert [surfaces.curved_samples(n) for n in (2, 5, 11)] == [12, 18, 30]
     for bad in (1, 0, 2.5):
         with pytest.raises(ValueError, match="at least 2 parameters"):
             surfaces.curved_least(bad)

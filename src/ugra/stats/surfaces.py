@@ -375,9 +375,8 @@ def curved_least(parameter_count: int) -> int:
 
 
 def curved_samples(parameter_count: int) -> int:
-    """Sample count of a curved fit, one and a half times its unknowns, rounded up."""
-    least = curved_least(parameter_count)
-    return (3 * least + 1) // 2
+    """Sample count of a curved fit, twice its unknowns."""
+    return 2 * curved_least(parameter_count)
 
 
 def curved_columns(slopes: np.ndarray) -> tuple[int, int]:

@@ -208,7 +208,7 @@ Each probe is one transient with two clock edges, the first of which stores the 
 
 Setup and hold are screening responses of `ugra screen`, and each of the four keeps its own parameter list. A list takes parameters strongest first until the root-sum-square of the screened effects that it leaves out is at most 0.25 ps a sigma, an eighth of the 2 ps sigma bound, because surfaces over the 99% lists missed the held-out bound. Hold's lists do not enter the kept union that the clock-to-output Monte Carlo and fits vary, so setup and hold leave those runs as they were.
 
-`ugra constraints fit dfxtp` fits the four surfaces at the middle of the grid (CLK and D at 500 ps). Each is quadratic in its list's two strongest parameters and linear in the rest, a rank-2 low-rank surface with n + 4 unknowns for a list of n, fitted on 1.5 times that count. One Sobol design over the union of the four lists serves all four, and each sample searches all four in a window centred on the nominal value, four screened sigmas wide on each side.
+`ugra constraints fit dfxtp` fits the four surfaces at the middle of the grid (CLK and D at 500 ps). Each is quadratic in its list's two strongest parameters and linear in the rest, a rank-2 low-rank surface with n + 4 unknowns for a list of n, fitted on twice that count. One Sobol design over the union of the four lists serves all four, and each sample searches all four in a window centred on the nominal value, four screened sigmas wide on each side.
 
 `ugra check constraints dfxtp` judges each local sigma with the paired reference of the plan. Each mismatch-only draw of seed 11 is searched in a window centred on the surface's prediction, with a half-width of four times the screened effect that the list leaves out, and never less than the held-out bound at the prediction. With y the searched values and f the surface's predictions at the same draws, the reference sigma is σ_f + (s_y − s_f), where σ_f is the surface's exact local sigma. N starts at 50 and doubles, up to 400, until the bootstrap standard error of s_y − s_f is at most 0.67 ps. The sigma error |s_y − s_f| must be at most 2 ps, s_f must lie within σ_f (1 ± 2.58 sqrt((k − 1)/4N)) with k the surface's exact kurtosis, a zero s_y or s_f fails, and a failed search fails the figure. The same draws are the held-out points of the surfaces, each held to 5% or 2 ps, and a held-out miss fails CI whatever `signoff/pending` holds. The release and the CI sample both carry ocv_sigma_rise_constraint and ocv_sigma_fall_constraint at the middle point, as those tables' own 1x1 index. Surfaces at the other eight points are not fitted, which `signoff/pending` holds as `unbuilt:setup_hold_grid_lvf`.
 
