@@ -170,8 +170,9 @@ def test_library_arcs_at_the_fitted_point():
         constraint_arcs(setup, model)
 
 
-def _verdicts(folder, fit_data, heldout=True, sigma=True):
-    stamp = {"fit": digest(fit_data), "variation": "local"}
+def _verdicts(folder, fit_data, heldout=True, sigma=True, seed=11, draws=50):
+    stamp = {"fit": digest(fit_data), "variation": "local", "seed": seed,
+             "draws": {figure: draws for figure in constraints.CONSTRAINTS}}
     item = {"cell": FLOP, "arc": "CLK->D", "point": "(1,1)", "figure": "setup_fall", "measured": 3e-11,
             "reference": 3.3e-11, "error": 3e-12, "limit": 2e-12, "passed": False}
     for name, passed in (("heldout_constraints_dfxtp", heldout), ("sigma_constraints_dfxtp", sigma)):
@@ -191,8 +192,22 @@ def test_constraint_gate(store, monkeypatch, tmp_path):
 
     _verdicts(folder, fit_data)
     assert flow.constraint_misses(None, store.setup, "local", pending, folder, store.path) == []
-    with pytest.raises(VerdictError, match="judged the local sigma, not the total"):
-        flow.constraint_misses(None, store.setup, "total", pending, folder, store.path)
+
+    # A library of the total population carries no constraint sigma, so it needs the held-out verdict alone
+    (folder / "sigma_constraints_dfxtp.json").unlink()
+    assert flow.constraint_misses(None, store.setup, "total", pending, folder, store.path) == []
+    with pytest.raises(VerdictError, match="no sigma_constraints verdict"):
+        flow.constraint_misses(None, store.setup, "local", pending, folder, store.path)
+
+    # Another seed and a smaller reference are refused
+    _verdicts(folder, fit_data, seed=12)
+    with pytest.raises(VerdictError, match="seed 12"):
+        flow.constraint_misses(None, store.setup, "local", pending, folder, store.path)
+    _verdicts(folder, fit_data, draws=49)
+    with pytest.raises(VerdictError, match="49 draws, fewer than 50"):
+        flow.constraint_misses(None, store.setup, "local", pending, folder, store.path)
+    _verdicts(folder, fit_data, draws=50)
+    assert flow.constraint_misses(None, store.setup, "local", pending, folder, store.path) == []
 
     # A sigma miss needs its pending row; a held-out miss is never held
     _verdicts(folder, fit_data, sigma=False)
@@ -210,3 +225,68 @@ def test_constraint_gate(store, monkeypatch, tmp_path):
     _verdicts(folder, {"other": 1})
     with pytest.raises(VerdictError, match="another constraint fit"):
         flow.constraint_misses(None, store.setup, "local", pending, folder, store.path)
+
+
+def test_total_population_writes_no_constraint_sigma():
+    setup = SimpleNamespace(cell=SimpleNamespace(name=FLOP), flop=SimpleNamespace(clock="CLK", data="D"))
+    tables = {figure: np.arange(9.0).reshape(3, 3) * PS + index * PS for index, figure in enumerate(TRUTH)}
+    model = {"clock": GRID.clock, "data": GRID.data, "tables": tables, "sigma": None, "sigma_point": (1, 1)}
+    for arc in constraint_arcs(setup, model):
+        assert arc["sigma"] == {} and "sigma_index_1" not in arc
+
+
+def test_plain_monte_carlo_of_a_known_response(store, monkeypatch):
+    monkeypatch.setattr(constraints, "constraint_searches", fake_searches(store.calls))
+    flow.fit_constraints(None, "dfxtp", 1, store.path)
+    lines = flow.plain_constraint_mc(None, "dfxtp", "setup_rise", 200, 12, 1, store.path)
+    print("\n".join(lines))
+    name, samples, half_widths = store.calls[-1]
+    assert (name, samples, list(half_widths)) == ("plain_setup_rise_s12", 200, ["setup_rise"])
+
+    # The hand figure: the sample sigma of the known response at the same 200 draws
+    draws = flow.designs.monte_carlo_block(len(NAMES), MISMATCH, 200, 12)
+    expected = np.std(truth("setup_rise", draws), ddof=1)
+    assert f"sigma {expected * 1e12:.3f} ps" in lines[0]
+    with pytest.raises(StoreError, match="not one of"):
+        flow.plain_constraint_mc(None, "dfxtp", "setup", 200, 12, 1, store.path)
+
+
+def test_library_constraint_sigma_against_the_reference(store, monkeypatch, tmp_path):
+    monkeypatch.setattr(constraints, "constraint_searches", fake_searches(store.calls))
+    fit_data = flow.fit_constraints(None, "dfxtp", 1, store.path)
+    folder = tmp_path / "verdicts"
+    folder.mkdir()
+    references = {"setup_rise": 36.6 * PS, "setup_fall": 28.3 * PS, "hold_rise": 35.8 * PS, "hold_fall": 26.0 * PS}
+    items = [{"cell": FLOP, "arc": "CLK->D", "point": "(1,1)", "figure": figure, "measured": value,
+              "reference": value, "error": 0.0, "limit": 2e-12, "passed": True} for figure, value in references.items()]
+    (folder / "sigma_constraints_dfxtp.json").write_text(json.dumps(
+        {"name": "sigma_constraints_dfxtp", "passed": True, "stamp": {"fit": digest(fit_data)}, "items": items}))
+    _, nominal = flow.load_constraint_nominal(store.setup, store.path)
+    written = dict(references)
+
+    def read_table(path, cell, related, pin, table, timing_type=None):
+        figure = {("setup_rising", "rise"): "setup_rise", ("setup_rising", "fall"): "setup_fall",
+                  ("hold_rising", "rise"): "hold_rise", ("hold_rising", "fall"): "hold_fall"}[
+            (timing_type, "rise" if "rise_constraint" in table else "fall")]
+        if table.startswith("ocv_sigma_"):
+            return np.array([GRID.clock[1]]), np.array([GRID.data[1]]), np.array([[written[figure]]])
+        return np.array(GRID.clock), np.array(GRID.data), nominal[figure]
+    monkeypatch.setattr(flow.library.liberty, "read_table", read_table)
+
+    def judged():
+        found = flow.check_library_constraints(None, "dfxtp", tmp_path / "lib", folder, store.path)
+        print([(item.figure, round(item.error / PS, 3), item.passed) for item in found])
+        return {item.figure: item.passed for item in found}
+
+    assert all(judged().values())
+
+    # Swap setup's two edges, then double hold_fall, then miss by just over 2 ps
+    written.update(setup_rise=references["setup_fall"], setup_fall=references["setup_rise"])
+    verdicts = judged()
+    assert not verdicts["setup_rise"] and not verdicts["setup_fall"] and verdicts["hold_rise"]
+    written.update(references, hold_fall=2 * references["hold_fall"])
+    assert not judged()["hold_fall"]
+    written.update(references, hold_rise=references["hold_rise"] + 2.01 * PS)
+    assert not judged()["hold_rise"]
+    written.update(references, hold_rise=references["hold_rise"] - 1.99 * PS)
+    assert judged()["hold_rise"]

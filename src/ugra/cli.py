@@ -369,6 +369,10 @@ def _check(kit, arguments, workers) -> int:
         result = judge_library_sigma(arguments.lib, setup, arc_values(setup, records),
                                      name=verdict_name("libsigma", setup, arguments.full))
         result.stamp = {"library": str(arguments.lib), "mc": mc_stamp}
+
+        # Judge a flip-flop's setup and hold sigma against their paired reference too
+        if setup.flop is not None and arguments.variation == "local":
+            result.items += flow.check_library_constraints(kit, arguments.cell, arguments.lib)
         return _finish(result)
 
     if arguments.kind == "exposure":

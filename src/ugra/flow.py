@@ -762,8 +762,12 @@ def constraint_tables(setup: CellSetup, variation: str, store: Path = STORE) -> 
     """Nominal setup and hold tables, and each figure's sigma at the fitted point, for the Liberty writer."""
     grid, tables = load_constraint_nominal(setup, store)
     fit_data = load_constraint_fit(setup, store)
-    columns = setup.mismatch_columns if variation == "local" else None
-    sigma = {figure: constraint_surface(fit_data, figure).sigma(columns) for figure in constraints.CONSTRAINTS}
+
+    # Only the local sigma has a reference, so a library of the total population carries no constraint sigma
+    sigma = None
+    if variation == "local":
+        sigma = {figure: constraint_surface(fit_data, figure).sigma(setup.mismatch_columns)
+                 for figure in constraints.CONSTRAINTS}
     return {"clock": grid.clock, "data": grid.data, "tables": tables, "sigma": sigma,
             "sigma_point": divmod(int(fit_data["point"]), len(grid.data))}
 
@@ -776,16 +780,23 @@ def constraint_misses(kit: Kit, setup: CellSetup, variation: str, pending: Path,
     fit_data = load_constraint_fit(setup, store)
     current = digest(fit_data)
     misses = []
-    for check in ("heldout_constraints", "sigma_constraints"):
+    checks = ("heldout_constraints", "sigma_constraints") if variation == "local" else ("heldout_constraints",)
+    for check in checks:
         verdict = load_verdict(folder, f"{check}_{short}")
         if verdict is None:
             raise VerdictError(f"{setup.cell.name}: no {check} verdict, so it cannot be written; run `{command}` first")
-        if verdict["stamp"].get("fit") != current:
+        stamp = verdict["stamp"]
+        if stamp.get("fit") != current:
             raise VerdictError(f"{setup.cell.name}: the {check} verdict judged another constraint fit; run "
                                f"`{command}` again")
-        if check == "sigma_constraints" and verdict["stamp"].get("variation") != variation:
-            raise VerdictError(f"{setup.cell.name}: the {check} verdict judged the {verdict['stamp'].get('variation')} "
-                               f"sigma, not the {variation} one")
+        if stamp.get("seed") != CONSTRAINT_SEED or stamp.get("variation") != "local":
+            raise VerdictError(f"{setup.cell.name}: the {check} verdict judged {stamp.get('variation')} draws of seed "
+                               f"{stamp.get('seed')}, not the local draws of seed {CONSTRAINT_SEED}")
+        draws = stamp.get("draws") or {}
+        short_of = [figure for figure in constraints.CONSTRAINTS if draws.get(figure, 0) < reference_sizes()[0]]
+        if short_of:
+            raise VerdictError(f"{setup.cell.name}: the {check} verdict judged {short_of[0]} on "
+                               f"{draws.get(short_of[0], 0)} draws, fewer than {reference_sizes()[0]}")
         if verdict["passed"]:
             continue
         if check == "heldout_constraints":
@@ -836,3 +847,56 @@ def plain_constraint_mc(kit: Kit, cell: str, figure: str, samples: int, seed: in
             f"{values.mean() * 1e12:.3f} ps",
             f"the written local sigma is {surface.sigma(setup.mismatch_columns) * 1e12:.3f} ps, "
             f"{(sigma - surface.sigma(setup.mismatch_columns)) / error:+.2f} standard errors from this one"]
+
+
+# The written library's constraint sigma and nominal value at the fitted point, one a figure
+LIBRARY_CONSTRAINT_NOMINAL = 1e-15
+
+
+def check_library_constraints(kit: Kit, cell: str, lib: Path, folder: Path = VERDICTS,
+                              store: Path = STORE) -> list:
+    """The library's setup and hold sigma against the paired reference of the sigma verdict, and its nominal
+    value at the same point against the store, so that a swapped edge, a doubled sigma or a table of the other
+    constraint is caught where it was written."""
+    from ugra.checks.checks import Item
+    from ugra.checks.constraints import SIGMA_BOUND
+    setup = load_setup(kit, cell, store)
+    short = short_name(setup.cell.name)
+    verdict = load_verdict(folder, f"sigma_constraints_{short}")
+    if verdict is None:
+        raise VerdictError(f"{setup.cell.name}: no sigma_constraints verdict; run `ugra check constraints {short}` "
+                           f"first")
+    fit_data = load_constraint_fit(setup, store)
+    if verdict["stamp"].get("fit") != digest(fit_data):
+        raise VerdictError(f"{setup.cell.name}: the sigma_constraints verdict judged another constraint fit")
+    references = {item["figure"]: item["reference"] for item in verdict["items"]}
+    grid, tables = load_constraint_nominal(setup, store)
+    row, column = divmod(int(fit_data["point"]), len(grid.data))
+    items = []
+    for figure in constraints.CONSTRAINTS:
+        timing_type, table = constraints.TABLES[figure]
+        if figure not in references:
+            raise VerdictError(f"{setup.cell.name}: the sigma_constraints verdict has no {figure}")
+        index_1, index_2, sigma = library.liberty.read_table(lib, setup.cell.name, setup.flop.clock,
+                                                             setup.flop.data, f"ocv_sigma_{table}",
+                                                             timing_type=timing_type)
+        where = f"{lib}: {timing_type} ocv_sigma_{table}"
+        if sigma.shape != (1, 1) or not np.allclose([index_1[0], index_2[0]], [grid.clock[row], grid.data[column]],
+                                                    rtol=1e-6):
+            raise StoreError(f"{where} is not one value at CLK {grid.clock[row]:.4g} s and D {grid.data[column]:.4g} s")
+        written = float(sigma[0, 0])
+        error = abs(written - references[figure])
+        items.append(Item(setup.cell.name, f"{setup.flop.clock}->{setup.flop.data}", f"({row},{column})", figure,
+                          written, references[figure], error, SIGMA_BOUND, error <= SIGMA_BOUND))
+
+        # Read the nominal value at the same point
+        index_1, index_2, values = library.liberty.read_table(lib, setup.cell.name, setup.flop.clock,
+                                                              setup.flop.data, table, timing_type=timing_type)
+        if values.shape != tables[figure].shape:
+            raise StoreError(f"{lib}: {timing_type} {table} is not a {tables[figure].shape} table")
+        nominal = float(values[row, column])
+        error = abs(nominal - tables[figure][row, column])
+        limit = max(LIBRARY_CONSTRAINT_NOMINAL, 1e-6 * abs(tables[figure][row, column]))
+        items.append(Item(setup.cell.name, f"{setup.flop.clock}->{setup.flop.data}", f"({row},{column})",
+                          f"{figure} nominal", nominal, tables[figure][row, column], error, limit, error <= limit))
+    return items

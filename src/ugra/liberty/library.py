@@ -108,7 +108,8 @@ def constraint_arcs(setup: CellSetup, constraints: dict) -> list[dict]:
                 raise StoreError(f"{setup.cell.name}: the {kind}_{edge} table is not a finite "
                                  f"{len(clock)}x{len(data)} table")
             tables[table] = values
-            sigma[table] = np.array([[float(constraints["sigma"][f"{kind}_{edge}"])]])
+            if constraints["sigma"] is not None:
+                sigma[table] = np.array([[float(constraints["sigma"][f"{kind}_{edge}"])]])
         arcs.append({
             "related_pin": setup.flop.clock,
             "pin": setup.flop.data,
@@ -117,9 +118,9 @@ def constraint_arcs(setup: CellSetup, constraints: dict) -> list[dict]:
             "index_2": data,
             "tables": tables,
             "sigma": sigma,
-            "sigma_index_1": [clock[row]],
-            "sigma_index_2": [data[column]],
         })
+        if sigma:
+            arcs[-1].update({"sigma_index_1": [clock[row]], "sigma_index_2": [data[column]]})
     return arcs
 
 
