@@ -960,3 +960,59 @@ were not kept, so their figures cannot be made again from this tree.
      - None. The interval is the plan's guard against reused and
        half-scale draws, and a check at 99% must miss at that rate.
      - test_constraint_flow.py
+   * - T1
+     - The constraints add to CI a nominal grid in char (653 transients),
+       a fit and a reference at the middle point, and slow tests, while the
+       CI run before them took 2,143 to 3,365 s. Counted at the search's
+       cost before X14, they would take CI to about 90 minutes.
+     - high
+     - The probes run at a fifth to a third of their former cost (X14),
+       the reference windows sit on the surface's prediction, and the CI
+       run is measured again.
+     - the README's CI table
+   * - T2
+     - No check read the constraint sigma that the library holds. The
+       constraint check judges the surface's own sigma, libsigma read only
+       the delay and transition tables, and the POCV read-back only parses
+       the tables, so a copy with setup's two edges swapped and hold's
+       sigma doubled passed.
+     - high
+     - ``ugra check libsigma dfxtp`` also reads the four
+       ocv_sigma_*_constraint values and the nominal values at the fitted
+       point from the written library and holds each sigma to the
+       paired reference of the sigma verdict within 2 ps.
+     - test_constraint_flow.py (swapped edges, a doubled sigma, 2.01 and
+       1.99 ps off)
+   * - T3
+     - The kit median of setup and hold has no bound. Measured on the
+       nominal grid it is 30.8% by the plain relative error, and a library
+       with every setup value doubled still passes `ugra check kitmedian`.
+     - medium
+     - None in this change. The issue records
+       kit_median_error_tt_constraints_pct as a goal of the sign-off,
+       which itself does not judge constraints because their definitions
+       vary (the kit's pulse widths are the full clock ramp). The README
+       gives the figures apart with their definitions.
+     - the README's kit median figures, signoff/ugra.toml
+   * - T4
+     - `ugra lib --variation total` stopped for any library that holds
+       dfxtp, because the constraint verdict judges the local sigma alone.
+     - medium
+     - A library of the total population writes setup_rising and
+       hold_rising without ocv_sigma tables and needs only the held-out
+       verdict, and pending holds the total constraint sigma.
+     - test_constraint_flow.py, pending ``unbuilt:setup_hold_total_lvf``
+   * - T5
+     - `ugra lib` took a constraint verdict of another seed or of fewer
+       draws.
+     - low
+     - The gate requires seed 11, the local population and at least 50
+       draws of each figure.
+     - test_constraint_flow.py
+   * - T6
+     - The plain Monte Carlo of setup_rise, the second method of the plan,
+       was neither run nor tested.
+     - low
+     - A test runs it on a known response against a hand figure, and the
+       README gives its one run.
+     - test_constraint_flow.py, the README
