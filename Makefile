@@ -61,7 +61,8 @@ $(VENV)/installed: pyproject.toml
 
 # Run the slowest test files in a second process, because most tests drive one ngspice session at a time.
 # test_tools.py stays in the first, because its Ctrl-C test needs the SIGINT that a background job loses.
-PYTEST_APART = tests/test_sequential.py tests/test_exposure.py tests/test_pulse.py tests/test_paths.py tests/test_cli.py
+PYTEST_APART = tests/test_sequential.py tests/test_exposure.py tests/test_pulse.py tests/test_paths.py tests/test_cli.py \
+	tests/test_constraint_search.py
 
 pytest:
 	@rm -rf build/pytest && mkdir -p build/pytest

@@ -79,7 +79,7 @@ The two differ only where a cell costs more than CI can spend. A combinational c
 
 `make run` refuses to start on a tree that differs from its commit, because the release's header names that commit. The header also gives the SHA-256 of the CI sample that the same run wrote. `ugra check release --lib lib/ugra_tt.lib --sample lib/ugra_ci.lib` fails when the sample's SHA-256 differs from the one named, when the named commit is not a clean 40-digit hash, or when any pin attribute or table value of the sample differs from the release's value at the same indices. `make run` runs it after copying both libraries into lib/, and tests/test_release.py runs it on the committed pair in every CI run. After any change that moves the sample, run `make run` on a clean clone and commit both libraries together.
 
-The committed libraries were written by `make run` on a clean clone of commit f89d28b with 6 workers pinned to 6 of the 8 cores, while a CI run used the other two, in 2944 s. The table gives the steps of a second `make run` on a clean clone of commit 4459cd5 with all 8 cores and 8 workers, on 2026-12-20. It wrote both libraries again byte for byte, except for the commit that the release's header names.
+The committed libraries were written by `make run` on commit 48a5b92 with 6 workers pinned to 6 of the 8 cores, on 2026-12-21. The clone was made at commit db1f92c, and its first `make run` was stopped at the constraints step, because a trial had shown that setup_rise missed the held-out bound with the surfaces of that commit. The clone was then brought to 48a5b92 with a clean tree and `make run` started again, and it took every finished shard whose deck was unchanged from the first start, so its step times (2,072 s in all) are not those of a whole run. The sample's three earlier cells came out byte for byte as before, and the sample gained only the setup and hold groups. The table gives the steps of a whole `make run` on a clean clone of commit 4459cd5 with all 8 cores and 8 workers, on 2026-12-20, before setup and hold. The constraints step, which that run did not have, took 200 s in the run of 48a5b92.
 
 | Step | What it runs | Time |
 |---|---|---|
@@ -100,15 +100,16 @@ The committed libraries were written by `make run` on a clean clone of commit f8
 
 ## Flip-flop screening
 
-`ugra screen dfxtp CLK Q --budget 60` runs every sample of the flip-flop in one deck at the reference point, which is the middle of the kit's grids. Clock to output and energy use the middle of the CLK-to-Q table (CLK transition 122.5 ps, Q load 9.0 fF). Setup uses the middle of the setup_rising template (CLK and D transitions of 500 ps) with the same load.
+`ugra screen dfxtp CLK Q --budget 60` runs every sample of the flip-flop in one deck at the reference point, which is the middle of the kit's grids. Clock to output and energy use the middle of the CLK-to-Q table (CLK transition 122.5 ps, Q load 9.0 fF). Setup and hold use the middle of the setup_rising template (CLK and D transitions of 500 ps) with the same load.
 
 | Response | How it is measured |
 |---|---|
 | cell_rise, cell_fall | CLK 50% to Q 50% at the second and third of three clock edges, with D changed right after the previous falling edge and settled before the next rising one |
 | setup_rise, setup_fall | the data arrival before the clock's 50% point at which clock to output has pushed out by 10% over its value with relaxed data, for D rising and falling |
+| hold_rise, hold_fall | the time after the clock's 50% point at which D may first leave the level that the edge must capture, by the same criterion, for D rising and falling after the edge (see Setup and hold) |
 | energy_rise, energy_fall | charge drawn from VPWR over the clock-high phase after the edge that raises or lowers Q, times VDD, less the leakage of the settled operating point over the same phase |
 
-Each setup probe is one transient with two clock edges. The first captures the old level of D, and the data edge of the probe comes before the second. A probe is captured when Q crosses 50% for the last time and ends within 10% of the new rail with a delay no more than 10% over the relaxed value. It is pushed out when the delay is later than that, and not captured when Q never crosses or settles back at its old level. Not captured is a result of the probe, never a failed sample.
+Each setup and hold probe is one transient with two clock edges (see Setup and hold for the hold probe). The first captures the old level of D, and the data edge of the probe comes before the second. A probe is captured when Q crosses 50% for the last time and ends within 10% of the new rail with a delay no more than 10% over the relaxed value. It is pushed out when the delay is later than that, and not captured when Q never crosses or settles back at its old level. Not captured is a result of the probe, never a failed sample.
 
 The deck first simulates both ends of the window. The late end must be captured and the early end must not, or the figure is stored as failed with the reason, and the sample is run again with the search window twice and then four times as wide. The deck then halves the window a fixed number of times, ceil(log2(width / 0.1 ps)), classing each probe. A false-position step on the pushout places the boundary inside the last bracket. The deck prints each probe's lateness over the pushout limit and Q's distance into the settled band, so that the class follows from their signs whatever the print's six digits do to the values. UGRA reads every probe line back, classes it again and fails the shard on a probe that disagrees, is missing, lies off its bracket's middle or was judged against another reference. Such a shard is not marked done, so the next start runs it again. The nominal sample searches a window of plus and minus the two ramps and 0.5 ns around zero, and every other sample searches plus and minus 200 ps around the nominal value.
 
@@ -116,9 +117,9 @@ The supply current that still flows when the clock-high phase ends is the fading
 
 The design spends at most the budget. One run, the nominal sample with wide windows, sets the search windows. The design's own nominal row then runs with the same windows and time step as every other row, so that no effect carries the difference between two settings. With 2n + 1 runs left it moves one factor at a time to plus and minus one sigma. Otherwise it takes the largest Plackett-Burman design of order N, at least n + 1, for which N + 1 runs fit, and with less it moves one factor at a time to plus one sigma. The orders are those of the Sylvester, Paley I and Paley II constructions and their doubles (up to 64: 2, 4, 8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 56, 60 and 64). A budget below n + 2 is refused before anything runs. For 34 parameters and a budget of 60 this is the window run, the nominal row and a Plackett-Burman design of 56 runs, 58 runs in all, and the seed picks which of the 55 columns each parameter takes. A sample rerun with a wider search window counts against the budget too, and a rerun that the budget cannot hold is not started.
 
-Each response's squared effects are divided by that response's own total, so energy in joules and delay in seconds are ranked alike. The kept list is the union of the smallest sets that explain 99% of each response. `ugra screen` writes reports/screen_dfxtp.md with every parameter's share of each response, and stores the kept lists with their effects and stamp in build/ugra/dfxtp/screen/kept.json for the fits and Monte Carlo that follow, with a copy beside the report (reports/screen_dfxtp.json). `make run` runs the screen into build/reports and requires the report and the kept lists to equal the committed ones. CI cannot spend the screen's 58 runs, so it takes the committed kept lists with `--kept`, which refuses them when their stamp names another command or other models, and then runs `ugra check screen dfxtp`. To refresh both committed files after a change, run `ugra screen dfxtp CLK Q --budget 60 --seed 11`.
+Each response's squared effects are divided by that response's own total, so energy in joules and delay in seconds are ranked alike. The kept list is the union of the smallest sets that explain 99% of clock to output, setup and energy. Hold's own 99% sets are reported but do not enter it, and each setup and hold figure keeps a longer list of its own for its surface (see Setup and hold sigma). `ugra screen` writes reports/screen_dfxtp.md with every parameter's share of each response, and stores the kept lists with their effects and stamp in build/ugra/dfxtp/screen/kept.json for the fits and Monte Carlo that follow, with a copy beside the report (reports/screen_dfxtp.json). `make run` runs the screen into build/reports and requires the report and the kept lists to equal the committed ones. CI cannot spend the screen's 58 runs, so it takes the committed kept lists with `--kept`, which refuses them when their stamp names another command or other models, and then runs `ugra check screen dfxtp`. To refresh both committed files after a change, run `ugra screen dfxtp CLK Q --budget 60 --seed 11`.
 
-The committed reports/screen_dfxtp.md was made by `ugra screen dfxtp CLK Q --budget 60 --seed 11` on 2026-12-20. It keeps 24 of the 34 parameters, against 25 of 211 in the response-surface paper. Setup and clock to output are each set by a few devices, led by the clock inverter's nfet (X18) and, for D rising, the data inverter's nfet (X21). The energy effects are below 0.1% of the nominal energy a sigma and spread over many devices, so each energy response keeps 15 parameters.
+The committed reports/screen_dfxtp.md was made by `ugra screen dfxtp CLK Q --budget 60 --seed 11` on 2026-12-21, and the `make run` that wrote the committed libraries made it again byte for byte. It keeps 24 of the 34 parameters, against 25 of 211 in the response-surface paper, and the setup and hold lists keep 17 or 18 each, 26 in all. Setup, hold and clock to output are each set by a few devices, led by the clock inverter's nfet (X18) and, for D rising, the data inverter's nfet (X21). The energy effects are below 0.1% of the nominal energy a sigma and spread over many devices, so each energy response keeps 15 parameters.
 
 `ugra check screen dfxtp` runs the strongest parameter of each response at plus and minus one sigma alone and compares the central difference with the screened effect, within 10%. `ugra check exposure dfxtp` compares the clock-to-output sigma of 200 mismatch-only UGRA samples with 200 samples of the kit's own tt_mm draws. In the screening report the special_nfet_01v8 terms hold less than 1% of either clock-to-output variance, so the check also runs one special_nfet_01v8 of the flip-flop's size alone, 200 draws a side. It compares the drain current at 0.9 V on gate and drain, and the vth0, toxe and voff of the device's model card each on its own, because voff holds only about 2% of the current's variance.
 
@@ -133,7 +134,7 @@ The committed reports/screen_dfxtp.md was made by `ugra screen dfxtp CLK Q --bud
 | the same sample, clock to output and energy only | 1 | 0 | 4.6 s |
 | one setup search (14 probes), from the two rows above | | | 2.4 s |
 
-The session's kit load is about 4 s of each row. A sample of the whole flip-flop (49 clock-to-output transients, 36 constraint searches and 6 pulse-width searches) therefore needs about 130 s of simulation at these figures (49 times 0.6 s, 36 times 2.4 s and six searches), and an 80-sample fit over the full grids about 2.9 core-hours. CI therefore runs no constraint search in its fits, and fits the clock-to-output arc on a sigma grid (see The flip-flop in the library).
+The session's kit load is about 4 s of each row. These rows come from before hold joined the screening sample, whose two hold searches now add about as much again as its setup searches. A sample of the whole flip-flop (49 clock-to-output transients, 36 constraint searches and 6 pulse-width searches) needs about 130 s of simulation at these figures, and an 80-sample fit over the full grids about 2.9 core-hours. CI therefore fits the clock-to-output arc on a sigma grid (see The flip-flop in the library) and setup and hold at the middle of their grid (see Setup and hold).
 
 ## The flip-flop in the library
 
@@ -202,7 +203,21 @@ An 80-sample fit over the whole grid would take about 49 minutes of simulation, 
 
 Each probe is one transient with two clock edges, the first of which stores the opposite level in Q. A probe is captured when Q crosses 50% for the last time and ends within 10% of the new rail no more than 10% later than the relaxed clock to output, pushed out when it is later than that, and not captured when Q never crosses or settles back at its old level (a hold probe whose Q crosses and then flips back). Not captured is a result of the probe, never a failed sample. The deck simulates both ends of the window first, and the late end (the early data of a setup probe, the late change of a hold probe) must be captured while the other must not. A window that does not bracket is widened to twice and then four times its half-width and searched again, and only then is the figure stored as failed with its reason. Inside the window the deck halves the bracket ceil(log2(width / 0.1 ps)) times, and a false-position step on the pushout places the boundary in the last bracket.
 
-@@FILL_NOMINAL
+The nominal values below come from `ugra char dfxtp` in the `make run` that wrote the committed libraries, with the kit's tt values at the same indices in parentheses for comparison. CLK is the related pin's transition and D the constrained pin's.
+
+| CLK | D | setup_rise | setup_fall | hold_rise | hold_fall |
+|---|---|---|---|---|---|
+| 10 ps | 10 ps | 33.1 (50.8) | 81.7 (103.3) | -21.0 (-28.5) | -43.6 (-46.8) |
+| 10 ps | 500 ps | 115.9 (165.0) | 285.5 (318.8) | -89.7 (-131.7) | -236.3 (-251.3) |
+| 10 ps | 1500 ps | 139.3 (243.5) | 545.9 (620.7) | -91.9 (-185.8) | -468.4 (-517.8) |
+| 500 ps | 10 ps | 8.7 (-18.1) | 14.5 (-10.8) | -3.6 (35.6) | 21.6 (63.6) |
+| 500 ps | 500 ps | 75.3 (83.8) | 215.3 (199.8) | -64.2 (-60.3) | -172.1 (-140.8) |
+| 500 ps | 1500 ps | 87.2 (147.7) | 480.3 (498.0) | -66.9 (-114.4) | -420.5 (-414.7) |
+| 1500 ps | 10 ps | 43.0 (-45.4) | 4.0 (-96.7) | -43.3 (57.9) | 30.7 (140.9) |
+| 1500 ps | 500 ps | 105.0 (50.4) | 202.6 (109.0) | -101.7 (-35.4) | -160.9 (-59.8) |
+| 1500 ps | 1500 ps | 113.9 (110.6) | 467.9 (403.6) | -104.7 (-89.6) | -412.0 (-334.9) |
+
+Near the middle of the grid the searched values lie within about 20% of the kit's. With a slow clock and a fast data edge they part from the kit's by up to 100 ps and change sign against it, and along the clock axis at a 10 ps data edge setup falls and then rises where the kit's falls throughout. The cause has not been found. At 1500 ps on CLK and 10 ps on D, setup_rise plus hold_rise is -0.3 ps, so the window in which D must be stable is about zero wide there. Each probe starts from one stored state (Q low for a setup probe of D rising, Q high for the hold probe of D rising), so the two searches do not see the same slave state when the master resolves, and a setup time measured from Q low need not hold from Q high. Halving the time step moved that sum by 0.01 ps.
 
 ### Setup and hold sigma
 
@@ -212,15 +227,43 @@ Setup and hold are screening responses of `ugra screen`, and each of the four ke
 
 `ugra check constraints dfxtp` judges each local sigma with the paired reference of the plan. Each mismatch-only draw of seed 11 is searched in a window centred on the surface's prediction, with a half-width of four times the screened effect that the list leaves out, and never less than the held-out bound at the prediction. With y the searched values and f the surface's predictions at the same draws, the reference sigma is σ_f + (s_y − s_f), where σ_f is the surface's exact local sigma. N starts at 50 and doubles, up to 400, until the bootstrap standard error of s_y − s_f is at most 0.67 ps. The sigma error |s_y − s_f| must be at most 2 ps, s_f must lie within σ_f (1 ± 2.58 sqrt((k − 1)/4N)) with k the surface's exact kurtosis, a zero s_y or s_f fails, and a failed search fails the figure. The same draws are the held-out points of the surfaces, each held to 5% or 2 ps, and a held-out miss fails CI whatever `signoff/pending` holds. The release and the CI sample both carry ocv_sigma_rise_constraint and ocv_sigma_fall_constraint at the middle point, as those tables' own 1x1 index. Surfaces at the other eight points are not fitted, which `signoff/pending` holds as `unbuilt:setup_hold_grid_lvf`.
 
-@@FILL_REFERENCE
+The reference below comes from `ugra check constraints dfxtp` in the `make run` that wrote the committed libraries. Every figure met its standard error at the first 50 draws, and no search failed. The held-out bound is 5% of the searched value or 2 ps, whichever is larger, at the draw with the worst ratio.
 
-@@FILL_SECOND
+| Figure | N | s_y (ps) | s_f (ps) | σ_f, written (ps) | Standard error (ps) | Sigma error (ps) | Held-out worst (ps) |
+|---|---|---|---|---|---|---|---|
+| setup_rise | 50 | 43.303 | 43.428 | 36.621 | 0.143 | 0.125 | 1.242 of 2.000 |
+| setup_fall | 50 | 30.216 | 30.185 | 28.276 | 0.149 | 0.031 | 2.485 of 7.928 |
+| hold_rise | 50 | 42.225 | 42.398 | 35.957 | 0.141 | 0.173 | 0.994 of 2.000 |
+| hold_fall | 50 | 27.747 | 28.011 | 26.265 | 0.182 | 0.264 | 2.926 of 5.830 |
 
-@@FILL_KIT
+The 50 draws have a larger spread than the surfaces' exact sigma (s_f against σ_f), which the 99% interval of s_f allows at N = 50. `ugra check libsigma dfxtp` reads the four ocv_sigma constraint values back from the written library and holds each to its reference sigma within 2 ps.
+
+The plan's second method ran once on the store of the same `make run`: `ugra constraints mc dfxtp --figure setup_rise --samples 200 --seed 12`, a plain mismatch-only Monte Carlo of setup_rise at the middle point, gave a sigma of 35.179 ps with a standard error of 1.698 ps (sample kurtosis 2.863), against the paired reference's 36.496 ps and the written 36.621 ps, 0.85 standard errors apart. Its standard error is close to the 2 ps bound, which is why the constraint check uses the paired reference.
+
+`ugra check kitmedian` compares the written setup, hold and pulse width with the kit's tt tables at the same indices. Both of the kit's setup and hold tables change sign across the grid, so their relative error is taken against the largest magnitude in the same table. The sign-off's kit_median_error_tt_constraints_pct takes every entry of the three kinds together against its own kit value, and `ugra check kitmedian` gives the same figure, which signoff/ugra.toml records as a goal without a bound. The figures come from the `make run` that wrote the committed libraries.
+
+| Kind | Definition | Median |
+|---|---|---|
+| setup_rising, 18 entries | \|written - kit\| / largest \|kit\| of the same table | 10.7% |
+| hold_rising, 18 entries | \|written - kit\| / largest \|kit\| of the same table | 12.2% |
+| min_pulse_width, 6 entries | \|written - kit\| / \|kit\| | 66.0% |
+| all 42 together, as the sign-off | \|written - kit\| / \|kit\| | 40.1% |
+
+The kit's pulse widths are the full clock ramp at 500 and 1500 ps (see The flip-flop in the library), which this project does not take as its definition, so the pulse width and the combined figure are not held to the specification's 25%, and neither does the sign-off judge constraints against the kit.
 
 OpenSTA 3.1.0 reads the constraint sigma only under the names ocv_sigma_rise_constraiint and ocv_sigma_fall_constraiint, and ignores the standard names without a warning, so its POCV setup time is the mean. The library keeps the standard names. `ugra check pocv` times a setup check of dfxtp_1 in POCV mode, reports that OpenSTA's setup time lacks its sigma, and passes that part only while `signoff/pending` holds `pocv:setup_constraint_sigma` with a reason that starts with 'tool:'. Its read-back of the setup_rising and hold_rising tables and their sigma tables with liberty-parser, which reports mean plus 3 sigma at the middle point, stands in.
 
-@@FILL_COST
+### Cost of a search
+
+Every constraint probe runs at a maximum step of 20 ps with chgtol 1e-18, trtol 1 and reltol 5e-4. ngspice's default chgtol of 1e-14 C is larger than the charge on the flip-flop's nodes, so with it the truncation error never shortens the step, and a 20 ps step alone moved the relaxed fall delay by 2.4 ps. With the tightened tolerances every setup, hold and relaxed value at three grid points and three samples stayed within 0.09 ps of runs at a 2 ps step, which took three to five times as long. The table comes from that comparison, on commit aca2475 of the development branch on 2026-12-21, one thread a run with four runs sharing the machine, so the per-probe figures vary by about a third from run to run.
+
+| Point (CLK, D) | One probe, setup and hold | One sample: relaxed run and four searches of 18 or 19 probes, session start included |
+|---|---|---|
+| 10 ps, 10 ps | 0.23 to 0.33 s | 24 to 27 s |
+| 500 ps, 500 ps | 0.24 to 0.36 s | 23 to 28 s |
+| 1500 ps, 1500 ps | 0.29 to 0.41 s | 25 to 33 s |
+
+A search takes ceil(log2(width / 0.1 ps)) probes after its two ends. With the committed screen, a fit sample's windows of 105 to 147 ps each side take 12 and a reference draw's windows of 8.6 to 15 ps each side take 8 or 9.
 
 ## Which sigma the library holds
 
