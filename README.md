@@ -79,7 +79,7 @@ The two differ only where a cell costs more than CI can spend. A combinational c
 
 `make run` refuses to start on a tree that differs from its commit, because the release's header names that commit. The header also gives the SHA-256 of the CI sample that the same run wrote. `ugra check release --lib lib/ugra_tt.lib --sample lib/ugra_ci.lib` fails when the sample's SHA-256 differs from the one named, when the named commit is not a clean 40-digit hash, or when any pin attribute or table value of the sample differs from the release's value at the same indices. `make run` runs it after copying both libraries into lib/, and tests/test_release.py runs it on the committed pair in every CI run. After any change that moves the sample, run `make run` on a clean clone and commit both libraries together.
 
-The committed libraries were written by `make run` on commit 48a5b92 with 6 workers pinned to 6 of the 8 cores, on 2026-12-21. The clone was made at commit db1f92c, and its first `make run` was stopped at the constraints step, because a trial had shown that setup_rise missed the held-out bound with the surfaces of that commit. The clone was then brought to 48a5b92 with a clean tree and `make run` started again, and it took every finished shard whose deck was unchanged from the first start, so its step times (2,072 s in all) are not those of a whole run. The sample's three earlier cells came out byte for byte as before, and the sample gained only the setup and hold groups. The table gives the steps of a whole `make run` on a clean clone of commit 4459cd5 with all 8 cores and 8 workers, on 2026-12-20, before setup and hold. The constraints step, which that run did not have, took 200 s in the run of 48a5b92.
+The committed libraries were written by `make run` on commit 48a5b92 with 6 workers pinned to 6 of the 8 cores, on 2026-12-21. The clone was made at commit db1f92c, and its first `make run` was stopped at the constraints step, because a trial had shown that setup_rise missed the held-out bound with the surfaces of that commit. The clone was then brought to 48a5b92 with a clean tree and `make run` started again, and it took every finished shard whose deck was unchanged from the first start, so its step times (1,556 s in all) are not those of a whole run. The sample's three earlier cells came out byte for byte as before, and the sample gained only the setup and hold groups. The table gives the steps of a whole `make run` on a clean clone of commit 4459cd5 with all 8 cores and 8 workers, on 2026-12-20, before setup and hold. The constraints step, which that run did not have, took 200 s in the run of 48a5b92.
 
 | Step | What it runs | Time |
 |---|---|---|
