@@ -462,12 +462,24 @@ def test_grid_deck_carries_its_step_and_tolerances(flop, grid):
 @pytest.mark.slow
 @pytest.mark.parametrize("point", [0, 8])
 def test_halved_step_moves_no_constraint(flop, grid, tmp_path, monkeypatch, point):
-    # Search at the step, then at half of it within 5 ps of the first values
-    window = first_window(point_setup(flop, grid, point))
+    # Search within 5 ps of the committed CI sample's nominal values, at the step and then at half of it.
+    # The values found here may differ from the committed ones by more than the resolution, because a search's
+    # result depends on its window (hold_fall by 0.18 ps at point 0), so only the halved step is judged.
+    from pathlib import Path
+    from ugra.liberty.liberty import read_table
+    sample = Path(__file__).parent.parent / "lib" / "ugra_ci.lib"
+    committed = {}
+    for figure in CONSTRAINTS:
+        timing_type, table = TABLES[figure]
+        _, _, values = read_table(sample, flop.cell.name, "CLK", "D", table, timing_type=timing_type)
+        committed[figure] = float(values.ravel()[point])
     zero = np.zeros(len(flop.parameters))
     print(f"dfxtp_1 nominal setup and hold at point {point}, step {constraints.STEP * 1e12:g} ps")
-    full = run_constraints(flop, grid, tmp_path / "step", [Job(0, point, zero, window.searches)], 1, 1)
+    windows = {figure: (committed[figure] - 5e-12, committed[figure] + 5e-12) for figure in CONSTRAINTS}
+    full = run_constraints(flop, grid, tmp_path / "step", [Job(0, point, zero, windows)], 1, 1)
     full = dict(zip(full["figure"], full["value"]))
+    for figure in CONSTRAINTS:
+        print(f"{figure}: committed {committed[figure] * 1e12:.4f} ps, searched {full[figure] * 1e12:.4f} ps")
     monkeypatch.setattr(constraints, "STEP", constraints.STEP / 2)
     windows = {figure: (full[figure] - 5e-12, full[figure] + 5e-12) for figure in CONSTRAINTS}
     print(f"again at {constraints.STEP * 1e12:g} ps")

@@ -284,14 +284,20 @@ def run_sta(library: Path, arc: Arc, held: dict[str, int], slew_s: float, load_f
         f"set ugra_pocv_mode {mode}\n"
         f"set ugra_sigma_factor {sigma_factor:g}\n"
         f"source {{{STA_SCRIPT}}}\n")
+    text = sta_output(workdir, script, f"pocv_{mode}.log", f"OpenSTA in {mode} mode")
+    return parse_pocv_report(text, arc, mode, sigma_factor), text
+
+
+def sta_output(workdir: Path, script: Path, log_name: str, label: str) -> str:
+    """OpenSTA on one script, its output kept in the log; an exit code, a warning or an error fails it."""
     run = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], workdir, STA_LIMIT_S, PocvCheckError)
     text = run.stdout + run.stderr
-    (workdir / f"pocv_{mode}.log").write_text(text)
+    (workdir / log_name).write_text(text)
     problems = [line for line in text.splitlines() if re.search(r"\b(Warning|Error)\b", line)]
     if run.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or "no message"
-        raise PocvCheckError(f"OpenSTA in {mode} mode failed (exit {run.returncode}): {detail}")
-    return parse_pocv_report(text, arc, mode, sigma_factor), text
+        raise PocvCheckError(f"{label} failed (exit {run.returncode}): {detail}")
+    return text
 
 
 # Check
@@ -703,13 +709,7 @@ def run_setup_sta(library: Path, clock_slew_s: float, data_slew_s: float, mode: 
         f"set ugra_pocv_mode {mode}\n"
         f"set ugra_sigma_factor {sigma_factor:g}\n"
         f"source {{{SETUP_SCRIPT}}}\n")
-    run = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], workdir, STA_LIMIT_S, PocvCheckError)
-    text = run.stdout + run.stderr
-    (workdir / f"pocv_setup_{mode}.log").write_text(text)
-    problems = [line for line in text.splitlines() if re.search(r"\b(Warning|Error)\b", line)]
-    if run.returncode != 0 or problems:
-        detail = "; ".join(problems[:5]) or "no message"
-        raise PocvCheckError(f"OpenSTA setup run in {mode} mode failed (exit {run.returncode}): {detail}")
+    text = sta_output(workdir, script, f"pocv_setup_{mode}.log", f"OpenSTA setup run in {mode} mode")
     return parse_setup_report(text, mode, sigma_factor), text
 
 

@@ -117,7 +117,7 @@ The supply current that still flows when the clock-high phase ends is the fading
 
 The design spends at most the budget. One run, the nominal sample with wide windows, sets the search windows. The design's own nominal row then runs with the same windows and time step as every other row, so that no effect carries the difference between two settings. With 2n + 1 runs left it moves one factor at a time to plus and minus one sigma. Otherwise it takes the largest Plackett-Burman design of order N, at least n + 1, for which N + 1 runs fit, and with less it moves one factor at a time to plus one sigma. The orders are those of the Sylvester, Paley I and Paley II constructions and their doubles (up to 64: 2, 4, 8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 56, 60 and 64). A budget below n + 2 is refused before anything runs. For 34 parameters and a budget of 60 this is the window run, the nominal row and a Plackett-Burman design of 56 runs, 58 runs in all, and the seed picks which of the 55 columns each parameter takes. A sample rerun with a wider search window counts against the budget too, and a rerun that the budget cannot hold is not started.
 
-Each response's squared effects are divided by that response's own total, so energy in joules and delay in seconds are ranked alike. The kept list is the union of the smallest sets that explain 99% of clock to output, setup and energy. Hold's own 99% sets are reported but do not enter it, and each setup and hold figure keeps a longer list of its own for its surface (see Setup and hold sigma). `ugra screen` writes reports/screen_dfxtp.md with every parameter's share of each response, and stores the kept lists with their effects and stamp in build/ugra/dfxtp/screen/kept.json for the fits and Monte Carlo that follow, with a copy beside the report (reports/screen_dfxtp.json). `make run` runs the screen into build/reports and requires the report and the kept lists to equal the committed ones. CI cannot spend the screen's 58 runs, so it takes the committed kept lists with `--kept`, which refuses them when their stamp names another command or other models, and then runs `ugra check screen dfxtp`. To refresh both committed files after a change, run `ugra screen dfxtp CLK Q --budget 60 --seed 11`.
+Each response's squared effects are divided by that response's own total, so energy in joules and delay in seconds are ranked alike. The kept list is the union of the smallest sets that explain 99% of clock to output, setup and energy. Hold's own 99% sets are reported but do not enter it, and each setup and hold figure keeps a longer list of its own for its surface (see Setup and hold sigma). `ugra screen` writes reports/screen_dfxtp.md with every parameter's share of each response, and stores the kept lists with their effects and stamp in build/ugra/dfxtp/screen/kept.json for the fits and Monte Carlo that follow, with a copy beside the report (reports/screen_dfxtp.json). `make run` runs the screen into build/reports and requires the report and the kept lists to equal the committed ones. CI cannot spend the screen's 58 runs, so it takes the committed kept lists with `--kept`, which refuses them when their stamp names another command or other models. `ugra check screen dfxtp` runs in `make run` only, after the screen, because with the hold searches it took 175 s of CI's 2 cores (pending `ci:check_screen`). To refresh both committed files after a change, run `ugra screen dfxtp CLK Q --budget 60 --seed 11`.
 
 The committed reports/screen_dfxtp.md was made by `ugra screen dfxtp CLK Q --budget 60 --seed 11` on 2026-12-21, and the `make run` that wrote the committed libraries made it again byte for byte. It keeps 24 of the 34 parameters, against 25 of 211 in the response-surface paper, and the setup and hold lists keep 17 or 18 each, 26 in all. Setup, hold and clock to output are each set by a few devices, led by the clock inverter's nfet (X18) and, for D rising, the data inverter's nfet (X21). The energy effects are below 0.1% of the nominal energy a sigma and spread over many devices, so each energy response keeps 15 parameters.
 
@@ -282,7 +282,7 @@ Every surface is fitted over all parameters, global and mismatch. By default the
 | `ugra check heldout CELL` | surfaces at 20 parameter points from a seed that no fit uses, against direct runs at the check points (for the sample's dfxtp the middle point, for the release's both ends and the middle, over its kept parameters) | worst error 5% or 2 ps |
 | `ugra check sigma CELL --variation total` | surface sigma of every timing figure (delays and transitions) against the 200-sample Monte Carlo over all parameters | 15% |
 | `ugra check sigma CELL --variation local` | local surface sigma of every timing figure against the 200-sample mismatch-only Monte Carlo | 15% |
-| `ugra check libsigma CELL --lib LIB --method M` | the library's four ocv_sigma tables at each check point against the mismatch-only Monte Carlo | 15% |
+| `ugra check libsigma CELL --lib LIB --method M` | the library's four ocv_sigma tables at each check point against the mismatch-only Monte Carlo, and for dfxtp the four ocv_sigma constraint values and nominal values at the middle of the constraint grid against the paired reference and the store | 15%; constraint sigma 2 ps, nominal value exact to 1 fs |
 | `ugra check known` | each method fitted on a surface whose sigma is 3 ps, at its least count and with n more samples, and the low-rank truncation alone (no Gauss-Newton, 28 samples) | 1% |
 | `ugra check exposure inv1` | UGRA's mismatch-only Monte Carlo against the kit's own tt_mm draws | F-test at 99% |
 | `ugra check exposure dfxtp` | the same on the flip-flop's clock to output at the reference point, and on one special_nfet_01v8's drain current and each of its three model-card terms | F-test at 99% |
