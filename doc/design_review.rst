@@ -1016,3 +1016,16 @@ were not kept, so their figures cannot be made again from this tree.
      - A test runs it on a known response against a hand figure, and the
        README gives its one run.
      - test_constraint_flow.py, the README
+   * - X17
+     - A nominal hold_fall search within 5 ps of the committed value gave
+       -43.443 ps at CLK and D of 10 ps, where the committed search from
+       the wide first window gave -43.623 ps, 0.18 ps apart, and -411.875
+       against -412.029 ps at 1500 ps (0.15 ps). The other three figures
+       moved by under 0.05 ps. A search's value therefore depends on its
+       window by more than its 0.1 ps resolution for hold_fall.
+     - low
+     - None yet. The cause (a class that is not monotonic in the arrival
+       near the boundary, or the false-position step) is not found. The
+       halved-step test searches near the committed values and judges only
+       the step.
+     - test_constraint_search.py prints both values
