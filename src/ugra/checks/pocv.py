@@ -231,14 +231,19 @@ class StaArc:
     row: str
 
 
-def parse_pocv_report(text: str, arc: Arc, mode: str, sigma_factor: float) -> dict[str, StaArc]:
-    """Arc delay per output edge from one pocv.tcl run."""
+def check_mode_line(text: str, mode: str, sigma_factor: float) -> None:
+    """The POCV mode and quantile that the script printed must be the ones asked for."""
     banner = re.search(r"^ugra_pocv_mode (\S+) quantile (\S+)\s*$", text, re.M)
     if not banner:
         raise PocvCheckError("OpenSTA output has no POCV mode line")
     if banner.group(1) != mode or not math.isclose(float(banner.group(2)), sigma_factor):
         raise PocvCheckError(f"OpenSTA ran in mode {banner.group(1)} with quantile {banner.group(2)}, "
                              f"not {mode} with {sigma_factor:g}")
+
+
+def parse_pocv_report(text: str, arc: Arc, mode: str, sigma_factor: float) -> dict[str, StaArc]:
+    """Arc delay per output edge from one pocv.tcl run."""
+    check_mode_line(text, mode, sigma_factor)
     arcs = {}
     for edge in ("rise", "fall"):
         try:
@@ -645,12 +650,7 @@ def _setup_rows(section: str, edge: str) -> dict[str, list[list[float]]]:
 
 def parse_setup_report(text: str, mode: str, sigma_factor: float) -> dict[str, SetupReport]:
     """Library setup time and the two slews per data edge from one pocv_setup.tcl run."""
-    banner = re.search(r"^ugra_pocv_mode (\S+) quantile (\S+)\s*$", text, re.M)
-    if not banner:
-        raise PocvCheckError("OpenSTA output has no POCV mode line")
-    if banner.group(1) != mode or not math.isclose(float(banner.group(2)), sigma_factor):
-        raise PocvCheckError(f"OpenSTA ran in mode {banner.group(1)} with quantile {banner.group(2)}, "
-                             f"not {mode} with {sigma_factor:g}")
+    check_mode_line(text, mode, sigma_factor)
     reports = {}
     for edge in ("rise", "fall"):
         begin, end = text.find(f"ugra_setup_{edge}_begin"), text.find(f"ugra_setup_{edge}_end")

@@ -10,7 +10,8 @@ import pandas as pd
 
 from ugra.measure.clock_to_output import CODES, FIGURES, FlopError, FlopSetup, clock_to_q_run
 from ugra.measure.search import (EXTENSIONS, NO_REFERENCE_LINE, RELAXED, RESOLUTION, Probe, checked_class,
-                                 counted_sweep, first_window, parse_probe, run_decks, search_run, search_value)
+                                 counted_sweep, first_window, measured_rows, parse_probe, run_decks, search_run,
+                                 search_value)
 from ugra.spice.session import ShardResult, SessionError, parse_output
 
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
@@ -155,15 +156,7 @@ def parse_shard(output: str, expected: list[str]) -> ShardResult:
 def constraint_records(setup: FlopSetup, plans: dict[int, ConstraintPlan],
                        result: ShardResult) -> tuple[list[tuple], list[Probe]]:
     """Relaxed clock to output and each search of the shard's runs, and their probes."""
-    rows = []
-    values = {}
-    for name, value in result.values.items():
-        sample, point, figure = split_measure(name)
-        values[(sample, point, figure)] = value
-        rows.append((sample, point, figure, value, "ok", ""))
-    for name, reason in result.failures.items():
-        sample, point, figure = split_measure(name)
-        rows.append((sample, point, figure, math.nan, "failed", reason))
+    rows, values = measured_rows(result, split_measure)
 
     # Read the probes, each of a planned search
     planned = {(plan.sample, plan.point, search["figure"]) for plan in plans.values() for search in plan.searches}

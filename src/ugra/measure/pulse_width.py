@@ -13,8 +13,8 @@ from ugra.measure.clock_to_output import (CODES, FIGURES, SETTLED, FlopError, Fl
                                           wave)
 from ugra.measure.combinational import START_DELAY
 from ugra.measure.search import (CAPTURED, EXTENSIONS, HOLD_CLEAR, NO_REFERENCE_LINE, PRINTED, RESOLUTION, Probe,
-                                 checked_class, counted_sweep, first_window, parse_probe, probe_count, run_decks,
-                                 search_value)
+                                 checked_class, counted_sweep, first_window, measured_rows, parse_probe, probe_count,
+                                 run_decks, search_value)
 from ugra.spice.runs import CellSetup
 from ugra.spice.session import ShardResult, SessionError, parse_output
 from ugra.spice.store import STORE, StoreError, cell_dir
@@ -318,15 +318,7 @@ def check_span(probe: Probe) -> None:
 def pulse_records(setup: FlopSetup, plans: dict[int, PulsePlan],
                   result: ShardResult) -> tuple[list[tuple], list[Probe]]:
     """Records of the references and of each pulse search of the shard's samples, and the probes."""
-    rows = []
-    values = {}
-    for name, value in result.values.items():
-        sample, point, figure = split_pulse_measure(name)
-        values[(sample, point, figure)] = value
-        rows.append((sample, point, figure, value, "ok", ""))
-    for name, reason in result.failures.items():
-        sample, point, figure = split_pulse_measure(name)
-        rows.append((sample, point, figure, math.nan, "failed", reason))
+    rows, values = measured_rows(result, split_pulse_measure)
 
     # Read the probes, each of a planned search and each of its own width
     probes = [parse_probe(line) for line in result.searches if line.startswith("ugra probe ")]

@@ -376,6 +376,19 @@ def parse_shard(output: str, expected: list[str]) -> ShardResult:
     return parse_output(output, expected, name=MEASURE_NAME, outcomes="probe_q", retries=True)
 
 
+def measured_rows(result: ShardResult, split) -> tuple[list[tuple], dict]:
+    """A record of every measure of a shard, failed ones with their reason, and the values by split name."""
+    rows = []
+    values = {}
+    for name, value in result.values.items():
+        key = split(name)
+        values[key] = value
+        rows.append((*key, value, "ok", ""))
+    for name, reason in result.failures.items():
+        rows.append((*split(name), math.nan, "failed", reason))
+    return rows, values
+
+
 def sample_records(setup: FlopSetup, plans: dict[int, SamplePlan],
                    result: ShardResult) -> tuple[list[tuple], list[Probe]]:
     """Records of every figure of the shard's samples, and the probes of their searches."""
