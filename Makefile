@@ -63,7 +63,8 @@ $(VENV)/installed: pyproject.toml
 # test_tools.py stays in the first, because its Ctrl-C test needs the SIGINT that a background job loses.
 PYTEST_APART = tests/test_sequential.py tests/test_exposure.py tests/test_pulse.py tests/test_paths.py tests/test_cli.py \
 	tests/test_constraint_search.py tests/test_flop_tables.py tests/test_flow.py tests/test_capacitance.py \
-	tests/test_derived_models.py tests/test_seqmap.py tests/test_pocv.py tests/test_liberty.py
+	tests/test_derived_models.py tests/test_seqmap.py tests/test_pocv.py tests/test_liberty.py \
+	tests/test_between_points.py
 
 pytest:
 	@rm -rf build/pytest && mkdir -p build/pytest

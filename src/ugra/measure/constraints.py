@@ -281,6 +281,33 @@ def nominal_constraints(setup: FlopSetup, job_dir: Path, workers: int) -> pd.Dat
     return run_constraints(setup, grid, job_dir, jobs, workers, 1)
 
 
+def nominal_at(setup: FlopSetup, job_dir: Path, wanted: dict[tuple[float, float], tuple[str, ...]],
+               workers: int) -> pd.DataFrame:
+    """The nominal sample's searches at any (CLK, D) transitions, from generous windows, one shard a point.
+
+    wanted names the figures to search at each pair of transitions. The records give each point's transitions
+    (clock, data) beside its index on the grid that the pairs span.
+    """
+    if not wanted:
+        raise ValueError("no constraint point to search")
+    grid = ConstraintGrid(tuple(sorted({clock for clock, _ in wanted})), tuple(sorted({data for _, data in wanted})))
+    zero = np.zeros(len(setup.parameters))
+    jobs = []
+    for (clock, data), figures in sorted(wanted.items()):
+        unknown = [figure for figure in figures if figure not in CONSTRAINTS]
+        if unknown or not figures:
+            raise ValueError(f"{unknown[0] if unknown else 'no figure'} is not a setup or hold search")
+        point = grid.point(grid.clock.index(clock), grid.data.index(data))
+        window = first_window(point_setup(setup, grid, point))
+        jobs.append(Job(0, point, zero, {figure: window.searches[figure] for figure in CONSTRAINTS
+                                         if figure in figures}))
+    records = run_constraints(setup, grid, job_dir, jobs, workers, 1)
+    slews = [grid.slews(int(point)) for point in records["point"]]
+    records["clock"] = [clock for clock, _ in slews]
+    records["data"] = [data for _, data in slews]
+    return records
+
+
 def constraint_searches(setup: FlopSetup, job_dir: Path, samples: list[tuple[int, np.ndarray]], point: int,
                         centres: dict[str, np.ndarray], half_widths: dict[str, float], workers: int,
                         samples_per_shard: int, figures: tuple[str, ...] = CONSTRAINTS) -> pd.DataFrame:

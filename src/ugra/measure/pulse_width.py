@@ -46,10 +46,14 @@ SWEEP_STEPS = 6
 
 @dataclass(frozen=True)
 class PulseWindow:
-    """Settling time after each clock edge, and each pulse search's window by figure and transition index."""
+    """Settling time after each clock edge, and each pulse search's window by figure and transition index.
+
+    The indices count the kit's CLK transitions unless transitions names others.
+    """
 
     settle: float
     searches: dict[tuple[str, int], tuple[float, float]]
+    transitions: tuple[float, ...] | None = None
 
 
 @dataclass
@@ -88,9 +92,19 @@ def pulse_transitions(setup: FlopSetup) -> tuple[float, ...]:
     return tuple(group.index_1)
 
 
-def first_pulse_window(setup: FlopSetup, points=None) -> PulseWindow:
-    """Window of a nominal run, from near zero width to well past both clock ramps and the settling time."""
-    transitions = pulse_transitions(setup)
+def window_transitions(setup: FlopSetup, window: PulseWindow) -> tuple[float, ...]:
+    return pulse_transitions(setup) if window.transitions is None else window.transitions
+
+
+def first_pulse_window(setup: FlopSetup, points=None, transitions: tuple[float, ...] | None = None) -> PulseWindow:
+    """Window of a nominal run, from near zero width to well past both clock ramps and the settling time.
+
+    The run searches the kit's CLK transitions unless transitions names others.
+    """
+    if transitions is not None and (not transitions or min(transitions) <= 0):
+        raise ValueError(f"CLK transitions {transitions} are not all positive")
+    window = PulseWindow(0.0, {}, None if transitions is None else tuple(transitions))
+    transitions = window_transitions(setup, window)
     points = range(len(transitions)) if points is None else points
     settle = first_window(setup).settle
     searches = {}
@@ -98,7 +112,7 @@ def first_pulse_window(setup: FlopSetup, points=None) -> PulseWindow:
         ramps = setup.thresholds.ramp(transitions[point], True) + setup.thresholds.ramp(transitions[point], False)
         for figure in PULSE_SEARCHES:
             searches[(figure, point)] = (NARROWEST, ramps + settle)
-    return PulseWindow(settle, searches)
+    return replace(window, settle=settle, searches=searches)
 
 
 def pulse_half_width(setup: FlopSetup, transition: float) -> float:
@@ -283,7 +297,7 @@ def pulse_points(search: dict, width: float) -> list[tuple[float, float]]:
 
 def plan_pulses(setup: FlopSetup, window: PulseWindow, sample: int) -> PulsePlan:
     """A wide-pulse reference at each CLK transition of the window, then each of its pulse searches."""
-    transitions = pulse_transitions(setup)
+    transitions = window_transitions(setup, window)
     points = sorted({point for _, point in window.searches})
     outside = [point for point in points if not 0 <= point < len(transitions)]
     if outside:
@@ -411,8 +425,10 @@ def _run_pulse_pass(setup, pass_dir, samples, workers, samples_per_shard, window
         plans[index] = plan
         return plan
 
-    names = [f"pulse_reference_{edge}_{point}" for point in range(len(pulse_transitions(setup)))
-             for edge in ("rise", "fall")]
+    counts = {len(window_transitions(setup, window)) for window in windows.values()}
+    if len(counts) != 1:
+        raise ValueError("the samples of one pass must search the same CLK transitions")
+    names = [f"pulse_reference_{edge}_{point}" for point in range(counts.pop()) for edge in ("rise", "fall")]
     fields = {"nodeset": [], "reference_names": names, "clock_pwl": True}
     rows, probes = run_decks(setup, "pulse_width.sp", pass_dir, samples, workers, samples_per_shard, scale, plan_of,
                              fields, parse_pulse_shard, pulse_records, PULSE_TRANSIENT_S)
@@ -425,7 +441,7 @@ def _run_pulse_pass(setup, pass_dir, samples, workers, samples_per_shard, window
 
 def pulse_widths(setup: FlopSetup, job_dir: Path, samples: list[tuple[int, np.ndarray]], workers: int,
                  window: PulseWindow | None = None, samples_per_shard: int = 1, extensions: int = EXTENSIONS,
-                 points=None) -> pd.DataFrame:
+                 points=None, transitions: tuple[float, ...] | None = None) -> pd.DataFrame:
     """Minimum high and low clock pulse of each sample at each CLK transition of the window.
 
     Each transition's reference clock to output comes from wide pulses in the same deck. A search that fails
@@ -433,7 +449,7 @@ def pulse_widths(setup: FlopSetup, job_dir: Path, samples: list[tuple[int, np.nd
     The records hold the references, each data direction's search (pulse_high_rise and so on) and the wider
     of the two directions as pulse_high and pulse_low. Their attrs give the sample runs and transients spent.
     """
-    window = window or first_pulse_window(setup, points)
+    window = window or first_pulse_window(setup, points, transitions)
     windows = {index: window for index, _ in samples}
     records, probes, transients = _run_pulse_pass(setup, job_dir / "pass0", samples, workers, samples_per_shard,
                                                   windows, 1.0)
@@ -446,7 +462,8 @@ def pulse_widths(setup: FlopSetup, job_dir: Path, samples: list[tuple[int, np.nd
         for sample, group in failed.groupby("sample"):
             keys = [(row.figure, int(row.point)) for row in group.itertuples()]
             retry_windows[sample] = pulse_widened(PulseWindow(window.settle, {key: window.searches[key]
-                                                                             for key in keys}), 2.0 ** extension)
+                                                                             for key in keys}, window.transitions),
+                                                  2.0 ** extension)
         retry = [(index, vector) for index, vector in samples if index in retry_windows]
         spent += len(retry)
         again, again_probes, count = _run_pulse_pass(setup, job_dir / f"pass{extension}", retry, workers,
