@@ -24,14 +24,14 @@ RELEASE_LIB = build/lib/ugra_tt.lib
 # The release names the commit that its run started from
 COMMIT = $(shell git rev-parse HEAD)
 
-.PHONY: run test steps setup pytest cells cells-check char mc fit screen checks lib lib-checks check-known \
+.PHONY: run test steps setup pytest cells cells-check char char-sample mc fit screen checks lib lib-checks check-known \
 	check-exposure screen-kept constraints pytest-start pytest-rest pytest-wait mc-full fit-full checks-full release release-checks libraries check-release signoff \
 	signoff-release pending bench
 
 # The flip-flop's Monte Carlo and fits vary the kept parameters, so the screen runs before them.
 # A library is written only after the checks that it needs have passed.
-TEST_STEPS = pending pytest-start pytest-rest cells-check char screen-kept mc fit checks constraints lib lib-checks \
-	signoff signoff-release pytest-wait
+TEST_STEPS = pending pytest-start pytest-rest cells-check char-sample screen-kept mc fit checks constraints lib \
+	lib-checks signoff signoff-release pytest-wait
 RUN_STEPS = cells char screen mc fit checks constraints lib lib-checks mc-full fit-full checks-full release release-checks \
 	libraries check-release signoff-release
 
@@ -106,6 +106,10 @@ cells-check:
 
 char:
 	$(UGRA) char $(CELLS)
+
+# CI searches setup, hold and pulse width on the grids of the committed sample, which `make run` refines
+char-sample:
+	$(UGRA) char $(CELLS) --search-grids lib/ugra_ci.lib
 
 mc:
 	$(foreach cell,$(CELLS),$(UGRA) mc $(cell) --samples 200 --seed $(SEED) &&) true

@@ -33,7 +33,9 @@ their own, a curved surface, LVF at the middle point of the release too,
 and the search's time step), so X10 to X16 were found while they were built
 and a reviewer who had only the requirements and that change found the
 T rows. X10 to X13 rest on development runs of 2026-12-21 whose commits
-were not kept, so their figures cannot be made again from this tree.
+were not kept, so their figures cannot be made again from this tree. X18
+was found by a direct search between the grid points of setup, hold and
+pulse width.
 
 .. list-table::
    :header-rows: 1
@@ -1029,3 +1031,10 @@ were not kept, so their figures cannot be made again from this tree.
        halved-step test searches near the committed values and judges only
        the step.
      - test_constraint_search.py prints both values
+   * - X18
+     - setup_rising, hold_rising and min_pulse_width stood on the kit's
+       grids, whose interpolation missed direct searches between points by
+       up to 3.8 times the between-point bound.
+     - high
+     - Their grids are refined on doubled grids, as the NLDM grids are.
+     - test_between_points.py, test_search_grids.py

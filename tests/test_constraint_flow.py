@@ -155,17 +155,32 @@ def test_fit_refuses_stale_lists(store, monkeypatch):
         flow.load_constraint_fit(store.setup, store.path)
 
 
+# A setup grid refined in its last D interval, and the kit's hold grid
+REFINED = {"setup_rising": (GRID.clock, GRID.data[:2] + (0.95e-9,) + GRID.data[2:]),
+           "hold_rising": (GRID.clock, GRID.data)}
+
+
+def refined_tables():
+    shapes = {"setup": (3, 4), "hold": (3, 3)}
+    return {figure: np.arange(np.prod(shapes[figure.split("_")[0]]), dtype=float).reshape(shapes[figure.split("_")[0]])
+            * PS + index * PS for index, figure in enumerate(TRUTH)}
+
+
 def test_library_arcs_at_the_fitted_point():
     setup = SimpleNamespace(cell=SimpleNamespace(name=FLOP), flop=SimpleNamespace(clock="CLK", data="D"))
-    tables = {figure: np.arange(9.0).reshape(3, 3) * PS + index * PS for index, figure in enumerate(TRUTH)}
-    model = {"clock": GRID.clock, "data": GRID.data, "tables": tables,
-             "sigma": {figure: (index + 1) * PS for index, figure in enumerate(TRUTH)}, "sigma_point": (1, 2)}
+    model = {"grids": REFINED, "tables": refined_tables(),
+             "sigma": {figure: (index + 1) * PS for index, figure in enumerate(TRUTH)},
+             "sigma_at": (GRID.clock[1], GRID.data[2])}
     setup_arc, hold_arc = constraint_arcs(setup, model)
     assert (setup_arc["timing_type"], hold_arc["timing_type"]) == ("setup_rising", "hold_rising")
+    assert setup_arc["index_2"] == list(REFINED["setup_rising"][1]) and hold_arc["index_2"] == list(GRID.data)
     assert setup_arc["sigma_index_1"] == [GRID.clock[1]] and setup_arc["sigma_index_2"] == [GRID.data[2]]
     assert hold_arc["sigma"]["fall_constraint"][0, 0] == pytest.approx(4 * PS)
     assert setup_arc["tables"]["fall_constraint"][0, 1] == pytest.approx(2 * PS)
     model["tables"]["hold_rise"] = np.zeros((2, 3))
+    with pytest.raises(StoreError, match="hold_rise"):
+        constraint_arcs(setup, model)
+    model["tables"]["hold_rise"] = np.zeros((3, 4))
     with pytest.raises(StoreError, match="hold_rise"):
         constraint_arcs(setup, model)
 
@@ -229,8 +244,7 @@ def test_constraint_gate(store, monkeypatch, tmp_path):
 
 def test_total_population_writes_no_constraint_sigma():
     setup = SimpleNamespace(cell=SimpleNamespace(name=FLOP), flop=SimpleNamespace(clock="CLK", data="D"))
-    tables = {figure: np.arange(9.0).reshape(3, 3) * PS + index * PS for index, figure in enumerate(TRUTH)}
-    model = {"clock": GRID.clock, "data": GRID.data, "tables": tables, "sigma": None, "sigma_point": (1, 1)}
+    model = {"grids": REFINED, "tables": refined_tables(), "sigma": None, "sigma_at": (GRID.clock[1], GRID.data[1])}
     for arc in constraint_arcs(setup, model):
         assert arc["sigma"] == {} and "sigma_index_1" not in arc
 

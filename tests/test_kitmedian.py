@@ -100,9 +100,26 @@ def test_hand_libraries_swapped_give_other_figures():
      'index_2 ("0.01, 0.5");\n                    values ("0.12, 0.33");'),
 ])
 def test_indices_that_differ_fail(tmp_path, old, new):
-    with pytest.raises(KitMedianError, match="differs from the kit's") as error:
+    with pytest.raises(KitMedianError, match="does not hold the kit's") as error:
         kit_median(edited(tmp_path, old, new), HAND_KIT, FLOP)
     print(error.value)
+
+
+@pytest.mark.parametrize("old, new", [
+    # A refined pulse-width grid, its added entry far from every kit value
+    ('index_1 ("0.01, 0.5, 1.5");\n                    values ("0.11, 0.19, 0.5");',
+     'index_1 ("0.01, 0.25, 0.5, 1.0, 1.5");\n                    values ("0.11, 9.0, 0.19, 9.0, 0.5");'),
+    # A refined setup grid, its added entries in both axes and in the last interval
+    ('index_1 ("0.5");\n                    index_2 ("0.01, 0.5, 1.5");\n                    values ("0.11, 0.18, -0.04");',
+     'index_1 ("0.5, 1.0");\n                    index_2 ("0.01, 0.5, 1.0, 1.5");\n'
+     '                    values ("0.11, 0.18, 9.0, -0.04", "9.0, 9.0, 9.0, 9.0");'),
+])
+def test_refined_grid_is_judged_at_the_kit_indices(tmp_path, old, new):
+    result = kit_median(edited(tmp_path, old, new), HAND_KIT, FLOP)
+    print(result.lines()[-1])
+    assert result.kinds["setup_rising"].median_pct == pytest.approx(7.5)
+    assert result.kinds["min_pulse_width"].median_pct == pytest.approx(10)
+    assert len(result.combined.entries) == 18 and result.combined.median_pct == pytest.approx(15)
 
 
 @pytest.mark.parametrize("old, new, message", [

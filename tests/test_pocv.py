@@ -270,7 +270,7 @@ def test_constraint_tables_read_in_seconds():
     setup = constraints[("setup_rising", "fall")]
     assert setup.mean.values_s[0, 2] == pytest.approx(0.417e-9) and setup.mean.values_s[2, 0] == pytest.approx(0.035e-9)
     assert setup.mean.clock_slews_s == pytest.approx([0.01e-9, 0.5e-9, 1.5e-9])
-    assert setup.sigma.shape == (1, 1) and setup.middle() == pytest.approx((0.5e-9, 0.5e-9))
+    assert setup.sigma.shape == (1, 1) and setup.point() == pytest.approx((0.5e-9, 0.5e-9))
     assert constraints[("hold_rising", "rise")].sigma.values_s[0, 0] == pytest.approx(0.0041e-9)
 
 
@@ -326,12 +326,24 @@ def test_garbled_constraint_value_fails(tmp_path, old, new, message):
     print(error.value)
 
 
-def test_sigma_away_from_the_middle_fails(tmp_path):
-    old = ('ocv_sigma_rise_constraint ("ugra_constraint_1x1") {\n                    sigma_type : "early_and_late";\n'
-           '                    index_1 ("0.5");')
-    library = edited(tmp_path, old, old.replace('"0.5"', '"0.01"'), count=2)
-    with pytest.raises(PocvCheckError, match="not at the middle point"):
+SIGMA_INDEX = ('ocv_sigma_rise_constraint ("ugra_constraint_1x1") {\n                    sigma_type : "early_and_late";\n'
+               '                    index_1 ("0.5");')
+
+
+def test_sigma_off_the_grid_fails(tmp_path):
+    library = edited(tmp_path, SIGMA_INDEX, SIGMA_INDEX.replace('"0.5"', '"0.3"'), count=2)
+    with pytest.raises(PocvCheckError, match="not a point of the grid"):
         pocv.read_back(library)
+
+
+def test_sigma_at_another_grid_point_is_read_there(tmp_path):
+    library = edited(tmp_path, SIGMA_INDEX, SIGMA_INDEX.replace('"0.5"', '"0.01"'), count=2)
+    items = pocv.read_back(library)
+    for item in items:
+        print(item.line(3.0))
+    rise = [item for item in items if item.edge == "rise"]
+    assert rise and all(item.clock_slew_s == pytest.approx(10e-12) for item in rise)
+    assert all(item.clock_slew_s == pytest.approx(500e-12) for item in items if item.edge == "fall")
 
 
 def test_swapped_template_variables_fail(tmp_path):

@@ -41,6 +41,8 @@ def _parser() -> argparse.ArgumentParser:
 
     char = commands.add_parser("char", help="nominal tables and pin capacitance")
     char.add_argument("cells", nargs="+")
+    char.add_argument("--search-grids", type=Path,
+                      help="take a flip-flop's setup, hold and pulse-width grids from this library, unrefined")
 
     mc = commands.add_parser("mc", help="Monte Carlo at the check points")
     mc.add_argument("cell")
@@ -219,7 +221,7 @@ def _run(arguments: argparse.Namespace) -> int:
 
     if arguments.command == "char":
         for cell in arguments.cells:
-            records = flow.char(kit, cell, workers)
+            records = flow.char(kit, cell, workers, search_grids=arguments.search_grids)
             print(f"{resolve_cell(cell)}: {len(records)} nominal measures")
         return 0
 

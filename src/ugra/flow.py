@@ -75,8 +75,7 @@ def between_misses(fine: pd.DataFrame, rows: int, columns: int, share: float = R
     """Points between grid points where interpolation of the grid misses by more than share of the bound.
 
     fine holds arc values (arc, point, figure, value) on the doubled grid of a rows x columns grid, whose
-    even points are the grid itself. At an edge middle the interpolation is the mean of the two grid
-    neighbours, and at a cell centre the mean of the four corners.
+    even points are the grid itself.
     """
     fine_columns = 2 * columns - 1
     misses = []
@@ -88,16 +87,33 @@ def between_misses(fine: pd.DataFrame, rows: int, columns: int, share: float = R
         table = np.array([values[point] for point in range(len(values))], dtype=float).reshape(2 * rows - 1, fine_columns)
         if not np.all(np.isfinite(table)):
             raise StoreError(f"arc {arc} {figure}: a nominal value is missing on the doubled grid")
-        for a, b in itertools.product(range(2 * rows - 1), range(fine_columns)):
-            if a % 2 == 0 and b % 2 == 0:
-                continue
-            neighbours = table[a - a % 2:a + a % 2 + 1:2, b - b % 2:b + b % 2 + 1:2]
-            value = table[a, b]
-            error = abs(float(neighbours.mean()) - value)
-            limit = max(BETWEEN_PERCENT / 100 * abs(value), BETWEEN_PS * 1e-12)
-            if error > share * limit:
-                misses.append(Miss(a // 2 if a % 2 else None, b // 2 if b % 2 else None, int(arc), figure,
-                                   error / limit, a, b))
+        for a, b, ratio in grid_misses(table, share):
+            misses.append(Miss(a // 2 if a % 2 else None, b // 2 if b % 2 else None, int(arc), figure, ratio, a, b))
+    return misses
+
+
+def grid_misses(table: np.ndarray, share: float = REFINE_SHARE) -> list[tuple[int, int, float]]:
+    """Fine row, fine column and share of the bound of each point of a doubled grid's table where
+    interpolation of the grid's own (even) points misses by more than share of the between-point bound.
+
+    At an edge middle the interpolation is the mean of the two grid neighbours, and at a cell centre the mean
+    of the four corners. A table of one column is a grid of one axis.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] % 2 == 0 or table.shape[1] % 2 == 0:
+        raise StoreError(f"a doubled grid has an odd number of points on each axis, not {table.shape}")
+    if not np.all(np.isfinite(table)):
+        raise StoreError("a value is missing on the doubled grid")
+    misses = []
+    for a, b in itertools.product(range(table.shape[0]), range(table.shape[1])):
+        if a % 2 == 0 and b % 2 == 0:
+            continue
+        neighbours = table[a - a % 2:a + a % 2 + 1:2, b - b % 2:b + b % 2 + 1:2]
+        value = table[a, b]
+        error = abs(float(neighbours.mean()) - value)
+        limit = max(BETWEEN_PERCENT / 100 * abs(value), BETWEEN_PS * 1e-12)
+        if error > share * limit:
+            misses.append((a, b, error / limit))
     return misses
 
 
@@ -113,8 +129,12 @@ def _nominal(setup: CellSetup, folder: Path, workers: int, charges: bool, window
     return records
 
 
-def char(kit: Kit, cell: str, workers: int, store: Path = STORE) -> pd.DataFrame:
-    """Nominal tables on the kit's grid, refined where the between-point bound needs more points."""
+def char(kit: Kit, cell: str, workers: int, store: Path = STORE, search_grids: Path | None = None) -> pd.DataFrame:
+    """Nominal tables on the kit's grid, refined where the between-point bound needs more points.
+
+    A flip-flop's setup, hold and pulse-width grids are refined in the same way, unless search_grids names a
+    library whose grids of the cell are taken as they are.
+    """
     setup = setup_cell(kit, resolve_cell(cell))
     folder = cell_dir(setup, store)
     index_1, index_2 = cell_grid(setup)
@@ -180,8 +200,258 @@ def char(kit: Kit, cell: str, workers: int, store: Path = STORE) -> pd.DataFrame
                              f"failed: {first.reason}")
 
         # Search setup and hold on the kit's constraint grid
-        nominal_constraint_job(setup, workers, store)
+        constraint_records = nominal_constraint_job(setup, workers, store)
+
+        # Refine the search tables as the NLDM grids are refined, or take a library's grids. The pulse widths
+        # search a few CLK transitions a round, so the setup and hold rounds run beside them.
+        given = None if search_grids is None else library_search_grids(setup, search_grids)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(refine_pulse_widths, setup, pulses, workers, store, given),
+                    pool.submit(refine_constraints, setup, constraint_records, workers, store, given)]
+            for job in jobs:
+                job.result()
     return records
+
+
+# Search tables of a flip-flop, each timing group with its figures on one grid
+PULSE_GROUPS = {"min_pulse_width": pulse_width.PULSES}
+CONSTRAINT_GROUPS = {"setup_rising": ("setup_rise", "setup_fall"), "hold_rising": ("hold_rise", "hold_fall")}
+
+
+def femtoseconds(value: float) -> int:
+    """A transition as a whole number of femtoseconds, the key of a searched point."""
+    return int(round(value * 1e15))
+
+
+def _split(axis: tuple[float, ...], intervals: set[int]) -> tuple[float, ...]:
+    return tuple(sorted(set(axis) | {(axis[index] + axis[index + 1]) / 2 for index in intervals}))
+
+
+def refine_searches(name: str, groups: dict[str, tuple[str, ...]], axes: dict[str, tuple[tuple, tuple]],
+                    known: dict[tuple[str, int, int], float], search) -> tuple[dict, dict]:
+    """Grids of searched tables, each refined until interpolation meets the between-point bound.
+
+    Each round searches the points of every open group's doubled grid that known lacks, in one call of
+    search(folder name, wanted), where wanted maps (index_1, index_2) in s to the figures needed there and
+    the answer maps (figure, index_1, index_2) to a value. A group whose interpolation misses by more than
+    REFINE_SHARE of the bound has intervals split as attributed_intervals gives them, and after REFINE_ROUNDS
+    rounds a miss of the bound itself fails, as on the NLDM grids. A grid of one axis has (0.0,) as its
+    second. The grids come back with every value searched.
+    """
+    axes = dict(axes)
+    known = dict(known)
+    open_groups = sorted(groups)
+    for round_index in range(REFINE_ROUNDS + 1):
+        # Search the doubled grids' missing points
+        fine = {group: (doubled(axes[group][0]), doubled(axes[group][1])) for group in open_groups}
+        wanted = {}
+        for group in open_groups:
+            for first, second in itertools.product(*fine[group]):
+                for figure in groups[group]:
+                    if (figure, femtoseconds(first), femtoseconds(second)) not in known:
+                        wanted.setdefault((first, second), set()).add(figure)
+        if wanted:
+            print(f"{name}: round {round_index} of the search tables, {len(wanted)} points between the grids' "
+                  f"points", flush=True)
+            for (figure, first, second), value in search(f"between{round_index}", wanted).items():
+                known[(figure, femtoseconds(first), femtoseconds(second))] = float(value)
+
+        # Judge each group's interpolation on its doubled grid
+        for group in list(open_groups):
+            index_1, index_2 = fine[group]
+            misses, rows, columns = [], set(), set()
+            for figure in groups[group]:
+                try:
+                    table = np.array([[known[(figure, femtoseconds(first), femtoseconds(second))]
+                                       for second in index_2] for first in index_1])
+                except KeyError as error:
+                    raise StoreError(f"{name}: the {figure} search gave no value at {error}") from error
+                found = grid_misses(table)
+                misses += [(figure, a, b, ratio) for a, b, ratio in found]
+                split = attributed_intervals(table, found)
+                rows |= split[0]
+                columns |= split[1]
+            if not misses:
+                open_groups.remove(group)
+                continue
+            figure, a, b, ratio = max(misses, key=lambda miss: miss[3])
+            where = f"{figure} at {index_1[a] * 1e12:.4g} ps" + (f", {index_2[b] * 1e12:.4g} ps"
+                                                                 if len(index_2) > 1 else "")
+            if round_index == REFINE_ROUNDS:
+                if ratio > 1.0:
+                    raise StoreError(f"{name}: after {REFINE_ROUNDS} refinements interpolation of {group} still "
+                                     f"misses the between-point bound, {ratio:.2f} of it at {where}")
+                print(f"{name}: {group} kept with {len(misses)} points above {REFINE_SHARE:g} of the between-point "
+                      f"bound, worst {ratio:.2f} of it at {where}")
+                open_groups.remove(group)
+                continue
+            print(f"{name}: {group} has {len(misses)} points off by more than {REFINE_SHARE:g} of the between-point "
+                  f"bound, worst {ratio:.2f} of it at {where}; splitting {len(rows)} and {len(columns)} intervals",
+                  flush=True)
+            axes[group] = (_split(axes[group][0], rows), _split(axes[group][1], columns))
+        if not open_groups:
+            break
+    return axes, known
+
+
+def attributed_intervals(table: np.ndarray, misses: list[tuple[int, int, float]],
+                         share: float = REFINE_SHARE) -> tuple[set[int], set[int]]:
+    """Intervals of each axis to split for the misses of one doubled grid's table.
+
+    An edge middle splits the interval that it lies in. A cell centre splits the interval of each axis along
+    which it misses the mean of its two neighbours on that axis by more than share of the bound, and both when
+    it misses along neither, so that a table curved along one axis gains points on that axis alone. A
+    search costs about as much as a whole NLDM sample, which is why the searched tables split more sparingly
+    than the NLDM grids, whose cell centres split both intervals.
+    """
+    rows, columns = set(), set()
+    for a, b, _ in misses:
+        if a % 2 and b % 2:
+            value = table[a, b]
+            limit = share * max(BETWEEN_PERCENT / 100 * abs(value), BETWEEN_PS * 1e-12)
+            along_rows = abs(value - (table[a - 1, b] + table[a + 1, b]) / 2) > limit
+            along_columns = abs(value - (table[a, b - 1] + table[a, b + 1]) / 2) > limit
+            if along_rows or not along_columns:
+                rows.add(a // 2)
+            if along_columns or not along_rows:
+                columns.add(b // 2)
+        elif a % 2:
+            rows.add(a // 2)
+        else:
+            columns.add(b // 2)
+    return rows, columns
+
+
+def given_searches(name: str, groups: dict[str, tuple[str, ...]], axes: dict[str, tuple[tuple, tuple]],
+                   given: dict[str, tuple[tuple, tuple]], known: dict[tuple[str, int, int], float],
+                   search) -> tuple[dict, dict]:
+    """Given grids, which must hold the starting axes, with the values that known lacks searched in one call."""
+    known = dict(known)
+    wanted = {}
+    for group, figures in groups.items():
+        if group not in given:
+            raise StoreError(f"{name}: no {group} grid is given")
+        for start, axis in zip(axes[group], given[group]):
+            if not {femtoseconds(value) for value in start} <= {femtoseconds(value) for value in axis}:
+                raise StoreError(f"{name}: the given {group} grid does not hold the kit's indices")
+        for first, second in itertools.product(*given[group]):
+            for figure in figures:
+                if (figure, femtoseconds(first), femtoseconds(second)) not in known:
+                    wanted.setdefault((first, second), set()).add(figure)
+    if wanted:
+        print(f"{name}: {len(wanted)} points of the given search grids", flush=True)
+        for (figure, first, second), value in search("given", wanted).items():
+            known[(figure, femtoseconds(first), femtoseconds(second))] = float(value)
+    missing = [(figure, first, second) for group, figures in groups.items() for figure in figures
+               for first, second in itertools.product(*given[group])
+               if (figure, femtoseconds(first), femtoseconds(second)) not in known]
+    if missing:
+        raise StoreError(f"{name}: the {missing[0][0]} search gave no value at {missing[0][1]:.4g} s, "
+                         f"{missing[0][2]:.4g} s")
+    return {group: given[group] for group in groups}, known
+
+
+def library_search_grids(setup: CellSetup, path: Path) -> dict[str, tuple[tuple, tuple]]:
+    """A library's min_pulse_width, setup_rising and hold_rising grids of the flip-flop, each shared by its
+    rise_constraint and fall_constraint."""
+    flop = setup.flop
+    pins = {"min_pulse_width": (flop.clock, flop.clock), "setup_rising": (flop.clock, flop.data),
+            "hold_rising": (flop.clock, flop.data)}
+    grids = {}
+    for group, (related, pin) in pins.items():
+        found = []
+        for table in ("rise_constraint", "fall_constraint"):
+            try:
+                index_1, index_2, _ = library.liberty.read_table(path, setup.cell.name, related, pin, table,
+                                                                 timing_type=group)
+            except (KeyError, ValueError, OSError) as error:
+                raise StoreError(f"{path}: no {group} {table} of {setup.cell.name}: {error}") from error
+            found.append((tuple(float(value) for value in index_1),
+                          tuple(float(value) for value in index_2) or (0.0,)))
+        if found[0] != found[1]:
+            raise StoreError(f"{path}: the {group} rise_constraint and fall_constraint of {setup.cell.name} are on "
+                             f"different grids")
+        grids[group] = found[0]
+    return grids
+
+
+def searched_tables(groups: dict[str, tuple[str, ...]], axes: dict[str, tuple[tuple, tuple]],
+                    known: dict[tuple[str, int, int], float]) -> dict[str, np.ndarray]:
+    return {figure: np.array([[known[(figure, femtoseconds(first), femtoseconds(second))] for second in axes[group][1]]
+                              for first in axes[group][0]])
+            for group, figures in groups.items() for figure in figures}
+
+
+def refine_pulse_widths(setup: CellSetup, pulses: pd.DataFrame, workers: int, store: Path = STORE,
+                        given: dict | None = None) -> None:
+    """The pulse-width grid, refined from the kit's CLK transitions and their searches or given, stored with its
+    tables."""
+    transitions = pulse_width.pulse_transitions(setup.flop)
+    folder = cell_dir(setup, store) / "pulse"
+    zero = [(0, np.zeros(len(setup.parameters)))]
+    known = {(row.figure, femtoseconds(transitions[int(row.point)]), 0): float(row.value)
+             for row in pulses[(pulses["sample"] == 0) & pulses["figure"].isin(pulse_width.PULSES)].itertuples()}
+
+    # Search each new CLK transition in a session of its own
+    def search(name: str, wanted: dict) -> dict:
+        between = sorted(first for first, _ in wanted)
+        with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+            parts = list(pool.map(lambda transition: pulse_width.pulse_widths(
+                setup.flop, folder / "between" / f"transition{femtoseconds(transition)}fs", zero, 1,
+                transitions=(transition,)), between))
+        found = {}
+        for transition, part in zip(between, parts):
+            rows = part[(part["sample"] == 0) & part["figure"].isin(pulse_width.PULSES)]
+            failed = rows[rows["status"] != "ok"]
+            if len(failed) or len(rows) != len(pulse_width.PULSES):
+                reason = failed.iloc[0]["reason"] if len(failed) else "a pulse is missing"
+                raise StoreError(f"{setup.cell.name}: the nominal pulse search at CLK transition "
+                                 f"{transition * 1e12:.4g} ps failed: {reason}")
+            found.update({(row.figure, transition, 0.0): float(row.value) for row in rows.itertuples()})
+        return found
+
+    start = {"min_pulse_width": (transitions, (0.0,))}
+    if given is None:
+        axes, known = refine_searches(setup.cell.name, PULSE_GROUPS, start, known, search)
+    else:
+        axes, known = given_searches(setup.cell.name, PULSE_GROUPS, start, given, known, search)
+    tables = searched_tables(PULSE_GROUPS, axes, known)
+    (folder / "tables.json").write_text(json.dumps({
+        "models": setup.models, "transitions": list(transitions), "index_1": list(axes["min_pulse_width"][0]),
+        "tables": {figure: table[:, 0].tolist() for figure, table in tables.items()}}))
+
+
+def refine_constraints(setup: CellSetup, nominal: pd.DataFrame, workers: int, store: Path = STORE,
+                       given: dict | None = None) -> None:
+    """Setup and hold grids, refined from the kit's grid and its searches or given, stored with their tables."""
+    grid = constraints.constraint_grid(setup.flop)
+    folder = constraint_dir(setup, store)
+    known = {}
+    for row in nominal[nominal["sample"] == 0].itertuples():
+        clock, data = grid.slews(int(row.point))
+        known[(row.figure, femtoseconds(clock), femtoseconds(data))] = float(row.value)
+
+    # Search every new point's figures in one session
+    def search(name: str, wanted: dict) -> dict:
+        records = constraints.nominal_at(setup.flop, folder / name, wanted, workers)
+        searched = records[records["figure"].isin(constraints.CONSTRAINTS)]
+        failed = searched[searched["status"] != "ok"]
+        if len(failed):
+            first = failed.iloc[0]
+            raise StoreError(f"{setup.cell.name}: the nominal {first.figure} search at CLK {first.clock * 1e12:.4g} "
+                             f"ps and D {first.data * 1e12:.4g} ps failed: {first.reason}")
+        return {(row.figure, row.clock, row.data): float(row.value) for row in searched.itertuples()}
+
+    start = {group: (grid.clock, grid.data) for group in CONSTRAINT_GROUPS}
+    if given is None:
+        axes, known = refine_searches(setup.cell.name, CONSTRAINT_GROUPS, start, known, search)
+    else:
+        axes, known = given_searches(setup.cell.name, CONSTRAINT_GROUPS, start, given, known, search)
+    tables = searched_tables(CONSTRAINT_GROUPS, axes, known)
+    (folder / "tables.json").write_text(json.dumps({
+        "models": setup.models, "clock": list(grid.clock), "data": list(grid.data),
+        "grids": {group: {"index_1": list(first), "index_2": list(second)} for group, (first, second) in axes.items()},
+        "tables": {figure: table.tolist() for figure, table in tables.items()}}))
 
 
 def between_windows(setup: CellSetup, nominal: pd.DataFrame, fine_setup: CellSetup) -> dict[int, dict]:
@@ -758,9 +1028,36 @@ def check_constraints(kit: Kit, cell: str, workers: int, store: Path = STORE,
     return setup, fit_data, results
 
 
+def load_constraint_tables(setup: CellSetup, store: Path = STORE) -> tuple[dict[str, tuple], dict[str, np.ndarray]]:
+    """Each timing group's refined grid and each constraint's table on it, refused when stale or incomplete."""
+    path = constraint_dir(setup, store) / "tables.json"
+    if not path.is_file():
+        raise StoreError(f"{setup.cell.name}: no refined setup and hold tables in the store; run `ugra char "
+                         f"{short_name(setup.cell.name)}` first")
+    data = json.loads(path.read_text())
+    grid = constraints.constraint_grid(setup.flop)
+    if (data.get("models"), data.get("clock"), data.get("data")) != (setup.models, list(grid.clock), list(grid.data)):
+        raise StoreError(f"{path} was made on other models or another kit grid; run `ugra char` again")
+    grids, tables = {}, {}
+    for group, figures in CONSTRAINT_GROUPS.items():
+        found = (data.get("grids") or {}).get(group) or {}
+        axes = (tuple(found.get("index_1") or ()), tuple(found.get("index_2") or ()))
+        for axis, kit in zip(axes, (grid.clock, grid.data)):
+            if not set(kit) <= set(axis) or list(axis) != sorted(set(axis)):
+                raise StoreError(f"{path}: the {group} grid does not hold the kit's indices in order")
+        grids[group] = axes
+        for figure in figures:
+            table = np.asarray((data.get("tables") or {}).get(figure, []), dtype=float)
+            if table.shape != (len(axes[0]), len(axes[1])) or not np.isfinite(table).all():
+                raise StoreError(f"{path}: {figure} is not a finite {len(axes[0])}x{len(axes[1])} table")
+            tables[figure] = table
+    return grids, tables
+
+
 def constraint_tables(setup: CellSetup, variation: str, store: Path = STORE) -> dict:
-    """Nominal setup and hold tables, and each figure's sigma at the fitted point, for the Liberty writer."""
-    grid, tables = load_constraint_nominal(setup, store)
+    """Refined setup and hold tables, and each figure's sigma at the fitted point, for the Liberty writer."""
+    grid = constraints.constraint_grid(setup.flop)
+    grids, tables = load_constraint_tables(setup, store)
     fit_data = load_constraint_fit(setup, store)
 
     # Only the local sigma has a reference, so a library of the total population carries no constraint sigma
@@ -768,8 +1065,7 @@ def constraint_tables(setup: CellSetup, variation: str, store: Path = STORE) -> 
     if variation == "local":
         sigma = {figure: constraint_surface(fit_data, figure).sigma(setup.mismatch_columns)
                  for figure in constraints.CONSTRAINTS}
-    return {"clock": grid.clock, "data": grid.data, "tables": tables, "sigma": sigma,
-            "sigma_point": divmod(int(fit_data["point"]), len(grid.data))}
+    return {"grids": grids, "tables": tables, "sigma": sigma, "sigma_at": grid.slews(int(fit_data["point"]))}
 
 
 def constraint_misses(kit: Kit, setup: CellSetup, variation: str, pending: Path, folder: Path = VERDICTS,
@@ -889,12 +1185,15 @@ def check_library_constraints(kit: Kit, cell: str, lib: Path, folder: Path = VER
         items.append(Item(setup.cell.name, f"{setup.flop.clock}->{setup.flop.data}", f"({row},{column})", figure,
                           written, references[figure], error, SIGMA_BOUND, error <= SIGMA_BOUND))
 
-        # Read the nominal value at the same point
+        # Read the nominal value at the same point, which every refined grid keeps
         index_1, index_2, values = library.liberty.read_table(lib, setup.cell.name, setup.flop.clock,
                                                               setup.flop.data, table, timing_type=timing_type)
-        if values.shape != tables[figure].shape:
-            raise StoreError(f"{lib}: {timing_type} {table} is not a {tables[figure].shape} table")
-        nominal = float(values[row, column])
+        found = [np.flatnonzero(np.isclose(axis, value, rtol=1e-6, atol=0))
+                 for axis, value in ((index_1, grid.clock[row]), (index_2, grid.data[column]))]
+        if values.ndim != 2 or any(len(indices) != 1 for indices in found):
+            raise StoreError(f"{lib}: {timing_type} {table} has no entry at CLK {grid.clock[row]:.4g} s and D "
+                             f"{grid.data[column]:.4g} s")
+        nominal = float(values[found[0][0], found[1][0]])
         error = abs(nominal - tables[figure][row, column])
         limit = max(LIBRARY_CONSTRAINT_NOMINAL, 1e-6 * abs(tables[figure][row, column]))
         items.append(Item(setup.cell.name, f"{setup.flop.clock}->{setup.flop.data}", f"({row},{column})",

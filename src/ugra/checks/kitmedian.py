@@ -125,7 +125,7 @@ def _tables(path: Path, cell: str, kind: str, table: str, label: str):
 
 
 def kit_median(lib_path: Path, kit_liberty: Path, cell: str) -> KitMedianResult:
-    """Median error of the written setup, hold and pulse width tables against the kit's at the same indices.
+    """Median error of the written setup, hold and pulse width tables against the kit's at the kit's indices.
 
     Setup and hold take the error over the largest kit magnitude of their
     table, pulse width the relative error, and the figure of all three
@@ -141,13 +141,20 @@ def kit_median(lib_path: Path, kit_liberty: Path, cell: str) -> KitMedianResult:
             written = _tables(lib_path, cell, kind, table, lib_path.name)
             kit = _tables(kit_liberty, cell, kind, table, f"the kit's {kit_liberty.name}")
 
-            # Compare at the kit's own indices only
+            # Compare at the kit's own indices only, which a refined grid keeps
+            positions = []
             for axis, (ours, theirs) in enumerate(zip(written[:2], kit[:2]), start=1):
-                if ours.shape != theirs.shape or not np.allclose(ours, theirs, rtol=1e-6, atol=0):
+                found = [np.flatnonzero(np.isclose(ours, value, rtol=1e-6, atol=0)) for value in theirs]
+                if any(len(indices) != 1 for indices in found):
                     raise KitMedianError(f"{kind} {table} index_{axis} of {lib_path.name} "
-                                         f"({', '.join(f'{x * 1e12:g}' for x in ours)} ps) differs from the kit's "
+                                         f"({', '.join(f'{x * 1e12:g}' for x in ours)} ps) does not hold the kit's "
                                          f"({', '.join(f'{x * 1e12:g}' for x in theirs)} ps)")
+                positions.append([int(indices[0]) for indices in found])
             values, kit_values = written[2], kit[2]
+            if values.ndim == len(positions) == 2:
+                values = values[np.ix_(*positions)]
+            elif values.ndim == 1 and positions:
+                values = values[positions[0]]
             if values.shape != kit_values.shape:
                 raise KitMedianError(f"{kind} {table} has {values.shape} values, the kit {kit_values.shape}")
             errors = entry_errors(values, kit_values, definition)

@@ -421,7 +421,10 @@ class Constraint:
     mean: ConstraintTable
     sigma: ConstraintTable
 
-    def middle(self) -> tuple[float, float]:
+    def point(self) -> tuple[float, float]:
+        """A one-point sigma table's own transitions, or else the middle of the grid."""
+        if self.sigma.shape == (1, 1):
+            return float(self.sigma.clock_slews_s[0]), float(self.sigma.data_slews_s[0])
         return float(self.mean.clock_slews_s[len(self.mean.clock_slews_s) // 2]), \
             float(self.mean.data_slews_s[len(self.mean.data_slews_s) // 2])
 
@@ -506,8 +509,7 @@ def read_constraints(path: Path, cell_name: str = FLIP_FLOP) -> dict[tuple[str, 
     """Setup and hold tables of the data pin and their late sigma, in seconds, by timing type and edge.
 
     The nominal grid needs two points or more on each axis. The sigma table
-    is either on that grid or a single point at its middle, which needs an
-    odd count on each axis.
+    is either on that grid or a single point of it.
     """
     timings, templates, time_scale = _data_timings(Path(path), cell_name)
     constraints = {}
@@ -542,14 +544,11 @@ def _check_sigma_grid(constraint: Constraint) -> None:
     if sigma.shape != (1, 1):
         raise PocvCheckError(f"{sigma.name} has shape {sigma.shape}, neither one point nor {mean.name}'s "
                              f"{mean.shape}")
-    if len(mean.clock_slews_s) % 2 == 0 or len(mean.data_slews_s) % 2 == 0:
-        raise PocvCheckError(f"{mean.name} has an even count of points on an axis, so it has no middle point "
-                             f"for {sigma.name}")
-    found = (float(sigma.clock_slews_s[0]), float(sigma.data_slews_s[0]))
-    if not np.allclose(found, constraint.middle(), rtol=1e-6, atol=0):
-        raise PocvCheckError(f"{sigma.name} stands at {found[0] * 1e12:.3f} ps, {found[1] * 1e12:.3f} ps, not at "
-                             f"the middle point {constraint.middle()[0] * 1e12:.3f} ps, "
-                             f"{constraint.middle()[1] * 1e12:.3f} ps of {mean.name}")
+    clock, data = constraint.point()
+    if not (np.any(np.isclose(mean.clock_slews_s, clock, rtol=1e-6, atol=0))
+            and np.any(np.isclose(mean.data_slews_s, data, rtol=1e-6, atol=0))):
+        raise PocvCheckError(f"{sigma.name} stands at {clock * 1e12:.3f} ps, {data * 1e12:.3f} ps, which is not a "
+                             f"point of the grid of {mean.name}")
 
 
 @dataclass
@@ -571,12 +570,13 @@ class ReadBackItem:
 
 
 def read_back(library: Path, quantile: float = 3.0) -> list[ReadBackItem]:
-    """Constraint tables read with liberty-parser, and the POCV constraint at their middle point."""
+    """Constraint tables read with liberty-parser, and the POCV constraint at the point of a one-point sigma
+    table, or else at the middle of the grid."""
     if not math.isfinite(quantile) or quantile <= 0:
         raise PocvCheckError(f"quantile {quantile} is not a positive number")
     items = []
     for (timing_type, edge), constraint in read_constraints(Path(library)).items():
-        clock_slew, data_slew = constraint.middle()
+        clock_slew, data_slew = constraint.point()
         mean = constraint.mean.at(clock_slew, data_slew)
         sigma = constraint.sigma.at(clock_slew, data_slew)
         items.append(ReadBackItem(timing_type, edge, constraint.mean.shape, clock_slew, data_slew, mean, sigma,

@@ -92,15 +92,16 @@ def sigma_grid(setup: CellSetup, fit_data: dict) -> tuple[list[int], list[int]]:
 
 
 def constraint_arcs(setup: CellSetup, constraints: dict) -> list[dict]:
-    """setup_rising and hold_rising on the data pin, with their sigma at the grid point that was fitted.
+    """setup_rising and hold_rising on the data pin, each on its own grid, with their sigma at the fitted point.
 
-    constraints holds the grid's axes (clock, data), the nominal tables of setup_rise, setup_fall,
-    hold_rise and hold_fall, the fitted point's row and column, and each figure's sigma there.
+    constraints holds each timing group's axes (grids, CLK then D transitions), the nominal tables of
+    setup_rise, setup_fall, hold_rise and hold_fall, the fitted point's transitions (sigma_at) and each
+    figure's sigma there.
     """
-    clock, data = list(constraints["clock"]), list(constraints["data"])
-    row, column = constraints["sigma_point"]
+    clock_at, data_at = constraints["sigma_at"]
     arcs = []
     for timing_type, kind in (("setup_rising", "setup"), ("hold_rising", "hold")):
+        clock, data = (list(axis) for axis in constraints["grids"][timing_type])
         tables, sigma = {}, {}
         for table, edge in (("rise_constraint", "rise"), ("fall_constraint", "fall")):
             values = np.asarray(constraints["tables"][f"{kind}_{edge}"], dtype=float)
@@ -120,12 +121,13 @@ def constraint_arcs(setup: CellSetup, constraints: dict) -> list[dict]:
             "sigma": sigma,
         })
         if sigma:
-            arcs[-1].update({"sigma_index_1": [clock[row]], "sigma_index_2": [data[column]]})
+            arcs[-1].update({"sigma_index_1": [clock_at], "sigma_index_2": [data_at]})
     return arcs
 
 
 def pulse_width_arc(setup: CellSetup, store: Path = STORE) -> dict:
-    """min_pulse_width on the clock: the high pulse as rise_constraint and the low pulse as fall_constraint."""
+    """min_pulse_width on the clock, on its refined grid: the high pulse as rise_constraint and the low pulse as
+    fall_constraint."""
     transitions, widths = load_pulse_widths(setup, store)
     return {
         "related_pin": setup.flop.clock,

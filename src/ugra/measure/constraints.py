@@ -305,6 +305,7 @@ def nominal_at(setup: FlopSetup, job_dir: Path, wanted: dict[tuple[float, float]
     slews = [grid.slews(int(point)) for point in records["point"]]
     records["clock"] = [clock for clock, _ in slews]
     records["data"] = [data for _, data in slews]
+    records.to_csv(job_dir / "records.csv", index=False)
     return records
 
 

@@ -1,5 +1,6 @@
 """Minimum clock pulse width searches"""
 
+import json
 import math
 import re
 from dataclasses import dataclass, replace
@@ -576,22 +577,22 @@ def check_pulse(setup: FlopSetup, job_dir: Path, workers: int = 1, nominal: pd.D
 
 
 def load_pulse_widths(setup: CellSetup, store: Path = STORE) -> tuple[tuple[float, ...], dict[str, np.ndarray]]:
-    """The kit's clock transitions of min_pulse_width and the nominal high and low pulse widths at each."""
+    """The refined CLK transitions of min_pulse_width and the nominal high and low pulse widths at each."""
     short = short_name(setup.cell.name)
-    path = cell_dir(setup, store) / "pulse" / "records.csv"
+    path = cell_dir(setup, store) / "pulse" / "tables.json"
     if not path.is_file():
         raise StoreError(f"no pulse widths for {short}: run `ugra char {short}` first")
-    records = pd.read_csv(path, keep_default_na=False, na_values=[""])
-    transitions = pulse_transitions(setup.flop)
+    data = json.loads(path.read_text())
+    kit = pulse_transitions(setup.flop)
+    if data.get("models") != setup.models or data.get("transitions") != list(kit):
+        raise StoreError(f"{path} was made on other models or other kit transitions; run `ugra char {short}` again")
+    transitions = tuple(data.get("index_1") or ())
+    if not set(kit) <= set(transitions) or list(transitions) != sorted(set(transitions)):
+        raise StoreError(f"{path}: the CLK transitions do not hold the kit's in order")
     widths = {}
     for figure in PULSES:
-        rows = records[(records["figure"] == figure) & (records["sample"] == 0)].set_index("point")
-        missing = [point for point in range(len(transitions)) if point not in rows.index]
-        if missing:
-            raise StoreError(f"{path}: no {figure} at clock transition {transitions[missing[0]] * 1e12:.4g} ps")
-        bad = rows[rows["status"] != "ok"]
-        if len(bad):
-            raise StoreError(f"{path}: the {figure} search failed at transition point {bad.index[0]}: "
-                             f"{bad.iloc[0]['reason']}")
-        widths[figure] = rows.loc[list(range(len(transitions))), "value"].to_numpy(dtype=float)
+        values = np.asarray((data.get("tables") or {}).get(figure, []), dtype=float)
+        if values.shape != (len(transitions),) or not np.isfinite(values).all():
+            raise StoreError(f"{path}: {figure} is not a finite value at each of {len(transitions)} CLK transitions")
+        widths[figure] = values
     return transitions, widths

@@ -2,7 +2,7 @@
 
 UGRA (Uncertainty Gauge by Rank-reduced Approximation) measures how few transistor-level simulations a timing sigma needs. It takes sky130_fd_sc_hd cells from the kit, exposes the kit's statistical variation as named deck parameters in sigma units, runs ngspice 45 on them, fits linear, quadratic and low-rank quadratic response surfaces, compares them with Monte Carlo, and writes a Liberty library with NLDM and LVF tables that OpenSTA and Yosys read.
 
-This release characterises sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__dfxtp_1 at the tt corner (1.8 V, 25 C). The flip-flop's 34 statistical parameters are screened for clock to output, setup and switching energy at one reference point, and its Monte Carlo and fits vary the parameters that the screen keeps. Its setup and hold are searched on the kit's 3x3 grid, with their LVF at the middle of it. The other three cells are netlisted, and what is not built yet stands in `signoff/pending`.
+This release characterises sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__dfxtp_1 at the tt corner (1.8 V, 25 C). The flip-flop's 34 statistical parameters are screened for clock to output, setup and switching energy at one reference point, and its Monte Carlo and fits vary the parameters that the screen keeps. Its setup, hold and minimum pulse width are searched on the kit's grids with points added where interpolation needs them, and setup and hold carry their LVF at the middle of the kit's 3x3 grid. The other three cells are netlisted, and what is not built yet stands in `signoff/pending`.
 
 Two libraries are written from one results store. The release library, lib/ugra_tt.lib, holds every built cell on its whole grids and is written by `make run`. The CI sample, lib/ugra_ci.lib, holds the cells listed in lib/ugra_ci.cells and is written again by every CI run (see The release library and the CI sample).
 
@@ -23,7 +23,8 @@ The project needs `signoff`, the machine's tested sign-off command, and configur
 |---|---|
 | `ugra cells build` | tests/cases/CELL.sp for all six cells, from the kit's sky130_fd_sc_hd.spice |
 | `ugra char inv1 nand2` | nominal tables on the kit's grid, refined where the between-point bound needs it (see below), and pin capacitance |
-| `ugra char dfxtp` | the flip-flop's CLK-to-Q tables on the kit's 7x7 grid, refined in the same way, CLK and D capacitance, the minimum pulse widths of CLK at the kit's three clock transitions, and setup and hold on D on the kit's 3x3 grid |
+| `ugra char dfxtp` | the flip-flop's CLK-to-Q tables on the kit's 7x7 grid, CLK and D capacitance, the minimum pulse widths of CLK from the kit's three clock transitions, and setup and hold on D from the kit's 3x3 grid, each grid refined in the same way |
+| `ugra char dfxtp --search-grids lib/ugra_ci.lib` | the same, with the pulse-width, setup and hold grids taken from a library as they are, unrefined (CI's char step) |
 | `ugra mc inv1 --samples 200 --seed 11` | Monte Carlo over every exposed parameter at the check points (both ends and the middle of each table; for dfxtp the middle alone, over its kept parameters) |
 | `ugra mc inv1 --samples 200 --seed 11 --variation local` | the same with only the mismatch parameters drawn and the global ones at zero, in its own store folder |
 | `ugra mc dfxtp --samples 200 --seed 11 --full` | the release's Monte Carlo of the flip-flop, at both ends and the middle of its table |
@@ -64,7 +65,7 @@ Each ngspice session loads `libs.tech/combined/sky130.lib.spice` once, in its ow
 
 The global parameters do not reach special_nfet_01v8, whose kit model has no sw_polycd or sw_activecd. The kit's relative GAUSS terms on zero nominals (the junction capacitances and sw_nldd of the fet parameter file) evaluate to zero in ngspice, so they are not exposed, and the screening report lists them.
 
-Thresholds, slew derate, units and index grids are read from the kit's tt Liberty. A grid gains points where interpolation between its points would miss the sign-off's between-point bound (5% or 2 ps). `ugra char` simulates the nominal cell on the grid with every interval halved, compares each added point with the interpolation of its grid neighbours, and splits every interval whose error exceeds 0.8 of the bound. After at most three rounds the final grid must keep every added point within the bound, or `ugra char` fails. The NLDM tables hold nominal runs. Measured values are never replaced. A sample whose output does not cross is rerun twice with longer windows, and then stored as failed with ngspice's reason.
+Thresholds, slew derate, units and index grids are read from the kit's tt Liberty. A grid gains points where interpolation between its points would miss the sign-off's between-point bound (5% or 2 ps). `ugra char` simulates the nominal cell on the grid with every interval halved, compares each added point with the interpolation of its grid neighbours, and splits every interval whose error exceeds 0.8 of the bound. After at most three rounds the final grid must keep every added point within the bound, or `ugra char` fails. A flip-flop's setup_rising, hold_rising and min_pulse_width grids are refined in the same way, each timing group on a grid of its own, with one difference. A cell centre that misses splits only the interval of the axis along which it misses the mean of its two neighbours, and both intervals when it misses along both or neither, because a search costs about as much as a whole NLDM sample. The NLDM tables hold nominal runs. Measured values are never replaced. A sample whose output does not cross is rerun twice with longer windows, and then stored as failed with ngspice's reason.
 
 ## The release library and the CI sample
 
@@ -142,7 +143,7 @@ The session's kit load is about 4 s of each row. These rows come from before hol
 
 A transient of the flip-flop can stall on a clock breakpoint, where ngspice reports "Timestep too small" after rounding the step to 1e-24 s (the nominal run at a 1.5 ns clock transition and 0.5 fF did so at the second clock edge). The deck then runs that point once more with half the time step. The parser requires every stall that ngspice prints to be matched by the deck's retry line, and a point that stalls twice fails its shard.
 
-Minimum pulse width is found on CLK at the three clock transitions of the kit's min_pulse_width table, with Q loaded by the reference load of 9.0 fF. The high pulse is written as rise_constraint and the low pulse as fall_constraint. The width is measured between the 50% points of the two clock edges, and each edge is a straight ramp of the table transition. A width shorter than the full ramp gives a clipped triangle that does not reach the rail, which is the pulse that a slow clock delivers when it is that short.
+Minimum pulse width is found on CLK from the three clock transitions of the kit's min_pulse_width table, refined where interpolation between them would miss the between-point bound, with Q loaded by the reference load of 9.0 fF. The high pulse is written as rise_constraint and the low pulse as fall_constraint. The width is measured between the 50% points of the two clock edges, and each edge is a straight ramp of the table transition. A width shorter than the full ramp gives a clipped triangle that does not reach the rail, which is the pulse that a slow clock delivers when it is that short.
 
 For the high pulse, a wide first pulse captures the old level of D, D moves while the clock is low, and the probed pulse follows. For the low pulse, a first rising edge captures the old level, D moves while the clock is high, and the probed low pulse ends in the rising edge that must capture the new level. Each probe is classed as the setup probes are: captured when Q crosses 50% and settles within 10% of the new rail no more than 10% later than the clock to output of a wide pulse at the same transition and load, pushed out when it is later than that, and not captured otherwise. Both ends of the window are simulated first and must differ. The bisection then takes ceil(log2(width / 0.1 ps)) steps and a false-position step places the boundary in the last bracket. Each pulse is searched with D rising and with D falling, and the wider of the two is written. A search whose ends do not bracket is stored as failed with its reason, a failed nominal search stops `ugra char`, and no sigma is computed from pulse widths with a failed sample.
 
@@ -225,7 +226,7 @@ Setup and hold are screening responses of `ugra screen`, and each of the four ke
 
 `ugra constraints fit dfxtp` fits the four surfaces at the middle of the grid (CLK and D at 500 ps). Each is quadratic in its list's two strongest parameters and linear in the rest, a rank-2 low-rank surface with n + 4 unknowns for a list of n, fitted on twice that count. One Sobol design over the union of the four lists serves all four, and each sample searches all four in a window centred on the nominal value, four screened sigmas wide on each side.
 
-`ugra check constraints dfxtp` judges each local sigma with the paired reference of the plan. Each mismatch-only draw of seed 11 is searched in a window centred on the surface's prediction, with a half-width of four times the screened effect that the list leaves out, and never less than the held-out bound at the prediction. With y the searched values and f the surface's predictions at the same draws, the reference sigma is σ_f + (s_y − s_f), where σ_f is the surface's exact local sigma. N starts at 50 and doubles, up to 400, until the bootstrap standard error of s_y − s_f is at most 0.67 ps. The sigma error |s_y − s_f| must be at most 2 ps, s_f must lie within σ_f (1 ± 2.58 sqrt((k − 1)/4N)) with k the surface's exact kurtosis, a zero s_y or s_f fails, and a failed search fails the figure. The same draws are the held-out points of the surfaces, each held to 5% or 2 ps, and a held-out miss fails CI whatever `signoff/pending` holds. The release and the CI sample both carry ocv_sigma_rise_constraint and ocv_sigma_fall_constraint at the middle point, as those tables' own 1x1 index. Surfaces at the other eight points are not fitted, which `signoff/pending` holds as `unbuilt:setup_hold_grid_lvf`.
+`ugra check constraints dfxtp` judges each local sigma with the paired reference of the plan. Each mismatch-only draw of seed 11 is searched in a window centred on the surface's prediction, with a half-width of four times the screened effect that the list leaves out, and never less than the held-out bound at the prediction. With y the searched values and f the surface's predictions at the same draws, the reference sigma is σ_f + (s_y − s_f), where σ_f is the surface's exact local sigma. N starts at 50 and doubles, up to 400, until the bootstrap standard error of s_y − s_f is at most 0.67 ps. The sigma error |s_y − s_f| must be at most 2 ps, s_f must lie within σ_f (1 ± 2.58 sqrt((k − 1)/4N)) with k the surface's exact kurtosis, a zero s_y or s_f fails, and a failed search fails the figure. The same draws are the held-out points of the surfaces, each held to 5% or 2 ps, and a held-out miss fails CI whatever `signoff/pending` holds. The release and the CI sample both carry ocv_sigma_rise_constraint and ocv_sigma_fall_constraint at the middle point, as those tables' own 1x1 index. Surfaces at the other points are not fitted, which `signoff/pending` holds as `unbuilt:setup_hold_grid_lvf`.
 
 The reference below comes from `ugra check constraints dfxtp` in the `make run` that wrote the committed libraries. Every figure met its standard error at the first 50 draws, and no search failed. The held-out bound is 5% of the searched value or 2 ps, whichever is larger, at the draw with the worst ratio.
 
@@ -240,7 +241,7 @@ The 50 draws have a larger spread than the surfaces' exact sigma (s_f against σ
 
 The plan's second method ran once on the store of the same `make run`: `ugra constraints mc dfxtp --figure setup_rise --samples 200 --seed 12`, a plain mismatch-only Monte Carlo of setup_rise at the middle point, gave a sigma of 35.179 ps with a standard error of 1.698 ps (sample kurtosis 2.863), against the paired reference's 36.496 ps and the written 36.621 ps, 0.85 standard errors apart. Its standard error is close to the 2 ps bound, which is why the constraint check uses the paired reference.
 
-`ugra check kitmedian` compares the written setup, hold and pulse width with the kit's tt tables at the same indices. Both of the kit's setup and hold tables change sign across the grid, so their relative error is taken against the largest magnitude in the same table. The sign-off's kit_median_error_tt_constraints_pct takes every entry of the three kinds together against its own kit value, and `ugra check kitmedian` gives the same figure, which signoff/ugra.toml records as a goal without a bound. The figures come from the `make run` that wrote the committed libraries.
+`ugra check kitmedian` compares the written setup, hold and pulse width with the kit's tt tables at the kit's indices, which every refined grid keeps. Both of the kit's setup and hold tables change sign across the grid, so their relative error is taken against the largest magnitude in the same table. The sign-off's kit_median_error_tt_constraints_pct takes every entry of the three kinds together against its own kit value, and `ugra check kitmedian` gives the same figure, which signoff/ugra.toml records as a goal without a bound. The figures come from the `make run` that wrote the committed libraries.
 
 | Kind | Definition | Median |
 |---|---|---|
@@ -294,7 +295,7 @@ Every surface is fitted over all parameters, global and mismatch. By default the
 | `ugra check paths --lib LIB` | a 4-bit adder mapped by Yosys (its function checked on all 512 vectors) and timed by OpenSTA, against ngspice on the whole mapped netlist | 10% |
 | `ugra check pocv --lib LIB` | OpenSTA's POCV delay of inv_1 and setup time of dfxtp_1 against mean plus 3 sigma from the written tables, and the setup and hold tables read back with liberty-parser (see Setup and hold) | 0.5% or 0.1 ps |
 | `ugra check constraints dfxtp` | each setup and hold local sigma at the middle point against the paired reference, and its draws as held-out points | sigma 2 ps, standard error 0.67 ps; held-out 5% or 2 ps |
-| `ugra check kitmedian --lib LIB` | the written setup, hold and pulse width against the kit's tt tables at the same indices, apart and together | none, a reported figure |
+| `ugra check kitmedian --lib LIB` | the written setup, hold and pulse width against the kit's tt tables at the kit's indices, apart and together | none, a reported figure |
 | `ugra check release --lib LIB --sample LIB` | the release's header against the CI sample's SHA-256, and every pin attribute and table value of the sample against the release | exact |
 
 The held-out, sigma and exposure checks run before `ugra lib`, and each saves its verdict under build/ugra/checks. A verdict is stamped with what it judged: the fit's method, rank, sample count, grid, parameters and surfaces, the grid points that it judged, and the Monte Carlo's population, seed, sample count and grid. An exposure verdict is stamped with a digest of each derived device model that it exercised, taken with the kit's model files. `ugra lib` refuses a cell whose held-out or sigma verdict is missing, was made on another fit or on a smaller reference (200 Monte Carlo samples, 20 held-out points), and a cell with a device model that no exposure verdict of 200 samples a side covers. The message names the cell, the check and the command to run.
