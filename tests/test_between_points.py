@@ -56,13 +56,17 @@ def read_cases(path: Path) -> list[dict]:
     return rows
 
 
-def written_value(library: Path, case: dict) -> float:
-    """OpenSTA's lookup of the written table: bilinear between its points."""
+def written_value(library: Path, case: dict) -> tuple[float, str]:
+    """OpenSTA's lookup of the written table, bilinear between its points, and the axes on which the case
+    lies on a written point."""
     timing_type, table, pin, related = TABLES[case["figure"]]
     index_1, index_2, values = read_table(library, FLOP, related, pin, table, timing_type=timing_type)
+    on = [name for name, axis, value in (("CLK", index_1, case["clock"]), ("D", index_2, case["data"]))
+          if value is not None and np.any(np.isclose(axis, value, rtol=1e-6, atol=0))]
+    where = f"on a written {' and '.join(on)} index" if on else "between the written points"
     if case["data"] is None:
-        return interpolate(index_1, [0.0], np.reshape(values, (-1, 1)), case["clock"], 0.0)
-    return interpolate(index_1, index_2, values, case["clock"], case["data"])
+        return interpolate(index_1, [0.0], np.reshape(values, (-1, 1)), case["clock"], 0.0), where
+    return interpolate(index_1, index_2, values, case["clock"], case["data"]), where
 
 
 def case_id(case: dict) -> str:
@@ -112,11 +116,11 @@ def marked(case: dict):
 def test_written_table_between_points(direct, library, case):
     value = direct.get((case["figure"], case["clock"], case["data"]), math.nan)
     assert math.isfinite(value), f"the direct {case['figure']} search failed or is missing"
-    written = written_value(ROOT / library, case)
+    written, where = written_value(ROOT / library, case)
     error = written - value
     bound = max(BETWEEN_PERCENT / 100 * abs(value), BETWEEN_PS * PS)
     print(f"{library} {case_id(case)}: written {written / PS:.2f} ps, direct {value / PS:.2f} ps, error "
-          f"{error / PS:+.2f} ps, bound {bound / PS:.2f} ps")
+          f"{error / PS:+.2f} ps, bound {bound / PS:.2f} ps, {where}")
     assert abs(error) <= bound
 
 

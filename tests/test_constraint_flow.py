@@ -65,6 +65,15 @@ def store(tmp_path, monkeypatch):
     pd.DataFrame(rows, columns=constraints.COLUMNS).to_csv(nominal / "records.csv", index=False)
     (nominal / "stamp.json").write_text(json.dumps({"models": "models", "clock": list(GRID.clock),
                                                     "data": list(GRID.data)}))
+
+    # Refined tables on the kit's grid itself
+    tables = {figure: [[float(value) for value in row] for row in
+                       np.array([value for _, _, name, value, _, _ in rows if name == figure]).reshape(3, 3)]
+              for figure in constraints.CONSTRAINTS}
+    grids = {group: {"index_1": list(GRID.clock), "index_2": list(GRID.data)} for group in flow.CONSTRAINT_GROUPS}
+    (nominal.parent / "tables.json").write_text(json.dumps({"models": "models", "clock": list(GRID.clock),
+                                                            "data": list(GRID.data), "refined": True, "grids": grids,
+                                                            "tables": tables}))
     return SimpleNamespace(path=tmp_path, setup=setup, lists=lists, calls=[])
 
 
@@ -304,3 +313,15 @@ def test_library_constraint_sigma_against_the_reference(store, monkeypatch, tmp_
     assert not judged()["hold_rise"]
     written.update(references, hold_rise=references["hold_rise"] - 1.99 * PS)
     assert judged()["hold_rise"]
+
+    # A written entry off the store's refined table, then a table on another grid
+    written.update(references)
+    nominal["setup_fall"] = nominal["setup_fall"].copy()
+    nominal["setup_fall"][2, 0] += 0.01 * PS
+    verdicts = judged()
+    assert not verdicts["setup_fall table"] and verdicts["setup_fall nominal"] and verdicts["setup_rise table"]
+    nominal["setup_fall"][2, 0] -= 0.01 * PS
+    assert all(judged().values())
+    nominal["hold_rise"] = nominal["hold_rise"][:, :2]
+    with pytest.raises(StoreError, match="not on the 3x3 grid"):
+        judged()

@@ -172,6 +172,36 @@ def test_kink_that_no_round_resolves_fails_naming_the_worst(order):
     print(error.value)
 
 
+@pytest.mark.parametrize("offset_ps, fails", [(1.99, False), (2.01, True), (1.61, False)])
+def test_last_round_keeps_a_point_within_the_bound_and_fails_one_past_it(monkeypatch, offset_ps, fails):
+    # With no refinement round left, an edge middle 1.99 ps off is kept and 2.01 ps off fails; 1.61 ps is past
+    # 0.8 of the bound and kept
+    monkeypatch.setattr(flow, "REFINE_ROUNDS", 0)
+    middle = (KIT[0] + KIT[1]) / 2
+    table = {"setup_rise": lambda c, d: (30 + (offset_ps if c == middle else 0.0)) * PS}
+    groups = {"setup_rising": ("setup_rise",)}
+    start = {"setup_rising": (KIT, KIT)}
+    known = kit_values(groups, start, table)
+    if fails:
+        with pytest.raises(StoreError, match="after 0 refinements .* 1.00 of it|after 0 refinements .* 1.01 of it"):
+            flow.refine_searches("dfxtp", groups, start, known, responses([], table))
+        return
+    axes, _ = flow.refine_searches("dfxtp", groups, start, known, responses([], table))
+    assert axes == start
+
+
+def test_given_grid_reproduces_the_refined_tables():
+    table = {"setup_rise": setup_rise, "setup_fall": lambda c, d: setup_rise(c, d) + 50 * PS}
+    groups = {"setup_rising": ("setup_rise", "setup_fall")}
+    start = {"setup_rising": (KIT, KIT)}
+    known = kit_values(groups, start, table)
+    refined, found = flow.refine_searches("dfxtp", groups, start, known, responses([], table))
+    given, again = flow.given_searches("dfxtp", groups, start, refined, known, responses([], table))
+    assert given == refined and refined != start
+    first, second = flow.searched_tables(groups, refined, found), flow.searched_tables(groups, given, again)
+    assert all(np.array_equal(first[figure], second[figure]) for figure in first)
+
+
 def test_search_that_leaves_a_point_out_fails():
     def search(name, wanted):
         return {}
@@ -251,7 +281,7 @@ def stored(tmp_path, monkeypatch):
     folder.mkdir(parents=True)
     (tmp_path / "dfxtp" / "pulse").mkdir()
     clock = (KIT[0], 0.255 * NS) + KIT[1:]
-    data = {"models": "models", "clock": list(KIT), "data": list(KIT),
+    data = {"models": "models", "clock": list(KIT), "data": list(KIT), "refined": True,
             "grids": {"setup_rising": {"index_1": list(clock), "index_2": list(KIT)},
                       "hold_rising": {"index_1": list(KIT), "index_2": list(KIT)}},
             "tables": {"setup_rise": np.arange(12.0).reshape(4, 3).tolist(),
@@ -259,7 +289,7 @@ def stored(tmp_path, monkeypatch):
                        "hold_rise": np.arange(9.0).reshape(3, 3).tolist(),
                        "hold_fall": np.arange(9.0, 18.0).reshape(3, 3).tolist()}}
     (folder / "tables.json").write_text(json.dumps(data))
-    pulses = {"models": "models", "transitions": list(KIT), "index_1": list(clock),
+    pulses = {"models": "models", "transitions": list(KIT), "refined": True, "index_1": list(clock),
               "tables": {"pulse_high": [1.0, 2.0, 3.0, 4.0], "pulse_low": [5.0, 6.0, 7.0, 8.0]}}
     (tmp_path / "dfxtp" / "pulse" / "tables.json").write_text(json.dumps(pulses))
     return SimpleNamespace(setup=setup, path=tmp_path, constraints=folder / "tables.json",
@@ -301,6 +331,19 @@ def test_stored_pulse_tables_refused(stored, change, message):
     stored.pulses.write_text(json.dumps(data))
     with pytest.raises(StoreError, match=message):
         pulse_width.load_pulse_widths(stored.setup, stored.path)
+
+
+def test_release_takes_only_refined_tables(stored):
+    flow.require_refined(stored.setup, stored.path)
+    for path in (stored.constraints, stored.pulses):
+        data = json.loads(path.read_text())
+        for value in (False, None):
+            data["refined"] = value
+            path.write_text(json.dumps(data))
+            with pytest.raises(StoreError, match="no tables that `ugra char dfxtp` refined"):
+                flow.require_refined(stored.setup, stored.path)
+        data["refined"] = True
+        path.write_text(json.dumps(data))
 
 
 def test_missing_tables_fail(stored):

@@ -199,7 +199,9 @@ def char(kit: Kit, cell: str, workers: int, store: Path = STORE, search_grids: P
             raise StoreError(f"{setup.cell.name}: the nominal {first.figure} search at transition {first.point} "
                              f"failed: {first.reason}")
 
-        # Search setup and hold on the kit's constraint grid
+        # Search setup and hold on the kit's constraint grid, after forgetting the tables of an earlier char
+        for path in (folder / "pulse" / "tables.json", constraint_dir(setup, store) / "tables.json"):
+            path.unlink(missing_ok=True)
         constraint_records = nominal_constraint_job(setup, workers, store)
 
         # Refine the search tables as the NLDM grids are refined, or take a library's grids. The pulse widths
@@ -382,6 +384,17 @@ def searched_tables(groups: dict[str, tuple[str, ...]], axes: dict[str, tuple[tu
             for group, figures in groups.items() for figure in figures}
 
 
+def search_grids(name: str, groups: dict[str, tuple[str, ...]], start: dict[str, tuple[tuple, tuple]],
+                 known: dict[tuple[str, int, int], float], search,
+                 given: dict | None) -> tuple[dict, dict[str, np.ndarray]]:
+    """Each group's grid, refined from start or given, and each figure's table on it."""
+    if given is None:
+        axes, known = refine_searches(name, groups, start, known, search)
+    else:
+        axes, known = given_searches(name, groups, start, given, known, search)
+    return axes, searched_tables(groups, axes, known)
+
+
 def refine_pulse_widths(setup: CellSetup, pulses: pd.DataFrame, workers: int, store: Path = STORE,
                         given: dict | None = None) -> None:
     """The pulse-width grid, refined from the kit's CLK transitions and their searches or given, stored with its
@@ -410,14 +423,11 @@ def refine_pulse_widths(setup: CellSetup, pulses: pd.DataFrame, workers: int, st
             found.update({(row.figure, transition, 0.0): float(row.value) for row in rows.itertuples()})
         return found
 
-    start = {"min_pulse_width": (transitions, (0.0,))}
-    if given is None:
-        axes, known = refine_searches(setup.cell.name, PULSE_GROUPS, start, known, search)
-    else:
-        axes, known = given_searches(setup.cell.name, PULSE_GROUPS, start, given, known, search)
-    tables = searched_tables(PULSE_GROUPS, axes, known)
+    axes, tables = search_grids(setup.cell.name, PULSE_GROUPS, {"min_pulse_width": (transitions, (0.0,))}, known,
+                                search, given)
     (folder / "tables.json").write_text(json.dumps({
-        "models": setup.models, "transitions": list(transitions), "index_1": list(axes["min_pulse_width"][0]),
+        "models": setup.models, "transitions": list(transitions), "refined": given is None,
+        "index_1": list(axes["min_pulse_width"][0]),
         "tables": {figure: table[:, 0].tolist() for figure, table in tables.items()}}))
 
 
@@ -433,23 +443,13 @@ def refine_constraints(setup: CellSetup, nominal: pd.DataFrame, workers: int, st
 
     # Search every new point's figures in one session
     def search(name: str, wanted: dict) -> dict:
-        records = constraints.nominal_at(setup.flop, folder / name, wanted, workers)
-        searched = records[records["figure"].isin(constraints.CONSTRAINTS)]
-        failed = searched[searched["status"] != "ok"]
-        if len(failed):
-            first = failed.iloc[0]
-            raise StoreError(f"{setup.cell.name}: the nominal {first.figure} search at CLK {first.clock * 1e12:.4g} "
-                             f"ps and D {first.data * 1e12:.4g} ps failed: {first.reason}")
+        searched = nominal_searches(setup, constraints.nominal_at(setup.flop, folder / name, wanted, workers))
         return {(row.figure, row.clock, row.data): float(row.value) for row in searched.itertuples()}
 
-    start = {group: (grid.clock, grid.data) for group in CONSTRAINT_GROUPS}
-    if given is None:
-        axes, known = refine_searches(setup.cell.name, CONSTRAINT_GROUPS, start, known, search)
-    else:
-        axes, known = given_searches(setup.cell.name, CONSTRAINT_GROUPS, start, given, known, search)
-    tables = searched_tables(CONSTRAINT_GROUPS, axes, known)
+    axes, tables = search_grids(setup.cell.name, CONSTRAINT_GROUPS,
+                                {group: (grid.clock, grid.data) for group in CONSTRAINT_GROUPS}, known, search, given)
     (folder / "tables.json").write_text(json.dumps({
-        "models": setup.models, "clock": list(grid.clock), "data": list(grid.data),
+        "models": setup.models, "clock": list(grid.clock), "data": list(grid.data), "refined": given is None,
         "grids": {group: {"index_1": list(first), "index_2": list(second)} for group, (first, second) in axes.items()},
         "tables": {figure: table.tolist() for figure, table in tables.items()}}))
 
@@ -775,6 +775,8 @@ def build_library(kit: Kit, cells: list[str], method: str, out: Path, variation:
             continue
         constraint_model = None
         if setup.flop is not None:
+            if sample is not None:
+                require_refined(setup, store)
             misses = constraint_misses(kit, setup, variation, pending, verdicts, store)
             if misses:
                 left_out += misses
@@ -809,16 +811,21 @@ def constraint_dir(setup: CellSetup, store: Path = STORE) -> Path:
 def nominal_constraint_job(setup: CellSetup, workers: int, store: Path = STORE) -> pd.DataFrame:
     """Nominal setup and hold on the kit's grid; a search that still misses after its reruns fails char."""
     folder = constraint_dir(setup, store) / "nominal"
-    records = constraints.nominal_constraints(setup.flop, folder, workers)
+    searched = nominal_searches(setup, constraints.nominal_constraints(setup.flop, folder, workers))
+    grid = constraints.constraint_grid(setup.flop)
+    stamp = {"models": setup.models, "clock": list(grid.clock), "data": list(grid.data)}
+    (folder / "stamp.json").write_text(json.dumps(stamp))
+    return searched
+
+
+def nominal_searches(setup: CellSetup, records: pd.DataFrame) -> pd.DataFrame:
+    """The setup and hold searches of nominal records, of which none may have failed."""
     searched = records[records["figure"].isin(constraints.CONSTRAINTS)]
     failed = searched[searched["status"] != "ok"]
     if len(failed):
         first = failed.iloc[0]
-        raise StoreError(f"{setup.cell.name}: the nominal {first.figure} search at constraint point {first.point} "
-                         f"failed: {first.reason}")
-    grid = constraints.constraint_grid(setup.flop)
-    stamp = {"models": setup.models, "clock": list(grid.clock), "data": list(grid.data)}
-    (folder / "stamp.json").write_text(json.dumps(stamp))
+        raise StoreError(f"{setup.cell.name}: the nominal {first.figure} search at CLK {first.clock * 1e12:.4g} ps "
+                         f"and D {first.data * 1e12:.4g} ps failed: {first.reason}")
     return searched
 
 
@@ -1054,6 +1061,14 @@ def load_constraint_tables(setup: CellSetup, store: Path = STORE) -> tuple[dict[
     return grids, tables
 
 
+def require_refined(setup: CellSetup, store: Path = STORE) -> None:
+    """A release takes only search tables that `ugra char` refined, never those of given grids."""
+    for path in (cell_dir(setup, store) / "pulse" / "tables.json", constraint_dir(setup, store) / "tables.json"):
+        if not path.is_file() or json.loads(path.read_text()).get("refined") is not True:
+            raise StoreError(f"{path} holds no tables that `ugra char {short_name(setup.cell.name)}` refined (it "
+                             f"was run with --search-grids, or not at all), so a release cannot be written from it")
+
+
 def constraint_tables(setup: CellSetup, variation: str, store: Path = STORE) -> dict:
     """Refined setup and hold tables, and each figure's sigma at the fitted point, for the Liberty writer."""
     grid = constraints.constraint_grid(setup.flop)
@@ -1151,9 +1166,9 @@ LIBRARY_CONSTRAINT_NOMINAL = 1e-15
 
 def check_library_constraints(kit: Kit, cell: str, lib: Path, folder: Path = VERDICTS,
                               store: Path = STORE) -> list:
-    """The library's setup and hold sigma against the paired reference of the sigma verdict, and its nominal
-    value at the same point against the store, so that a swapped edge, a doubled sigma or a table of the other
-    constraint is caught where it was written."""
+    """The library's setup and hold sigma against the paired reference of the sigma verdict, its nominal value
+    at the same point against the store, so that a swapped edge, a doubled sigma or a table of the other
+    constraint is caught where it was written, and each whole table against the store's refined one."""
     from ugra.checks.checks import Item
     from ugra.checks.constraints import SIGMA_BOUND
     setup = load_setup(kit, cell, store)
@@ -1167,6 +1182,7 @@ def check_library_constraints(kit: Kit, cell: str, lib: Path, folder: Path = VER
         raise VerdictError(f"{setup.cell.name}: the sigma_constraints verdict judged another constraint fit")
     references = {item["figure"]: item["reference"] for item in verdict["items"]}
     grid, tables = load_constraint_nominal(setup, store)
+    refined = load_constraint_tables(setup, store)
     row, column = divmod(int(fit_data["point"]), len(grid.data))
     items = []
     for figure in constraints.CONSTRAINTS:
@@ -1198,4 +1214,17 @@ def check_library_constraints(kit: Kit, cell: str, lib: Path, folder: Path = VER
         limit = max(LIBRARY_CONSTRAINT_NOMINAL, 1e-6 * abs(tables[figure][row, column]))
         items.append(Item(setup.cell.name, f"{setup.flop.clock}->{setup.flop.data}", f"({row},{column})",
                           f"{figure} nominal", nominal, tables[figure][row, column], error, limit, error <= limit))
+
+        # Read the whole table against the refined one in the store, on the same grid
+        axes, stored = refined[0][timing_type], refined[1][figure]
+        if values.shape != stored.shape or not all(np.allclose(axis, kept, rtol=1e-6, atol=0)
+                                                   for axis, kept in zip((index_1, index_2), axes)):
+            raise StoreError(f"{lib}: {timing_type} {table} is not on the {stored.shape[0]}x{stored.shape[1]} grid "
+                             f"of the store's refined tables")
+        errors = np.abs(values - stored)
+        worst = np.unravel_index(int(np.argmax(errors)), errors.shape)
+        limit = max(LIBRARY_CONSTRAINT_NOMINAL, 1e-6 * abs(float(stored[worst])))
+        items.append(Item(setup.cell.name, f"{setup.flop.clock}->{setup.flop.data}", f"{worst}",
+                          f"{figure} table", float(values[worst]), float(stored[worst]), float(errors[worst]), limit,
+                          float(errors[worst]) <= limit))
     return items

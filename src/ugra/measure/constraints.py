@@ -270,15 +270,11 @@ def run_constraints(setup: FlopSetup, grid: ConstraintGrid, job_dir: Path, jobs:
 
 
 def nominal_constraints(setup: FlopSetup, job_dir: Path, workers: int) -> pd.DataFrame:
-    """The nominal sample's four searches at every grid point, from generous windows, one shard a point."""
+    """The nominal sample's four searches at every point of the kit's grid, from generous windows, one shard a
+    point."""
     grid = constraint_grid(setup)
-    zero = np.zeros(len(setup.parameters))
-    jobs = []
-    for point in range(grid.points):
-        window = first_window(point_setup(setup, grid, point))
-        jobs.append(Job(0, point, zero, {figure: window.searches[figure] for figure in CONSTRAINTS}))
     print(f"{setup.cell.name}: nominal setup and hold at {grid.points} points", flush=True)
-    return run_constraints(setup, grid, job_dir, jobs, workers, 1)
+    return nominal_at(setup, job_dir, {grid.slews(point): CONSTRAINTS for point in range(grid.points)}, workers)
 
 
 def nominal_at(setup: FlopSetup, job_dir: Path, wanted: dict[tuple[float, float], tuple[str, ...]],

@@ -150,10 +150,16 @@ For the high pulse, a wide first pulse captures the old level of D, D moves whil
 | CLK transition | High pulse (D rising, D falling) | Low pulse (D rising, D falling) |
 |---|---|---|
 | 10 ps | 98.9 ps (98.9, 52.8) | 126.6 ps (91.5, 126.6) |
+| 71.25 ps | 102.6 ps (102.6, 78.2) | 139.5 ps (126.1, 139.5) |
+| 132.5 ps | 117.9 ps (117.9, 99.3) | 176.9 ps (171.7, 176.9) |
+| 255 ps | 146.5 ps (146.5, 125.9) | 241.8 ps (241.8, 240.6) |
 | 500 ps | 181.0 ps (181.0, 151.1) | 347.8 ps (347.8, 341.8) |
+| 1000 ps | 206.5 ps (206.5, 157.3) | 514.9 ps (514.9, 505.8) |
 | 1500 ps | 204.0 ps (204.0, 138.3) | 656.7 ps (656.7, 645.7) |
 
-At 500 and 1500 ps every one of these widths is shorter than the clock's ramp, so the pulse that just captures does not reach the rail. The kit's tt table gives exactly the full ramp at those two transitions (0.833 ns and 2.5 ns), so it appears to allow only pulses that reach the rail, and its widths are far above these. The sign-off simulates each pulse width at one grid point, requires the cell to work at it and to be disturbed 30% short of it, and compares pulse widths with the kit's only roughly. It reports the constraints 66% from the kit's at the median and does not judge that. `ugra check pulse dfxtp` sweeps the nominal sample's pulse width in 1 ps steps around each search at 500 ps and requires the class to flip exactly once, inside the step that holds the search's value. The widths above come from `ugra char dfxtp` on this release on 2026-12-20.
+The kit's 10, 500 and 1500 ps gained four transitions in three refinements. The high pulse rises above both of its neighbours at 1000 ps, which is why the kit's three points could not follow it.
+
+At 500 and 1500 ps every one of these widths is shorter than the clock's ramp, so the pulse that just captures does not reach the rail. The kit's tt table gives exactly the full ramp at those two transitions (0.833 ns and 2.5 ns), so it appears to allow only pulses that reach the rail, and its widths are far above these. The sign-off simulates each pulse width at one grid point, requires the cell to work at it and to be disturbed 30% short of it, and compares pulse widths with the kit's only roughly. It reports the constraints 66% from the kit's at the median and does not judge that. `ugra check pulse dfxtp` sweeps the nominal sample's pulse width in 1 ps steps around each search at 500 ps and requires the class to flip exactly once, inside the step that holds the search's value. The widths above come from `ugra char dfxtp` in the `make run` that wrote the committed libraries.
 
 The flip-flop's Monte Carlo, fits and held-out points vary only the union of the screen's kept lists (24 of the 34 parameters), with the others at zero, so `ugra screen` must run before them. Each surface is capped at the parameters that the sample count determines, (samples - 1)/(p + 1) for rank p, and keeps those with the largest share of the variance on the same samples. A parameter's share is b_i² + 2 A_ii², with b from a linear least-squares fit over all kept parameters and A the minimum-norm estimate from that fit's residual, so that a parameter that acts only through curvature is kept too. The fit prints the largest share that each figure's surfaces leave out. With 80 samples and rank 3, every surface keeps 19 of the 24, and the most that any surface left out was 0.05% of a fall_transition variance.
 
@@ -195,6 +201,16 @@ An 80-sample fit over the whole grid would take about 49 minutes of simulation, 
 
 `ugra char dfxtp` searches setup_rising and hold_rising on D, related to CLK, at every point of the kit's 3x3 constraint grid (CLK transitions of 10, 500 and 1500 ps as index_1 and D transitions of the same values as index_2, read from the kit's tables). Setup is the data arrival before the clock's 50% point, and hold the time after it at which D may first change, at which clock to output has pushed out by 10% over its value with relaxed data. rise_constraint is searched with D rising and fall_constraint with D falling, so that hold's rise_constraint is the hold of a stored 0.
 
+Each timing group's grid is then refined as described in How a run works, so that interpolation between its points meets the between-point bound. The committed libraries carry these grids.
+
+| Group | CLK transitions (index_1) | D transitions (index_2) |
+|---|---|---|
+| setup_rising | 10, 71.25, 132.5, 255, 377.5, 500, 750, 1000, 1250 and 1500 ps | 10, 71.25, 132.5, 255, 500, 1000 and 1500 ps |
+| hold_rising | 10, 71.25, 132.5, 255, 377.5, 500, 750, 1000 and 1500 ps | 10, 71.25, 132.5, 255, 500, 1000 and 1500 ps |
+| min_pulse_width | 10, 71.25, 132.5, 255, 500, 1000 and 1500 ps | |
+
+Both setup and hold took three refinements. In the last round's doubled grid one point of each stayed above 0.8 of the bound and within it: setup_rise at CLK 40.6 ps and D 10 ps (0.93 of the bound) and hold_fall at 1250 ps and 40.6 ps (0.82). tests/test_between_points.py searches all four figures at seven (CLK, D) points off the kit's grid points and the high and low pulse at 40, 100, 1000 and 1250 ps, and holds each to 5% or 2 ps against the bilinear lookup of both committed libraries. Some of these lie on an added point of a refined grid in one axis or both (CLK 1000 ps, for example), and the test prints which. CI searches the committed sample's grids again without refining them, because the doubled grids' searches would take it past 60 minutes, and `signoff/pending` holds that as `ci:search_grids`.
+
 | Figure | D before the probed edge | Q at the probed edge | Relaxed reference |
 |---|---|---|---|
 | setup_rise | rises at the arrival before the edge | rises | cell_rise |
@@ -204,7 +220,7 @@ An 80-sample fit over the whole grid would take about 49 minutes of simulation, 
 
 Each probe is one transient with two clock edges, the first of which stores the opposite level in Q. A probe is captured when Q crosses 50% for the last time and ends within 10% of the new rail no more than 10% later than the relaxed clock to output, pushed out when it is later than that, and not captured when Q never crosses or settles back at its old level (a hold probe whose Q crosses and then flips back). Not captured is a result of the probe, never a failed sample. The deck simulates both ends of the window first, and the late end (the early data of a setup probe, the late change of a hold probe) must be captured while the other must not. A window that does not bracket is widened to twice and then four times its half-width and searched again, and only then is the figure stored as failed with its reason. Inside the window the deck halves the bracket ceil(log2(width / 0.1 ps)) times, and a false-position step on the pushout places the boundary in the last bracket.
 
-The nominal values below come from `ugra char dfxtp` in the `make run` that wrote the committed libraries, with the kit's tt values at the same indices in parentheses for comparison. CLK is the related pin's transition and D the constrained pin's.
+The nominal values below come from `ugra char dfxtp` in the `make run` that wrote the committed libraries, at the kit's nine points, with the kit's tt values in parentheses for comparison. CLK is the related pin's transition and D the constrained pin's.
 
 | CLK | D | setup_rise | setup_fall | hold_rise | hold_fall |
 |---|---|---|---|---|---|
