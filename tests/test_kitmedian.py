@@ -83,7 +83,8 @@ def test_hand_libraries():
     assert result.kinds["min_pulse_width"].median_pct == pytest.approx(10)
     assert result.kinds["min_pulse_width"].median_difference_s == pytest.approx(22.5e-12)
     assert len(result.combined.entries) == 18 and result.combined.median_pct == pytest.approx(15)
-    assert "as kit_median_error_tt_constraints_pct of signoff" in result.lines()[-1]
+    assert "as signoff's kit_median_error_tt_constraints_pct is on tables that keep the kit's grids" in \
+        result.lines()[-1]
 
 
 def test_hand_libraries_swapped_give_other_figures():

@@ -108,9 +108,10 @@ class KitMedianResult:
         return all(math.isfinite(figure) for figure in figures)
 
     def lines(self) -> list[str]:
-        lines = [f"kitmedian: {self.cell} in {self.library.name} against the kit's tt tables at the same indices"]
+        lines = [f"kitmedian: {self.cell} in {self.library.name} against the kit's tt tables at the kit's indices"]
         lines += [median.line() for median in self.kinds.values()]
-        lines.append(self.combined.line() + ", as kit_median_error_tt_constraints_pct of signoff")
+        lines.append(self.combined.line() + ", at the kit's indices, as signoff's kit_median_error_tt_constraints_pct "
+                     "is on tables that keep the kit's grids")
         return lines
 
 
@@ -129,7 +130,8 @@ def kit_median(lib_path: Path, kit_liberty: Path, cell: str) -> KitMedianResult:
 
     Setup and hold take the error over the largest kit magnitude of their
     table, pulse width the relative error, and the figure of all three
-    together the relative error, as the sign-off defines it.
+    together the relative error, as the sign-off defines it. The sign-off takes every written entry against
+    the kit's table interpolated there, so on a refined grid its figure differs from this one.
     """
     lib_path, kit_liberty = Path(lib_path), Path(kit_liberty)
     print(f"kitmedian: reading {cell} from {lib_path.name} and {kit_liberty.name}", flush=True)

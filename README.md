@@ -80,24 +80,25 @@ The two differ only where a cell costs more than CI can spend. A combinational c
 
 `make run` refuses to start on a tree that differs from its commit, because the release's header names that commit. The header also gives the SHA-256 of the CI sample that the same run wrote. `ugra check release --lib lib/ugra_tt.lib --sample lib/ugra_ci.lib` fails when the sample's SHA-256 differs from the one named, when the named commit is not a clean 40-digit hash, or when any pin attribute or table value of the sample differs from the release's value at the same indices. `make run` runs it after copying both libraries into lib/, and tests/test_release.py runs it on the committed pair in every CI run. After any change that moves the sample, run `make run` on a clean clone and commit both libraries together.
 
-The committed libraries were written by `make run` on commit 48a5b92 with 6 workers pinned to 6 of the 8 cores, on 2026-12-21. The clone was made at commit db1f92c, and its first `make run` was stopped at the constraints step, because a trial had shown that setup_rise missed the held-out bound with the surfaces of that commit. The clone was then brought to 48a5b92 with a clean tree and `make run` started again, and it took every finished shard whose deck was unchanged from the first start, so its step times (1,556 s in all) are not those of a whole run. The sample's three earlier cells came out byte for byte as before, and the sample gained only the setup and hold groups. The table gives the steps of a whole `make run` on a clean clone of commit 4459cd5 with all 8 cores and 8 workers, on 2026-12-20, before setup and hold. The constraints step, which that run did not have, took 200 s in the run of 48a5b92.
+The committed libraries were written by `make run` on a clean clone of commit 312643c with 8 workers on the 8-core development machine, on 2026-12-21, in two starts. The first start, at commit d24c71f, ran cells and char and stopped at the screen step, because the committed reports/screen_dfxtp.json differed from the new one in the last digits of its effects (the kept lists and reports/screen_dfxtp.md were equal). Commit 312643c holds the new file, and the second start took every finished shard of the first, so its char and screen steps only read them back. The release's header names 312643c. The table gives the char step of the first start and every other step of the second.
 
 | Step | What it runs | Time |
 |---|---|---|
-| cells | `ugra cells build` | 4 s |
-| char | nominal tables of inv1, nand2 and dfxtp with grid refinement, and dfxtp's pulse widths | 416 s |
-| screen | the flip-flop's screen, its report compared with the committed one, and `ugra check screen dfxtp` | 187 s |
-| mc | 200 samples with seed 11 of each population at the sample's check points | 143 s |
-| fit | lowrank rank 3 at the sample's fit points | 426 s |
-| checks | known, exposure, pulse, heldout and sigma of both populations at the sample's check points | 283 s |
-| lib, lib-checks | the CI sample into build/lib/ugra_ci.lib, and its library checks | 94 s |
-| mc-full | the flip-flop's 200 samples of each population at both ends and the middle of its table | 148 s |
-| fit-full | the flip-flop's 80 samples on its whole 7x7 grid | 672 s |
-| checks-full | the flip-flop's held-out and sigma checks of both populations at those three points | 55 s |
-| release, release-checks | the release into build/lib/ugra_tt.lib, libsigma of every cell, paths, seqmap and pocv on it | 51 s |
+| cells | `ugra cells build` | 2 s |
+| char | nominal tables of inv1, nand2 and dfxtp with grid refinement, dfxtp's pulse widths, setup and hold, and the refinement of their grids (first start) | 1197 s |
+| screen | the flip-flop's screen, its report compared with the committed one, and `ugra check screen dfxtp` (the screen's runs from the first start) | 27 s |
+| mc | 200 samples with seed 11 of each population at the sample's check points | 80 s |
+| fit | lowrank rank 3 at the sample's fit points | 235 s |
+| checks | known, exposure, pulse, heldout and sigma of both populations at the sample's check points | 146 s |
+| constraints | `ugra constraints fit dfxtp` and `ugra check constraints dfxtp` | 192 s |
+| lib, lib-checks | the CI sample into build/lib/ugra_ci.lib, and its library checks | 65 s |
+| mc-full | the flip-flop's 200 samples of each population at both ends and the middle of its table | 127 s |
+| fit-full | the flip-flop's 80 samples on its whole 7x7 grid | 520 s |
+| checks-full | the flip-flop's held-out and sigma checks of both populations at those three points | 32 s |
+| release, release-checks | the release into build/lib/ugra_tt.lib, libsigma of every cell, paths, seqmap, pocv and kitmedian on it | 34 s |
 | libraries, check-release | both libraries copied into lib/, and `ugra check release` | 2 s |
-| signoff-release | `signoff run signoff/ugra.toml` on lib/ugra_tt.lib | 9 s |
-| total | `make run`, after the set-up of `.venv` | 2574 s |
+| signoff-release | `signoff run signoff/ugra.toml` on lib/ugra_tt.lib | 7 s |
+| total | the char step of the first start and the other steps of the second, after the set-up of `.venv` | 2666 s |
 
 ## Flip-flop screening
 
@@ -209,7 +210,7 @@ Each timing group's grid is then refined as described in How a run works, so tha
 | hold_rising | 10, 71.25, 132.5, 255, 377.5, 500, 750, 1000 and 1500 ps | 10, 71.25, 132.5, 255, 500, 1000 and 1500 ps |
 | min_pulse_width | 10, 71.25, 132.5, 255, 500, 1000 and 1500 ps | |
 
-Both setup and hold took three refinements. In the last round's doubled grid one point of each stayed above 0.8 of the bound and within it: setup_rise at CLK 40.6 ps and D 10 ps (0.93 of the bound) and hold_fall at 1250 ps and 40.6 ps (0.82). tests/test_between_points.py searches all four figures at seven (CLK, D) points off the kit's grid points and the high and low pulse at 40, 100, 1000 and 1250 ps, and holds each to 5% or 2 ps against the bilinear lookup of both committed libraries. Some of these lie on an added point of a refined grid in one axis or both (CLK 1000 ps, for example), and the test prints which. CI searches the committed sample's grids again without refining them, because the doubled grids' searches would take it past 60 minutes, and `signoff/pending` holds that as `ci:search_grids`.
+Both setup and hold took three refinements. In the last round's doubled grid one point of each stayed above 0.8 of the bound and within it: setup_rise at CLK 40.6 ps and D 10 ps (0.93 of the bound) and hold_fall at 1250 ps and 40.6 ps (0.82). tests/test_between_points.py searches all four figures at seven (CLK, D) points off the kit's grid points and the high and low pulse at 40, 100, 1000 and 1250 ps, and holds each to 5% or 2 ps against the bilinear lookup of both committed libraries. Some of these lie on an added point of a refined grid in one axis or both (CLK 1000 ps, for example), and the test prints which. A run of the test on the committed libraries, on 2026-12-21, passed all 36 rows in both, and the worst was hold_fall at CLK and D transitions of 40 ps, 1.50 ps off against a bound of 2.33 ps. On the libraries before the refinement, 14 of the first 24 rows missed in each, by up to 3.8 times the bound. CI searches the committed sample's grids again without refining them, because the doubled grids' searches would take it past 60 minutes, and `signoff/pending` holds that as `ci:search_grids`.
 
 | Figure | D before the probed edge | Q at the probed edge | Relaxed reference |
 |---|---|---|---|
@@ -257,14 +258,15 @@ The 50 draws have a larger spread than the surfaces' exact sigma (s_f against σ
 
 The plan's second method ran once on the store of the same `make run`: `ugra constraints mc dfxtp --figure setup_rise --samples 200 --seed 12`, a plain mismatch-only Monte Carlo of setup_rise at the middle point, gave a sigma of 35.179 ps with a standard error of 1.698 ps (sample kurtosis 2.863), against the paired reference's 36.496 ps and the written 36.621 ps, 0.85 standard errors apart. Its standard error is close to the 2 ps bound, which is why the constraint check uses the paired reference.
 
-`ugra check kitmedian` compares the written setup, hold and pulse width with the kit's tt tables at the kit's indices, which every refined grid keeps. Both of the kit's setup and hold tables change sign across the grid, so their relative error is taken against the largest magnitude in the same table. The sign-off's kit_median_error_tt_constraints_pct takes every entry of the three kinds together against its own kit value, and `ugra check kitmedian` gives the same figure, which signoff/ugra.toml records as a goal without a bound. The figures come from the `make run` that wrote the committed libraries.
+`ugra check kitmedian` compares the written setup, hold and pulse width with the kit's tt tables at the kit's indices, which every refined grid keeps. Both of the kit's setup and hold tables change sign across the grid, so their relative error is taken against the largest magnitude in the same table. The sign-off's kit_median_error_tt_constraints_pct takes every written entry of the three kinds together, on the refined grids, against the kit's table interpolated at the entry's indices, and signoff/ugra.toml records it as a goal without a bound. It was 36.856% over 280 entries on the committed release, while `ugra check kitmedian` takes only the kit's own 42 entries, where nothing is interpolated. The figures come from the `make run` that wrote the committed libraries.
 
 | Kind | Definition | Median |
 |---|---|---|
 | setup_rising, 18 entries | \|written - kit\| / largest \|kit\| of the same table | 10.7% |
 | hold_rising, 18 entries | \|written - kit\| / largest \|kit\| of the same table | 12.2% |
 | min_pulse_width, 6 entries | \|written - kit\| / \|kit\| | 66.0% |
-| all 42 together, as the sign-off | \|written - kit\| / \|kit\| | 40.1% |
+| all 42 together | \|written - kit\| / \|kit\| | 40.1% |
+| every entry of the refined grids (280), as the sign-off | \|written - kit\| / \|kit\|, the kit's table interpolated | 36.9% |
 
 The kit's pulse widths are the full clock ramp at 500 and 1500 ps (see The flip-flop in the library), which this project does not take as its definition, so the pulse width and the combined figure are not held to the specification's 25%, and neither does the sign-off judge constraints against the kit.
 
