@@ -183,7 +183,7 @@ The table gives the worst held-out error of 20 parameter points and the error of
 | (6,6) | rise_transition | 11.87 ps of 87.83 ps | 2.8% | 3.1% |
 | (6,6) | fall_transition | 10.14 ps of 40.70 ps | 1.6% | 4.4% |
 
-These figures come from the `make run` on a clean clone of commit f89d28b that wrote both committed libraries, on 2026-12-20 (`ugra check heldout dfxtp --full` and `ugra check sigma dfxtp --full` of both populations, and the sample's checks at the middle point). The library sigma check of the release gave the same local errors at the three points.
+These figures come from the `make run` on a clean clone of commit 312643c that wrote both committed libraries, on 2026-12-21, and are those of the run of f89d28b on 2026-12-20 to the digits given (`ugra check heldout dfxtp --full` and `ugra check sigma dfxtp --full` of both populations, and the sample's checks at the middle point). The library sigma check of the release gave the same local errors at the three points.
 
 The clock-to-output delays are lower than the kit's tt tables by about 100 ps at light loads (cell_rise 168 ps against the kit's 269 ps at the smallest slew and load), and the flip-flop's own median error against the kit is about 20% over its four tables (from the nominal tables of `ugra char dfxtp`), against 25% allowed for plain netlists. The kit's tables were most likely characterised with layout parasitics on the inner nets, which the plain netlist lacks. The sign-off's own ngspice runs of the same netlist agree with the written tables, and its median error over the whole library's delays and slews was 9.2% in the `make test` run that wrote the committed lib/ugra_tt.lib.
 
