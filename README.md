@@ -185,7 +185,7 @@ The table gives the worst held-out error of 20 parameter points and the error of
 
 These figures come from the `make run` on a clean clone of commit 312643c that wrote both committed libraries, on 2026-12-21, and are those of the run of f89d28b on 2026-12-20 to the digits given (`ugra check heldout dfxtp --full` and `ugra check sigma dfxtp --full` of both populations, and the sample's checks at the middle point). The library sigma check of the release gave the same local errors at the three points.
 
-The clock-to-output delays are lower than the kit's tt tables by about 100 ps at light loads (cell_rise 168 ps against the kit's 269 ps at the smallest slew and load), and the flip-flop's own median error against the kit is about 20% over its four tables (from the nominal tables of `ugra char dfxtp`), against 25% allowed for plain netlists. The kit's tables were most likely characterised with layout parasitics on the inner nets, which the plain netlist lacks. The sign-off's own ngspice runs of the same netlist agree with the written tables, and its median error over the whole library's delays and slews was 9.2% in the `make test` run that wrote the committed lib/ugra_tt.lib.
+The clock-to-output delays are lower than the kit's tt tables by about 100 ps at light loads (cell_rise 168 ps against the kit's 269 ps at the smallest slew and load), and the flip-flop's own median error against the kit over its four tables is 24.7% (cell_rise 28.4%, cell_fall 37.9%, rise_transition 13.6% and fall_transition 15.2%), against 25% allowed for plain netlists. These medians take each entry against the kit's tt value at the kit's 7x7 indices, from build/signoff/ugra/models/reference.tt.csv of the sign-off run that ended the `make run` of 312643c. The kit's tables were most likely characterised with layout parasitics on the inner nets, which the plain netlist lacks. The sign-off's own ngspice runs of the same netlist agree with the written tables, and its median error over the whole library's delays and slews was 9.2% in the `make test` run that wrote the committed lib/ugra_tt.lib.
 
 ### Cost of the flip-flop
 
@@ -200,7 +200,7 @@ An 80-sample fit over the whole grid would take about 49 minutes of simulation, 
 
 ## Setup and hold
 
-`ugra char dfxtp` searches setup_rising and hold_rising on D, related to CLK, at every point of the kit's 3x3 constraint grid (CLK transitions of 10, 500 and 1500 ps as index_1 and D transitions of the same values as index_2, read from the kit's tables). Setup is the data arrival before the clock's 50% point, and hold the time after it at which D may first change, at which clock to output has pushed out by 10% over its value with relaxed data. rise_constraint is searched with D rising and fall_constraint with D falling, so that hold's rise_constraint is the hold of a stored 0.
+`ugra char dfxtp` searches setup_rising and hold_rising on D, related to CLK, at every point of the kit's 3x3 constraint grid (CLK transitions of 10, 500 and 1500 ps as index_1 and D transitions of the same values as index_2, read from the kit's tables), with Q loaded by the reference load of 9.0 fF. Setup is the data arrival before the clock's 50% point, and hold the time after it at which D may first change, at which clock to output has pushed out by 10% over its value with relaxed data. rise_constraint is searched with D rising and fall_constraint with D falling, so that hold's rise_constraint is the hold of a stored 0.
 
 Each timing group's grid is then refined as described in How a run works, so that interpolation between its points meets the between-point bound. The committed libraries carry these grids.
 
