@@ -468,11 +468,14 @@ def test_halved_step_moves_no_constraint(flop, grid, tmp_path, monkeypatch, poin
     from pathlib import Path
     from ugra.liberty.liberty import read_table
     sample = Path(__file__).parent.parent / "lib" / "ugra_ci.lib"
+    clock, data = grid.slews(point)
     committed = {}
     for figure in CONSTRAINTS:
         timing_type, table = TABLES[figure]
-        _, _, values = read_table(sample, flop.cell.name, "CLK", "D", table, timing_type=timing_type)
-        committed[figure] = float(values.ravel()[point])
+        index_1, index_2, values = read_table(sample, flop.cell.name, "CLK", "D", table, timing_type=timing_type)
+        row, column = (int(np.flatnonzero(np.isclose(axis, value, rtol=1e-6, atol=0))[0])
+                       for axis, value in ((index_1, clock), (index_2, data)))
+        committed[figure] = float(values[row, column])
     zero = np.zeros(len(flop.parameters))
     print(f"dfxtp_1 nominal setup and hold at point {point}, step {constraints.STEP * 1e12:g} ps")
     windows = {figure: (committed[figure] - 5e-12, committed[figure] + 5e-12) for figure in CONSTRAINTS}

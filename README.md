@@ -301,7 +301,7 @@ Every surface is fitted over all parameters, global and mismatch. By default the
 | `ugra check heldout CELL` | surfaces at 20 parameter points from a seed that no fit uses, against direct runs at the check points (for the sample's dfxtp the middle point, for the release's both ends and the middle, over its kept parameters) | worst error 5% or 2 ps |
 | `ugra check sigma CELL --variation total` | surface sigma of every timing figure (delays and transitions) against the 200-sample Monte Carlo over all parameters | 15% |
 | `ugra check sigma CELL --variation local` | local surface sigma of every timing figure against the 200-sample mismatch-only Monte Carlo | 15% |
-| `ugra check libsigma CELL --lib LIB --method M` | the library's four ocv_sigma tables at each check point against the mismatch-only Monte Carlo, and for dfxtp the four ocv_sigma constraint values and nominal values at the middle of the constraint grid against the paired reference and the store | 15%; constraint sigma 2 ps, nominal value exact to 1 fs |
+| `ugra check libsigma CELL --lib LIB --method M` | the library's four ocv_sigma tables at each check point against the mismatch-only Monte Carlo, and for dfxtp the four ocv_sigma constraint values and nominal values at the middle of the constraint grid against the paired reference and the store, and every entry of the written setup and hold tables against the store's refined tables | 15%; constraint sigma 2 ps, nominal value exact to 1 fs |
 | `ugra check known` | each method fitted on a surface whose sigma is 3 ps, at its least count and with n more samples, and the low-rank truncation alone (no Gauss-Newton, 28 samples) | 1% |
 | `ugra check exposure inv1` | UGRA's mismatch-only Monte Carlo against the kit's own tt_mm draws | F-test at 99% |
 | `ugra check exposure dfxtp` | the same on the flip-flop's clock to output at the reference point, and on one special_nfet_01v8's drain current and each of its three model-card terms | F-test at 99% |
