@@ -326,28 +326,28 @@ Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off
 
 ## CI
 
-`.ci/run` installs any missing Debian package (make, patch, diffutils, rsync), checks that ngspice, Yosys, OpenSTA and `signoff` are on the path, and runs `make test`. The heavy test files run as a second pytest process in the background from the start, beside the flow, and `pytest-wait` collects them at the end, because the flow's steps leave a core idle at times. The times below come from one run of `.ci/run` on a clean clone of commit f2a2d1e, with an empty HOME and a copy of shared/ beside it, pinned to 2 cores with `taskset -c 0,1`, alone on the machine, on 2026-12-21. It ended with `SIGNOFF PASS` from both configurations after 4062 s.
+`.ci/run` installs any missing Debian package (make, patch, diffutils, rsync), checks that ngspice, Yosys, OpenSTA and `signoff` are on the path, and runs `make test`. The heavy test files run as a second pytest process in the background from the start, beside the flow, and `pytest-wait` collects them at the end, because the flow's steps leave a core idle at times. The times below come from one run of `.ci/run` on a clean clone of commit 01cb917, with an empty HOME and a copy of shared/ beside it, pinned to 2 cores with `taskset -c 2,3`, on 2026-12-21. For its first 20 minutes another CI run used cores 0 and 1, and the machine was otherwise idle. It ended with `SIGNOFF PASS` from both configurations after 3578 s.
 
 | Step | What it runs | Time |
 |---|---|---|
 | pending | prints `signoff/pending` and fails if a row names an accuracy check | 3 s |
-| pytest-start | starts the heavy test files (the ngspice, Yosys and OpenSTA runs of test_sequential, test_exposure, test_pulse, test_paths, test_cli, test_constraint_search, test_flop_tables, test_flow, test_capacitance, test_derived_models, test_seqmap, test_pocv and test_liberty) in the background; they took 1448 s beside the steps below (740 passed and 2 listed misses) | 0 s |
-| pytest-rest | every other test file in the foreground | 96 s |
-| cells-check | `ugra cells build` into build/cells, compared with tests/cases | 4 s |
-| char | nominal tables of inv1, nand2 and dfxtp, with grid refinement on doubled grids, dfxtp's pulse widths, and its setup and hold on the 3x3 grid | 1152 s |
-| screen-kept | the committed kept lists of `ugra screen dfxtp CLK Q --budget 60 --seed 11` taken into the store | 5 s |
-| mc | 200 samples with seed 11 at the check points of each cell, over all parameters (dfxtp: its kept parameters) and over the mismatch parameters alone | 423 s |
-| fit | lowrank rank 3: 28 samples for inv1 and 40 for nand2 on full grids, 80 for dfxtp on its 3x4 sigma grid | 855 s |
-| checks | known, pulse, exposure of inv1 and dfxtp, heldout, sigma of both populations, each saving its verdict | 358 s |
-| constraints | `ugra constraints fit dfxtp` (44 samples) and `ugra check constraints dfxtp` (50 draws) | 863 s |
-| lib | `ugra lib` into build/lib/ugra_ci.lib, local sigma | 8 s |
-| lib-checks | libsigma on the written sample (dfxtp with its constraint sigma), capacitance of inv1 and dfxtp, paths, seqmap, pocv, kitmedian | 93 s |
-| signoff | `signoff run signoff/ugra_ci.toml` on the sample, with its three planted faults and the rebuilt check | 135 s |
-| signoff-release | `signoff run signoff/ugra.toml` on the committed release | 13 s |
+| pytest-start | starts the heavy test files (the ngspice, Yosys and OpenSTA runs of test_sequential, test_exposure, test_pulse, test_paths, test_cli, test_constraint_search, test_flop_tables, test_flow, test_capacitance, test_derived_models, test_seqmap, test_pocv, test_liberty and test_between_points) in the background; they took 1530 s beside the steps below (821 passed and 2 listed misses) | 0 s |
+| pytest-rest | every other test file in the foreground (680 passed and 6 listed misses) | 60 s |
+| cells-check | `ugra cells build` into build/cells, compared with tests/cases | 2 s |
+| char-sample | nominal tables of inv1, nand2 and dfxtp, with grid refinement on doubled grids, dfxtp's pulse widths, and its setup and hold on the kit's grid and then at every point of the committed sample's grids (`--search-grids lib/ugra_ci.lib`) | 1747 s |
+| screen-kept | the committed kept lists of `ugra screen dfxtp CLK Q --budget 60 --seed 11` taken into the store | 3 s |
+| mc | 200 samples with seed 11 at the check points of each cell, over all parameters (dfxtp: its kept parameters) and over the mismatch parameters alone | 237 s |
+| fit | lowrank rank 3: 28 samples for inv1 and 40 for nand2 on full grids, 80 for dfxtp on its 3x4 sigma grid | 557 s |
+| checks | known, pulse, exposure of inv1 and dfxtp, heldout, sigma of both populations, each saving its verdict | 215 s |
+| constraints | `ugra constraints fit dfxtp` (44 samples) and `ugra check constraints dfxtp` (50 draws) | 573 s |
+| lib | `ugra lib` into build/lib/ugra_ci.lib, local sigma | 4 s |
+| lib-checks | libsigma on the written sample (dfxtp with its constraint sigma and whole setup and hold tables), capacitance of inv1 and dfxtp, paths, seqmap, pocv, kitmedian | 58 s |
+| signoff | `signoff run signoff/ugra_ci.toml` on the sample, with its three planted faults and the rebuilt check | 71 s |
+| signoff-release | `signoff run signoff/ugra.toml` on the committed release | 8 s |
 | pytest-wait | the background tests' output and status | 0 s |
-| total | `make test`, after the set-up of `.venv` | 4062 s |
+| total | `.ci/run`, with the set-up of `.venv` | 3578 s |
 
-This run took 68 minutes, over the 60 minutes that CI must keep, and `signoff/pending` holds that as `ci:minutes`. The machine ran in its slow state, in which the same steps had taken 3365 s for commit d3b08d8 (the table that this one replaces). A run of commit fba44fb, before setup and hold, took 2757 s on this machine on the same day with other work on its other cores, and its landing CI took 2143 s. The steps that setup and hold add are the constraints step and about 290 s of char, and the measures taken so far are the background test process, the screen check moved to `make run` (pending `ci:check_screen`) and the constraint probes' time step (X14 of the design review). The measure of Budgets that is not taken yet is the one for slow tests that repeat a run of the flow (the halved-step tests and the pulse and exposure tests), which would read the flow's store instead. A step that would take CI past 60 minutes on 2 cores moves to `make run`, with a pending row that says so.
+The run kept the 60 minutes that CI must keep with only 22 s to spare. The landing CI of the previous change took 2003 s and a run of commit f2a2d1e on this machine took 4062 s, so the machine's speed varies from day to day, and a slower day can take CI past 60 minutes. The char-sample step grew from 1152 s to 1747 s with the searches at the added points of the setup, hold and pulse-width grids, which CI takes from the committed sample rather than refining them again (`ci:search_grids` in `signoff/pending`). The measure of Budgets that is not taken yet is the one for slow tests that repeat a run of the flow (the halved-step tests and the pulse and exposure tests), which would read the flow's store instead. A step that would take CI past 60 minutes on 2 cores moves to `make run`, with a pending row that says so.
 
 ## Tool time limits
 
