@@ -347,7 +347,7 @@ Three deliberate bugs, patches under `tests/faults`, are planted by the sign-off
 | pytest-wait | the background tests' output and status | 0 s |
 | total | `.ci/run`, with the set-up of `.venv` | 3578 s |
 
-The run kept the 60 minutes that CI must keep with only 22 s to spare. The landing CI of the previous change took 2003 s and a run of commit f2a2d1e on this machine took 4062 s, so the machine's speed varies from day to day, and a slower day can take CI past 60 minutes. The char-sample step grew from 1152 s to 1747 s with the searches at the added points of the setup, hold and pulse-width grids, which CI takes from the committed sample rather than refining them again (`ci:search_grids` in `signoff/pending`). The measure of Budgets that is not taken yet is the one for slow tests that repeat a run of the flow (the halved-step tests and the pulse and exposure tests), which would read the flow's store instead. A step that would take CI past 60 minutes on 2 cores moves to `make run`, with a pending row that says so.
+The run kept the 60 minutes that CI must keep with only 22 s to spare, and a run of the next commit, ea33976 (the README and `signoff/pending` alone), took 3720 s on cores 0 and 1 of the same machine the same night, over the 60 minutes, which `signoff/pending` holds as `ci:minutes`. The landing CI of the previous change took 2003 s and a run of commit f2a2d1e on this machine took 4062 s, so the machine's speed varies from day to day, and a slower day can take CI past 60 minutes. The char-sample step grew from 1152 s to 1747 s with the searches at the added points of the setup, hold and pulse-width grids, which CI takes from the committed sample rather than refining them again (`ci:search_grids` in `signoff/pending`). The measure of Budgets that is not taken yet is the one for slow tests that repeat a run of the flow (the halved-step tests and the pulse and exposure tests), which would read the flow's store instead. A step that would take CI past 60 minutes on 2 cores moves to `make run`, with a pending row that says so.
 
 ## Tool time limits
 
