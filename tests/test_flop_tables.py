@@ -108,8 +108,8 @@ def test_point_plan_names_and_charge_windows(flop):
     print(f"{len(plan.names)} measures, stop {plan.stop * 1e9:.4g} ns")
     assert {(sample, bench_index, point) for sample, bench_index, point, _ in figures} == {(3, 0, 24)}
     assert {figure for *_, figure in figures} == {"cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                                  "charge_rise", "charge_fall", "data_charge_rise",
-                                                  "data_charge_fall"}
+                                                  "threshold_charge_rise", "threshold_charge_fall",
+                                                  "data_threshold_charge_rise", "data_threshold_charge_fall"}
     clock = plan.benches[0]["clock"]
     data = plan.benches[0]["data"]
     assert plan.benches[0]["load"] == pytest.approx(flop.arcs[0].index_2[3])
@@ -121,8 +121,16 @@ def test_point_plan_names_and_charge_windows(flop):
     assert data["delay"] + data["rise"] < clock["delay"] + clock["period"]
     windows = {name.split("_", 1)[1]: text for name, text in
                (measure.split(" ", 1) for measure in plan.measures) if "integ" in text}
-    assert set(windows) == {"qr", "qf", "dr", "df"}
-    assert "i(VCLK)" in windows["qr"] and "i(VD)" in windows["dr"]
+    assert set(windows) == {"tr", "tf", "dtr", "dtf"}
+
+    # Each charge runs from the start of its edge to the input threshold, halfway along the ramp
+    second = clock["delay"] + clock["period"]
+    clock_fall = second + clock["rise"] + clock["width"]
+    data_fall = data["delay"] + data["rise"] + data["width"]
+    for code, node, start, ramp in (("tr", "VCLK", second, clock["rise"]), ("tf", "VCLK", clock_fall, clock["fall"]),
+                                    ("dtr", "VD", data["delay"], data["rise"]), ("dtf", "VD", data_fall, data["fall"])):
+        print(code, windows[code])
+        assert windows[code] == f"integ i({node}) from={start:.6e} to={start + 0.5 * ramp:.6e}"
 
 
 def test_check_and_fit_points_of_the_flop(flop):

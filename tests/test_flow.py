@@ -80,7 +80,7 @@ def test_charges_are_not_arc_values():
     values = arc_values(two_state_setup(), records([
         (0, 0, 5, "cell_rise", 10 * PS, "ok"),
         (0, 1, 5, "cell_rise", 11 * PS, "ok"),
-        (0, 0, 5, "charge_rise", -3e-15, "ok"),
+        (0, 0, 5, "threshold_charge_rise", -3e-15, "ok"),
     ]))
     assert set(values["figure"]) == {"cell_rise"}
 

@@ -159,7 +159,8 @@ def test_port_without_role_raises():
 # Measure names
 
 def test_measure_name_round_trip():
-    for figure in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "charge_rise", "charge_fall"):
+    for figure in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "threshold_charge_rise",
+                   "threshold_charge_fall", "data_threshold_charge_rise", "data_threshold_charge_fall"):
         name = measure_name(12, 3, 48, figure)
         assert split_name(name) == (12, 3, 48, figure)
     assert measure_name(0, 1, 2, "cell_fall") == "s0b1p2_cf"
@@ -216,6 +217,18 @@ def test_plan_point_timing():
     assert plan.step == 1e-12
     assert plan.stop == pytest.approx(20e-12 + ramp + 1e-9 + ramp + 2e-9)
     assert plan.names == [measure.split()[0] for measure in plan.measures]
+
+
+def test_threshold_charge_ends_at_the_input_threshold():
+    cell = read_case(CASES / "sky130_fd_sc_hd__inv_1.sp")
+    (bench,) = make_benches(cell, [arc("A", "Y", "negative_unate", [()])])
+    plan = plan_point(thresholds(), [bench], 4, {0: Window(1e-9, 2e-9, 1e-12)}, 7, charges=True)
+    measures = measures_by_name(plan)
+    print(measures["s7b0p4_tr"], measures["s7b0p4_tf"], sep="\n")
+    rise, fall = thresholds().ramp(1e-10, True), thresholds().ramp(1e-10, False)
+    edge_two = 20e-12 + rise + 1e-9
+    assert measures["s7b0p4_tr"] == f"s7b0p4_tr integ i(VIN0) from={0.0:.6e} to={20e-12 + 0.5 * rise:.6e}"
+    assert measures["s7b0p4_tf"] == f"s7b0p4_tf integ i(VIN0) from={edge_two:.6e} to={edge_two + 0.5 * fall:.6e}"
 
 
 # Slew derate of the written transition

@@ -53,8 +53,8 @@ def fake_cell(kit, store, name):
         for point in range(9):
             for index, figure in enumerate(FIGURES):
                 rows.append((0, bench.index, point, figure, (30 + point + index) * PS, "ok", ""))
-            rows += [(0, bench.index, point, "charge_rise", -3.6e-15, "ok", ""),
-                     (0, bench.index, point, "charge_fall", 3.4e-15, "ok", "")]
+            rows += [(0, bench.index, point, "threshold_charge_rise", -3.6e-15, "ok", ""),
+                     (0, bench.index, point, "threshold_charge_fall", 3.4e-15, "ok", "")]
     pd.DataFrame(rows, columns=["sample", "bench", "point", "figure", "value", "status", "reason"]).to_csv(
         folder / "char" / "records.csv", index=False)
     surfaces = {str(arc): {str(point): {figure: surface_at(setup, arc, point, figure).to_dict() for figure in FIGURES}

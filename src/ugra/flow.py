@@ -721,12 +721,12 @@ def check_screen(kit: Kit, cell: str, workers: int, store: Path = STORE) -> list
 
 
 def check_capacitance(kit: Kit, cell: str, store: Path = STORE) -> CapacitanceReport:
-    """Pin capacitance against the AC figure, of a flip-flop from its stored nominal tables."""
-    setup = setup_cell(kit, resolve_cell(cell))
+    """The written pin capacitance of the stored nominal tables against the capacitor of equal driver delay."""
+    setup = stored_grid(setup_cell(kit, resolve_cell(cell)), store)
+    nominal = load_nominal(setup, store)
     if setup.flop is None:
-        return capacitance.check_capacitance(kit, setup, store)
-    setup = stored_grid(setup, store)
-    return check_flop_capacitance(kit, setup, load_nominal(setup, store), store)
+        return capacitance.check_capacitance(kit, setup, nominal, store)
+    return check_flop_capacitance(kit, setup, nominal, store)
 
 
 def build_library(kit: Kit, cells: list[str], method: str, out: Path, variation: str = "local",

@@ -240,15 +240,20 @@ def plan_clock_point(flop: FlopSetup, bench: Bench, point_index: int, window: Fl
     plan.benches.append({"clock": run["clock"], "data": run["data"], "load": load})
     plan.measures, plan.names = list(run["measures"]), list(run["names"])
 
-    # Charge over the clock edge that raises Q and the data edges before it and the next one
+    # Charge from the start of the clock edges around Q's rise and of the data edges before it and the next
+    # one, each to the edge's delay threshold
     if charges:
-        second, third = run["edges"]
-        data_rise = run["data"]["delay"]
-        data_fall = data_rise + run["data"]["rise"] + run["data"]["width"]
-        for figure, node, start, end in (("charge_rise", "VCLK", second, second + run["high"]),
-                                         ("charge_fall", "VCLK", second + run["high"], third),
-                                         ("data_charge_rise", "VD", data_rise, second),
-                                         ("data_charge_fall", "VD", data_fall, third)):
+        thresholds = flop.thresholds
+        second = run["edges"][0]
+        clock, data = run["clock"], run["data"]
+        clock_fall = second + run["high"]
+        data_rise = data["delay"]
+        data_fall = data_rise + data["rise"] + data["width"]
+        for figure, node, start, end in (
+                ("threshold_charge_rise", "VCLK", second, second + thresholds.input_rise * clock["rise"]),
+                ("threshold_charge_fall", "VCLK", clock_fall, clock_fall + (1 - thresholds.input_fall) * clock["fall"]),
+                ("data_threshold_charge_rise", "VD", data_rise, data_rise + thresholds.input_rise * data["rise"]),
+                ("data_threshold_charge_fall", "VD", data_fall, data_fall + (1 - thresholds.input_fall) * data["fall"])):
             name = measure_name(sample, bench.index, point_index, figure)
             plan.measures.append(f"{name} integ i({node}) from={start:.6e} to={end:.6e}")
             plan.names.append(name)

@@ -199,10 +199,14 @@ def plan_point(
             )
             plan.names.append(name)
 
-    # Charge drawn from each input source over each input edge
+    # Charge drawn from each input source from the start of each input edge to its delay threshold
     if charges:
         for bench, edge_two in zip(benches, edge_two_starts):
-            for figure, start, end in (("charge_rise", 0.0, edge_two), ("charge_fall", edge_two, plan.stop)):
+            transition = bench.arc.index_1[bench.arc.points[point_index][0]]
+            rise_end = START_DELAY + thresholds.input_rise * thresholds.ramp(transition, True)
+            fall_end = edge_two + (1 - thresholds.input_fall) * thresholds.ramp(transition, False)
+            for figure, start, end in (("threshold_charge_rise", 0.0, rise_end),
+                                       ("threshold_charge_fall", edge_two, fall_end)):
                 name = measure_name(sample, bench.index, point_index, figure)
                 plan.measures.append(f"{name} integ i(VIN{bench.index}) from={start:.6e} to={end:.6e}")
                 plan.names.append(name)

@@ -23,16 +23,17 @@ TEMPERATURE = 25.0
 # Reruns of a sample whose outputs did not cross, each with its windows doubled
 EXTENSIONS = 2
 
-# Measure codes of the figures that a bench prints
+# Measure codes of the figures that a bench prints. A threshold charge is the charge drawn from an input's
+# source from the start of its edge to the edge's delay threshold.
 FIGURES = {
     "cr": "cell_rise",
     "cf": "cell_fall",
     "rt": "rise_transition",
     "ft": "fall_transition",
-    "qr": "charge_rise",
-    "qf": "charge_fall",
-    "dr": "data_charge_rise",
-    "df": "data_charge_fall",
+    "tr": "threshold_charge_rise",
+    "tf": "threshold_charge_fall",
+    "dtr": "data_threshold_charge_rise",
+    "dtf": "data_threshold_charge_fall",
 }
 CODES = {name: code for code, name in FIGURES.items()}
 

@@ -67,6 +67,8 @@ The global parameters do not reach special_nfet_01v8, whose kit model has no sw_
 
 Thresholds, slew derate, units and index grids are read from the kit's tt Liberty. A grid gains points where interpolation between its points would miss the sign-off's between-point bound (5% or 2 ps). `ugra char` simulates the nominal cell on the grid with every interval halved, compares each added point with the interpolation of its grid neighbours, and splits every interval whose error exceeds 0.8 of the bound. After at most three rounds the final grid must keep every added point within the bound, or `ugra char` fails. A flip-flop's setup_rising, hold_rising and min_pulse_width grids are refined in the same way, each timing group on a grid of its own, with one difference. A cell centre that misses splits only the interval of the axis along which it misses the mean of its two neighbours, and both intervals when it misses along both or neither, because a search costs about as much as a whole NLDM sample. The NLDM tables hold nominal runs. Measured values are never replaced. A sample whose output does not cross is rerun twice with longer windows, and then stored as failed with ngspice's reason.
 
+Each input's rise_capacitance and fall_capacitance is the load that the pin presents to the delay of the gate that drives it. The nominal transient at the middle of the kit's table (a 122.5 ps transition and the middle load) integrates the current drawn from the pin's source from the start of each edge to the edge's delay threshold (50% of VDD), and that charge is divided by the swing up to the threshold (0.9 V). Charge that flows after the threshold does not delay the driver, and the charge over the whole swing over VDD is 8% to 28% larger than the figure written here. capacitance is the mean of the two edges.
+
 ## The release library and the CI sample
 
 The library holds more than CI can characterise again in 60 minutes on 2 cores, so `make run` writes two libraries from one results store, with the same code and the same seeds.
@@ -140,7 +142,7 @@ The session's kit load is about 4 s of each row. These rows come from before hol
 
 ## The flip-flop in the library
 
-`ugra char dfxtp` runs the CLK-to-Q arc (rising_edge, non_unate) through the same table flow as the combinational cells. Each grid point is one transient of the flip-flop bench with three clock edges at the point's CLK transition and Q load. The first edge sets Q low, and D moves right after each falling edge, so it has settled for a whole settling time before the next rising edge. Q rises at the second edge and falls at the third, so both of Q's edges and both transitions come from one transient. The same transient integrates the current drawn from CLK over the clock-high and clock-low phases and from D over each of its edges, and the library's CLK and D capacitance is that charge over VDD at the grid's middle point. The grid is refined where the between-point bound needs it, as for the combinational cells. The kit's 7x7 grid needed no added point in the run below.
+`ugra char dfxtp` runs the CLK-to-Q arc (rising_edge, non_unate) through the same table flow as the combinational cells. Each grid point is one transient of the flip-flop bench with three clock edges at the point's CLK transition and Q load. The first edge sets Q low, and D moves right after each falling edge, so it has settled for a whole settling time before the next rising edge. Q rises at the second edge and falls at the third, so both of Q's edges and both transitions come from one transient. The same transient integrates the current drawn from CLK over its edges around Q's rise and from D over each of its edges, for the pin capacitance (see How a run works). The grid is refined where the between-point bound needs it, as for the combinational cells. The kit's 7x7 grid needed no added point in the run below.
 
 A transient of the flip-flop can stall on a clock breakpoint, where ngspice reports "Timestep too small" after rounding the step to 1e-24 s (the nominal run at a 1.5 ns clock transition and 0.5 fF did so at the second clock edge). The deck then runs that point once more with half the time step. The parser requires every stall that ngspice prints to be matched by the deck's retry line, and a point that stalls twice fails its shard.
 
@@ -306,8 +308,8 @@ Every surface is fitted over all parameters, global and mismatch. By default the
 | `ugra check exposure inv1` | UGRA's mismatch-only Monte Carlo against the kit's own tt_mm draws | F-test at 99% |
 | `ugra check exposure dfxtp` | the same on the flip-flop's clock to output at the reference point, and on one special_nfet_01v8's drain current and each of its three model-card terms | F-test at 99% |
 | `ugra check screen dfxtp` | each response's strongest screened effect against one factor at plus and minus one sigma | 10% |
-| `ugra check capacitance inv1` | transient charge over the swing against an AC admittance sweep | 10% |
-| `ugra check capacitance dfxtp` | the library's CLK and D capacitance (transient charge at the middle point) against an AC admittance sweep in each held state of the latches | 10% |
+| `ugra check capacitance inv1` | each input's rise and fall capacitance against the capacitor that gives an inv_1 driver the same delay, with the driver's input at the transition and the cell's output at the load of the nominal run that gave the figure | 10% |
+| `ugra check capacitance dfxtp` | the same for CLK and D, the drivers following the clock and data of the flip-flop bench (CLK rises while D is high and Q rises, D moves while CLK is low) | 10% |
 | `ugra check pulse dfxtp` | the nominal pulse-width searches at the 500 ps clock transition against a direct sweep of widths in 1 ps steps | one flip, in the step that holds the search's value |
 | `ugra check seqmap --lib LIB` | a 4-bit counter with enable mapped by Yosys onto the library (dfflibmap for the registers, ABC to NAND gates mapped onto inv_1 and nand2_1, because `abc -liberty` refuses a library of two logic cells), its function checked on all 32 state and enable combinations, and read by OpenSTA with a 2.0 ns clock: a register-to-register and a register-to-output path, with no warning from either tool. A library without a setup check on D fails, and the register-to-register path's library setup time is compared with the setup_rising table at the path's CLK and D transitions, interpolated bilinearly | both paths reported, setup time 0.5% or 0.1 ps |
 | `ugra check paths --lib LIB` | a 4-bit adder mapped by Yosys (its function checked on all 512 vectors) and timed by OpenSTA, against ngspice on the whole mapped netlist | 10% |
