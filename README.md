@@ -67,7 +67,21 @@ The global parameters do not reach special_nfet_01v8, whose kit model has no sw_
 
 Thresholds, slew derate, units and index grids are read from the kit's tt Liberty. A grid gains points where interpolation between its points would miss the sign-off's between-point bound (5% or 2 ps). `ugra char` simulates the nominal cell on the grid with every interval halved, compares each added point with the interpolation of its grid neighbours, and splits every interval whose error exceeds 0.8 of the bound. After at most three rounds the final grid must keep every added point within the bound, or `ugra char` fails. A flip-flop's setup_rising, hold_rising and min_pulse_width grids are refined in the same way, each timing group on a grid of its own, with one difference. A cell centre that misses splits only the interval of the axis along which it misses the mean of its two neighbours, and both intervals when it misses along both or neither, because a search costs about as much as a whole NLDM sample. The NLDM tables hold nominal runs. Measured values are never replaced. A sample whose output does not cross is rerun twice with longer windows, and then stored as failed with ngspice's reason.
 
-Each input's rise_capacitance and fall_capacitance is the load that the pin presents to the delay of the gate that drives it. The nominal transient at the middle of the kit's table (a 122.5 ps transition and the middle load) integrates the current drawn from the pin's source from the start of each edge to the edge's delay threshold (50% of VDD), and that charge is divided by the swing up to the threshold (0.9 V). Charge that flows after the threshold does not delay the driver, and the charge over the whole swing over VDD is 8% to 28% larger than the figure written here. capacitance is the mean of the two edges.
+## Pin capacitance
+
+Each input's rise_capacitance and fall_capacitance is the load that the pin presents to the delay of the gate that drives it. The nominal transient at the middle of the kit's table (a 122.5 ps transition and the middle load) integrates the current drawn from the pin's source from the start of each edge to the edge's delay threshold (50% of VDD), and that charge is divided by the swing up to the threshold (0.9 V). Charge that flows after the threshold does not delay the driver. capacitance is the mean of the two edges.
+
+`ugra check capacitance` compares each figure with the capacitor that gives an inv_1 driver the same delay. The figures below come from `make run` on bc6b5a2, with the nand2_1 check run on the same store afterwards. The last column is the charge over the whole swing over VDD, which the libraries of 312643c wrote for both edges.
+
+| Pin | rise_capacitance | Equal driver delay | fall_capacitance | Equal driver delay | Whole swing (312643c) |
+|---|---|---|---|---|---|
+| inv_1 A | 1.917 fF | 1.896 fF | 1.635 fF | 1.630 fF | 2.056 fF |
+| nand2_1 A | 1.895 fF | 1.872 fF | 1.624 fF | 1.609 fF | 2.056 fF |
+| nand2_1 B | 1.944 fF | 1.878 fF | 1.634 fF | 1.629 fF | 2.021 fF and 1.997 fF |
+| dfxtp_1 CLK | 1.236 fF | 1.199 fF | 1.062 fF | 1.051 fF | 1.331 fF |
+| dfxtp_1 D | 0.985 fF | 0.930 fF | 0.907 fF | 0.897 fF | 1.093 fF and 1.088 fF |
+
+The one-stage path of tests/test_short_paths.py (an inv_1 from a port with a 100 ps transition, driving dfxtp_1 D and three inv_1 inputs) times within 1.1% of ngspice on both libraries (57.49 against 57.71 ps for the port rising, 105.82 against 106.93 ps falling), where the whole-swing figures gave +11.1%. The whole-swing figures were also hiding an error of the other sign on paths of many stages. A stage that is driven by a gate, rather than by a port's straight ramp, is slower in ngspice than the lookup at the same slew, because its input's tail is slowed by the charge that its own receivers draw after their threshold, and a smaller capacitance also lowers the driver's written slew. The 4-bit adder path of `ugra check paths` went from +0.16% on the libraries of 312643c to -5.96% in the run of bc6b5a2. A chain of eight inv_1, each also driving three more inv_1 inputs, ending at dfxtp_1 D (a scratch run of the same OpenSTA script and path deck, not a test row) went from -2.8% and -3.2% to -11.9% and -11.7% against ngspice, past the 10% bound. With one capacitance per edge, the figure that times the one-stage path right leaves that chain 12% fast, and the whole-swing figure left the one-stage path 11% slow. No test row times such a chain.
 
 ## The release library and the CI sample
 
