@@ -6,9 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from ugra.checks import paths
-from ugra.checks.paths import PathCheckError, StaPath, parse_netlist, read_library, run_spice, write_deck
-from ugra.spice.tools import require_tool, run_tool
+from ugra.checks.paths import (PathCheckError, StaPath, parse_netlist, read_library, run_spice, sta_output,
+                               write_deck)
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -17,7 +16,6 @@ SCRIPT = ROOT / "sta" / "short_path.tcl"
 LIBRARIES = ("lib/ugra_tt.lib", "lib/ugra_ci.lib")
 INPUT_SLEW_S = 100e-12
 BOUND = 0.10
-STA_LIMIT_S = 30
 
 
 def read_rows(path: Path) -> list[dict]:
@@ -44,22 +42,15 @@ def read_rows(path: Path) -> list[dict]:
 def sta_arrivals(library: Path, netlist: Path, top: str, start: str, pin: str, load_f: float,
                  workdir: Path) -> dict[str, float]:
     """OpenSTA's data arrival time at the pin for each edge of the start port."""
-    require_tool("sta", PathCheckError)
-    script = workdir / "short_path_run.tcl"
-    script.write_text(
-        f"set ugra_liberty {{{library.resolve()}}}\n"
-        f"set ugra_netlist {{{netlist.resolve()}}}\n"
-        f"set ugra_top {top}\n"
-        f"set ugra_input_slew_ns {INPUT_SLEW_S * 1e9:.6g}\n"
-        f"set ugra_output_load_pf {load_f * 1e12:.6g}\n"
-        f"set ugra_from {start}\n"
-        f"set ugra_to {pin}\n"
-        f"source {{{SCRIPT}}}\n")
-    run = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], workdir, STA_LIMIT_S, PathCheckError)
-    text = run.stdout + run.stderr
-    problems = [line for line in text.splitlines() if re.search(r"\b(Warning|Error)\b", line)]
-    if run.returncode != 0 or problems:
-        raise PathCheckError(f"OpenSTA failed (exit {run.returncode}): {'; '.join(problems[:3]) or 'no message'}")
+    text = sta_output(SCRIPT, {
+        "liberty": f"{{{library.resolve()}}}",
+        "netlist": f"{{{netlist.resolve()}}}",
+        "top": top,
+        "input_slew_ns": f"{INPUT_SLEW_S * 1e9:.6g}",
+        "output_load_pf": f"{load_f * 1e12:.6g}",
+        "from": start,
+        "to": pin,
+    }, workdir)
     arrivals = {}
     for edge in ("rise", "fall"):
         section = re.search(rf"ugra_{edge}_begin\n(.*?)ugra_{edge}_end", text, re.S)

@@ -768,19 +768,14 @@ def map_design(library: Library, design: Path, top: str, reference: Reference,
     return netlist, netlist_path, mapper
 
 
-def run_sta(library: Library, netlist_path: Path, top: str, input_slew_s: float,
-            output_load_f: float, workdir: Path) -> tuple[list[StaPath], str]:
+def sta_output(script_path: Path, settings: dict[str, str], workdir: Path) -> str:
+    """OpenSTA's output of a script run with the caller's ugra_ variables; a warning or an error fails."""
     require_tool("sta", PathCheckError)
-    if not STA_SCRIPT.is_file():
-        raise PathCheckError(f"missing {STA_SCRIPT}")
-    script = workdir / "path_run.tcl"
-    script.write_text(
-        f"set ugra_liberty {{{library.path.resolve()}}}\n"
-        f"set ugra_netlist {{{netlist_path.resolve()}}}\n"
-        f"set ugra_top {top}\n"
-        f"set ugra_input_slew_ns {input_slew_s * 1e9:.6g}\n"
-        f"set ugra_output_load_pf {output_load_f * 1e12:.6g}\n"
-        f"source {{{STA_SCRIPT}}}\n")
+    if not script_path.is_file():
+        raise PathCheckError(f"missing {script_path}")
+    script = workdir / f"{script_path.stem}_run.tcl"
+    script.write_text("".join(f"set ugra_{name} {value}\n" for name, value in settings.items())
+                      + f"source {{{script_path}}}\n")
     run = run_tool(["sta", "-no_init", "-no_splash", "-exit", script.name], workdir, STA_LIMIT_S, PathCheckError)
     text = run.stdout + run.stderr
     (workdir / "sta.log").write_text(text)
@@ -788,6 +783,18 @@ def run_sta(library: Library, netlist_path: Path, top: str, input_slew_s: float,
     if run.returncode != 0 or problems:
         detail = "; ".join(problems[:5]) or "no message"
         raise PathCheckError(f"OpenSTA failed (exit {run.returncode}): {detail}")
+    return text
+
+
+def run_sta(library: Library, netlist_path: Path, top: str, input_slew_s: float,
+            output_load_f: float, workdir: Path) -> tuple[list[StaPath], str]:
+    text = sta_output(STA_SCRIPT, {
+        "liberty": f"{{{library.path.resolve()}}}",
+        "netlist": f"{{{netlist_path.resolve()}}}",
+        "top": top,
+        "input_slew_ns": f"{input_slew_s * 1e9:.6g}",
+        "output_load_pf": f"{output_load_f * 1e12:.6g}",
+    }, workdir)
     return parse_sta_report(text), text
 
 

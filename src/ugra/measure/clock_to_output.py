@@ -249,11 +249,12 @@ def plan_clock_point(flop: FlopSetup, bench: Bench, point_index: int, window: Fl
         clock_fall = second + run["high"]
         data_rise = data["delay"]
         data_fall = data_rise + data["rise"] + data["width"]
+        rise_share, fall_share = thresholds.input_rise, 1 - thresholds.input_fall
         for figure, node, start, end in (
-                ("threshold_charge_rise", "VCLK", second, second + thresholds.input_rise * clock["rise"]),
-                ("threshold_charge_fall", "VCLK", clock_fall, clock_fall + (1 - thresholds.input_fall) * clock["fall"]),
-                ("data_threshold_charge_rise", "VD", data_rise, data_rise + thresholds.input_rise * data["rise"]),
-                ("data_threshold_charge_fall", "VD", data_fall, data_fall + (1 - thresholds.input_fall) * data["fall"])):
+                ("threshold_charge_rise", "VCLK", second, second + rise_share * clock["rise"]),
+                ("threshold_charge_fall", "VCLK", clock_fall, clock_fall + fall_share * clock["fall"]),
+                ("data_threshold_charge_rise", "VD", data_rise, data_rise + rise_share * data["rise"]),
+                ("data_threshold_charge_fall", "VD", data_fall, data_fall + fall_share * data["fall"])):
             name = measure_name(sample, bench.index, point_index, figure)
             plan.measures.append(f"{name} integ i({node}) from={start:.6e} to={end:.6e}")
             plan.names.append(name)
