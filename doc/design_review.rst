@@ -1039,9 +1039,9 @@ pulse width.
      - Their grids are refined on doubled grids, as the NLDM grids are.
      - test_between_points.py, test_search_grids.py
    * - X19
-     - Pin capacitance was whole-swing charge over VDD, 8% to 28% above
-       the load that sets a driver's delay, so a short path to D timed
-       11% slow.
+     - Pin capacitance was whole-swing charge over VDD, up to 28% above
+       a driver's delay load, so a path to D timed 11% slow.
      - high
-     - Charge up to the delay threshold is written.
+     - Charge to the delay threshold is written. A scratch FO4 chain
+       times 12% fast.
      - test_short_paths.py, test_capacitance.py
