@@ -199,7 +199,7 @@ def driven_pin():
 def run_driven(kit, tmp_path):
     setup = setup_cell(kit, "sky130_fd_sc_hd__inv_1")
     nets, outputs = capacitance.connect_ports(setup.cell, "A", {}, ["Y"], "0")
-    return driven_capacitances(kit, setup.cell, [("0", nets, outputs)], [], [], [driven_pin()], 9e-15,
+    return driven_capacitances(kit, setup.cell, [("0", nets, outputs)], [], [driven_pin()], 9e-15,
                                setup.thresholds, 5e-9, tmp_path)
 
 

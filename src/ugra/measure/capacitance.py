@@ -155,13 +155,13 @@ def driver_nets(driver: Cell, node_in: str, node_out: str) -> list[str]:
 
 
 def driven_capacitances(kit: Kit, cell: Cell, instances: list[tuple[str, list[str], list[str]]],
-                        levels: list[tuple[str, str, float]], pulses: list[tuple[str, str, dict]],
-                        driven: list[DrivenPin], load: float, thresholds: Thresholds, stop: float, workdir: Path,
+                        levels: list[tuple[str, str, float]], driven: list[DrivenPin], load: float,
+                        thresholds: Thresholds, stop: float, workdir: Path,
                         corner: str = "tt") -> dict[str, tuple[float, float]]:
     """The rise and fall capacitor of equal inv_1 driver delay for each driven pin, in farads.
 
     instances gives each instance of the cell by name, nets and output nets, and every output net is loaded.
-    levels and pulses are the ideal sources of the other inputs. Each driven pin's driver input also drives
+    levels holds the sources of the inputs that are not driven. Each driven pin's driver input also drives
     one more inv_1 for each reference capacitor, and each delay runs from the driver's input threshold to its
     output's.
     """
@@ -177,9 +177,11 @@ def driven_capacitances(kit: Kit, cell: Cell, instances: list[tuple[str, list[st
     benches = []
     measures = []
     names = []
+    references_of = {}
     for item in driven:
         mean = sum(item.written) / 2
         references = [(f"ref_{item.node}_{index}", share * mean) for index, share in enumerate(REFERENCE_SHARES)]
+        references_of[item.node] = references
         benches.append({
             "node": item.node,
             "source": f"drv_{item.node}",
@@ -208,7 +210,7 @@ def driven_capacitances(kit: Kit, cell: Cell, instances: list[tuple[str, list[st
     deck = workdir / "driver_load.sp"
     deck.write_text(render(
         "driver_load.sp", cell=cell, driver=driver, model_library=kit.model_library, corner=corner,
-        cell_files=files, temperature=TEMPERATURE, vdd=vdd, levels=levels, pulses=pulses, instances=instances,
+        cell_files=files, temperature=TEMPERATURE, vdd=vdd, levels=levels, instances=instances,
         load=load, benches=benches, step=MAX_STEP, stop=stop, measures=measures,
     ))
     values = parse_values(run_deck(deck), names)
@@ -216,11 +218,10 @@ def driven_capacitances(kit: Kit, cell: Cell, instances: list[tuple[str, list[st
     # Find each edge's capacitor of equal delay
     out = {}
     for item in driven:
-        mean = sum(item.written) / 2
         figures = []
         for edge in ("rise", "fall"):
-            references = [(share * mean, values[f"ugra_{item.node}_{edge}_{index}"])
-                          for index, share in enumerate(REFERENCE_SHARES)]
+            references = [(value, values[f"ugra_{item.node}_{edge}_{index}"])
+                          for index, (_, value) in enumerate(references_of[item.node])]
             try:
                 figures.append(equal_delay_capacitance(references, values[f"ugra_{item.node}_{edge}_pin"]))
             except ValueError as error:
@@ -302,7 +303,7 @@ def check_capacitance(kit: Kit, setup: CellSetup, nominal: pd.DataFrame,
 
     print(f"capacitance {cell.name}: inv_1 drivers into {', '.join(item.pin for item in driven)} and into "
           f"{len(REFERENCE_SHARES)} capacitors each, transition {transition * 1e12:.4g} ps, load {load * 1e15:.4g} fF")
-    figures = driven_capacitances(kit, cell, instances, levels, [], driven, load, thresholds, stop,
+    figures = driven_capacitances(kit, cell, instances, levels, driven, load, thresholds, stop,
                                   Path(build) / "capacitance" / cell.name)
     return compare_driven(cell.name, point, written, figures)
 

@@ -145,7 +145,7 @@ def plan_point(
     """One transient that switches every bench at its own grid point, both edges."""
     plan = PointPlan()
     vdd = thresholds.vdd
-    edge_two_starts = []
+    charge_windows = []
     for bench in benches:
         point = bench.arc.points[point_index]
         transition, load = bench.arc.index_1[point[0]], bench.arc.index_2[point[1]]
@@ -167,7 +167,9 @@ def plan_point(
             }
         )
         edge_two = START_DELAY + ramp_rise + width
-        edge_two_starts.append(edge_two)
+        charge_windows.append((
+            ("threshold_charge_rise", 0.0, START_DELAY + thresholds.input_rise * ramp_rise),
+            ("threshold_charge_fall", edge_two, edge_two + (1 - thresholds.input_fall) * ramp_fall)))
         stop = edge_two + ramp_fall + window.settle_fall * scale
         plan.stop = max(plan.stop, stop)
         plan.step = window.step if plan.step == 0 else min(plan.step, window.step)
@@ -201,12 +203,8 @@ def plan_point(
 
     # Charge drawn from each input source from the start of each input edge to its delay threshold
     if charges:
-        for bench, edge_two in zip(benches, edge_two_starts):
-            transition = bench.arc.index_1[bench.arc.points[point_index][0]]
-            rise_end = START_DELAY + thresholds.input_rise * thresholds.ramp(transition, True)
-            fall_end = edge_two + (1 - thresholds.input_fall) * thresholds.ramp(transition, False)
-            for figure, start, end in (("threshold_charge_rise", 0.0, rise_end),
-                                       ("threshold_charge_fall", edge_two, fall_end)):
+        for bench, windows_of_bench in zip(benches, charge_windows):
+            for figure, start, end in windows_of_bench:
                 name = measure_name(sample, bench.index, point_index, figure)
                 plan.measures.append(f"{name} integ i(VIN{bench.index}) from={start:.6e} to={end:.6e}")
                 plan.names.append(name)

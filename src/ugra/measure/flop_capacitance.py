@@ -41,6 +41,6 @@ def check_flop_capacitance(kit: Kit, setup: CellSetup, nominal: pd.DataFrame,
     print(f"capacitance {setup.cell.name}: inv_1 drivers into {flop.clock} and {flop.data} and into "
           f"{len(REFERENCE_SHARES)} capacitors each, transition {transition * 1e12:.4g} ps, Q load "
           f"{load * 1e15:.4g} fF")
-    figures = driven_capacitances(kit, setup.cell, [("dut", list(flop.nets), ["q"])], [], [], driven, load,
+    figures = driven_capacitances(kit, setup.cell, [("dut", list(flop.nets), ["q"])], [], driven, load,
                                   flop.thresholds, run["stop"], Path(build) / "capacitance" / setup.cell.name)
     return compare_driven(setup.cell.name, point, written, figures)

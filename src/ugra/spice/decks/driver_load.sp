@@ -17,10 +17,6 @@ V{{ name }} {{ node }} 0 {{ '%.6g' % level }}
 {% macro pulse(wave) -%}
 pulse({{ '%.6g' % wave.v1 }} {{ '%.6g' % wave.v2 }} {{ '%.6e' % wave.delay }} {{ '%.6e' % wave.rise }} {{ '%.6e' % wave.fall }} {{ '%.6e' % wave.width }} {{ '%.6e' % wave.period }})
 {%- endmacro %}
-* ideal edges of the other inputs
-{% for name, node, wave in pulses %}
-V{{ name }} {{ node }} 0 {{ pulse(wave) }}
-{% endfor %}
 
 * cell under test, outputs loaded
 {% for name, nets, outputs in instances %}
