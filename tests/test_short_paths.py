@@ -40,8 +40,8 @@ def read_rows(path: Path) -> list[dict]:
 
 
 def sta_arrivals(library: Path, netlist: Path, top: str, start: str, pin: str, load_f: float,
-                 workdir: Path) -> dict[str, float]:
-    """OpenSTA's data arrival time at the pin for each edge of the start port."""
+                 workdir: Path) -> dict[str, tuple[float, str]]:
+    """OpenSTA's data arrival time at the pin, and the pin's edge, for each edge of the start port."""
     text = sta_output(SCRIPT, {
         "liberty": f"{{{library.resolve()}}}",
         "netlist": f"{{{netlist.resolve()}}}",
@@ -55,9 +55,11 @@ def sta_arrivals(library: Path, netlist: Path, top: str, start: str, pin: str, l
     for edge in ("rise", "fall"):
         section = re.search(rf"ugra_{edge}_begin\n(.*?)ugra_{edge}_end", text, re.S)
         found = re.findall(r"^\s*(-?\d+\.\d+)\s+data arrival time\s*$", section.group(1), re.M) if section else []
-        if len(found) != 1 or f"{start} (in)" not in section.group(1):
+        ends = re.findall(rf"^\s*(?:-?\d+\.\d+\s+)+([\^v])\s+{re.escape(pin)}\s+\(", section.group(1),
+                          re.M) if section else []
+        if len(found) != 1 or len(ends) != 1 or f"{start} (in)" not in section.group(1):
             raise PathCheckError(f"OpenSTA reported no single {edge} path from {start} to {pin}")
-        arrivals[edge] = float(found[0]) * 1e-9
+        arrivals[edge] = (float(found[0]) * 1e-9, "rise" if ends[0] == "^" else "fall")
     return arrivals
 
 
@@ -83,8 +85,8 @@ def spice_delays(tmp_path_factory):
         workdir = tmp_path_factory.mktemp(row_id(row))
         sta = sta_arrivals(ROOT / LIBRARIES[0], CASES / "paths" / row["netlist"], netlist.module, row["from"],
                            row["pin"], row["output_load_f"], workdir)
-        end_edge = "fall" if row["edge"] == "rise" else "rise"
-        path = StaPath(row["from"], row["edge"], row["net"], end_edge, [], sta[row["edge"]])
+        arrival, end_edge = sta[row["edge"]]
+        path = StaPath(row["from"], row["edge"], row["net"], end_edge, [], arrival)
         side = {bit: False for bit in netlist.inputs if bit != row["from"]}
         deck = workdir / "path.sp"
         settings = write_deck(netlist, library, path, side, CASES, INPUT_SLEW_S, row["output_load_f"], deck)
@@ -100,7 +102,7 @@ def test_short_path_against_ngspice(spice_delays, library, row, tmp_path):
     spice = spice_delays[row_id(row)]
     sta = sta_arrivals(ROOT / library, CASES / "paths" / row["netlist"],
                        parse_netlist((CASES / "paths" / row["netlist"]).read_text()).module, row["from"], row["pin"],
-                       row["output_load_f"], tmp_path)[row["edge"]]
+                       row["output_load_f"], tmp_path)[row["edge"]][0]
     error = (sta - spice) / spice
     print(f"{library} {row_id(row)} to {row['pin']}: OpenSTA {sta * 1e12:.2f} ps, ngspice {spice * 1e12:.2f} ps, "
           f"error {error * 100:+.2f}% against {BOUND * 100:.0f}%")
@@ -122,5 +124,6 @@ def test_garbled_row_fails(tmp_path, text, message):
         read_rows(path)
 
 
-def test_rows_hold_both_edges_of_the_issue_path():
-    assert {row_id(row) for row in PATH_ROWS} >= {"short_d-IN-rise", "short_d-IN-fall"}
+def test_rows_hold_both_edges_of_the_one_stage_path_and_the_chain():
+    assert {row_id(row) for row in PATH_ROWS} >= {"short_d-IN-rise", "short_d-IN-fall", "chain_d-IN-rise",
+                                                  "chain_d-IN-fall"}
