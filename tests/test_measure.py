@@ -8,6 +8,7 @@ import pytest
 
 from ugra.kit.cells import read_case
 from ugra.kit.kit import open_kit
+from ugra.kit import libheader
 from ugra.kit.libheader import Thresholds
 from ugra.measure.benches import setup_cell
 from ugra.measure.combinational import Arc, Window, evaluate, make_benches, plan_point, side_states
@@ -251,3 +252,29 @@ def test_stored_transition_is_measured_time_over_derate(tmp_path, monkeypatch):
     slews = records[records["figure"].isin(["rise_transition", "fall_transition"])]
     print(slews[["figure", "value"]])
     assert np.allclose(slews["value"], 20e-12, rtol=1e-12, atol=0.0)
+
+
+# Slew trip points
+
+def test_trip_points_keep_every_input_ramp_of_the_kit():
+    kit = open_kit()
+    kit_header = libheader.read_header(kit.tt_liberty)
+    written = libheader.with_slew_trip_points(kit_header)
+    ours, theirs = libheader.thresholds_from_header(written), libheader.thresholds_from_header(kit_header)
+    print(ours, theirs, sep="\n")
+    assert (ours.slew_lower_rise, ours.slew_upper_rise) == (0.35, 0.95)
+    assert (ours.slew_lower_fall, ours.slew_upper_fall) == (0.02, 0.62)
+    assert written.slew_derate_from_library == 1.0
+    for rising in (True, False):
+        assert ours.ramp(100e-12, rising) == pytest.approx(theirs.ramp(100e-12, rising), rel=1e-12)
+    assert (ours.input_rise, ours.input_fall, ours.output_rise, ours.output_fall) == \
+        (theirs.input_rise, theirs.input_fall, theirs.output_rise, theirs.output_fall)
+
+
+def test_cell_measures_each_edge_between_its_own_trip_points():
+    setup = setup_cell(open_kit(), "sky130_fd_sc_hd__inv_1")
+    windows = {0: Window(1e-9, 2e-9, 1e-12)}
+    measures = measures_by_name(plan_point(setup.thresholds, setup.benches, 4, windows, 7))
+    print(measures["s7b0p4_rt"], measures["s7b0p4_ft"], sep="\n")
+    assert measures["s7b0p4_rt"] == "s7b0p4_rt trig v(out0) val=0.63 rise=1 targ v(out0) val=1.71 rise=1"
+    assert measures["s7b0p4_ft"] == "s7b0p4_ft trig v(out0) val=1.116 fall=1 targ v(out0) val=0.036 fall=1"

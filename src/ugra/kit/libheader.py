@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 import os
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -125,6 +125,23 @@ class Thresholds:
         else:
             share = self.slew_upper_fall - self.slew_lower_fall
         return transition * self.derate / share
+
+
+# The slew trip points that UGRA measures and writes, in percent of VDD, with a derate of 1. Each window spans
+# 60% of the swing, so a straight ramp gives the same value as between the kit's 20% and 80% points and every
+# input ramp and index stays as the kit defines it. An edge that a gate drives into real input pins has a slower
+# tail than a straight ramp with the same 20-80% time, and the next stage's delay follows that tail; these
+# windows end near the rail (95% of the rise, 98% of the fall) so that the written slew is the straight ramp
+# that gives the next stage its delay. README, Slew trip points, gives the runs that set them.
+SLEW_TRIP_POINTS_PCT = {"rise": (35.0, 95.0), "fall": (2.0, 62.0)}
+
+
+def with_slew_trip_points(header: Header) -> Header:
+    """The header with UGRA's slew trip points and a derate of 1 in place of the kit's."""
+    (rise_lower, rise_upper), (fall_lower, fall_upper) = SLEW_TRIP_POINTS_PCT["rise"], SLEW_TRIP_POINTS_PCT["fall"]
+    return replace(header, slew_lower_threshold_pct_rise=rise_lower, slew_upper_threshold_pct_rise=rise_upper,
+                   slew_lower_threshold_pct_fall=fall_lower, slew_upper_threshold_pct_fall=fall_upper,
+                   slew_derate_from_library=1.0)
 
 
 def thresholds_from_header(header: Header) -> Thresholds:

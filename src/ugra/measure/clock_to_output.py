@@ -102,7 +102,7 @@ def setup_flop(kit: Kit, cell_name: str, clock: str, output: str, info: CellInfo
     if missing:
         raise FlopError(f"{cell_name}: ports {missing} have no role in the flip-flop bench")
 
-    header = header or libheader.read_header(kit.tt_liberty)
+    header = header or libheader.with_slew_trip_points(libheader.read_header(kit.tt_liberty))
     point = FlopPoint(_middle(arc.index_1), _middle(arc.index_2),
                       _middle(constraint.index_1), _middle(constraint.index_2))
     exposed = cell_parameters(cell)
