@@ -87,7 +87,7 @@ def test_point_window_from_nominal_and_from_load(flop):
     print(f"settle {wide.settle * 1e12:.4g} ps generous, {narrow.settle * 1e12:.4g} ps from nominal")
     derate = flop.thresholds.derate
     assert narrow.settle == pytest.approx(1.5 * (300e-12 + 3 * 60e-12 * derate) + 20e-12)
-    assert narrow.step == pytest.approx(40e-12 * derate / 10)
+    assert narrow.step == pytest.approx(40e-12 * derate / 15)
     slow = point_window(flop.flop, 1.5e-9, 162e-15, {figure: 10 * value for figure, value in NOMINAL.items()})
     assert slow.step == clock_to_output.GRID_STEP_LIMIT
     assert wide.settle > narrow.settle
@@ -377,4 +377,4 @@ def test_point_window_takes_the_slower_edge_and_the_faster_slew(flop, slower):
     derate = flop.thresholds.derate
     print(f"{slower} slower: settle {window.settle * 1e12:.4g} ps, step {window.step * 1e12:.4g} ps")
     assert window.settle == pytest.approx(1.5 * (260e-12 + 3 * 90e-12 * derate) + 20e-12)
-    assert window.step == pytest.approx(30e-12 * derate / 10)
+    assert window.step == pytest.approx(30e-12 * derate / 15)

@@ -278,3 +278,14 @@ def test_cell_measures_each_edge_between_its_own_trip_points():
     print(measures["s7b0p4_rt"], measures["s7b0p4_ft"], sep="\n")
     assert measures["s7b0p4_rt"] == "s7b0p4_rt trig v(out0) val=0.63 rise=1 targ v(out0) val=1.71 rise=1"
     assert measures["s7b0p4_ft"] == "s7b0p4_ft trig v(out0) val=1.116 fall=1 targ v(out0) val=0.036 fall=1"
+
+
+@pytest.mark.parametrize("ramps, slews, step", [
+    ([100e-12, 200e-12], [300e-12, 600e-12], 10e-12),   # a tenth of the faster ramp
+    ([200e-12, 100e-12], [600e-12, 300e-12], 10e-12),
+    ([100e-12, 200e-12], [120e-12, 90e-12], 6e-12),     # a fifteenth of the faster slew
+    ([200e-12, 100e-12], [90e-12, 120e-12], 6e-12),
+])
+def test_step_follows_the_faster_ramp_or_slew(ramps, slews, step):
+    from ugra.measure.combinational import slew_step
+    assert slew_step(ramps, slews) == pytest.approx(step, rel=1e-12)

@@ -9,7 +9,7 @@ from ugra.kit.kit import Kit
 from ugra.kit import libheader
 from ugra.kit.libheader import TIMING_FIGURES, CellInfo, Header, Thresholds, clock_arc, thresholds_from_header
 from ugra.kit.variation import cell_parameters, mismatch_parameters
-from ugra.measure.combinational import START_DELAY, Arc, Bench
+from ugra.measure.combinational import START_DELAY, STEPS_PER_SLEW, Arc, Bench
 from ugra.spice import runs
 from ugra.spice.runs import CellSetup, PointPlan, measure_name, models_digest
 from ugra.spice.session import SessionError, render
@@ -224,7 +224,7 @@ def point_window(flop: FlopSetup, transition: float, load: float, nominal: dict[
     slowest = max(nominal["cell_rise"] + 3 * nominal["rise_transition"] * derate,
                   nominal["cell_fall"] + 3 * nominal["fall_transition"] * derate)
     fastest = min(nominal["rise_transition"] * derate, nominal["fall_transition"] * derate)
-    return FlopWindow(1.5 * slowest + 20e-12, min(fastest / 10, GRID_STEP_LIMIT), {})
+    return FlopWindow(1.5 * slowest + 20e-12, min(fastest / STEPS_PER_SLEW, GRID_STEP_LIMIT), {})
 
 
 def plan_clock_point(flop: FlopSetup, bench: Bench, point_index: int, window: FlopWindow, sample: int,

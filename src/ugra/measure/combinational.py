@@ -106,6 +106,18 @@ class Window:
     step: float
 
 
+# A step resolves the fastest edge of a run: a tenth of an input ramp, and a fifteenth of an output slew,
+# because the written slew runs on into the edge's tail (35% to 95%, 62% to 2%) and is longer than the steep
+# part that the step must follow.
+STEPS_PER_RAMP = 10
+STEPS_PER_SLEW = 15
+
+
+def slew_step(ramps: list[float], slews: list[float]) -> float:
+    """Time step of a run whose input ramps and nominal output slews (table values times derate) are given."""
+    return min(min(ramps) / STEPS_PER_RAMP, min(slews) / STEPS_PER_SLEW)
+
+
 def first_window(thresholds: Thresholds, arc: Arc, point: tuple[int, int]) -> Window:
     transition, load = arc.index_1[point[0]], arc.index_2[point[1]]
     ramp_rise = thresholds.ramp(transition, True)
@@ -129,8 +141,8 @@ def nominal_window(thresholds: Thresholds, arc: Arc, point: tuple[int, int], nom
     slew_of = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
     settle_rise = 1.5 * (nominal[rise_out] + 3 * nominal[slew_of[rise_out]] * derate) + 0.5 * ramp_rise + 20e-12
     settle_fall = 1.5 * (nominal[fall_out] + 3 * nominal[slew_of[fall_out]] * derate) + 0.5 * ramp_fall + 20e-12
-    fastest = min(ramp_rise, ramp_fall, nominal["rise_transition"] * derate, nominal["fall_transition"] * derate)
-    return Window(settle_rise, settle_fall, fastest / 10)
+    step = slew_step([ramp_rise, ramp_fall], [nominal["rise_transition"] * derate, nominal["fall_transition"] * derate])
+    return Window(settle_rise, settle_fall, step)
 
 
 def plan_point(

@@ -10,7 +10,7 @@ import pandas as pd
 
 from ugra.measure.clock_to_output import (CLOCK_TO_Q, CODES, FIGURES, FIRST_SETTLE, NODE, SETTLED, FlopSetup,
                                           FlopWindow, clock_to_q_run, operating_nodes, wave)
-from ugra.measure.combinational import START_DELAY
+from ugra.measure.combinational import START_DELAY, slew_step
 from ugra.measure.energy import energy_rows
 from ugra.spice.runs import TEMPERATURE, deck_fields, prepare_folder
 from ugra.spice.session import ShardResult, SessionError, parse_output, render, run_shards
@@ -88,13 +88,13 @@ def nominal_window(setup: FlopSetup, nominal: dict[str, float], searches: bool =
     derate = thresholds.derate
     slowest = max(nominal["cell_rise"] + 3 * nominal["rise_transition"] * derate,
                   nominal["cell_fall"] + 3 * nominal["fall_transition"] * derate)
-    fastest = min(thresholds.ramp(point.clock_transition, True), thresholds.ramp(point.constraint_clock, True),
-                  thresholds.ramp(point.constraint_data, True), nominal["rise_transition"] * derate,
-                  nominal["fall_transition"] * derate)
+    step = slew_step([thresholds.ramp(point.clock_transition, True), thresholds.ramp(point.constraint_clock, True),
+                      thresholds.ramp(point.constraint_data, True)],
+                     [nominal["rise_transition"] * derate, nominal["fall_transition"] * derate])
     windows = {figure: (nominal[figure] - SEARCH_HALF_WIDTH, nominal[figure] + SEARCH_HALF_WIDTH)
                for figure in SEARCHES if searches}
     nodeset = {figure[len(NODE):]: value for figure, value in nominal.items() if figure.startswith(NODE)}
-    return FlopWindow(1.5 * slowest + 20e-12, fastest / 10, windows, nodeset)
+    return FlopWindow(1.5 * slowest + 20e-12, step, windows, nodeset)
 
 
 def widened(window: FlopWindow, scale: float) -> FlopWindow:
