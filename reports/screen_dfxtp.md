@@ -14,40 +14,40 @@ Each entry is the parameter's share of the response's squared effects, in percen
 
 | Parameter | cell_rise | cell_fall | setup_rise | setup_fall | hold_rise | hold_fall | energy_rise | energy_fall | Kept |
 |---|---|---|---|---|---|---|---|---|---|
-| g_polycd | 5.70 * | 6.84 * | 0.0387 | 0.0938 | 0.0404 | 0.0337 | 0.301 * | 0.290 * | yes |
-| g_activecd | 15.6 * | 10.2 * | 0.0126 | 0.522 * | 0.00321 | 0.374 * | 0.0135 | 0.427 * | yes |
-| m_x0_vth | 4.90e-05 | 0.0254 | 0.000112 | 0.000696 | 8.17e-05 | 0.000694 | 0.00116 | 14.1 * | yes |
-| m_x1_vth | 11.4 * | 0.00288 | 0.000516 | 8.70e-06 | 0.000214 | 0.000439 | 39.4 * | 4.90 * | yes |
-| m_x2_vth | 2.89e-07 | 0.00253 | 0.00313 | 0.000508 | 0.0193 | 0.00150 | 0.0110 | 2.10 * | yes |
-| m_x3_vth | 4.21 * | 0.0731 | 0.00412 | 0.00203 | 0.00289 | 0.0579 | 5.98 * | 0.945 * | yes |
-| m_x4_vth | 0.000209 | 0.00679 | 6.78e-05 | 0.324 | 0.000520 | 0.216 | 0.0352 | 8.76e-06 |  |
-| m_x5_vth | 0.000464 | 0.00133 | 0.00976 | 8.38 * | 0.0120 | 9.68 * | 0.0191 | 0.0981 | yes |
-| m_x6_vth | 0.169 | 3.01e-05 | 0.0359 | 0.0148 | 0.00568 | 0.0958 | 0.128 | 0.0233 |  |
-| m_x7_vth | 0.00156 | 0.140 | 0.00990 | 1.31 * | 0.221 | 0.452 * | 0.000876 | 0.0772 | yes |
-| m_x8_vth | 0.00549 | 0.0414 | 0.000127 | 4.92e-05 | 9.65e-05 | 0.000251 | 1.44 * | 12.8 * | yes |
-| m_x9_vth | 0.0664 | 1.75 * | 1.00e-05 | 4.85e-05 | 2.34e-05 | 5.31e-05 | 0.00682 | 6.19 * | yes |
-| m_x10_vth | 0.000117 | 4.65e-06 | 8.95e-06 | 0.00814 | 0.00620 | 0.000943 | 0.154 | 0.0124 |  |
-| m_x11_vth | 4.17 * | 0.0151 | 0.000510 | 0.000124 | 0.000258 | 0.00327 | 7.01 * | 0.822 * | yes |
-| m_x12_vth0 | 0.00200 | 0.000225 | 0.000283 | 9.90e-05 | 0.000817 | 1.75e-05 | 0.0127 | 0.0193 |  |
-| m_x12_toxe | 0.00626 | 0.000668 | 0.00145 | 0.000550 | 1.45e-05 | 6.18e-05 | 0.00611 | 0.0587 |  |
-| m_x12_voff | 0.00145 | 5.82e-05 | 1.72e-05 | 8.01e-07 | 1.94e-05 | 0.000157 | 0.612 * | 0.153 | yes |
-| m_x13_vth0 | 0.236 | 0.583 | 0.000405 | 0.00219 | 0.000381 | 0.000902 | 2.37e-05 | 1.72 * | yes |
-| m_x13_toxe | 0.309 * | 0.646 * | 6.03e-09 | 0.00190 | 0.00194 | 0.000449 | 0.294 * | 9.70 * | yes |
-| m_x13_voff | 0.0670 | 0.000923 | 4.18e-05 | 1.90e-05 | 0.000217 | 0.000263 | 0.0672 | 0.0171 |  |
-| m_x14_vth | 0.00152 | 1.44e-06 | 0.0429 | 0.00111 | 2.98e-05 | 0.201 | 0.0123 | 0.274 * | yes |
-| m_x15_vth0 | 0.00160 | 0.000612 | 0.000497 | 0.00171 | 0.000124 | 0.0302 | 1.58 * | 0.0500 | yes |
-| m_x15_toxe | 0.0151 | 0.000105 | 0.000919 | 0.000936 | 0.000436 | 0.0276 | 5.10 * | 0.200 | yes |
-| m_x15_voff | 0.00133 | 3.83e-05 | 0.000159 | 0.000887 | 3.83e-06 | 0.00116 | 0.0997 | 0.00355 |  |
-| m_x16_vth | 0.0158 | 0.000631 | 0.000738 | 0.000937 | 0.000911 | 0.0139 | 7.19 * | 16.0 * | yes |
-| m_x17_vth0 | 2.72e-05 | 9.47e-07 | 0.131 | 2.97e-06 | 0.147 | 0.000189 | 0.0219 | 0.0308 |  |
-| m_x17_toxe | 0.00999 | 0.000554 | 0.148 | 0.00165 | 0.163 | 0.00216 | 0.00267 | 0.00175 |  |
-| m_x17_voff | 4.32e-05 | 7.32e-07 | 0.00253 | 0.000160 | 0.00816 | 9.42e-05 | 0.0884 | 0.0945 |  |
-| m_x18_vth | 57.9 * | 71.2 * | 47.1 * | 89.0 * | 45.5 * | 88.3 * | 20.6 * | 16.4 * | yes |
-| m_x19_vth | 0.00237 | 0.00261 | 0.0287 | 0.0179 | 0.0348 | 0.0108 | 1.53 * | 1.21 * | yes |
-| m_x20_vth | 0.184 | 1.65 * | 0.000684 | 0.0847 | 0.00799 | 0.180 | 4.02 * | 0.0198 | yes |
-| m_x21_vth | 0.00128 | 0.00133 | 52.4 * | 0.216 | 53.8 * | 0.347 * | 0.0654 | 0.0273 | yes |
-| m_x22_vth | 0.00116 | 0.00616 | 0.000963 | 0.000431 | 0.00163 | 0.00169 | 1.43 * | 0.0659 | yes |
-| m_x23_vth | 0.000912 | 6.86 * | 6.81e-06 | 0.00219 | 3.39e-05 | 0.00794 | 2.76 * | 11.1 * | yes |
+| g_polycd | 5.71 * | 6.88 * | 0.0386 | 0.0933 | 0.0405 | 0.0336 | 0.191 | 0.493 * | yes |
+| g_activecd | 15.6 * | 10.2 * | 0.0126 | 0.521 * | 0.00324 | 0.375 * | 0.326 * | 0.166 | yes |
+| m_x0_vth | 9.60e-05 | 0.0261 | 0.000109 | 0.000698 | 8.04e-05 | 0.000679 | 0.00234 | 13.4 * | yes |
+| m_x1_vth | 11.4 * | 0.00306 | 0.000520 | 6.58e-06 | 0.000212 | 0.000431 | 43.7 * | 5.25 * | yes |
+| m_x2_vth | 8.17e-10 | 0.00279 | 0.00311 | 0.000504 | 0.0193 | 0.00153 | 0.304 * | 1.97 * | yes |
+| m_x3_vth | 4.21 * | 0.0731 | 0.00414 | 0.00204 | 0.00290 | 0.0572 | 5.18 * | 1.08 * | yes |
+| m_x4_vth | 0.000181 | 0.00655 | 7.11e-05 | 0.324 | 0.000528 | 0.215 | 0.00908 | 0.0135 |  |
+| m_x5_vth | 0.000525 | 0.00105 | 0.00976 | 8.38 * | 0.0120 | 9.67 * | 0.0630 | 0.0398 | yes |
+| m_x6_vth | 0.169 | 4.21e-05 | 0.0358 | 0.0148 | 0.00566 | 0.0962 | 0.0871 | 0.00413 |  |
+| m_x7_vth | 0.00153 | 0.140 | 0.00992 | 1.31 * | 0.222 | 0.452 * | 0.0119 | 0.0775 | yes |
+| m_x8_vth | 0.00613 | 0.0409 | 0.000128 | 4.76e-05 | 9.78e-05 | 0.000224 | 2.52 * | 12.1 * | yes |
+| m_x9_vth | 0.0664 | 1.76 * | 9.96e-06 | 4.31e-05 | 2.37e-05 | 6.46e-05 | 0.0140 | 6.55 * | yes |
+| m_x10_vth | 0.000129 | 1.88e-08 | 7.32e-06 | 0.00825 | 0.00619 | 0.000944 | 0.0179 | 0.00180 |  |
+| m_x11_vth | 4.16 * | 0.0156 | 0.000513 | 0.000141 | 0.000260 | 0.00328 | 6.18 * | 1.59 * | yes |
+| m_x12_vth0 | 0.00178 | 0.000237 | 0.000284 | 0.000107 | 0.000815 | 1.91e-05 | 0.00523 | 0.0479 |  |
+| m_x12_toxe | 0.00629 | 0.000517 | 0.00146 | 0.000545 | 1.51e-05 | 7.83e-05 | 0.0706 | 0.0599 |  |
+| m_x12_voff | 0.00147 | 5.59e-05 | 1.68e-05 | 2.64e-07 | 1.92e-05 | 0.000142 | 0.694 * | 0.222 | yes |
+| m_x13_vth0 | 0.237 | 0.584 | 0.000410 | 0.00221 | 0.000385 | 0.000836 | 0.126 | 1.46 * | yes |
+| m_x13_toxe | 0.309 * | 0.652 * | 4.33e-10 | 0.00189 | 0.00195 | 0.000397 | 0.245 | 8.50 * | yes |
+| m_x13_voff | 0.0677 | 0.000792 | 4.38e-05 | 1.46e-05 | 0.000217 | 0.000281 | 0.0771 | 0.00727 |  |
+| m_x14_vth | 0.00141 | 4.14e-07 | 0.0429 | 0.00109 | 2.83e-05 | 0.201 | 0.00191 | 0.312 * | yes |
+| m_x15_vth0 | 0.00162 | 0.000619 | 0.000491 | 0.00173 | 0.000121 | 0.0297 | 0.414 * | 9.33e-05 | yes |
+| m_x15_toxe | 0.0148 | 0.000109 | 0.000910 | 0.000947 | 0.000435 | 0.0274 | 5.80 * | 0.0877 | yes |
+| m_x15_voff | 0.00115 | 7.86e-05 | 0.000158 | 0.000895 | 2.91e-06 | 0.00116 | 1.72e-05 | 0.151 |  |
+| m_x16_vth | 0.0152 | 0.000771 | 0.000737 | 0.000882 | 0.000912 | 0.0135 | 6.86 * | 17.3 * | yes |
+| m_x17_vth0 | 2.09e-05 | 1.15e-05 | 0.131 | 3.77e-06 | 0.147 | 0.000174 | 0.00119 | 0.00267 |  |
+| m_x17_toxe | 0.0102 | 0.000432 | 0.148 | 0.00168 | 0.163 | 0.00216 | 0.00126 | 0.000170 |  |
+| m_x17_voff | 8.19e-05 | 4.81e-06 | 0.00251 | 0.000159 | 0.00815 | 7.06e-05 | 0.00331 | 0.00392 |  |
+| m_x18_vth | 57.9 * | 71.1 * | 47.1 * | 89.0 * | 45.5 * | 88.3 * | 15.3 * | 16.9 * | yes |
+| m_x19_vth | 0.00228 | 0.00278 | 0.0287 | 0.0180 | 0.0348 | 0.0108 | 1.39 * | 1.29 * | yes |
+| m_x20_vth | 0.184 | 1.66 * | 0.000674 | 0.0852 | 0.00804 | 0.177 | 5.96 * | 0.00361 | yes |
+| m_x21_vth | 0.00127 | 0.00137 | 52.4 * | 0.216 | 53.8 * | 0.346 * | 0.0344 | 0.0210 | yes |
+| m_x22_vth | 0.00128 | 0.00642 | 0.000964 | 0.000427 | 0.00163 | 0.00162 | 2.09 * | 0.000192 | yes |
+| m_x23_vth | 0.000796 | 6.86 * | 6.42e-06 | 0.00212 | 3.37e-05 | 0.00790 | 2.36 * | 11.0 * | yes |
 
 ## Kept parameters
 
@@ -56,13 +56,13 @@ Each response keeps the fewest parameters that explain 99% of its own squared ef
 | Response | Nominal | Kept | Coverage (%) | Strongest | Effect per sigma | Kept, strongest first |
 |---|---|---|---|---|---|---|
 | cell_rise | 271 ps | 7 | 99.2 | m_x18_vth | 7.13 ps | m_x18_vth, g_activecd, m_x1_vth, g_polycd, m_x3_vth, m_x11_vth, m_x13_toxe |
-| cell_fall | 223 ps | 7 | 99.1 | m_x18_vth | 7.15 ps | m_x18_vth, g_activecd, m_x23_vth, g_polycd, m_x9_vth, m_x20_vth, m_x13_toxe |
+| cell_fall | 222 ps | 7 | 99.1 | m_x18_vth | 7.13 ps | m_x18_vth, g_activecd, g_polycd, m_x23_vth, m_x9_vth, m_x20_vth, m_x13_toxe |
 | setup_rise | 75.3 ps | 2 | 99.5 | m_x21_vth | 26.5 ps | m_x21_vth, m_x18_vth |
 | setup_fall | 215 ps | 4 | 99.2 | m_x18_vth | -26.9 ps | m_x18_vth, m_x5_vth, m_x7_vth, g_activecd |
 | hold_rise | -64.3 ps | 2 | 99.3 | m_x21_vth | -26.3 ps | m_x21_vth, m_x18_vth |
 | hold_fall | -172 ps | 5 | 99.1 | m_x18_vth | 24.7 ps | m_x18_vth, m_x5_vth, m_x7_vth, g_activecd, m_x21_vth |
-| energy_rise | 47.6 fJ | 15 | 99.3 | m_x1_vth | -0.0457 fJ | m_x1_vth, m_x18_vth, m_x16_vth, m_x11_vth, m_x3_vth, m_x15_toxe, m_x20_vth, m_x23_vth, m_x15_vth0, m_x19_vth, m_x8_vth, m_x22_vth, m_x12_voff, g_polycd, m_x13_toxe |
-| energy_fall | 20.5 fJ | 16 | 99.0 | m_x18_vth | -0.0308 fJ | m_x18_vth, m_x16_vth, m_x0_vth, m_x8_vth, m_x23_vth, m_x13_toxe, m_x9_vth, m_x1_vth, m_x2_vth, m_x13_vth0, m_x19_vth, m_x3_vth, m_x11_vth, g_activecd, g_polycd, m_x14_vth |
+| energy_rise | 47.6 fJ | 15 | 99.0 | m_x1_vth | -0.0461 fJ | m_x1_vth, m_x18_vth, m_x16_vth, m_x11_vth, m_x20_vth, m_x15_toxe, m_x3_vth, m_x8_vth, m_x23_vth, m_x22_vth, m_x19_vth, m_x12_voff, m_x15_vth0, g_activecd, m_x2_vth |
+| energy_fall | 20.5 fJ | 15 | 99.1 | m_x16_vth | 0.0318 fJ | m_x16_vth, m_x18_vth, m_x0_vth, m_x8_vth, m_x23_vth, m_x13_toxe, m_x9_vth, m_x1_vth, m_x2_vth, m_x11_vth, m_x13_vth0, m_x19_vth, m_x3_vth, g_polycd, m_x14_vth |
 
 Screening kept 24 of 34 parameters, and the response-surface paper kept 25 of 211. The union of the clock-to-output, setup and energy sets is g_polycd, g_activecd, m_x0_vth, m_x1_vth, m_x2_vth, m_x3_vth, m_x5_vth, m_x7_vth, m_x8_vth, m_x9_vth, m_x11_vth, m_x12_voff, m_x13_vth0, m_x13_toxe, m_x14_vth, m_x15_vth0, m_x15_toxe, m_x16_vth, m_x18_vth, m_x19_vth, m_x20_vth, m_x21_vth, m_x22_vth, m_x23_vth. The Monte Carlo and the fits of the clock to output vary this union. Hold's own sets are listed for reference and do not enter it.
 
@@ -73,9 +73,9 @@ Each setup and hold surface is fitted over a list of its own. The list takes the
 | Response | Kept | Left out per sigma | Kept, strongest first |
 |---|---|---|---|
 | setup_rise | 17 | 0.237 ps | m_x21_vth, m_x18_vth, m_x17_toxe, m_x17_vth0, m_x14_vth, g_polycd, m_x6_vth, m_x19_vth, g_activecd, m_x7_vth, m_x5_vth, m_x3_vth, m_x2_vth, m_x17_voff, m_x12_toxe, m_x22_vth, m_x15_toxe |
-| setup_fall | 17 | 0.231 ps | m_x18_vth, m_x5_vth, m_x7_vth, g_activecd, m_x4_vth, m_x21_vth, g_polycd, m_x20_vth, m_x19_vth, m_x6_vth, m_x10_vth, m_x13_vth0, m_x23_vth, m_x3_vth, m_x13_toxe, m_x15_vth0, m_x17_toxe |
+| setup_fall | 17 | 0.230 ps | m_x18_vth, m_x5_vth, m_x7_vth, g_activecd, m_x4_vth, m_x21_vth, g_polycd, m_x20_vth, m_x19_vth, m_x6_vth, m_x10_vth, m_x13_vth0, m_x23_vth, m_x3_vth, m_x13_toxe, m_x15_vth0, m_x17_toxe |
 | hold_rise | 17 | 0.232 ps | m_x21_vth, m_x18_vth, m_x7_vth, m_x17_toxe, m_x17_vth0, g_polycd, m_x19_vth, m_x2_vth, m_x5_vth, m_x17_voff, m_x20_vth, m_x10_vth, m_x6_vth, g_activecd, m_x3_vth, m_x13_toxe, m_x22_vth |
-| hold_fall | 18 | 0.248 ps | m_x18_vth, m_x5_vth, m_x7_vth, g_activecd, m_x21_vth, m_x4_vth, m_x14_vth, m_x20_vth, m_x6_vth, m_x3_vth, g_polycd, m_x15_vth0, m_x15_toxe, m_x16_vth, m_x19_vth, m_x23_vth, m_x11_vth, m_x17_toxe |
+| hold_fall | 18 | 0.245 ps | m_x18_vth, m_x5_vth, m_x7_vth, g_activecd, m_x21_vth, m_x4_vth, m_x14_vth, m_x20_vth, m_x6_vth, m_x3_vth, g_polycd, m_x15_vth0, m_x15_toxe, m_x16_vth, m_x19_vth, m_x23_vth, m_x11_vth, m_x17_toxe |
 
 ## Terms not exposed
 
