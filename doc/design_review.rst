@@ -1042,6 +1042,11 @@ pulse width.
      - Pin capacitance was whole-swing charge over VDD, up to 28% above
        a driver's delay load, so a path to D timed 11% slow.
      - high
-     - Charge to the delay threshold is written. A scratch FO4 chain
-       times 12% fast.
+     - Charge to the delay threshold is written.
      - test_short_paths.py, test_capacitance.py
+   * - X20
+     - A gate-driven edge's slow tail, which 20-80% slews miss, made a
+       chain of eight inv_1 at fanout 4 time 12% fast.
+     - high
+     - Slews span 35-95% rising and 62-2% falling.
+     - test_short_paths.py, test_measure.py

@@ -132,7 +132,7 @@ class Thresholds:
 # input ramp and index stays as the kit defines it. An edge that a gate drives into real input pins has a slower
 # tail than a straight ramp with the same 20-80% time, and the next stage's delay follows that tail; these
 # windows end near the rail (95% of the rise, 98% of the fall) so that the written slew is the straight ramp
-# that gives the next stage its delay. README, Slew trip points, gives the runs that set them.
+# that gives the next stage its delay. README, Slew trip points, gives the timed paths that bear them out.
 SLEW_TRIP_POINTS_PCT = {"rise": (35.0, 95.0), "fall": (2.0, 62.0)}
 
 
