@@ -11,7 +11,7 @@ from ugra.kit.kit import open_kit
 from ugra.kit import libheader
 from ugra.kit.libheader import Thresholds
 from ugra.measure.benches import setup_cell
-from ugra.measure.combinational import Arc, Window, evaluate, make_benches, plan_point, side_states
+from ugra.measure.combinational import Arc, Window, evaluate, make_benches, plan_point, side_states, slew_step
 from ugra.spice import runs
 from ugra.spice.runs import measure_name, split_name
 from ugra.spice.session import ShardResult
@@ -287,5 +287,4 @@ def test_cell_measures_each_edge_between_its_own_trip_points():
     ([200e-12, 100e-12], [90e-12, 120e-12], 6e-12),
 ])
 def test_step_follows_the_faster_ramp_or_slew(ramps, slews, step):
-    from ugra.measure.combinational import slew_step
     assert slew_step(ramps, slews) == pytest.approx(step, rel=1e-12)

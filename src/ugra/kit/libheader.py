@@ -127,12 +127,8 @@ class Thresholds:
         return transition * self.derate / share
 
 
-# The slew trip points that UGRA measures and writes, in percent of VDD, with a derate of 1. Each window spans
-# 60% of the swing, so a straight ramp gives the same value as between the kit's 20% and 80% points and every
-# input ramp and index stays as the kit defines it. An edge that a gate drives into real input pins has a slower
-# tail than a straight ramp with the same 20-80% time, and the next stage's delay follows that tail; these
-# windows end near the rail (95% of the rise, 98% of the fall) so that the written slew is the straight ramp
-# that gives the next stage its delay. README, Slew trip points, gives the timed paths that bear them out.
+# UGRA's own slew trip points in percent of VDD, with a derate of 1. Each window spans 60% of the swing, as the
+# kit's 20% to 80% does, so every input ramp and index stays the kit's. README, Slew trip points, gives the reason.
 SLEW_TRIP_POINTS_PCT = {"rise": (35.0, 95.0), "fall": (2.0, 62.0)}
 
 

@@ -107,8 +107,8 @@ class Window:
 
 
 # A step resolves the fastest edge of a run: a tenth of an input ramp, and a fifteenth of an output slew,
-# because the written slew runs on into the edge's tail (35% to 95%, 62% to 2%) and is longer than the steep
-# part that the step must follow.
+# because the written slew (libheader.SLEW_TRIP_POINTS_PCT) runs on into the edge's tail and is longer than
+# the steep part that the step must follow.
 STEPS_PER_RAMP = 10
 STEPS_PER_SLEW = 15
 

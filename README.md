@@ -100,7 +100,7 @@ tests/test_short_paths.py times each path in OpenSTA 3.1.0 on both committed lib
 
 The 4-bit adder path of `ugra check paths`, 13 stages of inv_1 and nand2_1 with 10 fF on its output, timed at 771.13 ps against 734.69 ps in ngspice (+4.96%). The adder figure comes from the `make run` of 2628e99 that wrote the committed libraries, and the table from a run of tests/test_short_paths.py on those libraries on 2026-12-22.
 
-These trip points are not the kit's, while the specification asks that thresholds and derate be read from the tt Liberty header and matched. `signoff/pending` holds that as `unbuilt:kit_slew_thresholds`. The sign-off's reference check compares each written slew with the kit's at the same indices without conversion, because both windows span 60%, so for a gate's output edge it compares two different windows. In the sign-off that ended the same `make run`, the median error of the delay tables against the kit's was 9.3% (cell_fall) and 13.1% (cell_rise), that of the transition tables 35.7% (fall_transition) and 36.0% (rise_transition), and kit_median_error_tt_plain_pct over all of them was 16.64% against the 25% bound. A path through cells of this library and of the kit's library together is not tested, and how OpenSTA converts slews between libraries whose trip points differ was not checked.
+These trip points are not the kit's, while the specification asks that thresholds and derate be read from the tt Liberty header and matched. `signoff/pending` holds that as `unbuilt:kit_slew_thresholds`. The sign-off's reference check compares each written slew with the kit's at the same indices without conversion, because both windows span 60%, so for a gate's output edge it compares two different windows. In build/signoff/ugra/models/reference.tt.csv of the sign-off that ended the same `make run`, the median of |written - kit| / |kit| over every cell's delay tables was 9.3% (cell_fall) and 13.1% (cell_rise), that of the transition tables 35.7% (fall_transition) and 36.0% (rise_transition), and the sign-off's own kit_median_error_tt_plain_pct over all of them was 16.64% against the 25% bound. A path through cells of this library and of the kit's library together is not tested, and how OpenSTA converts slews between libraries whose trip points differ was not checked.
 
 ## The release library and the CI sample
 
