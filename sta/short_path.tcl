@@ -10,6 +10,16 @@ set_cmd_units -time ns -capacitance pF
 set_input_transition $ugra_input_slew_ns [all_inputs]
 set_load $ugra_output_load_pf [all_outputs]
 
+# Hold the listed inputs high
+foreach port $ugra_high {
+    set_case_analysis 1 [get_ports $port]
+}
+
+# Add wire capacitance to the listed nets
+foreach {net load_pf} $ugra_net_loads {
+    set_load $load_pf [get_nets $net]
+}
+
 # Report the path from each edge of the port
 foreach edge {rise fall} {
     puts "ugra_${edge}_begin"

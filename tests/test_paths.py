@@ -235,6 +235,49 @@ def test_comparison_without_a_spice_delay_fails(spice):
         compare_delays(700e-12, spice, 0.10)
 
 
+# Deck
+
+DECK_HEADER = {"nom_voltage": 1.8, "nom_temperature": 25.0, "slew_derate_from_library": 1.0,
+               **{f"{kind}_threshold_pct_{edge}": 50.0 for kind in ("input", "output") for edge in ("rise", "fall")},
+               **{f"slew_lower_threshold_pct_{edge}": 20.0 for edge in ("rise", "fall")},
+               **{f"slew_upper_threshold_pct_{edge}": 80.0 for edge in ("rise", "fall")}}
+WIRES = {net: 15e-15 for net in ("n1", "n3", "n5", "n7")}
+
+
+def loaded_chain_deck(tmp_path, side=None, net_loads=None) -> list[str]:
+    netlist = parse_netlist((PATH_CASES / "nand_chain_d.v").read_text())
+    library = Library(Path("deck"), {}, DECK_HEADER, [])
+    path = StaPath("IN", "rise", "n8", "rise", [], 900e-12)
+    deck = tmp_path / "path.sp"
+    paths.write_deck(netlist, library, path, {"B": True, "CLK": False} if side is None else side, CASES,
+                     100e-12, 5e-15, deck, WIRES if net_loads is None else net_loads)
+    return deck.read_text().splitlines()
+
+
+def test_deck_holds_side_inputs_and_loads_the_listed_nets(tmp_path):
+    lines = loaded_chain_deck(tmp_path)
+    print("\n".join(line for line in lines if line.startswith(("v", "c"))))
+    assert "vn_B n_B 0 1.8" in lines
+    assert "vn_CLK n_CLK 0 0" in lines
+    assert [line for line in lines if line.startswith("cwire_")] == \
+        [f"cwire_n_{net} n_{net} 0 1.5e-14" for net in ("n1", "n3", "n5", "n7")]
+    assert "cload_n_q n_q 0 5e-15" in lines
+    assert "xU1 n_IN n_B 0 0 vdd vdd n_n1 sky130_fd_sc_hd__nand2_1" in lines
+
+
+@pytest.mark.parametrize("side, net_loads, message", [
+    (None, {"n9": 15e-15}, "no net n9"),
+    (None, {"1'b1": 15e-15}, "no net"),
+    (None, {"n1": -15e-15}, "not a positive capacitance"),
+    ({"B": True}, None, "side inputs"),
+    ({"B": True, "CLK": False, "IN": True}, None, "side inputs"),
+    ({"B": True, "CLK": False, "C": True}, None, "side inputs"),
+])
+def test_deck_with_a_wrong_net_or_side_input_fails(tmp_path, side, net_loads, message):
+    with pytest.raises(PathCheckError, match=message):
+        loaded_chain_deck(tmp_path, side, net_loads)
+
+
 # Mapping
 
 def mapping_library(path: Path, cells: dict[str, tuple[list[str], str]], extra: str = "") -> Path:

@@ -829,8 +829,25 @@ def _node_names(netlist: Netlist) -> dict[str, str]:
     return names
 
 
+def _wire_loads(netlist: Netlist, nodes: dict[str, str], net_loads: dict[str, float]) -> dict[str, float]:
+    """Deck node and capacitance of each net given extra load, which must be a net of the netlist."""
+    wires = {}
+    for net, load_f in net_loads.items():
+        node = nodes.get(netlist.net(net))
+        if node is None or node in ("0", "vdd"):
+            raise PathCheckError(f"{netlist.module} has no net {net} to load")
+        if not (math.isfinite(load_f) and load_f > 0):
+            raise PathCheckError(f"net {net} load {load_f} is not a positive capacitance")
+        if node in wires:
+            raise PathCheckError(f"net {net} is loaded twice")
+        wires[node] = load_f
+    return wires
+
+
 def write_deck(netlist: Netlist, library: Library, path: StaPath, side: dict[str, bool], cases: Path,
-               input_slew_s: float, output_load_f: float, deck: Path) -> dict:
+               input_slew_s: float, output_load_f: float, deck: Path,
+               net_loads: dict[str, float] | None = None) -> dict:
+    """Deck of the path with every side input at VDD or ground and any extra net capacitance in farads."""
     header = library.header
     vdd = header["nom_voltage"]
     start_edge, end_edge = path.start_edge, path.end_edge
@@ -843,11 +860,18 @@ def write_deck(netlist: Netlist, library: Library, path: StaPath, side: dict[str
     begin = 0.1e-9
     stop = begin + ramp + 4 * path.arrival_s + 0.5e-9
 
+    # Check the side inputs and loaded nets against the netlist
+    nodes = _node_names(netlist)
+    wires = _wire_loads(netlist, nodes, net_loads or {})
+    others = [bit for bit in netlist.inputs if bit != path.start]
+    if path.start not in netlist.inputs or set(side) != set(others):
+        raise PathCheckError(f"side inputs {', '.join(sorted(side)) or 'none'} are not the inputs of "
+                             f"{netlist.module} other than the start {path.start}: {', '.join(others) or 'none'}")
+
     try:
         models = open_kit().model_library
     except KitError as error:
         raise PathCheckError(str(error)) from error
-    nodes = _node_names(netlist)
     lines = [f"* {netlist.module}: {path.start} {path.start_edge} to {path.end} {path.end_edge}",
              f'.lib "{models}" tt']
     for cell in sorted({i.cell for i in netlist.instances}):
@@ -886,6 +910,8 @@ def write_deck(netlist: Netlist, library: Library, path: StaPath, side: dict[str
     for bit in netlist.outputs:
         node = nodes[netlist.net(bit)]
         lines.append(f"cload_{node} {node} 0 {output_load_f:.6g}")
+    for node, load_f in wires.items():
+        lines.append(f"cwire_{node} {node} 0 {load_f:.6g}")
 
     start_node, end_node = nodes[netlist.net(path.start)], nodes[netlist.net(path.end)]
     lines += ["", ".control", "set num_threads=1",
