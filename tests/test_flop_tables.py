@@ -114,8 +114,9 @@ def test_point_plan_names_and_charge_windows(flop):
     data = plan.benches[0]["data"]
     assert plan.benches[0]["load"] == pytest.approx(flop.arcs[0].index_2[3])
 
-    # The clock stays high for the doubled settling time, and D moves only while the clock is low
-    assert clock["width"] + clock["rise"] == pytest.approx(flop.thresholds.ramp(122.5e-12, True) + 2 * window.settle)
+    # The clock stays high until its edge has settled and for the doubled settling time, and D moves only
+    # while the clock is low
+    assert clock["width"] + clock["rise"] == pytest.approx(flop.thresholds.edge(122.5e-12, True) + 2 * window.settle)
     high_end = clock["delay"] + clock["rise"] + clock["width"] + clock["fall"]
     assert data["delay"] >= high_end - 1e-15
     assert data["delay"] + data["rise"] < clock["delay"] + clock["period"]
@@ -123,14 +124,16 @@ def test_point_plan_names_and_charge_windows(flop):
                (measure.split(" ", 1) for measure in plan.measures) if "integ" in text}
     assert set(windows) == {"tr", "tf", "dtr", "dtf"}
 
-    # Each charge runs from the start of its edge to the input threshold, halfway along the ramp
+    # Each charge runs from the start of its edge to the shaped edge's input threshold
     second = clock["delay"] + clock["period"]
     clock_fall = second + clock["rise"] + clock["width"]
     data_fall = data["delay"] + data["rise"] + data["width"]
-    for code, node, start, ramp in (("tr", "VCLK", second, clock["rise"]), ("tf", "VCLK", clock_fall, clock["fall"]),
-                                    ("dtr", "VD", data["delay"], data["rise"]), ("dtf", "VD", data_fall, data["fall"])):
+    lead = flop.thresholds.lead(flop.arcs[0].index_1[3], True, 0.5)
+    assert 0.5 * clock["rise"] < lead < clock["rise"]
+    for code, node, start in (("tr", "VCLK", second), ("tf", "VCLK", clock_fall), ("dtr", "VD", data["delay"]),
+                              ("dtf", "VD", data_fall)):
         print(code, windows[code])
-        assert windows[code] == f"integ i({node}) from={start:.6e} to={start + 0.5 * ramp:.6e}"
+        assert windows[code] == f"integ i(V{node}_sense) from={start:.6e} to={start + lead:.6e}"
 
 
 def test_check_and_fit_points_of_the_flop(flop):

@@ -106,17 +106,59 @@ def test_wrong_sense_has_no_state_and_no_bench():
 
 # Input ramp
 
-def test_ramp_of_a_twenty_eighty_transition():
+def shaped_crossings(ramp, time_constant, levels, rising=True, steps=200000):
+    """Times at which a ramp through a single-pole low-pass crosses each level, by small explicit steps."""
+    stop = ramp + 12 * time_constant
+    dt = stop / steps
+    state, found, time = 0.0, {}, 0.0
+    for _ in range(steps):
+        source = min(time / ramp, 1.0)
+        state += (source - state) * dt / time_constant
+        time += dt
+        for level in levels:
+            travelled = level if rising else 1 - level
+            if level not in found and state >= travelled:
+                found[level] = time
+    return found
+
+
+@pytest.mark.parametrize("derate", [1.0, 0.5])
+def test_shaped_edge_spans_the_table_transition_between_the_slew_thresholds(derate):
     transition = 60e-12
-    assert thresholds(1.0).ramp(transition, True) == pytest.approx(transition / 0.6, rel=1e-12)
-    assert thresholds(1.0).ramp(transition, False) == pytest.approx(transition / 0.6, rel=1e-12)
-    assert thresholds(0.5).ramp(transition, True) == pytest.approx(transition * 0.5 / 0.6, rel=1e-12)
+    levels = thresholds(derate)
+    ramp = levels.ramp(transition, True)
+    found = shaped_crossings(ramp, libheader.INPUT_SHAPE * ramp, [0.2, 0.5, 0.8, 0.99])
+    print(f"ramp {ramp * 1e12:.3f} ps, 20-80 {(found[0.8] - found[0.2]) * 1e12:.3f} ps, "
+          f"50% at {found[0.5] * 1e12:.3f} ps")
+    assert found[0.8] - found[0.2] == pytest.approx(transition * derate, rel=2e-3)
+    assert levels.lead(transition, True, 0.5) == pytest.approx(found[0.5], rel=2e-3)
+    assert levels.edge(transition, True) == pytest.approx(found[0.99], rel=2e-3)
 
 
 def test_ramp_uses_each_edge_band():
     levels = dataclasses.replace(thresholds(), slew_lower_fall=0.3, slew_upper_fall=0.7)
-    assert levels.ramp(40e-12, True) == pytest.approx(40e-12 / 0.6, rel=1e-12)
-    assert levels.ramp(40e-12, False) == pytest.approx(40e-12 / 0.4, rel=1e-12)
+    rise, fall = levels.ramp(40e-12, True), levels.ramp(40e-12, False)
+    found = shaped_crossings(fall, libheader.INPUT_SHAPE * fall, [0.7, 0.3], rising=False)
+    print(f"rise ramp {rise * 1e12:.3f} ps, fall ramp {fall * 1e12:.3f} ps, 70-30 {(found[0.3] - found[0.7]) * 1e12:.3f} ps")
+    assert found[0.3] - found[0.7] == pytest.approx(40e-12, rel=2e-3)
+    assert fall > rise
+
+
+@pytest.mark.parametrize("share", [-0.1, 1.0])
+def test_shaped_edge_refuses_a_share_it_never_reaches(share):
+    with pytest.raises(ValueError, match="never reaches"):
+        libheader.shaped_time(share)
+
+
+def test_driver_waveform_rows_scale_with_the_transition():
+    rows = libheader.driver_waveform(thresholds(), [10e-12, 100e-12])
+    voltages = list(libheader.WAVEFORM_VOLTAGES)
+    for transition, row in zip([10e-12, 100e-12], rows):
+        print([f"{value * 1e12:.2f}" for value in row])
+        assert row[0] == 0.0
+        assert all(later > earlier for earlier, later in zip(row, row[1:]))
+        assert row[voltages.index(0.8)] - row[voltages.index(0.2)] == pytest.approx(transition, rel=1e-9)
+    assert rows[1][-1] == pytest.approx(10 * rows[0][-1], rel=1e-9)
 
 
 # Benches
@@ -226,10 +268,12 @@ def test_threshold_charge_ends_at_the_input_threshold():
     plan = plan_point(thresholds(), [bench], 4, {0: Window(1e-9, 2e-9, 1e-12)}, 7, charges=True)
     measures = measures_by_name(plan)
     print(measures["s7b0p4_tr"], measures["s7b0p4_tf"], sep="\n")
-    rise, fall = thresholds().ramp(1e-10, True), thresholds().ramp(1e-10, False)
+    rise = thresholds().ramp(1e-10, True)
+    lead = thresholds().lead(1e-10, True, 0.5)
     edge_two = 20e-12 + rise + 1e-9
-    assert measures["s7b0p4_tr"] == f"s7b0p4_tr integ i(VIN0) from={0.0:.6e} to={20e-12 + 0.5 * rise:.6e}"
-    assert measures["s7b0p4_tf"] == f"s7b0p4_tf integ i(VIN0) from={edge_two:.6e} to={edge_two + 0.5 * fall:.6e}"
+    assert lead > 0.7 * rise
+    assert measures["s7b0p4_tr"] == f"s7b0p4_tr integ i(VVIN0_sense) from={0.0:.6e} to={20e-12 + lead:.6e}"
+    assert measures["s7b0p4_tf"] == f"s7b0p4_tf integ i(VVIN0_sense) from={edge_two:.6e} to={edge_two + lead:.6e}"
 
 
 # Slew derate of the written transition
@@ -254,30 +298,15 @@ def test_stored_transition_is_measured_time_over_derate(tmp_path, monkeypatch):
     assert np.allclose(slews["value"], 20e-12, rtol=1e-12, atol=0.0)
 
 
-# Slew trip points
+# Slew thresholds
 
-def test_trip_points_keep_every_input_ramp_of_the_kit():
-    kit = open_kit()
-    kit_header = libheader.read_header(kit.tt_liberty)
-    written = libheader.with_slew_trip_points(kit_header)
-    ours, theirs = libheader.thresholds_from_header(written), libheader.thresholds_from_header(kit_header)
-    print(ours, theirs, sep="\n")
-    assert (ours.slew_lower_rise, ours.slew_upper_rise) == (0.35, 0.95)
-    assert (ours.slew_lower_fall, ours.slew_upper_fall) == (0.02, 0.62)
-    assert written.slew_derate_from_library == 1.0
-    for rising in (True, False):
-        assert ours.ramp(100e-12, rising) == pytest.approx(theirs.ramp(100e-12, rising), rel=1e-12)
-    assert (ours.input_rise, ours.input_fall, ours.output_rise, ours.output_fall) == \
-        (theirs.input_rise, theirs.input_fall, theirs.output_rise, theirs.output_fall)
-
-
-def test_cell_measures_each_edge_between_its_own_trip_points():
+def test_cell_measures_each_edge_between_the_kit_slew_thresholds():
     setup = setup_cell(open_kit(), "sky130_fd_sc_hd__inv_1")
     windows = {0: Window(1e-9, 2e-9, 1e-12)}
     measures = measures_by_name(plan_point(setup.thresholds, setup.benches, 4, windows, 7))
     print(measures["s7b0p4_rt"], measures["s7b0p4_ft"], sep="\n")
-    assert measures["s7b0p4_rt"] == "s7b0p4_rt trig v(out0) val=0.63 rise=1 targ v(out0) val=1.71 rise=1"
-    assert measures["s7b0p4_ft"] == "s7b0p4_ft trig v(out0) val=1.116 fall=1 targ v(out0) val=0.036 fall=1"
+    assert measures["s7b0p4_rt"] == "s7b0p4_rt trig v(out0) val=0.36 rise=1 targ v(out0) val=1.44 rise=1"
+    assert measures["s7b0p4_ft"] == "s7b0p4_ft trig v(out0) val=1.44 fall=1 targ v(out0) val=0.36 fall=1"
 
 
 @pytest.mark.parametrize("ramps, slews, step", [
@@ -288,3 +317,32 @@ def test_cell_measures_each_edge_between_its_own_trip_points():
 ])
 def test_step_follows_the_faster_ramp_or_slew(ramps, slews, step):
     assert slew_step(ramps, slews) == pytest.approx(step, rel=1e-12)
+
+
+@pytest.mark.slow
+def test_shaped_source_in_ngspice_spans_the_table_transition(tmp_path):
+    import subprocess
+    from jinja2 import Environment, FileSystemLoader
+    from ugra.spice.session import DECKS
+
+    # Drive 5 fF through the benches' shaping network and time the edge in ngspice
+    levels, transition, start = thresholds(), 100e-12, 100e-12
+    ramp = levels.ramp(transition, True)
+    drive = Environment(loader=FileSystemLoader(DECKS)).get_template("drive.sp").module
+    deck = "\n".join([
+        "* shaped source against the edge that the tables assume",
+        str(drive.shaped("VIN", "in", f"pulse(0 1.8 {start:.6e} {ramp:.6e} {ramp:.6e} 2n 10n)")),
+        "CL in 0 5f", ".control", str(drive.shape("VIN", libheader.INPUT_SHAPE * ramp)),
+        "tran 0.05p 1.5n 0 0.05p",
+        "meas tran slew trig v(in) val=0.36 rise=1 targ v(in) val=1.44 rise=1",
+        "meas tran half when v(in)=0.9 rise=1", "quit", ".endc", ".end", ""])
+    (tmp_path / "shaped.sp").write_text(deck)
+    output = subprocess.run(["ngspice", "-b", "shaped.sp"], cwd=tmp_path, capture_output=True, text=True,
+                            timeout=120).stdout
+    found = dict((name, float(value)) for name, value in
+                 (line.split("=")[0].split()[0:1] + line.split("=")[1].split()[0:1]
+                  for line in output.splitlines() if line.strip().startswith(("slew", "half")) and "=" in line))
+    print(f"slew {found['slew'] * 1e12:.3f} ps against {transition * 1e12:.1f} ps, 50% at "
+          f"{found['half'] * 1e12:.3f} ps against {(start + levels.lead(transition, True, 0.5)) * 1e12:.3f} ps")
+    assert found["slew"] == pytest.approx(transition, rel=5e-3)
+    assert found["half"] == pytest.approx(start + levels.lead(transition, True, 0.5), rel=5e-3)

@@ -121,9 +121,10 @@ def test_half_width_follows_the_clock_ramp_above_the_setup_spread(flop):
     assert SETUP_SIGMA == pytest.approx(36.6e-12, rel=1e-3)
     assert halves[0] == pytest.approx(6 * SETUP_SIGMA)
 
-    # Above the floor the bound is 2 x 9.37 ps per 204.1 ps of ramp, six times over
+    # Above the floor the bound is 2 x 9.37 ps per ramp of the 122.5 ps reference transition, six times over
     ramp = flop.thresholds.ramp(pulse_transitions(flop)[2], True)
-    assert halves[2] == pytest.approx(6 * 2 * 9.370e-12 / 204.1e-12 * ramp, rel=1e-3)
+    reference = flop.thresholds.ramp(122.5e-12, True)
+    assert halves[2] == pytest.approx(6 * 2 * 9.370e-12 / reference * ramp, rel=1e-3)
     assert halves[0] < halves[1] < halves[2]
 
 
@@ -208,7 +209,7 @@ def test_pulse_shorter_than_the_ramp_is_a_clipped_triangle(flop, figure, point):
     plan = plan_for(flop, {(figure, point): (NARROWEST, 3e-9)})
     search = plan.pulses[0]
     high = figure.startswith("pulse_high")
-    ramp = flop.thresholds.ramp(pulse_transitions(flop)[point], True)
+    ramp = replace(flop.thresholds, shape=0.0).ramp(pulse_transitions(flop)[point], True)
     for width in (NARROWEST, 0.3 * ramp, ramp - 2 * TIP, ramp - 1e-18, ramp + 1e-18, ramp + 3 * TIP):
         points = pulse_points(search, width)
         times = [time for time, _ in points]

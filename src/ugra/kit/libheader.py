@@ -5,7 +5,7 @@ from __future__ import annotations
 import math
 import os
 import re
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -117,27 +117,75 @@ class Thresholds:
     slew_lower_fall: float
     slew_upper_fall: float
     derate: float
+    shape: float = 0.3
 
     def ramp(self, transition: float, rising: bool) -> float:
-        """Full 0-100% ramp of an input whose table transition is given."""
-        if rising:
-            share = self.slew_upper_rise - self.slew_lower_rise
+        """Length of the source ramp whose shaped edge has the given table transition."""
+        lower = 1 - self.slew_upper_fall if not rising else self.slew_lower_rise
+        upper = 1 - self.slew_lower_fall if not rising else self.slew_upper_rise
+        return transition * self.derate / (shaped_time(upper, self.shape) - shaped_time(lower, self.shape))
+
+    def lead(self, transition: float, rising: bool, share: float) -> float:
+        """Time from the start of a source ramp until its shaped edge has moved by the share of its swing."""
+        return self.ramp(transition, rising) * shaped_time(share, self.shape)
+
+    def edge(self, transition: float, rising: bool) -> float:
+        """Time from the start of a source ramp until its shaped edge is within 1% of the far rail."""
+        if self.shape == 0:
+            return self.ramp(transition, rising)
+        return self.lead(transition, rising, SETTLED_SHARE)
+
+
+# Input edges. Every input is a straight ramp through a single-pole low-pass whose time constant is
+# INPUT_SHAPE times the ramp, so that it ends in the tail of a gate's output edge. The value fits the
+# driven edge of the fanout-of-four inv_1 chain (README, Input edges). A shape of 0 is a straight ramp.
+INPUT_SHAPE = Thresholds.shape
+SETTLED_SHARE = 0.99
+
+# Normalized voltages of the library's driver waveform
+WAVEFORM_VOLTAGES = (0.0, 0.01, 0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.98, 0.99, 0.995,
+                     1.0)
+
+
+def shaped_level(time: float, shape: float = INPUT_SHAPE) -> float:
+    """Share of the swing that a shaped edge has moved at a time in units of its source ramp."""
+    if time <= 0:
+        return 0.0
+    if shape == 0:
+        return min(time, 1.0)
+    if time <= 1:
+        return time - shape * (1 - math.exp(-time / shape))
+    return 1 - shape * math.expm1(1 / shape) * math.exp(-time / shape)
+
+
+def shaped_time(share: float, shape: float = INPUT_SHAPE) -> float:
+    """Time in units of the source ramp at which a shaped edge has moved by the share of its swing."""
+    if not 0 <= share < 1:
+        raise ValueError(f"a shaped edge never reaches share {share} of its swing")
+    if share == 0 or shape == 0:
+        return share
+    low, high = 0.0, 1.0
+    while shaped_level(high, shape) < share:
+        high *= 2
+    for _ in range(100):
+        middle = (low + high) / 2
+        if shaped_level(middle, shape) < share:
+            low = middle
         else:
-            share = self.slew_upper_fall - self.slew_lower_fall
-        return transition * self.derate / share
+            high = middle
+    return (low + high) / 2
 
 
-# UGRA's own slew trip points in percent of VDD, with a derate of 1. Each window spans 60% of the swing, as the
-# kit's 20% to 80% does, so every input ramp and index stays the kit's. README, Slew trip points, gives the reason.
-SLEW_TRIP_POINTS_PCT = {"rise": (35.0, 95.0), "fall": (2.0, 62.0)}
+def driver_waveform(thresholds: Thresholds, transitions: list[float]) -> list[list[float]]:
+    """Times of the shaped rising edge at WAVEFORM_VOLTAGES, a row per transition, from its start.
 
-
-def with_slew_trip_points(header: Header) -> Header:
-    """The header with UGRA's slew trip points and a derate of 1 in place of the kit's."""
-    (rise_lower, rise_upper), (fall_lower, fall_upper) = SLEW_TRIP_POINTS_PCT["rise"], SLEW_TRIP_POINTS_PCT["fall"]
-    return replace(header, slew_lower_threshold_pct_rise=rise_lower, slew_upper_threshold_pct_rise=rise_upper,
-                   slew_lower_threshold_pct_fall=fall_lower, slew_upper_threshold_pct_fall=fall_upper,
-                   slew_derate_from_library=1.0)
+    The last voltage, which the edge only nears, takes the time at 99.9% of the swing.
+    """
+    rows = []
+    for transition in transitions:
+        row = [thresholds.lead(transition, True, min(voltage, 0.999)) for voltage in WAVEFORM_VOLTAGES]
+        rows.append(row)
+    return rows
 
 
 def thresholds_from_header(header: Header) -> Thresholds:

@@ -12,7 +12,7 @@ import jinja2
 import numpy as np
 
 from ugra.kit import libheader
-from ugra.kit.libheader import THRESHOLD_ATTRIBUTES, Header
+from ugra.kit.libheader import THRESHOLD_ATTRIBUTES, WAVEFORM_VOLTAGES, Header, driver_waveform, thresholds_from_header
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
@@ -241,10 +241,28 @@ def write_library(path: str | os.PathLike, header: Header, cells: Sequence[Mappi
     thresholds = [(attribute, number(getattr(header, attribute)))
                   for attribute in (*THRESHOLD_ATTRIBUTES, "slew_derate_from_library")]
 
+    # Driver waveform over every input transition of the tables
+    transitions = sorted({float(value) for cell in cells for arc in cell.get("arcs", [])
+                          for key in ("index_1", "sigma_index_1") for value in (arc.get(key) or [])}
+                         | {float(value) for cell in cells for arc in cell.get("arcs", [])
+                            if (arc.get("timing_type") or "combinational") in CONSTRAINT_TYPES
+                            for key in ("index_2", "sigma_index_2") for value in (arc.get(key) or [])})
+    waveform = None
+    if transitions:
+        rows = driver_waveform(thresholds_from_header(header), transitions)
+        waveform = {
+            "index_1": ", ".join(number(value / header.time_scale) for value in transitions),
+            "index_2": ", ".join(number(value) for value in WAVEFORM_VOLTAGES),
+            "rows": [", ".join(number(value / header.time_scale) for value in row) for row in rows],
+            "placeholder_1": ", ".join(str(position + 1) for position in range(len(transitions))),
+            "placeholder_2": ", ".join(str(position + 1) for position in range(len(WAVEFORM_VOLTAGES))),
+        }
+
     text = _environment.get_template("library.lib.j2").render(
         name=library_name,
         header=header,
         thresholds=thresholds,
+        waveform=waveform,
         templates=list(templates.values()),
         cells=prepared,
         comment_lines=list(comment_lines),

@@ -191,8 +191,9 @@ def write_cells(out: Path, header: Header, models: list[dict], method: str, vari
         f"own ngspice runs",
         f"of {', '.join(model['name'] for model in models)}. NLDM tables are nominal runs.",
         *POPULATIONS[variation],
-        "Header units and delay thresholds are read from the kit's tt Liberty; the slew trip points are UGRA's",
-        "own (derate 1). Index grids start from the kit's grids and gain points where the between-point bound",
-        "needs them. Do not edit.",
+        "Header units, thresholds and derate are read from the kit's tt Liberty. Inputs are driven with the",
+        "normalized_driver_waveform below, except the clock edges of the minimum pulse widths, which are straight",
+        "ramps. Index grids start from the kit's grids and gain points where the between-point bound needs",
+        "them. Do not edit.",
     ]
     return liberty.write_library(out, header, models, comments, name="ugra_tt_025C_1v80")

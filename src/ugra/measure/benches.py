@@ -9,7 +9,7 @@ from ugra.spice.runs import CellSetup
 
 def setup_cell(kit: Kit, cell_name: str) -> CellSetup:
     """The cell's arcs on the kit's grid, on the flip-flop bench when the cell has a rising_edge arc."""
-    header = libheader.with_slew_trip_points(libheader.read_header(kit.tt_liberty))
+    header = libheader.read_header(kit.tt_liberty)
     info = libheader.read_cell(kit.tt_liberty, cell_name)
     if any(arc.timing_type == "rising_edge" for arc in info.arcs):
         return clock_cell(kit, cell_name, header, info)

@@ -102,7 +102,7 @@ def setup_flop(kit: Kit, cell_name: str, clock: str, output: str, info: CellInfo
     if missing:
         raise FlopError(f"{cell_name}: ports {missing} have no role in the flip-flop bench")
 
-    header = header or libheader.with_slew_trip_points(libheader.read_header(kit.tt_liberty))
+    header = header or libheader.read_header(kit.tt_liberty)
     point = FlopPoint(_middle(arc.index_1), _middle(arc.index_2),
                       _middle(constraint.index_1), _middle(constraint.index_2))
     exposed = cell_parameters(cell)
@@ -129,8 +129,13 @@ def operating_nodes(setup: FlopSetup) -> list[tuple[str, str]]:
     return [(net, f"xdut.{net}") for net in inner] + [(setup.output, "q")]
 
 
-def wave(v1: float, v2: float, delay: float, rise: float, fall: float, width: float, period: float) -> dict:
-    return {"v1": v1, "v2": v2, "delay": delay, "rise": rise, "fall": fall, "width": width, "period": period}
+def wave(v1: float, v2: float, delay: float, rise: float, fall: float, width: float, period: float,
+         shape: float) -> dict:
+    """A pulse source and the time constant that shapes its edges (none for a shape of 0)."""
+    if shape and not math.isclose(rise, fall, rel_tol=1e-9):
+        raise SessionError(f"a shaped source needs equal ramps, not {rise:.6g} s and {fall:.6g} s")
+    return {"v1": v1, "v2": v2, "delay": delay, "rise": rise, "fall": fall, "width": width, "period": period,
+            "shape": shape * rise}
 
 
 def clock_to_q_run(setup: FlopSetup, window: FlopWindow, sample: int, clock_transition: float, load: float,
@@ -143,13 +148,17 @@ def clock_to_q_run(setup: FlopSetup, window: FlopWindow, sample: int, clock_tran
     clock_rise = thresholds.ramp(clock_transition, True)
     clock_fall = thresholds.ramp(clock_transition, False)
     data_rise, data_fall = clock_rise, clock_fall
-    high = clock_rise + window.settle
-    low = clock_fall + data_rise + window.settle
+
+    # Start each edge once the one before is within 1% of its rail
+    clock_settled = max(thresholds.edge(clock_transition, True), thresholds.edge(clock_transition, False))
+    high = clock_settled + window.settle
+    low = clock_settled + clock_settled + window.settle
     period = high + low
     start = START_DELAY
     second, third = start + period, start + 2 * period
-    clock = wave(0, vdd, start, clock_rise, clock_fall, high - clock_rise, period)
-    data = wave(0, vdd, start + high + clock_fall, data_rise, data_fall, period - data_rise, 10 * period)
+    clock = wave(0, vdd, start, clock_rise, clock_fall, high - clock_rise, period, thresholds.shape)
+    data = wave(0, vdd, start + high + clock_settled, data_rise, data_fall, period - data_rise, 10 * period,
+                thresholds.shape)
 
     measures = []
     names = []
@@ -215,7 +224,8 @@ def point_window(flop: FlopSetup, transition: float, load: float, nominal: dict[
     thresholds = flop.thresholds
     ramp = min(thresholds.ramp(transition, True), thresholds.ramp(transition, False))
     if nominal is None:
-        return FlopWindow(FIRST_SETTLE + 3e4 * load + 2 * ramp, min(ramp, 20e-12) / 10, {})
+        return FlopWindow(FIRST_SETTLE + 3e4 * load + 2 * thresholds.edge(transition, True), min(ramp, 20e-12) / 10,
+                          {})
     missing = [figure for figure in CLOCK_TO_Q if not math.isfinite(nominal.get(figure, math.nan))]
     if missing:
         raise SessionError(f"{flop.cell.name}: no nominal {missing[0]} at clock transition "
@@ -249,14 +259,15 @@ def plan_clock_point(flop: FlopSetup, bench: Bench, point_index: int, window: Fl
         clock_fall = second + run["high"]
         data_rise = data["delay"]
         data_fall = data_rise + data["rise"] + data["width"]
-        rise_share, fall_share = thresholds.input_rise, 1 - thresholds.input_fall
+        rise_lead = thresholds.lead(transition, True, thresholds.input_rise)
+        fall_lead = thresholds.lead(transition, False, 1 - thresholds.input_fall)
         for figure, node, start, end in (
-                ("threshold_charge_rise", "VCLK", second, second + rise_share * clock["rise"]),
-                ("threshold_charge_fall", "VCLK", clock_fall, clock_fall + fall_share * clock["fall"]),
-                ("data_threshold_charge_rise", "VD", data_rise, data_rise + rise_share * data["rise"]),
-                ("data_threshold_charge_fall", "VD", data_fall, data_fall + fall_share * data["fall"])):
+                ("threshold_charge_rise", "VCLK", second, second + rise_lead),
+                ("threshold_charge_fall", "VCLK", clock_fall, clock_fall + fall_lead),
+                ("data_threshold_charge_rise", "VD", data_rise, data_rise + rise_lead),
+                ("data_threshold_charge_fall", "VD", data_fall, data_fall + fall_lead)):
             name = measure_name(sample, bench.index, point_index, figure)
-            plan.measures.append(f"{name} integ i({node}) from={start:.6e} to={end:.6e}")
+            plan.measures.append(f"{name} integ i(V{node}_sense) from={start:.6e} to={end:.6e}")
             plan.names.append(name)
     return plan
 

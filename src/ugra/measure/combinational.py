@@ -7,7 +7,7 @@ from typing import ClassVar
 from ugra.kit.cells import Cell, load_cell
 from ugra.kit.function import FunctionError, parse_function
 from ugra.kit.kit import Kit
-from ugra.kit.libheader import TIMING_FIGURES, CellInfo, Header, Thresholds, thresholds_from_header
+from ugra.kit.libheader import INPUT_SHAPE, TIMING_FIGURES, CellInfo, Header, Thresholds, thresholds_from_header
 from ugra.kit.variation import cell_parameters, mismatch_parameters
 from ugra.spice.runs import CellSetup, PointPlan, measure_name, models_digest
 from ugra.spice.session import SessionError, render
@@ -106,9 +106,7 @@ class Window:
     step: float
 
 
-# A step resolves the fastest edge of a run: a tenth of an input ramp, and a fifteenth of an output slew,
-# because the written slew (libheader.SLEW_TRIP_POINTS_PCT) runs on into the edge's tail and is longer than
-# the steep part that the step must follow.
+# A step resolves the fastest edge of a run: a tenth of an input ramp, and a fifteenth of an output slew
 STEPS_PER_RAMP = 10
 STEPS_PER_SLEW = 15
 
@@ -124,7 +122,7 @@ def first_window(thresholds: Thresholds, arc: Arc, point: tuple[int, int]) -> Wi
     ramp_fall = thresholds.ramp(transition, False)
 
     # Guess generously from the load, because no nominal run exists yet
-    settle = 0.3e-9 + 3e4 * load + max(ramp_rise, ramp_fall)
+    settle = 0.3e-9 + 3e4 * load + max(thresholds.edge(transition, True), thresholds.edge(transition, False))
     step = min(ramp_rise, ramp_fall, settle / 50) / 10
     return Window(settle, settle, step)
 
@@ -141,6 +139,10 @@ def nominal_window(thresholds: Thresholds, arc: Arc, point: tuple[int, int], nom
     slew_of = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
     settle_rise = 1.5 * (nominal[rise_out] + 3 * nominal[slew_of[rise_out]] * derate) + 0.5 * ramp_rise + 20e-12
     settle_fall = 1.5 * (nominal[fall_out] + 3 * nominal[slew_of[fall_out]] * derate) + 0.5 * ramp_fall + 20e-12
+
+    # Let each input edge come within 1% of its rail before the next starts
+    settle_rise = max(settle_rise, thresholds.edge(transition, True) - ramp_rise)
+    settle_fall = max(settle_fall, thresholds.edge(transition, False) - ramp_fall)
     step = slew_step([ramp_rise, ramp_fall], [nominal["rise_transition"] * derate, nominal["fall_transition"] * derate])
     return Window(settle_rise, settle_fall, step)
 
@@ -173,6 +175,7 @@ def plan_point(
                 "delay": START_DELAY,
                 "ramp": ramp_rise,
                 "fall_ramp": ramp_fall,
+                "shape": INPUT_SHAPE * ramp_rise,
                 "width": width,
                 "period": 10 * (START_DELAY + ramp_rise + width + ramp_fall + window.settle_fall * scale),
                 "load": load,
@@ -180,8 +183,9 @@ def plan_point(
         )
         edge_two = START_DELAY + ramp_rise + width
         charge_windows.append((
-            ("threshold_charge_rise", 0.0, START_DELAY + thresholds.input_rise * ramp_rise),
-            ("threshold_charge_fall", edge_two, edge_two + (1 - thresholds.input_fall) * ramp_fall)))
+            ("threshold_charge_rise", 0.0, START_DELAY + thresholds.lead(transition, True, thresholds.input_rise)),
+            ("threshold_charge_fall", edge_two,
+             edge_two + thresholds.lead(transition, False, 1 - thresholds.input_fall))))
         stop = edge_two + ramp_fall + window.settle_fall * scale
         plan.stop = max(plan.stop, stop)
         plan.step = window.step if plan.step == 0 else min(plan.step, window.step)
@@ -218,7 +222,7 @@ def plan_point(
         for bench, windows_of_bench in zip(benches, charge_windows):
             for figure, start, end in windows_of_bench:
                 name = measure_name(sample, bench.index, point_index, figure)
-                plan.measures.append(f"{name} integ i(VIN{bench.index}) from={start:.6e} to={end:.6e}")
+                plan.measures.append(f"{name} integ i(VVIN{bench.index}_sense) from={start:.6e} to={end:.6e}")
                 plan.names.append(name)
     return plan
 

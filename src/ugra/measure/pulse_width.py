@@ -219,7 +219,7 @@ def _pulse_search(setup: FlopSetup, window: PulseWindow, figure: str, point: int
         base, swing = vdd, -vdd
 
     # Start the probed pulse once D has settled
-    edge_start = data_start + data_ramp + settle
+    edge_start = data_start + thresholds.edge(transition, rising) + settle
     first_mid = edge_start + first_crossing * first_ramp
     fixed.append((edge_start, base))
     levels = (vdd * thresholds.input_rise, vdd * thresholds.input_fall)
@@ -249,7 +249,8 @@ def _pulse_search(setup: FlopSetup, window: PulseWindow, figure: str, point: int
         "first_edge": "rise" if high_pulse else "fall",
         "second_level": levels[1] if high_pulse else levels[0],
         "second_edge": "fall" if high_pulse else "rise",
-        "data": wave(0.0 if rising else vdd, vdd if rising else 0.0, data_start, data_ramp, data_ramp, 1.0, 2.0),
+        "data": wave(0.0 if rising else vdd, vdd if rising else 0.0, data_start, data_ramp, data_ramp, 1.0, 2.0,
+                     thresholds.shape),
         "load": setup.point.load,
         "q_mid": vdd * (thresholds.output_rise if rising else thresholds.output_fall),
         "q_edge": edge,
@@ -297,7 +298,11 @@ def pulse_points(search: dict, width: float) -> list[tuple[float, float]]:
 
 
 def plan_pulses(setup: FlopSetup, window: PulseWindow, sample: int) -> PulsePlan:
-    """A wide-pulse reference at each CLK transition of the window, then each of its pulse searches."""
+    """A wide-pulse reference at each CLK transition of the window, then each of its pulse searches.
+
+    Every edge of these benches is a straight ramp, so that the width applied is the width on CLK.
+    """
+    setup = replace(setup, thresholds=replace(setup.thresholds, shape=0.0))
     transitions = window_transitions(setup, window)
     points = sorted({point for _, point in window.searches})
     outside = [point for point in points if not 0 <= point < len(transitions)]

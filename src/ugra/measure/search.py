@@ -132,24 +132,26 @@ def search_run(setup: FlopSetup, window: FlopWindow, figure: str) -> dict:
     low, high = window.searches[figure]
     clock_rise = thresholds.ramp(point.constraint_clock, True)
     clock_fall = thresholds.ramp(point.constraint_clock, False)
-    clock_lead = thresholds.input_rise * clock_rise
+    clock_lead = thresholds.lead(point.constraint_clock, True, thresholds.input_rise)
+    clock_high = thresholds.edge(point.constraint_clock, True) - clock_rise + window.settle
     data_ramp = thresholds.ramp(point.constraint_data, rising)
-    data_lead = thresholds.input_rise * data_ramp if rising else (1 - thresholds.input_fall) * data_ramp
+    data_lead = thresholds.lead(point.constraint_data, rising,
+                                thresholds.input_rise if rising else 1 - thresholds.input_fall)
     before, after = (0.0, vdd) if rising else (vdd, 0.0)
 
     # Free D once the first edge has settled and the clock has fallen
     start = START_DELAY
-    free = start + clock_rise + window.settle + clock_fall + HOLD_CLEAR
+    free = start + clock_rise + clock_high + thresholds.edge(point.constraint_clock, False) + HOLD_CLEAR
     if hold:
         capture_ramp = thresholds.ramp(point.constraint_data, not rising)
         clear = max(reach(setup), data_lead - low + HOLD_CLEAR)
-        clock_mid = free + capture_ramp + clear
+        clock_mid = free + thresholds.edge(point.constraint_data, not rising) + clear
     else:
         clock_mid = free + data_lead + max(high, 0.0)
     clock_mid = max(clock_mid, free + clock_lead)
 
     # Keep the third clock edge after the latest stop
-    tail = data_ramp - data_lead
+    tail = thresholds.edge(point.constraint_data, rising) - data_lead
     span = clock_lead + window.settle + (max(high + tail, 0.0) if hold else 0.0)
     period = max(clock_mid - clock_lead - start, span + HOLD_CLEAR)
     second = start + period
@@ -157,15 +159,15 @@ def search_run(setup: FlopSetup, window: FlopWindow, figure: str) -> dict:
 
     if hold:
         data = wave(after, before, free, capture_ramp, data_ramp, clock_mid + low - data_lead - free - capture_ramp,
-                    1.0)
+                    1.0, thresholds.shape)
         data_index, data_base, data_sign = 5, clock_mid - data_lead - free - capture_ramp, "+"
     else:
-        data = wave(before, after, clock_mid - high - data_lead, data_ramp, data_ramp, 1.0, 2.0)
+        data = wave(before, after, clock_mid - high - data_lead, data_ramp, data_ramp, 1.0, 2.0, thresholds.shape)
         data_index, data_base, data_sign = 2, clock_mid - data_lead, "-"
     return {
         "figure": figure,
         "hold": hold,
-        "clock": wave(0, vdd, start, clock_rise, clock_fall, window.settle, period),
+        "clock": wave(0, vdd, start, clock_rise, clock_fall, clock_high, period, thresholds.shape),
         "data": data,
         "data_index": data_index,
         "data_base": data_base,

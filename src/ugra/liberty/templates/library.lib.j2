@@ -49,6 +49,23 @@ library ("{{ name }}") {
 {% endfor %}
     }
 {% endfor %}
+{% if waveform %}
+    lu_table_template ("ugra_driver_waveform") {
+        variable_1 : input_net_transition;
+        variable_2 : normalized_voltage;
+        index_1 ("{{ waveform.placeholder_1 }}");
+        index_2 ("{{ waveform.placeholder_2 }}");
+    }
+    normalized_driver_waveform ("ugra_driver_waveform") {
+        index_1 ("{{ waveform.index_1 }}");
+        index_2 ("{{ waveform.index_2 }}");
+        values ( \
+{% for row in waveform.rows %}
+            "{{ row }}"{{ ", \\" if not loop.last else " \\" }}
+{% endfor %}
+        );
+    }
+{% endif %}
 {% for cell in cells %}
 
     cell ("{{ cell.name }}") {

@@ -20,13 +20,17 @@ VVGND vgnd 0 0
 {% endif %}
 
 * clock, data and load
-VCLK clk 0 pulse(0 {{ vdd }} 20p 100p 100p 1n 4n)
-VD d 0 pulse(0 {{ vdd }} 1n 100p 100p 1n 4n)
+{% import "drive.sp" as drive %}
+{{ drive.shaped('VCLK', 'clk', 'pulse(0 ' ~ vdd ~ ' 20p 100p 100p 1n 4n)') }}
+{{ drive.shaped('VD', 'd', 'pulse(0 ' ~ vdd ~ ' 1n 100p 100p 1n 4n)') }}
 XDUT {{ nets | join(' ') }} {{ cell.name }}
 CL q 0 1f
 
 {% macro source(name, wave) -%}
 alter @{{ name }}[pulse] = [ {{ '%.6g' % wave.v1 }} {{ '%.6g' % wave.v2 }} {{ '%.6e' % wave.delay }} {{ '%.6e' % wave.rise }} {{ '%.6e' % wave.fall }} {{ '%.6e' % wave.width }} {{ '%.6e' % wave.period }} ]
+{% if wave.shape %}
+{{ drive.shape(name, wave.shape) }}
+{% endif %}
 {%- endmacro %}
 .control
 set num_threads=1

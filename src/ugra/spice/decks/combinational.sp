@@ -20,8 +20,9 @@ VVGND vgnd 0 0
 {% endif %}
 
 * one bench per arc and side state
+{% import "drive.sp" as drive %}
 {% for bench in benches %}
-VIN{{ loop.index0 }} in{{ loop.index0 }} 0 pulse(0 {{ vdd }} 1n 1n 1n 1n 100n)
+{{ drive.shaped('VIN' ~ loop.index0, 'in' ~ loop.index0, 'pulse(0 ' ~ vdd ~ ' 1n 1n 1n 1n 100n)') }}
 {% for pin, level in bench.side.items() %}
 VS{{ loop.index0 }}_{{ bench.index }} side{{ bench.index }}_{{ pin }} 0 {{ vdd if level else 0 }}
 {% endfor %}
@@ -46,6 +47,7 @@ reset
 {% for point in sample.points %}
 {% for bench in point.benches %}
 alter @VIN{{ bench.index }}[pulse] = [ {{ bench.v1 }} {{ bench.v2 }} {{ '%.6e' % bench.delay }} {{ "%.6e" % bench.ramp }} {{ "%.6e" % bench.fall_ramp }} {{ '%.6e' % bench.width }} {{ '%.6e' % bench.period }} ]
+{{ drive.shape('VIN' ~ bench.index, bench.shape) }}
 alter CL{{ bench.index }} {{ '%.6e' % bench.load }}
 {% endfor %}
 tran {{ '%.4e' % point.step }} {{ '%.6e' % point.stop }} 0 {{ '%.4e' % point.step }}

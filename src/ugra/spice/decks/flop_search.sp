@@ -23,12 +23,15 @@ VVGND vgnd 0 0
 {% endif %}
 
 * clock, data and load
+{% import "drive.sp" as drive %}
 {% if clock_pwl %}
+* the pulse-width benches keep straight ramps, so that the width applied is the width on CLK
 VCLK clk 0 pwl(0 0 1 0)
-{% else %}
-VCLK clk 0 pulse(0 {{ vdd }} 20p 100p 100p 1n 4n)
-{% endif %}
 VD d 0 pulse(0 {{ vdd }} 1n 100p 100p 1n 4n)
+{% else %}
+{{ drive.shaped('VCLK', 'clk', 'pulse(0 ' ~ vdd ~ ' 20p 100p 100p 1n 4n)') }}
+{{ drive.shaped('VD', 'd', 'pulse(0 ' ~ vdd ~ ' 1n 100p 100p 1n 4n)') }}
+{% endif %}
 XDUT {{ nets | join(' ') }} {{ cell.name }}
 CL q 0 1f
 {% if nodeset %}

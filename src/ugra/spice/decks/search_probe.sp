@@ -1,9 +1,16 @@
 {# Probe and bisection of a search, shared by the search decks #}
+{% import "drive.sp" as drive %}
 {% macro source(name, wave) -%}
 alter @{{ name }}[pulse] = [ {{ '%.6g' % wave.v1 }} {{ '%.6g' % wave.v2 }} {{ '%.6e' % wave.delay }} {{ '%.6e' % wave.rise }} {{ '%.6e' % wave.fall }} {{ '%.6e' % wave.width }} {{ '%.6e' % wave.period }} ]
+{% if wave.shape %}
+{{ drive.shape(name, wave.shape) }}
+{% endif %}
 {%- endmacro %}
 {% macro data_source(search) -%}
 compose data_wave values {{ '%.6g' % search.data.v1 }} {{ '%.6g' % search.data.v2 }} {{ '%.12e' % search.data.delay }} {{ '%.12e' % search.data.rise }} {{ '%.12e' % search.data.fall }} {{ '%.12e' % search.data.width }} {{ '%.12e' % search.data.period }}
+{% if search.data.shape %}
+{{ drive.shape('VD', search.data.shape) }}
+{% endif %}
 {%- endmacro %}
 {% macro transient(step, stop, label) %}
   tran {{ '%.4e' % step }} {{ stop }} 0 {{ '%.4e' % step }}
