@@ -14,40 +14,40 @@ Each entry is the parameter's share of the response's squared effects, in percen
 
 | Parameter | cell_rise | cell_fall | setup_rise | setup_fall | hold_rise | hold_fall | energy_rise | energy_fall | Kept |
 |---|---|---|---|---|---|---|---|---|---|
-| g_polycd | 5.71 * | 6.88 * | 0.0386 | 0.0933 | 0.0405 | 0.0336 | 0.191 | 0.493 * | yes |
-| g_activecd | 15.6 * | 10.2 * | 0.0126 | 0.521 * | 0.00324 | 0.375 * | 0.326 * | 0.166 | yes |
-| m_x0_vth | 9.60e-05 | 0.0261 | 0.000109 | 0.000698 | 8.04e-05 | 0.000679 | 0.00234 | 13.4 * | yes |
-| m_x1_vth | 11.4 * | 0.00306 | 0.000520 | 6.58e-06 | 0.000212 | 0.000431 | 43.7 * | 5.25 * | yes |
-| m_x2_vth | 8.17e-10 | 0.00279 | 0.00311 | 0.000504 | 0.0193 | 0.00153 | 0.304 * | 1.97 * | yes |
-| m_x3_vth | 4.21 * | 0.0731 | 0.00414 | 0.00204 | 0.00290 | 0.0572 | 5.18 * | 1.08 * | yes |
-| m_x4_vth | 0.000181 | 0.00655 | 7.11e-05 | 0.324 | 0.000528 | 0.215 | 0.00908 | 0.0135 |  |
-| m_x5_vth | 0.000525 | 0.00105 | 0.00976 | 8.38 * | 0.0120 | 9.67 * | 0.0630 | 0.0398 | yes |
-| m_x6_vth | 0.169 | 4.21e-05 | 0.0358 | 0.0148 | 0.00566 | 0.0962 | 0.0871 | 0.00413 |  |
-| m_x7_vth | 0.00153 | 0.140 | 0.00992 | 1.31 * | 0.222 | 0.452 * | 0.0119 | 0.0775 | yes |
-| m_x8_vth | 0.00613 | 0.0409 | 0.000128 | 4.76e-05 | 9.78e-05 | 0.000224 | 2.52 * | 12.1 * | yes |
-| m_x9_vth | 0.0664 | 1.76 * | 9.96e-06 | 4.31e-05 | 2.37e-05 | 6.46e-05 | 0.0140 | 6.55 * | yes |
-| m_x10_vth | 0.000129 | 1.88e-08 | 7.32e-06 | 0.00825 | 0.00619 | 0.000944 | 0.0179 | 0.00180 |  |
-| m_x11_vth | 4.16 * | 0.0156 | 0.000513 | 0.000141 | 0.000260 | 0.00328 | 6.18 * | 1.59 * | yes |
-| m_x12_vth0 | 0.00178 | 0.000237 | 0.000284 | 0.000107 | 0.000815 | 1.91e-05 | 0.00523 | 0.0479 |  |
-| m_x12_toxe | 0.00629 | 0.000517 | 0.00146 | 0.000545 | 1.51e-05 | 7.83e-05 | 0.0706 | 0.0599 |  |
-| m_x12_voff | 0.00147 | 5.59e-05 | 1.68e-05 | 2.64e-07 | 1.92e-05 | 0.000142 | 0.694 * | 0.222 | yes |
-| m_x13_vth0 | 0.237 | 0.584 | 0.000410 | 0.00221 | 0.000385 | 0.000836 | 0.126 | 1.46 * | yes |
-| m_x13_toxe | 0.309 * | 0.652 * | 4.33e-10 | 0.00189 | 0.00195 | 0.000397 | 0.245 | 8.50 * | yes |
-| m_x13_voff | 0.0677 | 0.000792 | 4.38e-05 | 1.46e-05 | 0.000217 | 0.000281 | 0.0771 | 0.00727 |  |
-| m_x14_vth | 0.00141 | 4.14e-07 | 0.0429 | 0.00109 | 2.83e-05 | 0.201 | 0.00191 | 0.312 * | yes |
-| m_x15_vth0 | 0.00162 | 0.000619 | 0.000491 | 0.00173 | 0.000121 | 0.0297 | 0.414 * | 9.33e-05 | yes |
-| m_x15_toxe | 0.0148 | 0.000109 | 0.000910 | 0.000947 | 0.000435 | 0.0274 | 5.80 * | 0.0877 | yes |
-| m_x15_voff | 0.00115 | 7.86e-05 | 0.000158 | 0.000895 | 2.91e-06 | 0.00116 | 1.72e-05 | 0.151 |  |
-| m_x16_vth | 0.0152 | 0.000771 | 0.000737 | 0.000882 | 0.000912 | 0.0135 | 6.86 * | 17.3 * | yes |
-| m_x17_vth0 | 2.09e-05 | 1.15e-05 | 0.131 | 3.77e-06 | 0.147 | 0.000174 | 0.00119 | 0.00267 |  |
-| m_x17_toxe | 0.0102 | 0.000432 | 0.148 | 0.00168 | 0.163 | 0.00216 | 0.00126 | 0.000170 |  |
-| m_x17_voff | 8.19e-05 | 4.81e-06 | 0.00251 | 0.000159 | 0.00815 | 7.06e-05 | 0.00331 | 0.00392 |  |
-| m_x18_vth | 57.9 * | 71.1 * | 47.1 * | 89.0 * | 45.5 * | 88.3 * | 15.3 * | 16.9 * | yes |
-| m_x19_vth | 0.00228 | 0.00278 | 0.0287 | 0.0180 | 0.0348 | 0.0108 | 1.39 * | 1.29 * | yes |
-| m_x20_vth | 0.184 | 1.66 * | 0.000674 | 0.0852 | 0.00804 | 0.177 | 5.96 * | 0.00361 | yes |
-| m_x21_vth | 0.00127 | 0.00137 | 52.4 * | 0.216 | 53.8 * | 0.346 * | 0.0344 | 0.0210 | yes |
-| m_x22_vth | 0.00128 | 0.00642 | 0.000964 | 0.000427 | 0.00163 | 0.00162 | 2.09 * | 0.000192 | yes |
-| m_x23_vth | 0.000796 | 6.86 * | 6.42e-06 | 0.00212 | 3.37e-05 | 0.00790 | 2.36 * | 11.0 * | yes |
+| g_polycd | 5.63 * | 6.88 * | 0.0404 | 0.124 | 0.0426 | 0.0441 | 0.259 * | 0.958 * | yes |
+| g_activecd | 15.4 * | 10.3 * | 0.0126 | 0.735 * | 0.00312 | 0.509 * | 0.154 | 0.000701 | yes |
+| m_x0_vth | 5.89e-05 | 0.0265 | 0.000102 | 0.000596 | 7.73e-05 | 0.000484 | 0.00743 | 12.9 * | yes |
+| m_x1_vth | 11.0 * | 0.00272 | 0.000566 | 1.07e-05 | 0.000235 | 0.000505 | 41.1 * | 4.86 * | yes |
+| m_x2_vth | 5.91e-06 | 0.00300 | 0.00295 | 0.000390 | 0.0191 | 0.00214 | 0.153 | 2.20 * | yes |
+| m_x3_vth | 4.07 * | 0.0719 | 0.00426 | 0.00249 | 0.00319 | 0.0679 | 5.12 * | 1.02 * | yes |
+| m_x4_vth | 0.000127 | 0.00682 | 6.39e-05 | 0.331 | 0.000547 | 0.226 | 0.0162 | 0.0361 |  |
+| m_x5_vth | 0.000281 | 0.00157 | 0.00934 | 10.1 * | 0.0115 | 11.0 * | 0.000560 | 0.0139 | yes |
+| m_x6_vth | 0.163 | 2.98e-05 | 0.0378 | 0.0180 | 0.00596 | 0.113 | 0.130 | 0.000296 |  |
+| m_x7_vth | 0.00153 | 0.139 | 0.00986 | 1.55 * | 0.232 | 0.516 * | 0.000742 | 0.0640 | yes |
+| m_x8_vth | 0.00866 | 0.0478 | 0.000119 | 7.27e-05 | 8.70e-05 | 0.000271 | 2.66 * | 11.6 * | yes |
+| m_x9_vth | 0.0644 | 1.74 * | 6.74e-06 | 5.66e-05 | 1.78e-05 | 5.79e-05 | 0.00431 | 5.90 * | yes |
+| m_x10_vth | 3.75e-05 | 4.67e-05 | 1.02e-05 | 0.00932 | 0.00666 | 0.00126 | 0.0167 | 2.13e-05 |  |
+| m_x11_vth | 4.02 * | 0.0157 | 0.000481 | 0.000315 | 0.000222 | 0.00429 | 6.35 * | 1.57 * | yes |
+| m_x12_vth0 | 0.00206 | 0.000323 | 0.000331 | 5.22e-05 | 0.000886 | 2.89e-05 | 0.0198 | 0.0224 |  |
+| m_x12_toxe | 0.00521 | 0.00110 | 0.00150 | 0.000477 | 1.70e-05 | 0.000126 | 0.128 | 0.148 |  |
+| m_x12_voff | 0.00132 | 8.02e-05 | 1.12e-05 | 1.01e-08 | 1.28e-05 | 0.000100 | 0.572 * | 0.213 | yes |
+| m_x13_vth0 | 0.233 | 0.579 | 0.000373 | 0.00246 | 0.000454 | 0.000913 | 0.0755 | 1.59 * | yes |
+| m_x13_toxe | 0.302 * | 0.644 * | 4.36e-08 | 0.00227 | 0.00200 | 0.000607 | 0.234 * | 8.20 * | yes |
+| m_x13_voff | 0.0696 | 0.00127 | 4.66e-05 | 2.56e-05 | 0.000234 | 0.000311 | 0.106 | 0.0162 |  |
+| m_x14_vth | 0.00142 | 4.37e-06 | 0.0453 | 0.00147 | 2.70e-05 | 0.236 | 0.00479 | 0.456 * | yes |
+| m_x15_vth0 | 0.00156 | 0.000661 | 0.000505 | 0.00179 | 9.99e-05 | 0.0331 | 0.610 * | 0.000110 | yes |
+| m_x15_toxe | 0.0130 | 0.000180 | 0.000984 | 0.00105 | 0.000471 | 0.0312 | 5.62 * | 0.0760 | yes |
+| m_x15_voff | 0.000932 | 1.41e-05 | 0.000140 | 0.000990 | 2.47e-08 | 0.00137 | 0.00570 | 0.108 |  |
+| m_x16_vth | 0.0159 | 0.000739 | 0.000749 | 0.000242 | 0.000913 | 0.00892 | 7.14 * | 18.7 * | yes |
+| m_x17_vth0 | 0.000121 | 4.78e-05 | 0.138 | 1.63e-05 | 0.154 | 0.000239 | 0.0132 | 0.00564 |  |
+| m_x17_toxe | 0.0102 | 0.000564 | 0.157 | 0.00218 | 0.171 | 0.00265 | 0.00255 | 0.00241 |  |
+| m_x17_voff | 9.09e-05 | 5.27e-06 | 0.00252 | 0.000133 | 0.00826 | 3.54e-05 | 0.0142 | 7.76e-05 |  |
+| m_x18_vth | 58.9 * | 71.1 * | 47.6 * | 86.8 * | 45.9 * | 86.7 * | 18.6 * | 17.2 * | yes |
+| m_x19_vth | 0.00226 | 0.00287 | 0.0283 | 0.0161 | 0.0340 | 0.00982 | 1.38 * | 1.16 * | yes |
+| m_x20_vth | 0.177 | 1.64 * | 0.000629 | 0.0792 | 0.00833 | 0.178 | 5.25 * | 0.0120 | yes |
+| m_x21_vth | 0.00145 | 0.00162 | 51.9 * | 0.208 | 53.3 * | 0.326 * | 0.0275 | 0.0184 | yes |
+| m_x22_vth | 0.000810 | 0.00510 | 0.000964 | 0.000308 | 0.00165 | 0.00131 | 1.97 * | 0.000128 | yes |
+| m_x23_vth | 0.000274 | 6.83 * | 6.57e-06 | 0.00227 | 3.90e-05 | 0.00846 | 2.21 * | 10.9 * | yes |
 
 ## Kept parameters
 
@@ -55,14 +55,14 @@ Each response keeps the fewest parameters that explain 99% of its own squared ef
 
 | Response | Nominal | Kept | Coverage (%) | Strongest | Effect per sigma | Kept, strongest first |
 |---|---|---|---|---|---|---|
-| cell_rise | 271 ps | 7 | 99.2 | m_x18_vth | 7.13 ps | m_x18_vth, g_activecd, m_x1_vth, g_polycd, m_x3_vth, m_x11_vth, m_x13_toxe |
-| cell_fall | 222 ps | 7 | 99.1 | m_x18_vth | 7.13 ps | m_x18_vth, g_activecd, g_polycd, m_x23_vth, m_x9_vth, m_x20_vth, m_x13_toxe |
-| setup_rise | 75.3 ps | 2 | 99.5 | m_x21_vth | 26.5 ps | m_x21_vth, m_x18_vth |
-| setup_fall | 215 ps | 4 | 99.2 | m_x18_vth | -26.9 ps | m_x18_vth, m_x5_vth, m_x7_vth, g_activecd |
-| hold_rise | -64.3 ps | 2 | 99.3 | m_x21_vth | -26.3 ps | m_x21_vth, m_x18_vth |
-| hold_fall | -172 ps | 5 | 99.1 | m_x18_vth | 24.7 ps | m_x18_vth, m_x5_vth, m_x7_vth, g_activecd, m_x21_vth |
-| energy_rise | 47.6 fJ | 15 | 99.0 | m_x1_vth | -0.0461 fJ | m_x1_vth, m_x18_vth, m_x16_vth, m_x11_vth, m_x20_vth, m_x15_toxe, m_x3_vth, m_x8_vth, m_x23_vth, m_x22_vth, m_x19_vth, m_x12_voff, m_x15_vth0, g_activecd, m_x2_vth |
-| energy_fall | 20.5 fJ | 15 | 99.1 | m_x16_vth | 0.0318 fJ | m_x16_vth, m_x18_vth, m_x0_vth, m_x8_vth, m_x23_vth, m_x13_toxe, m_x9_vth, m_x1_vth, m_x2_vth, m_x11_vth, m_x13_vth0, m_x19_vth, m_x3_vth, g_polycd, m_x14_vth |
+| cell_rise | 269 ps | 7 | 99.2 | m_x18_vth | 7.32 ps | m_x18_vth, g_activecd, m_x1_vth, g_polycd, m_x3_vth, m_x11_vth, m_x13_toxe |
+| cell_fall | 221 ps | 7 | 99.1 | m_x18_vth | 7.18 ps | m_x18_vth, g_activecd, g_polycd, m_x23_vth, m_x9_vth, m_x20_vth, m_x13_toxe |
+| setup_rise | 73.7 ps | 2 | 99.5 | m_x21_vth | 25.1 ps | m_x21_vth, m_x18_vth |
+| setup_fall | 210 ps | 4 | 99.2 | m_x18_vth | -25.5 ps | m_x18_vth, m_x5_vth, m_x7_vth, g_activecd |
+| hold_rise | -62.6 ps | 2 | 99.3 | m_x21_vth | -24.9 ps | m_x21_vth, m_x18_vth |
+| hold_fall | -166 ps | 5 | 99.0 | m_x18_vth | 23.3 ps | m_x18_vth, m_x5_vth, m_x7_vth, g_activecd, m_x21_vth |
+| energy_rise | 47.6 fJ | 15 | 99.1 | m_x1_vth | -0.0462 fJ | m_x1_vth, m_x18_vth, m_x16_vth, m_x11_vth, m_x15_toxe, m_x20_vth, m_x3_vth, m_x8_vth, m_x23_vth, m_x22_vth, m_x19_vth, m_x15_vth0, m_x12_voff, g_polycd, m_x13_toxe |
+| energy_fall | 20.5 fJ | 15 | 99.3 | m_x16_vth | 0.0332 fJ | m_x16_vth, m_x18_vth, m_x0_vth, m_x8_vth, m_x23_vth, m_x13_toxe, m_x9_vth, m_x1_vth, m_x2_vth, m_x13_vth0, m_x11_vth, m_x19_vth, m_x3_vth, g_polycd, m_x14_vth |
 
 Screening kept 24 of 34 parameters, and the response-surface paper kept 25 of 211. The union of the clock-to-output, setup and energy sets is g_polycd, g_activecd, m_x0_vth, m_x1_vth, m_x2_vth, m_x3_vth, m_x5_vth, m_x7_vth, m_x8_vth, m_x9_vth, m_x11_vth, m_x12_voff, m_x13_vth0, m_x13_toxe, m_x14_vth, m_x15_vth0, m_x15_toxe, m_x16_vth, m_x18_vth, m_x19_vth, m_x20_vth, m_x21_vth, m_x22_vth, m_x23_vth. The Monte Carlo and the fits of the clock to output vary this union. Hold's own sets are listed for reference and do not enter it.
 
@@ -72,10 +72,10 @@ Each setup and hold surface is fitted over a list of its own. The list takes the
 
 | Response | Kept | Left out per sigma | Kept, strongest first |
 |---|---|---|---|
-| setup_rise | 17 | 0.237 ps | m_x21_vth, m_x18_vth, m_x17_toxe, m_x17_vth0, m_x14_vth, g_polycd, m_x6_vth, m_x19_vth, g_activecd, m_x7_vth, m_x5_vth, m_x3_vth, m_x2_vth, m_x17_voff, m_x12_toxe, m_x22_vth, m_x15_toxe |
-| setup_fall | 17 | 0.230 ps | m_x18_vth, m_x5_vth, m_x7_vth, g_activecd, m_x4_vth, m_x21_vth, g_polycd, m_x20_vth, m_x19_vth, m_x6_vth, m_x10_vth, m_x13_vth0, m_x23_vth, m_x3_vth, m_x13_toxe, m_x15_vth0, m_x17_toxe |
-| hold_rise | 17 | 0.232 ps | m_x21_vth, m_x18_vth, m_x7_vth, m_x17_toxe, m_x17_vth0, g_polycd, m_x19_vth, m_x2_vth, m_x5_vth, m_x17_voff, m_x20_vth, m_x10_vth, m_x6_vth, g_activecd, m_x3_vth, m_x13_toxe, m_x22_vth |
-| hold_fall | 18 | 0.245 ps | m_x18_vth, m_x5_vth, m_x7_vth, g_activecd, m_x21_vth, m_x4_vth, m_x14_vth, m_x20_vth, m_x6_vth, m_x3_vth, g_polycd, m_x15_vth0, m_x15_toxe, m_x16_vth, m_x19_vth, m_x23_vth, m_x11_vth, m_x17_toxe |
+| setup_rise | 16 | 0.249 ps | m_x21_vth, m_x18_vth, m_x17_toxe, m_x17_vth0, m_x14_vth, g_polycd, m_x6_vth, m_x19_vth, g_activecd, m_x7_vth, m_x5_vth, m_x3_vth, m_x2_vth, m_x17_voff, m_x12_toxe, m_x15_toxe |
+| setup_fall | 16 | 0.245 ps | m_x18_vth, m_x5_vth, m_x7_vth, g_activecd, m_x4_vth, m_x21_vth, g_polycd, m_x20_vth, m_x6_vth, m_x19_vth, m_x10_vth, m_x3_vth, m_x13_vth0, m_x13_toxe, m_x23_vth, m_x17_toxe |
+| hold_rise | 17 | 0.225 ps | m_x21_vth, m_x18_vth, m_x7_vth, m_x17_toxe, m_x17_vth0, g_polycd, m_x19_vth, m_x2_vth, m_x5_vth, m_x20_vth, m_x17_voff, m_x10_vth, m_x6_vth, m_x3_vth, g_activecd, m_x13_toxe, m_x22_vth |
+| hold_fall | 18 | 0.247 ps | m_x18_vth, m_x5_vth, m_x7_vth, g_activecd, m_x21_vth, m_x14_vth, m_x4_vth, m_x20_vth, m_x6_vth, m_x3_vth, g_polycd, m_x15_vth0, m_x15_toxe, m_x19_vth, m_x16_vth, m_x23_vth, m_x11_vth, m_x17_toxe |
 
 ## Terms not exposed
 
