@@ -1045,8 +1045,9 @@ pulse width.
      - Charge to the delay threshold is written.
      - test_short_paths.py, test_capacitance.py
    * - X20
-     - A gate-driven edge's slow tail, which 20-80% slews miss, made a
-       chain of eight inv_1 at fanout 4 time 12% fast.
+     - Straight input ramps lack a gate-driven edge's tail, so an inv_1
+       chain at fanout 4 timed 12% fast under 20-80% slews.
      - high
-     - Slews span 35-95% rising and 62-2% falling.
-     - test_short_paths.py, test_measure.py
+     - Inputs are ramps through a low-pass, declared as the
+       normalized_driver_waveform, under the kit's 20% and 80%.
+     - test_short_paths.py, test_committed_header.py, test_measure.py

@@ -346,3 +346,16 @@ def test_shaped_source_in_ngspice_spans_the_table_transition(tmp_path):
           f"{found['half'] * 1e12:.3f} ps against {(start + levels.lead(transition, True, 0.5)) * 1e12:.3f} ps")
     assert found["slew"] == pytest.approx(transition, rel=5e-3)
     assert found["half"] == pytest.approx(start + levels.lead(transition, True, 0.5), rel=5e-3)
+
+
+def test_shaped_bench_refuses_unequal_ramps():
+    from ugra.spice.session import SessionError
+    cell = read_case(CASES / "sky130_fd_sc_hd__inv_1.sp")
+    (bench,) = make_benches(cell, [arc("A", "Y", "negative_unate", [()])])
+    levels = dataclasses.replace(thresholds(), slew_lower_fall=0.3, slew_upper_fall=0.7)
+    with pytest.raises(SessionError, match="equal ramps"):
+        plan_point(levels, [bench], 4, {0: Window(1e-9, 2e-9, 1e-12)}, 7)
+    straight = dataclasses.replace(levels, shape=0.0)
+    plan = plan_point(straight, [bench], 4, {0: Window(1e-9, 2e-9, 1e-12)}, 7)
+    print(f"straight ramps {plan.benches[0]['ramp'] * 1e12:.2f} and {plan.benches[0]['fall_ramp'] * 1e12:.2f} ps")
+    assert plan.benches[0]["shape"] == 0.0

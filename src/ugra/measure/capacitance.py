@@ -3,7 +3,7 @@
 import math
 import numbers
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -279,8 +279,9 @@ def check_capacitance(kit: Kit, setup: CellSetup, nominal: pd.DataFrame,
     written = pin_capacitances(setup, nominal)
     outputs = [item.name for item in setup.info.pins if item.direction == "output"]
 
-    # Raise each pin, let it settle, then lower it
-    ramp_rise, ramp_fall = thresholds.ramp(transition, True), thresholds.ramp(transition, False)
+    # Raise each pin, let it settle, then lower it. The drivers' own inputs are straight ramps.
+    straight = replace(thresholds, shape=0.0)
+    ramp_rise, ramp_fall = straight.ramp(transition, True), straight.ramp(transition, False)
     settle = SETTLE + 3e4 * load + 2 * max(ramp_rise, ramp_fall)
     fall_start = EDGE_START + ramp_rise + settle
     stop = fall_start + ramp_fall + settle

@@ -1,13 +1,14 @@
 """Combinational delay, slew and pin charge benches"""
 
 import itertools
+import math
 from dataclasses import dataclass
 from typing import ClassVar
 
 from ugra.kit.cells import Cell, load_cell
 from ugra.kit.function import FunctionError, parse_function
 from ugra.kit.kit import Kit
-from ugra.kit.libheader import INPUT_SHAPE, TIMING_FIGURES, CellInfo, Header, Thresholds, thresholds_from_header
+from ugra.kit.libheader import TIMING_FIGURES, CellInfo, Header, Thresholds, thresholds_from_header
 from ugra.kit.variation import cell_parameters, mismatch_parameters
 from ugra.spice.runs import CellSetup, PointPlan, measure_name, models_digest
 from ugra.spice.session import SessionError, render
@@ -166,6 +167,8 @@ def plan_point(
         window = windows[bench.index]
         ramp_rise = thresholds.ramp(transition, True)
         ramp_fall = thresholds.ramp(transition, False)
+        if thresholds.shape and not math.isclose(ramp_rise, ramp_fall, rel_tol=1e-9):
+            raise SessionError(f"a shaped source needs equal ramps, not {ramp_rise:.6g} s and {ramp_fall:.6g} s")
         width = window.settle_rise * scale
         plan.benches.append(
             {
@@ -175,7 +178,7 @@ def plan_point(
                 "delay": START_DELAY,
                 "ramp": ramp_rise,
                 "fall_ramp": ramp_fall,
-                "shape": INPUT_SHAPE * ramp_rise,
+                "shape": thresholds.shape * ramp_rise,
                 "width": width,
                 "period": 10 * (START_DELAY + ramp_rise + width + ramp_fall + window.settle_fall * scale),
                 "load": load,

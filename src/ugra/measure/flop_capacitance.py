@@ -1,5 +1,6 @@
 """Flip-flop pin capacitance against a driver"""
 
+from dataclasses import replace
 from pathlib import Path
 
 import pandas as pd
@@ -26,7 +27,8 @@ def check_flop_capacitance(kit: Kit, setup: CellSetup, nominal: pd.DataFrame,
     vdd = flop.thresholds.vdd
     written = pin_capacitances(setup, nominal)
 
-    # Take the edges of the bench's three clock cycles
+    # Take the edges of the bench's three clock cycles, as straight ramps into the drivers
+    flop = replace(flop, thresholds=replace(flop.thresholds, shape=0.0))
     run = clock_to_q_run(flop, point_window(flop, transition, load, None), 0, transition, load, {})
     second = run["edges"][0]
     clock, data = run["clock"], run["data"]
