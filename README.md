@@ -65,42 +65,43 @@ Each ngspice session loads `libs.tech/combined/sky130.lib.spice` once, in its ow
 
 The global parameters do not reach special_nfet_01v8, whose kit model has no sw_polycd or sw_activecd. The kit's relative GAUSS terms on zero nominals (the junction capacitances and sw_nldd of the fet parameter file) evaluate to zero in ngspice, so they are not exposed, and the screening report lists them.
 
-Units, delay thresholds and index grids are read from the kit's tt Liberty, and the slew trip points are UGRA's own (Slew trip points, below). A grid gains points where interpolation between its points would miss the sign-off's between-point bound (5% or 2 ps). `ugra char` simulates the nominal cell on the grid with every interval halved, compares each added point with the interpolation of its grid neighbours, and splits every interval whose error exceeds 0.8 of the bound. After at most three rounds the final grid must keep every added point within the bound, or `ugra char` fails. A flip-flop's setup_rising, hold_rising and min_pulse_width grids are refined in the same way, each timing group on a grid of its own, with one difference. A cell centre that misses splits only the interval of the axis along which it misses the mean of its two neighbours, and both intervals when it misses along both or neither, because a search costs about as much as a whole NLDM sample. The NLDM tables hold nominal runs. Measured values are never replaced. A sample whose output does not cross is rerun twice with longer windows, and then stored as failed with ngspice's reason.
+Units, thresholds, derate and index grids are read from the kit's tt Liberty, and every switching input is the shaped edge of Input edges, below. A grid gains points where interpolation between its points would miss the sign-off's between-point bound (5% or 2 ps). `ugra char` simulates the nominal cell on the grid with every interval halved, compares each added point with the interpolation of its grid neighbours, and splits every interval whose error exceeds 0.8 of the bound. After at most three rounds the final grid must keep every added point within the bound, or `ugra char` fails. A flip-flop's setup_rising, hold_rising and min_pulse_width grids are refined in the same way, each timing group on a grid of its own, with one difference. A cell centre that misses splits only the interval of the axis along which it misses the mean of its two neighbours, and both intervals when it misses along both or neither, because a search costs about as much as a whole NLDM sample. The NLDM tables hold nominal runs. Measured values are never replaced. A sample whose output does not cross is rerun twice with longer windows, and then stored as failed with ngspice's reason.
 
 ## Pin capacitance
 
 Each input's rise_capacitance and fall_capacitance is the load that the pin presents to the delay of the gate that drives it. The nominal transient at the middle of the kit's table (a 122.5 ps transition and the middle load) integrates the current drawn from the pin's source from the start of each edge to the edge's delay threshold (50% of VDD), and that charge is divided by the swing up to the threshold (0.9 V). Charge that flows after the threshold does not delay the driver. capacitance is the mean of the two edges.
 
-`ugra check capacitance` compares each figure with the capacitor that gives an inv_1 driver the same delay. The figures below come from the `make run` of 2628e99 that wrote the committed libraries, with the nand2_1 check run on the same store afterwards. The last column is the charge over the whole swing over VDD, which the libraries of 312643c wrote for both edges.
+`ugra check capacitance` compares each figure with the capacitor that gives an inv_1 driver the same delay, with each driver's input a straight ramp of the table transition. The written figures come from the `make run` of 4a521e6 that wrote the committed libraries, and the equal-delay figures from `ugra check capacitance` of inv1, nand2 and dfxtp run on that run's store with the code of 19c021e. The last column is the charge over the whole swing over VDD, which the libraries of 312643c wrote for both edges.
 
 | Pin | rise_capacitance | Equal driver delay | fall_capacitance | Equal driver delay | Whole swing (312643c) |
 |---|---|---|---|---|---|
-| inv_1 A | 1.917 fF | 1.896 fF | 1.635 fF | 1.630 fF | 2.056 fF |
-| nand2_1 A | 1.895 fF | 1.872 fF | 1.624 fF | 1.609 fF | 2.056 fF |
-| nand2_1 B | 1.944 fF | 1.878 fF | 1.634 fF | 1.629 fF | 2.021 fF and 1.997 fF |
-| dfxtp_1 CLK | 1.236 fF | 1.199 fF | 1.062 fF | 1.051 fF | 1.331 fF |
-| dfxtp_1 D | 0.985 fF | 0.930 fF | 0.907 fF | 0.897 fF | 1.093 fF and 1.088 fF |
+| inv_1 A | 1.919 fF | 1.896 fF | 1.636 fF | 1.630 fF | 2.056 fF |
+| nand2_1 A | 1.896 fF | 1.872 fF | 1.627 fF | 1.609 fF | 2.056 fF |
+| nand2_1 B | 1.942 fF | 1.878 fF | 1.636 fF | 1.629 fF | 2.021 fF and 1.997 fF |
+| dfxtp_1 CLK | 1.237 fF | 1.199 fF | 1.063 fF | 1.051 fF | 1.331 fF |
+| dfxtp_1 D | 0.963 fF | 0.930 fF | 0.910 fF | 0.897 fF | 1.093 fF and 1.088 fF |
 
-That later charge still slows the tail of the driver's edge, which the next stage sees, and the slew trip points below account for it.
 
-## Slew trip points
+## Input edges
 
-Written slews are measured from 35% to 95% of VDD on a rising edge and from 62% to 2% on a falling one, with slew_derate_from_library 1, where the kit's header gives 20% and 80%. The delay thresholds (50%), the input ramps and the index values stay the kit's. Each window spans 60% of the swing, as 20% to 80% does, so a straight ramp has the same transition under either, and the ramp that an index names is the one that the benches apply.
+Each bench drives its switching inputs as a gate does. The source is a straight ramp, and a single-pole low-pass whose time constant is 0.3 of the ramp, buffered onto the pin, gives the edge the tail that a gate's output edge has. The ramp is sized so that the shaped edge takes exactly the table transition from 20% to 80% of VDD, the kit's slew thresholds, with the kit's derate of 1, so a 100 ps transition is a 146.5 ps ramp whose shaped edge crosses 50% 113.9 ps after the ramp starts. Both libraries declare this edge as their default normalized_driver_waveform, with the times of 18 normalized voltages for every input transition of their tables. A tool that drives its own benches from the library's waveform, as the sign-off does, therefore applies the same edge. Delays are measured from the shaped edge's 50% point, and pin charges are taken through a sense source between the buffer and the pin. The minimum pulse-width searches keep straight ramps on CLK and D, because a narrow pulse through the low-pass no longer has the width that the source applies, and `signoff/pending` holds that as `unbuilt:pulse_width_driver_waveform`.
 
-Every table is characterised with a straight input ramp, while a stage inside a path is driven by a gate. That input has a slow tail toward the rail, drawn out by the charge that the receivers keep taking after their threshold, and the stage's delay follows the tail. A gate-driven edge therefore gives a longer delay than a straight ramp with the same 20% to 80% time. A window that ends near the rail that the edge approaches takes in the tail, so the written slew is close to the straight ramp that gives the next stage its delay.
+A straight ramp with the same 20% to 80% time as a gate's edge lacks its tail, in which the receivers go on drawing charge after their threshold, and the next stage's delay follows that tail. In ngspice runs of the fanout-of-four inv_1 chain, made to choose the shape and not committed, the fourth stage's delay under a straight ramp into the lumped pin capacitance of its four receivers was 7.4% (output rising) and 8.3% (output falling) below the chain's own, and 1.7% below and 0.5% above it with the chain's input edge replayed instead. The time constant 0.3 fits the crossings of that input edge from 2% to 98% of the swing to 0.061 of its 20% to 80% time (rms), against 0.094 for 0.2 and 0.104 for 0.4. tests/test_measure.py checks the shaped edge's slew and 50% point in ngspice.
 
-tests/test_short_paths.py times each path in OpenSTA 3.1.0 on both committed libraries and in ngspice on the same netlist, with the port driven by a straight ramp of 100 ps (5 fF on Q of dfxtp_1, no wire capacitance), and holds each to the specification's 10% for whole timed paths. Both libraries give the same arrivals.
+tests/test_short_paths.py times each path in OpenSTA 3.1.0 on both committed libraries and in ngspice on the same netlist, with the port driven by a straight ramp of 100 ps and 5 fF on Q of dfxtp_1, and holds each to the specification's 10% for whole timed paths. In OpenSTA the loaded chain's wire is `set_load 0.015` on each nand2_1 output net and B is held by `set_case_analysis 1`. In ngspice the wire is a 15 fF capacitor and B is tied to VDD. OpenSTA takes the port's 100 ps as a transition of the library's driver waveform, so the first stage of each path sees a straight ramp in ngspice where the library assumes the shaped edge. Both libraries give the same arrivals.
 
 | Path | Edge at IN | OpenSTA | ngspice | Error |
 |---|---|---|---|---|
-| one stage: inv_1 from the port, driving dfxtp_1 D and three inv_1 inputs | rise | 57.49 ps | 57.71 ps | -0.39% |
-| one stage | fall | 105.82 ps | 106.93 ps | -1.04% |
-| chain: eight inv_1, each also driving three inv_1 inputs, the last into dfxtp_1 D | rise | 631.01 ps | 647.16 ps | -2.50% |
-| chain | fall | 660.96 ps | 675.86 ps | -2.20% |
+| one stage: inv_1 from the port, driving dfxtp_1 D and three inv_1 inputs | rise | 55.87 ps | 57.71 ps | -3.19% |
+| one stage | fall | 111.50 ps | 106.93 ps | +4.27% |
+| chain: eight inv_1, each also driving three inv_1 inputs, the last into dfxtp_1 D | rise | 590.25 ps | 647.16 ps | -8.79% |
+| chain | fall | 621.17 ps | 675.86 ps | -8.09% |
+| loaded chain: four nand2_1 (B held high, 15 fF of wire on each output), each followed by an inv_1, the last into dfxtp_1 D | rise | 786.81 ps | 787.53 ps | -0.09% |
+| loaded chain | fall | 817.42 ps | 803.17 ps | +1.77% |
 
-The 4-bit adder path of `ugra check paths`, 13 stages of inv_1 and nand2_1 with 10 fF on its output, timed at 771.13 ps against 734.69 ps in ngspice (+4.96%). The adder figure comes from the `make run` of 2628e99 that wrote the committed libraries, and the table from a run of tests/test_short_paths.py on those libraries on 2026-12-22.
+The 4-bit adder path of `ugra check paths`, 13 stages of inv_1 and nand2_1 with 10 fF on its output, timed at 713.75 ps against 734.69 ps in ngspice (-2.85%). The adder figure comes from the `make run` of 4a521e6 that wrote the committed libraries, and the table from a run of tests/test_short_paths.py on those libraries on 2026-12-22. The chain keeps the least margin, because the lumped pin capacitance of its receivers still gives the driver a faster tail than the receivers themselves do.
 
-These trip points are not the kit's, while the specification asks that thresholds and derate be read from the tt Liberty header and matched. `signoff/pending` holds that as `unbuilt:kit_slew_thresholds`. The sign-off's reference check compares each written slew with the kit's at the same indices without conversion, because both windows span 60%, so for a gate's output edge it compares two different windows. In build/signoff/ugra/models/reference.tt.csv of the sign-off that ended the same `make run`, the median of |written - kit| / |kit| over every cell's delay tables was 9.3% (cell_fall) and 13.1% (cell_rise), that of the transition tables 35.7% (fall_transition) and 36.0% (rise_transition), and the sign-off's own kit_median_error_tt_plain_pct over all of them was 16.64% against the 25% bound. A path through cells of this library and of the kit's library together is not tested, and how OpenSTA converts slews between libraries whose trip points differ was not checked.
+The sign-off's reference check compares each written delay and slew with the kit's at the same indices. The kit's tables were characterised with a straight ramp (its header declares a "ramp" driver waveform), so the written delays of a slow input edge lie above the kit's by the tail as well. In build/signoff/ugra/models/reference.tt.csv of the sign-off that ended the same `make run`, the median of |written - kit| / |kit| over every cell's tables was 11.1% (cell_fall), 15.2% (cell_rise), 6.5% (fall_transition) and 13.6% (rise_transition), and the sign-off's own kit_median_error_tt_plain_pct over all of them was 10.66% against the 25% bound. A path through cells of this library and of the kit's library together is not tested.
 
 ## The release library and the CI sample
 
@@ -115,25 +116,25 @@ The two differ only where a cell costs more than CI can spend. A combinational c
 
 `make run` refuses to start on a tree that differs from its commit, because the release's header names that commit. The header also gives the SHA-256 of the CI sample that the same run wrote. `ugra check release --lib lib/ugra_tt.lib --sample lib/ugra_ci.lib` fails when the sample's SHA-256 differs from the one named, when the named commit is not a clean 40-digit hash, or when any pin attribute or table value of the sample differs from the release's value at the same indices. `make run` runs it after copying both libraries into lib/, and tests/test_release.py runs it on the committed pair in every CI run. After any change that moves the sample, run `make run` on a clean clone and commit both libraries together.
 
-The committed libraries were written by `make run` on a clean clone of commit 2628e99 with 8 workers on the 8-core development machine, on 2026-12-22, in two starts. The first start, at commit 7dcec9d with 5 workers, ran cells and part of char and was stopped there, because the committed screen report no longer matched the code. Its new copy was made by `ugra screen dfxtp CLK Q --budget 60 --seed 11` in another clean clone of 7dcec9d and committed as 2628e99. The second start took every finished shard of the first, so its char step simulated only the rest. The release's header names 2628e99. The table gives every step of the second start, and the char work of the first start is not in it.
+The committed libraries were written by `make run` on a clean clone of commit 4a521e6 with 8 workers on the 8-core development machine, on 2026-12-22, and the release's header names 4a521e6. Its screen step made reports/screen_dfxtp.md and .json again byte for byte from the copy that `ugra screen dfxtp CLK Q --budget 60 --seed 11` had made in another clean clone of 4c8bdc9 with 7 workers.
 
 | Step | What it runs | Time |
 |---|---|---|
-| cells | `ugra cells build` | 3 s |
-| char | nominal tables of inv1, nand2 and dfxtp with grid refinement, dfxtp's pulse widths, setup and hold, and the refinement of their grids (the part that the first start had not finished) | 449 s |
-| screen | the flip-flop's screen, its report compared with the committed one, and `ugra check screen dfxtp` | 154 s |
-| mc | 200 samples with seed 11 of each population at the sample's check points | 80 s |
-| fit | lowrank rank 3 at the sample's fit points | 221 s |
-| checks | known, exposure, pulse, heldout and sigma of both populations at the sample's check points | 143 s |
-| constraints | `ugra constraints fit dfxtp` and `ugra check constraints dfxtp` | 143 s |
-| lib, lib-checks | the CI sample into build/lib/ugra_ci.lib, and its library checks | 60 s |
-| mc-full | the flip-flop's 200 samples of each population at both ends and the middle of its table | 90 s |
-| fit-full | the flip-flop's 80 samples on its whole 7x7 grid | 431 s |
-| checks-full | the flip-flop's held-out and sigma checks of both populations at those three points | 28 s |
-| release, release-checks | the release into build/lib/ugra_tt.lib, libsigma of every cell, paths, seqmap, pocv and kitmedian on it | 29 s |
-| libraries, check-release | both libraries copied into lib/, and `ugra check release` | 2 s |
-| signoff-release | `signoff run signoff/ugra.toml` on lib/ugra_tt.lib | 5 s |
-| total | the second start, after the set-up of `.venv` | 1838 s |
+| cells | `ugra cells build` | 4 s |
+| char | nominal tables of inv1, nand2 and dfxtp with grid refinement, dfxtp's pulse widths, setup and hold, and the refinement of their grids | 1305 s |
+| screen | the flip-flop's screen, its report compared with the committed one, and `ugra check screen dfxtp` | 438 s |
+| mc | 200 samples with seed 11 of each population at the sample's check points | 149 s |
+| fit | lowrank rank 3 at the sample's fit points | 533 s |
+| checks | known, exposure, pulse, heldout and sigma of both populations at the sample's check points | 271 s |
+| constraints | `ugra constraints fit dfxtp` and `ugra check constraints dfxtp` | 261 s |
+| lib, lib-checks | the CI sample into build/lib/ugra_ci.lib, and its library checks | 101 s |
+| mc-full | the flip-flop's 200 samples of each population at both ends and the middle of its table | 201 s |
+| fit-full | the flip-flop's 80 samples on its whole 7x7 grid | 1125 s |
+| checks-full | the flip-flop's held-out and sigma checks of both populations at those three points | 47 s |
+| release, release-checks | the release into build/lib/ugra_tt.lib, libsigma of every cell, paths, seqmap, pocv and kitmedian on it | 54 s |
+| libraries, check-release | both libraries copied into lib/, and `ugra check release` | 4 s |
+| signoff-release | `signoff run signoff/ugra.toml` on lib/ugra_tt.lib | 12 s |
+| total | after the set-up of `.venv` | 4505 s |
 
 ## Flip-flop screening
 
@@ -156,7 +157,7 @@ The design spends at most the budget. One run, the nominal sample with wide wind
 
 Each response's squared effects are divided by that response's own total, so energy in joules and delay in seconds are ranked alike. The kept list is the union of the smallest sets that explain 99% of clock to output, setup and energy. Hold's own 99% sets are reported but do not enter it, and each setup and hold figure keeps a longer list of its own for its surface (see Setup and hold sigma). `ugra screen` writes reports/screen_dfxtp.md with every parameter's share of each response, and stores the kept lists with their effects and stamp in build/ugra/dfxtp/screen/kept.json for the fits and Monte Carlo that follow, with a copy beside the report (reports/screen_dfxtp.json). `make run` runs the screen into build/reports and requires the report and the kept lists to equal the committed ones. CI cannot spend the screen's 58 runs, so it takes the committed kept lists with `--kept`, which refuses them when their stamp names another command or other models. `ugra check screen dfxtp` runs in `make run` only, after the screen, because with the hold searches it took 175 s of CI's 2 cores (pending `ci:check_screen`). To refresh both committed files after a change, run `ugra screen dfxtp CLK Q --budget 60 --seed 11`.
 
-The committed reports/screen_dfxtp.md was made by `ugra screen dfxtp CLK Q --budget 60 --seed 11` on 2026-12-22, and the `make run` that wrote the committed libraries made it again byte for byte. It keeps 24 of the 34 parameters, against 25 of 211 in the response-surface paper, and the setup and hold lists keep 17 or 18 each, 26 in all. Setup, hold and clock to output are each set by a few devices, led by the clock inverter's nfet (X18) and, for D rising, the data inverter's nfet (X21). The energy effects are at most 0.16% of the nominal energy a sigma (energy_fall, 0.032 fJ of 20.5 fJ) and spread over many devices, so each energy response keeps 15 parameters.
+The committed reports/screen_dfxtp.md was made by `ugra screen dfxtp CLK Q --budget 60 --seed 11` on 2026-12-22, and the `make run` that wrote the committed libraries made it again byte for byte. It keeps 24 of the 34 parameters, against 25 of 211 in the response-surface paper, and the setup and hold lists keep 16 to 18 each, 26 in all. Setup, hold and clock to output are each set by a few devices, led by the clock inverter's nfet (X18) and, for D rising, the data inverter's nfet (X21). The energy effects are at most 0.16% of the nominal energy a sigma (energy_fall, 0.033 fJ of 20.5 fJ) and spread over many devices, so each energy response keeps 15 parameters.
 
 `ugra check screen dfxtp` runs the strongest parameter of each response at plus and minus one sigma alone and compares the central difference with the screened effect, within 10%. `ugra check exposure dfxtp` compares the clock-to-output sigma of 200 mismatch-only UGRA samples with 200 samples of the kit's own tt_mm draws. In the screening report the special_nfet_01v8 terms hold about 1.2% of either clock-to-output variance, so the check also runs one special_nfet_01v8 of the flip-flop's size alone, 200 draws a side. It compares the drain current at 0.9 V on gate and drain, and the vth0, toxe and voff of the device's model card each on its own, because voff holds only about 2% of the current's variance.
 
@@ -191,7 +192,7 @@ For the high pulse, a wide first pulse captures the old level of D, D moves whil
 | 255 ps | 146.5 ps (146.5, 125.9) | 241.8 ps (241.8, 240.6) |
 | 500 ps | 181.0 ps (181.0, 151.1) | 347.8 ps (347.8, 341.8) |
 | 1000 ps | 206.5 ps (206.5, 157.3) | 514.9 ps (514.9, 505.8) |
-| 1500 ps | 204.0 ps (204.0, 138.3) | 656.7 ps (656.7, 645.7) |
+| 1500 ps | 204.0 ps (204.0, 138.3) | 656.6 ps (656.6, 645.7) |
 
 The kit's 10, 500 and 1500 ps gained four transitions in three refinements. The high pulse rises above both of its neighbours at 1000 ps, which is why the kit's three points could not follow it.
 
@@ -205,22 +206,22 @@ The table gives the worst held-out error of 20 parameter points and the error of
 
 | Point | Figure | Held-out worst error | Sigma error, total | Sigma error, local |
 |---|---|---|---|---|
-| (0,0) | cell_rise | 1.77 ps of 8.49 ps allowed | 8.2% | 1.3% |
-| (0,0) | cell_fall | 0.28 ps of 7.81 ps | 1.9% | 3.3% |
-| (0,0) | rise_transition | 0.22 ps of 2.00 ps | 0.4% | 2.0% |
-| (0,0) | fall_transition | 0.13 ps of 2.00 ps | 10.5% | 3.6% |
-| (3,3) | cell_rise | 1.07 ps of 13.70 ps | 8.0% | 4.9% |
-| (3,3) | cell_fall | 0.71 ps of 11.39 ps | 1.5% | 0.9% |
-| (3,3) | rise_transition | 1.26 ps of 7.35 ps | 0.1% | 4.7% |
-| (3,3) | fall_transition | 0.68 ps of 3.91 ps | 2.5% | 4.7% |
-| (6,6) | cell_rise | 24.87 ps of 74.78 ps | 4.0% | 3.4% |
-| (6,6) | cell_fall | 6.26 ps of 34.62 ps | 0.2% | 1.3% |
-| (6,6) | rise_transition | 15.51 ps of 118.67 ps | 1.6% | 3.3% |
-| (6,6) | fall_transition | 5.47 ps of 63.01 ps | 1.4% | 3.8% |
+| (0,0) | cell_rise | 1.73 ps of 8.54 ps allowed | 8.3% | 1.4% |
+| (0,0) | cell_fall | 0.53 ps of 7.80 ps | 1.9% | 3.2% |
+| (0,0) | rise_transition | 0.24 ps of 2.00 ps | 2.9% | 0.7% |
+| (0,0) | fall_transition | 0.17 ps of 2.00 ps | 14.9% | 10.3% |
+| (3,3) | cell_rise | 1.40 ps of 13.13 ps | 8.2% | 5.2% |
+| (3,3) | cell_fall | 1.30 ps of 10.45 ps | 1.7% | 1.1% |
+| (3,3) | rise_transition | 0.76 ps of 4.96 ps | 2.6% | 2.6% |
+| (3,3) | fall_transition | 0.33 ps of 2.20 ps | 0.8% | 3.3% |
+| (6,6) | cell_rise | 21.41 ps of 73.88 ps | 4.0% | 3.3% |
+| (6,6) | cell_fall | 8.00 ps of 33.96 ps | 0.1% | 1.4% |
+| (6,6) | rise_transition | 12.24 ps of 87.83 ps | 2.6% | 3.3% |
+| (6,6) | fall_transition | 9.98 ps of 40.70 ps | 1.6% | 4.4% |
 
-These figures come from the `make run` on a clean clone of commit 2628e99 that wrote both committed libraries, on 2026-12-22 (`ugra check heldout dfxtp --full` and `ugra check sigma dfxtp --full` of both populations, and the sample's checks at the middle point). The library sigma check of the release gave the same local errors at the three points.
+These figures come from the `make run` on a clean clone of commit 4a521e6 that wrote both committed libraries, on 2026-12-22 (`ugra check heldout dfxtp --full` and `ugra check sigma dfxtp --full` of both populations). The total sigma error of fall_transition at (0,0), 14.9%, is the nearest to the 15% bound. The library sigma check of the release gave the same local errors at the three points.
 
-The clock-to-output delays are lower than the kit's tt tables by about 100 ps at light loads (cell_rise 168 ps against the kit's 269 ps at the smallest slew and load). Over its four tables the flip-flop's median error against the kit is 35.7% (cell_rise 28.4%, cell_fall 37.9%, rise_transition 52.1% and fall_transition 27.3%). The written transitions are taken on other windows than the kit's (see Slew trip points), so they differ from the kit's by definition as well. These medians take each entry against the kit's tt value at the kit's 7x7 indices, from build/signoff/ugra/models/reference.tt.csv of the sign-off run that ended the `make run` of 2628e99. The kit's tables were most likely characterised with layout parasitics on the inner nets, which the plain netlist lacks. The sign-off's own ngspice runs of the same netlist agree with the written tables. It holds the specification's 25% for plain netlists to the median over the whole library's delays and slews, which was 16.64% in the same run.
+The clock-to-output delays are lower than the kit's tt tables by about 100 ps at light loads (cell_rise 169 ps against the kit's 269 ps at the smallest slew and load). Over its four tables the flip-flop's median error against the kit is 24.7% (cell_rise 29.1%, cell_fall 38.1%, rise_transition 13.6% and fall_transition 15.3%). These medians take each entry against the kit's tt value at the kit's 7x7 indices, from build/signoff/ugra/models/reference.tt.csv of the sign-off run that ended the `make run` of 4a521e6. The kit's tables were most likely characterised with layout parasitics on the inner nets, which the plain netlist lacks. The sign-off's own ngspice runs of the same netlist agree with the written tables. It holds the specification's 25% for plain netlists to the median over the whole library's delays and slews, which was 10.66% in the same run.
 
 ### Cost of the flip-flop
 
@@ -241,11 +242,11 @@ Each timing group's grid is then refined as described in How a run works, so tha
 
 | Group | CLK transitions (index_1) | D transitions (index_2) |
 |---|---|---|
-| setup_rising | 10, 71.25, 132.5, 255, 377.5, 500, 750, 1000, 1250 and 1500 ps | 10, 71.25, 132.5, 255, 500, 1000 and 1500 ps |
-| hold_rising | 10, 71.25, 132.5, 255, 377.5, 500, 750, 1000 and 1500 ps | 10, 71.25, 132.5, 255, 500, 1000 and 1500 ps |
+| setup_rising | 10, 71.25, 132.5, 255, 500, 750, 1000 and 1500 ps | 10, 71.25, 132.5, 255, 500, 1000 and 1500 ps |
+| hold_rising | 10, 71.25, 132.5, 255, 500, 750, 1000 and 1500 ps | 10, 71.25, 132.5, 255, 500, 1000 and 1500 ps |
 | min_pulse_width | 10, 71.25, 132.5, 255, 500, 1000 and 1500 ps | |
 
-Both setup and hold took three refinements. In the last round's doubled grid one point of each stayed above 0.8 of the bound and within it: setup_rise at CLK 40.6 ps and D 10 ps (0.93 of the bound) and hold_fall at 1250 ps and 40.6 ps (0.82). tests/test_between_points.py searches all four figures at seven (CLK, D) points off the kit's grid points and the high and low pulse at 40, 100, 1000 and 1250 ps, and holds each to 5% or 2 ps against the bilinear lookup of both committed libraries. Some of these lie on an added point of a refined grid in one axis or both (CLK 1000 ps, for example), and the test prints which. A run of the test on the committed libraries, on 2026-12-21, passed all 36 rows in both, and the worst was hold_fall at CLK and D transitions of 40 ps, 1.50 ps off against a bound of 2.33 ps. On the libraries before the refinement, 14 of the first 24 rows missed in each, by up to 3.8 times the bound. CI searches the committed sample's grids again without refining them, because the doubled grids' searches would take it past 60 minutes, and `signoff/pending` holds that as `ci:search_grids`.
+Both setup and hold took three refinements in the `make run` of 4a521e6. In the last round's doubled grid two points of setup_rising stayed above 0.8 of the bound and within it, the worst setup_rise at CLK 40.6 ps and D 10 ps (0.90 of the bound). tests/test_between_points.py searches all four figures at seven (CLK, D) points off the kit's grid points and the high and low pulse at 40, 100, 1000 and 1250 ps, and holds each to 5% or 2 ps against the bilinear lookup of both committed libraries. Some of these lie on an added point of a refined grid in one axis or both (CLK 1000 ps, for example), and the test prints which. A run of the test on the committed libraries, on 2026-12-22, passed all 36 rows in both, and the worst against its bound was pulse_low at a CLK transition of 40 ps, 3.71 ps off against a bound of 6.46 ps. On the libraries before the refinement, 14 of the first 24 rows missed in each, by up to 3.8 times the bound. CI searches the committed sample's grids again without refining them, because the doubled grids' searches would take it past 60 minutes, and `signoff/pending` holds that as `ci:search_grids`.
 
 | Figure | D before the probed edge | Q at the probed edge | Relaxed reference |
 |---|---|---|---|
@@ -260,15 +261,15 @@ The nominal values below come from `ugra char dfxtp` in the `make run` that wrot
 
 | CLK | D | setup_rise | setup_fall | hold_rise | hold_fall |
 |---|---|---|---|---|---|
-| 10 ps | 10 ps | 33.1 (50.8) | 81.7 (103.3) | -21.0 (-28.5) | -43.6 (-46.8) |
-| 10 ps | 500 ps | 115.9 (165.0) | 285.5 (318.8) | -89.7 (-131.7) | -236.3 (-251.3) |
-| 10 ps | 1500 ps | 139.3 (243.5) | 545.9 (620.7) | -91.9 (-185.8) | -468.4 (-517.8) |
-| 500 ps | 10 ps | 8.7 (-18.1) | 14.5 (-10.8) | -3.6 (35.6) | 21.6 (63.6) |
-| 500 ps | 500 ps | 75.3 (83.8) | 215.3 (199.8) | -64.2 (-60.3) | -172.1 (-140.8) |
-| 500 ps | 1500 ps | 87.2 (147.7) | 480.3 (498.0) | -66.9 (-114.4) | -420.5 (-414.7) |
-| 1500 ps | 10 ps | 43.0 (-45.4) | 4.0 (-96.7) | -43.3 (57.9) | 30.7 (140.9) |
-| 1500 ps | 500 ps | 105.0 (50.4) | 202.6 (109.0) | -101.7 (-35.4) | -160.9 (-59.8) |
-| 1500 ps | 1500 ps | 113.9 (110.6) | 467.9 (403.6) | -104.7 (-89.6) | -412.0 (-334.9) |
+| 10 ps | 10 ps | 33.2 (50.8) | 82.1 (103.3) | -21.3 (-28.5) | -44.1 (-46.8) |
+| 10 ps | 500 ps | 112.4 (165.0) | 277.7 (318.8) | -87.3 (-131.7) | -227.2 (-251.3) |
+| 10 ps | 1500 ps | 138.1 (243.5) | 523.2 (620.7) | -92.4 (-185.8) | -449.1 (-517.8) |
+| 500 ps | 10 ps | 9.5 (-18.1) | 17.7 (-10.8) | -4.0 (35.6) | 18.4 (63.6) |
+| 500 ps | 500 ps | 73.7 (83.8) | 210.2 (199.8) | -62.6 (-60.3) | -165.6 (-140.8) |
+| 500 ps | 1500 ps | 88.1 (147.7) | 459.5 (498.0) | -67.8 (-114.4) | -401.1 (-414.7) |
+| 1500 ps | 10 ps | 41.0 (-45.4) | 5.0 (-96.7) | -40.8 (57.9) | 29.8 (140.9) |
+| 1500 ps | 500 ps | 100.5 (50.4) | 195.1 (109.0) | -96.9 (-35.4) | -152.1 (-59.8) |
+| 1500 ps | 1500 ps | 111.7 (110.6) | 444.5 (403.6) | -102.4 (-89.6) | -389.9 (-334.9) |
 
 Near the middle of the grid the searched values lie within about 20% of the kit's. With a slow clock and a fast data edge they part from the kit's by up to 100 ps and change sign against it, and along the clock axis at a 10 ps data edge setup falls and then rises where the kit's falls throughout. The cause has not been found. At 1500 ps on CLK and 10 ps on D, setup_rise plus hold_rise is -0.3 ps, so the window in which D must be stable is about zero wide there. Each probe starts from one stored state (Q low for a setup probe of D rising, Q high for the hold probe of D rising), so the two searches do not see the same slave state when the master resolves, and a setup time measured from Q low need not hold from Q high. Halving the time step moved that sum by 0.01 ps.
 
@@ -284,24 +285,24 @@ The reference below comes from `ugra check constraints dfxtp` in the `make run` 
 
 | Figure | N | s_y (ps) | s_f (ps) | σ_f, written (ps) | Standard error (ps) | Sigma error (ps) | Held-out worst (ps) |
 |---|---|---|---|---|---|---|---|
-| setup_rise | 50 | 43.303 | 43.429 | 36.621 | 0.143 | 0.126 | 1.243 of 2.000 |
-| setup_fall | 50 | 30.215 | 30.184 | 28.274 | 0.149 | 0.031 | 2.486 of 7.928 |
-| hold_rise | 50 | 42.225 | 42.399 | 35.957 | 0.141 | 0.174 | 1.000 of 2.000 |
-| hold_fall | 50 | 27.748 | 28.003 | 26.259 | 0.182 | 0.255 | 2.924 of 5.830 |
+| setup_rise | 50 | 41.136 | 41.212 | 34.787 | 0.104 | 0.077 | 1.312 of 2.000 |
+| setup_fall | 50 | 28.818 | 28.794 | 27.104 | 0.147 | 0.024 | 2.372 of 7.799 |
+| hold_rise | 50 | 40.158 | 40.280 | 34.208 | 0.107 | 0.122 | 0.954 of 2.000 |
+| hold_fall | 50 | 26.309 | 26.575 | 24.993 | 0.176 | 0.266 | 2.756 of 5.632 |
 
 The 50 draws have a larger spread than the surfaces' exact sigma (s_f against σ_f), which the 99% interval of s_f allows at N = 50. `ugra check libsigma dfxtp` reads the four ocv_sigma constraint values back from the written library and holds each to its reference sigma within 2 ps.
 
-The plan's second method ran once, on the store of the `make run` of 312643c, whose setup and hold tables equal the committed ones: `ugra constraints mc dfxtp --figure setup_rise --samples 200 --seed 12`, a plain mismatch-only Monte Carlo of setup_rise at the middle point, gave a sigma of 35.179 ps with a standard error of 1.698 ps (sample kurtosis 2.863), against that run's paired reference of 36.496 ps and the written 36.621 ps, 0.85 standard errors apart. Its standard error is close to the 2 ps bound, which is why the constraint check uses the paired reference.
+The plan's second method ran once, on the store of the `make run` of 312643c, before the shaped input edges, whose setup and hold tables differ from the committed ones: `ugra constraints mc dfxtp --figure setup_rise --samples 200 --seed 12`, a plain mismatch-only Monte Carlo of setup_rise at the middle point, gave a sigma of 35.179 ps with a standard error of 1.698 ps (sample kurtosis 2.863), against that run's paired reference of 36.496 ps and the written 36.621 ps, 0.85 standard errors apart. Its standard error is close to the 2 ps bound, which is why the constraint check uses the paired reference.
 
-`ugra check kitmedian` compares the written setup, hold and pulse width with the kit's tt tables at the kit's indices, which every refined grid keeps. Both of the kit's setup and hold tables change sign across the grid, so their relative error is taken against the largest magnitude in the same table. The sign-off's kit_median_error_tt_constraints_pct takes every written entry of the three kinds together, on the refined grids, against the kit's table interpolated at the entry's indices, and signoff/ugra.toml records it as a goal without a bound. It was 36.856% over 280 entries on the committed release, while `ugra check kitmedian` takes only the kit's own 42 entries, where nothing is interpolated. The figures come from the `make run` that wrote the committed libraries.
+`ugra check kitmedian` compares the written setup, hold and pulse width with the kit's tt tables at the kit's indices, which every refined grid keeps. Both of the kit's setup and hold tables change sign across the grid, so their relative error is taken against the largest magnitude in the same table. The sign-off's kit_median_error_tt_constraints_pct takes every written entry of the three kinds together, on the refined grids, against the kit's table interpolated at the entry's indices, and signoff/ugra.toml records it as a goal without a bound. It was 35.833% on the committed release, while `ugra check kitmedian` takes only the kit's own 42 entries, where nothing is interpolated. The figures come from the `make run` that wrote the committed libraries.
 
 | Kind | Definition | Median |
 |---|---|---|
-| setup_rising, 18 entries | \|written - kit\| / largest \|kit\| of the same table | 10.7% |
-| hold_rising, 18 entries | \|written - kit\| / largest \|kit\| of the same table | 12.2% |
+| setup_rising, 18 entries | \|written - kit\| / largest \|kit\| of the same table | 9.3% |
+| hold_rising, 18 entries | \|written - kit\| / largest \|kit\| of the same table | 11.9% |
 | min_pulse_width, 6 entries | \|written - kit\| / \|kit\| | 66.0% |
-| all 42 together | \|written - kit\| / \|kit\| | 40.1% |
-| every entry of the refined grids (280), as the sign-off | \|written - kit\| / \|kit\|, the kit's table interpolated | 36.9% |
+| all 42 together | \|written - kit\| / \|kit\| | 39.8% |
+| every entry of the refined grids, as the sign-off | \|written - kit\| / \|kit\|, the kit's table interpolated | 35.8% |
 
 The kit's pulse widths are the full clock ramp at 500 and 1500 ps (see The flip-flop in the library), which this project does not take as its definition, so the pulse width and the combined figure are not held to the specification's 25%, and neither does the sign-off judge constraints against the kit.
 
